@@ -1,0 +1,7 @@
+//! tilesizer: sizing, layout and checks of photodiode preamplifiers on IHP SG13G2.
+
+pub mod geom;
+pub mod layout;
+pub mod netlist;
+pub mod pdk;
+pub mod units;
