@@ -26,7 +26,7 @@ enum Command {
     Layout {
         design: Design,
         /// Fingers of each input device, a multiple of 4
-        #[arg(long, default_value_t = 16)]
+        #[arg(long, default_value_t = 16, allow_hyphen_values = true)]
         fingers: u32,
         /// Width of one finger
         #[arg(long, default_value = "5u", allow_hyphen_values = true)]
@@ -47,9 +47,9 @@ fn run(cli: Cli) -> Result<()> {
             pdk::kit_root()?;
             let size = PairSize { fingers, w: w.nm(), l: l.nm() };
             let cell = layout::tia_input::draw(&size)?;
+            let bbox = cell.bbox().expect("a drawn cell has shapes");
             layout::gds::write(&gds, "tia", &[cell])?;
             netlist::write(&schematic, &netlist::tia_input(&size))?;
-            let bbox = layout::tia_input::draw(&size)?.bbox().unwrap();
             println!(
                 "tilesizer: wrote {} ({} um x {} um) and {}",
                 gds.display(),
@@ -63,7 +63,18 @@ fn run(cli: Cli) -> Result<()> {
 }
 
 fn main() -> ExitCode {
-    match run(Cli::parse()) {
+    let cli = match Cli::try_parse() {
+        Ok(cli) => cli,
+        Err(e) if !e.use_stderr() => e.exit(),
+        // One line, as for every other error
+        Err(e) => {
+            let text = e.to_string();
+            let first = text.lines().next().unwrap_or("bad arguments").trim_start_matches("error: ");
+            eprintln!("tilesizer: {first}");
+            return ExitCode::from(2);
+        }
+    };
+    match run(cli) {
         Ok(()) => ExitCode::SUCCESS,
         Err(e) => {
             eprintln!("tilesizer: {e:#}");

@@ -114,7 +114,7 @@ pub fn parse(text: &str, quantity: Quantity) -> Result<f64> {
     // A lone letter that is both a scale and a unit (5f, 5m) is the scale, as in SPICE
     if !unit.is_empty() && !quantity.units().contains(&unit) {
         bail!(
-            "'{text}' is not a {}: '{rest}' is no scale followed by {}",
+            "'{text}' is not a {}: after the number only a scale (f p n u m k meg g t) and {} may follow",
             quantity.name(),
             quantity.units().join(" or ")
         );
