@@ -1,0 +1,25 @@
+# Build, test and sign off the tia front end
+CARGO ?= cargo
+TILESIZER := target/release/tilesizer
+
+.PHONY: build layout test signoff cases clean
+
+build:
+	$(CARGO) build --release --locked
+
+layout: build
+	$(TILESIZER) layout tia
+
+test: layout
+	$(CARGO) test --release --locked
+	$(TILESIZER) check tia
+
+signoff: layout
+	signoff run signoff/tia.toml
+
+# The planted GDS cases, drawn again from the current cell
+cases: layout
+	klayout -b -r tests/cases/make_cases.py -rd src=build/gds/tia.gds -rd out=tests/cases
+
+clean:
+	rm -rf build

@@ -1,0 +1,37 @@
+# tilesizer
+
+tilesizer sizes, draws and checks a wide-dynamic-range photodiode preamplifier on IHP SG13G2. Its first design is `tia`, the fully differential transimpedance amplifier with output-stage dynamic biasing from the thesis "Wide Dynamic Range, Low Power Dissipation Optical Preamplifier for Wireless Infrared and LAN Communications" (section 5.3), with a beta-multiplier current reference beside it. Every device is drawn by our own generators, and no kit cell or PCell output is copied.
+
+So far one cell exists, the input pair `tia_input`. It holds M1a and M1b as a common-centroid array of two rows (drain-sharing finger pairs in the order A B B A over B A A B) with a dummy finger at each row end, in an n-well tied to the tail node by an n+ ring, inside a closed p+ guard ring tied to `vss`. The rest of the front end is listed in `signoff/pending`.
+
+## Set-up
+
+You need a Rust toolchain (cargo), `PDK_ROOT` pointing at a folder that holds `ihp-sg13g2`, KLayout, Magic, netgen, ngspice, and the sign-off command `signoff`, which runs the kit's DRC, LVS, extraction and our benches against the specification. Then, from the top of the repository:
+
+```
+make signoff    # builds tilesizer, draws the default design and runs signoff on it
+make test       # builds tilesizer and runs the tests and our own layout checks
+```
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, and that is where the project stands until every cell and bench is built.
+
+## Commands
+
+| command | writes |
+|---|---|
+| `tilesizer layout tia` | `build/gds/tia.gds` with the cell `tia_input`, and its schematic `build/netlist/tia_input.spice` from the same sizes |
+| `tilesizer check tia` | nothing; prints the guard-ring and common-centroid verdicts of `build/gds/tia.gds` and exits non-zero on a failure |
+
+`tilesizer layout tia` takes the size of the pair from flags until the sizing exists. The default is 16 fingers of 5 um by 0.5 um for each device (`--fingers 16 --w 5u --l 0.5u`). The number of fingers must be a multiple of 4, because each row holds drain-sharing pairs of both devices. Values are read as in SPICE (`0.5u`, `500n`), only the unit `m` may follow the scale, and a bad value stops the command with one line on stderr before anything is written.
+
+The schematic at `netlist/tia_input.spice` is committed, and signoff holds it equal to the one that `tilesizer layout tia` writes. Nothing under `build/` is committed.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `src/` | the crate: `units`, `pdk`, `geom`, `layout` (device generators, rings, cells, GDS output), `netlist` and `check` |
+| `netlist/` | committed schematic views |
+| `signoff/` | `tia.toml`, the locked specification `tia.limits.toml`, and `pending` |
+| `tests/` | command and check tests, and the planted GDS cases in `tests/cases/` |
+| `doc/` | the design description, and our table of the design review's findings |
