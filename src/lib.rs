@@ -1,5 +1,6 @@
 //! tilesizer: sizing, layout and checks of photodiode preamplifiers on IHP SG13G2.
 
+pub mod check;
 pub mod geom;
 pub mod layout;
 pub mod netlist;

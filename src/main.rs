@@ -1,12 +1,12 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-use anyhow::Result;
+use anyhow::{bail, Result};
 use clap::{Parser, Subcommand, ValueEnum};
 
 use tilesizer::layout::{self, tia_input::PairSize};
 use tilesizer::units::Length;
-use tilesizer::{netlist, pdk};
+use tilesizer::{check, netlist, pdk};
 
 #[derive(Parser)]
 #[command(name = "tilesizer", version, about = "Sizing and layout of photodiode preamplifiers on IHP SG13G2")]
@@ -39,6 +39,12 @@ enum Command {
         #[arg(long, default_value = "build/netlist/tia_input.spice")]
         netlist: PathBuf,
     },
+    /// Check the written layout: the guard ring and the common centroid
+    Check {
+        design: Design,
+        #[arg(long, default_value = "build/gds/tia.gds")]
+        gds: PathBuf,
+    },
 }
 
 fn run(cli: Cli) -> Result<()> {
@@ -57,6 +63,17 @@ fn run(cli: Cli) -> Result<()> {
                 tilesizer::geom::um(bbox.height()),
                 schematic.display()
             );
+            Ok(())
+        }
+        Command::Check { design: Design::Tia, gds } => {
+            let report = check::run(&gds)?;
+            for line in report.lines() {
+                println!("{line}");
+            }
+            let failed = report.failures();
+            if failed > 0 {
+                bail!("{failed} of {} checks failed on {}", report.outcomes.len(), gds.display());
+            }
             Ok(())
         }
     }

@@ -1,0 +1,192 @@
+//! Nets of the gate stack, from GatPoly up to Metal3, found by joining rectangles that
+//! overlap or touch and named by the text labels that sit on their metal. Diffusion is
+//! left out, because the gates split it into sources and drains.
+
+use std::collections::{BTreeSet, HashMap};
+
+use super::gds::{FlatCell, Text};
+use crate::geom::{Layer, Rect};
+use crate::pdk::{self, CONT, GATPOLY, METAL1, METAL2, METAL3, VIA1, VIA2};
+
+/// From the bottom up; each layer joins the one below and the one above
+pub const STACK: [Layer; 7] = [GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3];
+pub const METALS: [Layer; 3] = [METAL1, METAL2, METAL3];
+
+pub struct UnionFind {
+    parent: Vec<usize>,
+}
+
+impl UnionFind {
+    pub fn new(size: usize) -> Self {
+        UnionFind { parent: (0..size).collect() }
+    }
+
+    pub fn find(&mut self, mut k: usize) -> usize {
+        while self.parent[k] != k {
+            self.parent[k] = self.parent[self.parent[k]];
+            k = self.parent[k];
+        }
+        k
+    }
+
+    pub fn union(&mut self, a: usize, b: usize) {
+        let (ra, rb) = (self.find(a), self.find(b));
+        if ra != rb {
+            self.parent[ra.max(rb)] = ra.min(rb);
+        }
+    }
+}
+
+/// Join every pair of touching rectangles between two lists of (index, rect).
+pub fn join(uf: &mut UnionFind, a: &[(usize, Rect)], b: &[(usize, Rect)]) {
+    let mut b: Vec<(usize, Rect)> = b.to_vec();
+    b.sort_by_key(|(_, r)| r.x0);
+    for (ka, ra) in a {
+        for (kb, rb) in &b {
+            if rb.x0 > ra.x1 {
+                break;
+            }
+            if ra.touches(rb) {
+                uf.union(*ka, *kb);
+            }
+        }
+    }
+}
+
+/// The text layer of a metal and that metal's drawing layer
+pub fn metal_of_text(layer: Layer) -> Option<Layer> {
+    METALS.into_iter().find(|m| pdk::text_layer(*m) == layer)
+}
+
+pub fn text_layers() -> Vec<Layer> {
+    METALS.iter().map(|m| pdk::text_layer(*m)).collect()
+}
+
+pub struct Nets {
+    rects: HashMap<Layer, Vec<(usize, Rect)>>,
+    root: Vec<usize>,
+    names: HashMap<usize, BTreeSet<String>>,
+    /// Labels that sit on no shape of their metal
+    pub floating: Vec<Text>,
+}
+
+impl Nets {
+    pub fn extract(cell: &FlatCell) -> Nets {
+        let mut rects: HashMap<Layer, Vec<(usize, Rect)>> = HashMap::new();
+        let mut count = 0;
+        for layer in STACK {
+            let list = cell.on(layer).iter().map(|r| {
+                count += 1;
+                (count - 1, *r)
+            });
+            rects.insert(layer, list.collect());
+        }
+
+        let mut uf = UnionFind::new(count);
+        for pair in STACK.windows(2) {
+            join(&mut uf, &rects[&pair[0]], &rects[&pair[0]]);
+            join(&mut uf, &rects[&pair[0]], &rects[&pair[1]]);
+        }
+        join(&mut uf, &rects[&METAL3], &rects[&METAL3]);
+        let root: Vec<usize> = (0..count).map(|k| uf.find(k)).collect();
+
+        let mut nets = Nets { rects, root, names: HashMap::new(), floating: Vec::new() };
+        for text in &cell.texts {
+            let Some(metal) = metal_of_text(text.layer) else { continue };
+            match nets.net_at(metal, text.x, text.y) {
+                Some(net) => {
+                    nets.names.entry(net).or_default().insert(text.text.clone());
+                }
+                None => nets.floating.push(text.clone()),
+            }
+        }
+        nets
+    }
+
+    /// The net of a shape on `layer` that holds the point, edges included.
+    pub fn net_at(&self, layer: Layer, x: i64, y: i64) -> Option<usize> {
+        self.net_over(layer, &Rect::new(x, y, x, y))
+    }
+
+    /// The net of a shape on `layer` that holds all of `area`.
+    pub fn net_over(&self, layer: Layer, area: &Rect) -> Option<usize> {
+        self.rects
+            .get(&layer)?
+            .iter()
+            .find(|(_, r)| r.x0 <= area.x0 && area.x1 <= r.x1 && r.y0 <= area.y0 && area.y1 <= r.y1)
+            .map(|(k, _)| self.root[*k])
+    }
+
+    pub fn names(&self, net: usize) -> Vec<&str> {
+        self.names.get(&net).map(|set| set.iter().map(String::as_str).collect()).unwrap_or_default()
+    }
+
+    pub fn labelled(&self, name: &str) -> bool {
+        self.names.values().any(|set| set.contains(name))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn text(metal: Layer, name: &str, x: i64, y: i64) -> Text {
+        Text { layer: pdk::text_layer(metal), text: name.to_string(), x, y }
+    }
+
+    #[test]
+    fn union_find_joins_chains() {
+        let mut uf = UnionFind::new(5);
+        uf.union(3, 4);
+        uf.union(1, 3);
+        assert_eq!(uf.find(4), uf.find(1));
+        assert_ne!(uf.find(0), uf.find(4));
+    }
+
+    #[test]
+    fn labels_name_the_stack_they_reach() {
+        let mut cell = FlatCell::default();
+        // Gate poly, contact, Metal1, via, Metal2, via, Metal3 with label "inp"
+        cell.add(GATPOLY, Rect::new(0, 0, 100, 1000));
+        cell.add(CONT, Rect::new(20, 900, 80, 960));
+        cell.add(METAL1, Rect::new(0, 880, 2000, 980));
+        cell.add(VIA1, Rect::new(1900, 900, 1960, 960));
+        cell.add(METAL2, Rect::new(1880, 880, 1980, 3000));
+        cell.add(VIA2, Rect::new(1900, 2900, 1960, 2960));
+        cell.add(METAL3, Rect::new(1880, 2880, 5000, 2980));
+        cell.texts.push(text(METAL3, "inp", 4000, 2930));
+        // A second gate whose Metal1 only touches the first at an edge
+        cell.add(GATPOLY, Rect::new(3000, 0, 3100, 1000));
+        cell.add(CONT, Rect::new(3020, 900, 3080, 960));
+        cell.add(METAL1, Rect::new(2000, 880, 3100, 980));
+        // A third gate on its own net, labelled on Metal2 through a touching via pad
+        cell.add(GATPOLY, Rect::new(6000, 0, 6100, 1000));
+        cell.add(CONT, Rect::new(6020, 900, 6080, 960));
+        cell.add(METAL1, Rect::new(6000, 880, 6100, 980));
+        cell.add(VIA1, Rect::new(6020, 900, 6080, 960));
+        cell.add(METAL2, Rect::new(6000, 880, 6100, 980));
+        cell.texts.push(text(METAL2, "inn", 6050, 930));
+        // A label beside every shape
+        cell.texts.push(text(METAL1, "tail", 9000, 9000));
+
+        let nets = Nets::extract(&cell);
+        let first = nets.net_at(GATPOLY, 50, 500).unwrap();
+        let second = nets.net_at(GATPOLY, 3050, 500).unwrap();
+        let third = nets.net_at(GATPOLY, 6050, 500).unwrap();
+        assert_eq!(first, second);
+        assert_eq!(nets.names(first), vec!["inp"]);
+        assert_eq!(nets.names(third), vec!["inn"]);
+        assert_eq!(nets.floating.len(), 1);
+        assert!(nets.labelled("inn") && !nets.labelled("tail"));
+    }
+
+    #[test]
+    fn diffusion_does_not_join_gates() {
+        let mut cell = FlatCell::default();
+        cell.add(pdk::ACTIV, Rect::new(-100, 200, 1100, 800));
+        cell.add(GATPOLY, Rect::new(0, 0, 100, 1000));
+        cell.add(GATPOLY, Rect::new(900, 0, 1000, 1000));
+        let nets = Nets::extract(&cell);
+        assert_ne!(nets.net_at(GATPOLY, 50, 500), nets.net_at(GATPOLY, 950, 500));
+    }
+}
