@@ -57,6 +57,20 @@ fn command_passes_the_drawn_cell() {
     assert!(lines[1].starts_with("centroid: pass ") && lines[1].contains("A minus B 0 nm in x and 0 nm in y"), "{stdout}");
 }
 
+/// The reported centroids against a hand calculation of the default row. A row holds
+/// 16 fingers and 2 dummies of 0.5 um at a pitch of 0.88 um, with 0.34 um of outer
+/// diffusion at each end, so it is 0.34 + 18 x 0.5 + 17 x 0.38 + 0.34 = 16.14 um wide.
+/// Both devices sit at its middle, 8.07 um, and on the channel's centre line, y = 0.
+#[test]
+fn reported_centroid_matches_the_hand_calculation() {
+    let path = scratch("hand.gds");
+    gds::write(&path, "tia", &[tia_input::draw(&PairSize::default()).unwrap()]).unwrap();
+    let report = check::run(&path).unwrap();
+    let detail = &report.outcome("centroid").unwrap().detail;
+    assert!(detail.contains("A (inp) 16 gates at (8.07, 0) um"), "{detail}");
+    assert!(detail.contains("B (inn) 16 gates at (8.07, 0) um"), "{detail}");
+}
+
 /// Each planted case: the check that must fail and what it must say
 const CASES: [(&str, &str, &[&str]); 5] = [
     ("ring_gap.gds", "ring", &["leaks out of the p+ ring", "x 5 nm at"]),

@@ -85,6 +85,16 @@ impl Plane {
             .flatten()
     }
 
+    /// The cells that share an edge or only a corner with `cell`.
+    pub fn touching(&self, cell: usize) -> impl Iterator<Item = usize> + '_ {
+        let (i, j) = self.position(cell);
+        let (nx, ny) = (self.nx() as i64, self.ny() as i64);
+        (-1i64..=1)
+            .flat_map(move |dj| (-1i64..=1).map(move |di| (i as i64 + di, j as i64 + dj)))
+            .filter(move |&(x, y)| (x, y) != (i as i64, j as i64) && x >= 0 && y >= 0 && x < nx && y < ny)
+            .map(move |(x, y)| self.index(x as usize, y as usize))
+    }
+
     pub fn on_border(&self, cell: usize) -> bool {
         let (i, j) = self.position(cell);
         i == 0 || j == 0 || i + 1 == self.nx() || j + 1 == self.ny()

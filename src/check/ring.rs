@@ -67,7 +67,9 @@ fn inside(r: &Rect, outer: &Rect) -> bool {
 }
 
 /// Fill from every gate cell through cells outside the ring. Returns the way out, from
-/// the border of the plane back to a gate, or None if the fill stays inside.
+/// the border of the plane back to a gate, or None if the fill stays inside. The fill
+/// also passes between cells that share only a corner, because two ring pieces that
+/// touch at a point do not close the ring.
 fn fill(plane: &Plane) -> Option<Vec<usize>> {
     let mut from = vec![usize::MAX; plane.len()];
     let mut queue = VecDeque::new();
@@ -87,7 +89,7 @@ fn fill(plane: &Plane) -> Option<Vec<usize>> {
             }
             return Some(path);
         }
-        for next in plane.neighbours(cell) {
+        for next in plane.touching(cell) {
             if from[next] == usize::MAX && !is_ring(plane.bits(next)) {
                 from[next] = cell;
                 queue.push_back(next);
@@ -132,6 +134,26 @@ mod tests {
         let outcome = check(&cell(5));
         assert!(!outcome.passed);
         assert!(outcome.detail.contains("through an opening of 100 x 5 nm at (-0.05, 0.502) um"), "{outcome:?}");
+    }
+
+    #[test]
+    fn sides_that_meet_only_at_corners_leak() {
+        let mut c = FlatCell::default();
+        for side in [
+            Rect::new(0, -100, 1000, 0),
+            Rect::new(1000, 0, 1100, 1000),
+            Rect::new(0, 1000, 1000, 1100),
+            Rect::new(-100, 0, 0, 1000),
+        ] {
+            c.add(ACTIV, side);
+            c.add(PSD, side);
+        }
+        c.add(NWELL, Rect::new(200, 200, 800, 800));
+        c.add(ACTIV, Rect::new(300, 400, 700, 600));
+        c.add(GATPOLY, Rect::new(450, 300, 550, 700));
+        let outcome = check(&c);
+        assert!(!outcome.passed, "{outcome:?}");
+        assert!(outcome.detail.contains("leaks"), "{outcome:?}");
     }
 
     #[test]

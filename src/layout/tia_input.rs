@@ -32,7 +32,7 @@ impl Default for PairSize {
 
 impl PairSize {
     pub fn check(&self) -> Result<()> {
-        if self.fingers == 0 || self.fingers % 4 != 0 || self.fingers > 64 {
+        if self.fingers == 0 || !self.fingers.is_multiple_of(4) || self.fingers > 64 {
             bail!("--fingers must be a multiple of 4 from 4 to 64 (two rows of drain-sharing pairs), not {}", self.fingers);
         }
         if !(300..=20_000).contains(&self.w) {
