@@ -3,7 +3,8 @@
 //! lower row its complement, and a dummy finger closes each row end. The drains and the
 //! tail are collected on Metal2 in the channel between the rows, the gates on Metal2
 //! above and below, and Metal3 columns at the sides join the two halves of each net.
-//! An n+ ring ties the n-well to the tail, and a closed p+ ring around it ties vss.
+//! An n+ ring and n+ islands under the tail straps in the channel tie the n-well to the
+//! tail, and a closed p+ ring around it all ties vss.
 
 use anyhow::{bail, Result};
 
@@ -11,7 +12,7 @@ use crate::geom::Rect;
 use crate::layout::mos::{Row, STRAP_WIDTH};
 use crate::layout::ring::{self, Tie};
 use crate::layout::{via, Cell};
-use crate::pdk::{self, CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, THICKGATEOX, VIA1, VIA2};
+use crate::pdk::{self, ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, THICKGATEOX, VIA1, VIA2};
 
 pub const CELL: &str = "tia_input";
 pub const PORTS: [&str; 6] = ["inp", "inn", "xa", "xb", "tail", "vss"];
@@ -88,6 +89,7 @@ const INNER_COLUMN: i64 = 550;
 const OUTER_COLUMN: i64 = 1350;
 
 const RING_MARGIN: i64 = 500;
+const TIE_ISLAND: i64 = 400;
 
 pub fn draw(size: &PairSize) -> Result<Cell> {
     size.check()?;
@@ -176,9 +178,15 @@ pub fn draw(size: &PairSize) -> Result<Cell> {
             };
             let end = bus_y - pdk::VIA_SIZE / 2 - pdk::METAL_ENDCAP;
             cell.add(METAL1, flip(Rect::new(strap_x.0, end, strap_x.1, contact_bottom)));
-            // Both rows' tail straps meet on the tail bus, which needs one via
+            // Both rows' tail straps meet on the tail bus, which needs one via, and each
+            // also ties the well through an n+ island in the channel. Without the islands a
+            // wide finger leaves the middle of the array more than 20 um from a well tie (LU.a).
             if drain || upper {
                 via(&mut cell, VIA1, METAL1, METAL2, x, sign * bus_y);
+            }
+            if !drain && upper {
+                cell.add(ACTIV, Rect::centred(x, tail_y, TIE_ISLAND, TIE_ISLAND));
+                cell.add(CONT, Rect::centred(x, tail_y, pdk::CONT_SIZE, pdk::CONT_SIZE));
             }
         }
     }
@@ -216,11 +224,17 @@ pub fn draw(size: &PairSize) -> Result<Cell> {
         columns.push((net, column));
     }
 
-    // Implant, n+ ring and well
+    // Implant over each row, clear of the n+ islands, then the n+ ring and the well
     let heads_top = top + HEAD_Y1 + PSD_PAST_HEADS;
-    let implant = Rect::new(-pdk::PSD_ENCLOSES_PACTIV_NWELL, -heads_top, width + pdk::PSD_ENCLOSES_PACTIV_NWELL, heads_top);
     debug_assert!(heads_top - top >= pdk::PSD_ENCLOSES_HV_GATE);
+    let implant = Rect::new(
+        -pdk::PSD_ENCLOSES_PACTIV_NWELL,
+        row_y - pdk::PSD_ENCLOSES_HV_GATE,
+        width + pdk::PSD_ENCLOSES_PACTIV_NWELL,
+        heads_top,
+    );
     cell.add(PSD, implant);
+    cell.add(PSD, implant.mirrored_y());
     let content = cell.bbox().unwrap();
     let well_ring = content.grown(RING_MARGIN);
     cell.extend(ring::tie_ring(well_ring, Tie::Well));

@@ -50,9 +50,9 @@ The boost of the stage's transconductance to G_m = g_m7 + g_m10 g_m9/g_m8 (thesi
 
 ## The input pair
 
-`tia_input` holds M1a and M1b in two rows of fingers. The fingers share their diffusion in pairs with a common drain, each row reads A B B A and so on with the lower row as its complement, and a dummy finger closes each row end. An n+ ring ties the n-well to the tail node, so the pair has no body effect, and a closed p+ guard ring to vss surrounds it. Its ports are inp, inn, xa, xb, tail and vss.
+`tia_input` holds M1a and M1b in two rows of fingers. The fingers share their diffusion in pairs with a common drain, each row reads A B B A and so on with the lower row as its complement, and a dummy finger closes each row end. An n+ ring ties the n-well to the tail node, so the pair has no body effect, and a closed p+ guard ring to vss surrounds it. Small n+ islands under the tail straps in the channel between the rows tie the well inside the array too, which keeps every part of a wide finger within the 20 um of rule LU.a from a well tie. Its ports are inp, inn, xa, xb, tail and vss.
 
-By default each device has 16 fingers of 5 um by 0.5 um. `tilesizer layout tia` draws this into `build/gds/tia.gds` and writes the matching schematic to `build/netlist/tia_input.spice`. The default cell measures 25.52 um by 25.48 um. The flags `--fingers` (a multiple of 4 from 4 to 64), `--w` and `--l` change the size, for example
+By default each device has 16 fingers of 5 um by 0.5 um. `tilesizer layout tia` draws this into `build/gds/tia.gds` and writes the matching schematic to `build/netlist/tia_input.spice`. The default cell measures 25.52 um by 25.48 um, as `tilesizer layout tia` prints it, and `signoff run signoff/tia.toml` gives the same area of 650.25 um² as its figure `tia_input.area_um2`. The flags `--fingers` (a multiple of 4 from 4 to 64), `--w` and `--l` change the size, for example
 
 ```
 tilesizer layout tia --fingers 24 --w 4u
