@@ -1,7 +1,7 @@
 //! Closed tie rings: an active ring with contacts all the way round under a Metal1 ring.
 //! An n+ ring inside an n-well ties the well, and a p+ ring (with pSD) ties the substrate.
 
-use crate::geom::{Layer, Rect};
+use crate::geom::Rect;
 use crate::layout::Cell;
 use crate::pdk::{self, ACTIV, CONT, METAL1, PSD};
 
@@ -65,20 +65,6 @@ fn contact_centres(line: Rect) -> Vec<(i64, i64)> {
         }
     }
     centres
-}
-
-/// The outer edge of a ring drawn by `tie_ring` around `inner`.
-pub fn outer(inner: Rect) -> Rect {
-    inner.grown(WIDTH)
-}
-
-/// The ring's Metal1, for landing vias and pins.
-pub fn metal(inner: Rect) -> [Rect; 4] {
-    sides(inner, WIDTH)
-}
-
-pub fn layer_of_tie(tie: Tie) -> Option<Layer> {
-    (tie == Tie::Substrate).then_some(PSD)
 }
 
 #[cfg(test)]

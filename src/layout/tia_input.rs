@@ -106,8 +106,10 @@ pub fn draw(size: &PairSize) -> Result<Cell> {
     let row_y = near_drain + BUS_WIDTH / 2 + CHANNEL_EDGE;
     let top = row_y + size.w;
 
+    let gate_near = top + NEAR_BUS;
+    let gate_far = top + FAR_BUS;
+
     // Each half: +1 is the upper row, -1 the lower row drawn mirrored
-    let mut gate_bus_y = Vec::new();
     for sign in [1i64, -1] {
         let upper = sign == 1;
         let flip = |r: Rect| if upper { r } else { r.mirrored_y() };
@@ -132,9 +134,6 @@ pub fn draw(size: &PairSize) -> Result<Cell> {
         for &(x0, x1) in &geometry.gate_x {
             cell.add(GATPOLY, flip(Rect::new(x0, top, x1, top + HEAD_Y1)));
         }
-        let gate_near = top + NEAR_BUS;
-        let gate_far = top + FAR_BUS;
-        gate_bus_y.push((sign, gate_near, gate_far));
         for ((x0, x1), device) in heads {
             let cx = pdk::on_grid((x0 + x1) / 2);
             cell.add(GATPOLY, flip(Rect::new(x0, top + HEAD_Y0, x1, top + HEAD_Y1)));
@@ -199,13 +198,11 @@ pub fn draw(size: &PairSize) -> Result<Cell> {
     let bus = |cell: &mut Cell, y: i64, x0: i64, x1: i64, w: i64| {
         cell.add(METAL2, Rect::new(x0, y - w / 2, x1, y - w / 2 + w));
     };
-    let (_, up_near, up_far) = gate_bus_y[0];
-    let (_, low_near, low_far) = gate_bus_y[1];
     let nets: [(&str, Vec<i64>, i64); 4] = [
         ("xa", vec![near_drain, -far_drain], left_inner),
         ("xb", vec![far_drain, -near_drain], right_inner),
-        ("inp", vec![up_near, -low_far], left_outer),
-        ("inn", vec![up_far, -low_near], right_outer),
+        ("inp", vec![gate_near, -gate_far], left_outer),
+        ("inn", vec![gate_far, -gate_near], right_outer),
     ];
     let mut columns = Vec::new();
     for (net, ys, column_x) in nets {
