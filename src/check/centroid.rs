@@ -97,7 +97,7 @@ pub fn check(cell: &FlatCell) -> Outcome {
     let activ = cell.on(ACTIV);
     let indexed: Vec<(usize, Rect)> = activ.iter().copied().enumerate().collect();
     let mut uf = UnionFind::new(activ.len());
-    super::nets::join(&mut uf, &indexed, &indexed);
+    super::nets::join(&mut uf, &indexed, &indexed, super::nets::same_layer);
     let mut rows: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
     for (k, gate) in gates.iter().enumerate() {
         let cell_rect = plane.rect(gate.cells[0]);

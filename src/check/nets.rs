@@ -37,8 +37,18 @@ impl UnionFind {
     }
 }
 
-/// Join every pair of touching rectangles between two lists of (index, rect).
-pub fn join(uf: &mut UnionFind, a: &[(usize, Rect)], b: &[(usize, Rect)]) {
+/// Shapes of one layer form one piece where they overlap or only share an edge
+pub fn same_layer(a: &Rect, b: &Rect) -> bool {
+    a.touches(b)
+}
+
+/// A cut joins the layers around it only where they overlap with area
+pub fn across_layers(a: &Rect, b: &Rect) -> bool {
+    a.intersection(b).is_some()
+}
+
+/// Join every pair of rectangles between two lists of (index, rect) that `connects`.
+pub fn join(uf: &mut UnionFind, a: &[(usize, Rect)], b: &[(usize, Rect)], connects: fn(&Rect, &Rect) -> bool) {
     let mut b: Vec<(usize, Rect)> = b.to_vec();
     b.sort_by_key(|(_, r)| r.x0);
     for (ka, ra) in a {
@@ -46,7 +56,7 @@ pub fn join(uf: &mut UnionFind, a: &[(usize, Rect)], b: &[(usize, Rect)]) {
             if rb.x0 > ra.x1 {
                 break;
             }
-            if ra.touches(rb) {
+            if connects(ra, rb) {
                 uf.union(*ka, *kb);
             }
         }
@@ -83,11 +93,12 @@ impl Nets {
         }
 
         let mut uf = UnionFind::new(count);
-        for pair in STACK.windows(2) {
-            join(&mut uf, &rects[&pair[0]], &rects[&pair[0]]);
-            join(&mut uf, &rects[&pair[0]], &rects[&pair[1]]);
+        for layer in STACK {
+            join(&mut uf, &rects[&layer], &rects[&layer], same_layer);
         }
-        join(&mut uf, &rects[&METAL3], &rects[&METAL3]);
+        for pair in STACK.windows(2) {
+            join(&mut uf, &rects[&pair[0]], &rects[&pair[1]], across_layers);
+        }
         let root: Vec<usize> = (0..count).map(|k| uf.find(k)).collect();
 
         let mut nets = Nets { rects, root, names: HashMap::new(), floating: Vec::new() };
@@ -178,6 +189,20 @@ mod tests {
         assert_eq!(nets.names(third), vec!["inn"]);
         assert_eq!(nets.floating.len(), 1);
         assert!(nets.labelled("inn") && !nets.labelled("tail"));
+    }
+
+    #[test]
+    fn a_via_that_only_abuts_its_metal_does_not_join() {
+        let mut cell = FlatCell::default();
+        cell.add(METAL1, Rect::new(0, 0, 1000, 200));
+        cell.add(VIA1, Rect::new(800, 5, 990, 195));
+        cell.add(METAL2, Rect::new(990, 0, 2000, 200));
+        cell.texts.push(text(METAL2, "inn", 1500, 100));
+        let nets = Nets::extract(&cell);
+        assert_ne!(nets.net_at(METAL1, 100, 100), nets.net_at(METAL2, 1500, 100));
+        cell.add(METAL2, Rect::new(790, 0, 990, 200));
+        let nets = Nets::extract(&cell);
+        assert_eq!(nets.net_at(METAL1, 100, 100), nets.net_at(METAL2, 1500, 100));
     }
 
     #[test]
