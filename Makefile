@@ -17,9 +17,9 @@ test: layout
 signoff: layout
 	signoff run signoff/tia.toml
 
-# The planted GDS cases, drawn again from the current cell
+# The planted layout cases in build/cases, to look at; the tests draw their own
 cases: layout
-	klayout -b -r tests/cases/make_cases.py -rd src=build/gds/tia.gds -rd out=tests/cases
+	klayout -b -r tests/cases/make_cases.py -rd src=build/gds/tia.gds -rd out=build/cases
 
 clean:
 	rm -rf build

@@ -1,21 +1,28 @@
 // The layout checks on the drawn cell, on the planted cases and on files that cannot be read.
 
+use std::ffi::OsString;
 use std::fs;
+use std::io::ErrorKind;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
+use std::sync::OnceLock;
 
 use tilesizer::check;
 use tilesizer::layout::tia_input::{self, PairSize};
 use tilesizer::layout::{gds, Cell};
 
-fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
-}
-
 fn scratch(name: &str) -> PathBuf {
     let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("check_cases");
     fs::create_dir_all(&dir).unwrap();
     dir.join(name)
+}
+
+/// A folder of its own under the scratch folder, emptied first
+fn fresh(name: &str) -> PathBuf {
+    let dir = scratch(name);
+    let _ = fs::remove_dir_all(&dir);
+    fs::create_dir_all(&dir).unwrap();
+    dir
 }
 
 fn tilesizer_check(path: &Path) -> Output {
@@ -24,6 +31,133 @@ fn tilesizer_check(path: &Path) -> Output {
 
 fn text(bytes: &[u8]) -> String {
     String::from_utf8_lossy(bytes).into_owned()
+}
+
+/// The default cell as `tilesizer layout tia` draws it
+fn draw_default(dir: &Path) -> PathBuf {
+    let path = dir.join("tia.gds");
+    let output = Command::new(env!("CARGO_BIN_EXE_tilesizer"))
+        .args(["layout", "tia", "--gds"])
+        .arg(&path)
+        .arg("--netlist")
+        .arg(dir.join("tia_input.spice"))
+        .output()
+        .unwrap();
+    assert!(output.status.success(), "tilesizer layout tia: {}", text(&output.stderr));
+    path
+}
+
+/// What runs tests/cases/make_cases.py
+enum Runner {
+    /// A Python with the klayout module, such as $PYTHON_EXE
+    Python(OsString),
+    /// KLayout in batch mode, the program named here
+    Klayout(OsString),
+}
+
+impl Runner {
+    fn from_env() -> Runner {
+        match std::env::var_os("PYTHON_EXE") {
+            Some(python) if !python.is_empty() => Runner::Python(python),
+            _ => Runner::Klayout("klayout".into()),
+        }
+    }
+}
+
+/// Runs the generator on `src` and returns the names of the cases that it wrote into `out`.
+/// Every failure is one line.
+fn plant_cases(runner: &Runner, src: &Path, out: &Path) -> Result<Vec<String>, String> {
+    let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/make_cases.py");
+    let (mut command, who) = match runner {
+        Runner::Python(python) => {
+            let mut command = Command::new(python);
+            command.arg(&script).arg(format!("src={}", src.display())).arg(format!("out={}", out.display()));
+            (command, format!("PYTHON_EXE={}", python.to_string_lossy()))
+        }
+        Runner::Klayout(program) => {
+            let mut command = Command::new(program);
+            command.args(["-b", "-r"]).arg(&script);
+            command.arg("-rd").arg(format!("src={}", src.display())).arg("-rd").arg(format!("out={}", out.display()));
+            (command, format!("{} -b (PYTHON_EXE is not set)", program.to_string_lossy()))
+        }
+    };
+    let output = match command.output() {
+        Ok(output) => output,
+        Err(e) if e.kind() == ErrorKind::NotFound => {
+            return Err(format!("the planted cases need a Python with the klayout module or KLayout, and {who} is not there"))
+        }
+        Err(e) => return Err(format!("{who} cannot be started: {e}")),
+    };
+    if !output.status.success() {
+        // The message of a Python traceback and of KLayout's ERROR line both hold "Error"
+        let stderr = text(&output.stderr);
+        let reason = stderr
+            .lines()
+            .rev()
+            .find(|line| line.contains("Error"))
+            .or_else(|| stderr.lines().rev().find(|line| !line.trim().is_empty()))
+            .unwrap_or("no message");
+        return Err(format!("make_cases.py under {who} ended with {}: {}", output.status, reason.trim()));
+    }
+    let mut names = Vec::new();
+    for line in text(&output.stdout).lines() {
+        let Some(rest) = line.strip_prefix("make_cases: wrote ") else { continue };
+        let path = PathBuf::from(rest.rsplit_once(" (").map_or(rest, |(path, _)| path));
+        if path.parent() != Some(out) || !path.is_file() {
+            return Err(format!("make_cases.py reported {} but wrote no such case in {}", path.display(), out.display()));
+        }
+        names.push(path.file_stem().unwrap().to_string_lossy().into_owned());
+    }
+    Ok(names)
+}
+
+/// A GDS cut at byte `at`, which must fall inside a record and not on a record boundary
+fn cut_inside_record(bytes: &[u8], at: usize) -> Result<Vec<u8>, String> {
+    let mut pos = 0;
+    while pos < at {
+        let Some(header) = bytes.get(pos..pos + 2) else {
+            return Err(format!("the stream ends at byte {pos}, before the cut at {at}"));
+        };
+        let length = u16::from_be_bytes([header[0], header[1]]) as usize;
+        if length < 4 {
+            return Err(format!("a record of {length} bytes at byte {pos}"));
+        }
+        pos += length;
+    }
+    if pos == at {
+        return Err(format!("the cut at byte {at} falls on a record boundary"));
+    }
+    Ok(bytes[..at].to_vec())
+}
+
+/// Byte at which the garbled case is cut
+const GARBLE_AT: usize = 4096;
+
+/// The planted cases and the garbled file, drawn once for every test of this file
+fn cases() -> &'static Path {
+    static CASES: OnceLock<Result<PathBuf, String>> = OnceLock::new();
+    let drawn = CASES.get_or_init(|| {
+        let source = draw_default(&fresh("source"));
+        let out = fresh("cases");
+        let mut written = plant_cases(&Runner::from_env(), &source, &out)?;
+        written.sort();
+        let mut expected: Vec<String> = PLANTED.iter().map(|(name, _, _)| name.to_string()).collect();
+        expected.sort();
+        if written != expected {
+            return Err(format!("make_cases.py wrote {written:?}, the planted cases are {expected:?}"));
+        }
+        let garbled = cut_inside_record(&fs::read(&source).unwrap(), GARBLE_AT)?;
+        fs::write(out.join("garbled.gds"), garbled).unwrap();
+        Ok(out)
+    });
+    match drawn {
+        Ok(out) => out,
+        Err(e) => panic!("{e}"),
+    }
+}
+
+fn case(name: &str) -> PathBuf {
+    cases().join(format!("{name}.gds"))
 }
 
 #[test]
@@ -71,19 +205,21 @@ fn reported_centroid_matches_the_hand_calculation() {
     assert!(detail.contains("B (inn) 16 gates at (8.07, 0) um"), "{detail}");
 }
 
-/// Each planted case: the check that must fail and what it must say
-const CASES: [(&str, &str, &[&str]); 5] = [
-    ("ring_gap.gds", "ring", &["leaks out of the p+ ring", "x 5 nm at"]),
-    ("no_ring.gds", "ring", &["no p+ substrate ring"]),
-    ("centroid_a_left.gds", "centroid", &["A lies 10 nm left of B", "A minus B -10 nm in x"]),
-    ("centroid_b_left.gds", "centroid", &["B lies 10 nm left of A", "A minus B 10 nm in x"]),
-    ("no_dummy.gds", "centroid", &["the row at y", "begins with a gate on", "not a dummy"]),
+/// Each planted case of tests/cases: the check that must fail and what it must say
+const PLANTED: [(&str, &str, &[&str]); 5] = [
+    ("ring_gap", "ring", &["leaks out of the p+ ring", "x 5 nm at"]),
+    ("no_ring", "ring", &["no p+ substrate ring"]),
+    ("centroid_a_left", "centroid", &["A lies 10 nm left of B", "A minus B -10 nm in x"]),
+    ("centroid_b_left", "centroid", &["B lies 10 nm left of A", "A minus B 10 nm in x"]),
+    ("no_dummy", "centroid", &["the row at y", "begins with a gate on", "not a dummy"]),
 ];
 
 #[test]
 fn every_case_fails_its_own_check() {
-    for (name, failing, messages) in CASES {
+    let mut ran = 0;
+    for (name, failing, messages) in PLANTED {
         let report = check::run(&case(name)).unwrap();
+        assert_eq!(report.outcomes.len(), 2, "{name}: {:?}", report.lines());
         for outcome in &report.outcomes {
             if outcome.check == failing {
                 assert!(!outcome.passed, "{name}: {outcome:?}");
@@ -94,26 +230,81 @@ fn every_case_fails_its_own_check() {
                 assert!(outcome.passed, "{name}: {outcome:?}");
             }
         }
+        ran += 1;
     }
+    assert_eq!(ran, 5);
 }
 
 #[test]
 fn command_fails_every_case() {
-    for (name, failing, messages) in CASES {
+    let mut ran = 0;
+    for (name, failing, messages) in PLANTED {
         let output = tilesizer_check(&case(name));
         let stdout = text(&output.stdout);
         assert!(!output.status.success(), "{name}: {stdout}");
         let line = stdout.lines().find(|l| l.starts_with(&format!("{failing}: FAIL "))).unwrap_or_else(|| panic!("{name}: {stdout}"));
-        assert!(line.contains(name) && line.contains(messages[0]), "{line}");
+        assert!(line.contains(&format!("{name}.gds")) && line.contains(messages[0]), "{line}");
         assert!(text(&output.stderr).contains("1 of 2 checks failed"), "{name}");
+        ran += 1;
     }
+    assert_eq!(ran, 5);
+}
+
+/// The patch files in tests/cases and the table above name the same cases
+#[test]
+fn every_patch_has_a_row() {
+    let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases");
+    let mut patches = Vec::new();
+    for entry in fs::read_dir(&folder).unwrap() {
+        let path = entry.unwrap().path();
+        if path.extension().is_some_and(|e| e == "py") && fs::read_to_string(&path).unwrap().starts_with("# Deliberate test bug:") {
+            patches.push(path.file_stem().unwrap().to_string_lossy().into_owned());
+        }
+    }
+    patches.sort();
+    let mut rows: Vec<String> = PLANTED.iter().map(|(name, _, _)| name.to_string()).collect();
+    rows.sort();
+    assert_eq!(patches, rows);
+}
+
+#[test]
+fn generator_that_is_not_there_fails_in_one_line() {
+    let src = scratch("unused.gds");
+    for runner in [Runner::Python(scratch("no_python").into()), Runner::Klayout("no_klayout".into())] {
+        let err = plant_cases(&runner, &src, &fresh("not_drawn")).unwrap_err();
+        assert_eq!(err.lines().count(), 1, "{err}");
+        assert!(err.contains("need a Python with the klayout module or KLayout") && err.contains("is not there"), "{err}");
+    }
+}
+
+/// A source whose ring is open already cannot take the ring_gap patch
+#[test]
+fn generator_that_cannot_plant_fails_in_one_line() {
+    let open_ring = case("ring_gap");
+    let out = fresh("open_ring");
+    let err = plant_cases(&Runner::from_env(), &open_ring, &out).unwrap_err();
+    assert_eq!(err.lines().count(), 1, "{err}");
+    assert!(err.contains("make_cases.py under") && err.contains("expected one closed p+ ring"), "{err}");
+    assert!(!out.join("ring_gap.gds").exists());
+}
+
+#[test]
+fn cut_must_fall_inside_a_record() {
+    // Two records of 6 and 4 bytes
+    let stream = [0, 6, 0, 2, 1, 2, 0, 4, 4, 0];
+    assert_eq!(cut_inside_record(&stream, 3).unwrap(), &stream[..3]);
+    assert_eq!(cut_inside_record(&stream, 7).unwrap(), &stream[..7]);
+    assert!(cut_inside_record(&stream, 6).unwrap_err().contains("on a record boundary"));
+    assert!(cut_inside_record(&stream, 10).unwrap_err().contains("on a record boundary"));
+    assert!(cut_inside_record(&stream, 11).unwrap_err().contains("ends at byte 10"));
+    assert!(cut_inside_record(&[0, 2, 0, 0], 3).unwrap_err().contains("a record of 2 bytes"));
 }
 
 #[test]
 fn garbled_file_cannot_be_checked() {
-    let path = case("garbled.gds");
+    let path = case("garbled");
     let err = format!("{:#}", check::run(&path).unwrap_err());
-    assert!(err.contains("garbled.gds") && err.contains("truncated"), "{err}");
+    assert!(err.contains("garbled.gds") && err.contains("inside a record") && err.contains("truncated"), "{err}");
     let output = tilesizer_check(&path);
     assert!(!output.status.success());
     assert!(output.stdout.is_empty());

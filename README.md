@@ -6,7 +6,7 @@ So far one cell exists, the input pair `tia_input`. It holds M1a and M1b as a co
 
 ## Set-up
 
-You need a Rust toolchain (cargo), `PDK_ROOT` pointing at a folder that holds `ihp-sg13g2`, KLayout, Magic, netgen, ngspice, and the sign-off command `signoff`, which runs the kit's DRC, LVS, extraction and our benches against the specification. Then, from the top of the repository:
+You need a Rust toolchain (cargo), `PDK_ROOT` pointing at a folder that holds `ihp-sg13g2`, KLayout (the tests use `$PYTHON_EXE` with its `klayout` module where that is set, and `klayout -b` otherwise), Magic, netgen, ngspice, and the sign-off command `signoff`, which runs the kit's DRC, LVS, extraction and our benches against the specification. Then, from the top of the repository:
 
 ```
 make signoff    # builds tilesizer, draws the default design and runs signoff on it
@@ -33,5 +33,5 @@ The schematic at `netlist/tia_input.spice` is committed, and signoff holds it eq
 | `src/` | the crate: `units`, `pdk`, `geom`, `layout` (device generators, rings, cells, GDS output), `netlist` and `check` |
 | `netlist/` | committed schematic views |
 | `signoff/` | `tia.toml`, the locked specification `tia.limits.toml`, and `pending` |
-| `tests/` | command and check tests, and the planted GDS cases in `tests/cases/` |
+| `tests/` | command and check tests, and in `tests/cases/` the patches that plant one layout fault each into a copy of the drawn cell when the tests run (no GDS is committed) |
 | `doc/` | the design description, and our table of the design review's findings |

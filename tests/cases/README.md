@@ -1,25 +1,21 @@
 # Planted layout cases
 
-Each GDS here is the default `tia_input` cell of `tilesizer layout tia` with exactly one fault planted by `make_cases.py`, and `tests/check_cases.rs` runs `tilesizer check tia` on every one of them. A case must fail its own check and pass the other one, so that we know each check sees its fault and nothing else. The library name of every file names the generator (`tests/cases/make_cases.py from tilesizer layout tia`).
+Each planted case is the default `tia_input` cell of `tilesizer layout tia` with exactly one fault in it. A case must fail its own check in `tilesizer check tia` and pass the other one, so that we know each check sees its fault and nothing else. No case is committed as GDS. `tests/check_cases.rs` draws the default cell into its scratch folder under `target/` and plants every case into a copy of it each time the tests run.
 
-| file | what it holds | check that must fail |
+Every patch is a Python file here whose first line says that it is a deliberate test bug, what it changes and which check must then fail. It has one function, `plant(layout, cell)`, that edits the cell in KLayout's database.
+
+| patch | what it changes | check that must fail |
 |---|---|---|
-| `ring_gap.gds` | the p+ guard ring (Activ and pSD) cut by a gap of one 5 nm grid step, between two contacts half way up its left side | ring, with a leak through an opening 5 nm high |
-| `no_ring.gds` | the p+ guard ring removed, with its Activ, pSD, Cont and Metal1 | ring, with no p+ substrate ring |
-| `centroid_a_left.gds` | every gate finger of device A (`inp`) moved 10 nm left, one grid step past the 5 nm tolerance | centroid, with A 10 nm left of B |
-| `centroid_b_left.gds` | the same for device B (`inn`) | centroid, with B 10 nm left of A |
-| `no_dummy.gds` | the left dummy gate of the upper row removed | centroid, with the upper row beginning on a gate of A |
-| `garbled.gds` | the first 4096 bytes of the cell's GDS, cut inside a record | neither can run, and the command stops with one line naming the file |
+| `ring_gap.py` | cuts the p+ guard ring (Activ and pSD) by a gap of one 5 nm grid step, between two contacts half way up its left side | ring, with a leak through an opening 5 nm high |
+| `no_ring.py` | removes the p+ guard ring with its Activ, pSD, Cont and Metal1 | ring, with no p+ substrate ring |
+| `centroid_a_left.py` | moves every gate finger of device A (`inp`) 10 nm left, one grid step past the 5 nm tolerance | centroid, with A 10 nm left of B |
+| `centroid_b_left.py` | the same for device B (`inn`) | centroid, with B 10 nm left of A |
+| `no_dummy.py` | removes the left dummy gate of the upper row | centroid, with the upper row beginning on a gate of A |
 
-The generator finds the gates of A and B by the labels of their nets (KLayout's netlist extraction), not by the finger pattern, so it does not share a mistake with the layout code.
+`make_cases.py` runs every patch on a fresh copy of the cell and writes `NAME.gds` into its output folder. `gds_edit.py` holds what the patches share. The patches find the gates of A and B by the labels of their nets (KLayout's netlist extraction), not by the finger pattern, so they do not share a mistake with the layout code. A patch that cannot plant its fault as described (for instance because the p+ ring is not closed to begin with) raises an error and nothing is written for it, and the test fails.
 
-## Drawing the cases again
+The test runs the generator with `$PYTHON_EXE`, which must have the `klayout` module, or with `klayout -b` where `PYTHON_EXE` is not set. If neither can be started, the test fails with one line that says so. It then checks that the generator wrote exactly the five cases of its table, and that the table and the patch files here name the same cases, so a case that is not drawn cannot pass by its absence.
 
-The cases are committed and are only drawn again when the cell changes. From the top of the repository, draw the default cell and run the generator in KLayout:
+The garbled case is made by the test itself. It cuts the drawn file at byte 4096, checks that this falls inside a record, and expects both checks to stop with one line naming the file.
 
-```
-cargo run -- layout tia
-klayout -b -r tests/cases/make_cases.py -rd src=build/gds/tia.gds -rd out=tests/cases
-```
-
-A Python that has the `klayout` module runs the same script with the same arguments, for example `$PYTHON_EXE tests/cases/make_cases.py src=build/gds/tia.gds out=tests/cases`. Both write byte-identical files, because the timestamps are left at zero. The generator stops with an error when a fault cannot be planted as described (for instance when the p+ ring is not closed to begin with), so a case is never written half done.
+To look at the cases in KLayout, `make cases` draws them into `build/cases`.
