@@ -1,5 +1,6 @@
 # Build, test and sign off the tia front end
 CARGO ?= cargo
+PYTHON3 ?= python3
 TILESIZER := target/release/tilesizer
 
 .PHONY: build layout test signoff cases clean
@@ -13,6 +14,7 @@ layout: build
 test: layout
 	$(CARGO) test --release --locked
 	$(TILESIZER) check tia
+	$(PYTHON3) -m docutils --halt=warning doc/design_review.rst /dev/null
 
 signoff: layout
 	signoff run signoff/tia.toml

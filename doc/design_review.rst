@@ -1,0 +1,187 @@
+Design review
+=============
+
+The table holds the findings of the design review of the ``tia`` front end, each with the case that fails, the fix and the test or run that must show it. A fix counts only once the test or run of its row has passed, and until then the row names its keys in ``signoff/pending``.
+
+The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 to L5 limits, errors and mode changes. S1 and S2 are the two cases of the second review. So far only the input pair ``tia_input`` is drawn, and no fix rests on it, so every row is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 20 14
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - shown by
+     - status
+   * - O1
+     - The loop probe has no place in the extracted ``tia``, because sign-off simulates the extracted netlist, in which no inner net can be cut.
+     - high
+     - ``tia_core`` brings the ends of Rf out as ``fbp`` and ``fbn``, ``tia`` joins them to the outputs, and the loop bench drives a Tian probe at each pin in antiphase.
+     - The loop bench on the extracted ``tia_core`` at the six corners, and LVS of ``tia`` for the joins.
+     - not yet, ``tia:spec:phase_margin``
+   * - O2
+     - Sizing the second pole at twice the loop's unity-gain frequency gives 48 to 54 degrees of phase margin against the 55 required, with Q from 1.1 to 1.45.
+     - high
+     - The sizing places ω_o at three times the unity-gain frequency or more, with Q at most 0.7 at every corner and G_m = g_m7.
+     - The stability model check at tt within 5 degrees of the loop bench on the schematic, then the phase margin row at the six corners.
+     - not yet, ``tilesizer:check:stability_model``
+   * - O3
+     - A reference in strong inversion draws 1.6 to 1.7 times the typical supply current at sf_hot, and at ss_cold the pair steers at most about 200 uA into each side against a 300 uA pulse.
+     - high
+     - The reference pair runs in weak inversion (about 1.3 times typical at sf_hot and 0.7 times at ss_cold), and the sizing prints the supply current of every corner.
+     - The supply budget check at the six corners, the supply_current and recovery rows, and schematic recovery runs at tt and ss_cold.
+     - not yet, ``tilesizer:check:supply_budget``, ``tia:spec:supply_current``, ``tia:spec:recovery``
+   * - O4
+     - The drain voltages of M10 (about 2.4 V) and M8 (about 1.1 V) raise K by about 7%, which the factor 1/(1 - XK) of about 3.3 turns into a shift of 17 to 48% in I_D7 over the corners.
+     - high
+     - M10 and M6 are cascoded, the sizing reads X' and K' at the real drain voltages, and a design with X'K' above 0.8 at any corner is refused.
+     - The thesis-equation test (X' and K' within 5% of the predicted ones) and the operating-point check (15%).
+     - not yet, ``tilesizer:check:thesis_equations``, ``tilesizer:check:operating_points``
+   * - O5
+     - The common-mode phase margin row measured a loop gain of about 0.03 with no crossing, so its failed measure could void the run that carries the binding phase margin.
+     - low
+     - The row is dropped from the specification, the tran bench shows the ringing of the current loop, and the sizing report gives the loop's gain peak.
+     - The tran waveform at tt in the datasheet and the gain peak in the sizing report.
+     - not yet, ``tia:spec:recovery``, ``tilesizer:review:loop_gain_peak``
+   * - B1
+     - At sf_hot (3.6 V, 85 C, low resistance) the supply current reaches 1.53 to 1.6 mA against the limit of 1.6 mA.
+     - high
+     - As O3, with a tt budget of at most 1.15 mA and mirror devices that are long or cascoded.
+     - The supply budget check and the supply_current row at sf_hot.
+     - not yet, ``tilesizer:check:supply_budget``, ``tia:spec:supply_current``
+   * - B2
+     - A difference δ of 5% of 300 uA between the tail half-current and M3 raises I_D7 = (I_B + δ)/(1 - XK) by about 40%.
+     - high
+     - M3 is biased from a scaled replica of the tail at the same drain voltage, and the sizing solves the quiescent KCL with δ, X' and K'.
+     - The thesis-equation test (δ within 2% of I_TAIL/2) and the operating-point check.
+     - not yet, ``tilesizer:check:thesis_equations``, ``tilesizer:check:operating_points``
+   * - B3
+     - Thesis equations 2.1 and 5.16 print the R1² term with the wrong sign, which overstates A by about 25% at G_m R1 of about 10.
+     - medium
+     - The model codes the form derived from the two nodal equations, with +R1².
+     - A unit test against equation 2.3 at its own numbers, and an ngspice ``.ac`` run of the internal stage within 5%.
+     - not yet, ``tilesizer:check:thesis_equations``
+   * - B4
+     - The start-up bench at a fixed small step would take 12 to 36 minutes alone, so CI may not finish on 2 cores.
+     - medium
+     - The start-up bench limits its step to tramp/200 during the ramp, against a budget of 60 minutes on 2 cores and a hard limit of 120.
+     - The wall time of a whole signoff run, recorded with the first whole run and with every run that adds a bench.
+     - not yet, ``tilesizer:review:ci_time``
+   * - L1
+     - With the start-up device removed, the zero-state bench on the extracted netlist can still report a started reference, because ``.ic`` with ``uic`` leaves the other pieces of the PMOS gate line at 0 V.
+     - high
+     - The fault is planted in the generator, the benches set ``.ic`` on both gate lines without ``uic``, and the current is read across R_s.
+     - The start-up fault entry prints ``startup_zero.iref_ratio`` below 0.95, and a healthy zero-state run starts below 1% of its final current.
+     - not yet, ``tilesizer:fault:startup_removed``, ``tia:spec:startup_zero_state``
+   * - L2
+     - With the pole at the gates of M8 and M10 at 20 MHz, the current loop settles in 27 to 53 ns after a 300 uA pulse, so the outputs need about 60 ns to come within 10% against 40 ns.
+     - medium
+     - The sizing places that pole at 60 MHz or more and bounds X'K' by 0.8 at every corner.
+     - The schematic tran runs at the six corners, then the recovery row after extraction.
+     - not yet, ``tia:spec:recovery``
+   * - L3
+     - M10 widened after the guard leaves saturation at about 2.3 times its quiescent current, which may give only 1.35 to 1.45 mA at tt and so go uncaught.
+     - medium
+     - The fault patches the netlist and layout writers after the guard for an X'K' of about 1.3, and the dc bench reads the supply at the end of a short ``.tran`` after a supply ramp.
+     - The fault entry prints ``dc.idd_ma`` at the six corners, above 1.6 mA where the hand prediction says, and any other corner is listed as a miss.
+     - not yet, ``tilesizer:fault:xk_runaway``
+   * - L4
+     - The request's form I_B/(1 - XK) fails a healthy design, because 2% errors in M5 and M3 put I_D7 20 to 25% high.
+     - medium
+     - The measured X', K' and δ are compared with the sizing's predictions, and the request's form is tested on a fixture with an ideal I_B and δ forced to zero.
+     - A healthy tt run passes the comparison, and the fixture with M10 2% wide fails it.
+     - not yet, ``tilesizer:check:thesis_equations``
+   * - L5
+     - ``--rf 5M`` is read as 5 milliohm, ``--cpd 5kohm`` as 5 kF if trailing letters are ignored, and ``--x -0.1 --k -7`` passes a product-only guard with XK = 0.7 and gives negative widths.
+     - medium
+     - Only the quantity's own unit may follow the scale, a bare ``M``, X or K at or below zero and X of 1 or more are refused, and Rf, C_PD and I_B have stated ranges.
+     - Command cases for ``--rf 5M``, ``--cpd 5kohm``, ``--x -0.1 --k -7`` and ``--x 0.1 --k 10``, each exiting non-zero with a clear message.
+     - not yet, ``tilesizer:review:bad_requests``
+   * - S1
+     - A mismatch sample raises I_D7 from 173 to 242 uA per half, so the supply current at sf_hot goes from 1.52 to 1.67 mA against the limit of 1.6 mA.
+     - high
+     - The sizing applies its X'K' and supply guards at 3-sigma values of X', K' and δ rather than nominal ones.
+     - A project check of the supply current over mismatch samples at sf_hot, held to 1.6 mA.
+     - not yet, ``tilesizer:review:mismatch_supply``
+   * - S2
+     - A load of 0.5 pF on each output with the sizing unchanged drops the phase margin from 64 to 46 degrees, with Q from 0.70 to 1.08.
+     - high
+     - The ports table states a maximum load of 0.5 pF per output, the sizing places the second pole with it, and every amplifier bench connects it.
+     - The loop bench with the load and without it, and the phase margin row at the six corners.
+     - not yet, ``tilesizer:review:output_load``
+
+L5 is partly in place. The ``units`` unit tests already refuse ``5M`` as a resistance and ``5kohm`` as a capacitance, but the command cases need ``tilesizer size``.
+
+Second review
+-------------
+
+The two cases of the second review concern parts that are not built yet, so each stands as a rule that the part must follow once it is built. The hand calculations below back their rows.
+
+Mismatch in the current loop (S1)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Only the offset row of the specification draws mismatch samples, and the sizing works with nominal X', K' and δ. M5 is one device for both halves and the loop error is alike in both, so a sample can raise I_D7 in both halves together. Both outputs then move by the same amount and the offset does not show it, while the supply current can pass 1.6 mA.
+
+We use the sizing's KCL, I_D7 = (I_B + δ)/(1 - X'K'), at sf_hot for a design that the sizing accepts at 1.52 mA, with I_B = 52 uA and I_TAIL/2 = 390 uA. In the sample M5 is 3% above its replica (δ = 11.7 uA), and X' is 5% high (0.100 to 0.105, with K' = 7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - quantity, per half
+     - nominal
+     - sample
+   * - I_B + δ
+     - 52 uA
+     - 63.7 uA
+   * - X'K'
+     - 0.700
+     - 0.735
+   * - I_D7
+     - 173 uA
+     - 240 uA
+   * - M10 current (X'K' I_D7)
+     - 121 uA
+     - 177 uA
+   * - M8 current (X' I_D7)
+     - 17 uA
+     - 25 uA
+   * - extra over nominal from M5, M10 and M8
+     -
+     - 12 + 55 + 8 = 75 uA
+
+With δ rounded to 12 uA, I_D7 = 64/0.265 = 242 uA. Both halves add about 150 uA, so the supply current goes from 1.52 mA to 1.67 mA. At the largest X'K' that the sizing accepts, 0.8, an error of 25% gives a loop gain of 1.0 and no finite operating point.
+
+Output load (S2)
+~~~~~~~~~~~~~~~~
+
+The block will be reused on several chips, and the output capacitance sets the second pole of the internal stage. We use equation 2.4 of "Wide Dynamic Range, Low Power Dissipation Optical Preamplifier for Wireless Infrared and LAN Communications" (section 2.1) with M7 as the drive transistor, which gives ω_o = sqrt(g_m7/(C_x C_out R1)) and Q = 1/(ω_o R1 C_f). With g_m7 = 1.5 mS, R1 = 5.3 kOhm, C_x = 1.25 pF and C_out = 0.36 pF, a C_f of 0.34 pF gives Q = 0.7 without load, and C_x and C_f are held fixed as the load grows. The loop is A/(1 + s/ω_d) times the second-order term, with A = 16 and ω_d = 2π × 2.8 MHz for a crossover near 45 MHz. The right-half-plane zero of equation 2.3, at about 614 MHz, is left out and would cost about 4 degrees more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 14 22
+
+   * - load per output
+     - C_out
+     - f_o
+     - Q
+     - phase margin
+   * - none
+     - 0.36 pF
+     - 126 MHz
+     - 0.70
+     - 64 degrees
+   * - 0.5 pF, sizing unchanged
+     - 0.86 pF
+     - 82 MHz
+     - 1.08
+     - 46 degrees
+   * - 1 pF
+     - 1.36 pF
+     - 65 MHz
+     - 1.36
+     - 8 degrees
+
+The case's own figures do not all reproduce. Its capacitances give 126 MHz, not 135 MHz, and with 1 pF added Q rises to 1.36, not to about 1. Either way the margin ends far below the 55 degrees required. Note that C_f for Q = 0.7 comes out close to C_out, while equation 2.4 assumes it much smaller, so these figures are a guide only. The 0.5 pF row shows that connecting the load in the benches is not enough on its own, and the sizing must place the second pole with the load included.

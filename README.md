@@ -6,11 +6,11 @@ So far one cell exists, the input pair `tia_input`. It holds M1a and M1b as a co
 
 ## Set-up
 
-You need a Rust toolchain (cargo), `PDK_ROOT` pointing at a folder that holds `ihp-sg13g2`, KLayout (the tests use `$PYTHON_EXE` with its `klayout` module where that is set, and `klayout -b` otherwise), Magic, netgen, ngspice, and the sign-off command `signoff`, which runs the kit's DRC, LVS, extraction and our benches against the specification. Then, from the top of the repository:
+You need a Rust toolchain (cargo), `PDK_ROOT` pointing at a folder that holds `ihp-sg13g2`, KLayout (the tests use `$PYTHON_EXE` with its `klayout` module where that is set, and `klayout -b` otherwise), Python 3 with docutils, Magic, netgen, ngspice, and the sign-off command `signoff`, which runs the kit's DRC, LVS, extraction and our benches against the specification. Then, from the top of the repository:
 
 ```
 make signoff    # builds tilesizer, draws the default design and runs signoff on it
-make test       # builds tilesizer and runs the tests and our own layout checks
+make test       # builds tilesizer, runs the tests and our own layout checks, and reads doc/design_review.rst
 ```
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, and that is where the project stands until every cell and bench is built.
@@ -34,4 +34,4 @@ The schematic at `netlist/tia_input.spice` is committed, and signoff holds it eq
 | `netlist/` | committed schematic views |
 | `signoff/` | `tia.toml`, the locked specification `tia.limits.toml`, and `pending` |
 | `tests/` | command and check tests, and in `tests/cases/` the patches that plant one layout fault each into a copy of the drawn cell when the tests run (no GDS is committed) |
-| `doc/` | the design description, and our table of the design review's findings |
+| `doc/` | the design description `tia.md`, and `design_review.rst`, the table of the design review's findings with the status of each |

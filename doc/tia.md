@@ -1,6 +1,6 @@
 # tia front end
 
-`tia` is a photodiode preamplifier for a wide range of input currents on ihp-sg13g2. It is the fully differential transimpedance amplifier with output-stage dynamic biasing from the thesis "Wide Dynamic Range, Low Power Dissipation Optical Preamplifier for Wireless Infrared and LAN Communications" (section 5.3), together with the beta-multiplier reference that biases it. Every device is a thick-oxide sg13_hv_nmos or sg13_hv_pmos for the 3.0 to 3.6 V supply. The photodiode sits across the two inputs (thesis section 1.2.1), and each output moves by Rf times the photocurrent for a large loop gain. The specification is kept in `signoff/tia.limits.toml`. This datasheet is in progress, and no row of the specification has been measured yet, because no bench exists.
+`tia` is a photodiode preamplifier for a wide range of input currents on ihp-sg13g2. It is the fully differential transimpedance amplifier with output-stage dynamic biasing from the thesis "Wide Dynamic Range, Low Power Dissipation Optical Preamplifier for Wireless Infrared and LAN Communications" (section 5.3), together with the beta-multiplier reference that biases it. Every device is a thick-oxide sg13_hv_nmos or sg13_hv_pmos for the 3.0 to 3.6 V supply. The photodiode sits across the two inputs (thesis section 1.2.1), and each output moves by Rf times the photocurrent for a large loop gain. The specification is kept in `signoff/tia.limits.toml`. This datasheet is in progress, and no row of the specification has been measured yet, because no bench exists. The findings of the design review and their status are kept in `doc/design_review.rst`.
 
 ## The circuit
 
