@@ -133,7 +133,8 @@ fn cut_inside_record(bytes: &[u8], at: usize) -> Result<Vec<u8>, String> {
 /// Byte at which the garbled case is cut
 const GARBLE_AT: usize = 4096;
 
-/// The planted cases and the garbled file, drawn once for every test of this file
+/// The planted cases and the garbled file, drawn once for every test of this file. The
+/// generator must write exactly the cases of PLANTED, so a case that is not drawn fails here.
 fn cases() -> &'static Path {
     static CASES: OnceLock<Result<PathBuf, String>> = OnceLock::new();
     let drawn = CASES.get_or_init(|| {
@@ -216,7 +217,6 @@ const PLANTED: [(&str, &str, &[&str]); 5] = [
 
 #[test]
 fn every_case_fails_its_own_check() {
-    let mut ran = 0;
     for (name, failing, messages) in PLANTED {
         let report = check::run(&case(name)).unwrap();
         assert_eq!(report.outcomes.len(), 2, "{name}: {:?}", report.lines());
@@ -230,14 +230,11 @@ fn every_case_fails_its_own_check() {
                 assert!(outcome.passed, "{name}: {outcome:?}");
             }
         }
-        ran += 1;
     }
-    assert_eq!(ran, 5);
 }
 
 #[test]
 fn command_fails_every_case() {
-    let mut ran = 0;
     for (name, failing, messages) in PLANTED {
         let output = tilesizer_check(&case(name));
         let stdout = text(&output.stdout);
@@ -245,26 +242,7 @@ fn command_fails_every_case() {
         let line = stdout.lines().find(|l| l.starts_with(&format!("{failing}: FAIL "))).unwrap_or_else(|| panic!("{name}: {stdout}"));
         assert!(line.contains(&format!("{name}.gds")) && line.contains(messages[0]), "{line}");
         assert!(text(&output.stderr).contains("1 of 2 checks failed"), "{name}");
-        ran += 1;
     }
-    assert_eq!(ran, 5);
-}
-
-/// The patch files in tests/cases and the table above name the same cases
-#[test]
-fn every_patch_has_a_row() {
-    let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases");
-    let mut patches = Vec::new();
-    for entry in fs::read_dir(&folder).unwrap() {
-        let path = entry.unwrap().path();
-        if path.extension().is_some_and(|e| e == "py") && fs::read_to_string(&path).unwrap().starts_with("# Deliberate test bug:") {
-            patches.push(path.file_stem().unwrap().to_string_lossy().into_owned());
-        }
-    }
-    patches.sort();
-    let mut rows: Vec<String> = PLANTED.iter().map(|(name, _, _)| name.to_string()).collect();
-    rows.sort();
-    assert_eq!(patches, rows);
 }
 
 #[test]

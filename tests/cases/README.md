@@ -14,7 +14,7 @@ Every patch is a Python file here whose first line says that it is a deliberate 
 
 `make_cases.py` runs every patch on a fresh copy of the cell and writes `NAME.gds` into its output folder. `gds_edit.py` holds what the patches share. The patches find the gates of A and B by the labels of their nets (KLayout's netlist extraction), not by the finger pattern, so they do not share a mistake with the layout code. A patch that cannot plant its fault as described (for instance because the p+ ring is not closed to begin with) raises an error and nothing is written for it, and the test fails.
 
-The test runs the generator with `$PYTHON_EXE`, which must have the `klayout` module, or with `klayout -b` where `PYTHON_EXE` is not set. If neither can be started, the test fails with one line that says so. It then checks that the generator wrote exactly the five cases of its table, and that the table and the patch files here name the same cases, so a case that is not drawn cannot pass by its absence.
+The test runs the generator with `$PYTHON_EXE`, which must have the `klayout` module, or with `klayout -b` where `PYTHON_EXE` is not set. If neither can be started, the test fails with one line that says so. It then checks that the generator wrote exactly the five cases of its table, so a case that is not drawn, or a patch without a row in the table, fails the test.
 
 The garbled case is made by the test itself. It cuts the drawn file at byte 4096, checks that this falls inside a record, and expects both checks to stop with one line naming the file.
 
