@@ -2,8 +2,10 @@
 CARGO ?= cargo
 PYTHON3 ?= python3
 TILESIZER := target/release/tilesizer
+# The sources that shape the characterisation tables; a change to one sweeps again
+LUT_SOURCES := src/spice.rs src/pdk.rs src/lut/mod.rs src/lut/sweep.rs src/lut/table.rs
 
-.PHONY: build layout test signoff cases clean
+.PHONY: build layout lut test signoff cases clean
 
 build:
 	$(CARGO) build --release --locked
@@ -11,9 +13,16 @@ build:
 layout: build
 	$(TILESIZER) layout tia
 
-test: layout
+# The gm/ID tables of both hv devices at the six corners, on all cores
+lut: build/lut/manifest.json
+
+build/lut/manifest.json: $(LUT_SOURCES) | build
+	$(TILESIZER) charac --pdk ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos
+
+test: layout lut
 	$(CARGO) test --release --locked
 	$(TILESIZER) check tia
+	$(TILESIZER) check lut
 	$(PYTHON3) -m docutils --halt=warning doc/design_review.rst /dev/null
 
 signoff: layout

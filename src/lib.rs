@@ -3,6 +3,8 @@
 pub mod check;
 pub mod geom;
 pub mod layout;
+pub mod lut;
 pub mod netlist;
 pub mod pdk;
+pub mod spice;
 pub mod units;

@@ -75,6 +75,74 @@ pub const TGO_ENCLOSES_ACTIV: i64 = 270; // TGO.a
 pub const HV_PMOS: &str = "sg13_hv_pmos";
 pub const HV_NMOS: &str = "sg13_hv_nmos";
 
+/// A MOS device of the kit as the characterisation sweeps it.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Mos {
+    pub name: &'static str,
+    pub pmos: bool,
+    /// Shortest channel that the model covers, in nanometres
+    pub l_min: i64,
+}
+
+pub const MOS: [Mos; 2] = [
+    Mos { name: HV_NMOS, pmos: false, l_min: 450 },
+    Mos { name: HV_PMOS, pmos: true, l_min: HV_PMOS_L_MIN },
+];
+
+/// Longest channel that the hv models cover, in nanometres.
+pub const MOS_L_MAX: i64 = 10_000;
+
+pub fn mos(name: &str) -> Result<Mos> {
+    match MOS.iter().find(|device| device.name == name) {
+        Some(device) => Ok(*device),
+        None => {
+            let known: Vec<&str> = MOS.iter().map(|device| device.name).collect();
+            bail!("unknown device '{name}' for {KIT}; known devices are {}", known.join(", "))
+        }
+    }
+}
+
+/// A corner of the specification: the MOS section of cornerMOShv.lib and the temperature.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Corner {
+    pub name: &'static str,
+    pub process: &'static str,
+    pub temp: f64,
+}
+
+impl Corner {
+    pub fn mos_section(&self) -> String {
+        format!("mos_{}", self.process)
+    }
+}
+
+pub const MOS_CORNER_LIB: &str = "cornerMOShv.lib";
+
+pub const CORNERS: [Corner; 6] = [
+    Corner { name: "tt", process: "tt", temp: 27.0 },
+    Corner { name: "ss_hot", process: "ss", temp: 85.0 },
+    Corner { name: "ss_cold", process: "ss", temp: -40.0 },
+    Corner { name: "ff_cold", process: "ff", temp: -40.0 },
+    Corner { name: "sf_hot", process: "sf", temp: 85.0 },
+    Corner { name: "fs_cold", process: "fs", temp: -40.0 },
+];
+
+pub fn corner(name: &str) -> Result<Corner> {
+    match CORNERS.iter().find(|corner| corner.name == name) {
+        Some(corner) => Ok(*corner),
+        None => {
+            let known: Vec<&str> = CORNERS.iter().map(|corner| corner.name).collect();
+            bail!("unknown corner '{name}'; the corners are {}", known.join(", "))
+        }
+    }
+}
+
+/// Thermal voltage kT/q at a temperature in degrees Celsius.
+pub fn thermal_voltage(temp: f64) -> f64 {
+    const K_OVER_Q: f64 = 1.380649e-23 / 1.602176634e-19;
+    K_OVER_Q * (temp + 273.15)
+}
+
 /// The kit's folder, from PDK_ROOT.
 pub fn kit_root() -> Result<PathBuf> {
     let root = match env::var_os("PDK_ROOT") {
@@ -110,6 +178,36 @@ mod tests {
         assert!(require_kit(KIT).is_ok());
         let err = require_kit("nokit").unwrap_err().to_string();
         assert!(err.contains("nokit"), "{err}");
+    }
+
+    #[test]
+    fn devices_and_corners_by_name() {
+        assert!(mos(HV_NMOS).unwrap().l_min == 450 && !mos(HV_NMOS).unwrap().pmos);
+        assert!(mos(HV_PMOS).unwrap().pmos);
+        let err = mos("sg13_lv_nmos").unwrap_err().to_string();
+        assert!(err.contains("sg13_lv_nmos") && err.contains(HV_PMOS), "{err}");
+        assert_eq!(corner("sf_hot").unwrap().mos_section(), "mos_sf");
+        assert!(corner("tt_hot").unwrap_err().to_string().contains("tt_hot"));
+    }
+
+    #[test]
+    fn thermal_voltage_at_room_and_hot() {
+        assert!((thermal_voltage(27.0) - 0.025865).abs() < 1e-6);
+        assert!((thermal_voltage(85.0) - 0.030863).abs() < 1e-6);
+    }
+
+    // The corners must stay those of the locked specification
+    #[test]
+    fn corners_are_the_specification_corners() {
+        let path = concat!(env!("CARGO_MANIFEST_DIR"), "/signoff/tia.limits.toml");
+        let spec: toml::Table = std::fs::read_to_string(path).unwrap().parse().unwrap();
+        let listed = spec["corner"].as_array().expect("the specification lists corners");
+        assert_eq!(listed.len(), CORNERS.len());
+        for (entry, corner) in listed.iter().zip(CORNERS) {
+            assert_eq!(entry["name"].as_str(), Some(corner.name));
+            assert_eq!(entry["process"].as_str(), Some(corner.process));
+            assert_eq!(entry["temp"].as_integer().map(|t| t as f64), Some(corner.temp), "{}", corner.name);
+        }
     }
 
     #[test]

@@ -19,3 +19,15 @@ The test runs the generator with `$PYTHON_EXE`, which must have the `klayout` mo
 The garbled case is made by the test itself. It cuts the drawn file at byte 4096, checks that this falls inside a record, and expects both checks to stop with one line naming the file.
 
 To look at the cases in KLayout, `make cases` draws them into `build/cases`.
+
+# Characterisation cases
+
+`lut/` is a small table fixture, written by `tilesizer charac` on a reduced grid (both hv devices at tt, L of 1 and 2 um, V_SB of 0 and 0.6 V, V_GS in 0.1 V steps and V_DS in 0.5 V steps), so that lookups can be tested without a full sweep. Its manifest says `"reduced": true` and holds the command that wrote it:
+
+```
+tilesizer charac --pdk ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --corners tt --l 1u,2u --vsb 0,0.6 --vgs-step 0.1 --vds-step 0.5 --out tests/cases/lut
+```
+
+`tests/charac.rs` runs that command again in its scratch folder and fails if any of the three files differs by a byte, so a change to the sweep or the format must rewrite the fixture with this command. The same tests load copies of the fixture with a garbled row, a cut table, a missing table and a missing manifest, and expect each to fail.
+
+`ngspice/garbled_wrdata.sh` is a deliberate test stand-in for ngspice, chosen with `NGSPICE`. It answers `-v` as ngspice does and, for a deck, writes a `wrdata` file with the right header and a first row holding `4.3e-14x`. `tilesizer charac` must then stop with one line that names the deck, the file and the line, and leave no table and no manifest.
