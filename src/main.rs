@@ -9,6 +9,9 @@ use tilesizer::lut::{self, sweep, Axis, Grid};
 use tilesizer::units::{self, Length, Quantity};
 use tilesizer::{check, netlist, pdk};
 
+/// The least voltage step of a reduced grid
+const MIN_STEP: f64 = 0.01;
+
 #[derive(Parser)]
 #[command(name = "tilesizer", version, about = "Sizing and layout of photodiode preamplifiers on IHP SG13G2")]
 struct Cli {
@@ -133,8 +136,8 @@ fn run(cli: Cli) -> Result<()> {
             let reduced = l.is_some() || vsb.is_some() || vgs_step.is_some() || vds_step.is_some();
             let lengths = l.map(|text| values(&text, "--l", Quantity::Length)).transpose()?;
             let vsb = vsb.map(|text| values(&text, "--vsb", Quantity::Voltage)).transpose()?;
-            let vgs_step = vgs_step.map(|text| units::parse(&text, Quantity::Voltage)).transpose()?;
-            let vds_step = vds_step.map(|text| units::parse(&text, Quantity::Voltage)).transpose()?;
+            let vgs_step = vgs_step.map(|text| step(&text, "--vgs-step")).transpose()?;
+            let vds_step = vds_step.map(|text| step(&text, "--vds-step")).transpose()?;
             let mut grids = Vec::new();
             for device in &devices {
                 let mut grid = Grid::default_for(device);
@@ -193,6 +196,15 @@ fn list<'a>(text: &'a str, flag: &str) -> Result<Vec<&'a str>> {
         bail!("{flag} names {twice} twice");
     }
     Ok(items)
+}
+
+/// A voltage step of a reduced grid. Below 10 mV a table would not fit in memory.
+fn step(text: &str, flag: &str) -> Result<f64> {
+    let step = units::parse(text, Quantity::Voltage)?;
+    if !(step >= MIN_STEP) {
+        bail!("{flag} {text} is below the least step of {} mV", MIN_STEP * 1e3);
+    }
+    Ok(step)
 }
 
 /// Rising values of one quantity, separated by commas

@@ -69,13 +69,18 @@ fn fake_ngspice() -> PathBuf {
 
 #[test]
 fn bad_requests_fail_with_one_line_and_write_nothing() {
-    let cases: [(&str, &[&str], &str); 6] = [
+    let cases: [(&str, &[&str], &str); 11] = [
         ("nokit", &["--pdk", "nokit", "--dev", DEVICES], "unknown kit 'nokit'"),
         ("nodevice", &["--pdk", "ihp-sg13g2", "--dev", "sg13_hv_nmos,nomos"], "unknown device 'nomos'"),
         ("empty", &["--pdk", "ihp-sg13g2", "--dev", ""], "--dev names nothing"),
         ("empty_item", &["--pdk", "ihp-sg13g2", "--dev", "sg13_hv_nmos,"], "holds an empty item"),
         ("corner", &["--pdk", "ihp-sg13g2", "--dev", DEVICES, "--corners", "tt,nocorner"], "nocorner"),
         ("jobs", &["--pdk", "ihp-sg13g2", "--dev", DEVICES, "--jobs", "0"], "--jobs must be 1 or more"),
+        ("short", &["--pdk", "ihp-sg13g2", "--dev", DEVICES, "--l", "0.42u"], "--l 0.42u lies outside 0.45 to 10u, the range of sg13_hv_nmos"),
+        ("falling", &["--pdk", "ihp-sg13g2", "--dev", DEVICES, "--vsb", "0.6,0.3"], "must rise from left to right"),
+        ("vsb", &["--pdk", "ihp-sg13g2", "--dev", DEVICES, "--vsb", "0,3.7"], "--vsb 3.7 lies outside 0 to 3.6 V"),
+        ("fine_step", &["--pdk", "ihp-sg13g2", "--dev", DEVICES, "--vgs-step", "9m"], "--vgs-step 9m is below the least step of 10 mV"),
+        ("zero_step", &["--pdk", "ihp-sg13g2", "--dev", DEVICES, "--vds-step", "0"], "--vds-step 0 is below the least step of 10 mV"),
     ];
     for (name, args, says) in cases {
         let dir = scratch(&format!("refused_{name}"));
