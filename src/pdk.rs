@@ -45,6 +45,7 @@ pub const ACT_SPACE: i64 = 210; // Act.b
 pub const GAT_SPACE: i64 = 180; // Gat.b
 pub const GAT_ENDCAP: i64 = 180; // Gat.c
 pub const GAT_TO_ACTIV: i64 = 70; // Gat.d
+pub const HV_NMOS_L_MIN: i64 = 450; // Gat.a3
 pub const HV_PMOS_L_MIN: i64 = 400; // Gat.a4
 
 // Cont
@@ -85,7 +86,7 @@ pub struct Mos {
 }
 
 pub const MOS: [Mos; 2] = [
-    Mos { name: HV_NMOS, pmos: false, l_min: 450 },
+    Mos { name: HV_NMOS, pmos: false, l_min: HV_NMOS_L_MIN },
     Mos { name: HV_PMOS, pmos: true, l_min: HV_PMOS_L_MIN },
 ];
 

@@ -39,7 +39,7 @@ impl PairSize {
         if !(300..=20_000).contains(&self.w) {
             bail!("--w must lie between 0.3u and 20u, not {}u", crate::geom::um(self.w));
         }
-        if !(pdk::HV_PMOS_L_MIN..=10_000).contains(&self.l) {
+        if !(pdk::HV_PMOS_L_MIN..=pdk::MOS_L_MAX).contains(&self.l) {
             bail!("--l must lie between 0.4u and 10u for {}, not {}u", pdk::HV_PMOS, crate::geom::um(self.l));
         }
         if self.w % pdk::GRID != 0 || self.l % pdk::GRID != 0 {
