@@ -5,7 +5,7 @@ TILESIZER := target/release/tilesizer
 # The sources that shape the characterisation tables; a change to one sweeps again
 LUT_SOURCES := src/spice.rs src/pdk.rs src/lut/mod.rs src/lut/sweep.rs src/lut/table.rs
 
-.PHONY: build layout lut test signoff cases clean
+.PHONY: build layout lut size test signoff cases clean
 
 build:
 	$(CARGO) build --release --locked
@@ -19,13 +19,18 @@ lut: build/lut/manifest.json
 build/lut/manifest.json: $(LUT_SOURCES) | build
 	$(TILESIZER) charac --pdk ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos
 
-test: layout lut
+# The default design from the tables: build/tia.spice, build/tia/design.json and report.md
+size: lut
+	$(TILESIZER) size tia --rf 5k --cpd 5p --ib 40u --x 0.1 --k 7
+
+test: layout lut size
 	$(CARGO) test --release --locked
 	$(TILESIZER) check tia
 	$(TILESIZER) check lut
+	$(TILESIZER) check op
 	$(PYTHON3) -m docutils --halt=warning doc/design_review.rst /dev/null
 
-signoff: layout
+signoff: layout size
 	signoff run signoff/tia.toml
 
 # The planted layout cases in build/cases, to look at; the tests draw their own

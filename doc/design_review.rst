@@ -3,7 +3,7 @@ Design review
 
 The table holds the findings of the design review of the ``tia`` front end, each with the case that fails, the fix and the test or run that must show it. A fix counts only once the test or run of its row has passed, and until then the row names its keys in ``signoff/pending``.
 
-The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 to L5 limits, errors and mode changes. S1 and S2 are the two cases of the second review. So far only the input pair ``tia_input`` is drawn, and no fix rests on it, so every row is still open.
+The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 to L5 limits, errors and mode changes. S1 and S2 are the two cases of the second review. The amplifier and its reference are sized (``tilesizer size tia``, with the netlist at ``netlist/tia.spice``), but only the input pair ``tia_input`` is drawn and no bench exists yet. The rows whose test is the operating-point check, the model's unit tests or the command cases are shown. Where only the sizing's part of a fix is in place, the status says so, and the row stays open until its bench has run.
 
 .. list-table::
    :header-rows: 1
@@ -26,25 +26,25 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - high
      - The sizing places ω_o at three times the unity-gain frequency or more, with Q at most 0.7 at every corner and G_m = g_m7.
      - The stability model check at tt within 5 degrees of the loop bench on the schematic, then the phase margin row at the six corners.
-     - not yet, ``tilesizer:check:stability_model``
+     - not yet, ``tilesizer:check:stability_model``. The sizing's part is in place: ``build/tia/report.md`` gives ω_o/ω_t of 3.03 to 3.37 and Q of 0.67 to 0.69 at the six corners.
    * - O3
      - A reference in strong inversion draws 1.6 to 1.7 times the typical supply current at sf_hot, and at ss_cold the pair steers at most about 200 uA into each side against a 300 uA pulse.
      - high
      - The reference pair runs in weak inversion (about 1.3 times typical at sf_hot and 0.7 times at ss_cold), and the sizing prints the supply current of every corner.
      - The supply budget check at the six corners, the supply_current and recovery rows, and schematic recovery runs at tt and ss_cold.
-     - not yet, ``tilesizer:check:supply_budget``, ``tia:spec:supply_current``, ``tia:spec:recovery``
+     - not yet, ``tilesizer:check:supply_budget``, ``tia:spec:supply_current``, ``tia:spec:recovery``. The sizing's part is in place: the reference pair runs at g_m/I_D of about 20 and 25, and the report gives the supply current of every corner.
    * - O4
      - The drain voltages of M10 (about 2.4 V) and M8 (about 1.1 V) raise K by about 7%, which the factor 1/(1 - XK) of about 3.3 turns into a shift of 17 to 48% in I_D7 over the corners.
      - high
      - M10 and M6 are cascoded, the sizing reads X' and K' at the real drain voltages, and a design with X'K' above 0.8 at any corner is refused.
      - The thesis-equation test (X' and K' within 5% of the predicted ones) and the operating-point check (15%).
-     - not yet, ``tilesizer:check:thesis_equations``, ``tilesizer:check:operating_points``
+     - shown at tt by ``tilesizer check op`` in ``make test``: X' 0.1003 against 0.1002 predicted, K' 7.0013 against 6.9992, and every compared device within 15% in I_D and g_m (the largest error is g_m of M11b, +11.9%).
    * - O5
      - The common-mode phase margin row measured a loop gain of about 0.03 with no crossing, so its failed measure could void the run that carries the binding phase margin.
      - low
      - The row is dropped from the specification, the tran bench shows the ringing of the current loop, and the sizing report gives the loop's gain peak.
      - The tran waveform at tt in the datasheet and the gain peak in the sizing report.
-     - not yet, ``tia:spec:recovery``, ``tilesizer:review:loop_gain_peak``
+     - not yet, ``tia:spec:recovery``. The gain peak is in the sizing report (0.702 at the lowest frequency at tt, since all four poles of the current loop are real).
    * - B1
      - At sf_hot (3.6 V, 85 C, low resistance) the supply current reaches 1.53 to 1.6 mA against the limit of 1.6 mA.
      - high
@@ -56,13 +56,13 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - high
      - M3 is biased from a scaled replica of the tail at the same drain voltage, and the sizing solves the quiescent KCL with δ, X' and K'.
      - The thesis-equation test (δ within 2% of I_TAIL/2) and the operating-point check.
-     - not yet, ``tilesizer:check:thesis_equations``, ``tilesizer:check:operating_points``
+     - shown at tt by ``tilesizer check op``: δ is -0.39 uA against -0.06 uA predicted, within 2% of I_TAIL/2 (6.1 uA).
    * - B3
      - Thesis equations 2.1 and 5.16 print the R1² term with the wrong sign, which overstates A by about 25% at G_m R1 of about 10.
      - medium
      - The model codes the form derived from the two nodal equations, with +R1².
      - A unit test against equation 2.3 at its own numbers, and an ngspice ``.ac`` run of the internal stage within 5%.
-     - not yet, ``tilesizer:check:thesis_equations``
+     - shown by the unit tests ``derived_gain_matches_2_3_at_dc`` and ``printed_form_reads_higher`` in ``src/model.rs``, and by ``tests/gain.rs``, whose ``.ac`` of ``tia_core`` with open feedback pins at tt gives 12.03 against 11.97 predicted (+0.5%).
    * - B4
      - The start-up bench at a fixed small step would take 12 to 36 minutes alone, so CI may not finish on 2 cores.
      - medium
@@ -80,7 +80,7 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - medium
      - The sizing places that pole at 60 MHz or more and bounds X'K' by 0.8 at every corner.
      - The schematic tran runs at the six corners, then the recovery row after extraction.
-     - not yet, ``tia:spec:recovery``
+     - not yet, ``tia:spec:recovery``. The sizing's part is in place: the pole lies at 277 to 333 MHz and X'K' at 3 sigma at 0.749 to 0.776 over the corners.
    * - L3
      - M10 widened after the guard leaves saturation at about 2.3 times its quiescent current, which may give only 1.35 to 1.45 mA at tt and so go uncaught.
      - medium
@@ -92,27 +92,27 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - medium
      - The measured X', K' and δ are compared with the sizing's predictions, and the request's form is tested on a fixture with an ideal I_B and δ forced to zero.
      - A healthy tt run passes the comparison, and the fixture with M10 2% wide fails it.
-     - not yet, ``tilesizer:check:thesis_equations``
+     - not yet, ``tilesizer:check:thesis_equations``. The healthy tt run passes the comparison in ``tilesizer check op``, and the fixture with an ideal I_B is not built.
    * - L5
      - ``--rf 5M`` is read as 5 milliohm, ``--cpd 5kohm`` as 5 kF if trailing letters are ignored, and ``--x -0.1 --k -7`` passes a product-only guard with XK = 0.7 and gives negative widths.
      - medium
      - Only the quantity's own unit may follow the scale, a bare ``M``, X or K at or below zero and X of 1 or more are refused, and Rf, C_PD and I_B have stated ranges.
      - Command cases for ``--rf 5M``, ``--cpd 5kohm``, ``--x -0.1 --k -7`` and ``--x 0.1 --k 10``, each exiting non-zero with a clear message.
-     - not yet, ``tilesizer:review:bad_requests``
+     - shown by ``tests/size.rs``, which runs every request in ``tests/cases/size`` and holds each to one line on stderr, a non-zero exit and no file written.
    * - S1
      - A mismatch sample raises I_D7 from 173 to 242 uA per half, so the supply current at sf_hot goes from 1.52 to 1.67 mA against the limit of 1.6 mA.
      - high
      - The sizing applies its X'K' and supply guards at 3-sigma values of X', K' and δ rather than nominal ones.
      - A project check of the supply current over mismatch samples at sf_hot, held to 1.6 mA.
-     - not yet, ``tilesizer:review:mismatch_supply``
+     - not yet, ``tilesizer:review:mismatch_supply``. The sizing's part is in place: both guards are applied at 3 sigma (the supply at 3 sigma is 1.45 mA at sf_hot).
    * - S2
      - A load of 0.5 pF on each output with the sizing unchanged drops the phase margin from 64 to 46 degrees, with Q from 0.70 to 1.08.
      - high
      - The ports table states a maximum load of 0.5 pF per output, the sizing places the second pole with it, and every amplifier bench connects it.
      - The loop bench with the load and without it, and the phase margin row at the six corners.
-     - not yet, ``tilesizer:review:output_load``
+     - not yet, ``tilesizer:review:output_load``. The sizing's part is in place: it places the second pole with 0.5 pF on each output.
 
-L5 is partly in place. The ``units`` unit tests already refuse ``5M`` as a resistance and ``5kohm`` as a capacitance, but the command cases need ``tilesizer size``.
+The figures in the status column come from ``make test`` on the default request, with the tables of ``make lut``.
 
 Second review
 -------------

@@ -6,8 +6,8 @@ use clap::{Parser, Subcommand, ValueEnum};
 
 use tilesizer::layout::{self, tia_input::PairSize};
 use tilesizer::lut::{self, sweep, Axis, Grid};
-use tilesizer::units::{self, Length, Quantity};
-use tilesizer::{check, netlist, pdk};
+use tilesizer::units::{self, Capacitance, Current, Length, Quantity, Resistance};
+use tilesizer::{check, netlist, pdk, size};
 
 /// The least voltage step of a reduced grid
 const MIN_STEP: f64 = 0.01;
@@ -28,6 +28,7 @@ enum Design {
 enum Checked {
     Tia,
     Lut,
+    Op,
 }
 
 #[derive(Subcommand)]
@@ -60,24 +61,55 @@ enum Command {
         #[arg(long, allow_hyphen_values = true)]
         vds_step: Option<String>,
     },
+    /// Size the amplifier and its reference from the tables, and write the netlist, the
+    /// design file and the report
+    Size {
+        design: Design,
+        /// Transimpedance of each output that the trim aims at
+        #[arg(long, default_value = "5k", allow_hyphen_values = true)]
+        rf: Resistance,
+        /// Photodiode capacitance, across the two inputs
+        #[arg(long, default_value = "5p", allow_hyphen_values = true)]
+        cpd: Capacitance,
+        /// Fixed bias current of each output
+        #[arg(long, default_value = "40u", allow_hyphen_values = true)]
+        ib: Current,
+        /// Ratio of the sensing copy M9 to M7
+        #[arg(long, default_value = "0.1", allow_hyphen_values = true, value_parser = ratio)]
+        x: f64,
+        /// Ratio of M10 to the sensing diode M8
+        #[arg(long, default_value = "7", allow_hyphen_values = true, value_parser = ratio)]
+        k: f64,
+        /// Folder of the tables
+        #[arg(long, default_value = "build/lut")]
+        lut: PathBuf,
+        /// Folder that receives tia.spice and tia/
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+        /// Search threads; the number of cores by default
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
     /// Draw the layout and write the schematic of the same sizes
     Layout {
         design: Design,
-        /// Fingers of each input device, a multiple of 4
-        #[arg(long, default_value_t = 16, allow_hyphen_values = true)]
+        /// Fingers of each input device, a multiple of 4; the default is the pair that
+        /// `tilesizer size tia` gives the default request
+        #[arg(long, default_value_t = 24, allow_hyphen_values = true)]
         fingers: u32,
         /// Width of one finger
-        #[arg(long, default_value = "5u", allow_hyphen_values = true)]
+        #[arg(long, default_value = "9.44u", allow_hyphen_values = true)]
         w: Length,
         /// Channel length
-        #[arg(long, default_value = "0.5u", allow_hyphen_values = true)]
+        #[arg(long, default_value = "0.6u", allow_hyphen_values = true)]
         l: Length,
         #[arg(long, default_value = "build/gds/tia.gds")]
         gds: PathBuf,
         #[arg(long, default_value = "build/netlist/tia_input.spice")]
         netlist: PathBuf,
     },
-    /// Check the written layout (guard ring and common centroid), or the tables against ngspice
+    /// Check the written layout (guard ring and common centroid), the tables against
+    /// ngspice, or the sized netlist's operating points against the design
     Check {
         what: Checked,
         #[arg(long, default_value = "build/gds/tia.gds")]
@@ -85,6 +117,11 @@ enum Command {
         /// Folder of the tables, for `check lut`
         #[arg(long, default_value = "build/lut")]
         dir: PathBuf,
+        /// Netlist and design file, for `check op`
+        #[arg(long, default_value = "build/tia.spice")]
+        netlist: PathBuf,
+        #[arg(long, default_value = "build/tia/design.json")]
+        design: PathBuf,
     },
 }
 
@@ -106,10 +143,69 @@ fn run(cli: Cli) -> Result<()> {
             );
             Ok(())
         }
-        Command::Check { what, gds, dir } => {
+        Command::Check { what: Checked::Op, netlist, design, .. } => {
+            // the deck and log go beside the design file
+            let folder = design.parent().unwrap_or(std::path::Path::new(".")).join("op");
+            let verdict = check::op::run(&netlist, &design, &folder)?;
+            for line in verdict.lines() {
+                println!("{line}");
+            }
+            if !verdict.passed() {
+                bail!("{} devices off by more than {:.0}% and {} conducting that should be off, in {}", verdict.deviations.len(), check::op::TOLERANCE * 100.0, verdict.conducting.len(), netlist.display());
+            }
+            Ok(())
+        }
+        Command::Size { design: Design::Tia, rf, cpd, ib, x, k, lut: dir, out, jobs } => {
+            let started = std::time::Instant::now();
+            let request = size::Request { rf, cpd, ib, x, k };
+            request.check()?;
+            let jobs = match jobs {
+                Some(0) => bail!("--jobs must be 1 or more"),
+                Some(n) => n,
+                None => std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
+            };
+            let tables = size::Tables::load(&dir)?;
+            let design = size::size(&request, &tables, &size::evaluate::Targets::default(), jobs)?;
+            let source = format!("Rf {rf}, C_PD {cpd}, I_B {ib}, X {x}, K {k}");
+            let netlist_path = out.join("tia.spice");
+            let folder = out.join("tia");
+            let design_path = folder.join("design.json");
+            let report_path = folder.join("report.md");
+            let tables_text = dir.display().to_string();
+            netlist::write(&netlist_path, &netlist::tia(&design.circuit, &source))?;
+            netlist::write(&design_path, &size::report::design_json(&design, &source, &tables_text))?;
+            netlist::write(&report_path, &size::report::report_md(&design, &source, &tables_text))?;
+            println!("corner    supply   at 3σ    X'K'   at 3σ  trim  Z_T      phase    bandwidth  M8/M10 pole");
+            for f in &design.corners {
+                println!(
+                    "{:<8} {:>6.3} mA {:>5.3} mA {:>6.3} {:>6.3} {:>4}  {:>5.0} ohm {:>5.1} deg {:>5.1} MHz {:>7.1} MHz",
+                    f.corner,
+                    f.solution.supply * 1e3,
+                    f.supply_guard * 1e3,
+                    f.solution.xk(),
+                    f.xk_guard,
+                    f.trim_code,
+                    f.transimpedance,
+                    f.phase_margin,
+                    f.bandwidth / 1e6,
+                    f.gate_pole / 1e6
+                );
+            }
+            println!(
+                "tilesizer: wrote {}, {} and {} ({} candidates at 6 corners, {:.2} s)",
+                netlist_path.display(),
+                design_path.display(),
+                report_path.display(),
+                design.candidates,
+                started.elapsed().as_secs_f64()
+            );
+            Ok(())
+        }
+        Command::Check { what, gds, dir, .. } => {
             let (report, file) = match what {
                 Checked::Tia => (check::run(&gds)?, gds),
                 Checked::Lut => (lut::verify::run(&dir)?, dir),
+                Checked::Op => unreachable!("matched above"),
             };
             for line in report.lines() {
                 println!("{line}");
@@ -180,6 +276,11 @@ fn run(cli: Cli) -> Result<()> {
             Ok(())
         }
     }
+}
+
+/// A current ratio, a plain number
+fn ratio(text: &str) -> Result<f64, String> {
+    text.trim().parse::<f64>().map_err(|_| format!("'{text}' is not a ratio; write a plain number such as 0.1"))
 }
 
 /// A list separated by commas, which must name at least one item and no empty one.

@@ -10,8 +10,17 @@ use anyhow::{Context, Result};
 use crate::geom::um;
 use crate::layout::tia_input::{PairSize, CELL, PORTS};
 use crate::pdk;
+use crate::size::circuit::{Cell, Circuit, Geometry, Mosfet};
 
 pub fn tia_input(size: &PairSize) -> String {
+    let mut text = String::new();
+    writeln!(text, "* {CELL}: PMOS input pair of the tia, written by tilesizer layout tia").unwrap();
+    writeln!(text, "* {} fingers of {}u by {}u for each device, dummies not drawn here", size.fingers, um(size.w), um(size.l)).unwrap();
+    text + &tia_input_subcircuit(size)
+}
+
+/// The subcircuit alone, as both `tilesizer layout tia` and `tilesizer size tia` write it
+pub fn tia_input_subcircuit(size: &PairSize) -> String {
     let total = size.w * size.fingers as i64;
     let device = |drain: &str, gate: &str| {
         format!(
@@ -23,12 +32,76 @@ pub fn tia_input(size: &PairSize) -> String {
         )
     };
     let mut text = String::new();
-    writeln!(text, "* {CELL}: PMOS input pair of the tia, written by tilesizer layout tia").unwrap();
-    writeln!(text, "* {} fingers of {}u by {}u for each device, dummies not drawn here", size.fingers, um(size.w), um(size.l)).unwrap();
     writeln!(text, ".subckt {CELL} {}", PORTS.join(" ")).unwrap();
     writeln!(text, "XM1a {}", device("xa", "inp")).unwrap();
     writeln!(text, "XM1b {}", device("xb", "inn")).unwrap();
     writeln!(text, ".ends {CELL}").unwrap();
+    text
+}
+
+pub const IREF_PORTS: [&str; 6] = ["vdd", "vss", "gp", "vcp", "gn3", "vb11"];
+pub const CORE_PORTS: [&str; 15] = ["vdd", "vss", "inp", "inn", "outp", "outn", "fbp", "fbn", "trim0", "trim1", "trim2", "gp", "vcp", "gn3", "vb11"];
+pub const TIA_PORTS: [&str; 9] = ["vdd", "vss", "inp", "inn", "outp", "outn", "trim0", "trim1", "trim2"];
+
+/// The input pair as `tilesizer layout tia` draws it
+pub fn pair_size(geometry: &Geometry) -> PairSize {
+    PairSize { fingers: geometry.fingers, w: (geometry.finger_width * 1e9).round() as i64, l: (geometry.l * 1e9).round() as i64 }
+}
+
+fn microns(value: f64) -> String {
+    um((value * 1e9).round() as i64)
+}
+
+fn mos_line(device: &Mosfet) -> String {
+    let g = &device.geometry;
+    format!(
+        "X{} {} {} {} {} {} w={}u l={}u ng={} m=1",
+        device.name,
+        device.drain,
+        device.gate,
+        device.source,
+        device.bulk,
+        device.model,
+        microns(g.width()),
+        microns(g.l),
+        g.fingers
+    )
+}
+
+/// The schematic of `iref`, `tia_input`, `tia_core` and `tia`, from a sized design
+pub fn tia(circuit: &Circuit, command: &str) -> String {
+    let devices = circuit.devices();
+    let resistors = circuit.resistors();
+    let capacitors = circuit.capacitors();
+    let mut text = String::new();
+    writeln!(text, "* tia: fully differential TIA with output-stage dynamic biasing, and its reference").unwrap();
+    writeln!(text, "* written by tilesizer size tia for {command}; rewrite it rather than edit it").unwrap();
+    for (cell, ports) in [(Cell::Iref, &IREF_PORTS[..]), (Cell::TiaInput, &PORTS[..]), (Cell::TiaCore, &CORE_PORTS[..])] {
+        writeln!(text).unwrap();
+        if cell == Cell::TiaInput {
+            text += &tia_input_subcircuit(&pair_size(&circuit.input));
+            continue;
+        }
+        writeln!(text, ".subckt {} {}", cell.name(), ports.join(" ")).unwrap();
+        if cell == Cell::TiaCore {
+            writeln!(text, "Xinput inp inn xa xb tail vss {CELL}").unwrap();
+        }
+        for device in devices.iter().filter(|d| d.cell == cell) {
+            writeln!(text, "{}", mos_line(device)).unwrap();
+        }
+        for resistor in resistors.iter().filter(|r| r.cell == cell) {
+            writeln!(text, "X{} {} {} vss {} w={}u l={}u", resistor.name, resistor.plus, resistor.minus, pdk::RPPD, microns(resistor.w), microns(resistor.l)).unwrap();
+        }
+        for capacitor in capacitors.iter().filter(|c| c.cell == cell) {
+            writeln!(text, "X{} {} {} cap_cmim w={}u l={}u", capacitor.name, capacitor.plus, capacitor.minus, microns(capacitor.w), microns(capacitor.l)).unwrap();
+        }
+        writeln!(text, ".ends {}", cell.name()).unwrap();
+    }
+    writeln!(text).unwrap();
+    writeln!(text, ".subckt tia {}", TIA_PORTS.join(" ")).unwrap();
+    writeln!(text, "Xcore vdd vss inp inn outp outn outp outn trim0 trim1 trim2 gp vcp gn3 vb11 tia_core").unwrap();
+    writeln!(text, "Xiref {} iref", IREF_PORTS.join(" ")).unwrap();
+    writeln!(text, ".ends tia").unwrap();
     text
 }
 

@@ -103,29 +103,54 @@ pub fn mos(name: &str) -> Result<Mos> {
     }
 }
 
-/// A corner of the specification: the MOS section of cornerMOShv.lib and the temperature.
+/// A corner of the specification: the MOS section of cornerMOShv.lib, the supply, the
+/// temperature and the sections of cornerRES.lib and cornerCAP.lib.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Corner {
     pub name: &'static str,
     pub process: &'static str,
+    pub vdd: f64,
     pub temp: f64,
+    pub res: &'static str,
+    pub cap: &'static str,
 }
 
 impl Corner {
     pub fn mos_section(&self) -> String {
         format!("mos_{}", self.process)
     }
+
+    pub fn res_section(&self) -> String {
+        format!("res_{}", self.res)
+    }
+
+    pub fn cap_section(&self) -> String {
+        format!("cap_{}", self.cap)
+    }
+
+    /// The .lib and .temp lines of a deck at this corner
+    pub fn deck_lines(&self) -> String {
+        format!(
+            ".lib {MOS_CORNER_LIB} {}\n.lib {RES_CORNER_LIB} {}\n.lib {CAP_CORNER_LIB} {}\n.temp {}\n",
+            self.mos_section(),
+            self.res_section(),
+            self.cap_section(),
+            self.temp
+        )
+    }
 }
 
 pub const MOS_CORNER_LIB: &str = "cornerMOShv.lib";
+pub const RES_CORNER_LIB: &str = "cornerRES.lib";
+pub const CAP_CORNER_LIB: &str = "cornerCAP.lib";
 
 pub const CORNERS: [Corner; 6] = [
-    Corner { name: "tt", process: "tt", temp: 27.0 },
-    Corner { name: "ss_hot", process: "ss", temp: 85.0 },
-    Corner { name: "ss_cold", process: "ss", temp: -40.0 },
-    Corner { name: "ff_cold", process: "ff", temp: -40.0 },
-    Corner { name: "sf_hot", process: "sf", temp: 85.0 },
-    Corner { name: "fs_cold", process: "fs", temp: -40.0 },
+    Corner { name: "tt", process: "tt", vdd: 3.3, temp: 27.0, res: "typ", cap: "typ" },
+    Corner { name: "ss_hot", process: "ss", vdd: 3.0, temp: 85.0, res: "wcs", cap: "wcs" },
+    Corner { name: "ss_cold", process: "ss", vdd: 3.0, temp: -40.0, res: "wcs", cap: "wcs" },
+    Corner { name: "ff_cold", process: "ff", vdd: 3.6, temp: -40.0, res: "bcs", cap: "bcs" },
+    Corner { name: "sf_hot", process: "sf", vdd: 3.6, temp: 85.0, res: "bcs", cap: "bcs" },
+    Corner { name: "fs_cold", process: "fs", vdd: 3.0, temp: -40.0, res: "wcs", cap: "wcs" },
 ];
 
 pub fn corner(name: &str) -> Result<Corner> {
@@ -208,6 +233,9 @@ mod tests {
             assert_eq!(entry["name"].as_str(), Some(corner.name));
             assert_eq!(entry["process"].as_str(), Some(corner.process));
             assert_eq!(entry["temp"].as_integer().map(|t| t as f64), Some(corner.temp), "{}", corner.name);
+            assert_eq!(entry["vdd"].as_float(), Some(corner.vdd), "{}", corner.name);
+            assert_eq!(entry["res"].as_str(), Some(corner.res), "{}", corner.name);
+            assert_eq!(entry["cap"].as_str(), Some(corner.cap), "{}", corner.name);
         }
     }
 
@@ -215,5 +243,271 @@ mod tests {
     fn grid_snaps_down() {
         assert_eq!(on_grid(1003), 1000);
         assert_eq!(on_grid(-3), -5);
+    }
+}
+
+// rppd, the salicide-blocked p+ poly resistor
+pub const RPPD: &str = "rppd";
+pub const RPPD_W_MIN: i64 = 500; // Rppd.a
+pub const RPPD_L_MIN: i64 = 500; // Rppd.e, rppd_minL of the PCell
+
+// rsh_rppd of cornerRES.lib, in ohm per square
+const RPPD_SHEETS: [(&str, f64); 3] = [("typ", 260.0), ("bcs", 234.0), ("wcs", 286.0)];
+
+// Subckt rppd of resistors_mod.lib, in metres
+const RPPD_SUBCKT_WIDTH_OFFSET: f64 = 0.006e-6; // weff = w + 0.006e-6
+const RPPD_HEAD_LENGTH: f64 = 0.86e-6; // lhead
+const RPPD_HEAD_RESISTIVITY: f64 = 35e-6; // rzspec in ohm m, rc = rzspec/w
+
+// Model res_rppd of resistors_mod.lib
+const RPPD_MODEL_WIDTH_OFFSET: f64 = 0.006e-6; // xw = 0.006 um
+const RPPD_TC1: f64 = 170e-6; // tc1
+const RPPD_TC2: f64 = 0.4e-6; // tc2
+const RPPD_HEAD_TC1: f64 = -950e-6; // tc1rc
+const RPPD_AREA_CAPACITANCE: f64 = 90e-18; // ca = cax, F/um^2
+const RPPD_PERIMETER_CAPACITANCE: f64 = 25e-18; // cp = cpx, F/um
+
+/// Reference temperature of r3_cmc in degrees Celsius. This is the model's own tnom
+/// default, and ngspice's `.option tnom` does not reach the OSDI model.
+pub const R3_CMC_TNOM: f64 = 27.0;
+
+pub fn rppd_sheet(res: &str) -> Result<f64> {
+    match RPPD_SHEETS.iter().find(|(section, _)| *section == res) {
+        Some((_, sheet)) => Ok(*sheet),
+        None => {
+            let known: Vec<&str> = RPPD_SHEETS.iter().map(|(section, _)| *section).collect();
+            bail!("unknown resistor section '{res}' of {RES_CORNER_LIB}; the sections are {}", known.join(", "))
+        }
+    }
+}
+
+// Lengths in metres against rules in nanometres, with room for rounding
+fn below_rule(metres: f64, rule: i64) -> bool {
+    metres.is_nan() || metres * 1e9 < rule as f64 - 1e-6
+}
+
+fn require_rppd_width(w: f64) -> Result<()> {
+    if below_rule(w, RPPD_W_MIN) {
+        bail!("{RPPD} width {:.3} um is below the minimum of {} um (Rppd.a)", w * 1e6, crate::geom::um(RPPD_W_MIN));
+    }
+    Ok(())
+}
+
+/// The subckt widens the drawn width by 0.006 um and the model's xw widens it once more, so
+/// the body is 0.012 um wider than drawn. The heads take the drawn width.
+fn rppd_body_width(w: f64) -> f64 {
+    w + RPPD_SUBCKT_WIDTH_OFFSET + RPPD_MODEL_WIDTH_OFFSET
+}
+
+fn rppd_body_factor(temp: f64) -> f64 {
+    let delta = temp - R3_CMC_TNOM;
+    1.0 + delta * (RPPD_TC1 + delta * RPPD_TC2)
+}
+
+fn rppd_heads(w: f64, temp: f64) -> f64 {
+    2.0 * RPPD_HEAD_RESISTIVITY / w * (1.0 + (temp - R3_CMC_TNOM) * RPPD_HEAD_TC1)
+}
+
+/// DC resistance in ohms between the two terminals of one straight rppd (b = 0) of drawn
+/// width `w` and length `l` in metres, at a section of cornerRES.lib and a temperature in
+/// degrees Celsius, for a small voltage. At zero bias the depletion term of r3_cmc divides
+/// out, and self-heating is off in the subckt (sw_et = 0).
+pub fn rppd_resistance(w: f64, l: f64, res: &str, temp: f64) -> Result<f64> {
+    let sheet = rppd_sheet(res)?;
+    require_rppd_width(w)?;
+    if below_rule(l, RPPD_L_MIN) {
+        bail!("{RPPD} length {:.3} um is below the minimum of {} um (Rppd.e)", l * 1e6, crate::geom::um(RPPD_L_MIN));
+    }
+    Ok(sheet * l / rppd_body_width(w) * rppd_body_factor(temp) + rppd_heads(w, temp))
+}
+
+/// Drawn length in metres of a straight rppd of width `w` that has the resistance `r`.
+pub fn rppd_length(r: f64, w: f64, res: &str, temp: f64) -> Result<f64> {
+    let sheet = rppd_sheet(res)?;
+    require_rppd_width(w)?;
+    if !(r > 0.0 && r.is_finite()) {
+        bail!("{RPPD} resistance {r} ohm is not a positive value");
+    }
+    let l = (r - rppd_heads(w, temp)) * rppd_body_width(w) / (sheet * rppd_body_factor(temp));
+    if below_rule(l, RPPD_L_MIN) {
+        bail!(
+            "{RPPD} of {r} ohm at w = {:.3} um needs a length of {:.3} um, below the minimum of {} um (Rppd.e)",
+            w * 1e6,
+            l * 1e6,
+            crate::geom::um(RPPD_L_MIN)
+        );
+    }
+    Ok(l)
+}
+
+/// Capacitance in farads from the body of a straight rppd to bn, from ca and cp of the model
+/// at postsim = 0. Each of the two partitions holds half of the area (l + lhead) w and the
+/// whole perimeter l + lhead + w. An estimate only.
+pub fn rppd_capacitance(w: f64, l: f64) -> f64 {
+    let (width, length) = (w * 1e6, (l + RPPD_HEAD_LENGTH) * 1e6);
+    RPPD_AREA_CAPACITANCE * length * width + 2.0 * RPPD_PERIMETER_CAPACITANCE * (length + width)
+}
+
+/// Local mismatch of a MOS device, as coefficients over the root of the gate area.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Mismatch {
+    /// Threshold voltage, in V um
+    pub vth: f64,
+    /// Relative current factor, in um
+    pub beta: f64,
+}
+
+// delvto_mm and factuo_mm of sg13g2_moshv_mismatch.lib
+pub const HV_NMOS_MISMATCH: Mismatch = Mismatch { vth: 0.007, beta: 0.005 };
+pub const HV_PMOS_MISMATCH: Mismatch = Mismatch { vth: 0.0045, beta: 0.004 };
+
+/// The kit draws delvto and factuo as agauss(0, coefficient/sqrt(m l w 1e12), 1), and
+/// ngspice's agauss divides its second argument by the third, so the coefficient over the
+/// root of the area in um^2 is one standard deviation.
+pub fn mismatch(device: &str) -> Result<Mismatch> {
+    Ok(if mos(device)?.pmos { HV_PMOS_MISMATCH } else { HV_NMOS_MISMATCH })
+}
+
+/// Relative standard deviation of the drain current of one device of whole width `w` (over
+/// all fingers) and length `l` in metres, biased at `gm_id` in 1/V.
+pub fn current_sigma(device: &str, w: f64, l: f64, gm_id: f64) -> Result<f64> {
+    let coefficients = mismatch(device)?;
+    if !(w > 0.0 && l > 0.0) {
+        bail!("{device} needs a positive width and length, not w = {w} and l = {l}");
+    }
+    let root_area = (w * l * 1e12).sqrt();
+    let vth = coefficients.vth / root_area;
+    let beta = coefficients.beta / root_area;
+    Ok((gm_id * vth).hypot(beta))
+}
+
+/// Relative standard deviation of the ratio of the currents of two independent devices.
+pub fn ratio_sigma(a: f64, b: f64) -> f64 {
+    a.hypot(b)
+}
+
+#[cfg(test)]
+mod resistor_and_mismatch_tests {
+    use super::*;
+
+    #[test]
+    fn rppd_sheets_by_section() {
+        assert_eq!(rppd_sheet("typ").unwrap(), 260.0);
+        assert_eq!(rppd_sheet("bcs").unwrap(), 234.0);
+        assert_eq!(rppd_sheet("wcs").unwrap(), 286.0);
+        let err = rppd_sheet("nokit").unwrap_err().to_string();
+        assert!(err.contains("'nokit'") && err.contains("typ, bcs, wcs"), "{err}");
+        assert!(rppd_resistance(1e-6, 20e-6, "nokit", 27.0).unwrap_err().to_string().contains("nokit"));
+    }
+
+    // 260 * 20 / (1 + 0.006 + 0.006) + 2 * 35 / 1 = 5138.340 + 70 = 5208.340 ohm
+    #[test]
+    fn rppd_resistance_by_hand() {
+        let r = rppd_resistance(1e-6, 20e-6, "typ", 27.0).unwrap();
+        assert!((r - 5208.340).abs() < 1e-3, "{r}");
+    }
+
+    #[test]
+    fn rppd_length_inverts_resistance() {
+        for (w, l, res, temp) in [(1e-6, 20e-6, "typ", 27.0), (0.5e-6, 0.5e-6, "bcs", 85.0), (2e-6, 150e-6, "wcs", -40.0)] {
+            let r = rppd_resistance(w, l, res, temp).unwrap();
+            let back = rppd_length(r, w, res, temp).unwrap();
+            assert!((back / l - 1.0).abs() < 1e-12, "{l} came back as {back}");
+        }
+    }
+
+    #[test]
+    fn rppd_below_minimum_is_refused() {
+        let err = rppd_length(100.0, 1e-6, "typ", 27.0).unwrap_err().to_string();
+        assert!(err.contains("below the minimum of 0.5 um (Rppd.e)"), "{err}");
+        assert!(rppd_length(0.0, 1e-6, "typ", 27.0).unwrap_err().to_string().contains("not a positive value"));
+        assert!(rppd_length(-5e3, 1e-6, "typ", 27.0).is_err());
+        assert!(rppd_resistance(1e-6, 0.4e-6, "typ", 27.0).unwrap_err().to_string().contains("Rppd.e"));
+        assert!(rppd_resistance(0.4e-6, 20e-6, "typ", 27.0).unwrap_err().to_string().contains("Rppd.a"));
+    }
+
+    // 90e-18 * 20.86 * 1 + 2 * 25e-18 * (20.86 + 1) = 2.9704 fF
+    #[test]
+    fn rppd_capacitance_by_hand() {
+        assert!((rppd_capacitance(1e-6, 20e-6) - 2.9704e-15).abs() < 1e-20);
+    }
+
+    // W L = 4 um^2: sqrt((10 * 0.007 / 2)^2 + (0.005 / 2)^2) = sqrt(0.035^2 + 0.0025^2) = 0.0350892
+    #[test]
+    fn current_sigma_by_hand() {
+        let sigma = current_sigma(HV_NMOS, 4e-6, 1e-6, 10.0).unwrap();
+        assert!((sigma - 0.0350892).abs() < 1e-7, "{sigma}");
+        assert_eq!(mismatch(HV_PMOS).unwrap(), HV_PMOS_MISMATCH);
+        assert!(mismatch("nokit").unwrap_err().to_string().contains("nokit"));
+        assert!(current_sigma(HV_NMOS, 0.0, 1e-6, 10.0).is_err());
+    }
+
+    #[test]
+    fn ratio_sigma_either_order() {
+        assert!((ratio_sigma(0.03, 0.04) - 0.05).abs() < 1e-15);
+        assert!((ratio_sigma(0.04, 0.03) - 0.05).abs() < 1e-15);
+    }
+}
+
+/// Drain junction parameters of the hv devices' JUNCAP2 model (sg13g2_moshv_parm.lib at
+/// its typical multipliers): bottom, STI-edge and gate-edge capacitance at zero bias, their
+/// built-in voltages and grading exponents
+struct Junction {
+    bottom: (f64, f64, f64),
+    sti: (f64, f64, f64),
+    gate: (f64, f64, f64),
+}
+
+const HV_NMOS_JUNCTION: Junction = Junction {
+    bottom: (0.85856e-3, 0.74373, 0.27424),
+    sti: (2.4557e-11, 1.597, 0.16571),
+    gate: (1.3846e-11, 0.6629, 0.1451),
+};
+
+const HV_PMOS_JUNCTION: Junction = Junction {
+    bottom: (0.8095e-3, 0.72606, 0.33078),
+    sti: (4.2583e-11, 0.69819, 0.22409),
+    gate: (3.1e-11, 1.199, 0.4474),
+};
+
+/// Diffusion lengths of the hv subcircuits: an end diffusion and a shared one
+const HV_Z1: f64 = 0.34e-6;
+const HV_Z2: f64 = 0.38e-6;
+
+/// Drain-bulk junction capacitance of an hv device of whole width `w` in `fingers`
+/// fingers, at a reverse bias `v`, with the drain area and perimeter that the kit's
+/// subcircuit gives a schematic device. An estimate for the sizing's pole positions.
+pub fn drain_junction(pmos: bool, w: f64, fingers: u32, v: f64) -> f64 {
+    let junction = if pmos { &HV_PMOS_JUNCTION } else { &HV_NMOS_JUNCTION };
+    let ng = fingers.max(1) as f64;
+    let finger = w / ng;
+    let (area, perimeter) = if fingers % 2 == 1 {
+        let shared = (ng - 1.0) / 2.0;
+        (finger * (HV_Z1 + shared * HV_Z2), 2.0 * (finger * (shared + 1.0) + HV_Z1 + shared * HV_Z2))
+    } else {
+        (finger * HV_Z2 / 2.0 * ng, (finger + HV_Z2) * ng)
+    };
+    let graded = |(c, vbi, p): (f64, f64, f64), size: f64| c * size * (1.0 + v.max(0.0) / vbi).powf(-p);
+    graded(junction.bottom, area) + graded(junction.sti, perimeter) + graded(junction.gate, w)
+}
+
+#[cfg(test)]
+mod junction_tests {
+    use super::*;
+
+    // One NMOS finger of 10 um at zero bias: 3.4 um2 of bottom (2.92 fF), 20.68 um of STI
+    // edge (0.508 fF) and 10 um of gate edge (0.138 fF)
+    #[test]
+    fn one_finger_at_zero_bias() {
+        let c = drain_junction(false, 10e-6, 1, 0.0);
+        assert!((c - 3.566e-15).abs() < 0.01e-15, "{c:e}");
+    }
+
+    #[test]
+    fn shared_drains_and_reverse_bias_lower_it() {
+        let single = drain_junction(true, 20e-6, 1, 1.0);
+        let shared = drain_junction(true, 20e-6, 2, 1.0);
+        assert!(shared < single, "{shared:e} {single:e}");
+        assert!(drain_junction(true, 20e-6, 2, 2.0) < shared);
     }
 }

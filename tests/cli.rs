@@ -43,7 +43,13 @@ fn default_layout_writes_both_views() {
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     assert!(std::fs::metadata(dir.join("tia.gds")).unwrap().len() > 1000);
     let schematic = std::fs::read_to_string(dir.join("tia_input.spice")).unwrap();
-    assert!(schematic.contains("w=80u l=0.5u ng=16"), "{schematic}");
+    assert!(schematic.contains("w=226.56u l=0.6u ng=24"), "{schematic}");
+
+    // the default pair is the one that the sizing gives the default request
+    let sized = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/netlist/tia.spice")).unwrap();
+    let pair = |text: &str| text.lines().filter(|line| line.starts_with("XM1a ") || line.starts_with("XM1b ")).map(str::to_string).collect::<Vec<_>>();
+    assert_eq!(pair(&schematic), pair(&sized));
+    assert_eq!(pair(&sized).len(), 2);
 }
 
 #[test]

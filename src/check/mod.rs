@@ -6,6 +6,7 @@
 pub mod centroid;
 pub mod gds;
 pub mod nets;
+pub mod op;
 pub mod plane;
 pub mod ring;
 

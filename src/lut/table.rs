@@ -87,8 +87,17 @@ fn bracket(axis: &[f64], x: f64, name: &str, unit: &str, scale: f64) -> Result<B
     if axis.len() == 1 {
         return Ok(Bracket { low: 0, high: 0, weight: 0.0 });
     }
-    let high = axis.partition_point(|&a| a < x).clamp(1, axis.len() - 1);
-    let low = high - 1;
+    // the V_GS and V_DS axes are even, so a guess from the step is at most a point out
+    let last_interval = axis.len() - 2;
+    let step = (last - first) / (axis.len() - 1) as f64;
+    let mut low = (((x - first) / step).floor().max(0.0) as usize).min(last_interval);
+    while low < last_interval && axis[low + 1] < x {
+        low += 1;
+    }
+    while low > 0 && axis[low] >= x {
+        low -= 1;
+    }
+    let high = low + 1;
     Ok(Bracket { low, high, weight: (x - axis[low]) / (axis[high] - axis[low]) })
 }
 
@@ -139,30 +148,40 @@ impl Table {
         ])
     }
 
-    /// The values at a bracketed point. Along V_GS, I_D, g_m and g_ds are interpolated in
-    /// their logarithm where both neighbours are positive, since they grow exponentially in
-    /// weak inversion, and every other quantity linearly; the three other axes are linear.
+    /// The values at a bracketed point. Along V_GS and V_SB, I_D, g_m and g_ds are
+    /// interpolated in their logarithm where both neighbours are positive, since they vary
+    /// exponentially with both in weak inversion, and every other quantity linearly. L and
+    /// V_DS are linear.
     fn blend(&self, b: &[Bracket; 4]) -> [f64; 7] {
-        let g = &b[3];
         let mut out = [0.0; 7];
-        for corner in 0..8 {
-            let mut weight = 1.0;
-            let mut at = [0usize; 3];
-            for (axis, bracket) in b[..3].iter().enumerate() {
-                let upper = corner >> axis & 1 == 1;
-                weight *= if upper { bracket.weight } else { 1.0 - bracket.weight };
-                at[axis] = if upper { bracket.high } else { bracket.low };
-            }
+        for (q, value) in out.iter_mut().enumerate() {
+            *value = self.blend_one(b, q);
+        }
+        out
+    }
+
+    fn blend_one(&self, b: &[Bracket; 4], q: usize) -> f64 {
+        let [l, s, d, g] = b;
+        let mut out = 0.0;
+        for corner in 0..4 {
+            let (l_upper, d_upper) = (corner & 1 == 1, corner & 2 == 2);
+            let weight = (if l_upper { l.weight } else { 1.0 - l.weight }) * (if d_upper { d.weight } else { 1.0 - d.weight });
             if weight == 0.0 {
                 continue;
             }
-            let low = &self.values[self.index(at[0], at[1], at[2], g.low)];
-            let high = &self.values[self.index(at[0], at[1], at[2], g.high)];
-            for (q, o) in out.iter_mut().enumerate() {
-                *o += weight * along_vgs(q, low[q], high[q], g.weight);
-            }
+            let (li, di) = (if l_upper { l.high } else { l.low }, if d_upper { d.high } else { d.low });
+            let at_vsb = |si: usize| along_log(q, self.values[self.index(li, si, di, g.low)][q], self.values[self.index(li, si, di, g.high)][q], g.weight);
+            let value = if s.weight == 0.0 { at_vsb(s.low) } else { along_log(q, at_vsb(s.low), at_vsb(s.high), s.weight) };
+            out += weight * value;
         }
         out
+    }
+
+    /// One quantity at a bias point, interpolated exactly as `at` does it. The sizing's
+    /// solvers ask for the current alone many thousand times.
+    pub fn value(&self, bias: Bias, quantity: Quantity) -> Result<f64> {
+        let b = self.brackets(&bias)?;
+        Ok(self.blend_one(&b, quantity as usize))
     }
 
     /// Every quantity at a bias point inside the grid.
@@ -258,7 +277,7 @@ impl Table {
 }
 
 /// One quantity between two neighbouring V_GS points, `weight` of the way to `high`.
-fn along_vgs(quantity: usize, low: f64, high: f64, weight: f64) -> f64 {
+fn along_log(quantity: usize, low: f64, high: f64, weight: f64) -> f64 {
     let exponential = [Quantity::Id as usize, Quantity::Gm as usize, Quantity::Gds as usize].contains(&quantity);
     if weight == 0.0 {
         low
@@ -334,8 +353,8 @@ mod tests {
         }
     }
 
-    /// A table whose values are linear in L, V_SB and V_DS, and along V_GS exponential for
-    /// I_D and g_m and linear for the rest, so that interpolation must be exact.
+    /// A table whose values are linear in L and V_DS, exponential in V_GS and V_SB for I_D
+    /// and g_m and linear in them for the rest, so that interpolation must be exact.
     fn linear() -> Table {
         let g = grid();
         let mut values = Vec::new();
@@ -343,8 +362,8 @@ mod tests {
             for s in &g.vsb {
                 for d in g.vds.values() {
                     for v in g.vgs.values() {
-                        let id = 1e-6 * (v / 0.1).exp() * (1.0 + 0.1 * d) * (1.0 - 0.2 * s) * (l * 1e6);
-                        let gm = 1e-5 * (v / 0.08).exp() * (1.0 + 0.5 * s);
+                        let id = 1e-6 * (v / 0.1).exp() * (1.0 + 0.1 * d) * (-0.2 * s).exp() * (l * 1e6);
+                        let gm = 1e-5 * (v / 0.08).exp() * (0.5 * s).exp();
                         values.push([id, gm, d, l * 1e9, *s, 0.5, v]);
                     }
                 }
@@ -354,15 +373,27 @@ mod tests {
     }
 
     #[test]
+    fn one_value_equals_the_whole_point() {
+        let table = linear();
+        for bias in [Bias { l: 1.5e-6, vgs: 0.73, vds: 0.81, vsb: 0.1 }, Bias { l: 1e-6, vgs: 0.2, vds: 0.05, vsb: 0.0 }] {
+            let point = table.at(bias).unwrap();
+            for quantity in Quantity::ALL {
+                assert_eq!(table.value(bias, quantity).unwrap(), point.get(quantity), "{quantity:?}");
+            }
+        }
+        assert!(table.value(Bias { l: 1e-6, vgs: 9.0, vds: 1.0, vsb: 0.0 }, Quantity::Id).is_err());
+    }
+
+    #[test]
     fn grid_points_and_midpoints() {
         let t = linear();
         let p = t.at(Bias { l: 2e-6, vgs: 0.3, vds: 0.55, vsb: 0.6 }).unwrap();
         assert!((p.get(Quantity::Gds) - 0.55).abs() < 1e-12);
         assert!((p.get(Quantity::Cgg) - 2000.0).abs() < 1e-9);
         let p = t.at(Bias { l: 1.5e-6, vgs: 0.35, vds: 0.3, vsb: 0.15 }).unwrap();
-        let gm = 1e-5 * (0.35f64 / 0.08).exp() * 1.075;
+        let gm = 1e-5 * (0.35f64 / 0.08).exp() * 0.075f64.exp();
         assert!((p.get(Quantity::Gm) / gm - 1.0).abs() < 1e-12, "{} for {gm}", p.get(Quantity::Gm));
-        let id = 1e-6 * 3.5f64.exp() * 1.03 * 0.97 * 1.5;
+        let id = 1e-6 * 3.5f64.exp() * 1.03 * (-0.03f64).exp() * 1.5;
         assert!((p.get(Quantity::Id) / id - 1.0).abs() < 1e-12, "{} for {id}", p.get(Quantity::Id));
         assert!((p.get(Quantity::Cgg) - 1500.0).abs() < 1e-9);
         assert!((p.get(Quantity::Cgd) - 0.15).abs() < 1e-12);
@@ -372,14 +403,14 @@ mod tests {
     #[test]
     fn logarithm_only_between_positive_neighbours() {
         let id = Quantity::Id as usize;
-        assert!((along_vgs(id, 1e-9, 4e-9, 0.5) - 2e-9).abs() < 1e-21);
-        assert!((along_vgs(Quantity::Gds as usize, 4e-9, 1e-9, 0.5) - 2e-9).abs() < 1e-21);
+        assert!((along_log(id, 1e-9, 4e-9, 0.5) - 2e-9).abs() < 1e-21);
+        assert!((along_log(Quantity::Gds as usize, 4e-9, 1e-9, 0.5) - 2e-9).abs() < 1e-21);
         // Zero or a negative neighbour, and the linear quantities, in either order
-        assert!((along_vgs(id, 0.0, 4e-9, 0.5) - 2e-9).abs() < 1e-21);
-        assert!((along_vgs(id, 4e-9, -2e-9, 0.5) - 1e-9).abs() < 1e-21);
-        assert_eq!(along_vgs(Quantity::Cgg as usize, 1.0, 4.0, 0.5), 2.5);
-        assert_eq!(along_vgs(Quantity::Vth as usize, 4.0, 1.0, 0.5), 2.5);
-        assert_eq!(along_vgs(id, 0.0, 0.0, 0.0), 0.0);
+        assert!((along_log(id, 0.0, 4e-9, 0.5) - 2e-9).abs() < 1e-21);
+        assert!((along_log(id, 4e-9, -2e-9, 0.5) - 1e-9).abs() < 1e-21);
+        assert_eq!(along_log(Quantity::Cgg as usize, 1.0, 4.0, 0.5), 2.5);
+        assert_eq!(along_log(Quantity::Vth as usize, 4.0, 1.0, 0.5), 2.5);
+        assert_eq!(along_log(id, 0.0, 0.0, 0.0), 0.0);
     }
 
     #[test]

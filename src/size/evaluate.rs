@@ -1,0 +1,394 @@
+//! The figures of a drawn circuit at one corner: the small-signal model of one half in
+//! differential mode, the loop, the current loop, the trim code, the supply current and
+//! the guards at 3 sigma of mismatch, each held against the sizing's targets.
+
+use anyhow::{bail, Result};
+use serde::Serialize;
+
+use super::circuit::{Circuit, Geometry, Role};
+use super::solve::{self, Corners, Op, Solution};
+use super::{draw, mim, Choice, Request, Tables, RESISTOR_WIDTH, SWITCH_L, TRIM_NOMINAL};
+use crate::lut::{table::Bias, Quantity, WIDTH};
+use crate::model::{self, Loop};
+use crate::pdk::{self, Corner};
+use crate::units::{Capacitance, Conductance, Current, Frequency, Resistance};
+
+/// What the sizing must meet at every corner
+#[derive(Clone, Copy, Debug, Serialize)]
+pub struct Targets {
+    pub bandwidth: f64,
+    /// margin on the bandwidth for the parasitics of the layout
+    pub bandwidth_margin: f64,
+    pub phase_margin: f64,
+    pub pole_ratio: f64,
+    pub q: f64,
+    pub gate_pole: f64,
+    pub xk: f64,
+    pub supply: f64,
+    pub load: f64,
+    /// least V_DS above V_dsat of every device in saturation
+    pub headroom: f64,
+    pub sigmas: f64,
+}
+
+impl Default for Targets {
+    fn default() -> Targets {
+        Targets {
+            bandwidth: 25e6,
+            bandwidth_margin: 1.2,
+            phase_margin: 55.0,
+            pole_ratio: 3.0,
+            q: 0.7,
+            gate_pole: 60e6,
+            xk: 0.8,
+            supply: 1.52e-3,
+            load: 0.5e-12,
+            headroom: 0.05,
+            sigmas: 3.0,
+        }
+    }
+}
+
+/// Every figure of one corner
+#[derive(Clone, Debug, Serialize)]
+pub struct Figures {
+    pub corner: &'static str,
+    pub solution: Solution,
+    pub trim_code: u32,
+    pub rf: f64,
+    pub r1: f64,
+    pub transimpedance: f64,
+    pub gm1: f64,
+    pub gm: f64,
+    pub ro1: f64,
+    pub ro2: f64,
+    pub gain: f64,
+    pub gain_as_printed: f64,
+    pub c_input: f64,
+    pub c_internal: f64,
+    pub c_output: f64,
+    pub c_feedback: f64,
+    pub unity_gain: f64,
+    pub second_pole: f64,
+    pub q: f64,
+    pub second_pole_2_4: f64,
+    pub q_2_4: f64,
+    pub zero: f64,
+    pub phase_margin: f64,
+    pub bandwidth: f64,
+    pub peaking_db: f64,
+    pub gate_pole: f64,
+    pub loop_settling: f64,
+    pub loop_gain_peak: f64,
+    pub loop_gain_peak_at: f64,
+    pub xk_sigma: f64,
+    pub xk_guard: f64,
+    pub supply_guard: f64,
+    pub id7_guard: f64,
+    pub starved_cutoff: f64,
+    pub traditional_limit: f64,
+    pub saturation: Vec<(String, f64)>,
+}
+
+impl Figures {
+    pub fn pole_ratio(&self) -> f64 {
+        self.second_pole / self.unity_gain
+    }
+
+    /// The targets this corner misses, each naming the corner and the value
+    pub fn failures(&self, targets: &Targets) -> Vec<String> {
+        let mut missed = Vec::new();
+        let c = self.corner;
+        if self.bandwidth < targets.bandwidth * targets.bandwidth_margin {
+            missed.push(format!("bandwidth {:.1} MHz at {c}, below {:.1} MHz", self.bandwidth / 1e6, targets.bandwidth * targets.bandwidth_margin / 1e6));
+        }
+        if self.pole_ratio() < targets.pole_ratio {
+            missed.push(format!("second pole {:.2} times the unity-gain frequency at {c}, below {}", self.pole_ratio(), targets.pole_ratio));
+        }
+        if self.q > targets.q {
+            missed.push(format!("Q {:.2} at {c}, above {}", self.q, targets.q));
+        }
+        if self.phase_margin < targets.phase_margin {
+            missed.push(format!("phase margin {:.1} deg at {c}, below {}", self.phase_margin, targets.phase_margin));
+        }
+        if self.gate_pole < targets.gate_pole {
+            missed.push(format!("M8/M10 gate pole {:.1} MHz at {c}, below {:.0} MHz", self.gate_pole / 1e6, targets.gate_pole / 1e6));
+        }
+        if self.xk_guard > targets.xk {
+            missed.push(format!("X'K' {:.3} at 3 sigma at {c}, above {}", self.xk_guard, targets.xk));
+        }
+        if self.supply_guard > targets.supply {
+            missed.push(format!("supply current {:.3} mA at 3 sigma at {c}, above {:.2} mA", self.supply_guard * 1e3, targets.supply * 1e3));
+        }
+        for (device, margin) in &self.saturation {
+            if *margin < targets.headroom {
+                missed.push(format!("{device} {:.0} mV above V_dsat at {c}, below {:.0} mV", margin * 1e3, targets.headroom * 1e3));
+            }
+        }
+        missed
+    }
+}
+
+/// R1 and Rf at a corner and trim code: every segment, shorted by its switch where the
+/// code's bit is set. `node` is the voltage of the chain, near the output's.
+pub fn chain_resistance(circuit: &Circuit, kit: &Corners, code: u32, node: f64) -> Result<f64> {
+    let corner = kit.corner;
+    let mut total = 0.0;
+    for (bit, segment) in circuit.segments.iter().enumerate() {
+        let r = pdk::rppd_resistance(RESISTOR_WIDTH, segment.l, corner.res, corner.temp)?;
+        total += match segment.switch {
+            Some(switch) if code >> bit & 1 == 1 => {
+                let on = switch_conductance(&switch, kit, node)?;
+                1.0 / (1.0 / r + on)
+            }
+            _ => r,
+        };
+    }
+    Ok(total)
+}
+
+/// A trim switch on at the supply, with its source and drain at `node`
+fn switch_conductance(switch: &Geometry, kit: &Corners, node: f64) -> Result<f64> {
+    let point = kit.nmos.at(Bias { l: SWITCH_L, vgs: kit.corner.vdd - node, vds: 0.05, vsb: node })?;
+    Ok(point.get(Quantity::Id) / 0.05 * switch.width() / WIDTH)
+}
+
+/// Output conductance of a source under a cascode
+fn cascoded_conductance(source: &Op, cascode: &Op) -> f64 {
+    source.gds * cascode.gds / (cascode.gm + cascode.gds + source.gds)
+}
+
+/// Capacitance across an off clamp from its gate-drain node to its source, and the
+/// junction at each of its two nodes
+fn clamp_capacitance(circuit: &Circuit, kit: &Corners, node: f64) -> Result<(f64, f64)> {
+    let clamp = &circuit.clamp;
+    let op = kit.op(clamp, 0.05, 0.05, node)?;
+    let junction = pdk::drain_junction(false, clamp.width(), clamp.fingers, node);
+    Ok((op.cgd, junction))
+}
+
+/// G_m and the output resistances of one half at rest
+fn small_signal(s: &Solution) -> (Conductance, f64, f64) {
+    let (m1, m3, m6, m6c, m7, m8, m9, m10, m12) = (s.op("M1a"), s.op("M3a"), s.op("M6a"), s.op("M6ca"), s.op("M7a"), s.op("M8a"), s.op("M9a"), s.op("M10a"), s.op("M12a"));
+    let gm = model::effective_transconductance(Conductance(m7.gm), Conductance(m8.gm + m8.gds), Conductance(m9.gm), Conductance(m10.gm));
+    let ro1 = 1.0 / (m1.gds + m3.gds);
+    let ro2 = 1.0 / (m7.gds + cascoded_conductance(m6, m6c) + cascoded_conductance(m10, m12));
+    (gm, ro1, ro2)
+}
+
+/// A of a solved corner with R1 at `r`
+fn low_frequency_gain(s: &Solution, r: f64) -> f64 {
+    let (gm, ro1, ro2) = small_signal(s);
+    model::voltage_gain(Conductance(s.op("M1a").gm), Resistance(r), gm, Resistance(ro1), Resistance(ro2))
+}
+
+/// The figures of a solved corner at the trim code that the production trim would pick
+pub fn figures(circuit: &Circuit, request: &Request, kit: &Corners, targets: &Targets, solution: Solution) -> Result<Figures> {
+    let saturated = saturated(circuit);
+    figures_with(circuit, &saturated, request, kit, targets, solution)
+}
+
+/// The devices that must stay in saturation
+pub fn saturated(circuit: &Circuit) -> Vec<String> {
+    circuit.devices().into_iter().filter(|d| matches!(d.role, Role::Active | Role::Load)).map(|d| d.name).collect()
+}
+
+/// Guards that the compensation capacitor cannot change: X'K', the supply and headroom
+pub fn quiescent_failures(figures: &Figures, targets: &Targets) -> bool {
+    figures.xk_guard > targets.xk || figures.supply_guard > targets.supply || figures.saturation.iter().any(|(_, margin)| *margin < targets.headroom)
+}
+
+fn figures_with(circuit: &Circuit, saturated: &[String], request: &Request, kit: &Corners, targets: &Targets, solution: Solution) -> Result<Figures> {
+    let corner: Corner = kit.corner;
+    let s = &solution;
+    let out = s.node("out");
+    let m1 = s.op("M1a");
+    let m3 = s.op("M3a");
+    let m7 = s.op("M7a");
+    let m8 = s.op("M8a");
+    let m9 = s.op("M9a");
+    let m10 = s.op("M10a");
+    let m11 = s.op("M11a");
+    let m6 = s.op("M6a");
+    let m6c = s.op("M6ca");
+    let m12 = s.op("M12a");
+
+    let (gm, ro1, ro2) = small_signal(s);
+
+    // the trim code whose transimpedance is closest to the request
+    let mut trim = None;
+    for code in 0..(1u32 << circuit.segments.iter().filter(|s| s.switch.is_some()).count()) {
+        let r = chain_resistance(circuit, kit, code, out)?;
+        let a = model::voltage_gain(Conductance(m1.gm), Resistance(r), gm, Resistance(ro1), Resistance(ro2));
+        let z = r * a / (1.0 + a);
+        if trim.is_none_or(|(_, _, best): (u32, f64, f64)| (z - request.rf.0).abs() < (best - request.rf.0).abs()) {
+            trim = Some((code, r, z));
+        }
+    }
+    let (trim_code, r, transimpedance) = trim.expect("at least one code");
+    let gain = model::voltage_gain(Conductance(m1.gm), Resistance(r), gm, Resistance(ro1), Resistance(ro2));
+    let gain_as_printed = model::voltage_gain_as_printed(Conductance(m1.gm), Resistance(r), gm, Resistance(ro1), Resistance(ro2));
+
+    // capacitances of one half in differential mode
+    let (clamp_across, clamp_junction) = clamp_capacitance(circuit, kit, out)?;
+    let resistor = pdk::rppd_capacitance(RESISTOR_WIDTH, circuit.segments.iter().map(|s| s.l).sum());
+    let switches_at_output: f64 = circuit.segments[..1]
+        .iter()
+        .filter_map(|s| s.switch)
+        .map(|g| pdk::drain_junction(false, g.width(), g.fingers, out) + kit.op(&g, 0.05, 0.05, out).map(|o| o.cgd).unwrap_or(0.0))
+        .sum::<f64>()
+        * 2.0;
+    let c_input = 2.0 * request.cpd.0 + m1.cgg + resistor / 2.0;
+    let c_internal = (m7.cgg - m7.cgd)
+        + m9.cgg
+        + m1.cgd
+        + pdk::drain_junction(true, circuit.input.width(), circuit.input.fingers, m1.vds)
+        + m3.cgd
+        + pdk::drain_junction(false, circuit.sink.width(), circuit.sink.fingers, s.node("x"))
+        + clamp_junction
+        + resistor / 2.0;
+    let c_output = targets.load
+        + pdk::drain_junction(false, circuit.drive.width(), circuit.drive.fingers, out)
+        + m6c.cgd
+        + pdk::drain_junction(true, circuit.bias_cascode.width(), circuit.bias_cascode.fingers, m6c.vds)
+        + m12.cgd
+        + pdk::drain_junction(true, circuit.feed_cascode.width(), circuit.feed_cascode.fingers, m12.vds)
+        + 2.0 * clamp_junction
+        + clamp_across
+        + switches_at_output
+        + resistor;
+    let cf_drawn = circuit.cf.map_or(0.0, |(w, l)| mim(w, l, corner.cap));
+    let c_feedback = m7.cgd + cf_drawn + clamp_across;
+
+    // the pole pair of the two nodal equations with G_m = g_m7 (conservative above the gate pole)
+    let (gx, go, g1) = (1.0 / ro1, 1.0 / ro2, 1.0 / r);
+    let (ci, co, cf) = (c_internal, c_output, c_feedback);
+    let a2 = ci * co + cf * (ci + co);
+    let a1 = gx * co + go * ci + g1 * (ci + co) + cf * (gx + go + m7.gm);
+    let a0 = gx * go + g1 * (gx + go + m7.gm);
+    let second_pole = (a0 / a2).sqrt() / (2.0 * std::f64::consts::PI);
+    let q = (a0 * a2).sqrt() / a1;
+    let (pole_2_4, q_2_4) = model::second_pole(Conductance(m7.gm), Capacitance(ci), Capacitance(co), Capacitance(cf), Resistance(r));
+    let zero = model::right_half_plane_zero(Conductance(m7.gm), Resistance(r), Capacitance(cf));
+    let unity_gain = model::unity_gain_frequency(gain, Resistance(r), Capacitance(c_input)).0;
+    let feedback_loop = Loop { a: gain, rf: Resistance(r), c: Capacitance(c_input), second_pole: Frequency(second_pole), q, zero: Some(zero) };
+    let phase_margin = feedback_loop.phase_margin()?;
+    let bandwidth = feedback_loop.bandwidth()?.0;
+    let peaking_db = feedback_loop.peaking_db();
+
+    // the current loop through M9, M8 and M10
+    let c_gate = m8.cgg + m10.cgg + pdk::drain_junction(true, circuit.sense.width(), circuit.sense.fingers, m8.vds) + m11.cgd + pdk::drain_junction(false, circuit.shifter.width(), circuit.shifter.fingers, m11.vds);
+    let gate_pole = model::gate_pole(Conductance(m8.gm + m8.gds), Capacitance(c_gate));
+    let xk = s.xk();
+    let loop_settling = model::current_loop_settling(gate_pole, xk, 0.1)?;
+    let output_pole = Frequency(m7.gm / (2.0 * std::f64::consts::PI * c_output));
+    let (loop_gain_peak, peak_at) = model::current_loop_gain_peak(xk, gate_pole, output_pole);
+
+    // guards at 3 sigma of mismatch
+    let sigma = |name: &str, geometry: &Geometry| -> Result<f64> {
+        let op = s.op(name);
+        pdk::current_sigma(geometry.model(), geometry.width(), geometry.l, op.gm / op.id)
+    };
+    let sigma_x = pdk::ratio_sigma(sigma("M9a", &circuit.copy)?, sigma("M7a", &circuit.drive)?);
+    let sigma_k = pdk::ratio_sigma(sigma("M10a", &circuit.feed)?, sigma("M8a", &circuit.sense)?);
+    let xk_sigma = ((sigma_x * sigma_x + sigma_k * sigma_k) / 2.0).sqrt();
+    let xk_guard = xk * (1.0 + targets.sigmas * xk_sigma);
+    let unit = circuit.mirror;
+    let tail_ratio = pdk::ratio_sigma(sigma("M5", &circuit.tail)?, pdk::current_sigma(unit.model(), unit.width(), unit.l, s.op("M5r").gm / s.op("M5r").id)?);
+    let sink_ratio = pdk::ratio_sigma(sigma("M3a", &circuit.sink)? / 2f64.sqrt(), sigma("M3r", &circuit.replica_sink)?);
+    let delta_sigma = m3.id * pdk::ratio_sigma(tail_ratio, sink_ratio);
+    let ib_sigma = m6.id * pdk::ratio_sigma(sigma("M6a", &circuit.bias)?, sigma("MP2", &unit)?);
+    let drive_sigma = (delta_sigma.powi(2) + ib_sigma.powi(2)).sqrt() / (1.0 - xk) + s.id7 * xk * xk_sigma / (1.0 - xk);
+    let id7_guard = s.id7 + targets.sigmas * drive_sigma;
+    // the pair's threshold difference moves I R_s one for one
+    let pair = s.op("MN1");
+    let reference_sigma = pdk::ratio_sigma(sigma("MN1", &circuit.pair_unit)?, sigma("MN2", &circuit.pair_wide)?) / (pair.gm / pair.id) / (s.iref * s.rs);
+    let supply_sigma = ((s.supply * reference_sigma).powi(2) + (2.0 * (1.0 + s.x_eff) * drive_sigma).powi(2)).sqrt();
+    let supply_guard = s.supply + targets.sigmas * supply_sigma;
+    let starved = model::starved_cutoff(Current(request.ib.0), request.x, request.k)?.0;
+    let traditional = model::traditional_limit(request.ib).0;
+
+    // headroom of every device in saturation
+    let saturation = saturated.iter().filter_map(|name| s.ops.get(name).map(|op| (name.clone(), op.vds - op.vdsat))).collect();
+
+    Ok(Figures {
+        corner: corner.name,
+        trim_code,
+        rf: r,
+        r1: r,
+        transimpedance,
+        gm1: m1.gm,
+        gm: gm.0,
+        ro1,
+        ro2,
+        gain,
+        gain_as_printed,
+        c_input,
+        c_internal,
+        c_output,
+        c_feedback,
+        unity_gain,
+        second_pole,
+        q,
+        second_pole_2_4: pole_2_4.0,
+        q_2_4,
+        zero: zero.0,
+        phase_margin,
+        bandwidth,
+        peaking_db,
+        gate_pole: gate_pole.0,
+        loop_settling,
+        loop_gain_peak,
+        loop_gain_peak_at: peak_at.0,
+        xk_sigma,
+        xk_guard,
+        supply_guard,
+        id7_guard,
+        starved_cutoff: starved,
+        traditional_limit: traditional,
+        saturation,
+        solution,
+    })
+}
+
+/// Draw a choice, with Rf and R1 set so that code 4 gives the requested transimpedance at tt,
+/// and solve its quiescent point at every corner. The compensation capacitor does not move
+/// the quiescent point, so it is set afterwards by `with_cf`.
+pub fn solved(request: &Request, choice: &Choice, tables: &Tables) -> Result<(Circuit, Vec<Solution>)> {
+    let tt = tables.corner(0);
+    let mut r = request.rf.0 * 1.07;
+    let mut circuit = draw(request, choice, &tt, r)?;
+    {
+        let nominal = chain_resistance(&circuit, &tt, TRIM_NOMINAL, 0.9)?;
+        let solution = solve::solve(&circuit, &tt, nominal)?;
+        // A grows about as R1 does, so with a = A/R1 the chain wanted solves a R^2 - Z a R - Z = 0
+        let a = low_frequency_gain(&solution, nominal) / nominal;
+        let z = request.rf.0;
+        let wanted = (z * a + ((z * a).powi(2) + 4.0 * z * a).sqrt()) / (2.0 * a);
+        let at_code = chain_resistance(&circuit, &tt, TRIM_NOMINAL, solution.node("out"))?;
+        r *= wanted / at_code;
+        circuit = draw(request, choice, &tt, r)?;
+    }
+    let mut solutions = Vec::new();
+    for index in 0..pdk::CORNERS.len() {
+        let kit = tables.corner(index);
+        let nominal = chain_resistance(&circuit, &kit, TRIM_NOMINAL, 0.9)?;
+        solutions.push(solve::solve(&circuit, &kit, nominal)?);
+    }
+    if solutions.is_empty() {
+        bail!("no corner");
+    }
+    Ok((circuit, solutions))
+}
+
+/// The figures of every corner with a compensation capacitor of `cf`
+pub fn with_cf(request: &Request, circuit: &Circuit, solutions: &[Solution], cf: f64, tables: &Tables, targets: &Targets) -> Result<(Circuit, Vec<Figures>)> {
+    let mut circuit = circuit.clone();
+    circuit.cf = super::mim_plate(cf);
+    let saturated = saturated(&circuit);
+    let mut corners = Vec::new();
+    for (index, solution) in solutions.iter().enumerate() {
+        corners.push(figures_with(&circuit, &saturated, request, &tables.corner(index), targets, solution.clone())?);
+    }
+    Ok((circuit, corners))
+}

@@ -1,0 +1,299 @@
+//! The design file and the sizing report of a finished design.
+
+use std::collections::BTreeMap;
+
+use serde::Serialize;
+
+use super::circuit::{Cell, Mosfet, Resistor, Role};
+use super::evaluate::Figures;
+use super::solve::Op;
+use super::{Design, Request, TRIM_NOMINAL};
+use crate::model;
+use crate::units::{Capacitance, Conductance, Current, Frequency, Resistance};
+
+/// The instance path of a device inside an instance of `tia`, down to the model that the
+/// kit's subcircuit holds, as ngspice names it: `xcore.xm7a.nsg13_hv_nmos`
+pub fn probe(device: &Mosfet) -> String {
+    let cell = match device.cell {
+        Cell::Iref => "xiref",
+        Cell::TiaCore => "xcore",
+        Cell::TiaInput => "xcore.xinput",
+    };
+    format!("{cell}.x{}.n{}", device.name, device.model).to_lowercase()
+}
+
+#[derive(Serialize)]
+struct DeviceEntry<'a> {
+    #[serde(flatten)]
+    device: &'a Mosfet,
+    w: f64,
+    probe: String,
+    corners: BTreeMap<&'static str, Op>,
+}
+
+#[derive(Serialize)]
+struct ResistorEntry<'a> {
+    #[serde(flatten)]
+    resistor: &'a Resistor,
+    /// the segment's resistance at each corner
+    ohms: BTreeMap<&'static str, f64>,
+}
+
+#[derive(Serialize)]
+struct CornerEntry<'a> {
+    #[serde(flatten)]
+    figures: &'a Figures,
+    xk: f64,
+    pole_ratio: f64,
+}
+
+#[derive(Serialize)]
+struct DesignFile<'a> {
+    generator: &'static str,
+    sized_for: &'a str,
+    tables: &'a str,
+    request: &'a Request,
+    targets: &'a super::evaluate::Targets,
+    choice: &'a super::Choice,
+    candidates: usize,
+    circuit: &'a super::circuit::Circuit,
+    devices: Vec<DeviceEntry<'a>>,
+    resistors: Vec<ResistorEntry<'a>>,
+    corners: Vec<CornerEntry<'a>>,
+}
+
+/// design.json: every device with its geometry, its probe and its predicted operating point
+/// at each corner, and every figure of each corner
+pub fn design_json(design: &Design, command: &str, tables: &str) -> String {
+    let devices = design.circuit.devices();
+    let resistors = design.circuit.resistors();
+    let file = DesignFile {
+        generator: "tilesizer size tia",
+        sized_for: command,
+        tables,
+        request: &design.request,
+        targets: &design.targets,
+        choice: &design.choice,
+        candidates: design.candidates,
+        circuit: &design.circuit,
+        devices: devices
+            .iter()
+            .map(|device| DeviceEntry {
+                device,
+                w: device.geometry.width(),
+                probe: probe(device),
+                corners: design.corners.iter().filter_map(|f| f.solution.ops.get(&device.name).map(|op| (f.corner, *op))).collect(),
+            })
+            .collect(),
+        resistors: resistors
+            .iter()
+            .map(|resistor| ResistorEntry {
+                resistor,
+                ohms: crate::pdk::CORNERS.iter().filter_map(|c| crate::pdk::rppd_resistance(resistor.w, resistor.l, c.res, c.temp).ok().map(|r| (c.name, r))).collect(),
+            })
+            .collect(),
+        corners: design.corners.iter().map(|figures| CornerEntry { figures, xk: figures.solution.xk(), pole_ratio: figures.pole_ratio() }).collect(),
+    };
+    serde_json::to_string_pretty(&file).expect("a design serialises") + "\n"
+}
+
+fn si(value: f64, unit: &str) -> String {
+    let magnitude = value.abs();
+    let (scale, prefix) = [(1e9, "G"), (1e6, "M"), (1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p"), (1e-15, "f")]
+        .into_iter()
+        .find(|(scale, _)| magnitude >= *scale * 0.9995)
+        .unwrap_or((1e-15, "f"));
+    let scaled = value / scale;
+    let digits = if scaled.abs() >= 100.0 { 0 } else if scaled.abs() >= 10.0 { 1 } else { 2 };
+    format!("{scaled:.digits$} {prefix}{unit}")
+}
+
+fn um(value: f64) -> String {
+    crate::lut::microns(value)
+}
+
+/// report.md: the request, the equations at tt with their inputs, the six corners and
+/// every device
+pub fn report_md(design: &Design, command: &str, tables: &str) -> String {
+    let request = &design.request;
+    let targets = &design.targets;
+    let tt = &design.corners[0];
+    let s = &tt.solution;
+    let mut text = String::new();
+    let mut line = |t: String| {
+        text.push_str(&t);
+        text.push('\n');
+    };
+
+    line("# Sizing report of tia".into());
+    line(String::new());
+    line(format!("Written by tilesizer size tia for {command}, from the tables in `{tables}`. Every figure below is the sizing's prediction from the characterisation tables, not a simulation of the netlist."));
+    line(String::new());
+    line("## Request and targets".into());
+    line(String::new());
+    line("| quantity | value |".into());
+    line("|---|---|".into());
+    line(format!("| transimpedance aimed at, Rf A/(1 + A) | {} |", request.rf));
+    line(format!("| photodiode capacitance C_PD | {} |", request.cpd));
+    line(format!("| fixed bias I_B | {} |", request.ib));
+    line(format!("| X, K | {}, {} |", request.x, request.k));
+    line(format!("| bandwidth, at every corner | at least {} (the specification's {} times {}) |", si(targets.bandwidth * targets.bandwidth_margin, "Hz"), si(targets.bandwidth, "Hz"), targets.bandwidth_margin));
+    line(format!("| second pole over unity-gain frequency | at least {} |", targets.pole_ratio));
+    line(format!("| Q of the second pole | at most {} |", targets.q));
+    line(format!("| phase margin | at least {} deg |", targets.phase_margin));
+    line(format!("| pole at the gates of M8 and M10 | at least {} |", si(targets.gate_pole, "Hz")));
+    line(format!("| X'K' at {} sigma of mismatch | at most {} |", targets.sigmas, targets.xk));
+    line(format!("| supply current at {} sigma, reference included | at most {} |", targets.sigmas, si(targets.supply, "A")));
+    line(format!("| load on each output | {} |", si(targets.load, "F")));
+    line(format!("| V_DS above V_dsat of every device in saturation | at least {} |", si(targets.headroom, "V")));
+    line(String::new());
+    line(format!(
+        "The search solved {} candidates (input g_m/I_D, drive g_m/I_D and length, sensing g_m/I_D and C_f) at six corners and kept the one with the widest bandwidth at its worst corner: input g_m/I_D {}, drive g_m/I_D {} at L = {} um, sensing g_m/I_D {}, C_f {}.",
+        design.candidates,
+        design.choice.input_gm_id,
+        design.choice.drive_gm_id,
+        um(design.choice.drive_l),
+        design.choice.sense_gm_id,
+        si(design.choice.cf, "F")
+    ));
+    line(String::new());
+
+    line("## Equations at tt".into());
+    line(String::new());
+    line("| equation | inputs | value |".into());
+    line("|---|---|---|".into());
+    let id7 = model::quiescent_drive_current(request.ib, request.x, request.k).map(|i| i.0).unwrap_or(f64::NAN);
+    line(format!("| I_D7 = I_B/(1 - XK), thesis 5.12 and 5.13 | I_B = {}, X = {}, K = {} | {} |", request.ib, request.x, request.k, si(id7, "A")));
+    line(format!(
+        "| I_D7 = (I_B + δ)/(1 - X'K'), solved KCL | I_B = {}, δ = {}, X' = {:.4}, K' = {:.4} | {} (solved {}) |",
+        si(s.op("M6a").id, "A"),
+        si(s.delta, "A"),
+        s.x_eff,
+        s.k_eff,
+        si(model::quiescent_drive_current_with_errors(Current(s.op("M6a").id), Current(s.delta), s.x_eff, s.k_eff).map(|i| i.0).unwrap_or(f64::NAN), "A"),
+        si(s.id7, "A")
+    ));
+    let (m7, m8, m9, m10, m1) = (s.op("M7a"), s.op("M8a"), s.op("M9a"), s.op("M10a"), s.op("M1a"));
+    line(format!(
+        "| G_m = g_m7 + g_m10 g_m9/g_m8, thesis 5.15 | g_m7 = {}, g_m8 = {}, g_m9 = {}, g_m10 = {} | {} |",
+        Conductance(m7.gm),
+        Conductance(m8.gm + m8.gds),
+        Conductance(m9.gm),
+        Conductance(m10.gm),
+        Conductance(tt.gm)
+    ));
+    line(format!("| traditional limit i_PD,max = I_B/2, thesis 2.10 | I_B = {} | {} |", request.ib, si(tt.traditional_limit, "A")));
+    line(format!("| cut-off of the starved M7, I_B (1 + XK)/(2 (1 - XK)), from thesis 5.18 | I_B = {}, XK = {:.3} | {} |", request.ib, request.x * request.k, si(tt.starved_cutoff, "A")));
+    line(format!(
+        "| A = g_m1 R1 (G_m R1 - 1) P/((G_m R1 - 1) P + R1²), P = (R1 ‖ R_o1)(R1 ‖ R_o2) | g_m1 = {}, R1 = {}, G_m = {}, R_o1 = {}, R_o2 = {} | {:.2} |",
+        Conductance(tt.gm1),
+        Resistance(tt.r1),
+        Conductance(tt.gm),
+        Resistance(tt.ro1),
+        Resistance(tt.ro2),
+        tt.gain
+    ));
+    line(format!("| A with the sign printed in thesis 2.1 and 5.16, not used | the same | {:.2} |", tt.gain_as_printed));
+    line(format!("| f_t = A/(2π Rf C), thesis 2.2, C = 2 C_PD + C_in | A = {:.2}, Rf = {}, C = {} | {} |", tt.gain, Resistance(tt.rf), Capacitance(tt.c_input), Frequency(tt.unity_gain)));
+    line(format!(
+        "| ω_o and Q, thesis 2.4 with G_m = g_m7 | g_m7 = {}, C_i = {}, C_o = {}, C_f = {}, R1 = {} | {}, Q = {:.2} |",
+        Conductance(m7.gm),
+        Capacitance(tt.c_internal),
+        Capacitance(tt.c_output),
+        Capacitance(tt.c_feedback),
+        Resistance(tt.r1),
+        Frequency(tt.second_pole_2_4),
+        tt.q_2_4
+    ));
+    line(format!("| ω_o and Q of the two nodal equations, used for the targets | the same, with R_o1 and R_o2 | {}, Q = {:.2} |", Frequency(tt.second_pole), tt.q));
+    line(format!("| right-half-plane zero (g_m7 - 1/R1)/C_f, thesis 2.3 | as above | {} |", Frequency(tt.zero)));
+    line(format!("| phase margin and -3 dB bandwidth of the loop | A, f_t, ω_o, Q and the zero | {:.1} deg, {} |", tt.phase_margin, Frequency(tt.bandwidth)));
+    line(format!("| gate pole of M8 and M10, g_m8/(2π C) | g_m8 = {}, C = C_gg8 + C_gg10 + junctions | {} |", Conductance(m8.gm + m8.gds), Frequency(tt.gate_pole)));
+    line(format!("| settling of the current loop to 10%, 2.3/(2π f_p (1 - X'K')) | f_p = {}, X'K' = {:.3} | {} |", Frequency(tt.gate_pole), s.xk(), si(tt.loop_settling, "s")));
+    line(format!("| gain peak of the current loop, X'K' over two gate and two output poles | X'K' = {:.3} | {:.3} at {} |", s.xk(), tt.loop_gain_peak, Frequency(tt.loop_gain_peak_at)));
+    line(format!("| input pair g_m/I_D | g_m1 = {}, I_D1 = {} | {:.1} /V |", Conductance(m1.gm), si(m1.id, "A"), m1.gm / m1.id));
+    line(String::new());
+
+    line("## Six corners".into());
+    line(String::new());
+    line("| corner | supply | supply at 3σ | X'K' | X'K' at 3σ | I_D7 | δ | I_ref | trim code | Z_T | A | f_t | ω_o/ω_t | Q | phase margin | bandwidth | M8/M10 pole |".into());
+    line("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|".into());
+    for f in &design.corners {
+        let s = &f.solution;
+        line(format!(
+            "| {} | {} | {} | {:.3} | {:.3} | {} | {} | {} | {} | {} | {:.2} | {} | {:.2} | {:.2} | {:.1} deg | {} | {} |",
+            f.corner,
+            si(s.supply, "A"),
+            si(f.supply_guard, "A"),
+            s.xk(),
+            f.xk_guard,
+            si(s.id7, "A"),
+            si(s.delta, "A"),
+            si(s.iref, "A"),
+            f.trim_code,
+            Resistance(f.transimpedance),
+            f.gain,
+            Frequency(f.unity_gain),
+            f.pole_ratio(),
+            f.q,
+            f.phase_margin,
+            Frequency(f.bandwidth),
+            Frequency(f.gate_pole)
+        ));
+    }
+    line(String::new());
+    line(format!("The trim code is the one whose predicted transimpedance lies closest to {}; code {TRIM_NOMINAL} is the drawn value.", request.rf));
+    line(String::new());
+
+    line("## Devices at tt".into());
+    line(String::new());
+    line("| device | cell | model | W | L | fingers | I_D | g_m | g_m/I_D | V_GS | V_DS | V_SB | V_DS - V_dsat |".into());
+    line("|---|---|---|---|---|---|---|---|---|---|---|---|---|".into());
+    for device in design.circuit.devices() {
+        let g = &device.geometry;
+        let row = match s.ops.get(&device.name) {
+            Some(op) if matches!(device.role, Role::Active | Role::Diode | Role::Load) => format!(
+                "{} | {} | {:.1} | {:.3} | {:.3} | {:.3} | {:.0} mV",
+                si(op.id, "A"),
+                si(op.gm, "S"),
+                op.gm / op.id,
+                op.vgs,
+                op.vds,
+                op.vsb,
+                (op.vds - op.vdsat) * 1e3
+            ),
+            _ => format!("{} |  |  |  |  |  | ", match device.role {
+                Role::Off => "off",
+                _ => "triode",
+            }),
+        };
+        line(format!("| {} | {} | {} | {} u | {} u | {} | {row} |", device.name, device.cell.name(), device.model, um(g.width()), um(g.l), g.fingers));
+    }
+    line(String::new());
+    line("## Resistors and capacitors".into());
+    line(String::new());
+    line("| element | cell | from | to | drawn |".into());
+    line("|---|---|---|---|---|".into());
+    for r in design.circuit.resistors() {
+        line(format!("| {} | {} | {} | {} | rppd {} u by {} u |", r.name, r.cell.name(), r.plus, r.minus, um(r.w), um(r.l)));
+    }
+    for c in design.circuit.capacitors() {
+        line(format!("| {} | {} | {} | {} | cap_cmim {} u by {} u |", c.name, c.cell.name(), c.plus, c.minus, um(c.w), um(c.l)));
+    }
+    line(String::new());
+    line(format!("R1 and Rf at tt and code {}: {}. R_s at tt: {}.", tt.trim_code, Resistance(tt.r1), Resistance(s.rs)));
+    text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn engineering_form() {
+        assert_eq!(si(1.52e-3, "A"), "1.52 mA");
+        assert_eq!(si(133.3e-6, "A"), "133 uA");
+        assert_eq!(si(25e6, "Hz"), "25.0 MHz");
+        assert_eq!(si(-0.06e-6, "A"), "-60.0 nA");
+    }
+}

@@ -1,0 +1,139 @@
+//! The predicted gain of the internal stage against ngspice.
+
+use std::fmt::Write as _;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use anyhow::{anyhow, bail, Result};
+
+use tilesizer::pdk;
+use tilesizer::spice::{Ngspice, LOG};
+
+const LOAD: &str = "0.5p";
+const FREQUENCY: &str = "100k";
+const TOLERANCE: f64 = 0.05;
+
+#[derive(serde::Deserialize)]
+struct Design {
+    corners: Vec<Corner>,
+}
+
+#[derive(serde::Deserialize)]
+struct Corner {
+    corner: String,
+    trim_code: u32,
+    gain: f64,
+    solution: Solution,
+}
+
+#[derive(serde::Deserialize)]
+struct Solution {
+    nodes: Nodes,
+}
+
+#[derive(serde::Deserialize)]
+struct Nodes {
+    out: f64,
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("gain").join(name);
+    let _ = fs::remove_dir_all(&dir);
+    dir
+}
+
+/// tia_core at tt with its own iref, fbp and fbn each on a net of their own
+fn deck(netlist: &Path, tt: &Corner) -> String {
+    let corner = pdk::CORNERS[0];
+    let mut text = String::new();
+    writeln!(text, "* tilesizer test: differential gain of tia_core with open feedback at {}", corner.name).unwrap();
+    text.push_str(&corner.deck_lines());
+    writeln!(text, ".include {}", netlist.display()).unwrap();
+    writeln!(text, "vdd vdd 0 {}", corner.vdd).unwrap();
+    for bit in 0..3 {
+        writeln!(text, "vtrim{bit} trim{bit} 0 {}", if tt.trim_code >> bit & 1 == 1 { corner.vdd } else { 0.0 }).unwrap();
+    }
+
+    // Inputs about the predicted output voltage
+    writeln!(text, "vcm cm 0 {}", tt.solution.nodes.out).unwrap();
+    writeln!(text, "vinp inp cm dc 0 ac 0.5").unwrap();
+    writeln!(text, "vinn inn cm dc 0 ac -0.5").unwrap();
+
+    writeln!(text, "xcore vdd 0 inp inn outp outn fbp_open fbn_open trim0 trim1 trim2 gp vcp gn3 vb11 tia_core").unwrap();
+    writeln!(text, "xiref vdd 0 gp vcp gn3 vb11 iref").unwrap();
+    writeln!(text, "cloadp outp 0 {LOAD}").unwrap();
+    writeln!(text, "cloadn outn 0 {LOAD}").unwrap();
+
+    writeln!(text, ".control\nset num_threads=1\noption numdgt=7\nop").unwrap();
+    writeln!(text, "let outp_dc = v(outp)\nlet outn_dc = v(outn)\nprint outp_dc\nprint outn_dc").unwrap();
+    writeln!(text, "ac lin 1 {FREQUENCY} {FREQUENCY}").unwrap();
+    writeln!(text, "let difference = mag(v(outp) - v(outn))\nlet in_phase = real(v(outp) - v(outn))\nprint difference\nprint in_phase").unwrap();
+    writeln!(text, ".endc\n.end").unwrap();
+    text
+}
+
+/// The value of the one `print` line of `name` in an ngspice log, such as `difference = 1.2e+01`
+fn value(log: &str, name: &str) -> Result<f64> {
+    let mut found = None;
+    for (index, line) in log.lines().enumerate() {
+        let Some(rest) = line.trim().strip_prefix(name) else { continue };
+        let Some(text) = rest.trim_start().strip_prefix('=') else { continue };
+        let number = index + 1;
+        if found.is_some() {
+            bail!("ngspice log line {number}: {name} printed a second time");
+        }
+        let text = text.trim();
+        match text.parse::<f64>() {
+            Ok(value) if value.is_finite() => found = Some(value),
+            _ => bail!("ngspice log line {number}: {name} is '{text}', not a number"),
+        }
+    }
+    found.ok_or_else(|| anyhow!("ngspice log has no line '{name} = ...'"))
+}
+
+// The differential gain of tia_core alone in ngspice at 100 kHz is compared with the predicted A, with fbp and fbn left open so that Rf does not load the outputs, because A is the gain of the internal stage before the feedback closes around it.
+#[test]
+fn internal_gain_matches_ngspice_at_tt() {
+    let ngspice = Ngspice::new().unwrap();
+
+    // Size with the default request
+    let sized = scratch("size");
+    let tables = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/lut");
+    let output = Command::new(env!("CARGO_BIN_EXE_tilesizer")).args(["size", "tia", "--lut"]).arg(&tables).arg("--out").arg(&sized).output().unwrap();
+    assert!(output.status.success(), "size tia failed: {}", String::from_utf8_lossy(&output.stderr));
+
+    let text = fs::read_to_string(sized.join("tia/design.json")).unwrap();
+    let design: Design = serde_json::from_str(&text).unwrap();
+    let tt = &design.corners[0];
+    assert_eq!(tt.corner, "tt");
+
+    // Open stage in ngspice
+    let netlist = sized.join("tia.spice").canonicalize().unwrap();
+    let folder = scratch("ac");
+    ngspice.run(&folder, &deck(&netlist, tt)).unwrap();
+    let log = fs::read_to_string(folder.join(LOG)).unwrap();
+    let measured = value(&log, "difference").unwrap();
+    let in_phase = value(&log, "in_phase").unwrap();
+    let outp = value(&log, "outp_dc").unwrap();
+    let outn = value(&log, "outn_dc").unwrap();
+
+    println!("gain: measured {measured:.4} at {FREQUENCY}Hz, predicted {:.4}, ratio {:.4}", tt.gain, measured / tt.gain);
+    println!("gain: output at rest {outp:.4} V and {outn:.4} V, predicted {:.4} V", tt.solution.nodes.out);
+    assert!(in_phase > 0.0, "v(outp) - v(outn) is inverted ({in_phase:e})");
+    assert!((measured / tt.gain - 1.0).abs() <= TOLERANCE, "measured gain {measured:.4} against {:.4} predicted", tt.gain);
+}
+
+#[test]
+fn value_faults() {
+    assert_eq!(value("No. of Data Rows : 1\ndifference = 1.2048981e+01\n", "difference").unwrap(), 12.048981);
+
+    let cases = [
+        ("No. of Data Rows : 1\nin_phase = 1.2e+01\n", "no line 'difference = ...'"),
+        ("No. of Data Rows : 1\ndifference = 1.2x+01\n", "line 2: difference is '1.2x+01', not a number"),
+    ];
+    for (log, says) in cases {
+        let err = value(log, "difference").unwrap_err().to_string();
+        assert!(err.contains(says), "'{says}' missing from '{err}'");
+    }
+}

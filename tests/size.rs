@@ -1,0 +1,223 @@
+//! `tilesizer size tia` and `tilesizer check op` as a user runs them, on the full tables of build/lut.
+
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+use serde_json::Value;
+
+const CORNERS: [&str; 6] = ["tt", "ss_hot", "ss_cold", "ff_cold", "sf_hot", "fs_cold"];
+const SUBCIRCUITS: [&str; 4] = ["iref", "tia_core", "tia", "tia_input"];
+const KIT_DEVICES: [&str; 4] = ["sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim"];
+const DEFAULT: [&str; 10] = ["--rf", "5k", "--cpd", "5p", "--ib", "40u", "--x", "0.1", "--k", "7"];
+
+/// The drive transistor, whose I_D ngspice matches to well under 1%
+const RAISED: &str = "M7a";
+
+fn scratch(name: &str) -> PathBuf {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("size").join(name);
+    let _ = fs::remove_dir_all(&dir);
+    fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+fn top() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+/// The paths in the case files are taken from the top of the repository
+fn tilesizer(args: &[&str]) -> Command {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_tilesizer"));
+    command.current_dir(top()).args(args);
+    command
+}
+
+fn text(bytes: &[u8]) -> String {
+    String::from_utf8_lossy(bytes).into_owned()
+}
+
+/// The default request, with the tables of build/lut, into `out`
+fn size_default(out: &Path) -> Output {
+    let output = tilesizer(&[&["size", "tia"], &DEFAULT[..], &["--lut", "build/lut", "--out"]].concat()).arg(out).output().unwrap();
+    assert!(output.status.success(), "size failed: {}", text(&output.stderr));
+    output
+}
+
+fn check_op(netlist: &Path, design: &Path) -> Output {
+    tilesizer(&["check", "op", "--netlist"]).arg(netlist).arg("--design").arg(design).output().unwrap()
+}
+
+/// Every file below `dir`, relative to it, sorted
+fn files(dir: &Path) -> Vec<String> {
+    let mut found = Vec::new();
+    let mut pending = vec![dir.to_path_buf()];
+    while let Some(folder) = pending.pop() {
+        for entry in fs::read_dir(&folder).unwrap() {
+            let path = entry.unwrap().path();
+            if path.is_dir() {
+                pending.push(path);
+            } else {
+                found.push(path.strip_prefix(dir).unwrap().to_string_lossy().into_owned());
+            }
+        }
+    }
+    found.sort();
+    found
+}
+
+/// The element and subcircuit lines of a netlist, with continuation lines joined
+fn statements(netlist: &str) -> Vec<String> {
+    let mut joined: Vec<String> = Vec::new();
+    for line in netlist.lines() {
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('*') {
+            continue;
+        }
+        match (line.strip_prefix('+'), joined.last_mut()) {
+            (Some(rest), Some(last)) => {
+                last.push(' ');
+                last.push_str(rest.trim());
+            }
+            _ => joined.push(line.to_string()),
+        }
+    }
+    joined
+}
+
+/// One bad request of tests/cases/size: its arguments and the phrase of its error
+struct Case {
+    name: String,
+    args: String,
+    says: String,
+}
+
+fn cases() -> Vec<Case> {
+    let folder = top().join("tests/cases/size");
+    let mut cases = Vec::new();
+    for entry in fs::read_dir(&folder).unwrap() {
+        let path = entry.unwrap().path();
+        if path.extension().map_or(true, |ext| ext != "case") {
+            continue;
+        }
+        let name = path.file_stem().unwrap().to_string_lossy().into_owned();
+        let content = fs::read_to_string(&path).unwrap();
+        let lines: Vec<&str> = content.lines().filter(|line| !line.starts_with('#')).collect();
+        assert!(lines.len() == 2 && lines.iter().all(|line| !line.trim().is_empty()), "{}: want the arguments and the phrase on two lines after the comments", path.display());
+        cases.push(Case { name, args: lines[0].to_string(), says: lines[1].to_string() });
+    }
+    cases.sort_by(|a, b| a.name.cmp(&b.name));
+    assert!(!cases.is_empty(), "no .case file in {}", folder.display());
+    cases
+}
+
+#[test]
+fn bad_requests_fail_with_one_line_and_write_nothing() {
+    for case in cases() {
+        let dir = scratch(&format!("refused_{}", case.name));
+        let out = dir.join("out");
+        let empty = dir.join("empty");
+        fs::create_dir_all(&out).unwrap();
+        fs::create_dir_all(&empty).unwrap();
+
+        // {empty} stands for a folder without tables
+        let empty = empty.to_string_lossy();
+        let args: Vec<String> = case.args.split_whitespace().map(|arg| arg.replace("{empty}", &empty)).collect();
+        let says = case.says.replace("{empty}", &empty);
+
+        let output = tilesizer(&["size", "tia"]).args(&args).arg("--out").arg(&out).output().unwrap();
+        let stderr = text(&output.stderr);
+        assert!(!output.status.success(), "{}: accepted: {stderr}", case.name);
+        assert_eq!(stderr.lines().count(), 1, "{}: not one line: {stderr}", case.name);
+        assert!(stderr.contains(&says), "{}: '{says}' missing from: {stderr}", case.name);
+        assert!(files(&out).is_empty(), "{}: files left in {}: {:?}", case.name, out.display(), files(&out));
+    }
+}
+
+#[test]
+fn default_request_writes_three_files_and_six_corners() {
+    let out = scratch("default");
+    let output = size_default(&out);
+    assert_eq!(files(&out), ["tia.spice", "tia/design.json", "tia/report.md"]);
+
+    let stdout = text(&output.stdout);
+    let rows: Vec<&str> = stdout.lines().filter_map(|line| line.split_whitespace().next()).filter(|word| CORNERS.contains(word)).collect();
+    assert_eq!(rows, CORNERS, "{stdout}");
+}
+
+#[test]
+fn netlist_holds_only_kit_devices() {
+    let out = scratch("netlist");
+    size_default(&out);
+    let netlist = fs::read_to_string(out.join("tia.spice")).unwrap();
+    let statements = statements(&netlist);
+
+    // subcircuits
+    let defined: Vec<&str> = statements.iter().filter(|line| line.to_ascii_lowercase().starts_with(".subckt")).filter_map(|line| line.split_whitespace().nth(1)).collect();
+    for name in SUBCIRCUITS {
+        assert!(defined.contains(&name), ".subckt {name} missing from:\n{netlist}");
+    }
+
+    // elements
+    for line in statements.iter().filter(|line| !line.starts_with('.')) {
+        let first = line.chars().next().unwrap().to_ascii_uppercase();
+        assert!(!"VIEFGHBCR".contains(first), "source, controlled source or passive element: {line}");
+        assert_eq!(first, 'X', "not a subcircuit instance: {line}");
+
+        let words: Vec<String> = line.split_whitespace().map(str::to_ascii_lowercase).collect();
+        let model = words.iter().take_while(|word| !word.contains('=')).last().unwrap();
+        if SUBCIRCUITS.contains(&model.as_str()) {
+            continue;
+        }
+        assert!(KIT_DEVICES.contains(&model.as_str()), "'{model}' is not a kit device: {line}");
+        for word in words.iter().filter(|word| word.starts_with("m=")) {
+            assert_eq!(word, "m=1", "multiplier other than 1: {line}");
+        }
+    }
+}
+
+#[test]
+fn operating_points_match_the_design() {
+    let dir = scratch("op");
+    let out = dir.join("out");
+    size_default(&out);
+    let netlist = out.join("tia.spice");
+    let design = out.join("tia/design.json");
+
+    let output = check_op(&netlist, &design);
+    assert!(output.status.success(), "{}{}", text(&output.stdout), text(&output.stderr));
+
+    // The same design with the tt I_D of one device raised
+    let original: Value = serde_json::from_str(&fs::read_to_string(&design).unwrap()).unwrap();
+    let raised = |factor: f64| {
+        let mut copy = original.clone();
+        let device = copy["devices"].as_array_mut().unwrap().iter_mut().find(|device| device["name"] == RAISED).unwrap_or_else(|| panic!("{RAISED} missing from {}", design.display()));
+        assert_eq!(device["role"], "active", "{RAISED} is not compared as an active device");
+        let id = device["corners"]["tt"]["id"].as_f64().unwrap();
+        device["corners"]["tt"]["id"] = Value::from(id * factor);
+        let folder = dir.join(format!("raised_{:.0}", (factor - 1.0) * 100.0));
+        fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("design.json");
+        fs::write(&path, serde_json::to_string_pretty(&copy).unwrap()).unwrap();
+        path
+    };
+
+    let output = check_op(&netlist, &raised(1.2));
+    let stdout = text(&output.stdout);
+    assert!(!output.status.success(), "20% passed: {stdout}");
+    let named: Vec<&str> = stdout.lines().filter(|line| line.contains(" I_D ") && line.contains(" expected (")).filter_map(|line| line.split_whitespace().nth(1)).collect();
+    assert_eq!(named, [RAISED], "{stdout}");
+
+    let output = check_op(&netlist, &raised(1.1));
+    assert!(output.status.success(), "10% failed: {}{}", text(&output.stdout), text(&output.stderr));
+}
+
+#[test]
+fn same_request_writes_same_files() {
+    let first = scratch("first");
+    let second = scratch("second");
+    size_default(&first);
+    size_default(&second);
+    for file in ["tia.spice", "tia/design.json"] {
+        assert!(fs::read(first.join(file)).unwrap() == fs::read(second.join(file)).unwrap(), "{file} differs between two runs");
+    }
+}

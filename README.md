@@ -2,15 +2,15 @@
 
 tilesizer sizes, draws and checks a wide-dynamic-range photodiode preamplifier on IHP SG13G2. Its first design is `tia`, the fully differential transimpedance amplifier with output-stage dynamic biasing from the thesis "Wide Dynamic Range, Low Power Dissipation Optical Preamplifier for Wireless Infrared and LAN Communications" (section 5.3), with a beta-multiplier current reference beside it. Every device is drawn by our own generators, and no kit cell or PCell output is copied.
 
-So far one cell exists, the input pair `tia_input`. It holds M1a and M1b as a common-centroid array of two rows (drain-sharing finger pairs in the order A B B A over B A A B) with a dummy finger at each row end, in an n-well tied to the tail node by an n+ ring, inside a closed p+ guard ring tied to `vss`. The rest of the front end is listed in `signoff/pending`.
+The whole front end is sized: `tilesizer size tia` turns a request and the characterisation tables into every device of the amplifier and its reference, and writes the schematic, a design file and a report. So far one cell is drawn, the input pair `tia_input`. It holds M1a and M1b as a common-centroid array of two rows (drain-sharing finger pairs in the order A B B A over B A A B) with a dummy finger at each row end, in an n-well tied to the tail node by an n+ ring, inside a closed p+ guard ring tied to `vss`. The rest of the front end is listed in `signoff/pending`.
 
 ## Set-up
 
 You need a Rust toolchain (cargo), `PDK_ROOT` pointing at a folder that holds `ihp-sg13g2`, KLayout (the tests use `$PYTHON_EXE` with its `klayout` module where that is set, and `klayout -b` otherwise), Python 3 with docutils, Magic, netgen, ngspice, and the sign-off command `signoff`, which runs the kit's DRC, LVS, extraction and our benches against the specification. Then, from the top of the repository:
 
 ```
-make signoff    # builds tilesizer, draws the default design and runs signoff on it
-make test       # builds tilesizer, sweeps the tables, runs the tests, our layout and table checks, and reads doc/design_review.rst
+make signoff    # builds tilesizer, sizes and draws the default design and runs signoff on it
+make test       # builds tilesizer, sweeps the tables, sizes the default design, runs the tests and our layout, table and operating-point checks, and reads doc/design_review.rst
 ```
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, and that is where the project stands until every cell and bench is built.
@@ -23,20 +23,24 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `tilesizer check tia` | nothing; prints the guard-ring and common-centroid verdicts of `build/gds/tia.gds` and exits non-zero on a failure |
 | `tilesizer charac --pdk ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos` | the gm/ID tables `build/lut/DEVICE.CORNER.csv` of both hv devices at the six corners, and `build/lut/manifest.json` |
 | `tilesizer check lut` | nothing; compares one point of the tables in `build/lut` with ngspice and with hand values, prints the verdicts and exits non-zero on a failure |
+| `tilesizer size tia --rf 5k --cpd 5p --ib 40u --x 0.1 --k 7` | `build/tia.spice` (the subcircuits `iref`, `tia_input`, `tia_core` and `tia`), `build/tia/design.json` (every device with its size and predicted operating point at each corner) and `build/tia/report.md` |
+| `tilesizer check op` | nothing; runs an ngspice `.op` of `build/tia.spice` at tt, prints every device whose I_D or g_m is more than 15% from `build/tia/design.json`, and the measured X', K' and δ against the predicted ones, and exits non-zero on a failure |
 
-`tilesizer layout tia` takes the size of the pair from flags until the sizing exists. The default is 16 fingers of 5 um by 0.5 um for each device (`--fingers 16 --w 5u --l 0.5u`). The number of fingers must be a multiple of 4, because each row holds drain-sharing pairs of both devices. Values are read as in SPICE (`0.5u`, `500n`), only the unit `m` may follow the scale, and a bad value stops the command with one line on stderr before anything is written.
+`tilesizer layout tia` takes the size of the pair from flags until the layout reads the design file. The default is the pair that `tilesizer size tia` gives the default request, 24 fingers of 9.44 um by 0.6 um for each device (`--fingers 24 --w 9.44u --l 0.6u`), and a test holds the two equal. The number of fingers must be a multiple of 4, because each row holds drain-sharing pairs of both devices. Values are read as in SPICE (`0.5u`, `500n`), only the unit `m` may follow the scale, and a bad value stops the command with one line on stderr before anything is written.
 
 `tilesizer charac` runs one ngspice a job, with one thread each, on as many jobs as there are cores (`--jobs N` for fewer), and shows a progress bar. `--corners` takes a list of corners instead of all six, and `--l`, `--vsb`, `--vgs-step` and `--vds-step` make a reduced grid for tests. ngspice is the one on PATH unless `NGSPICE` names another. `make lut` runs the default sweep when it is out of date, and `make test` runs it before `tilesizer check lut`. The sweep, the table format, the lookup and the checks are described in `doc/characterisation.md`, and the sweep's time and memory in `doc/benchmarks.md`.
 
-The schematic at `netlist/tia_input.spice` is committed, and signoff holds it equal to the one that `tilesizer layout tia` writes. Nothing under `build/` is committed.
+`tilesizer size tia` takes the transimpedance that the trim aims at (`--rf`), the photodiode capacitance (`--cpd`), the fixed bias (`--ib`) and the ratios X and K, all with the thesis's values as defaults. A value outside the range that the sizing covers, an X or K of zero or less, an X of 1 or more and an XK of 1 or more are refused with one line on stderr, and so are tables that are missing or swept on a reduced grid. On the 8 cores of the development machine a run of `tilesizer size tia` took 0.6 to 1.0 s, loading the tables included. How the design is made and what it gives at the six corners is in `doc/tia.md`.
+
+The schematics at `netlist/tia_input.spice` and `netlist/tia.spice` are committed, and signoff holds them equal to the ones that `tilesizer layout tia` and `tilesizer size tia` write. Nothing under `build/` is committed.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
-| `src/` | the crate: `units`, `pdk` (kit, devices and corners), `geom`, `layout` (device generators, rings, cells, GDS output), `netlist`, `check`, `spice` (ngspice in batch mode and `wrdata` files) and `lut` (the characterisation sweep, tables, lookup and their checks) |
+| `src/` | the crate: `units` (typed values and SPICE-style parsing), `pdk` (kit, devices, corners, rppd, mismatch and junctions), `geom`, `layout` (device generators, rings, cells, GDS output), `netlist`, `check` (layout checks and the operating-point check), `spice` (ngspice in batch mode and `wrdata` files), `lut` (the characterisation sweep, tables, lookup and their checks), `model` (the thesis equations) and `size` (the circuit, its operating point from the tables, the search and the report) |
 | `bench/` | `charac.sh`, the benchmark of the default sweep |
 | `netlist/` | committed schematic views |
 | `signoff/` | `tia.toml`, the locked specification `tia.limits.toml`, and `pending` |
-| `tests/` | command and check tests, and in `tests/cases/` the patches that plant one layout fault each into a copy of the drawn cell when the tests run (no GDS is committed), a reduced table fixture and a stand-in for ngspice |
+| `tests/` | command and check tests, and in `tests/cases/` the patches that plant one layout fault each into a copy of the drawn cell when the tests run (no GDS is committed), a reduced table fixture, a stand-in for ngspice and the refused sizing requests |
 | `doc/` | the design description `tia.md`, `characterisation.md`, `benchmarks.md`, and `design_review.rst`, the table of the design review's findings with the status of each |

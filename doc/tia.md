@@ -1,6 +1,6 @@
 # tia front end
 
-`tia` is a photodiode preamplifier for a wide range of input currents on ihp-sg13g2. It is the fully differential transimpedance amplifier with output-stage dynamic biasing from the thesis "Wide Dynamic Range, Low Power Dissipation Optical Preamplifier for Wireless Infrared and LAN Communications" (section 5.3), together with the beta-multiplier reference that biases it. Every device is a thick-oxide sg13_hv_nmos or sg13_hv_pmos for the 3.0 to 3.6 V supply. The photodiode sits across the two inputs (thesis section 1.2.1), and each output moves by Rf times the photocurrent for a large loop gain. The specification is kept in `signoff/tia.limits.toml`. This datasheet is in progress, and no row of the specification has been measured yet, because no bench exists. The findings of the design review and their status are kept in `doc/design_review.rst`.
+`tia` is a photodiode preamplifier for a wide range of input currents on ihp-sg13g2. It is the fully differential transimpedance amplifier with output-stage dynamic biasing from the thesis "Wide Dynamic Range, Low Power Dissipation Optical Preamplifier for Wireless Infrared and LAN Communications" (section 5.3), together with the beta-multiplier reference that biases it. Every device is a thick-oxide sg13_hv_nmos or sg13_hv_pmos for the 3.0 to 3.6 V supply. The photodiode sits across the two inputs (thesis section 1.2.1), and each output moves by Rf times the photocurrent for a large loop gain. The specification is kept in `signoff/tia.limits.toml`. This datasheet is in progress. The whole front end is sized and its schematic is `netlist/tia.spice`, but no row of the specification has been measured yet, because no bench exists. The findings of the design review and their status are kept in `doc/design_review.rst`.
 
 ## The circuit
 
@@ -44,25 +44,68 @@ The boost of the stage's transconductance to G_m = g_m7 + g_m10 g_m9/g_m8 (thesi
 | cell | contents | status |
 |---|---|---|
 | `tia_input` | the input pair M1a and M1b as a common-centroid array with dummies, in its n-well with the tie ring, inside the p+ guard ring | drawn, passes DRC and LVS in signoff |
-| `iref` | beta multiplier, start-up, mirror masters and cascode bias | not drawn yet |
-| `tia_core` | the amplifier around an instance of `tia_input`, with the feedback pins `fbp` and `fbn` open | not drawn yet |
-| `tia` | `tia_core` and `iref` side by side, with the feedback pins joined to the outputs | not drawn yet |
+| `iref` | beta multiplier, start-up, mirror masters and cascode bias | sized, not drawn yet |
+| `tia_core` | the amplifier around an instance of `tia_input`, with the feedback pins `fbp` and `fbn` open | sized, not drawn yet |
+| `tia` | `tia_core` and `iref` side by side, with the feedback pins joined to the outputs | sized, not drawn yet |
 
 ## The input pair
 
 `tia_input` holds M1a and M1b in two rows of fingers. The fingers share their diffusion in pairs with a common drain, each row reads A B B A and so on with the lower row as its complement, and a dummy finger closes each row end. An n+ ring ties the n-well to the tail node, so the pair has no body effect, and a closed p+ guard ring to vss surrounds it. Small n+ islands under the tail straps in the channel between the rows tie the well inside the array too, which keeps every part of a wide finger within the 20 um of rule LU.a from a well tie. Its ports are inp, inn, xa, xb, tail and vss.
 
-By default each device has 16 fingers of 5 um by 0.5 um. `tilesizer layout tia` draws this into `build/gds/tia.gds` and writes the matching schematic to `build/netlist/tia_input.spice`. The default cell measures 25.52 um by 25.48 um, as `tilesizer layout tia` prints it, and `signoff run signoff/tia.toml` gives the same area of 650.25 um² as its figure `tia_input.area_um2`. The flags `--fingers` (a multiple of 4 from 4 to 64), `--w` and `--l` change the size, for example
+By default each device has 24 fingers of 9.44 um by 0.6 um, the pair that the sizing gives the default request. `tilesizer layout tia` draws this into `build/gds/tia.gds` and writes the matching schematic to `build/netlist/tia_input.spice`. The default cell measures 35.16 um by 34.36 um, as `tilesizer layout tia` prints it, and `signoff run signoff/tia.toml` gives an area of 1208.1 um² as its figure `tia_input.area_um2`. The flags `--fingers` (a multiple of 4 from 4 to 64), `--w` and `--l` change the size, for example
 
 ```
 tilesizer layout tia --fingers 24 --w 4u
 ```
 
-draws 24 fingers of 4 um by 0.5 um for each device.
+draws 24 fingers of 4 um by 0.6 um for each device.
+
+## Sizing
+
+`tilesizer size tia` draws every device of `iref`, `tia_input` and `tia_core` from the request and the characterisation tables, and predicts its operating point at the six corners. For the default request (Rf 5 kOhm, C_PD 5 pF, I_B 40 uA, X 0.1, K 7) it writes the schematic that is committed as `netlist/tia.spice`, the design file `build/tia/design.json` and the report `build/tia/report.md`. The report lists every equation with its inputs and its value, every device with its predicted operating point, and the figures of each corner. The request's Rf is the transimpedance that the trim aims at, Rf A/(1 + A), so R1 and Rf are drawn about 8% larger.
+
+### How the circuit is drawn
+
+The reference sets every current. One finger of the PMOS mirror family (L = 1 um at g_m/I_D = 7) carries 10 uA at tt, and the tail M5 (60 fingers), the fixed bias M6 (4 fingers), the replica M5r and the level-shift bias MPB are all fingers of it, on the gate line of the beta multiplier's diode MP2. The cascodes MPC1, MPC2, M6c and M12 share the gate line vcp from the stacked diode MPC2. The NMOS pair MN1 and MN2 has L = 2 um and the ratio 4 in fingers, with MN1 at g_m/I_D = 20 and MN2 at 25, and R_s is the rppd that gives 10 uA at tt from the tt tables (4.63 kOhm).
+
+The start-up branch is the pull-up MSP, whose gate sits on vb11, against the sink MSN on the NMOS gate line. While the reference is off, vb11 is at 0 V, so MSP pulls the node ns up and the start-up device MS injects current from vcp into the NMOS gate line. Once the reference runs, vb11 rises to 1.6 V, MSN holds ns near ground and MS is off. MSP then draws 4.8 uA at tt.
+
+M3 takes its gate from the diode M3r, fed through the replica M1r of the input device by M5r. The replica carries the same current density as the pair, so the replica's tail node sits at the tail's voltage within the difference between V_GS of M3 and M7, and M3 is sized so that this difference is zero at tt. The level-shift bias vb11 is the stack of the diodes M7r and M11r, each at the current density of M7 and M11, so M9's drain sits at M7's drain voltage. M12 is sized so that M10 sees the source-drain voltage of M8.
+
+M7 and M9 share their finger width, with X as the ratio of finger counts (20 and 2), and M8 and M10 likewise with K (1 and 7). R1 and Rf are the same chain of four rppd segments, from the output end the trim segments of 5%, 10% and 20% of the drawn value, each shorted by an NMOS switch on trim0, trim1 or trim2, and then the fixed part. Code 4 is the drawn value, and the codes span -15% to +20%. Each switch is sized to a quarter of its segment's resistance at tt. The clamps are NMOS diodes of 20 um by 0.45 um across R1 and Rf, placed for the photocurrent that leaves inp and enters inn, as in thesis section 3.2. C_f is a MIM capacitor from x to the output of each half.
+
+### How the sizing solves and searches
+
+At each corner the operating point is solved from that corner's tables. The beta multiplier comes first, then the replica and the level-shift bias, and then the amplifier, whose output voltage is the one unknown of the KCL at both outputs, I_D7 = I_B + δ + I_D10, with X', K' and δ read at the real drain voltages. Every device is looked up at its own V_GS, V_DS and V_SB, and I_D, g_m and g_ds are interpolated in their logarithm along V_GS and V_SB.
+
+The search then tries every combination of the input pair's g_m/I_D (6 to 16), M7's g_m/I_D (6, 9 and 12) and length (0.45, 0.6 and 0.8 um), M8's g_m/I_D (6, 8 and 10) and C_f (0 to 0.5 pF), 1296 in all. The tail is fixed at 600 uA at tt, so that the pair can steer the whole 300 uA of the recovery pulse into one side. A candidate must meet, at every corner, a bandwidth of 30 MHz (the specification's 25 MHz with 20% kept for the layout), a second pole at three times the loop's unity-gain frequency or more with Q at most 0.7 (with G_m = g_m7 and 0.5 pF on each output), a phase margin of 55 degrees, the pole at the gates of M8 and M10 at 60 MHz or more, X'K' at most 0.8 and the supply current at most 1.52 mA, both at 3 sigma of mismatch, and 50 mV of V_DS above V_dsat for every device in saturation. Of those that do, the one with the widest bandwidth at its worst corner is kept.
+
+The second pole is taken from the two nodal equations of the internal stage rather than from equation 2.4, because C_f comes out at about 40% of C_i and C_o, where 2.4 no longer holds. The report gives both. The mismatch guards use the kit's mismatch coefficients for V_th and mobility, so X' and K' at 3 sigma, and the supply current with δ, I_B and the reference at 3 sigma, are linear estimates.
+
+Requests outside the ranges that the sizing covers are refused: Rf from 1 to 20 kOhm, C_PD from 0.5 to 10 pF, I_B from 10 to 100 uA, X and K above zero, X below 1 and XK below 1.
+
+### The default design at the six corners
+
+The table comes from `make size` with the tables of `make lut`. Every figure is the sizing's prediction, not a simulation. The trim code is the one whose predicted transimpedance lies closest to 5 kOhm.
+
+| corner | supply | supply at 3σ | X'K' | X'K' at 3σ | trim code | Z_T | phase margin | bandwidth | M8/M10 pole |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 948 uA | 1.12 mA | 0.702 | 0.760 | 4 | 5.00 kOhm | 66.2 deg | 70.1 MHz | 309 MHz |
+| ss_hot | 968 uA | 1.12 mA | 0.699 | 0.750 | 7 | 4.97 kOhm | 67.7 deg | 62.1 MHz | 291 MHz |
+| ss_cold | 665 uA | 817 uA | 0.701 | 0.773 | 6 | 4.95 kOhm | 67.5 deg | 62.6 MHz | 277 MHz |
+| ff_cold | 898 uA | 1.09 mA | 0.705 | 0.773 | 1 | 5.04 kOhm | 64.6 deg | 78.9 MHz | 323 MHz |
+| sf_hot | 1.27 mA | 1.45 mA | 0.701 | 0.749 | 2 | 4.95 kOhm | 65.9 deg | 76.6 MHz | 333 MHz |
+| fs_cold | 670 uA | 827 uA | 0.702 | 0.776 | 6 | 4.92 kOhm | 67.3 deg | 63.5 MHz | 278 MHz |
+
+The loop gain A is 10.7 to 13.4, lower than the 16 of the plan, because the search trades it for bandwidth and the second pole. ss_hot needs code 7, the last one, to reach 5 kOhm.
+
+### How the prediction is checked
+
+`tilesizer check op` runs an ngspice `.op` of `tia` at tt with the trim code of tt and compares every device in saturation and every diode with `design.json`. In `make test` on the default design all 34 lie within 15% in I_D and g_m, and the largest error is +11.9% in g_m of M11, whose V_SB of 0.77 V lies between the tables' points at 0.6 and 1.2 V. X' is 0.1003 against 0.1002 predicted, K' 7.0013 against 6.9992, and δ -0.39 uA against -0.06 uA. The clamps and the start-up device must carry less than 100 nA, and the trim switches and the start-up sink, which sit in deep triode below the tables' least V_DS of 50 mV, are not compared. `tests/gain.rs` runs an `.ac` of `tia_core` with its feedback pins open at tt, which gives a differential gain of 12.03 against the 11.97 that the model predicts.
 
 ## Design rules for the sizing and the benches
 
-Two rules come from the second review of the design, and every part follows them once it is built.
+Two rules come from the second review of the design, and every part follows them once it is built. The sizing follows both already.
 
 The dynamic biasing multiplies a ratio error by 1/(1 - X'K') in both halves alike, so a mismatch sample can pass the supply limit while the offset row, the only row with mismatch samples, stays clean. The sizing therefore applies its X'K' guard of 0.8 and its supply guard of 1.52 mA at 3-sigma values of X', K' and δ, not at their nominal values. A project check runs the supply current over mismatch samples at sf_hot and holds it to 1.6 mA.
 

@@ -31,3 +31,25 @@ tilesizer charac --pdk ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos --corners tt -
 `tests/charac.rs` runs that command again in its scratch folder and fails if any of the three files differs by a byte, so a change to the sweep or the format must rewrite the fixture with this command. The same tests load copies of the fixture with a garbled row, a cut table, a missing table and a missing manifest, and expect each to fail.
 
 `ngspice/garbled_wrdata.sh` is a deliberate test stand-in for ngspice, chosen with `NGSPICE`. It answers `-v` as ngspice does and, for a deck, writes a `wrdata` file with the right header and a first row holding `4.3e-14x`. `tilesizer charac` must then stop with one line that names the deck, the file and the line, and leave no table and no manifest.
+
+# Sizing cases
+
+Every file in `size/` is one request that `tilesizer size tia` must refuse. After any `#` comment lines, a case holds the arguments on one line and, on the next, a phrase that the error must contain. `tests/size.rs` runs every `.case` file from the top of the repository with a fresh `--out` folder and expects a non-zero exit, exactly one line on stderr that holds the phrase, and an empty `--out` folder. A new file is a new case, and the test fails if the folder holds none. In both lines `{empty}` stands for an empty folder that the test makes, so that a missing table folder can be written as a case.
+
+| case | request | what the error must say |
+|---|---|---|
+| `rf_mega.case` | `--rf 5M` | that M is ambiguous between mega and milli |
+| `cpd_unit.case` | `--cpd 5kohm` | that a resistance is not a capacitance |
+| `ratios_negative.case` | `--x -0.1 --k -7` | that X must be positive, although XK is 0.7 |
+| `xk_one.case` | `--x 0.1 --k 10` | that XK of exactly 1 must stay below 1 |
+| `x_above_one.case` | `--x 1.2 --k 0.5` | that X must stay below 1 |
+| `x_zero.case` | `--x 0 --k 7` | that X must be positive |
+| `rf_range.case` | `--rf 50k` | the range of Rf, 1 to 20 kohm |
+| `cpd_range.case` | `--cpd 20p` | the range of C_PD, 500 fF to 10 pF |
+| `ib_range.case` | `--ib 1m` | the range of I_B, 10 to 100 uA |
+| `x_garbled.case` | `--x 0.1x` | that `0.1x` is not a ratio |
+| `tables_missing.case` | `--lut {empty}` | the folder, and the `tilesizer charac` command that writes the tables |
+| `tables_reduced.case` | `--lut tests/cases/lut` | that the tables were swept on a reduced grid |
+| `ib_high.case` | `--ib 100u` | that no design meets the targets, naming each target, corner and value that the closest candidate misses |
+
+The same test file sizes the default request (Rf 5 kohm, C_PD 5 pF, I_B 40 uA, X 0.1, K 7) on the full tables in `build/lut`, so it must run after `make lut`. It expects exactly `tia.spice`, `tia/design.json` and `tia/report.md`, a row of figures for each of the six corners, and a netlist of kit devices only (`sg13_hv_nmos`, `sg13_hv_pmos`, `rppd` and `cap_cmim`, with `m=1`) inside `iref`, `tia_input`, `tia_core` and `tia`. `tilesizer check op` must pass on that design. We then raise the tt I_D of the drive transistor `M7a` in a copy of `design.json`, and the check must fail on that device alone at +20% and pass at +10%. Two runs of the same request must write the same netlist and design file to the byte.
