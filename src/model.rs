@@ -160,8 +160,8 @@ pub fn voltage_gain(gm1: Conductance, r1: Resistance, gm: Conductance, ro1: Resi
     gm1.0 * r1.0 * loop_term / (loop_term + r1.0 * r1.0)
 }
 
-/// Equations 2.1 and 5.16 as printed, with -R1² in the denominator. Kept only so that a test can show how far
-/// the printed form is from the circuit.
+/// Equations 2.1 and 5.16 as printed, with -R1² in the denominator. Kept so that the sizing report and a test
+/// can show how far the printed form is from the circuit.
 pub fn voltage_gain_as_printed(gm1: Conductance, r1: Resistance, gm: Conductance, ro1: Resistance, ro2: Resistance) -> f64 {
     let product = parallel_product(r1, ro1, ro2);
     let loop_term = (gm.0 * r1.0 - 1.0) * product;

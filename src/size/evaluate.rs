@@ -182,6 +182,29 @@ fn low_frequency_gain(s: &Solution, r: f64) -> f64 {
     model::voltage_gain(Conductance(s.op("M1a").gm), Resistance(r), gm, Resistance(ro1), Resistance(ro2))
 }
 
+/// The devices that carry no current at rest, the clamps and the trim switches, with their
+/// terminal voltages at a trim code
+fn idle_devices(circuit: &Circuit, s: &Solution, code: u32) -> Vec<(String, Op)> {
+    let (x, out, vdd) = (s.node("x"), s.node("out"), s.vdd);
+    let idle = |vgs: f64, vds: f64, vsb: f64| Op { id: 0.0, gm: 0.0, gds: 0.0, cgg: 0.0, cgd: 0.0, vth: 0.0, vdsat: 0.0, vgs, vds, vsb };
+    let mut list = Vec::new();
+    for half in ["a", "b"] {
+        // D1a conducts from x to the output, D1b from the output to x
+        let across = if half == "a" { x - out } else { out - x };
+        list.push((format!("D1{half}"), idle(across, across, if half == "a" { out } else { x })));
+        list.push((format!("Df{half}"), idle(0.0, 0.0, out)));
+        for chain in ["1", "f"] {
+            for (bit, segment) in circuit.segments.iter().enumerate() {
+                if segment.switch.is_some() {
+                    let gate = if code >> bit & 1 == 1 { vdd } else { 0.0 };
+                    list.push((format!("MT{chain}{bit}{half}"), idle(gate - out, 0.0, out)));
+                }
+            }
+        }
+    }
+    list
+}
+
 /// The figures of a solved corner at the trim code that the production trim would pick
 pub fn figures(circuit: &Circuit, request: &Request, kit: &Corners, targets: &Targets, solution: Solution) -> Result<Figures> {
     let saturated = saturated(circuit);
@@ -311,7 +334,8 @@ fn figures_with(circuit: &Circuit, saturated: &[String], request: &Request, kit:
     // headroom of every device in saturation
     let saturation = saturated.iter().filter_map(|name| s.ops.get(name).map(|op| (name.clone(), op.vds - op.vdsat))).collect();
 
-    Ok(Figures {
+    let idle = idle_devices(circuit, &solution, trim_code);
+    let mut figures = Figures {
         corner: corner.name,
         trim_code,
         rf: r,
@@ -348,7 +372,9 @@ fn figures_with(circuit: &Circuit, saturated: &[String], request: &Request, kit:
         traditional_limit: traditional,
         saturation,
         solution,
-    })
+    };
+    figures.solution.ops.extend(idle);
+    Ok(figures)
 }
 
 /// Draw a choice, with Rf and R1 set so that code 4 gives the requested transimpedance at tt,

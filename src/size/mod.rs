@@ -335,12 +335,38 @@ enum Outcome {
     Missed(usize, String),
 }
 
+/// Tails below the recovery pulse's 600 uA that the search falls back to, largest first
+pub const TAIL_FALLBACK: [f64; 3] = [500e-6, 400e-6, 300e-6];
+
 /// The search: every choice on the grid, drawn from tt and solved at six corners, on all
 /// cores. The targets already hold the phase margin, so of the designs that meet them the
 /// one with the widest bandwidth at its worst corner is kept, which also helps recovery.
+/// The tail is first set so that at tt the pair can steer the whole recovery pulse into
+/// one side, and lowered step by step only when no design meets the targets with it.
 pub fn size(request: &Request, tables: &Tables, targets: &Targets, jobs: usize) -> Result<Design> {
     request.check()?;
-    let tail = (2.0 * RECOVERY_PULSE).max(2.0 * UNIT_CURRENT);
+    let mut candidates = 0;
+    let mut closest: Option<(usize, String)> = None;
+    for tail in std::iter::once(2.0 * RECOVERY_PULSE).chain(TAIL_FALLBACK) {
+        let (best, missed, tried) = search(request, tables, targets, jobs, tail);
+        candidates += tried;
+        if let Some((_, choice, circuit, corners)) = best {
+            return Ok(Design { request: *request, targets: *targets, choice, circuit, corners, candidates });
+        }
+        if let Some((count, text)) = missed {
+            if closest.as_ref().is_none_or(|(c, _)| count < *c) {
+                closest = Some((count, format!("with a tail of {}, {text}", Current(tail))));
+            }
+        }
+    }
+    bail!("no design meets the targets; the closest of {candidates} candidates misses, {}", closest.map(|c| c.1).unwrap_or_default())
+}
+
+type Best = Option<(f64, Choice, Circuit, Vec<Figures>)>;
+
+/// Every point of the grid at one tail: the design with the widest worst-corner bandwidth,
+/// the failures of the closest miss, and the number of candidates
+fn search(request: &Request, tables: &Tables, targets: &Targets, jobs: usize, tail: f64) -> (Best, Option<(usize, String)>, usize) {
     let mut points = Vec::new();
     for input_gm_id in INPUT_GM_ID {
         for drive_gm_id in DRIVE_GM_ID {
@@ -371,10 +397,9 @@ pub fn size(request: &Request, tables: &Tables, targets: &Targets, jobs: usize) 
         handles.into_iter().flat_map(|handle| handle.join().expect("a search worker panicked")).collect()
     });
     outcomes.sort_by_key(|(index, _)| *index);
-    let outcomes = outcomes.into_iter().flat_map(|(_, outcome)| outcome);
-    let mut best: Option<(f64, Choice, Circuit, Vec<Figures>)> = None;
+    let mut best: Best = None;
     let mut closest: Option<(usize, String)> = None;
-    for outcome in outcomes {
+    for outcome in outcomes.into_iter().flat_map(|(_, outcome)| outcome) {
         match outcome {
             Outcome::Met(bandwidth, choice, circuit, figures) => {
                 if best.as_ref().is_none_or(|(b, ..)| bandwidth > *b) {
@@ -388,10 +413,7 @@ pub fn size(request: &Request, tables: &Tables, targets: &Targets, jobs: usize) 
             }
         }
     }
-    match best {
-        Some((_, choice, circuit, corners)) => Ok(Design { request: *request, targets: *targets, choice, circuit, corners, candidates }),
-        None => bail!("no design meets the targets; the closest of {candidates} candidates misses: {}", closest.map(|c| c.1).unwrap_or_default()),
-    }
+    (best, closest, candidates)
 }
 
 fn search_point(request: &Request, choice: &Choice, tables: &Tables, targets: &Targets) -> Vec<Outcome> {

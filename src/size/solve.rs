@@ -11,6 +11,7 @@ use serde::Serialize;
 use super::circuit::{Circuit, Geometry};
 use crate::lut::{table::Bias, Quantity, Table, WIDTH};
 use crate::pdk::{self, Corner};
+use super::UNIT_CURRENT;
 
 /// Operating point of one device, as magnitudes (V_SG, V_SD and V_BS for the PMOS)
 #[derive(Clone, Copy, Debug, PartialEq, Serialize)]
@@ -243,7 +244,8 @@ pub fn solve(circuit: &Circuit, kit: &Corners, r1: f64) -> Result<Solution> {
         let diode = kit.current(&circuit.pair_unit, gn, gn, 0.0)?;
         Ok((diode - mirrored, vsg, vcp, gn))
     };
-    let iref = rising_root(0.2e-6, 200e-6, "the beta multiplier", |i| Ok(reference(i)?.0))?;
+    // the brackets start near the design's own currents, so that few points fall off the tables
+    let iref = rising_root(0.1 * UNIT_CURRENT, 3.0 * UNIT_CURRENT, "the beta multiplier", |i| Ok(reference(i)?.0))?;
     let (_, vsg, vcp, gn) = reference(iref)?;
     let (mp1, mpc1) = kit.cascoded(unit, cascode, vsg, vdd - vcp, vdd - gn)?;
     let gp = vdd - vsg;
@@ -265,7 +267,7 @@ pub fn solve(circuit: &Circuit, kit: &Corners, r1: f64) -> Result<Solution> {
         let tr = gn3 + kit.vgs_for(&circuit.replica_input, i, None, 0.0)?;
         Ok((i - kit.current(unit, vsg, vdd - tr, 0.0)?, gn3, tr))
     };
-    let ireplica = rising_root(0.05 * iref, 20.0 * iref, "the tail replica", |i| Ok(replica(i)?.0))?;
+    let ireplica = rising_root(0.3 * iref, 3.0 * iref, "the tail replica", |i| Ok(replica(i)?.0))?;
     let (_, gn3, tr) = replica(ireplica)?;
     nodes.insert("gn3".into(), gn3);
     nodes.insert("tr".into(), tr);
@@ -281,7 +283,7 @@ pub fn solve(circuit: &Circuit, kit: &Corners, r1: f64) -> Result<Solution> {
         let vb11 = m7r + kit.vgs_for(&circuit.level_cascode, i, None, m7r)?;
         Ok((i - kit.current(&bias_unit, vsg, vdd - vb11, 0.0)?, m7r, vb11))
     };
-    let ilevel = rising_root(0.05 * iref, 20.0 * iref * circuit.bias_units as f64, "the level-shift bias", |i| Ok(level(i)?.0))?;
+    let ilevel = rising_root(0.3 * iref * circuit.bias_units as f64, 3.0 * iref * circuit.bias_units as f64, "the level-shift bias", |i| Ok(level(i)?.0))?;
     let (_, m7r, vb11) = level(ilevel)?;
     let mpb = kit.op(&bias_unit, vsg, vdd - vb11, 0.0)?;
     nodes.insert("m7r".into(), m7r);
