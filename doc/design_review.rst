@@ -92,7 +92,7 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - medium
      - The measured X', K' and δ are compared with the sizing's predictions, and the request's form is tested on a fixture with an ideal I_B and δ forced to zero.
      - A healthy tt run passes the comparison, and the fixture with M10 2% wide fails it.
-     - not yet, ``tilesizer:check:thesis_equations``. The healthy tt run passes the comparison in ``tilesizer check op``, and the fixture with an ideal I_B is not built.
+     - shown by ``tilesizer check op``, whose healthy tt run passes the comparison of X', K' and δ, and by ``tests/thesis.rs``. Its fixture of the dynamic-biasing stage with an ideal I_B and no tail holds I_D7 to I_B/(1 - X'K') within 0.01% and to I_B/(1 - XK) within its allowance over 13 values of X and K, and with M10 2% wide it is 6.2% off against 2.9% allowed, so it fails as it must.
    * - L5
      - ``--rf 5M`` is read as 5 milliohm, ``--cpd 5kohm`` as 5 kF if trailing letters are ignored, and ``--x -0.1 --k -7`` passes a product-only guard with XK = 0.7 and gives negative widths.
      - medium

@@ -101,7 +101,7 @@ The loop gain A is 10.7 to 13.4, lower than the 16 of the plan, because the sear
 
 ### How the prediction is checked
 
-`tilesizer check op` runs an ngspice `.op` of `tia` at tt with the trim code of tt and compares every device in saturation and every diode with `design.json`. In `make test` on the default design all 34 lie within 15% in I_D and g_m, and the largest error is +11.9% in g_m of M11, whose V_SB of 0.77 V lies between the tables' points at 0.6 and 1.2 V. X' is 0.1003 against 0.1002 predicted, K' 7.0013 against 6.9992, and δ -0.39 uA against -0.06 uA. The clamps and the start-up device must carry less than 100 nA, and the trim switches and the start-up sink, which sit in deep triode below the tables' least V_DS of 50 mV, are not compared. `tests/gain.rs` runs an `.ac` of `tia_core` with its feedback pins open at tt, which gives a differential gain of 12.03 against the 11.97 that the model predicts. `tests/transimpedance.rs` takes the transimpedance at tt and code 4 from two operating points 1 uA apart, 4.97 kOhm on each output against 5.00 kOhm predicted, and `tests/gate_pole.rs` runs an `.ac` of the gate line of M8a and M10b alone, whose pole lies at 334 MHz against 309 MHz predicted. The settling of the current loop and the guards at 3 sigma have no simulation to meet yet, and stand in `signoff/pending`.
+`tilesizer check op` runs an ngspice `.op` of `tia` at tt with the trim code of tt and compares every device in saturation and every diode with `design.json`. In `make test` on the default design all 34 lie within 15% in I_D and g_m, and the largest error is +11.9% in g_m of M11, whose V_SB of 0.77 V lies between the tables' points at 0.6 and 1.2 V. X' is 0.1003 against 0.1002 predicted, K' 7.0013 against 6.9992, and δ -0.39 uA against -0.06 uA. The clamps and the start-up device must carry less than 100 nA, and the trim switches and the start-up sink, which sit in deep triode below the tables' least V_DS of 50 mV, are not compared. `tests/gain.rs` runs an `.ac` of `tia_core` with its feedback pins open at tt, which gives a differential gain of 12.03 against the 11.97 that the model predicts. `tests/transimpedance.rs` takes the transimpedance at tt and code 4 from two operating points 1 uA apart, 4.97 kOhm on each output against 5.00 kOhm predicted, and `tests/gate_pole.rs` runs an `.ac` of the gate line of M8a and M10b alone, whose pole lies at 334 MHz against 309 MHz predicted. `tests/thesis.rs` builds a fixture of the dynamic-biasing stage alone from the sized devices, with an ideal I_B and no tail, so that δ is zero. Over 13 values of X and K it holds I_D7 to I_B/(1 - X'K') and to I_B/(1 - XK) within the ratio error over 1 - XK plus 1%, and with M10 2% wide the fixture is 6.2% off against 2.9% allowed and fails. It also gives G_m 1.2% below equation 5.15 in differential mode and 7.1% above g_m7 - g_m10 g_m9/g_m8 in common mode, and the cut-off of the starved M7 of the traditional stage at 19.8 uA against I_B/2. That last figure follows from the fixture's KCL, because the fixture copies i_PD into i_o with an ideal source, so it shows which currents M7b carries rather than how closely i_o follows i_PD. The settling of the current loop and the guards at 3 sigma have no simulation to meet yet, and stand in `signoff/pending`.
 
 ## Design rules for the sizing and the benches
 
