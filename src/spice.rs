@@ -103,6 +103,36 @@ pub fn fault_line(log: &str) -> Option<&str> {
     })
 }
 
+/// The value of the one `print` line of a scalar `name` in an ngspice log, which ngspice-45
+/// writes as `m1a_id = 7.6759972e-05`, or None when the log holds no such line. A line that
+/// names the vector but holds no single finite number, and a second line of it, are errors.
+pub fn printed(log: &str, name: &str) -> Result<Option<f64>> {
+    let mut found: Option<(f64, usize)> = None;
+    for (index, line) in log.lines().enumerate() {
+        let number = index + 1;
+        let line = line.trim();
+        let head = line.split(|c: char| c.is_whitespace() || c == '=').next().unwrap_or("");
+        if head != name {
+            continue;
+        }
+        let value = line[head.len()..]
+            .trim_start()
+            .strip_prefix('=')
+            .map(str::trim)
+            .filter(|text| !text.contains(char::is_whitespace))
+            .and_then(|text| text.parse::<f64>().ok())
+            .ok_or_else(|| anyhow!("ngspice log line {number}: '{line}' does not hold one number"))?;
+        if !value.is_finite() {
+            bail!("ngspice log line {number}: '{line}' is not a finite value");
+        }
+        if let Some((_, first)) = found {
+            bail!("ngspice log line {number}: {name} printed a second time (first on line {first})");
+        }
+        found = Some((value, number));
+    }
+    Ok(found.map(|(value, _)| value))
+}
+
 /// Columns read back from a `wrdata` file written with `wr_singlescale` and `wr_vecnames`.
 #[derive(Debug)]
 pub struct Data {
@@ -158,6 +188,23 @@ mod tests {
     use super::*;
 
     const COLUMNS: [&str; 3] = ["v-sweep", "v(d)", "@n.x1.n1[ids]"];
+
+    #[test]
+    fn printed_scalar_is_one_line_of_one_number() {
+        let log = "Note: a line\nm1a_id = 7.6759972e-05\nm1a_idx = 1\n";
+        assert_eq!(printed(log, "m1a_id").unwrap(), Some(7.6759972e-05));
+        assert_eq!(printed(log, "m1a_gm").unwrap(), None);
+        for (log, says) in [
+            ("m1a_id = 1.0x-03\n", "line 1: 'm1a_id = 1.0x-03' does not hold one number"),
+            ("a\nm1a_id =\n", "line 2: 'm1a_id =' does not hold one number"),
+            ("m1a_id = 1 2\n", "does not hold one number"),
+            ("m1a_id = nan\n", "not a finite value"),
+            ("m1a_id = 1\nm1a_id = 1\n", "line 2: m1a_id printed a second time (first on line 1)"),
+        ] {
+            let err = printed(log, "m1a_id").unwrap_err().to_string();
+            assert!(err.contains(says), "'{says}' missing from '{err}'");
+        }
+    }
 
     fn parse(text: &str, rows: usize) -> Result<Data> {
         parse_wrdata(text, &COLUMNS, rows)

@@ -1,14 +1,15 @@
 //! The predicted gain of the internal stage against ngspice.
 
+mod common;
+
 use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
-use anyhow::{anyhow, bail, Result};
+use anyhow::{anyhow, Result};
 
 use tilesizer::pdk;
-use tilesizer::spice::{Ngspice, LOG};
+use tilesizer::spice::{self, Ngspice, LOG};
 
 const LOAD: &str = "0.5p";
 const FREQUENCY: &str = "100k";
@@ -75,21 +76,7 @@ fn deck(netlist: &Path, tt: &Corner) -> String {
 
 /// The value of the one `print` line of `name` in an ngspice log, such as `difference = 1.2e+01`
 fn value(log: &str, name: &str) -> Result<f64> {
-    let mut found = None;
-    for (index, line) in log.lines().enumerate() {
-        let Some(rest) = line.trim().strip_prefix(name) else { continue };
-        let Some(text) = rest.trim_start().strip_prefix('=') else { continue };
-        let number = index + 1;
-        if found.is_some() {
-            bail!("ngspice log line {number}: {name} printed a second time");
-        }
-        let text = text.trim();
-        match text.parse::<f64>() {
-            Ok(value) if value.is_finite() => found = Some(value),
-            _ => bail!("ngspice log line {number}: {name} is '{text}', not a number"),
-        }
-    }
-    found.ok_or_else(|| anyhow!("ngspice log has no line '{name} = ...'"))
+    spice::printed(log, name)?.ok_or_else(|| anyhow!("ngspice log has no line '{name} = ...'"))
 }
 
 // The differential gain of tia_core alone in ngspice at 100 kHz is compared with the predicted A, with fbp and fbn left open so that Rf does not load the outputs, because A is the gain of the internal stage before the feedback closes around it.
@@ -99,11 +86,7 @@ fn internal_gain_matches_ngspice_at_tt() {
 
     // Size with the default request
     let sized = scratch("size");
-    let tables = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/lut");
-    let output = Command::new(env!("CARGO_BIN_EXE_tilesizer")).args(["size", "tia", "--lut"]).arg(&tables).arg("--out").arg(&sized).output().unwrap();
-    assert!(output.status.success(), "size tia failed: {}", String::from_utf8_lossy(&output.stderr));
-
-    let text = fs::read_to_string(sized.join("tia/design.json")).unwrap();
+    let text = common::size_default(&sized).unwrap_or_else(|e| panic!("{e}"));
     let design: Design = serde_json::from_str(&text).unwrap();
     let tt = &design.corners[0];
     assert_eq!(tt.corner, "tt");
@@ -130,7 +113,7 @@ fn value_faults() {
 
     let cases = [
         ("No. of Data Rows : 1\nin_phase = 1.2e+01\n", "no line 'difference = ...'"),
-        ("No. of Data Rows : 1\ndifference = 1.2x+01\n", "line 2: difference is '1.2x+01', not a number"),
+        ("No. of Data Rows : 1\ndifference = 1.2x+01\n", "line 2: 'difference = 1.2x+01' does not hold one number"),
     ];
     for (log, says) in cases {
         let err = value(log, "difference").unwrap_err().to_string();

@@ -1,9 +1,10 @@
 //! The sizing's pole at the gates of M8 and M10 against an ngspice `.ac` of that node alone.
 
+mod common;
+
 use std::fmt::Write as _;
 use std::fs;
 use std::path::PathBuf;
-use std::process::Command;
 
 use anyhow::{bail, Result};
 
@@ -98,15 +99,8 @@ fn corner_frequency(rows: &[Vec<f64>]) -> Result<f64> {
 fn gate_pole_matches_ngspice_at_tt() {
     let dir = scratch("tt");
     let out = dir.join("size");
-    let status = Command::new(env!("CARGO_BIN_EXE_tilesizer"))
-        .args(["size", "tia", "--lut"])
-        .arg(concat!(env!("CARGO_MANIFEST_DIR"), "/build/lut"))
-        .arg("--out")
-        .arg(&out)
-        .output()
-        .unwrap();
-    assert!(status.status.success(), "tilesizer size tia: {}", String::from_utf8_lossy(&status.stderr));
-    let design: Design = serde_json::from_str(&fs::read_to_string(out.join("tia/design.json")).unwrap()).unwrap();
+    let text = common::size_default(&out).unwrap_or_else(|e| panic!("{e}"));
+    let design: Design = serde_json::from_str(&text).unwrap();
     let tt = design.corners.iter().find(|c| c.corner == "tt").expect("a tt corner");
 
     let run = dir.join("ac");

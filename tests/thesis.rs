@@ -1,9 +1,10 @@
 //! The thesis equations of the dynamic-biasing stage against ngspice, on a fixture built from the sized design.
 
+mod common;
+
 use std::fmt::Write as _;
 use std::fs;
-use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::path::PathBuf;
 use std::sync::OnceLock;
 
 use anyhow::{anyhow, bail, Result};
@@ -78,13 +79,7 @@ fn scratch(name: &str) -> PathBuf {
 fn design() -> &'static Design {
     static DESIGN: OnceLock<Result<Design, String>> = OnceLock::new();
     let sized = DESIGN.get_or_init(|| {
-        let folder = scratch("size");
-        let tables = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/lut");
-        let output = Command::new(env!("CARGO_BIN_EXE_tilesizer")).args(["size", "tia", "--lut"]).arg(&tables).arg("--out").arg(&folder).output().map_err(|e| format!("cannot start tilesizer: {e}"))?;
-        if !output.status.success() {
-            return Err(format!("size tia failed: {}", String::from_utf8_lossy(&output.stderr).trim()));
-        }
-        let text = fs::read_to_string(folder.join("tia/design.json")).map_err(|e| format!("no design file: {e}"))?;
+        let text = common::size_default(&scratch("size"))?;
         let design: Design = serde_json::from_str(&text).map_err(|e| format!("design.json: {e}"))?;
         match design.corners.first() {
             Some(tt) if tt.corner == "tt" => Ok(design),
@@ -110,21 +105,7 @@ fn run(ngspice: &Ngspice, name: &str, deck: &str) -> (PathBuf, String) {
 
 /// The value of the one `print` line of `name` in an ngspice log, such as `m7a_ids = 1.36e-04`
 fn value(log: &str, name: &str) -> Result<f64> {
-    let mut found = None;
-    for (index, line) in log.lines().enumerate() {
-        let Some(rest) = line.trim().strip_prefix(name) else { continue };
-        let Some(text) = rest.trim_start().strip_prefix('=') else { continue };
-        let number = index + 1;
-        if found.is_some() {
-            bail!("ngspice log line {number}: {name} printed a second time");
-        }
-        let text = text.trim();
-        match text.parse::<f64>() {
-            Ok(value) if value.is_finite() => found = Some(value),
-            _ => bail!("ngspice log line {number}: {name} is '{text}', not a number"),
-        }
-    }
-    found.ok_or_else(|| anyhow!("ngspice log has no line '{name} = ...'"))
+    spice::printed(log, name)?.ok_or_else(|| anyhow!("ngspice log has no line '{name} = ...'"))
 }
 
 /// The first sweep value at which the current falls below `level`, interpolated between the two rows around it
@@ -482,7 +463,7 @@ fn reading_faults() {
 
     let cases = [
         ("No. of Data Rows : 1\nm7b_ids = 1.3597418e-04\n", "no line 'm7a_ids = ...'"),
-        ("No. of Data Rows : 1\nm7a_ids = 1.35974x8e-04\n", "line 2: m7a_ids is '1.35974x8e-04', not a number"),
+        ("No. of Data Rows : 1\nm7a_ids = 1.35974x8e-04\n", "line 2: 'm7a_ids = 1.35974x8e-04' does not hold one number"),
         ("m7a_ids = 1e-4\nm7a_ids = 1e-4\n", "line 2: m7a_ids printed a second time"),
     ];
     for (log, says) in cases {

@@ -1,13 +1,14 @@
 //! The sizing's transimpedance at tt and its trim code against two ngspice operating points.
 
+mod common;
+
 use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 use anyhow::{bail, Result};
 
-use tilesizer::pdk;
+use tilesizer::check::op;
 use tilesizer::spice::{self, Ngspice};
 
 /// The same 2% that the trim step leaves at worst; a wrong code is at least 5% away
@@ -35,16 +36,7 @@ fn scratch(name: &str) -> PathBuf {
 
 /// `tia` at tt with the photocurrent leaving inp and entering inn, at 0 and at STEP
 fn deck(netlist: &Path, code: u32) -> String {
-    let corner = pdk::CORNERS[0];
-    let mut text = String::new();
-    writeln!(text, "* tilesizer test: transimpedance of tia at {} from two operating points", corner.name).unwrap();
-    text.push_str(&corner.deck_lines());
-    writeln!(text, ".include {}", netlist.display()).unwrap();
-    writeln!(text, "vdd vdd 0 {}", corner.vdd).unwrap();
-    for bit in 0..3 {
-        writeln!(text, "vtrim{bit} trim{bit} 0 {}", if code >> bit & 1 == 1 { corner.vdd } else { 0.0 }).unwrap();
-    }
-    writeln!(text, "xdut vdd 0 inp inn outp outn trim0 trim1 trim2 tia").unwrap();
+    let mut text = op::tia_at_tt("tilesizer test: transimpedance of tia from two operating points", netlist, code).unwrap();
     writeln!(text, "ipd inp inn dc 0").unwrap();
     writeln!(text, ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7").unwrap();
     writeln!(text, "dc ipd 0 {STEP} {STEP}\nwrdata {DATA} v(outp) v(outn)").unwrap();
@@ -65,19 +57,12 @@ fn changes(rows: &[Vec<f64>]) -> Result<(f64, f64)> {
 fn transimpedance_matches_two_operating_points_at_tt() {
     let dir = scratch("tt");
     let out = dir.join("size");
-    let sized = Command::new(env!("CARGO_BIN_EXE_tilesizer"))
-        .args(["size", "tia", "--lut"])
-        .arg(concat!(env!("CARGO_MANIFEST_DIR"), "/build/lut"))
-        .arg("--out")
-        .arg(&out)
-        .output()
-        .unwrap();
-    assert!(sized.status.success(), "tilesizer size tia: {}", String::from_utf8_lossy(&sized.stderr));
-    let design: Design = serde_json::from_str(&fs::read_to_string(out.join("tia/design.json")).unwrap()).unwrap();
+    let text = common::size_default(&out).unwrap_or_else(|e| panic!("{e}"));
+    let design: Design = serde_json::from_str(&text).unwrap();
     let tt = design.corners.iter().find(|c| c.corner == "tt").expect("a tt corner");
 
     let run = dir.join("dc");
-    Ngspice::new().unwrap().run(&run, &deck(&out.join("tia.spice").canonicalize().unwrap(), tt.trim_code)).unwrap();
+    Ngspice::new().unwrap().run(&run, &deck(&out.join("tia.spice"), tt.trim_code)).unwrap();
     let data = spice::read_wrdata(&run.join(DATA), &["i-sweep", "v(outp)", "v(outn)"], 2).unwrap();
     let (outp, outn) = changes(&data.rows).unwrap();
     println!("transimpedance: outp {outp:.1} ohm, outn {outn:.1} ohm, predicted {:.1} ohm at code {}", tt.transimpedance, tt.trim_code);

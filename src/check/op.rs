@@ -77,45 +77,19 @@ pub fn control(devices: &[Expected]) -> String {
 /// scalar as `m1a_id = 7.6759972e-05`. Values are kept as magnitudes, so the sign of a
 /// PMOS current does not matter.
 pub fn parse(log: &str, devices: &[Expected]) -> Result<BTreeMap<String, Measured>> {
-    let mut wanted: BTreeMap<String, (usize, usize)> = BTreeMap::new();
-    for (index, device) in devices.iter().enumerate() {
-        for (slot, quantity) in ["id", "gm"].into_iter().enumerate() {
-            if wanted.insert(vector(&device.name, quantity), (index, slot)).is_some() {
-                bail!("device {} is listed twice", device.name);
-            }
-        }
-    }
-
-    // Value and line number of each vector, by device
-    let mut found: Vec<[Option<(f64, usize)>; 2]> = vec![[None; 2]; devices.len()];
-    for (index, line) in log.lines().enumerate() {
-        let number = index + 1;
-        let line = line.trim();
-        let head = line.split(|c: char| c.is_whitespace() || c == '=').next().unwrap_or("");
-        let Some(&(device, slot)) = wanted.get(head) else { continue };
-
-        let value = line[head.len()..]
-            .trim_start()
-            .strip_prefix('=')
-            .map(str::trim)
-            .filter(|text| !text.contains(char::is_whitespace))
-            .and_then(|text| text.parse::<f64>().ok())
-            .ok_or_else(|| anyhow!("ngspice log line {number}: '{line}' does not hold one number"))?;
-        if !value.is_finite() {
-            bail!("ngspice log line {number}: '{line}' is not a finite value");
-        }
-        if let Some((_, first)) = found[device][slot] {
-            bail!("ngspice log line {number}: {head} printed a second time (first on line {first})");
-        }
-        found[device][slot] = Some((value.abs(), number));
+    let mut names = std::collections::BTreeSet::new();
+    if let Some(twice) = devices.iter().find(|device| !names.insert(device.name.to_lowercase())) {
+        bail!("device {} is listed twice", twice.name);
     }
 
     let mut measured = BTreeMap::new();
-    for (device, [id, gm]) in devices.iter().zip(found) {
-        let missing = |quantity| anyhow!("ngspice log has no {} line for {}", vector(&device.name, quantity), device.name);
-        let id = id.ok_or_else(|| missing("id"))?.0;
-        let gm = gm.ok_or_else(|| missing("gm"))?.0;
-        measured.insert(device.name.clone(), Measured { id, gm });
+    for device in devices {
+        let read = |quantity: &str| -> Result<f64> {
+            let name = vector(&device.name, quantity);
+            let value = crate::spice::printed(log, &name)?.ok_or_else(|| anyhow!("ngspice log has no {name} line for {}", device.name))?;
+            Ok(value.abs())
+        };
+        measured.insert(device.name.clone(), Measured { id: read("id")?, gm: read("gm")? });
     }
     Ok(measured)
 }
@@ -297,12 +271,12 @@ impl Verdict {
     }
 }
 
-/// The deck of the check: `tia` at tt with the trim code that the sizing predicts there
-pub fn deck(netlist: &Path, code: u32, printed: &[Expected]) -> Result<String> {
+/// A deck's first lines: `tia` as `xdut` at tt from `netlist`, with a trim code on its pins
+pub fn tia_at_tt(title: &str, netlist: &Path, code: u32) -> Result<String> {
     let tt = crate::pdk::CORNERS[0];
     let netlist = netlist.canonicalize().map_err(|e| anyhow!("cannot find {}: {e}", netlist.display()))?;
     let mut text = String::new();
-    writeln!(text, "* tilesizer check: operating points of tia at {}", tt.name).unwrap();
+    writeln!(text, "* {title} at {}", tt.name).unwrap();
     text.push_str(&tt.deck_lines());
     writeln!(text, ".include {}", netlist.display()).unwrap();
     writeln!(text, "vdd vdd 0 {}", tt.vdd).unwrap();
@@ -310,6 +284,12 @@ pub fn deck(netlist: &Path, code: u32, printed: &[Expected]) -> Result<String> {
         writeln!(text, "vtrim{bit} trim{bit} 0 {}", if code >> bit & 1 == 1 { tt.vdd } else { 0.0 }).unwrap();
     }
     writeln!(text, "xdut vdd 0 inp inn outp outn trim0 trim1 trim2 tia").unwrap();
+    Ok(text)
+}
+
+/// The deck of the check: `tia` at tt with the trim code that the sizing predicts there
+pub fn deck(netlist: &Path, code: u32, printed: &[Expected]) -> Result<String> {
+    let mut text = tia_at_tt("tilesizer check: operating points of tia", netlist, code)?;
     text.push_str(&control(printed));
     writeln!(text, ".end").unwrap();
     Ok(text)
