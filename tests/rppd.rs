@@ -3,10 +3,10 @@
 use std::fs;
 use std::path::PathBuf;
 
-use anyhow::{anyhow, bail, Result};
+use anyhow::{anyhow, Result};
 
 use tilesizer::pdk::{self, Corner};
-use tilesizer::spice::{Ngspice, LOG};
+use tilesizer::spice::{self, Ngspice, LOG};
 
 const W: f64 = 1e-6;
 const L: f64 = 20e-6;
@@ -35,16 +35,7 @@ fn deck(corner: &Corner) -> String {
 
 /// The value of the `print v(a)` line of an ngspice log
 fn voltage(log: &str) -> Result<f64> {
-    let mut lines = log.lines().filter_map(|line| line.trim().strip_prefix("v(a)")).filter_map(|rest| rest.trim_start().strip_prefix('='));
-    let Some(text) = lines.next() else { bail!("no line 'v(a) = ...' in the log") };
-    if lines.next().is_some() {
-        bail!("more than one line 'v(a) = ...' in the log");
-    }
-    let text = text.trim();
-    match text.parse::<f64>() {
-        Ok(value) if value.is_finite() => Ok(value),
-        _ => Err(anyhow!("v(a) is '{text}', not a number")),
-    }
+    spice::printed(log, "v(a)")?.ok_or_else(|| anyhow!("no line 'v(a) = ...' in the log"))
 }
 
 #[test]
@@ -67,10 +58,10 @@ fn missing_or_garbled_voltage_is_an_error() {
     assert_eq!(voltage("Note: no. of data rows\nv(a) = 5.208340e-02\n").unwrap(), 5.208340e-02);
     let cases = [
         ("Circuit: * rppd\nNote: Simulation executed from .control section\n", "no line"),
-        ("v(a) = \n", "not a number"),
-        ("v(a) = 5.2083x-02\n", "'5.2083x-02', not a number"),
-        ("v(a) = nan\n", "not a number"),
-        ("v(a) = 1\nv(a) = 2\n", "more than one"),
+        ("v(a) = \n", "does not hold one number"),
+        ("v(a) = 5.2083x-02\n", "'v(a) = 5.2083x-02' does not hold one number"),
+        ("v(a) = nan\n", "not a finite value"),
+        ("v(a) = 1\nv(a) = 2\n", "printed a second time"),
     ];
     for (log, says) in cases {
         let err = voltage(log).unwrap_err().to_string();
