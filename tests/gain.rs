@@ -8,7 +8,7 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, Result};
 
-use tilesizer::pdk;
+use tilesizer::check::op;
 use tilesizer::spice::{self, Ngspice, LOG};
 
 const LOAD: &str = "0.5p";
@@ -46,15 +46,7 @@ fn scratch(name: &str) -> PathBuf {
 
 /// tia_core at tt with its own iref, fbp and fbn each on a net of their own
 fn deck(netlist: &Path, tt: &Corner) -> String {
-    let corner = pdk::CORNERS[0];
-    let mut text = String::new();
-    writeln!(text, "* tilesizer test: differential gain of tia_core with open feedback at {}", corner.name).unwrap();
-    text.push_str(&corner.deck_lines());
-    writeln!(text, ".include {}", netlist.display()).unwrap();
-    writeln!(text, "vdd vdd 0 {}", corner.vdd).unwrap();
-    for bit in 0..3 {
-        writeln!(text, "vtrim{bit} trim{bit} 0 {}", if tt.trim_code >> bit & 1 == 1 { corner.vdd } else { 0.0 }).unwrap();
-    }
+    let mut text = op::supplies_at_tt("tilesizer test: differential gain of tia_core with open feedback", netlist, tt.trim_code).unwrap();
 
     // Inputs about the predicted output voltage
     writeln!(text, "vcm cm 0 {}", tt.solution.nodes.out).unwrap();

@@ -271,8 +271,9 @@ impl Verdict {
     }
 }
 
-/// A deck's first lines: `tia` as `xdut` at tt from `netlist`, with a trim code on its pins
-pub fn tia_at_tt(title: &str, netlist: &Path, code: u32) -> Result<String> {
+/// A deck's first lines at tt: the corner, the netlist, the supply and a trim code on the
+/// pins trim0 to trim2, for a deck that adds its own instance
+pub fn supplies_at_tt(title: &str, netlist: &Path, code: u32) -> Result<String> {
     let tt = crate::pdk::CORNERS[0];
     let netlist = netlist.canonicalize().map_err(|e| anyhow!("cannot find {}: {e}", netlist.display()))?;
     let mut text = String::new();
@@ -283,6 +284,12 @@ pub fn tia_at_tt(title: &str, netlist: &Path, code: u32) -> Result<String> {
     for bit in 0..3 {
         writeln!(text, "vtrim{bit} trim{bit} 0 {}", if code >> bit & 1 == 1 { tt.vdd } else { 0.0 }).unwrap();
     }
+    Ok(text)
+}
+
+/// The same with `tia` as `xdut`
+pub fn tia_at_tt(title: &str, netlist: &Path, code: u32) -> Result<String> {
+    let mut text = supplies_at_tt(title, netlist, code)?;
     writeln!(text, "xdut vdd 0 inp inn outp outn trim0 trim1 trim2 tia").unwrap();
     Ok(text)
 }
