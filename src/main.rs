@@ -175,6 +175,8 @@ fn run(cli: Cli) -> Result<()> {
             netlist::write(&netlist_path, &netlist::tia(&design.circuit, &source))?;
             netlist::write(&design_path, &size::report::design_json(&design, &source, &tables_text))?;
             netlist::write(&report_path, &size::report::report_md(&design, &source, &tables_text))?;
+            let values = netlist::bench_values(cpd.0, design.targets.load, rf.0);
+            netlist::write_benches(&folder.join("benches"), &values, &source)?;
             println!("corner    supply   at 3σ    X'K'   at 3σ  trim  Z_T      phase    bandwidth  M8/M10 pole");
             for f in &design.corners {
                 println!(
@@ -192,10 +194,11 @@ fn run(cli: Cli) -> Result<()> {
                 );
             }
             println!(
-                "tilesizer: wrote {}, {} and {} ({} candidates at 6 corners, {:.2} s)",
+                "tilesizer: wrote {}, {}, {} and the benches in {} ({} candidates at 6 corners, {:.2} s)",
                 netlist_path.display(),
                 design_path.display(),
                 report_path.display(),
+                folder.join("benches").display(),
                 design.candidates,
                 started.elapsed().as_secs_f64()
             );

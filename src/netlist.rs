@@ -115,6 +115,80 @@ pub fn write(path: &Path, text: &str) -> Result<()> {
     fs::rename(&partial, path).with_context(|| format!("cannot rename to {}", path.display()))
 }
 
+/// The bench templates of `tia`, as plain ngspice decks
+pub const BENCHES: [(&str, &str); 4] = [
+    ("ac", include_str!("../benches/ac.sp")),
+    ("loop", include_str!("../benches/loop.sp")),
+    ("dc", include_str!("../benches/dc.sp")),
+    ("tran", include_str!("../benches/tran.sp")),
+];
+
+/// The trim search, put in place of the marker line in each bench that has one
+pub const TRIM_SEARCH: &str = include_str!("../benches/trim_search.ctl");
+pub const TRIM_MARKER: &str = "* @trim_search";
+
+/// A value of the design that a bench takes, on a line of its own in the template, either
+/// `.param NAME=VALUE` in the circuit or `set NAME = VALUE` in the control block
+#[derive(Clone, Debug, PartialEq)]
+pub struct BenchValue {
+    pub name: &'static str,
+    pub value: f64,
+}
+
+/// The values that the benches of a design take
+pub fn bench_values(cpd: f64, load: f64, zt_target: f64) -> Vec<BenchValue> {
+    vec![BenchValue { name: "cpd", value: cpd }, BenchValue { name: "cload", value: load }, BenchValue { name: "zt_target", value: zt_target }]
+}
+
+/// Fills a template: the marker line becomes the trim search, and every line that sets one
+/// of the values gets the design's. A value that is set on no line of the template, or on
+/// more than one, is an error, and so is a marker line that stands twice.
+pub fn render(name: &str, template: &str, values: &[BenchValue], command: &str) -> Result<String> {
+    let mut text = template.replace(TRIM_MARKER, TRIM_SEARCH.trim_end());
+    if template.matches(TRIM_MARKER).count() > 1 {
+        anyhow::bail!("bench {name}: the trim search marker stands more than once");
+    }
+    for value in values {
+        let param = format!(".param {}=", value.name);
+        let set = format!("set {} = ", value.name);
+        let mut found = 0;
+        let lines: Vec<String> = text
+            .lines()
+            .map(|line| {
+                let trimmed = line.trim();
+                let head = if trimmed.starts_with(&param) && !trimmed[param.len()..].contains(char::is_whitespace) {
+                    Some(param.as_str())
+                } else if trimmed.starts_with(&set) && !trimmed[set.len()..].contains(char::is_whitespace) {
+                    Some(set.as_str())
+                } else {
+                    None
+                };
+                match head {
+                    Some(head) => {
+                        found += 1;
+                        format!("{head}{:e}", value.value)
+                    }
+                    None => line.to_string(),
+                }
+            })
+            .collect();
+        if found != 1 {
+            anyhow::bail!("bench {name}: the template sets {} on {found} lines, not on one", value.name);
+        }
+        text = lines.join("\n") + "\n";
+    }
+    let Some((title, rest)) = text.split_once('\n') else { anyhow::bail!("bench {name}: the template has no title line") };
+    Ok(format!("{title}\n* rendered from benches/{name}.sp by tilesizer size tia for {command}; rewrite it rather than edit it\n{rest}"))
+}
+
+/// Every bench of a design, rendered into `folder`
+pub fn write_benches(folder: &Path, values: &[BenchValue], command: &str) -> Result<()> {
+    for (name, template) in BENCHES {
+        write(&folder.join(format!("{name}.sp")), &render(name, template, values, command)?)?;
+    }
+    Ok(())
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -125,5 +199,39 @@ mod tests {
         assert!(text.contains(".subckt tia_input inp inn xa xb tail vss\n"));
         assert!(text.contains("XM1a xa inp tail tail sg13_hv_pmos w=80u l=0.5u ng=16 m=1\n"));
         assert!(text.contains("XM1b xb inn tail tail sg13_hv_pmos w=80u l=0.5u ng=16 m=1\n"));
+    }
+
+    fn values() -> Vec<BenchValue> {
+        bench_values(5e-12, 0.5e-12, 5e3)
+    }
+
+    #[test]
+    fn every_bench_renders_with_its_values() {
+        for (name, template) in BENCHES {
+            let text = render(name, template, &values(), "Rf 5 kohm").unwrap();
+            assert!(text.lines().nth(1).unwrap().starts_with(&format!("* rendered from benches/{name}.sp")), "{text}");
+            assert!(text.contains("\n.param cpd=5e-12\n") && text.contains("\n.param cload=5e-13\n"), "{name}");
+            assert!(!text.contains(TRIM_MARKER), "{name}");
+            assert!(text.contains("set zt_target = 5e3\n"), "{name}");
+        }
+    }
+
+    #[test]
+    fn a_value_must_stand_once() {
+        let template = "* t\n.param cpd=1p\n.param cload=1p\n.control\nset zt_target = 1\n.endc\n";
+        assert!(render("t", template, &values(), "x").is_ok());
+        let missing = render("t", "* t\n.param cpd=1p\n.control\nset zt_target = 1\n.endc\n", &values(), "x").unwrap_err();
+        assert!(missing.to_string().contains("sets cload on 0 lines"), "{missing}");
+        let twice = render("t", &format!("{template}.param cload=2p\n"), &values(), "x").unwrap_err();
+        assert!(twice.to_string().contains("sets cload on 2 lines"), "{twice}");
+        let marker = format!("{template}{TRIM_MARKER}\n{TRIM_MARKER}\n");
+        assert!(render("t", &marker, &values(), "x").unwrap_err().to_string().contains("more than once"));
+    }
+
+    #[test]
+    fn search_replaces_marker() {
+        let template = format!("* t\n.param cpd=1p\n.param cload=1p\n.control\n{TRIM_MARKER}\n.endc\n");
+        let text = render("t", &template, &values(), "x").unwrap();
+        assert!(text.contains("set zt_target = 5e3\n") && text.contains("dc ipd 0 1u 1u"), "{text}");
     }
 }

@@ -133,6 +133,48 @@ pub fn printed(log: &str, name: &str) -> Result<Option<f64>> {
     Ok(found.map(|(value, _)| value))
 }
 
+/// Every value of `name` that a log prints as `name = number`, in order. A line that names
+/// it and holds no single finite number is an error, as in `printed`.
+pub fn printed_all(log: &str, name: &str) -> Result<Vec<f64>> {
+    let mut values = Vec::new();
+    for (index, line) in log.lines().enumerate() {
+        let line = line.trim();
+        let head = line.split(|c: char| c.is_whitespace() || c == '=').next().unwrap_or("");
+        if head != name {
+            continue;
+        }
+        let value = line[head.len()..]
+            .trim_start()
+            .strip_prefix('=')
+            .map(str::trim)
+            .filter(|text| !text.contains(char::is_whitespace))
+            .and_then(|text| text.parse::<f64>().ok())
+            .ok_or_else(|| anyhow!("ngspice log line {}: '{line}' does not hold one number", index + 1))?;
+        if !value.is_finite() {
+            bail!("ngspice log line {}: '{line}' is not a finite value", index + 1);
+        }
+        values.push(value);
+    }
+    Ok(values)
+}
+
+/// A bench deck made runnable at one corner, as signoff runs it: the deck's title, the
+/// corner's model sections and temperature, the supply as the parameter vdd, the netlist
+/// and then the rest of the deck
+pub fn bench_at(deck: &str, netlist: &Path, corner: &pdk::Corner) -> Result<String> {
+    let Some((title, rest)) = deck.split_once('\n') else { bail!("the bench deck has no title line") };
+    let netlist = netlist.canonicalize().map_err(|e| anyhow!("cannot find {}: {e}", netlist.display()))?;
+    Ok(format!("{title} at {}\n{}.param vdd={}\n.include {}\n{rest}", corner.name, corner.deck_lines(), corner.vdd, netlist.display()))
+}
+
+/// Runs a bench deck file at one corner in `folder` and returns its log
+pub fn run_bench(ngspice: &Ngspice, folder: &Path, deck: &Path, netlist: &Path, corner: &pdk::Corner) -> Result<String> {
+    let text = fs::read_to_string(deck).with_context(|| format!("cannot read {}; run tilesizer size tia first", deck.display()))?;
+    ngspice.run(folder, &bench_at(&text, netlist, corner)?)?;
+    let log = folder.join(LOG);
+    fs::read_to_string(&log).with_context(|| format!("cannot read {}", log.display()))
+}
+
 /// Columns read back from a `wrdata` file written with `wr_singlescale` and `wr_vecnames`.
 #[derive(Debug)]
 pub struct Data {
@@ -204,6 +246,25 @@ mod tests {
             let err = printed(log, "m1a_id").unwrap_err().to_string();
             assert!(err.contains(says), "'{says}' missing from '{err}'");
         }
+    }
+
+    #[test]
+    fn printed_all_reads_every_line() {
+        let log = "zt_kohm = 4.96\nzt_kohm_x = 1\nNote: x\nzt_kohm = 5.01\n";
+        assert_eq!(printed_all(log, "zt_kohm").unwrap(), vec![4.96, 5.01]);
+        assert!(printed_all(log, "bw_mhz").unwrap().is_empty());
+        assert!(printed_all("zt_kohm = 4.96\nzt_kohm = nan\n", "zt_kohm").unwrap_err().to_string().contains("line 2"));
+        assert!(printed_all("zt_kohm = 4x\n", "zt_kohm").unwrap_err().to_string().contains("does not hold one number"));
+    }
+
+    #[test]
+    fn bench_at_puts_the_corner_after_the_title() {
+        let corner = pdk::CORNERS[1];
+        let text = bench_at("* ac: title\nxdut a b tia\n.end\n", Path::new("/"), &corner).unwrap();
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(lines[0], "* ac: title at ss_hot");
+        assert!(text.contains(".lib cornerMOShv.lib mos_ss\n") && text.contains(".temp 85\n") && text.contains(".param vdd=3\n.include /\nxdut"), "{text}");
+        assert!(bench_at("", Path::new("/"), &corner).is_err());
     }
 
     fn parse(text: &str, rows: usize) -> Result<Data> {

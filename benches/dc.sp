@@ -1,0 +1,39 @@
+* dc: quiescent supply current of tia, reference included, and its differential output offset
+
+* design values, filled in by tilesizer size tia
+.param cpd=5p
+.param cload=0.5p
+
+* trim bits, set by the search; the supply ramp, switched on for the last run
+.param b0=0 b1=0 b2=1 ramp=0
+
+xdut vdd 0 inp inn outp outn trim0 trim1 trim2 tia
+* The supply ramps up in 1 us before the supply current is read, so that a design with no
+* finite operating point still gives a number. The search runs at the full supply.
+vdd vdd 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
+vtrim0 trim0 0 {vdd*b0}
+vtrim1 trim1 0 {vdd*b1}
+vtrim2 trim2 0 {vdd*b2}
+
+* photodiode, dark
+ipd inp inn dc 0
+cpd inp inn {cpd}
+cloadp outp 0 {cload}
+cloadn outn 0 {cload}
+
+.control
+set num_threads=1
+* @trim_search
+
+alterparam ramp = 1
+reset
+tran 10n 20u
+meas tran idd avg i(vdd) from=19u to=20u
+let vdiff = v(outp) - v(outn)
+meas tran vod avg vdiff from=19u to=20u
+let idd_ma = -idd*1000
+print idd_ma
+let vod_mv = vod*1000
+print vod_mv
+.endc
+.end
