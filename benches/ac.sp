@@ -37,5 +37,12 @@ let zt_kohm = zt_n/1000
 print zt_kohm
 let bw_mhz = bw/1e6
 print bw_mhz
+
+* the differential response over the photocurrent, for the datasheet and the peaking check
+let zt_mag = mag(vdiff)
+let zt_phase_deg = 180/pi*cph(vdiff)
+set wr_singlescale
+set wr_vecnames
+wrdata ac_response zt_mag zt_phase_deg
 .endc
 .end

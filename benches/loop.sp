@@ -33,7 +33,8 @@ iproben 0 outn dc 0 ac {-iinj}
 set num_threads=1
 * @trim_search
 
-* the loaded outputs first, then none
+* the loaded outputs first, then none; each margin is printed under pm_deg and under the
+* name of its load
 foreach load 1 0
   alterparam loaded = $load
   alterparam vinj = 1
@@ -59,8 +60,9 @@ foreach load 1 0
   meas ac ph_unity find tph when tdb=0 fall=1
   let pm_deg = 180 + ph_unity
   print pm_deg
+  echo "pm_deg_load$load = $&pm_deg"
   let fu_mhz = f_unity/1e6
-  echo "load $load: unity gain at $&fu_mhz MHz, loop gain at 10 kHz $&t0_db dB"
+  echo "fu_mhz_load$load = $&fu_mhz"
 end
 .endc
 .end

@@ -41,6 +41,8 @@ if end_p > 0 or end_n > 0
 end
 let recovery_ns = (settled - 100.5n)/1n
 print recovery_ns
+set wr_singlescale
+set wr_vecnames
 wrdata tran_outputs v(outp) v(outn)
 .endc
 .end
