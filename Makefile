@@ -28,6 +28,8 @@ test: layout lut size
 	$(TILESIZER) check tia
 	$(TILESIZER) check lut
 	$(TILESIZER) check op
+	$(TILESIZER) check stability
+	$(TILESIZER) check supply
 	$(PYTHON3) -m docutils --halt=warning doc/design_review.rst /dev/null
 
 signoff: layout size

@@ -15,7 +15,8 @@ vtrim2 trim2 0 {vdd*b2}
 
 * photodiode: the current leaves inp and enters inn. The pulse is 50 ns wide between the
 * 50% points of its 1 ns edges, so its falling edge crosses 50% at 100.5 ns.
-ipd inp inn dc 0 pulse(0 300u 50n 1n 1n 49n)
+.param ipulse=300u
+ipd inp inn dc 0 pulse(0 {ipulse} 50n 1n 1n 49n)
 cpd inp inn {cpd}
 cloadp outp 0 {cload}
 cloadn outn 0 {cload}

@@ -29,6 +29,8 @@ enum Checked {
     Tia,
     Lut,
     Op,
+    Stability,
+    Supply,
 }
 
 #[derive(Subcommand)]
@@ -109,7 +111,8 @@ enum Command {
         netlist: PathBuf,
     },
     /// Check the written layout (guard ring and common centroid), the tables against
-    /// ngspice, or the sized netlist's operating points against the design
+    /// ngspice, or the sized netlist's operating points, phase margin or supply current
+    /// against the design
     Check {
         what: Checked,
         #[arg(long, default_value = "build/gds/tia.gds")]
@@ -117,7 +120,7 @@ enum Command {
         /// Folder of the tables, for `check lut`
         #[arg(long, default_value = "build/lut")]
         dir: PathBuf,
-        /// Netlist and design file, for `check op`
+        /// Netlist and design file, for `check op`, `check stability` and `check supply`
         #[arg(long, default_value = "build/tia.spice")]
         netlist: PathBuf,
         #[arg(long, default_value = "build/tia/design.json")]
@@ -152,6 +155,29 @@ fn run(cli: Cli) -> Result<()> {
             }
             if !verdict.passed() {
                 bail!("{} devices off by more than {:.0}% and {} conducting that should be off, in {}", verdict.deviations.len(), check::op::TOLERANCE * 100.0, verdict.conducting.len(), netlist.display());
+            }
+            Ok(())
+        }
+        Command::Check { what: Checked::Stability, netlist, design, .. } => {
+            let folder = design.parent().unwrap_or(std::path::Path::new(".")).join("checks/stability");
+            let verdict = check::bench::stability(&netlist, &design, &folder)?;
+            for line in verdict.lines() {
+                println!("{line}");
+            }
+            if !verdict.passed() {
+                bail!("phase margin at tt {:.1} deg on the loop bench, against {:.1} deg expected and {:.1} deg conservative, in {}", verdict.measured, verdict.predicted, verdict.conservative, netlist.display());
+            }
+            Ok(())
+        }
+        Command::Check { what: Checked::Supply, netlist, design, .. } => {
+            let folder = design.parent().unwrap_or(std::path::Path::new(".")).join("checks/supply");
+            let verdict = check::bench::supply(&netlist, &design, &folder)?;
+            for line in verdict.lines() {
+                println!("{line}");
+            }
+            if !verdict.passed() {
+                let worst = verdict.worst();
+                bail!("supply current more than {:.0}% from the prediction at {} corners, worst {} at {:+.1}%, in {}", check::bench::SUPPLY_TOLERANCE * 100.0, verdict.failures(), worst.corner, worst.error() * 100.0, netlist.display());
             }
             Ok(())
         }
@@ -208,7 +234,7 @@ fn run(cli: Cli) -> Result<()> {
             let (report, file) = match what {
                 Checked::Tia => (check::run(&gds)?, gds),
                 Checked::Lut => (lut::verify::run(&dir)?, dir),
-                Checked::Op => unreachable!("matched above"),
+                Checked::Op | Checked::Stability | Checked::Supply => unreachable!("matched above"),
             };
             for line in report.lines() {
                 println!("{line}");

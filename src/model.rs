@@ -377,6 +377,87 @@ impl Loop {
     }
 }
 
+/// The internal stage of one half in differential mode, from the two nodal equations at x
+/// and at the output. Its transconductance is that of thesis equation 5.15 below the pole
+/// at the gates of M8 and M10 and falls back to g_m7 above it, so the right-half-plane
+/// zero of C_f and the boost of the dynamic biasing are both inside.
+#[derive(Clone, Copy, Debug)]
+pub struct Stage {
+    /// conductances at x, at the output, and of R1
+    pub gx: f64,
+    pub go: f64,
+    pub g1: f64,
+    /// capacitances at x, at the output, and from x to the output
+    pub ci: f64,
+    pub co: f64,
+    pub cf: f64,
+    pub gm7: f64,
+    /// g_m10 g_m9/g_m8, the part of G_m that the current loop adds
+    pub boost: f64,
+    pub gate_pole: Frequency,
+}
+
+impl Stage {
+    /// v_out over a current drawn out of x, so positive at DC
+    pub fn response(&self, f: f64) -> Complex {
+        let s = Complex::at(Frequency(f));
+        let one = Complex::real(1.0);
+        let feedback = Complex::real(self.g1) + s * self.cf;
+        let gm = Complex::real(self.gm7) + Complex::real(self.boost) / (one + s * (1.0 / (2.0 * PI * self.gate_pole.0)));
+        let x = Complex::real(self.gx) + s * self.ci + feedback;
+        let out = Complex::real(self.go) + s * self.co + feedback;
+        let transfer = gm - feedback;
+        transfer / (x * out + feedback * transfer)
+    }
+}
+
+/// The feedback loop with the stage's own response in place of the pole pair of `Loop`:
+/// T = A (H(f)/H(0))/(1 + s Rf C)
+#[derive(Clone, Copy, Debug)]
+pub struct StageLoop {
+    pub a: f64,
+    pub rf: Resistance,
+    pub c: Capacitance,
+    pub stage: Stage,
+}
+
+impl StageLoop {
+    pub fn gain(&self, f: f64) -> Complex {
+        let dominant = Complex::real(1.0) + Complex::at(Frequency(f)) * (self.rf.0 * self.c.0);
+        self.stage.response(f) / self.stage.response(0.0) * self.a / dominant
+    }
+
+    /// 180° plus the phase of T where |T| first falls to 1. The phase is followed along the
+    /// sweep, so it never wraps.
+    pub fn phase_margin(&self) -> Result<f64> {
+        if self.a.is_nan() || self.a <= 1.0 {
+            bail!("A = {} gives no crossover, because the loop gain never reaches 1", self.a);
+        }
+        let start = 1e-3 / (2.0 * PI * self.rf.0 * self.c.0);
+        let mut phase = self.gain(start).arg();
+        let mut previous = start;
+        for f in sweep(start) {
+            let gain = self.gain(f);
+            phase += (gain / self.gain(previous)).arg();
+            if gain.abs() < 1.0 {
+                let (mut low, mut high) = (previous, f);
+                for _ in 0..60 {
+                    let middle = (low * high).sqrt();
+                    if self.gain(middle).abs() < 1.0 {
+                        high = middle;
+                    } else {
+                        low = middle;
+                    }
+                }
+                let crossing = (low * high).sqrt();
+                return Ok(180.0 + (phase - (gain / self.gain(crossing)).arg()).to_degrees());
+            }
+            previous = f;
+        }
+        bail!("the loop gain of A = {} stays above 1 up to {}", self.a, Frequency(SWEEP_TOP))
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -645,5 +726,43 @@ mod tests {
         assert!((back - a).abs() < 1e-15);
         assert!(near(Complex::new(3.0, 4.0).abs(), 5.0, 1e-15));
         assert!(near(Complex::new(0.0, 1.0).arg(), PI / 2.0, 1e-15));
+    }
+
+    fn stage(boost: f64) -> Stage {
+        // the default design at tt, from its sizing report
+        Stage { gx: 1.0 / 36.9e3, go: 1.0 / 50.1e3, g1: 1.0 / 5.42e3, ci: 622e-15, co: 588e-15, cf: 251e-15, gm7: 1.6e-3, boost, gate_pole: Frequency(309e6) }
+    }
+
+    #[test]
+    fn stage_loop_without_boost_is_the_pole_pair_and_zero() {
+        let st = stage(0.0);
+        let a2 = st.ci * st.co + st.cf * (st.ci + st.co);
+        let a1 = st.gx * st.co + st.go * st.ci + st.g1 * (st.ci + st.co) + st.cf * (st.gx + st.go + st.gm7);
+        let a0 = st.gx * st.go + st.g1 * (st.gx + st.go + st.gm7);
+        let pair = Loop {
+            a: 11.97,
+            rf: Resistance(5.42e3),
+            c: Capacitance(10.5e-12),
+            second_pole: Frequency((a0 / a2).sqrt() / (2.0 * PI)),
+            q: (a0 * a2).sqrt() / a1,
+            zero: Some(right_half_plane_zero(Conductance(st.gm7), Resistance(1.0 / st.g1), Capacitance(st.cf))),
+        };
+        let full = StageLoop { a: 11.97, rf: Resistance(5.42e3), c: Capacitance(10.5e-12), stage: st };
+        let (expected, got) = (pair.phase_margin().unwrap(), full.phase_margin().unwrap());
+        assert!((expected - got).abs() < 0.05, "{expected} against {got}");
+        assert!((full.gain(1e3).abs() - 11.97).abs() < 1e-3);
+    }
+
+    // The boost of equation 5.15 raises the second pole, so the margin grows; at the
+    // default design's numbers a separate numerical solution of the same equations gave
+    // 66.18 deg without it and 71.37 deg with it
+    #[test]
+    fn stage_loop_with_boost() {
+        let loop_at = |boost| StageLoop { a: 11.97, rf: Resistance(5.42e3), c: Capacitance(10.5e-12), stage: stage(boost) }.phase_margin().unwrap();
+        let (plain, boosted) = (loop_at(0.0), loop_at(1.12e-3));
+        assert!((plain - 66.18).abs() < 0.1, "{plain}");
+        assert!((boosted - 71.37).abs() < 0.1, "{boosted}");
+        let weak = StageLoop { a: 0.9, rf: Resistance(5.42e3), c: Capacitance(10.5e-12), stage: stage(0.0) };
+        assert!(weak.phase_margin().is_err());
     }
 }

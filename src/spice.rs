@@ -192,10 +192,17 @@ impl Data {
 /// asked for. Every fault names the file and the line.
 pub fn read_wrdata(path: &Path, columns: &[&str], rows: usize) -> Result<Data> {
     let text = fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
-    parse_wrdata(&text, columns, rows).map_err(|e| anyhow!("{}: {e}", path.display()))
+    parse_wrdata(&text, columns, Some(rows)).map_err(|e| anyhow!("{}: {e}", path.display()))
 }
 
-fn parse_wrdata(text: &str, columns: &[&str], expect_rows: usize) -> Result<Data> {
+/// Read a `wrdata` file whose length the deck does not fix, such as a transient run with
+/// its own time steps. At least one row must be there.
+pub fn read_wrdata_any(path: &Path, columns: &[&str]) -> Result<Data> {
+    let text = fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    parse_wrdata(&text, columns, None).map_err(|e| anyhow!("{}: {e}", path.display()))
+}
+
+fn parse_wrdata(text: &str, columns: &[&str], expect_rows: Option<usize>) -> Result<Data> {
     let mut lines = text.lines().enumerate().filter(|(_, line)| !line.trim().is_empty());
     let Some((_, header)) = lines.next() else { bail!("empty, no header line") };
     let names: Vec<String> = header.split_whitespace().map(str::to_string).collect();
@@ -203,7 +210,7 @@ fn parse_wrdata(text: &str, columns: &[&str], expect_rows: usize) -> Result<Data
         bail!("line 1: header is '{}', expected '{}'", names.join(" "), columns.join(" "));
     }
 
-    let mut rows = Vec::with_capacity(expect_rows);
+    let mut rows = Vec::with_capacity(expect_rows.unwrap_or(0));
     for (index, line) in lines {
         let number = index + 1;
         let fields: Vec<&str> = line.split_whitespace().collect();
@@ -219,10 +226,11 @@ fn parse_wrdata(text: &str, columns: &[&str], expect_rows: usize) -> Result<Data
         }
         rows.push(row);
     }
-    if rows.len() != expect_rows {
-        bail!("{} rows of data, expected {expect_rows}", rows.len());
+    match expect_rows {
+        Some(expect) if rows.len() != expect => bail!("{} rows of data, expected {expect}", rows.len()),
+        None if rows.is_empty() => bail!("no rows of data"),
+        _ => Ok(Data { names, rows }),
     }
-    Ok(Data { names, rows })
 }
 
 #[cfg(test)]
@@ -268,7 +276,7 @@ mod tests {
     }
 
     fn parse(text: &str, rows: usize) -> Result<Data> {
-        parse_wrdata(text, &COLUMNS, rows)
+        parse_wrdata(text, &COLUMNS, Some(rows))
     }
 
     #[test]
@@ -304,6 +312,18 @@ mod tests {
         assert!(parse(text, 2).is_ok());
         assert!(parse(text, 3).unwrap_err().to_string().contains("2 rows of data, expected 3"));
         assert!(parse(text, 1).unwrap_err().to_string().contains("2 rows of data, expected 1"));
+    }
+
+    #[test]
+    fn any_row_count_needs_one_row() {
+        let text = " v-sweep v(d) @n.x1.n1[ids]\n 0 1 2\n 0 1 2\n 0 1 2\n";
+        assert_eq!(parse_wrdata(text, &COLUMNS, None).unwrap().rows.len(), 3);
+        let header_only = parse_wrdata(" v-sweep v(d) @n.x1.n1[ids]\n", &COLUMNS, None).unwrap_err();
+        assert!(header_only.to_string().contains("no rows of data"), "{header_only}");
+        let garbled = parse_wrdata(" v-sweep v(d) @n.x1.n1[ids]\n 0 1 2\n 0 1\n", &COLUMNS, None).unwrap_err();
+        assert!(garbled.to_string().contains("line 3: 2 values, expected 3"), "{garbled}");
+        let missing = read_wrdata_any(Path::new("/nonexistent/tran_outputs"), &COLUMNS).unwrap_err();
+        assert!(format!("{missing:#}").contains("/nonexistent/tran_outputs"), "{missing:#}");
     }
 
     #[test]

@@ -3,6 +3,7 @@
 //! and a file that cannot be read is an error, so that a check that did not run can never
 //! be taken for a pass.
 
+pub mod bench;
 pub mod centroid;
 pub mod gds;
 pub mod nets;

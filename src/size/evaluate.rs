@@ -75,6 +75,8 @@ pub struct Figures {
     pub q_2_4: f64,
     pub zero: f64,
     pub phase_margin: f64,
+    /// with the boost of G_m below the gate pole, for the comparison with the loop bench
+    pub phase_margin_expected: f64,
     pub bandwidth: f64,
     pub peaking_db: f64,
     pub gate_pole: f64,
@@ -299,9 +301,14 @@ fn figures_with(circuit: &Circuit, saturated: &[String], request: &Request, kit:
     let bandwidth = feedback_loop.bandwidth()?.0;
     let peaking_db = feedback_loop.peaking_db();
 
-    // the current loop through M9, M8 and M10
+    // The margin that the loop bench should measure: the stage's nodal equations with the
+    // boost of G_m that rolls off at the gate pole. The targets keep the conservative G_m = g_m7.
     let c_gate = m8.cgg + m10.cgg + pdk::drain_junction(true, circuit.sense.width(), circuit.sense.fingers, m8.vds) + m11.cgd + pdk::drain_junction(false, circuit.shifter.width(), circuit.shifter.fingers, m11.vds);
     let gate_pole = model::gate_pole(Conductance(m8.gm + m8.gds), Capacitance(c_gate));
+    let stage = model::Stage { gx, go, g1, ci, co, cf, gm7: m7.gm, boost: gm.0 - m7.gm, gate_pole };
+    let phase_margin_expected = model::StageLoop { a: gain, rf: Resistance(r), c: Capacitance(c_input), stage }.phase_margin()?;
+
+    // the current loop through M9, M8 and M10
     let xk = s.xk();
     let loop_settling = model::current_loop_settling(gate_pole, xk, 0.1)?;
     let output_pole = Frequency(m7.gm / (2.0 * std::f64::consts::PI * c_output));
@@ -358,6 +365,7 @@ fn figures_with(circuit: &Circuit, saturated: &[String], request: &Request, kit:
         q_2_4,
         zero: zero.0,
         phase_margin,
+        phase_margin_expected,
         bandwidth,
         peaking_db,
         gate_pole: gate_pole.0,

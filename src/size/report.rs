@@ -208,6 +208,12 @@ pub fn report_md(design: &Design, command: &str, tables: &str) -> String {
     line(format!("| ω_o and Q of the two nodal equations, used for the targets | the same, with R_o1 and R_o2 | {}, Q = {:.2} |", Frequency(tt.second_pole), tt.q));
     line(format!("| right-half-plane zero (g_m7 - 1/R1)/C_f, thesis 2.3 | as above | {} |", Frequency(tt.zero)));
     line(format!("| phase margin and -3 dB bandwidth of the loop | A, f_t, ω_o, Q and the zero | {:.1} deg, {} |", tt.phase_margin, Frequency(tt.bandwidth)));
+    line(format!(
+        "| phase margin expected on the loop bench, the nodal equations with G_m = g_m7 + g_m10 g_m9/g_m8 rolling off at the gate pole | G_m = {}, gate pole {} | {:.1} deg |",
+        Conductance(tt.gm),
+        Frequency(tt.gate_pole),
+        tt.phase_margin_expected
+    ));
     line(format!("| gate pole of M8 and M10, g_m8/(2π C) | g_m8 = {}, C = C_gg8 + C_gg10 + junctions | {} |", Conductance(m8.gm + m8.gds), Frequency(tt.gate_pole)));
     line(format!("| settling of the current loop to 10%, 2.3/(2π f_p (1 - X'K')) | f_p = {}, X'K' = {:.3} | {} |", Frequency(tt.gate_pole), s.xk(), si(tt.loop_settling, "s")));
     line(format!("| gain peak of the current loop, X'K' over two gate and two output poles | X'K' = {:.3} | {:.3} at {} |", s.xk(), tt.loop_gain_peak, Frequency(tt.loop_gain_peak_at)));

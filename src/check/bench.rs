@@ -1,0 +1,442 @@
+//! The stability and supply checks: the phase margin and supply current that the sizing
+//! predicted, against the loop and dc benches that `tilesizer size tia` rendered, run on
+//! the schematic. The sizing gives two margins, the conservative one of its targets (G_m =
+//! g_m7) and the one that it expects on the bench, so the bench must lie within the
+//! tolerance of the second and not below the first. Every bench run gets a folder of its
+//! own, and anything that cannot be read or run is an error, so that a check that did not
+//! run is never taken for a pass.
+
+use std::path::Path;
+use std::sync::atomic::{AtomicUsize, Ordering};
+
+use anyhow::{anyhow, bail, Result};
+
+use crate::pdk::{self, Corner};
+use crate::spice::{self, Ngspice};
+
+/// Loaded phase margin on the loop bench against the expected one, in degrees
+pub const MARGIN_TOLERANCE: f64 = 5.0;
+/// Supply current on the dc bench against the prediction, relative
+pub const SUPPLY_TOLERANCE: f64 = 0.10;
+/// ngspice runs at once, because the machine is shared
+pub const JOBS: usize = 2;
+
+/// The loop bench's margin with the 0.5 pF loads on the outputs
+pub const MARGIN: &str = "pm_deg_load1";
+/// The dc bench's supply current in mA, reference included
+pub const SUPPLY: &str = "idd_ma";
+
+#[derive(serde::Deserialize)]
+struct DesignFile {
+    corners: Vec<DesignCorner>,
+}
+
+#[derive(serde::Deserialize)]
+struct DesignCorner {
+    corner: String,
+    phase_margin: f64,
+    phase_margin_expected: f64,
+    solution: DesignSolution,
+}
+
+#[derive(serde::Deserialize)]
+struct DesignSolution {
+    supply: f64,
+}
+
+/// What the sizing predicted at one corner
+#[derive(Clone, Debug, PartialEq)]
+pub struct Prediction {
+    pub corner: String,
+    /// degrees, the conservative one of the targets and the expected one
+    pub phase_margin: f64,
+    pub phase_margin_expected: f64,
+    /// amperes
+    pub supply: f64,
+}
+
+/// The corners of a design file's text
+pub fn predictions(text: &str) -> Result<Vec<Prediction>> {
+    let file: DesignFile = serde_json::from_str(text).map_err(|e| anyhow!("not a design file: {e}"))?;
+    let mut predictions: Vec<Prediction> = Vec::new();
+    for corner in file.corners {
+        if predictions.iter().any(|p| p.corner == corner.corner) {
+            bail!("corner {} is listed twice", corner.corner);
+        }
+        predictions.push(Prediction {
+            corner: corner.corner,
+            phase_margin: corner.phase_margin,
+            phase_margin_expected: corner.phase_margin_expected,
+            supply: corner.solution.supply,
+        });
+    }
+    Ok(predictions)
+}
+
+pub fn prediction<'a>(predictions: &'a [Prediction], corner: &str) -> Result<&'a Prediction> {
+    predictions.iter().find(|p| p.corner == corner).ok_or_else(|| anyhow!("no {corner} corner"))
+}
+
+fn read_design(path: &Path) -> Result<Vec<Prediction>> {
+    let text = std::fs::read_to_string(path).map_err(|e| anyhow!("cannot read {}: {e}; run tilesizer size tia first", path.display()))?;
+    predictions(&text).map_err(|e| anyhow!("{}: {e}", path.display()))
+}
+
+/// The one value that a bench log prints under `name`
+pub fn measured(log: &str, name: &str) -> Result<f64> {
+    spice::printed(log, name)?.ok_or_else(|| anyhow!("the bench printed no {name} line"))
+}
+
+/// Runs a bench on each corner, at most `jobs` at once, and gives the results in the order
+/// of the corners
+pub fn each_corner<T: Send>(corners: &[Corner], jobs: usize, bench: impl Fn(&Corner) -> Result<T> + Sync) -> Vec<Result<T>> {
+    let next = AtomicUsize::new(0);
+    let mut done: Vec<(usize, Result<T>)> = std::thread::scope(|scope| {
+        let workers: Vec<_> = (0..jobs.clamp(1, corners.len().max(1)))
+            .map(|_| {
+                scope.spawn(|| {
+                    let mut done = Vec::new();
+                    loop {
+                        let index = next.fetch_add(1, Ordering::SeqCst);
+                        let Some(corner) = corners.get(index) else { break };
+                        done.push((index, bench(corner)));
+                    }
+                    done
+                })
+            })
+            .collect();
+        workers.into_iter().flat_map(|worker| worker.join().expect("a bench thread panicked")).collect()
+    });
+    done.sort_by_key(|(index, _)| *index);
+    done.into_iter().map(|(_, result)| result).collect()
+}
+
+/// The loaded phase margin at tt, expected, conservative and on the loop bench, in degrees
+#[derive(Clone, Debug, PartialEq)]
+pub struct Stability {
+    pub predicted: f64,
+    pub conservative: f64,
+    pub measured: f64,
+}
+
+impl Stability {
+    pub fn new(predicted: f64, conservative: f64, measured: f64) -> Result<Self> {
+        if !(predicted.is_finite() && conservative.is_finite() && measured.is_finite()) {
+            bail!("phase margins of {predicted} deg expected, {conservative} deg conservative and {measured} deg measured cannot be compared");
+        }
+        Ok(Stability { predicted, conservative, measured })
+    }
+
+    pub fn difference(&self) -> f64 {
+        self.measured - self.predicted
+    }
+
+    pub fn within(&self) -> bool {
+        self.difference().abs() <= MARGIN_TOLERANCE
+    }
+
+    /// The conservative margin of the targets is a bound, which the bench must not fall below
+    pub fn bounded(&self) -> bool {
+        self.measured >= self.conservative
+    }
+
+    pub fn passed(&self) -> bool {
+        self.within() && self.bounded()
+    }
+
+    pub fn lines(&self) -> Vec<String> {
+        let verdict = if self.within() { "within" } else { "more than" };
+        let bound = if self.bounded() { "not below" } else { "below" };
+        vec![
+            format!(
+                "stability: tt phase margin {:.1} deg on the loop bench with the loads, against {:.1} deg expected ({:+.1} deg), {verdict} {MARGIN_TOLERANCE:.0} deg",
+                self.measured,
+                self.predicted,
+                self.difference()
+            ),
+            format!("stability: {bound} the {:.1} deg of the sizing's targets, which take G_m = g_m7", self.conservative),
+        ]
+    }
+}
+
+/// The supply current of one corner, predicted and on the dc bench, in amperes
+#[derive(Clone, Debug, PartialEq)]
+pub struct CornerSupply {
+    pub corner: String,
+    pub predicted: f64,
+    pub measured: f64,
+}
+
+impl CornerSupply {
+    pub fn error(&self) -> f64 {
+        self.measured / self.predicted - 1.0
+    }
+
+    pub fn passed(&self) -> bool {
+        self.error().abs() <= SUPPLY_TOLERANCE
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Supply {
+    pub corners: Vec<CornerSupply>,
+}
+
+impl Supply {
+    pub fn new(corners: Vec<CornerSupply>) -> Result<Self> {
+        if corners.is_empty() {
+            bail!("no corner to compare");
+        }
+        for c in &corners {
+            if !(c.predicted > 0.0 && c.predicted.is_finite()) {
+                bail!("{}: predicted supply current of {:e} A cannot be compared", c.corner, c.predicted);
+            }
+            if !c.measured.is_finite() {
+                bail!("{}: measured supply current of {} A cannot be compared", c.corner, c.measured);
+            }
+        }
+        Ok(Supply { corners })
+    }
+
+    /// The corner furthest from its prediction, the first of equals
+    pub fn worst(&self) -> &CornerSupply {
+        self.corners.iter().reduce(|worst, c| if c.error().abs() > worst.error().abs() { c } else { worst }).expect("at least one corner")
+    }
+
+    pub fn failures(&self) -> usize {
+        self.corners.iter().filter(|c| !c.passed()).count()
+    }
+
+    pub fn passed(&self) -> bool {
+        self.failures() == 0
+    }
+
+    pub fn lines(&self) -> Vec<String> {
+        let mut lines: Vec<String> = self
+            .corners
+            .iter()
+            .map(|c| {
+                format!(
+                    "supply: {:<8} {:.3} mA on the dc bench against {:.3} mA predicted ({:+.1}%){}",
+                    c.corner,
+                    c.measured * 1e3,
+                    c.predicted * 1e3,
+                    c.error() * 100.0,
+                    if c.passed() { String::new() } else { format!(", more than {:.0}% apart", SUPPLY_TOLERANCE * 100.0) }
+                )
+            })
+            .collect();
+        let worst = self.worst();
+        lines.push(format!(
+            "supply: worst corner {} at {:+.1}%, {} of {} corners more than {:.0}% apart",
+            worst.corner,
+            worst.error() * 100.0,
+            self.failures(),
+            self.corners.len(),
+            SUPPLY_TOLERANCE * 100.0
+        ));
+        lines
+    }
+}
+
+/// Runs the loop bench beside `design` on `netlist` at tt in `folder`
+pub fn stability(netlist: &Path, design: &Path, folder: &Path) -> Result<Stability> {
+    let predictions = read_design(design)?;
+    let tt = prediction(&predictions, "tt").map_err(|e| anyhow!("{}: {e}", design.display()))?;
+    let deck = design.parent().unwrap_or(Path::new(".")).join("benches/loop.sp");
+    let ngspice = Ngspice::new()?;
+    let log = spice::run_bench(&ngspice, folder, &deck, netlist, &pdk::corner("tt")?)?;
+    let margin = measured(&log, MARGIN).map_err(|e| anyhow!("{}: {e}", folder.join(spice::LOG).display()))?;
+    Stability::new(tt.phase_margin_expected, tt.phase_margin, margin)
+}
+
+/// Runs the dc bench beside `design` on `netlist` at the six corners, each in a folder of
+/// its own below `folder`
+pub fn supply(netlist: &Path, design: &Path, folder: &Path) -> Result<Supply> {
+    let predictions = read_design(design)?;
+    let predicted = pdk::CORNERS
+        .iter()
+        .map(|corner| prediction(&predictions, corner.name).map(|p| p.supply).map_err(|e| anyhow!("{}: {e}", design.display())))
+        .collect::<Result<Vec<f64>>>()?;
+
+    let deck = design.parent().unwrap_or(Path::new(".")).join("benches/dc.sp");
+    let ngspice = Ngspice::new()?;
+    let results = each_corner(&pdk::CORNERS, JOBS, |corner| {
+        let run = folder.join(corner.name);
+        let log = spice::run_bench(&ngspice, &run, &deck, netlist, corner)?;
+        measured(&log, SUPPLY).map_err(|e| anyhow!("{}: {e}", run.join(spice::LOG).display()))
+    });
+    let mut corners = Vec::new();
+    for ((corner, predicted), result) in pdk::CORNERS.iter().zip(predicted).zip(results) {
+        let milliamperes = result.map_err(|e| anyhow!("dc bench at {}: {e:#}", corner.name))?;
+        corners.push(CornerSupply { corner: corner.name.to_string(), predicted, measured: milliamperes * 1e-3 });
+    }
+    Supply::new(corners)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn design(corners: &[(&str, f64, f64)]) -> String {
+        let listed: Vec<String> = corners
+            .iter()
+            .map(|(name, margin, supply)| format!(r#"{{"corner": "{name}", "phase_margin": {margin}, "phase_margin_expected": {}, "solution": {{"supply": {supply}, "tail": 6e-4}}}}"#, margin + 5.0))
+            .collect();
+        format!("{{\"generator\": \"tilesizer\", \"corners\": [\n{}\n]}}", listed.join(",\n"))
+    }
+
+    // 66.2 deg expected, so 61.2 to 71.2 deg passes where the bound is low
+    #[test]
+    fn margin_just_inside_and_past_the_limit() {
+        for measured in [61.3, 71.1, 66.2] {
+            assert!(Stability::new(66.2, 55.0, measured).unwrap().passed(), "{measured}");
+        }
+        for measured in [61.1, 71.3] {
+            let stability = Stability::new(66.2, 55.0, measured).unwrap();
+            assert!(!stability.passed(), "{measured}");
+            assert!(stability.lines()[0].contains("more than 5 deg"), "{:?}", stability.lines());
+        }
+        for values in [(f64::NAN, 55.0, 66.0), (66.2, f64::NAN, 66.0), (66.2, 55.0, f64::NAN)] {
+            assert!(Stability::new(values.0, values.1, values.2).unwrap_err().to_string().contains("cannot be compared"));
+        }
+    }
+
+    // a bench just below the conservative margin fails, even within 5 deg of the expected one
+    #[test]
+    fn margin_below_the_bound() {
+        let below = Stability::new(66.2, 64.0, 63.9).unwrap();
+        assert!(below.within() && !below.bounded() && !below.passed());
+        assert!(below.lines()[1].starts_with("stability: below the 64.0 deg"), "{:?}", below.lines());
+        assert!(Stability::new(66.2, 64.0, 64.1).unwrap().passed());
+    }
+
+    #[test]
+    fn margin_line() {
+        let stability = Stability::new(66.18, 61.0, 63.04).unwrap();
+        assert_eq!(
+            stability.lines(),
+            [
+                "stability: tt phase margin 63.0 deg on the loop bench with the loads, against 66.2 deg expected (-3.1 deg), within 5 deg",
+                "stability: not below the 61.0 deg of the sizing's targets, which take G_m = g_m7",
+            ]
+        );
+    }
+
+    fn supply(pairs: &[(&str, f64, f64)]) -> Supply {
+        Supply::new(pairs.iter().map(|(corner, predicted, measured)| CornerSupply { corner: corner.to_string(), predicted: *predicted, measured: *measured }).collect()).unwrap()
+    }
+
+    // 1 mA predicted, so 0.9 to 1.1 mA passes
+    #[test]
+    fn supply_just_inside_and_past_the_limit() {
+        for measured in [0.901e-3, 1.099e-3] {
+            assert!(supply(&[("tt", 1e-3, measured)]).passed(), "{measured}");
+        }
+        for measured in [0.899e-3, 1.101e-3] {
+            let verdict = supply(&[("tt", 1e-3, measured)]);
+            assert!(!verdict.passed(), "{measured}");
+            assert!(verdict.lines()[0].ends_with("more than 10% apart"), "{:?}", verdict.lines());
+        }
+        assert!(!supply(&[("tt", 1e-3, -1e-3)]).passed());
+    }
+
+    #[test]
+    fn worst_corner_in_either_order() {
+        let corners = [("ss_cold", 0.7e-3, 0.66e-3), ("tt", 1e-3, 1.02e-3), ("sf_hot", 1.3e-3, 1.35e-3)];
+        let mut reversed = corners;
+        reversed.reverse();
+        for order in [corners, reversed] {
+            let verdict = supply(&order);
+            assert_eq!(verdict.worst().corner, "ss_cold");
+            assert_eq!(verdict.lines().len(), 4);
+            assert!(verdict.passed());
+            assert_eq!(verdict.lines().last().unwrap(), "supply: worst corner ss_cold at -5.7%, 0 of 3 corners more than 10% apart");
+        }
+    }
+
+    #[test]
+    fn supply_lines_name_every_corner() {
+        let verdict = supply(&[("tt", 0.948e-3, 0.961e-3), ("sf_hot", 1.269e-3, 1.42e-3)]);
+        assert_eq!(
+            verdict.lines(),
+            [
+                "supply: tt       0.961 mA on the dc bench against 0.948 mA predicted (+1.4%)",
+                "supply: sf_hot   1.420 mA on the dc bench against 1.269 mA predicted (+11.9%), more than 10% apart",
+                "supply: worst corner sf_hot at +11.9%, 1 of 2 corners more than 10% apart",
+            ]
+        );
+    }
+
+    #[test]
+    fn supply_that_cannot_be_compared() {
+        let corner = |predicted: f64, measured: f64| vec![CornerSupply { corner: "tt".into(), predicted, measured }];
+        for (predicted, measured) in [(0.0, 1e-3), (-1e-3, 1e-3), (f64::NAN, 1e-3), (1e-3, f64::NAN)] {
+            assert!(Supply::new(corner(predicted, measured)).unwrap_err().to_string().contains("cannot be compared"));
+        }
+        assert!(Supply::new(Vec::new()).unwrap_err().to_string().contains("no corner"));
+    }
+
+    #[test]
+    fn bench_outputs() {
+        let loop_log = "trim_code = 4\npm_deg = 6.304e+01\npm_deg_load1 = 63.04\nfu_mhz_load1 = 41.2\npm_deg = 6.71e+01\npm_deg_load0 = 67.1\n";
+        assert_eq!(measured(loop_log, MARGIN).unwrap(), 63.04);
+        assert_eq!(measured("Note: x\nidd_ma = 9.61e-01\nvod_mv = 0.2\n", SUPPLY).unwrap(), 0.961);
+        let cases = [
+            ("pm_deg = 63.04\npm_deg_load0 = 67.1\n", MARGIN, "the bench printed no pm_deg_load1 line"),
+            ("vod_mv = 0.2\n", SUPPLY, "the bench printed no idd_ma line"),
+            ("idd_ma = 1.2x\n", SUPPLY, "line 1: 'idd_ma = 1.2x' does not hold one number"),
+            ("idd_ma = inf\n", SUPPLY, "line 1: 'idd_ma = inf' is not a finite value"),
+            ("idd_ma = 0.96\nvod_mv = 0.2\nidd_ma = 0.96\n", SUPPLY, "line 3: idd_ma printed a second time (first on line 1)"),
+            ("pm_deg_load1 = 63.0\npm_deg_load1 = 63.0\n", MARGIN, "line 2: pm_deg_load1 printed a second time"),
+        ];
+        for (log, name, says) in cases {
+            let err = measured(log, name).unwrap_err().to_string();
+            assert!(err.contains(says), "'{says}' missing from '{err}'");
+        }
+    }
+
+    #[test]
+    fn design_corners() {
+        let text = design(&[("tt", 66.18, 0.948e-3), ("sf_hot", 65.9, 1.269e-3)]);
+        let read = predictions(&text).unwrap();
+        assert_eq!(prediction(&read, "sf_hot").unwrap(), &Prediction { corner: "sf_hot".into(), phase_margin: 65.9, phase_margin_expected: 70.9, supply: 1.269e-3 });
+        assert_eq!(prediction(&read, "ss_cold").unwrap_err().to_string(), "no ss_cold corner");
+    }
+
+    #[test]
+    fn design_faults() {
+        let twice = design(&[("tt", 66.18, 0.948e-3), ("tt", 66.18, 0.948e-3)]);
+        let cases = [
+            (twice, "corner tt is listed twice".to_string()),
+            (design(&[("tt", 66.18, 0.948e-3)]).replace("0.00094", "0.0x"), "not a design file: expected `,` or `}` at line 2".into()),
+            (design(&[("tt", 66.18, 0.948e-3)]).replace("\"phase_margin\": 66.18, ", ""), "not a design file: missing field `phase_margin` at line 2".into()),
+            (design(&[("tt", 66.18, 0.948e-3)]).replace("66.18", "null"), "not a design file: invalid type: null, expected f64 at line 2".into()),
+            ("{\"generator\": \"tilesizer\"}".into(), "not a design file: missing field `corners`".into()),
+            (String::new(), "not a design file: EOF while parsing".into()),
+        ];
+        for (text, says) in cases {
+            let err = predictions(&text).unwrap_err().to_string();
+            assert!(err.contains(&says), "'{says}' missing from '{err}'");
+        }
+    }
+
+    #[test]
+    fn each_corner_keeps_the_order_and_the_limit() {
+        let running = AtomicUsize::new(0);
+        let most = AtomicUsize::new(0);
+        let results = each_corner(&pdk::CORNERS, JOBS, |corner| {
+            let now = running.fetch_add(1, Ordering::SeqCst) + 1;
+            most.fetch_max(now, Ordering::SeqCst);
+            std::thread::sleep(std::time::Duration::from_millis(if corner.name == "tt" { 40 } else { 5 }));
+            running.fetch_sub(1, Ordering::SeqCst);
+            if corner.name == "ff_cold" {
+                bail!("no log");
+            }
+            Ok(corner.name)
+        });
+        let names: Vec<String> = results.iter().map(|r| r.as_ref().map_or_else(|e| e.to_string(), |name| name.to_string())).collect();
+        assert_eq!(names, ["tt", "ss_hot", "ss_cold", "no log", "sf_hot", "fs_cold"]);
+        assert_eq!(most.load(Ordering::SeqCst), JOBS);
+    }
+}

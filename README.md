@@ -10,7 +10,7 @@ You need a Rust toolchain (cargo), `PDK_ROOT` pointing at a folder that holds `i
 
 ```
 make signoff    # builds tilesizer, sizes and draws the default design and runs signoff on it
-make test       # builds tilesizer, sweeps the tables, sizes the default design, runs the tests and our layout, table and operating-point checks, and reads doc/design_review.rst
+make test       # builds tilesizer, sweeps the tables, sizes the default design, runs the tests and our layout, table, operating-point, stability and supply checks, and reads doc/design_review.rst
 ```
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, and that is where the project stands until every cell and bench is built.
@@ -25,6 +25,8 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `tilesizer check lut` | nothing; compares one point of the tables in `build/lut` with ngspice and with hand values, prints the verdicts and exits non-zero on a failure |
 | `tilesizer size tia --rf 5k --cpd 5p --ib 40u --x 0.1 --k 7` | `build/tia.spice` (the subcircuits `iref`, `tia_input`, `tia_core` and `tia`), `build/tia/design.json` (every device with its size and predicted operating point at each corner) and `build/tia/report.md` |
 | `tilesizer check op` | nothing; runs an ngspice `.op` of `build/tia.spice` at tt, prints every device whose I_D or g_m is more than 15% from `build/tia/design.json`, and the measured X', K' and δ against the predicted ones, and exits non-zero on a failure |
+| `tilesizer check stability` | the deck and log in `build/tia/checks/stability`; runs the loop bench of `build/tia/benches` on `build/tia.spice` at tt, prints the phase margin with the loads against the one predicted in `build/tia/design.json`, and exits non-zero when they are more than 5 degrees apart |
+| `tilesizer check supply` | a deck and log for each corner in `build/tia/checks/supply/CORNER`; runs the dc bench on `build/tia.spice` at the six corners, two at a time, prints the supply current of each against the one predicted in `build/tia/design.json` and names the worst corner, and exits non-zero when any is more than 10% apart |
 
 `tilesizer layout tia` takes the size of the pair from flags until the layout reads the design file. The default is the pair that `tilesizer size tia` gives the default request, 24 fingers of 9.44 um by 0.6 um for each device (`--fingers 24 --w 9.44u --l 0.6u`), and a test holds the two equal. The number of fingers must be a multiple of 4, because each row holds drain-sharing pairs of both devices. Values are read as in SPICE (`0.5u`, `500n`), only the unit `m` may follow the scale, and a bad value stops the command with one line on stderr before anything is written.
 
