@@ -3,7 +3,7 @@ Design review
 
 The table holds the findings of the design review of the ``tia`` front end, each with the case that fails, the fix and the test or run that must show it. A fix counts only once the test or run of its row has passed, and until then the row names its keys in ``signoff/pending``.
 
-The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 to L5 limits, errors and mode changes. S1 and S2 are the two cases of the second review. The amplifier and its reference are sized (``tilesizer size tia``, with the netlist at ``netlist/tia.spice``), but only the input pair ``tia_input`` is drawn and no bench exists yet. The rows whose test is the operating-point check, the model's unit tests or the command cases are shown. Where only the sizing's part of a fix is in place, the status says so, and the row stays open until its bench has run.
+The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 to L5 limits, errors and mode changes. S1 and S2 are the two cases of the second review. The amplifier and its reference are sized (``tilesizer size tia``, with the netlist at ``netlist/tia.spice``), but only the input pair ``tia_input`` is drawn. The ac, loop, dc and tran benches run in ``signoff run signoff/tia.toml`` on the schematic at the six corners, so a row whose proof is one of those benches is shown on the schematic and stays open for the extracted layout. The rows whose test is the operating-point check, the model's unit tests or the command cases are shown. Where only the sizing's part of a fix is in place, the status says so, and the row stays open until its bench has run.
 
 .. list-table::
    :header-rows: 1
@@ -20,19 +20,19 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - high
      - ``tia_core`` brings the ends of Rf out as ``fbp`` and ``fbn``, ``tia`` joins them to the outputs, and the loop bench drives a Tian probe at each pin in antiphase.
      - The loop bench on the extracted ``tia_core`` at the six corners, and LVS of ``tia`` for the joins.
-     - not yet, ``tia:spec:phase_margin``
+     - shown on the schematic: the loop bench holds ``tia_core`` and ``iref`` with a probe at each feedback pin, and its margin is 69.3 to 72.4 degrees with the loads and 72.4 to 75.1 without them over the six corners. Open for the extracted ``tia_core`` and the LVS of ``tia``, ``tia:spec:phase_margin``.
    * - O2
      - Sizing the second pole at twice the loop's unity-gain frequency gives 48 to 54 degrees of phase margin against the 55 required, with Q from 1.1 to 1.45.
      - high
      - The sizing places ω_o at three times the unity-gain frequency or more, with Q at most 0.7 at every corner and G_m = g_m7.
      - The stability model check at tt within 5 degrees of the loop bench on the schematic, then the phase margin row at the six corners.
-     - not yet, ``tilesizer:check:stability_model``. The sizing's part is in place: ``build/tia/report.md`` gives ω_o/ω_t of 3.03 to 3.37 and Q of 0.67 to 0.69 at the six corners.
+     - shown on the schematic. ``tilesizer check stability`` in ``make test`` gives 71.4 degrees on the loop bench at tt against 71.3 degrees expected, and not below the 66.2 degrees of the sizing's targets, which take G_m = g_m7 (``build/tia/report.md`` gives ω_o/ω_t of 3.03 to 3.37 and Q of 0.67 to 0.69). The phase margin row is met on the schematic at the six corners. Open for the extracted layout, ``tia:spec:phase_margin``.
    * - O3
      - A reference in strong inversion draws 1.6 to 1.7 times the typical supply current at sf_hot, and at ss_cold the pair steers at most about 200 uA into each side against a 300 uA pulse.
      - high
      - The reference pair runs in weak inversion (about 1.3 times typical at sf_hot and 0.7 times at ss_cold), and the sizing prints the supply current of every corner.
      - The supply budget check at the six corners, the supply_current and recovery rows, and schematic recovery runs at tt and ss_cold.
-     - not yet, ``tilesizer:check:supply_budget``, ``tia:spec:supply_current``, ``tia:spec:recovery``. The sizing's part is in place: the reference pair runs at g_m/I_D of about 20 and 25, and the report gives the supply current of every corner.
+     - shown on the schematic. ``tilesizer check supply`` holds the dc bench within 3.0% of the prediction at every corner (0.674 to 1.282 mA), and the recovery bench gives 13.2 to 20.9 ns at the six corners, 20.1 ns at ss_cold. Open for the extracted layout, ``tia:spec:supply_current``, ``tia:spec:recovery``.
    * - O4
      - The drain voltages of M10 (about 2.4 V) and M8 (about 1.1 V) raise K by about 7%, which the factor 1/(1 - XK) of about 3.3 turns into a shift of 17 to 48% in I_D7 over the corners.
      - high
@@ -44,13 +44,13 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - low
      - The row is dropped from the specification, the tran bench shows the ringing of the current loop, and the sizing report gives the loop's gain peak.
      - The tran waveform at tt in the datasheet and the gain peak in the sizing report.
-     - not yet, ``tia:spec:recovery``. The gain peak is in the sizing report (0.702 at the lowest frequency at tt, since all four poles of the current loop are real).
+     - shown on the schematic in numbers: the tran bench runs at the six corners, and at tt each output crosses its quiescent voltage at most twice after the pulse and stays within 9 mV of it from 150 ns on, so the current loop does not ring. The gain peak is in the sizing report (0.702 at the lowest frequency at tt, since all four poles of the current loop are real). The plot of the waveform is not in the datasheet yet.
    * - B1
      - At sf_hot (3.6 V, 85 C, low resistance) the supply current reaches 1.53 to 1.6 mA against the limit of 1.6 mA.
      - high
      - As O3, with a tt budget of at most 1.15 mA and mirror devices that are long or cascoded.
      - The supply budget check and the supply_current row at sf_hot.
-     - not yet, ``tilesizer:check:supply_budget``, ``tia:spec:supply_current``
+     - shown on the schematic: the dc bench gives 1.282 mA at sf_hot and 0.956 mA at tt, and ``tilesizer check supply`` holds every corner within 10% of the prediction. Open for the extracted layout, ``tia:spec:supply_current``. The samples at sf_hot stand under S1.
    * - B2
      - A difference δ of 5% of 300 uA between the tail half-current and M3 raises I_D7 = (I_B + δ)/(1 - XK) by about 40%.
      - high
@@ -80,13 +80,13 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - medium
      - The sizing places that pole at 60 MHz or more and bounds X'K' by 0.8 at every corner.
      - The schematic tran runs at the six corners, then the recovery row after extraction.
-     - not yet, ``tia:spec:recovery``. The sizing's part is in place: the pole lies at 277 to 333 MHz and X'K' at 3 sigma at 0.749 to 0.776 over the corners.
+     - shown on the schematic: the tran bench gives 13.2 to 20.9 ns at the six corners against 40 ns, with the pole at 277 to 333 MHz and X'K' at 3 sigma at 0.749 to 0.776 in the sizing. The datasheet gives recovery against pulses of 100 to 600 uA, and past 500 uA the slow and fs corners exceed 40 ns. Open for the recovery row after extraction, ``tia:spec:recovery``.
    * - L3
      - M10 widened after the guard leaves saturation at about 2.3 times its quiescent current, which may give only 1.35 to 1.45 mA at tt and so go uncaught.
      - medium
      - The fault patches the netlist and layout writers after the guard for an X'K' of about 1.3, and the dc bench reads the supply at the end of a short ``.tran`` after a supply ramp.
      - The fault entry prints ``dc.idd_ma`` at the six corners, above 1.6 mA where the hand prediction says, and any other corner is listed as a miss.
-     - not yet, ``tilesizer:fault:xk_runaway``
+     - shown on the schematic: ``tests/faults/xk_runaway.patch`` widens M10 in the netlist writer after the guard (K' of 13, X'K' of 1.3), and the faults check catches it by ``supply_current/schematic``. The dc bench gives 2.38 to 2.96 mA at the six corners against 2.32 to 2.81 mA by hand, so every corner is above 1.6 mA. M10 leaves saturation at 3 to 7 times its quiescent current, which is more than the case assumed. The layout writer is not patched yet, because ``tia_core`` is not drawn.
    * - L4
      - The request's form I_B/(1 - XK) fails a healthy design, because 2% errors in M5 and M3 put I_D7 20 to 25% high.
      - medium
@@ -110,7 +110,7 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - high
      - The ports table states a maximum load of 0.5 pF per output, the sizing places the second pole with it, and every amplifier bench connects it.
      - The loop bench with the load and without it, and the phase margin row at the six corners.
-     - not yet, ``tilesizer:review:output_load``. The sizing's part is in place: it places the second pole with 0.5 pF on each output.
+     - shown on the schematic for the ac, loop, dc and tran benches, which all connect 0.5 pF to each output. The loop bench gives 69.3 to 72.4 degrees with the loads and 72.4 to 75.1 without them over the six corners. Open until the noise bench connects it too, ``tilesizer:review:output_load``.
 
 The figures in the status column come from ``make test`` on the default request, with the tables of ``make lut``.
 

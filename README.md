@@ -2,7 +2,7 @@
 
 tilesizer sizes, draws and checks a wide-dynamic-range photodiode preamplifier on IHP SG13G2. Its first design is `tia`, the fully differential transimpedance amplifier with output-stage dynamic biasing from the thesis "Wide Dynamic Range, Low Power Dissipation Optical Preamplifier for Wireless Infrared and LAN Communications" (section 5.3), with a beta-multiplier current reference beside it. Every device is drawn by our own generators, and no kit cell or PCell output is copied.
 
-The whole front end is sized: `tilesizer size tia` turns a request and the characterisation tables into every device of the amplifier and its reference, and writes the schematic, a design file and a report. So far one cell is drawn, the input pair `tia_input`. It holds M1a and M1b as a common-centroid array of two rows (drain-sharing finger pairs in the order A B B A over B A A B) with a dummy finger at each row end, in an n-well tied to the tail node by an n+ ring, inside a closed p+ guard ring tied to `vss`. The rest of the front end is listed in `signoff/pending`.
+The whole front end is sized: `tilesizer size tia` turns a request and the characterisation tables into every device of the amplifier and its reference, and writes the schematic, a design file and a report. So far one cell is drawn, the input pair `tia_input`. It holds M1a and M1b as a common-centroid array of two rows (drain-sharing finger pairs in the order A B B A over B A A B) with a dummy finger at each row end, in an n-well tied to the tail node by an n+ ring, inside a closed p+ guard ring tied to `vss`. The amplifier's benches (ac, loop, dc and tran) run in `signoff` on the schematic of the undrawn cells, where the transimpedance, bandwidth, phase margin, supply and recovery rows are met at the six corners. The rest of the front end is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -23,7 +23,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `tilesizer check tia` | nothing; prints the guard-ring and common-centroid verdicts of `build/gds/tia.gds` and exits non-zero on a failure |
 | `tilesizer charac --pdk ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos` | the gm/ID tables `build/lut/DEVICE.CORNER.csv` of both hv devices at the six corners, and `build/lut/manifest.json` |
 | `tilesizer check lut` | nothing; compares one point of the tables in `build/lut` with ngspice and with hand values, prints the verdicts and exits non-zero on a failure |
-| `tilesizer size tia --rf 5k --cpd 5p --ib 40u --x 0.1 --k 7` | `build/tia.spice` (the subcircuits `iref`, `tia_input`, `tia_core` and `tia`), `build/tia/design.json` (every device with its size and predicted operating point at each corner) and `build/tia/report.md` |
+| `tilesizer size tia --rf 5k --cpd 5p --ib 40u --x 0.1 --k 7` | `build/tia.spice` (the subcircuits `iref`, `tia_input`, `tia_core` and `tia`), `build/tia/design.json` (every device with its size and predicted operating point at each corner), `build/tia/report.md`, and the benches `build/tia/benches/*.sp` rendered from `benches/` with the design's values |
 | `tilesizer check op` | nothing; runs an ngspice `.op` of `build/tia.spice` at tt, prints every device whose I_D or g_m is more than 15% from `build/tia/design.json`, and the measured X', K' and δ against the predicted ones, and exits non-zero on a failure |
 | `tilesizer check stability` | the deck and log in `build/tia/checks/stability`; runs the loop bench of `build/tia/benches` on `build/tia.spice` at tt, prints the phase margin with the loads against the one predicted in `build/tia/design.json`, and exits non-zero when they are more than 5 degrees apart |
 | `tilesizer check supply` | a deck and log for each corner in `build/tia/checks/supply/CORNER`; runs the dc bench on `build/tia.spice` at the six corners, two at a time, prints the supply current of each against the one predicted in `build/tia/design.json` and names the worst corner, and exits non-zero when any is more than 10% apart |
@@ -32,7 +32,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 `tilesizer charac` runs one ngspice a job, with one thread each, on as many jobs as there are cores (`--jobs N` for fewer), and shows a progress bar. `--corners` takes a list of corners instead of all six, and `--l`, `--vsb`, `--vgs-step` and `--vds-step` make a reduced grid for tests. ngspice is the one on PATH unless `NGSPICE` names another. `make lut` runs the default sweep when it is out of date, and `make test` runs it before `tilesizer check lut`. The sweep, the table format, the lookup and the checks are described in `doc/characterisation.md`, and the sweep's time and memory in `doc/benchmarks.md`.
 
-`tilesizer size tia` takes the transimpedance that the trim aims at (`--rf`), the photodiode capacitance (`--cpd`), the fixed bias (`--ib`) and the ratios X and K, all with the thesis's values as defaults. A value outside the range that the sizing covers, an X or K of zero or less, an X of 1 or more and an XK of 1 or more are refused with one line on stderr, and so are tables that are missing or swept on a reduced grid. On the 8 cores of the development machine a run of `tilesizer size tia` took 0.6 to 1.0 s, loading the tables included. How the design is made and what it gives at the six corners is in `doc/tia.md`.
+`tilesizer size tia` takes the transimpedance that the trim aims at (`--rf`), the photodiode capacitance (`--cpd`), the fixed bias (`--ib`) and the ratios X and K, all with the thesis's values as defaults. A value outside the range that the sizing covers, an X or K of zero or less, an X of 1 or more and an XK of 1 or more are refused with one line on stderr, and so are tables that are missing or swept on a reduced grid. On the 8 cores of the development machine a run of `tilesizer size tia` took 0.6 to 1.0 s, loading the tables included. How the design is made, how the benches measure it and what it gives at the six corners is in `doc/tia.md`.
 
 The schematics at `netlist/tia_input.spice` and `netlist/tia.spice` are committed, and signoff holds them equal to the ones that `tilesizer layout tia` and `tilesizer size tia` write. Nothing under `build/` is committed.
 
@@ -42,7 +42,8 @@ The schematics at `netlist/tia_input.spice` and `netlist/tia.spice` are committe
 |---|---|
 | `src/` | the crate: `units` (typed values and SPICE-style parsing), `pdk` (kit, devices, corners, rppd, mismatch and junctions), `geom`, `layout` (device generators, rings, cells, GDS output), `netlist`, `check` (layout checks and the operating-point check), `spice` (ngspice in batch mode and `wrdata` files), `lut` (the characterisation sweep, tables, lookup and their checks), `model` (the thesis equations) and `size` (the circuit, its operating point from the tables, the search and the report) |
 | `bench/` | `charac.sh`, the benchmark of the default sweep |
+| `benches/` | the ngspice bench templates `ac.sp`, `loop.sp`, `dc.sp` and `tran.sp`, and the trim search `trim_search.ctl` that `tilesizer size tia` puts into each |
 | `netlist/` | committed schematic views |
 | `signoff/` | `tia.toml`, the locked specification `tia.limits.toml`, and `pending` |
-| `tests/` | command and check tests, and in `tests/cases/` the patches that plant one layout fault each into a copy of the drawn cell when the tests run (no GDS is committed), a reduced table fixture, a stand-in for ngspice and the refused sizing requests |
+| `tests/` | command and check tests, and in `tests/cases/` the patches that plant one layout fault each into a copy of the drawn cell when the tests run (no GDS is committed), a reduced table fixture, a stand-in for ngspice and the refused sizing requests, and in `tests/faults/` the patches of the planted faults that `signoff` applies to a copy of the project |
 | `doc/` | the design description `tia.md`, `characterisation.md`, `benchmarks.md`, and `design_review.rst`, the table of the design review's findings with the status of each |

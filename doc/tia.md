@@ -1,6 +1,6 @@
 # tia front end
 
-`tia` is a photodiode preamplifier for a wide range of input currents on ihp-sg13g2. It is the fully differential transimpedance amplifier with output-stage dynamic biasing from the thesis "Wide Dynamic Range, Low Power Dissipation Optical Preamplifier for Wireless Infrared and LAN Communications" (section 5.3), together with the beta-multiplier reference that biases it. Every device is a thick-oxide sg13_hv_nmos or sg13_hv_pmos for the 3.0 to 3.6 V supply. The photodiode sits across the two inputs (thesis section 1.2.1), and each output moves by Rf times the photocurrent for a large loop gain. The specification is kept in `signoff/tia.limits.toml`. This datasheet is in progress. The whole front end is sized and its schematic is `netlist/tia.spice`, but no row of the specification has been measured yet, because no bench exists. The findings of the design review and their status are kept in `doc/design_review.rst`.
+`tia` is a photodiode preamplifier for a wide range of input currents on ihp-sg13g2. It is the fully differential transimpedance amplifier with output-stage dynamic biasing from the thesis "Wide Dynamic Range, Low Power Dissipation Optical Preamplifier for Wireless Infrared and LAN Communications" (section 5.3), together with the beta-multiplier reference that biases it. Every device is a thick-oxide sg13_hv_nmos or sg13_hv_pmos for the 3.0 to 3.6 V supply. The photodiode sits across the two inputs (thesis section 1.2.1), and each output moves by Rf times the photocurrent for a large loop gain. The specification is kept in `signoff/tia.limits.toml`. This datasheet is in progress. The whole front end is sized and its schematic is `netlist/tia.spice`. The amplifier's five binding rows are met on that schematic at the six corners, while the layout of everything but the input pair and the start-up, noise and area rows are still to come. The findings of the design review and their status are kept in `doc/design_review.rst`.
 
 ## The circuit
 
@@ -37,16 +37,68 @@ The boost of the stage's transconductance to G_m = g_m7 + g_m10 g_m9/g_m8 (thesi
 | inp, inn | input | photodiode across them | |
 | outp, outn | output | differential output, about 0.85 V at rest | 0.5 pF on each output, to vss |
 | fbp, fbn | input | output ends of Rf, on `tia_core` only (joined to `outp` and `outn` inside `tia`) | |
-| trim0, trim1, trim2 | input | gain trim code, static CMOS levels | |
+| trim0, trim1, trim2 | input | gain trim code, static levels of 0 V and VDD (the NMOS switches need the full supply on their gates) | |
 
 ## Cells
 
 | cell | contents | status |
 |---|---|---|
 | `tia_input` | the input pair M1a and M1b as a common-centroid array with dummies, in its n-well with the tie ring, inside the p+ guard ring | drawn, passes DRC and LVS in signoff |
-| `iref` | beta multiplier, start-up, mirror masters and cascode bias | sized, not drawn yet |
-| `tia_core` | the amplifier around an instance of `tia_input`, with the feedback pins `fbp` and `fbn` open | sized, not drawn yet |
-| `tia` | `tia_core` and `iref` side by side, with the feedback pins joined to the outputs | sized, not drawn yet |
+| `iref` | beta multiplier, start-up, mirror masters and cascode bias | sized and simulated, not drawn yet |
+| `tia_core` | the amplifier around an instance of `tia_input`, with the feedback pins `fbp` and `fbn` open | sized, met on the schematic, not drawn yet |
+| `tia` | `tia_core` and `iref` side by side, with the feedback pins joined to the outputs | sized, met on the schematic, not drawn yet |
+
+## Measured on the schematic
+
+The figures below come from one whole `signoff run signoff/tia.toml -j 2` on the default design. Since only `tia_input` is drawn, signoff ran every bench on the schematic `build/tia.spice`, so nothing here includes the wiring of a layout. Each row holds at every one of the six corners, and the trim code is the one that each bench's own search chose.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | sf_hot | fs_cold |
+|---|---|---|---|---|---|---|---|
+| transimpedance, each output | 4.5 to 5.5 kOhm | 4.97 | 4.92 | 4.91 | 5.02 | 4.92 | 5.12 |
+| trim code | | 4 | 7 | 6 | 1 | 2 | 5 |
+| bandwidth | at least 25 MHz | 59.6 | 54.0 | 53.3 | 71.0 | 66.2 | 55.3 |
+| phase margin, 0.5 pF loads | at least 55 deg | 71.4 | 71.8 | 72.4 | 69.3 | 70.8 | 71.0 |
+| phase margin, no load | at least 55 deg | 74.2 | 74.6 | 75.1 | 72.4 | 73.9 | 73.7 |
+| supply current | at most 1.6 mA | 0.956 | 0.971 | 0.674 | 0.925 | 1.282 | 0.677 |
+| recovery after 300 uA, 50 ns | at most 40 ns | 14.9 | 19.1 | 20.1 | 13.2 | 13.6 | 20.9 |
+
+The worst corners are fs_cold for the transimpedance (5.12 kOhm) and the recovery (20.9 ns), ss_cold for the bandwidth (53.3 MHz), ff_cold for the phase margin (69.3 degrees) and sf_hot for the supply current (1.28 mA). In the same run the offset of the stretch row, over 40 mismatch samples at tt, came to 3.6 mV at 3 sigma against 15 mV.
+
+Recovery grows with the pulse, because a larger pulse drives the stage further into the clamped region and the M10 currents grow further (thesis section 5.3). The specification holds it at 300 uA only. From `signoff sim signoff/tia.toml tran --samples 0 --at ipulse=100u,200u,300u,400u,500u,600u`, in ns:
+
+| pulse | tt | ss_hot | ss_cold | ff_cold | sf_hot | fs_cold |
+|---|---|---|---|---|---|---|
+| 100 uA | 7.7 | 8.6 | 8.7 | 6.8 | 6.9 | 8.8 |
+| 200 uA | 11.2 | 12.6 | 13.5 | 10.0 | 10.1 | 14.1 |
+| 300 uA | 14.9 | 19.1 | 20.1 | 13.2 | 13.6 | 20.9 |
+| 400 uA | 21.7 | 28.6 | 27.3 | 18.5 | 20.8 | 28.7 |
+| 500 uA | 29.3 | 35.3 | 35.7 | 25.1 | 28.0 | 37.5 |
+| 600 uA | 34.4 | 40.1 | 43.0 | 37.3 | 35.5 | 44.2 |
+
+Above about 500 uA the slow and the fs corners pass 40 ns, so a link that expects larger pulses than the specification needs more clamp current.
+
+## Benches
+
+Each bench is a plain ngspice deck in `benches/`. `tilesizer size tia` writes a copy of each into `build/tia/benches/` with the design's photodiode capacitance, output load and transimpedance target, and with the trim search of `benches/trim_search.ctl` in place of its marker line. signoff adds the models, the temperature and the supply `{vdd}` of each corner, as it does for every deck. Every amplifier bench puts the photodiode across the inputs as a current source with C_PD in parallel, with the current leaving `inp` and entering `inn`, and a 0.5 pF load from each output to vss. The trim pins are driven from the supply.
+
+The trim search is the first step of every bench. For each of the eight codes it takes two operating points with 0 and 1 uA of photocurrent, computes Z_T of each output from their difference, and keeps the code whose mean Z_T lies closest to 5 kOhm. Then the bench runs its own analysis at that code. This is what a production test does once for each part.
+
+| bench | holds | measures |
+|---|---|---|
+| `ac` | `tia` | Z_T of each output at 100 kHz (`zt_kohm`, printed twice) and the -3 dB frequency of v(outp) - v(outn) over i_PD (`bw_mhz`). It saves the differential response as `ac_response` in its run folder. |
+| `loop` | `tia_core` and `iref` | the phase margin of the differential loop (`pm_deg`), with the loads and without them. A voltage source in series between each output and its feedback pin and a current source into each output, driven in antiphase in two `.ac` runs, give T_v and T_i, and the loop gain is (T_v T_i - 1)/(T_v + T_i + 2) (Middlebrook's double injection, in the form of Tian's probe). Both margins are judged, and each is also printed under the name of its load. |
+| `dc` | `tia` | the supply current from VDD at the end of 20 us after a supply ramp of 1 us (`idd_ma`), averaged over the last microsecond, and the differential output there (`vod_mv`). A design with no finite operating point still converges this way and prints a current. |
+| `tran` | `tia` | the time from the 50% point of the falling edge of a 300 uA, 50 ns pulse (1 ns edges) until both outputs stay within 10% of their quiescent voltages, read just before the pulse (`recovery_ns`). An output that is still outside its band when the run ends at 500 ns gives the whole time to the end, so it fails. It saves both outputs as `tran_outputs`. |
+
+Two figures were compared once with a second method at tt, each by a test that runs the benches itself. `tests/peaking.rs` converts the closed-loop response of the ac bench into a phase margin by the second-order relation, taking the natural frequency where its phase has turned by 90 degrees and Q from the magnitude there, and correcting the relation for the finite loop gain of about 12. It gives 66.4 degrees against the 71.4 degrees of the loop bench, within the 5 degrees allowed. The difference comes from the closed loop not being second order, since its phase falls far below -180 degrees by 1 GHz. `tests/recovery.rs` finds the last exit of either output from its band in the saved `tran_outputs` and gives 14.914 ns, the same as the bench.
+
+## Planted faults
+
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, followed by `make size`, and the row that it names must go from pass to fail. Neither patch is ever part of the tree.
+
+`xk_runaway.patch` widens M10a and M10b in the netlist writer to 13 fingers, after the sizing's guard has passed, so that X'K' is about 1.3 and the current loop has no quiescent point. The currents grow until M10 falls out of saturation under its cascode, at 3 to 7 times its quiescent current, and M10 then gives just I_D7 - I_B in triode. A hand solution of that state from the tables predicts 2.32 to 2.81 mA of supply current over the corners, and the dc bench gives 2.38 to 2.96 mA, so the supply row fails at all six corners and the fault is caught.
+
+`r1_half.patch` draws every piece of R1 at half the length of its piece of Rf, which gives R1 about 52% of Rf, because the heads of each piece stay whole. By thesis equations 2.2 and 2.4 this lowers the loop's unity-gain frequency and raises the second pole, so the phase margin rises, to 89.8 to 92.7 degrees on the schematic. The phase margin row therefore does not catch it, and the fault stands in `signoff/pending` as a miss. The bandwidth row would, since it falls to 19.4 to 24.4 MHz with the lower loop gain, but the fault entry names the row of the plan.
 
 ## The input pair
 
@@ -102,6 +154,8 @@ The loop gain A is 10.7 to 13.4, lower than the 16 of the plan, because the sear
 ### How the prediction is checked
 
 `tilesizer check op` runs an ngspice `.op` of `tia` at tt with the trim code of tt and compares every device in saturation and every diode with `design.json`. In `make test` on the default design all 34 lie within 15% in I_D and g_m, and the largest error is +11.9% in g_m of M11, whose V_SB of 0.77 V lies between the tables' points at 0.6 and 1.2 V. X' is 0.1003 against 0.1002 predicted, K' 7.0013 against 6.9992, and δ -0.39 uA against -0.06 uA. The clamps and the start-up device must carry less than 100 nA, and the trim switches and the start-up sink, which sit in deep triode below the tables' least V_DS of 50 mV, are not compared. `tests/gain.rs` runs an `.ac` of `tia_core` with its feedback pins open at tt, which gives a differential gain of 12.03 against the 11.97 that the model predicts. `tests/transimpedance.rs` takes the transimpedance at tt and code 4 from two operating points 1 uA apart, 4.97 kOhm on each output against 5.00 kOhm predicted, and `tests/gate_pole.rs` runs an `.ac` of the gate line of M8a and M10b alone, whose pole lies at 334 MHz against 309 MHz predicted. `tests/thesis.rs` builds a fixture of the dynamic-biasing stage alone from the sized devices, with an ideal I_B and no tail, so that δ is zero. Over 13 values of X and K it holds I_D7 to I_B/(1 - X'K') and to I_B/(1 - XK) within the ratio error over 1 - XK plus 1%, and with M10 2% wide the fixture is 6.2% off against 2.9% allowed and fails. It also gives G_m 1.2% below equation 5.15 in differential mode and 7.1% above g_m7 - g_m10 g_m9/g_m8 in common mode, and the cut-off of the starved M7 of the traditional stage at 19.8 uA against I_B/2. That last figure follows from the fixture's KCL, because the fixture copies i_PD into i_o with an ideal source, so it shows which currents M7b carries rather than how closely i_o follows i_PD. The settling of the current loop and the guards at 3 sigma have no simulation to meet yet, and stand in `signoff/pending`.
+
+Two more checks hold the sizing to the benches on the schematic, and both run in `make test`. `tilesizer check stability` runs the loop bench at tt and compares its margin with the loaded outputs with the sizing's. The sizing gives two margins. The one of its targets takes G_m = g_m7 for the second pole, as a bound, while the expected one solves the two nodal equations of the stage with G_m = g_m7 + g_m10 g_m9/g_m8 rolling off at the gate pole of M8 and M10. The bench must lie within 5 degrees of the expected margin and not below the bound. The first version of the check compared the bench with the bound alone, 71.4 against 66.2 degrees, and failed by 0.2 degrees. With the expected margin it gives 71.4 against 71.3 degrees at tt. The design did not change, because the targets still use the bound. `tilesizer check supply` runs the dc bench at the six corners and holds each supply current within 10% of the prediction. The largest difference is +3.0% at ff_cold (0.925 mA against 0.898 mA), and tt gives 0.956 mA against 0.948 mA.
 
 ## Design rules for the sizing and the benches
 
