@@ -107,7 +107,22 @@ pub fn fault_line(log: &str) -> Option<&str> {
 /// writes as `m1a_id = 7.6759972e-05`, or None when the log holds no such line. A line that
 /// names the vector but holds no single finite number, and a second line of it, are errors.
 pub fn printed(log: &str, name: &str) -> Result<Option<f64>> {
-    let mut found: Option<(f64, usize)> = None;
+    let found = printed_lines(log, name)?;
+    if let [(_, first), (_, second), ..] = found[..] {
+        bail!("ngspice log line {second}: {name} printed a second time (first on line {first})");
+    }
+    Ok(found.first().map(|(value, _)| *value))
+}
+
+/// Every value of `name` that a log prints as `name = number`, in order. A line that names
+/// it and holds no single finite number is an error, as in `printed`.
+pub fn printed_all(log: &str, name: &str) -> Result<Vec<f64>> {
+    Ok(printed_lines(log, name)?.into_iter().map(|(value, _)| value).collect())
+}
+
+/// The values and line numbers of every line `name = number`
+fn printed_lines(log: &str, name: &str) -> Result<Vec<(f64, usize)>> {
+    let mut found = Vec::new();
     for (index, line) in log.lines().enumerate() {
         let number = index + 1;
         let line = line.trim();
@@ -125,37 +140,9 @@ pub fn printed(log: &str, name: &str) -> Result<Option<f64>> {
         if !value.is_finite() {
             bail!("ngspice log line {number}: '{line}' is not a finite value");
         }
-        if let Some((_, first)) = found {
-            bail!("ngspice log line {number}: {name} printed a second time (first on line {first})");
-        }
-        found = Some((value, number));
+        found.push((value, number));
     }
-    Ok(found.map(|(value, _)| value))
-}
-
-/// Every value of `name` that a log prints as `name = number`, in order. A line that names
-/// it and holds no single finite number is an error, as in `printed`.
-pub fn printed_all(log: &str, name: &str) -> Result<Vec<f64>> {
-    let mut values = Vec::new();
-    for (index, line) in log.lines().enumerate() {
-        let line = line.trim();
-        let head = line.split(|c: char| c.is_whitespace() || c == '=').next().unwrap_or("");
-        if head != name {
-            continue;
-        }
-        let value = line[head.len()..]
-            .trim_start()
-            .strip_prefix('=')
-            .map(str::trim)
-            .filter(|text| !text.contains(char::is_whitespace))
-            .and_then(|text| text.parse::<f64>().ok())
-            .ok_or_else(|| anyhow!("ngspice log line {}: '{line}' does not hold one number", index + 1))?;
-        if !value.is_finite() {
-            bail!("ngspice log line {}: '{line}' is not a finite value", index + 1);
-        }
-        values.push(value);
-    }
-    Ok(values)
+    Ok(found)
 }
 
 /// A bench deck made runnable at one corner, as signoff runs it: the deck's title, the
