@@ -27,6 +27,9 @@ set num_threads=1
 
 alterparam ramp = 1
 reset
+* Trapezoidal integration stops with a time step too small during the ramp at ff, 85 C
+* and 3.0 V, while gear reaches the same end state as a ramp ten times slower.
+option method=gear
 tran 10n 20u
 meas tran idd avg i(vdd) from=19u to=20u
 let vdiff = v(outp) - v(outn)
