@@ -34,9 +34,12 @@ tran 10n 20u
 meas tran idd avg i(vdd) from=19u to=20u
 let vdiff = v(outp) - v(outn)
 meas tran vod avg vdiff from=19u to=20u
-let idd_ma = -idd*1000
+* An average whose window runs past a run that stopped early reads 0, so the figures also
+* take the supply at 20 us, whose measure fails then and leaves them unprinted.
+meas tran vdd_end find v(vdd) at=20u
+let idd_ma = -idd*1000 + 0*vdd_end
 print idd_ma
-let vod_mv = vod*1000
+let vod_mv = vod*1000 + 0*vdd_end
 print vod_mv
 .endc
 .end

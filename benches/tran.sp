@@ -35,9 +35,11 @@ meas tran last_p when outside_p=0 cross=last
 meas tran last_n when outside_n=0 cross=last
 meas tran end_p find outside_p at=500n
 meas tran end_n find outside_n at=500n
-let settled = max(last_p, last_n)
+* The end measures fail when the run stops early, and the figure then stays unprinted
+let still_out = max(end_p, end_n)
+let settled = max(last_p, last_n) + 0*still_out
 * an output still outside its band at the end gives the run's length as a lower bound
-if end_p > 0 or end_n > 0
+if still_out > 0
   let settled = 500n
 end
 let recovery_ns = (settled - 100.5n)/1n

@@ -100,6 +100,7 @@ pub fn fault_line(log: &str) -> Option<&str> {
             || lower.contains("could not find")
             || lower.contains("unable to find")
             || lower.contains("no such file")
+            || lower.contains("transient op started")
     })
 }
 
@@ -325,6 +326,8 @@ mod tests {
         assert_eq!(fault_line("doAnalyses: TRAN:  Timestep too small\n"), Some("doAnalyses: TRAN:  Timestep too small"));
         assert!(fault_line("run simulation(s) aborted\n").is_some());
         assert!(fault_line("Could not find include file cornerMOShv.lib\n").is_some());
+        // an operating point found only by the transient fallback leaves a node undetermined
+        assert!(fault_line("Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n").is_some());
         assert_eq!(fault_line("Circuit: * probe\nNo. of Data Rows : 5220\nNote: Simulation executed from .control section\n"), None);
     }
 }

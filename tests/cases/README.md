@@ -53,3 +53,7 @@ Every file in `size/` is one request that `tilesizer size tia` must refuse. Afte
 | `ib_high.case` | `--ib 100u` | that no design meets the targets, naming each target, corner and value that the closest candidate misses |
 
 The same test file sizes the default request (Rf 5 kohm, C_PD 5 pF, I_B 40 uA, X 0.1, K 7) on the full tables in `build/lut`, so it must run after `make lut`. It expects exactly `tia.spice`, `tia/design.json` and `tia/report.md`, a row of figures for each of the six corners, and a netlist of kit devices only (`sg13_hv_nmos`, `sg13_hv_pmos`, `rppd` and `cap_cmim`, with `m=1`) inside `iref`, `tia_input`, `tia_core` and `tia`. `tilesizer check op` must pass on that design. We then raise the tt I_D of the drive transistor `M7a` in a copy of `design.json`, and the check must fail on that device alone at +20% and pass at +10%. Two runs of the same request must write the same netlist and design file to the byte.
+
+# Bench fixtures
+
+The netlists in `bench/` stand in for `tia`, `tia_core` and `iref` with ideal elements (E, G, H and B sources, resistors and capacitors), so that every figure that `benches/*.sp` prints can be worked out by hand. `tests/bench_fixtures.rs` renders each bench with the default design values, writes a netlist that sets the fixture's parameters and includes it, runs the bench at tt in a folder of the case's own under `target/`, and compares the printed figures with the hand values that it computes from the same parameters. `stop.spice` sits next to a fixture, outside it, and makes a transient run abort at `t_stop`, which is how the tests see what a bench prints after a run that stopped early.
