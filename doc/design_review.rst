@@ -68,7 +68,7 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - medium
      - The start-up bench limits its step to tramp/200 during the ramp, against a budget of 60 minutes on 2 cores and a hard limit of 120.
      - The wall time of a whole signoff run, recorded with the first whole run and with every run that adds a bench.
-     - not yet, ``tilesizer:review:ci_time``
+     - in part: a whole ``signoff run`` with the ac, loop, dc and tran benches, the 40 offset samples and the two planted faults took 3 min 38 s on two cores (``doc/benchmarks.md``). Open until the start-up benches are built and timed, ``tilesizer:review:ci_time``.
    * - L1
      - With the start-up device removed, the zero-state bench on the extracted netlist can still report a started reference, because ``.ic`` with ``uic`` leaves the other pieces of the PMOS gate line at 0 V.
      - high
