@@ -77,6 +77,8 @@ Recovery grows with the pulse, because a larger pulse drives the stage further i
 
 Above about 500 uA the slow and the fs corners pass 40 ns, so a link that expects larger pulses than the specification needs more clamp current.
 
+The six corners of CI do not cover every combination, so the four benches were also run once at 72 crossings by `cargo test --release --test crossings -- --ignored`: ff at 85 C and 3.0 V, ss at -40 C and 3.6 V, and each of those and of the six corners with every pair of resistor and capacitor corners (typ, bcs and wcs). Every crossing meets every binding row. The worst cases are 5.12 kOhm at fs_cold with wcs resistors and capacitors, 52.8 MHz at ss_cold with wcs resistors and bcs capacitors, 67.1 degrees at ff_cold with bcs resistors and wcs capacitors, 1.28 mA at sf_hot with bcs resistors, and 21.0 ns at ff, 85 C and 3.0 V with wcs passives. The resistor corner moves the supply current by about +13% (bcs) and -11% (wcs) from typ, through the reference's R_s, while the capacitor corner moves only the phase margin, by about a degree. The run took 179 s with four ngspice runs at a time. The start-up benches of the reference do not exist yet, so the crossings of `iref` are still to run.
+
 ## Benches
 
 Each bench is a plain ngspice deck in `benches/`. `tilesizer size tia` writes a copy of each into `build/tia/benches/` with the design's photodiode capacitance, output load and transimpedance target, and with the trim search of `benches/trim_search.ctl` in place of its marker line. signoff adds the models, the temperature and the supply `{vdd}` of each corner, as it does for every deck. Every amplifier bench puts the photodiode across the inputs as a current source with C_PD in parallel, with the current leaving `inp` and entering `inn`, and a 0.5 pF load from each output to vss. The trim pins are driven from the supply.
