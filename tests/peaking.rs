@@ -15,17 +15,6 @@ const TOLERANCE_DEG: f64 = 5.0;
 const RESPONSE: &str = "ac_response";
 const COLUMNS: [&str; 3] = ["frequency", "zt_mag", "zt_phase_deg"];
 
-#[derive(serde::Deserialize)]
-struct Design {
-    corners: Vec<Corner>,
-}
-
-#[derive(serde::Deserialize)]
-struct Corner {
-    corner: String,
-    gain: f64,
-}
-
 fn scratch(name: &str) -> PathBuf {
     let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("peaking").join(name);
     let _ = fs::remove_dir_all(&dir);
@@ -95,8 +84,9 @@ fn closed_loop_margin_matches_the_loop_bench_at_tt() {
     let dir = scratch("tt");
     let sized = dir.join("size");
     let text = common::size_default(&sized).unwrap_or_else(|e| panic!("{e}"));
-    let design: Design = serde_json::from_str(&text).unwrap();
-    let gain = design.corners.iter().find(|c| c.corner == "tt").expect("a tt corner").gain;
+    let design: serde_json::Value = serde_json::from_str(&text).unwrap();
+    let corners = design["corners"].as_array().expect("a list of corners");
+    let gain = corners.iter().find(|c| c["corner"] == "tt").and_then(|c| c["gain"].as_f64()).expect("the gain A at tt");
     let netlist = sized.join("tia.spice");
     let benches = sized.join("tia/benches");
 
