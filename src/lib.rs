@@ -2,6 +2,7 @@
 
 pub mod check;
 pub mod geom;
+pub mod jobs;
 pub mod layout;
 pub mod lut;
 pub mod model;

@@ -8,7 +8,7 @@ use std::time::Instant;
 
 use anyhow::{anyhow, bail, Result};
 
-use tilesizer::check::bench::each_corner;
+use tilesizer::jobs;
 use tilesizer::pdk::{self, Corner};
 use tilesizer::spice::{self, Ngspice};
 
@@ -102,7 +102,7 @@ fn crossings_meet_every_binding_figure() {
 
     // every bench of a crossing, each in its own folder
     let crossings = crossings();
-    let results = each_corner(&crossings, JOBS, |crossing| {
+    let results = jobs::in_order(&crossings, JOBS, |crossing| -> anyhow::Result<Row> {
         let mut row = Row::default();
         for (bench, printed) in BENCHES {
             let run = dir.join("runs").join(crossing.name).join(bench);

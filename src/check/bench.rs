@@ -7,11 +7,10 @@
 //! run is never taken for a pass.
 
 use std::path::Path;
-use std::sync::atomic::{AtomicUsize, Ordering};
 
 use anyhow::{anyhow, bail, Result};
 
-use crate::pdk::{self, Corner};
+use crate::pdk;
 use crate::spice::{self, Ngspice};
 
 /// Loaded phase margin on the loop bench against the expected one, in degrees
@@ -85,30 +84,6 @@ fn read_design(path: &Path) -> Result<Vec<Prediction>> {
 /// The one value that a bench log prints under `name`
 pub fn measured(log: &str, name: &str) -> Result<f64> {
     spice::printed(log, name)?.ok_or_else(|| anyhow!("the bench printed no {name} line"))
-}
-
-/// Runs a bench on each corner, at most `jobs` at once, and gives the results in the order
-/// of the corners
-pub fn each_corner<T: Send>(corners: &[Corner], jobs: usize, bench: impl Fn(&Corner) -> Result<T> + Sync) -> Vec<Result<T>> {
-    let next = AtomicUsize::new(0);
-    let mut done: Vec<(usize, Result<T>)> = std::thread::scope(|scope| {
-        let workers: Vec<_> = (0..jobs.clamp(1, corners.len().max(1)))
-            .map(|_| {
-                scope.spawn(|| {
-                    let mut done = Vec::new();
-                    loop {
-                        let index = next.fetch_add(1, Ordering::SeqCst);
-                        let Some(corner) = corners.get(index) else { break };
-                        done.push((index, bench(corner)));
-                    }
-                    done
-                })
-            })
-            .collect();
-        workers.into_iter().flat_map(|worker| worker.join().expect("a bench thread panicked")).collect()
-    });
-    done.sort_by_key(|(index, _)| *index);
-    done.into_iter().map(|(_, result)| result).collect()
 }
 
 /// The loaded phase margin at tt, expected, conservative and on the loop bench, in degrees
@@ -261,7 +236,7 @@ pub fn supply(netlist: &Path, design: &Path, folder: &Path) -> Result<Supply> {
 
     let deck = design.parent().unwrap_or(Path::new(".")).join("benches/dc.sp");
     let ngspice = Ngspice::new()?;
-    let results = each_corner(&pdk::CORNERS, JOBS, |corner| {
+    let results = crate::jobs::in_order(&pdk::CORNERS, JOBS, |corner| {
         let run = folder.join(corner.name);
         let log = spice::run_bench(&ngspice, &run, &deck, netlist, corner)?;
         measured(&log, SUPPLY).map_err(|e| anyhow!("{}: {e}", run.join(spice::LOG).display()))
@@ -419,24 +394,5 @@ mod tests {
             let err = predictions(&text).unwrap_err().to_string();
             assert!(err.contains(&says), "'{says}' missing from '{err}'");
         }
-    }
-
-    #[test]
-    fn each_corner_keeps_the_order_and_the_limit() {
-        let running = AtomicUsize::new(0);
-        let most = AtomicUsize::new(0);
-        let results = each_corner(&pdk::CORNERS, JOBS, |corner| {
-            let now = running.fetch_add(1, Ordering::SeqCst) + 1;
-            most.fetch_max(now, Ordering::SeqCst);
-            std::thread::sleep(std::time::Duration::from_millis(if corner.name == "tt" { 40 } else { 5 }));
-            running.fetch_sub(1, Ordering::SeqCst);
-            if corner.name == "ff_cold" {
-                bail!("no log");
-            }
-            Ok(corner.name)
-        });
-        let names: Vec<String> = results.iter().map(|r| r.as_ref().map_or_else(|e| e.to_string(), |name| name.to_string())).collect();
-        assert_eq!(names, ["tt", "ss_hot", "ss_cold", "no log", "sf_hot", "fs_cold"]);
-        assert_eq!(most.load(Ordering::SeqCst), JOBS);
     }
 }

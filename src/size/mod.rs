@@ -378,28 +378,10 @@ fn search(request: &Request, tables: &Tables, targets: &Targets, jobs: usize, ta
         }
     }
     let candidates = points.len() * CF.len();
-    // workers take the next point as they finish, and the results keep the points' order
-    let next = std::sync::atomic::AtomicUsize::new(0);
-    let mut outcomes: Vec<(usize, Vec<Outcome>)> = std::thread::scope(|scope| {
-        let handles: Vec<_> = (0..jobs.max(1))
-            .map(|_| {
-                scope.spawn(|| {
-                    let mut done = Vec::new();
-                    loop {
-                        let index = next.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
-                        let Some(choice) = points.get(index) else { break };
-                        done.push((index, search_point(request, choice, tables, targets)));
-                    }
-                    done
-                })
-            })
-            .collect();
-        handles.into_iter().flat_map(|handle| handle.join().expect("a search worker panicked")).collect()
-    });
-    outcomes.sort_by_key(|(index, _)| *index);
+    let outcomes = crate::jobs::in_order(&points, jobs, |choice| search_point(request, choice, tables, targets));
     let mut best: Best = None;
     let mut closest: Option<(usize, String)> = None;
-    for outcome in outcomes.into_iter().flat_map(|(_, outcome)| outcome) {
+    for outcome in outcomes.into_iter().flatten() {
         match outcome {
             Outcome::Met(bandwidth, choice, circuit, figures) => {
                 if best.as_ref().is_none_or(|(b, ..)| bandwidth > *b) {
