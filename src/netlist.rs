@@ -116,11 +116,14 @@ pub fn write(path: &Path, text: &str) -> Result<()> {
 }
 
 /// The bench templates of `tia`, as plain ngspice decks
-pub const BENCHES: [(&str, &str); 4] = [
+pub const BENCHES: [(&str, &str); 7] = [
     ("ac", include_str!("../benches/ac.sp")),
     ("loop", include_str!("../benches/loop.sp")),
     ("dc", include_str!("../benches/dc.sp")),
     ("tran", include_str!("../benches/tran.sp")),
+    ("startup", include_str!("../benches/startup.sp")),
+    ("startup_zero", include_str!("../benches/startup_zero.sp")),
+    ("noise", include_str!("../benches/noise.sp")),
 ];
 
 /// The trim search, put in place of the marker line in each bench that has one
@@ -142,8 +145,10 @@ pub fn bench_values(cpd: f64, load: f64, zt_target: f64) -> Vec<BenchValue> {
 
 /// Fills a template: the marker line becomes the trim search, and every line that sets one
 /// of the values gets the design's. A value that is set on no line of the template, or on
-/// more than one, is an error, and so is a marker line that stands twice.
+/// more than one, is an error, and so is a marker line that stands twice. A value of the
+/// trim search's own is needed only where the search is.
 pub fn render(name: &str, template: &str, values: &[BenchValue], command: &str) -> Result<String> {
+    let searches = template.contains(TRIM_MARKER);
     let mut text = template.replace(TRIM_MARKER, TRIM_SEARCH.trim_end());
     if template.matches(TRIM_MARKER).count() > 1 {
         anyhow::bail!("bench {name}: the trim search marker stands more than once");
@@ -151,6 +156,13 @@ pub fn render(name: &str, template: &str, values: &[BenchValue], command: &str) 
     for value in values {
         let param = format!(".param {}=", value.name);
         let set = format!("set {} = ", value.name);
+        let in_search = TRIM_SEARCH.lines().any(|line| line.trim().starts_with(&param) || line.trim().starts_with(&set));
+        if in_search && !searches {
+            if text.lines().any(|line| line.trim().starts_with(&param) || line.trim().starts_with(&set)) {
+                anyhow::bail!("bench {name}: the template sets {}, which belongs to the trim search that it does not run", value.name);
+            }
+            continue;
+        }
         let mut found = 0;
         let lines: Vec<String> = text
             .lines()
@@ -212,19 +224,32 @@ mod tests {
             assert!(text.lines().nth(1).unwrap().starts_with(&format!("* rendered from benches/{name}.sp")), "{text}");
             assert!(text.contains("\n.param cpd=5e-12\n") && text.contains("\n.param cload=5e-13\n"), "{name}");
             assert!(!text.contains(TRIM_MARKER), "{name}");
-            assert!(text.contains("set zt_target = 5e3\n"), "{name}");
+            let searches = template.contains(TRIM_MARKER);
+            assert_eq!(text.contains("set zt_target = 5e3\n"), searches, "{name}");
+            assert_eq!(text.contains("dc ipd 0 1u 1u"), searches, "{name}");
         }
     }
 
     #[test]
+    fn the_search_target_only_with_the_search() {
+        let template = "* t\n.param cpd=1p\n.param cload=1p\n.control\n.endc\n";
+        let text = render("t", template, &values(), "x").unwrap();
+        assert!(!text.contains("zt_target"), "{text}");
+        let stray = render("t", "* t\n.param cpd=1p\n.param cload=1p\n.control\nset zt_target = 1\n.endc\n", &values(), "x").unwrap_err();
+        assert!(stray.to_string().contains("belongs to the trim search"), "{stray}");
+    }
+
+    #[test]
     fn a_value_must_stand_once() {
-        let template = "* t\n.param cpd=1p\n.param cload=1p\n.control\nset zt_target = 1\n.endc\n";
-        assert!(render("t", template, &values(), "x").is_ok());
-        let missing = render("t", "* t\n.param cpd=1p\n.control\nset zt_target = 1\n.endc\n", &values(), "x").unwrap_err();
+        let template = format!("* t\n.param cpd=1p\n.param cload=1p\n.control\n{TRIM_MARKER}\n.endc\n");
+        assert!(render("t", &template, &values(), "x").is_ok());
+        let missing = render("t", &format!("* t\n.param cpd=1p\n.control\n{TRIM_MARKER}\n.endc\n"), &values(), "x").unwrap_err();
         assert!(missing.to_string().contains("sets cload on 0 lines"), "{missing}");
         let twice = render("t", &format!("{template}.param cload=2p\n"), &values(), "x").unwrap_err();
         assert!(twice.to_string().contains("sets cload on 2 lines"), "{twice}");
-        let marker = format!("{template}{TRIM_MARKER}\n{TRIM_MARKER}\n");
+        let target = render("t", &format!("{template}set zt_target = 1\n"), &values(), "x").unwrap_err();
+        assert!(target.to_string().contains("sets zt_target on 2 lines"), "{target}");
+        let marker = format!("{template}{TRIM_MARKER}\n");
         assert!(render("t", &marker, &values(), "x").unwrap_err().to_string().contains("more than once"));
     }
 

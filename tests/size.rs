@@ -137,7 +137,21 @@ fn bad_requests_fail_with_one_line_and_write_nothing() {
 fn default_request_writes_its_files_and_six_corners() {
     let out = scratch("default");
     let output = size_default(&out);
-    assert_eq!(files(&out), ["tia.spice", "tia/benches/ac.sp", "tia/benches/dc.sp", "tia/benches/loop.sp", "tia/benches/tran.sp", "tia/design.json", "tia/report.md"]);
+    assert_eq!(
+        files(&out),
+        [
+            "tia.spice",
+            "tia/benches/ac.sp",
+            "tia/benches/dc.sp",
+            "tia/benches/loop.sp",
+            "tia/benches/noise.sp",
+            "tia/benches/startup.sp",
+            "tia/benches/startup_zero.sp",
+            "tia/benches/tran.sp",
+            "tia/design.json",
+            "tia/report.md"
+        ]
+    );
 
     let stdout = text(&output.stdout);
     let rows: Vec<&str> = stdout.lines().filter_map(|line| line.split_whitespace().next()).filter(|word| CORNERS.contains(word)).collect();
