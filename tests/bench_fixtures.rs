@@ -18,6 +18,9 @@ const PM_MIN_DEG: f64 = 55.0;
 const IDD_MAX_MA: f64 = 1.6;
 const VOD_MAX_MV: f64 = 15.0;
 const RECOVERY_MAX_NS: f64 = 40.0;
+const IREF_RATIO_MIN: f64 = 0.95;
+const IREF_RATIO_MAX: f64 = 1.05;
+const NOISE_MAX_PA: f64 = 5.0;
 
 // Settings of the benches
 const CPD: f64 = 5e-12;
@@ -26,6 +29,8 @@ const ZT_AT: f64 = 100e3;
 const IPULSE: f64 = 300e-6;
 const FALL: f64 = 100.5e-9;
 const STOP: f64 = 500e-9;
+const IREF_READ: f64 = 20e-6;
+const ZERO_STATE: f64 = 0.01;
 
 // Tolerances against the hand values
 const ZT_TOLERANCE: f64 = 1e-4;
@@ -35,6 +40,10 @@ const FU_TOLERANCE: f64 = 5e-3;
 const IDD_TOLERANCE: f64 = 1e-4;
 const VOD_TOLERANCE_MV: f64 = 1e-3;
 const RECOVERY_TOLERANCE_NS: f64 = 0.05;
+const IREF_TOLERANCE: f64 = 1e-4;
+const NOISE_TOLERANCE: f64 = 1e-3;
+
+const BOLTZMANN: f64 = 1.380649e-23;
 
 /// A far pole, for a fixture of one pole
 const FAR: f64 = 1e12;
@@ -423,4 +432,183 @@ fn tran_stopped_early_prints_no_passing_figure() {
     println!("tran_stopped: {:?}", run.complaints());
     assert!(run.error.is_some(), "run_bench passed a transient that stopped at 120 ns");
     assert!(run.passing("recovery_ns", |ns| ns <= RECOVERY_MAX_NS).is_empty(), "recovery_ns passes, both outputs are out at 120 ns");
+}
+
+// startup
+
+fn iref_in_limits(ratio: f64) -> bool {
+    (IREF_RATIO_MIN..=IREF_RATIO_MAX).contains(&ratio)
+}
+
+/// The startup fixture's reading over its rest value. A lag of tau trails a ramp of tramp
+/// by tau/tramp (1 - exp(-tramp/tau)) of the final value at the ramp's end, and that error
+/// then decays with tau until the reading.
+fn lagged_ratio(tramp: f64, tau: f64, direction: f64) -> f64 {
+    let error = tau / tramp * (1.0 - (-tramp / tau).exp()) * (-IREF_READ / tau).exp();
+    1.0 + direction * error
+}
+
+#[test]
+fn startup_reads_the_reference_after_the_ramp() {
+    // name, tramp, lag, direction, whether the ratio lies inside the limits
+    let cases = [
+        // 0.94870, 0.95090, 1.04910 and 1.05130
+        ("startup_1us_below", 1e-6, 6.9e-6, -1.0, false),
+        ("startup_1us_low", 1e-6, 6.8e-6, -1.0, true),
+        ("startup_1us_high", 1e-6, 6.8e-6, 1.0, true),
+        ("startup_1us_above", 1e-6, 6.9e-6, 1.0, false),
+        // 0.94904, 0.95097, 1.04903 and 1.05096
+        ("startup_1ms_below", 1e-3, 68.3e-6, -1.0, false),
+        ("startup_1ms_low", 1e-3, 66.3e-6, -1.0, true),
+        ("startup_1ms_high", 1e-3, 66.3e-6, 1.0, true),
+        ("startup_1ms_above", 1e-3, 68.3e-6, 1.0, false),
+    ];
+    for (case, tramp, tau, direction, inside) in cases {
+        let run = run(case, "startup", &["startup.spice"], &[("tramp", tramp), ("tau_ref", tau), ("direction", direction)]);
+        let hand = lagged_ratio(tramp, tau, direction);
+        let printed = run.value("iref_ratio");
+        println!("{case}: hand iref_ratio {hand:.5}, printed {printed:.5}");
+        assert_eq!(iref_in_limits(hand), inside, "{case}: hand ratio {hand}");
+        assert!((printed - hand).abs() <= IREF_TOLERANCE, "{case}: iref_ratio {printed} against {hand}");
+        assert_eq!(iref_in_limits(printed), inside, "{case}: iref_ratio {printed} on the wrong side of the limits");
+    }
+}
+
+#[test]
+fn startup_without_its_inputs_prints_no_passing_figure() {
+    // a reference without the rs net for both benches, and a ramp without tramp
+    let cases = [
+        ("startup_no_rs", "startup", "startup_no_rs.spice", vec![("tramp", 1e-6)]),
+        ("startup_zero_no_rs", "startup_zero", "startup_no_rs.spice", vec![]),
+        ("startup_no_tramp", "startup", "startup.spice", vec![("tau_ref", 6.8e-6), ("direction", -1.0)]),
+    ];
+    for (case, bench, fixture, params) in cases {
+        let run = run(case, bench, &[fixture], &params);
+        println!("{case}: {:?}", run.complaints());
+        assert!(run.passing("iref_ratio", iref_in_limits).is_empty(), "{case}");
+    }
+}
+
+#[test]
+fn startup_stopped_early_prints_no_passing_figure() {
+    // both runs stop at 10 us, before their readings at 21 and 20 us
+    let ramp = run("startup_stopped", "startup", &["startup.spice", "stop.spice"], &[("tramp", 1e-6), ("tau_ref", 6.8e-6), ("direction", -1.0), ("t_stop", 10e-6)]);
+    let zero = run("startup_zero_stopped", "startup_zero", &["startup_zero.spice", "stop.spice"], &zero_params(0.5e-6, 1e-6, 0.0, 0.0, Some(10e-6)));
+    for run in [ramp, zero] {
+        println!("{}: {:?}", run.case, run.complaints());
+        assert!(run.error.is_some(), "{}: run_bench passed a transient that stopped at 10 us", run.case);
+        assert!(run.passing("iref_ratio", iref_in_limits).is_empty(), "{}", run.case);
+    }
+}
+
+// startup_zero
+
+fn zero_params(tau_gn: f64, tau_gp: f64, lead: f64, overshoot: f64, stop: Option<f64>) -> Vec<(&'static str, f64)> {
+    let mut params = vec![("tau_gn", tau_gn), ("tau_gp", tau_gp), ("lead", lead), ("overshoot", overshoot)];
+    params.extend(stop.map(|t| ("t_stop", t)));
+    params
+}
+
+/// The startup_zero fixture's reference current over its rest value, a time t after the
+/// start from the zero state
+fn zero_start_ratio(t: f64, tau_gn: f64, tau_gp: f64, lead: f64, overshoot: f64) -> f64 {
+    (lead + (1.0 - lead) * (1.0 - (-t / tau_gn).exp())) * (1.0 + overshoot * (-t / tau_gp).exp())
+}
+
+/// The share of the current at t = 0. The bench prints it twice, once from its measure.
+fn iref_start(run: &Run) -> f64 {
+    let printed = run.values("iref_start");
+    assert!(!printed.is_empty() && printed.iter().all(|&v| v == printed[0]), "{}: iref_start printed {printed:?}", run.case);
+    printed[0]
+}
+
+#[test]
+fn startup_zero_reads_the_reference_after_the_start() {
+    // name, tau_gn, tau_gp, overshoot, whether the ratio lies inside the limits
+    let cases = [
+        // a slow start, 0.94901 and 0.95103
+        ("zero_slow_below", 6.72e-6, 1e-6, 0.0, false),
+        ("zero_slow_low", 6.63e-6, 1e-6, 0.0, true),
+        // an overshoot, 1.04897 and 1.05099
+        ("zero_over_high", 0.5e-6, 6.63e-6, 1.0, true),
+        ("zero_over_above", 0.5e-6, 6.72e-6, 1.0, false),
+    ];
+    for (case, tau_gn, tau_gp, overshoot, inside) in cases {
+        let run = run(case, "startup_zero", &["startup_zero.spice"], &zero_params(tau_gn, tau_gp, 0.0, overshoot, None));
+        let hand = zero_start_ratio(IREF_READ, tau_gn, tau_gp, 0.0, overshoot);
+        let (start, printed) = (iref_start(&run), run.value("iref_ratio"));
+        println!("{case}: hand iref_start 0 and iref_ratio {hand:.5}, printed {start:.5} and {printed:.5}");
+        assert_eq!(iref_in_limits(hand), inside, "{case}: hand ratio {hand}");
+        assert!(start.abs() <= IREF_TOLERANCE, "{case}: iref_start {start} against 0");
+        assert!((printed - hand).abs() <= IREF_TOLERANCE, "{case}: iref_ratio {printed} against {hand}");
+        assert_eq!(iref_in_limits(printed), inside, "{case}: iref_ratio {printed} on the wrong side of the limits");
+    }
+}
+
+#[test]
+fn startup_zero_prints_no_ratio_unless_it_starts_from_zero() {
+    // name, the share of the current that flows without gn
+    for (case, lead) in [("zero_lead_inside", 0.009), ("zero_lead_outside", 0.011)] {
+        let run = run(case, "startup_zero", &["startup_zero.spice"], &zero_params(0.5e-6, 1e-6, lead, 0.0, None));
+        let start = iref_start(&run);
+        let printed = run.values("iref_ratio");
+        let hand = zero_start_ratio(IREF_READ, 0.5e-6, 1e-6, lead, 0.0);
+        println!("{case}: hand iref_start {lead} and iref_ratio {hand:.5}, printed {start:.5} and {printed:?}");
+        assert!((start - lead).abs() <= IREF_TOLERANCE, "{case}: iref_start {start} against {lead}");
+        if lead < ZERO_STATE {
+            assert_eq!(printed.len(), 1, "{case}: iref_ratio printed {printed:?}");
+            assert!((printed[0] - hand).abs() <= IREF_TOLERANCE, "{case}: iref_ratio {} against {hand}", printed[0]);
+        } else {
+            assert!(printed.is_empty(), "{case}: iref_ratio {printed:?} from a run that did not start from zero");
+        }
+    }
+}
+
+// noise
+
+/// Rf of the noise fixture, for 4.9740 and 5.0268 pA/rtHz at 27 C
+const NOISE_RF_BELOW: f64 = 335.0;
+const NOISE_RF_ABOVE: f64 = 328.0;
+
+fn noise_params(rf: f64, coupling: f64) -> Vec<(&'static str, f64)> {
+    vec![("rf", rf), ("coupling", coupling)]
+}
+
+/// Input noise in pA/rtHz of the noise fixture at tt. Each Rf puts 4kT/Rf into its input,
+/// and the differential output of 2 Rf i_pd refers the sum to i_pd with a quarter of its
+/// power, which leaves 2kT/Rf.
+fn rf_noise_pa(rf: f64) -> f64 {
+    let kt = BOLTZMANN * (pdk::corner("tt").unwrap().temp + 273.15);
+    (2.0 * kt / rf).sqrt() * 1e12
+}
+
+#[test]
+fn noise_reads_the_density_at_1mhz() {
+    for (case, rf) in [("noise_1mhz_below", NOISE_RF_BELOW), ("noise_1mhz_above", NOISE_RF_ABOVE)] {
+        let run = run(case, "noise", &["noise.spice"], &noise_params(rf, 1.0));
+        let hand = rf_noise_pa(rf);
+        let printed = run.value("in_1mhz_pa");
+        println!("{case}: hand in_1mhz_pa {hand:.5}, printed {printed:.5}");
+        assert!(close(printed, hand, NOISE_TOLERANCE), "{case}: in_1mhz_pa {printed} against {hand}");
+    }
+}
+
+#[test]
+fn noise_reads_the_band_average() {
+    for (case, rf) in [("noise_avg_below", NOISE_RF_BELOW), ("noise_avg_above", NOISE_RF_ABOVE)] {
+        let run = run(case, "noise", &["noise.spice"], &noise_params(rf, 1.0));
+        let hand = rf_noise_pa(rf);
+        let printed = run.value("in_avg_pa");
+        println!("{case}: hand in_avg_pa {hand:.5}, printed {printed:.5}");
+        assert!(close(printed, hand, NOISE_TOLERANCE), "{case}: in_avg_pa {printed} against {hand}");
+        assert_eq!(printed <= NOISE_MAX_PA, hand <= NOISE_MAX_PA, "{case}: in_avg_pa {printed} on the wrong side of {NOISE_MAX_PA}");
+    }
+    assert!(rf_noise_pa(NOISE_RF_BELOW) <= NOISE_MAX_PA && rf_noise_pa(NOISE_RF_ABOVE) > NOISE_MAX_PA);
+}
+
+#[test]
+fn noise_deaf_to_the_photocurrent_prints_no_passing_figure() {
+    let run = run("noise_deaf", "noise", &["noise.spice"], &noise_params(NOISE_RF_BELOW, 0.0));
+    println!("noise_deaf: {:?}", run.complaints());
+    assert!(run.passing("in_avg_pa", |pa| pa <= NOISE_MAX_PA).is_empty(), "in_avg_pa passes, the fixture's outputs never move");
 }

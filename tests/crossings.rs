@@ -1,4 +1,4 @@
-//! The corner crossings that CI does not run, with every binding figure of the four benches.
+//! The corner crossings that CI does not run, with every binding figure of the benches.
 
 mod common;
 
@@ -17,12 +17,32 @@ const JOBS: usize = 4;
 const PASSIVES: [&str; 3] = ["typ", "bcs", "wcs"];
 
 /// Each bench, the figures that it prints and how many lines of each
-const BENCHES: [(&str, &[(&str, usize)]); 4] = [
+const BENCHES: [(&str, &[(&str, usize)]); 6] = [
     ("ac", &[("zt_kohm", 2), ("bw_mhz", 1)]),
     ("loop", &[("pm_deg", 2)]),
     ("dc", &[("idd_ma", 1)]),
     ("tran", &[("recovery_ns", 1)]),
+    ("startup", &[("iref_ratio", 1)]),
+    ("startup_zero", &[("iref_ratio", 1)]),
 ];
+
+/// The supply ramps of the startup row, the `at` of the specification
+const RAMPS: [f64; 4] = [1e-6, 1e-5, 1e-4, 1e-3];
+
+/// The runs of one bench: a name and the netlist that it includes. The startup bench runs
+/// once a ramp, on a netlist that sets tramp before the design's.
+fn runs(bench: &str, netlist: &std::path::Path, dir: &std::path::Path) -> Result<Vec<(String, PathBuf)>> {
+    if bench != "startup" {
+        return Ok(vec![(bench.to_string(), netlist.to_path_buf())]);
+    }
+    let mut runs = Vec::new();
+    for tramp in RAMPS {
+        let wrapper = dir.join(format!("tia_tramp_{tramp:e}.spice"));
+        fs::write(&wrapper, format!("* the design with the supply ramp of the startup bench\n.param tramp={tramp:e}\n.include {}\n", netlist.canonicalize()?.display()))?;
+        runs.push((format!("startup_tramp_{tramp:e}"), wrapper));
+    }
+    Ok(runs)
+}
 
 /// A binding row of the specification, by its figure such as `ac.zt_kohm`
 struct Limit {
@@ -105,20 +125,22 @@ fn crossings_meet_every_binding_figure() {
     let results = jobs::in_order(&crossings, JOBS, |crossing| -> anyhow::Result<Row> {
         let mut row = Row::default();
         for (bench, printed) in BENCHES {
-            let run = dir.join("runs").join(crossing.name).join(bench);
             let deck = sized.join("tia/benches").join(format!("{bench}.sp"));
-            let log = match spice::run_bench(&ngspice, &run, &deck, &netlist, crossing) {
-                Ok(log) => log,
-                Err(e) => {
-                    row.faults.push(format!("{bench} did not run: {e:#}"));
-                    continue;
-                }
-            };
-            for (name, lines) in printed {
-                match spice::printed_all(&log, name) {
-                    Ok(values) if values.len() == *lines => row.figures.push((format!("{bench}.{name}"), values)),
-                    Ok(values) => row.faults.push(format!("{bench}.{name} printed {} times, not {lines}, in {}", values.len(), run.join(spice::LOG).display())),
-                    Err(e) => row.faults.push(format!("{bench}.{name}: {e} in {}", run.join(spice::LOG).display())),
+            for (name, included) in runs(bench, &netlist, &sized)? {
+                let run = dir.join("runs").join(crossing.name).join(&name);
+                let log = match spice::run_bench(&ngspice, &run, &deck, &included, crossing) {
+                    Ok(log) => log,
+                    Err(e) => {
+                        row.faults.push(format!("{name} did not run: {e:#}"));
+                        continue;
+                    }
+                };
+                for (figure, lines) in printed {
+                    match spice::printed_all(&log, figure) {
+                        Ok(values) if values.len() == *lines => row.figures.push((format!("{bench}.{figure}"), values)),
+                        Ok(values) => row.faults.push(format!("{name}.{figure} printed {} times, not {lines}, in {}", values.len(), run.join(spice::LOG).display())),
+                        Err(e) => row.faults.push(format!("{name}.{figure}: {e} in {}", run.join(spice::LOG).display())),
+                    }
                 }
             }
         }
