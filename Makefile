@@ -5,7 +5,7 @@ TILESIZER := target/release/tilesizer
 # The sources that shape the characterisation tables; a change to one sweeps again
 LUT_SOURCES := src/spice.rs src/pdk.rs src/lut/mod.rs src/lut/sweep.rs src/lut/table.rs
 
-.PHONY: build layout lut size test signoff cases clean
+.PHONY: build layout lut size test signoff cases plots clean
 
 build:
 	$(CARGO) build --release --locked
@@ -38,6 +38,12 @@ signoff: layout size
 # The planted layout cases in build/cases, to look at; the tests draw their own
 cases: layout
 	klayout -b -r tests/cases/make_cases.py -rd src=build/gds/tia.gds -rd out=build/cases
+
+# The datasheet figures in doc/img from the last sign-off run, with matplotlib in a venv of its own
+plots:
+	test -x build/plotenv/bin/python || $(PYTHON3) -m venv build/plotenv
+	build/plotenv/bin/python -m pip install --quiet matplotlib==3.10.8
+	build/plotenv/bin/python doc/plots/datasheet.py build/signoff/tia --out doc/img
 
 clean:
 	rm -rf build
