@@ -3,7 +3,7 @@ Design review
 
 The table holds the findings of the design review of the ``tia`` front end, each with the case that fails, the fix and the test or run that must show it. A fix counts only once the test or run of its row has passed, and until then the row names its keys in ``signoff/pending``.
 
-The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 to L5 limits, errors and mode changes. S1 and S2 are the two cases of the second review. The amplifier and its reference are sized (``tilesizer size tia``, with the netlist at ``netlist/tia.spice``), but only the input pair ``tia_input`` is drawn. The ac, loop, dc and tran benches run in ``signoff run signoff/tia.toml`` on the schematic at the six corners, so a row whose proof is one of those benches is shown on the schematic and stays open for the extracted layout. The rows whose test is the operating-point check, the model's unit tests or the command cases are shown. Where only the sizing's part of a fix is in place, the status says so, and the row stays open until its bench has run.
+The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 to L5 limits, errors and mode changes. S1 and S2 are the two cases of the second review. The amplifier and its reference are sized (``tilesizer size tia``, with the netlist at ``netlist/tia.spice``), but only the input pair ``tia_input`` is drawn. The ac, loop, dc, tran, startup, startup_zero and noise benches run in ``signoff run signoff/tia.toml`` on the schematic at the six corners, so a row whose proof is one of those benches is shown on the schematic and stays open for the extracted layout. The rows whose test is the operating-point check, the model's unit tests or the command cases are shown. Where only the sizing's part of a fix is in place, the status says so, and the row stays open until its bench has run.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +44,7 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - low
      - The row is dropped from the specification, the tran bench shows the ringing of the current loop, and the sizing report gives the loop's gain peak.
      - The tran waveform at tt in the datasheet and the gain peak in the sizing report.
-     - shown on the schematic in numbers: the tran bench runs at the six corners, and at tt each output crosses its quiescent voltage at most twice after the pulse and stays within 9 mV of it from 150 ns on, so the current loop does not ring. The gain peak is in the sizing report (0.702 at the lowest frequency at tt, since all four poles of the current loop are real). The plot of the waveform is not in the datasheet yet.
+     - shown on the schematic in numbers: the tran bench runs at the six corners, and at tt each output crosses its quiescent voltage at most twice after the pulse and stays within 9 mV of it from 150 ns on, so the current loop does not ring. The gain peak is in the sizing report (0.702 at the lowest frequency at tt, since all four poles of the current loop are real). The waveform at tt is plotted in ``doc/tia.md`` (``doc/img/recovery.png``, drawn by ``make plots`` from the tran bench of the sign-off run of 2026-12-23).
    * - B1
      - At sf_hot (3.6 V, 85 C, low resistance) the supply current reaches 1.53 to 1.6 mA against the limit of 1.6 mA.
      - high
@@ -68,13 +68,13 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - medium
      - The start-up bench limits its step to tramp/200 during the ramp, against a budget of 60 minutes on 2 cores and a hard limit of 120.
      - The wall time of a whole signoff run, recorded with the first whole run and with every run that adds a bench.
-     - in part: a whole ``signoff run`` with the ac, loop, dc and tran benches, the 40 offset samples and the two planted faults took 3 min 38 s on two cores (``doc/benchmarks.md``). Open until the start-up benches are built and timed, ``tilesizer:review:ci_time``.
+     - shown on the schematic: a whole ``taskset -c 0,1 signoff run signoff/tia.toml -j 2`` of 2026-12-23 with every bench of the specification (the startup bench after four ramps of up to 1 ms, startup_zero, noise, the 40 offset samples and the 40 supply samples) and the four planted faults took 4 min 22 s on two cores (``doc/benchmarks.md``), against 60 minutes. Open until the extracted netlists are timed, ``tilesizer:review:ci_time``.
    * - L1
      - With the start-up device removed, the zero-state bench on the extracted netlist can still report a started reference, because ``.ic`` with ``uic`` leaves the other pieces of the PMOS gate line at 0 V.
      - high
      - The fault is planted in the generator, the benches set ``.ic`` on both gate lines without ``uic``, and the current is read across R_s.
      - The start-up fault entry prints ``startup_zero.iref_ratio`` below 0.95, and a healthy zero-state run starts below 1% of its final current.
-     - not yet, ``tilesizer:fault:startup_removed``, ``tia:spec:startup_zero_state``
+     - shown on the schematic by the sign-off run of 2026-12-23: with ``tests/faults/startup_removed.patch`` the zero-state bench reads 1.6e-5 of the DC current or less at all six corners, so the fault entry ``startup_removed_zero`` is caught, and in the healthy run the current at t = 0 is at most 1.6e-5 of its final value (sf_hot). The benches set ``.ic`` on the NMOS, PMOS and cascode gate lines without ``uic``. Open for the extracted ``iref``, ``tia:spec:startup_zero_state``. The ramp bench misses the fault in five of its 24 runs, ``tilesizer:miss:startup_ramp_fault``.
    * - L2
      - With the pole at the gates of M8 and M10 at 20 MHz, the current loop settles in 27 to 53 ns after a 300 uA pulse, so the outputs need about 60 ns to come within 10% against 40 ns.
      - medium
@@ -104,20 +104,20 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - high
      - The sizing applies its X'K' and supply guards at 3-sigma values of X', K' and δ rather than nominal ones.
      - A project check of the supply current over mismatch samples at sf_hot, held to 1.6 mA.
-     - not yet, ``tilesizer:review:mismatch_supply``. The sizing's part is in place: both guards are applied at 3 sigma (the supply at 3 sigma is 1.45 mA at sf_hot).
+     - shown on the schematic: the row ``supply_mismatch`` of ``signoff/tia.toml`` holds ``dc.idd_ma`` over 40 samples at sf_hot to 1.6 mA, and in the sign-off run of 2026-12-23 the samples lie from 1.164 to 1.390 mA (mean 1.280 mA, sigma 0.049 mA). Both guards of the sizing are applied at 3 sigma (its supply at 3 sigma is 1.45 mA at sf_hot). Open for the extracted ``tia``, ``tia:spec:supply_mismatch``.
    * - S2
      - A load of 0.5 pF on each output with the sizing unchanged drops the phase margin from 64 to 46 degrees, with Q from 0.70 to 1.08.
      - high
      - The ports table states a maximum load of 0.5 pF per output, the sizing places the second pole with it, and every amplifier bench connects it.
      - The loop bench with the load and without it, and the phase margin row at the six corners.
-     - shown on the schematic for the ac, loop, dc and tran benches, which all connect 0.5 pF to each output. The loop bench gives 69.3 to 72.4 degrees with the loads and 72.4 to 75.1 without them over the six corners. Open until the noise bench connects it too, ``tilesizer:review:output_load``.
+     - shown on the schematic: the ac, loop, dc, tran and noise benches all connect 0.5 pF to each output. The loop bench gives 69.3 to 72.4 degrees with the loads and 72.4 to 75.1 without them over the six corners. Open for the extracted ``tia_core``, ``tia:spec:phase_margin``.
 
-The figures in the status column come from ``make test`` on the default request, with the tables of ``make lut``.
+The figures in the status column come from ``make test`` and ``signoff run signoff/tia.toml`` on the default request, with the tables of ``make lut``.
 
 Second review
 -------------
 
-The two cases of the second review concern parts that are not built yet, so each stands as a rule that the part must follow once it is built. The hand calculations below back their rows.
+The two cases of the second review were found before the parts that they concern were built, so each stood as a rule that the part had to follow. The hand calculations below back their rows.
 
 Mismatch in the current loop (S1)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

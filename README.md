@@ -2,7 +2,7 @@
 
 tilesizer sizes, draws and checks a wide-dynamic-range photodiode preamplifier on IHP SG13G2. Its first design is `tia`, the fully differential transimpedance amplifier with output-stage dynamic biasing from the thesis "Wide Dynamic Range, Low Power Dissipation Optical Preamplifier for Wireless Infrared and LAN Communications" (section 5.3), with a beta-multiplier current reference beside it. Every device is drawn by our own generators, and no kit cell or PCell output is copied.
 
-The whole front end is sized: `tilesizer size tia` turns a request and the characterisation tables into every device of the amplifier and its reference, and writes the schematic, a design file and a report. So far one cell is drawn, the input pair `tia_input`. It holds M1a and M1b as a common-centroid array of two rows (drain-sharing finger pairs in the order A B B A over B A A B) with a dummy finger at each row end, in an n-well tied to the tail node by an n+ ring, inside a closed p+ guard ring tied to `vss`. The amplifier's benches (ac, loop, dc and tran) run in `signoff` on the schematic of the undrawn cells, where the transimpedance, bandwidth, phase margin, supply and recovery rows are met at the six corners. The rest of the front end is listed in `signoff/pending`.
+The whole front end is sized: `tilesizer size tia` turns a request and the characterisation tables into every device of the amplifier and its reference, and writes the schematic, a design file and a report. So far one cell is drawn, the input pair `tia_input`. It holds M1a and M1b as a common-centroid array of two rows (drain-sharing finger pairs in the order A B B A over B A A B) with a dummy finger at each row end, in an n-well tied to the tail node by an n+ ring, inside a closed p+ guard ring tied to `vss`. Every row of the specification but the area has a bench, and the benches (ac, loop, dc, tran, startup, startup_zero and noise) run in `signoff` on the schematic of the undrawn cells, where the transimpedance, bandwidth, phase margin, supply, recovery and both start-up rows, the noise and offset stretch rows and our own row of the supply over 40 mismatch samples at sf_hot are met at the six corners. The rest of the front end is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -12,6 +12,8 @@ You need a Rust toolchain (cargo), `PDK_ROOT` pointing at a folder that holds `i
 make signoff    # builds tilesizer, sizes and draws the default design and runs signoff on it
 make test       # builds tilesizer, sweeps the tables, sizes the default design, runs the tests and our layout, table, operating-point, stability and supply checks, and reads doc/design_review.rst
 ```
+
+After a sign-off run, `make plots` draws the datasheet figures in `doc/img` from what signoff saved in `build/signoff/tia`, with matplotlib from the Python package index in a virtual environment of its own (`build/plotenv`), and `build/plotenv/bin/python doc/plots/test_datasheet.py` runs its tests. CI does not draw them.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, and that is where the project stands until every cell and bench is built.
 
@@ -42,8 +44,8 @@ The schematics at `netlist/tia_input.spice` and `netlist/tia.spice` are committe
 |---|---|
 | `src/` | the crate: `units` (typed values and SPICE-style parsing), `pdk` (kit, devices, corners, rppd, mismatch and junctions), `geom`, `layout` (device generators, rings, cells, GDS output), `netlist`, `check` (layout checks and the operating-point check), `spice` (ngspice in batch mode and `wrdata` files), `lut` (the characterisation sweep, tables, lookup and their checks), `model` (the thesis equations) and `size` (the circuit, its operating point from the tables, the search and the report) |
 | `bench/` | `charac.sh`, the benchmark of the default sweep |
-| `benches/` | the ngspice bench templates `ac.sp`, `loop.sp`, `dc.sp` and `tran.sp`, and the trim search `trim_search.ctl` that `tilesizer size tia` puts into each |
+| `benches/` | the ngspice bench templates `ac.sp`, `loop.sp`, `dc.sp`, `tran.sp`, `startup.sp`, `startup_zero.sp` and `noise.sp`, and the trim search `trim_search.ctl` that `tilesizer size tia` puts into those that trim |
 | `netlist/` | committed schematic views |
 | `signoff/` | `tia.toml`, the locked specification `tia.limits.toml`, and `pending` |
 | `tests/` | command and check tests, and in `tests/cases/` the patches that plant one layout fault each into a copy of the drawn cell when the tests run (no GDS is committed), a reduced table fixture, a stand-in for ngspice and the refused sizing requests, and in `tests/faults/` the patches of the planted faults that `signoff` applies to a copy of the project |
-| `doc/` | the design description `tia.md`, `characterisation.md`, `benchmarks.md`, and `design_review.rst`, the table of the design review's findings with the status of each |
+| `doc/` | the design description `tia.md`, `characterisation.md`, `benchmarks.md`, `design_review.rst`, the table of the design review's findings with the status of each, the datasheet figures in `img/` and their generator `plots/datasheet.py` with its tests |

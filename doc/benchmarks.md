@@ -20,11 +20,11 @@ The script prints every figure of the table. Wall time comes from `date` around 
 
 ## Sign-off run
 
-A whole `signoff run signoff/tia.toml` now runs the ac, loop, dc and tran benches on the schematic at the six corners, the 40 mismatch samples of the dc bench for the offset row, and the two planted faults, each of which simulates its row again at the six corners in a copy of the project after `make size`. The start-up and noise benches are not built yet, so this is not yet the time of a run with every bench. Both runs were made on the same 8-core AMD EPYC, on a clean clone after `make test`.
+A whole `signoff run signoff/tia.toml` now runs every bench of the specification on the schematic at the six corners: ac, loop, dc and tran, the startup bench after each of its four supply ramps (1 us to 1 ms, with a time step of at most tramp/200), startup_zero and noise, the 40 mismatch samples of the dc bench at tt for the offset row and the 40 at sf_hot for our own row `supply_mismatch`. It also runs the four planted faults, each of which simulates its row again at the six corners in a copy of the project after `make size`. DRC, LVS and extraction run on the one drawn cell, `tia_input`. Nothing but `tia_input` is drawn, so no bench runs on an extracted netlist yet, and those runs are still to be timed.
 
 | run | spec | faults | whole run |
 |---|---|---|---|
-| `.ci/run`, all 8 cores | 25 s | 17 s | 1 min 53 s for the whole of `.ci/run`, build and tests included |
-| `taskset -c 0,1 signoff run signoff/tia.toml -j 2` | 93 s | 124 s | 3 min 38 s |
+| `taskset -c 0,1 signoff run signoff/tia.toml -j 2`, with every bench, 2026-12-23 from 09:08:27Z | 170 s | 92 s | 4 min 22 s |
+| the same, before the start-up and noise benches and the supply samples, with two faults | 93 s | 124 s | 3 min 38 s |
 
-On two cores the whole run takes about 4 minutes against the budget of 60, so the benches of the amplifier leave most of the budget to the start-up benches and to extraction.
+Both were made on the same 8-core AMD EPYC with the release build, the first in the working tree after `make size` and `make layout` with nothing else of ours running, and the second on a clean clone after `make test`. Wall time is from the shell's `time`, and the check times are those that signoff prints. On two cores the whole run takes under 5 minutes against the budget of 60, so extraction and the benches on extracted netlists have most of the budget left. With the step limited to tramp/200, the startup bench stores 582 time points after its 1 ms ramp at tt and 4,674 after its 1 us ramp, where the reference's turn-on forces smaller steps. signoff does not print the time of each bench, so the share of each is not measured.

@@ -1,6 +1,6 @@
 # tia front end
 
-`tia` is a photodiode preamplifier for a wide range of input currents on ihp-sg13g2. It is the fully differential transimpedance amplifier with output-stage dynamic biasing from the thesis "Wide Dynamic Range, Low Power Dissipation Optical Preamplifier for Wireless Infrared and LAN Communications" (section 5.3), together with the beta-multiplier reference that biases it. Every device is a thick-oxide sg13_hv_nmos or sg13_hv_pmos for the 3.0 to 3.6 V supply. The photodiode sits across the two inputs (thesis section 1.2.1), and each output moves by Rf times the photocurrent for a large loop gain. The specification is kept in `signoff/tia.limits.toml`. This datasheet is in progress. The whole front end is sized and its schematic is `netlist/tia.spice`. The amplifier's five binding rows are met on that schematic at the six corners, while the layout of everything but the input pair and the start-up, noise and area rows are still to come. The findings of the design review and their status are kept in `doc/design_review.rst`.
+`tia` is a photodiode preamplifier for a wide range of input currents on ihp-sg13g2. It is the fully differential transimpedance amplifier with output-stage dynamic biasing from the thesis "Wide Dynamic Range, Low Power Dissipation Optical Preamplifier for Wireless Infrared and LAN Communications" (section 5.3), together with the beta-multiplier reference that biases it. Every device is a thick-oxide sg13_hv_nmos or sg13_hv_pmos for the 3.0 to 3.6 V supply. The photodiode sits across the two inputs (thesis section 1.2.1), and each output moves by Rf times the photocurrent for a large loop gain. The specification is kept in `signoff/tia.limits.toml`. This datasheet is in progress. The whole front end is sized and its schematic is `netlist/tia.spice`. Every row of the specification but the area now has a bench, and all of them are met on that schematic at the six corners: the amplifier's five binding rows, the reference's two start-up rows, the stretch rows noise and offset, and our own row of the supply current over mismatch. The layout of everything but the input pair, and with it the area row and every figure after extraction, is still to come. The findings of the design review and their status are kept in `doc/design_review.rst`.
 
 ## The circuit
 
@@ -50,7 +50,7 @@ The boost of the stage's transconductance to G_m = g_m7 + g_m10 g_m9/g_m8 (thesi
 
 ## Measured on the schematic
 
-The figures below come from one whole `signoff run signoff/tia.toml -j 2` on the default design. Since only `tia_input` is drawn, signoff ran every bench on the schematic `build/tia.spice`, so nothing here includes the wiring of a layout. Each row holds at every one of the six corners, and the trim code is the one that each bench's own search chose.
+The figures below come from one whole `taskset -c 0,1 signoff run signoff/tia.toml -j 2` on the default design (signoff 1.6c, netlist/tia.spice 3113296ebe27), the run of 2026-12-23 from 09:08:27Z that `doc/benchmarks.md` times. Since only `tia_input` is drawn, signoff ran every bench on the schematic `build/tia.spice`, so nothing here includes the wiring of a layout. Each row holds at every one of the six corners, and the trim code is the one that each bench's own search chose.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
@@ -61,8 +61,19 @@ The figures below come from one whole `signoff run signoff/tia.toml -j 2` on the
 | phase margin, no load | at least 55 deg | 74.2 | 74.6 | 75.1 | 72.4 | 73.9 | 73.7 |
 | supply current | at most 1.6 mA | 0.956 | 0.971 | 0.674 | 0.925 | 1.282 | 0.677 |
 | recovery after 300 uA, 50 ns | at most 40 ns | 14.9 | 19.1 | 20.1 | 13.2 | 13.6 | 20.9 |
+| reference current after each of the four supply ramps, over its DC value | 0.95 to 1.05 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
+| reference current from the zero-current state, over its DC value | 0.95 to 1.05 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
+| input noise, rms average from 1 to 25 MHz (stretch) | at most 5 pA/rtHz | 3.20 | 3.71 | 2.90 | 2.65 | 3.44 | 2.87 |
 
-The worst corners are fs_cold for the transimpedance (5.12 kOhm) and the recovery (20.9 ns), ss_cold for the bandwidth (53.3 MHz), ff_cold for the phase margin (69.3 degrees) and sf_hot for the supply current (1.28 mA). In the same run the offset of the stretch row, over 40 mismatch samples at tt, came to 3.6 mV at 3 sigma against 15 mV.
+The worst corners are fs_cold for the transimpedance (5.12 kOhm) and the recovery (20.9 ns), ss_cold for the bandwidth (53.3 MHz), ff_cold for the phase margin (69.3 degrees), sf_hot for the supply current (1.28 mA) and ss_hot for the noise (3.71 pA/rtHz). Both start-up rows read between 0.9999986 (fs_cold) and 1.0000005 (ff_cold), and at each corner the four ramps and the zero state end at the same reading to eleven digits, because every run settles into the same operating point by the time it is read.
+
+Two rows draw 40 mismatch samples with fixed seeds. The offset of the stretch row, the differential output with no photocurrent at tt, has a mean of 0.149 mV and a sigma of 1.157 mV over its samples, which puts 3 sigma at -3.32 and +3.62 mV against 15 mV (the samples themselves lie from -2.99 to +2.79 mV). The supply current at sf_hot, our own row `supply_mismatch` in `signoff/tia.toml` (design review S1), lies from 1.164 to 1.390 mA over its samples (sample 22 the most) against 1.6 mA, with a mean of 1.280 mA and a sigma of 0.049 mA. That row is held at sf_hot alone, because sf_hot draws the most supply current of the six corners. The sizing's estimate at 3 sigma is 1.45 mA, and the samples give 1.43 mA at their mean plus 3 sigma.
+
+The figure shows both outputs at tt. During the pulse outp sits at 0.13 V and outn at 1.54 V. After the falling edge at 100.5 ns they come back into the band of 10% around their quiescent 0.748 V at 115.4 ns, 14.9 ns later. outn then undershoots by 19 mV at 122 ns, and from 150 ns on both outputs stay within 9 mV of the quiescent voltage (3.3 mV at 200 ns, 0.5 mV at 300 ns) with no ringing of the current loop. This is the waveform that the design review asks for under O5.
+
+![outputs at tt after a 300 uA, 50 ns pulse](img/recovery.png)
+
+*The outputs at tt after the 300 uA, 50 ns pulse on the schematic, with the 10% band of the recovery row in grey (right). Drawn by `make plots` from the tran bench of `signoff run signoff/tia.toml` (signoff 1.6c, netlist/tia.spice 3113296ebe27).*
 
 Recovery grows with the pulse, because a larger pulse drives the stage further into the clamped region and the M10 currents grow further (thesis section 5.3). The specification holds it at 300 uA only. From `signoff sim signoff/tia.toml tran --samples 0 --at ipulse=100u,200u,300u,400u,500u,600u`, in ns:
 
@@ -77,11 +88,52 @@ Recovery grows with the pulse, because a larger pulse drives the stage further i
 
 Above about 500 uA the slow and the fs corners pass 40 ns, so a link that expects larger pulses than the specification needs more clamp current.
 
-The six corners of CI do not cover every combination, so the four benches were also run once at 72 crossings by `cargo test --release --test crossings -- --ignored`: ff at 85 C and 3.0 V, ss at -40 C and 3.6 V, and each of those and of the six corners with every pair of resistor and capacitor corners (typ, bcs and wcs). Every crossing meets every binding row. The worst cases are 5.12 kOhm at fs_cold with wcs resistors and capacitors, 52.8 MHz at ss_cold with wcs resistors and bcs capacitors, 67.1 degrees at ff_cold with bcs resistors and wcs capacitors, 1.28 mA at sf_hot with bcs resistors, and 21.0 ns at ff, 85 C and 3.0 V with wcs passives. The resistor corner moves the supply current by about +13% (bcs) and -11% (wcs) from typ, through the reference's R_s, while the capacitor corner moves only the phase margin, by about a degree. The run took 179 s with four ngspice runs at a time. The start-up benches of the reference do not exist yet, so the crossings of `iref` are still to run.
+The six corners of CI do not cover every combination, so the benches of the binding rows were also run once at 72 crossings by `cargo test --release --test crossings -- --ignored`: ff at 85 C and 3.0 V, ss at -40 C and 3.6 V, and each of those and of the six corners with every pair of resistor and capacitor corners (typ, bcs and wcs). These are the ac, loop, dc and tran benches, and the startup bench after each of its four ramps and the startup_zero bench, 648 ngspice runs in all. Every crossing meets every binding row. The worst cases are 5.12 kOhm at fs_cold with wcs resistors and capacitors, 52.8 MHz at ss_cold with wcs resistors and bcs capacitors, 67.1 degrees at ff_cold with bcs resistors and wcs capacitors, 1.28 mA at sf_hot with bcs resistors, and 21.0 ns at ff, 85 C and 3.0 V with wcs passives. The 288 ramp runs and 72 zero-state runs read the reference current between 0.9999986 and 1.000001 of its DC value. The resistor corner moves the supply current by about +13% (bcs) and -11% (wcs) from typ, through the reference's R_s, while the capacitor corner moves only the phase margin, by about a degree. The run of 2026-12-23 took 307 s with four ngspice runs at a time on four cores, while a sign-off run used two others.
+
+### Start-up of the reference
+
+The startup bench ramps the supply from 0 V to the corner's value in 1 us, 10 us, 100 us or 1 ms, the `at` of the specification, and reads the reference current 20 us after the end of the ramp, as the voltage across R_s at the net `xiref.rs` of the schematic. It divides that by the same voltage from an `.op` at the full supply, which a `.nodeset` on the gate lines steers to the running state rather than the zero-current one. The time step is at most tramp/200 throughout. The startup_zero bench starts with the supply already up and the reference held in its zero-current state by `.ic` on the NMOS gate line (0 V), the PMOS gate line and the cascode gate line (both at the supply), without `uic`, so that the initial point is solved with those nodes held and every other node follows them. It reads the current at 20 us. Both rows hold the current within 0.95 to 1.05 of its DC value. `make plots` draws the figures of this part from the last run in `build/signoff/tia`.
+
+Both benches integrate with gear, with tolerances scaled to nanoampere currents (`reltol=1e-5`, `abstol=1e-14`, `chgtol=1e-16`) and 1 TOhm from every node to ground (`rshunt`). With ngspice's defaults the ramp stopped on a time step too small at node x, just as the reference came on, after some ramps at some corners, and the initial point of the zero state did not converge at fs_cold. The options were chosen by running both benches at the 72 crossings below, and the shunt moves the DC reference current at tt by about 2 parts per million.
+
+![start-up of the reference at tt and ss_cold](img/startup.png)
+
+*Start-up of the reference at tt and ss_cold on the schematic, after a supply ramp (left) and from the zero-current state (right), with the limit of 0.95 to 1.05 in green. Drawn by `make plots` from `signoff run signoff/tia.toml` (signoff 1.6c, netlist/tia.spice 3113296ebe27).*
+
+On a supply ramp the reference stays off, below 5% of its current, until the supply reaches 1.4 V (sf_hot, 1 ms ramp) to 2.7 V (ss_cold, 1 us ramp). It then catches up with the supply quickly. After a ramp of 10 us or more it passes 95% while the supply is still rising, at 2.4 V at tt and 2.5 to 2.8 V at ss_cold. After the 1 us ramp it passes 95% at 0.97 us at tt, and 0.27 us after the end of the ramp at ss_cold, where it comes within 1% at 1.67 us. The largest overshoot over the six corners is 11.1% at ff_cold after the 1 us ramp, at the end of the ramp, and the current is back within 5% 0.05 us later. Every other overshoot is below 5% (4.7% at sf_hot after 1 us), and below 2% after the longer ramps. The time from the start of the ramp until the current reaches 95% is
+
+| ramp | tt | ss_cold |
+|---|---|---|
+| 1 us | 0.97 us | 1.27 us |
+| 10 us | 7.38 us | 9.21 us |
+| 100 us | 73.4 us | 81.9 us |
+| 1 ms | 739 us | 822 us |
+
+From the zero-current state the start-up branch drives the current past 95% within 0.25 ns at tt and 0.15 ns at ss_cold. At t = 0 the current is 4.7e-7 of its DC value at tt, 1.3e-5 at ss_hot, 5.5e-10 at ss_cold, 2.3e-9 at ff_cold, 1.6e-5 at sf_hot and 1.6e-9 at fs_cold, far below the 1% at which the bench would refuse to print, so every run starts from the zero state. The current overshoots at about 2 ns, to 1.76 times its DC value at tt, 2.28 times at ss_cold and 3.09 times at ff_cold, rings once more, and stays within 5% from 34 ns at tt and 287 ns at ss_cold, and within 1% from 0.44 us and 0.71 us. Over the six corners it stays within 1% from 0.72 us at the latest. These times hold for the schematic, which has no wiring capacitance.
+
+### Noise
+
+The noise bench runs an ngspice `.noise` from v(outp, outn) back to the photocurrent source, with 241 points from 1 to 25 MHz in steps of 100 kHz, at the trim code of its own search and with the 0.5 pF loads. The row is the rms average of the input-referred current density over the band, the square root of its integral over the 24 MHz, and must be at most 5 pA/rtHz. Without a transimpedance within half of the target, nothing is referred to the photocurrent and the bench prints no figure.
+
+![input-referred noise density at the six corners](img/noise.png)
+
+*Input-referred current noise density of the six corners on the schematic, with the limit on the average as a dotted line. Drawn by `make plots` from `signoff run signoff/tia.toml` (signoff 1.6c, netlist/tia.spice 3113296ebe27).*
+
+The density is nearly flat up to 2 MHz and then rises, by a factor of 3.5 to 3.9 up to the top of the band, as the noise voltage of the amplifier sees the photodiode's 5 pF. The worst corner is ss_hot, with an average of 3.71 pA/rtHz.
+
+| pA/rtHz | tt | ss_hot | ss_cold | ff_cold | sf_hot | fs_cold |
+|---|---|---|---|---|---|---|
+| density at 1 MHz | 1.39 | 1.54 | 1.23 | 1.21 | 1.53 | 1.20 |
+| density at 25 MHz | 5.11 | 5.95 | 4.64 | 4.20 | 5.47 | 4.60 |
+| average, 1 to 25 MHz | 3.20 | 3.71 | 2.90 | 2.65 | 3.44 | 2.87 |
+
+Near the top of the band the density itself passes 5 pA/rtHz at ss_hot (from 20.8 MHz), sf_hot (from 22.7 MHz) and tt (from 24.5 MHz), which the row allows because it limits the average.
+
+`tests/noise.rs` compares the density at 1 MHz and tt with a hand calculation. Each half contributes the thermal noise of its Rf, 4kT/R_f, and of its input device and M3 referred to the input, with γ = 2/3 and the gate capacitance of M1 at that frequency. The photodiode current flows through both halves in series, so the two halves' noise adds in power and the differential density over the differential transimpedance of 2 Z_T gives half the power of one half. With R_f of 5208.6 Ohm at code 4, g_m1 of 2.41 mS, g_m3 of 3.04 mS and C_gg1 of 0.472 pF from the operating point, the hand figure is 1.343 pA/rtHz, against 1.390 pA/rtHz from the bench (3.5% higher, within the 15% that the test allows, while a factor of 2 in the differential definition would be 41% off). Rf alone gives 1.261 pA/rtHz. A one-off run of the tt deck of the same sign-off run, with ngspice's noise contribution of each device printed at 1 MHz, puts 78% of the output noise power in the segments of Rf, 19% in M1 and M3, 2.5% in the trim switch that is on and 0.6% in R1, so Rf sets the floor, as the hand figure says.
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`. `tilesizer size tia` writes a copy of each into `build/tia/benches/` with the design's photodiode capacitance, output load and transimpedance target, and with the trim search of `benches/trim_search.ctl` in place of its marker line. signoff adds the models, the temperature and the supply `{vdd}` of each corner, as it does for every deck. Every amplifier bench puts the photodiode across the inputs as a current source with C_PD in parallel, with the current leaving `inp` and entering `inn`, and a 0.5 pF load from each output to vss. The trim pins are driven from the supply.
+Each bench is a plain ngspice deck in `benches/`. `tilesizer size tia` writes a copy of each into `build/tia/benches/` with the design's photodiode capacitance, output load and transimpedance target, and with the trim search of `benches/trim_search.ctl` in place of its marker line. The two start-up benches have no search and hold code 4, the drawn value, with trim2 on the supply, because the reference does not depend on the code, and signoff sets tramp of the startup bench from the `at` of its row. signoff adds the models, the temperature and the supply `{vdd}` of each corner, as it does for every deck. Every amplifier bench puts the photodiode across the inputs as a current source with C_PD in parallel, with the current leaving `inp` and entering `inn`, and a 0.5 pF load from each output to vss. The trim pins are driven from the supply.
 
 The trim search is the first step of every bench. For each of the eight codes it takes two operating points with 0 and 1 uA of photocurrent, computes Z_T of each output from their difference, and keeps the code whose mean Z_T lies closest to 5 kOhm. Then the bench runs its own analysis at that code. This is what a production test does once for each part.
 
@@ -91,16 +143,21 @@ The trim search is the first step of every bench. For each of the eight codes it
 | `loop` | `tia_core` and `iref` | the phase margin of the differential loop (`pm_deg`), with the loads and without them. A voltage source in series between each output and its feedback pin and a current source into each output, driven in antiphase in two `.ac` runs, give T_v and T_i, and the loop gain is (T_v T_i - 1)/(T_v + T_i + 2) (Middlebrook's double injection, in the form of Tian's probe). Both margins are judged, and each is also printed under the name of its load. |
 | `dc` | `tia` | the supply current from VDD at the end of 20 us after a supply ramp of 1 us (`idd_ma`), averaged over the last microsecond, and the differential output there (`vod_mv`). A design with no finite operating point still converges this way and prints a current. |
 | `tran` | `tia` | the time from the 50% point of the falling edge of a 300 uA, 50 ns pulse (1 ns edges) until both outputs stay within 10% of their quiescent voltages, read just before the pulse (`recovery_ns`). An output that is still outside its band when the run ends at 500 ns gives the whole time to the end, so it fails. It saves both outputs as `tran_outputs`. |
+| `startup` | `tia`, at trim code 4 | the reference current 20 us after a supply ramp of tramp from 0 V, read as the voltage across R_s, over its value in an `.op` at the full supply (`iref_ratio`). signoff runs it once for each ramp of the specification. It saves the supply and the normalised current as `startup_wave`. |
+| `startup_zero` | `tia`, at trim code 4 | the reference current 20 us after a start from the zero-current state with the supply up, over its DC value (`iref_ratio`), and the current at t = 0 (`iref_start`). A run whose current at t = 0 is 1% of its DC value or more did not start from the zero state and prints no `iref_ratio`. It saves `startup_zero_wave`. |
+| `noise` | `tia` | the rms average of the input-referred current noise density from 1 to 25 MHz (`in_avg_pa`) and the density at 1 MHz (`in_1mhz_pa`), referred to the photocurrent source. It saves both densities as `noise_density`. |
 
 Two figures were compared once with a second method at tt, each by a test that runs the benches itself. `tests/peaking.rs` converts the closed-loop response of the ac bench into a phase margin by the second-order relation, taking the natural frequency where its phase has turned by 90 degrees and Q from the magnitude there, and correcting the relation for the finite loop gain of about 12. It gives 66.4 degrees against the 71.4 degrees of the loop bench, within the 5 degrees allowed. The difference comes from the closed loop not being second order, since its phase falls far below -180 degrees by 1 GHz. `tests/recovery.rs` finds the last exit of either output from its band in the saved `tran_outputs` and gives 14.914 ns, the same as the bench.
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, followed by `make size`, and the row that it names must go from pass to fail. Neither patch is ever part of the tree.
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, followed by `make size`, and the row that it names must go from pass to fail. No patch is ever part of the tree.
 
 `xk_runaway.patch` widens M10a and M10b in the netlist writer to 13 fingers, after the sizing's guard has passed, so that X'K' is about 1.3 and the current loop has no quiescent point. The currents grow until M10 falls out of saturation under its cascode, at 3 to 7 times its quiescent current, and M10 then gives just I_D7 - I_B in triode. A hand solution of that state from the tables predicts 2.32 to 2.81 mA of supply current over the corners, and the dc bench gives 2.38 to 2.96 mA, so the supply row fails at all six corners and the fault is caught.
 
 `r1_half.patch` draws every piece of R1 at half the length of its piece of Rf, which gives R1 about 52% of Rf, because the heads of each piece stay whole. By thesis equations 2.2 and 2.4 this lowers the loop's unity-gain frequency and raises the second pole, so the phase margin rises, to 89.8 to 92.7 degrees on the schematic. The phase margin row therefore does not catch it, and the fault stands in `signoff/pending` as a miss. The bandwidth row would, since it falls to 19.4 to 24.4 MHz with the lower loop gain, but the fault entry names the row of the plan.
+
+`startup_removed.patch` leaves the start-up device MS out of the device list of `iref` in the generator, so that the netlist loses it, and the layout of `iref` will too, since it is to be drawn from the same list. The nets ns, vcp and gn keep their names. Two entries apply it, one for each start-up row, and both are caught in the run of 2026-12-23. From the zero-current state the reference stays off at all six corners, with a reading at 20 us of 1.6e-5 or less of its DC value (the zero-state bench prints its ratio, because the current at t = 0 is as small as in a healthy run). After a supply ramp it stays off in 19 of the 24 runs, with readings from 4.7e-7 (ss_cold, 1 ms) to 1.3e-3 (ss_hot, 100 us). In the other five it starts without MS and reads 1.0000: after all four ramps at sf_hot, and after the 1 ms ramp at ss_hot. Both are hot corners. At sf_hot even the 1 us ramp starts it, while the faulty reference held in its zero state at sf_hot stays off, at 7.2e-5 of its DC current after 2 ms in a one-off run of the zero-state deck lengthened to 2 ms, so it is the ramp that starts it there, by coupling into the gate lines and the leakage of the hot devices while the supply rises. Which of the two it is was not simulated further. The ramp row is caught by its other corners, so the entry passes, but these five runs of it would not show a missing start-up device, and they stand as a miss of the startup bench in `signoff/pending`. The design is not changed to catch them.
 
 ## The input pair
 
