@@ -81,6 +81,12 @@ class Refusals(unittest.TestCase):
     def spec(self, *parts):
         return self.run_folder.joinpath("spec", *parts)
 
+    def edit_line(self, path, index, change):
+        """Replaces line index of the file at path with change(line)."""
+        lines = path.read_text().splitlines()
+        lines[index] = change(lines[index])
+        path.write_text("\n".join(lines) + "\n")
+
     @unittest.skipUnless(HAS_MATPLOTLIB, "needs matplotlib, run with build/plotenv/bin/python")
     def test_whole_run_draws_every_figure(self):
         result = self.run_script()
@@ -104,23 +110,17 @@ class Refusals(unittest.TestCase):
 
     def test_wrong_header(self):
         path = self.spec("startup", "tt_tramp_1e-05", "startup_wave")
-        lines = path.read_text().splitlines()
-        lines[0] = "time v(vdd) iref"
-        path.write_text("\n".join(lines) + "\n")
+        self.edit_line(path, 0, lambda line: "time v(vdd) iref")
         self.assert_refused(f"{path}:1:", "header")
 
     def test_garbled_line(self):
         path = self.spec("tran", "tt", "tran_outputs")
-        lines = path.read_text().splitlines()
-        lines[7] = "6.0e-09 7.5e-01 7.5e-0l"
-        path.write_text("\n".join(lines) + "\n")
+        self.edit_line(path, 7, lambda line: "6.0e-09 7.5e-01 7.5e-0l")
         self.assert_refused(f"{path}:8:", "not a number")
 
     def test_short_line(self):
         path = self.spec("startup_zero", "tt", "startup_zero_wave")
-        lines = path.read_text().splitlines()
-        lines[3] = lines[3].rsplit(" ", 1)[0]
-        path.write_text("\n".join(lines) + "\n")
+        self.edit_line(path, 3, lambda line: line.rsplit(" ", 1)[0])
         self.assert_refused(f"{path}:4:", "2 fields")
 
     def test_truncated_wave(self):
