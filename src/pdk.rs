@@ -163,10 +163,16 @@ pub fn corner(name: &str) -> Result<Corner> {
     }
 }
 
+/// Thermal energy kT in joules at a temperature in degrees Celsius.
+pub fn thermal_energy(temp: f64) -> f64 {
+    const BOLTZMANN: f64 = 1.380649e-23;
+    BOLTZMANN * (temp + 273.15)
+}
+
 /// Thermal voltage kT/q at a temperature in degrees Celsius.
 pub fn thermal_voltage(temp: f64) -> f64 {
-    const K_OVER_Q: f64 = 1.380649e-23 / 1.602176634e-19;
-    K_OVER_Q * (temp + 273.15)
+    const ELEMENTARY_CHARGE: f64 = 1.602176634e-19;
+    thermal_energy(temp) / ELEMENTARY_CHARGE
 }
 
 /// The kit's folder, from PDK_ROOT.

@@ -43,8 +43,6 @@ const RECOVERY_TOLERANCE_NS: f64 = 0.05;
 const IREF_TOLERANCE: f64 = 1e-4;
 const NOISE_TOLERANCE: f64 = 1e-3;
 
-const BOLTZMANN: f64 = 1.380649e-23;
-
 /// A far pole, for a fixture of one pole
 const FAR: f64 = 1e12;
 
@@ -578,30 +576,22 @@ fn noise_params(rf: f64, coupling: f64) -> Vec<(&'static str, f64)> {
 /// and the differential output of 2 Rf i_pd refers the sum to i_pd with a quarter of its
 /// power, which leaves 2kT/Rf.
 fn rf_noise_pa(rf: f64) -> f64 {
-    let kt = BOLTZMANN * (pdk::corner("tt").unwrap().temp + 273.15);
+    let kt = pdk::thermal_energy(pdk::corner("tt").unwrap().temp);
     (2.0 * kt / rf).sqrt() * 1e12
 }
 
+/// The fixture's density is flat, so the density at 1 MHz and the band average both equal
+/// the hand value, and one run of each Rf reads both.
 #[test]
-fn noise_reads_the_density_at_1mhz() {
-    for (case, rf) in [("noise_1mhz_below", NOISE_RF_BELOW), ("noise_1mhz_above", NOISE_RF_ABOVE)] {
+fn noise_reads_the_density_at_1mhz_and_the_band_average() {
+    for (case, rf) in [("noise_below", NOISE_RF_BELOW), ("noise_above", NOISE_RF_ABOVE)] {
         let run = run(case, "noise", &["noise.spice"], &noise_params(rf, 1.0));
         let hand = rf_noise_pa(rf);
-        let printed = run.value("in_1mhz_pa");
-        println!("{case}: hand in_1mhz_pa {hand:.5}, printed {printed:.5}");
-        assert!(close(printed, hand, NOISE_TOLERANCE), "{case}: in_1mhz_pa {printed} against {hand}");
-    }
-}
-
-#[test]
-fn noise_reads_the_band_average() {
-    for (case, rf) in [("noise_avg_below", NOISE_RF_BELOW), ("noise_avg_above", NOISE_RF_ABOVE)] {
-        let run = run(case, "noise", &["noise.spice"], &noise_params(rf, 1.0));
-        let hand = rf_noise_pa(rf);
-        let printed = run.value("in_avg_pa");
-        println!("{case}: hand in_avg_pa {hand:.5}, printed {printed:.5}");
-        assert!(close(printed, hand, NOISE_TOLERANCE), "{case}: in_avg_pa {printed} against {hand}");
-        assert_eq!(printed <= NOISE_MAX_PA, hand <= NOISE_MAX_PA, "{case}: in_avg_pa {printed} on the wrong side of {NOISE_MAX_PA}");
+        let (at_1mhz, average) = (run.value("in_1mhz_pa"), run.value("in_avg_pa"));
+        println!("{case}: hand {hand:.5} pA/rtHz, printed in_1mhz_pa {at_1mhz:.5} and in_avg_pa {average:.5}");
+        assert!(close(at_1mhz, hand, NOISE_TOLERANCE), "{case}: in_1mhz_pa {at_1mhz} against {hand}");
+        assert!(close(average, hand, NOISE_TOLERANCE), "{case}: in_avg_pa {average} against {hand}");
+        assert_eq!(average <= NOISE_MAX_PA, hand <= NOISE_MAX_PA, "{case}: in_avg_pa {average} on the wrong side of {NOISE_MAX_PA}");
     }
     assert!(rf_noise_pa(NOISE_RF_BELOW) <= NOISE_MAX_PA && rf_noise_pa(NOISE_RF_ABOVE) > NOISE_MAX_PA);
 }

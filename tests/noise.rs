@@ -12,7 +12,6 @@ use serde_json::Value;
 use tilesizer::pdk;
 use tilesizer::spice::{self, Ngspice};
 
-const BOLTZMANN: f64 = 1.380649e-23;
 const CPD: f64 = 5e-12;
 const AT: f64 = 1e6;
 
@@ -78,7 +77,7 @@ fn drawn_rf(design: &Value, half: char, code: u32) -> Result<f64> {
 /// e_n^2 = 4kT gamma/g_m1 (1 + g_m3/g_m1). The two halves are uncorrelated, and referred
 /// through 2 Rf each keeps a quarter of its power, so equal halves give half of one.
 fn hand_density(design: &Value, code: u32, temp: f64) -> Result<Hand> {
-    let kt = BOLTZMANN * (temp + 273.15);
+    let kt = pdk::thermal_energy(temp);
     let w = 2.0 * PI * AT;
     let mut total = 0.0;
     let mut rf_alone = 0.0;
@@ -163,7 +162,7 @@ fn small_design(gm: f64) -> Value {
 
 #[test]
 fn hand_density_of_a_small_design() {
-    let kt = BOLTZMANN * 300.15;
+    let kt = pdk::thermal_energy(27.0);
 
     // Rf alone, once the input pair is ideal, and the codes that short each segment
     for (code, rf) in [(0, 6e3), (1, 5e3), (2, 4e3), (3, 3e3)] {
