@@ -8,6 +8,7 @@ use std::path::PathBuf;
 use anyhow::{bail, Result};
 
 use crate::geom::Layer;
+use crate::units::Resistance;
 
 pub const KIT: &str = "ihp-sg13g2";
 
@@ -264,6 +265,9 @@ const RPPD_SHEETS: [(&str, f64); 3] = [("typ", 260.0), ("bcs", 234.0), ("wcs", 2
 const RPPD_SUBCKT_WIDTH_OFFSET: f64 = 0.006e-6; // weff = w + 0.006e-6
 const RPPD_HEAD_LENGTH: f64 = 0.86e-6; // lhead
 const RPPD_HEAD_RESISTIVITY: f64 = 35e-6; // rzspec in ohm m, rc = rzspec/w
+const RPPD_BEND_KAPPA: f64 = 1.85; // kappa: each bend adds 2/kappa weff + ps to leff
+/// Poly space between the legs of a folded rppd: ps of the subckt, its default, Rppd_minPS
+pub const RPPD_LEG_SPACE: f64 = 0.18e-6;
 
 // Model res_rppd of resistors_mod.lib
 const RPPD_MODEL_WIDTH_OFFSET: f64 = 0.006e-6; // xw = 0.006 um
@@ -310,8 +314,18 @@ fn rppd_body_factor(temp: f64) -> f64 {
     1.0 + delta * (RPPD_TC1 + delta * RPPD_TC2)
 }
 
-fn rppd_heads(w: f64, temp: f64) -> f64 {
+/// The two heads of one rppd device of drawn width `w`, in ohms at a temperature in degrees
+/// Celsius: rzspec/w at each end, with their own temperature coefficient
+pub fn rppd_heads(w: f64, temp: f64) -> f64 {
     2.0 * RPPD_HEAD_RESISTIVITY / w * (1.0 + (temp - R3_CMC_TNOM) * RPPD_HEAD_TC1)
+}
+
+/// Effective length in metres of an rppd of drawn width `w` and `bends` bends, each of its
+/// bends + 1 legs `l` long and the legs RPPD_LEG_SPACE apart: the subckt's
+/// leff = (b + 1) l + (2/kappa weff + ps) b, with weff = w + 0.006 um
+pub fn rppd_effective_length(w: f64, l: f64, bends: u32) -> f64 {
+    let b = bends as f64;
+    (b + 1.0) * l + (2.0 / RPPD_BEND_KAPPA * (w + RPPD_SUBCKT_WIDTH_OFFSET) + RPPD_LEG_SPACE) * b
 }
 
 /// DC resistance in ohms between the two terminals of one straight rppd (b = 0) of drawn
@@ -319,36 +333,55 @@ fn rppd_heads(w: f64, temp: f64) -> f64 {
 /// degrees Celsius, for a small voltage. At zero bias the depletion term of r3_cmc divides
 /// out, and self-heating is off in the subckt (sw_et = 0).
 pub fn rppd_resistance(w: f64, l: f64, res: &str, temp: f64) -> Result<f64> {
+    rppd_folded_resistance(w, l, 0, res, temp)
+}
+
+/// DC resistance of one rppd device with `bends` bends and legs of length `l`: the body of
+/// the effective length and the device's two heads, which a fold does not add to
+pub fn rppd_folded_resistance(w: f64, l: f64, bends: u32, res: &str, temp: f64) -> Result<f64> {
     let sheet = rppd_sheet(res)?;
     require_rppd_width(w)?;
     if below_rule(l, RPPD_L_MIN) {
         bail!("{RPPD} length {:.3} um is below the minimum of {} um (Rppd.e)", l * 1e6, crate::geom::um(RPPD_L_MIN));
     }
-    Ok(sheet * l / rppd_body_width(w) * rppd_body_factor(temp) + rppd_heads(w, temp))
+    Ok(sheet * rppd_effective_length(w, l, bends) / rppd_body_width(w) * rppd_body_factor(temp) + rppd_heads(w, temp))
 }
 
 /// Drawn length in metres of a straight rppd of width `w` that has the resistance `r`.
 pub fn rppd_length(r: f64, w: f64, res: &str, temp: f64) -> Result<f64> {
+    rppd_leg_length(r, w, 0, res, temp)
+}
+
+/// Length in metres of each leg of an rppd of width `w` with `bends` bends that has the
+/// resistance `r`
+pub fn rppd_leg_length(r: f64, w: f64, bends: u32, res: &str, temp: f64) -> Result<f64> {
     let sheet = rppd_sheet(res)?;
     require_rppd_width(w)?;
     if !(r > 0.0 && r.is_finite()) {
         bail!("{RPPD} resistance {r} ohm is not a positive value");
     }
-    let l = (r - rppd_heads(w, temp)) * rppd_body_width(w) / (sheet * rppd_body_factor(temp));
+    let heads = rppd_heads(w, temp);
+    let width = crate::geom::um((w * 1e9).round() as i64);
+    if r <= heads {
+        bail!("an {RPPD} of {} at w = {width} um is no more than its two heads ({}), so no length gives it", Resistance(r), Resistance(heads));
+    }
+    let leff = (r - heads) * rppd_body_width(w) / (sheet * rppd_body_factor(temp));
+    let l = (leff - (rppd_effective_length(w, 0.0, bends))) / (bends as f64 + 1.0);
     if below_rule(l, RPPD_L_MIN) {
+        let folded = if bends > 0 { format!(" with {bends} bends") } else { String::new() };
         bail!(
-            "{RPPD} of {r} ohm at w = {:.3} um needs a length of {:.3} um, below the minimum of {} um (Rppd.e)",
-            w * 1e6,
-            l * 1e6,
+            "an {RPPD} of {} at w = {width} um{folded} needs a length of {:.2} um, below the minimum of {} um (Rppd.e)",
+            Resistance(r),
+            l.max(0.0) * 1e6,
             crate::geom::um(RPPD_L_MIN)
         );
     }
     Ok(l)
 }
 
-/// Capacitance in farads from the body of a straight rppd to bn, from ca and cp of the model
-/// at postsim = 0. Each of the two partitions holds half of the area (l + lhead) w and the
-/// whole perimeter l + lhead + w. An estimate only.
+/// Capacitance in farads from the body of an rppd of effective length `l` to bn, from ca and
+/// cp of the model at postsim = 0. Each of the two partitions holds half of the area
+/// (l + lhead) w and the whole perimeter l + lhead + w. An estimate only.
 pub fn rppd_capacitance(w: f64, l: f64) -> f64 {
     let (width, length) = (w * 1e6, (l + RPPD_HEAD_LENGTH) * 1e6);
     RPPD_AREA_CAPACITANCE * length * width + 2.0 * RPPD_PERIMETER_CAPACITANCE * (length + width)
@@ -423,13 +456,46 @@ mod resistor_and_mismatch_tests {
     }
 
     #[test]
+    fn leg_length_inverts_folded_resistance() {
+        for (w, l, bends, res, temp) in [(1e-6, 17e-6, 1, "typ", 27.0), (3.2e-6, 12e-6, 3, "wcs", 85.0), (0.5e-6, 0.5e-6, 2, "bcs", -40.0)] {
+            let r = rppd_folded_resistance(w, l, bends, res, temp).unwrap();
+            let back = rppd_leg_length(r, w, bends, res, temp).unwrap();
+            assert!((back / l - 1.0).abs() < 1e-12, "{l} came back as {back}");
+        }
+        let err = rppd_leg_length(300.0, 1e-6, 2, "typ", 27.0).unwrap_err().to_string();
+        assert!(err.contains("with 2 bends needs a length of 0.00 um"), "{err}");
+    }
+
+    #[test]
     fn rppd_below_minimum_is_refused() {
         let err = rppd_length(100.0, 1e-6, "typ", 27.0).unwrap_err().to_string();
-        assert!(err.contains("below the minimum of 0.5 um (Rppd.e)"), "{err}");
+        assert!(err.contains("an rppd of 100 ohm at w = 1 um needs a length of 0.12 um, below the minimum of 0.5 um (Rppd.e)"), "{err}");
+        // the heads alone take 70 ohm at w = 1 um: no negative length is printed
+        let err = rppd_length(58.85, 1e-6, "typ", 27.0).unwrap_err().to_string();
+        assert!(err.contains("an rppd of 58.9 ohm at w = 1 um is no more than its two heads (70 ohm)") && !err.contains('-'), "{err}");
         assert!(rppd_length(0.0, 1e-6, "typ", 27.0).unwrap_err().to_string().contains("not a positive value"));
         assert!(rppd_length(-5e3, 1e-6, "typ", 27.0).is_err());
         assert!(rppd_resistance(1e-6, 0.4e-6, "typ", 27.0).unwrap_err().to_string().contains("Rppd.e"));
         assert!(rppd_resistance(0.4e-6, 20e-6, "typ", 27.0).unwrap_err().to_string().contains("Rppd.a"));
+    }
+
+    // One bend at w = 1 um and legs of 10 um: leff = 2 * 10 + 2/1.85 * 1.006 + 0.18 = 21.2676 um,
+    // 260 * 21.26757 / 1.012 + 70 = 5534.00 ohm; the fold adds no heads
+    #[test]
+    fn folded_rppd_by_hand() {
+        let leff = rppd_effective_length(1e-6, 10e-6, 1);
+        assert!((leff - 21.26757e-6).abs() < 1e-11, "{leff}");
+        let r = rppd_folded_resistance(1e-6, 10e-6, 1, "typ", 27.0).unwrap();
+        assert!((r - 5534.00).abs() < 0.01, "{r}");
+        assert_eq!(rppd_effective_length(1e-6, 10e-6, 0), 10e-6);
+        assert!(rppd_folded_resistance(1e-6, 0.4e-6, 3, "typ", 27.0).unwrap_err().to_string().contains("Rppd.e"));
+    }
+
+    // heads of 35 ohm um each at 85 C: 70 * (1 - 58 * 950e-6) = 66.143 ohm at w = 1 um
+    #[test]
+    fn heads_by_hand() {
+        assert!((rppd_heads(1e-6, 85.0) - 66.143).abs() < 1e-9);
+        assert!((rppd_heads(2e-6, 27.0) - 35.0).abs() < 1e-12);
     }
 
     // 90e-18 * 20.86 * 1 + 2 * 25e-18 * (20.86 + 1) = 2.9704 fF
