@@ -85,7 +85,7 @@ enum Command {
         /// Folder of the tables
         #[arg(long, default_value = "build/lut")]
         lut: PathBuf,
-        /// Folder that receives tia.spice and tia/
+        /// Folder that receives tia.spice, netlist/tia_fb.spice and tia/
         #[arg(long, default_value = "build")]
         out: PathBuf,
         /// Search threads; the number of cores by default
@@ -194,25 +194,29 @@ fn run(cli: Cli) -> Result<()> {
             let design = size::size(&request, &tables, &size::evaluate::Targets::default(), jobs)?;
             let source = format!("Rf {rf}, C_PD {cpd}, I_B {ib}, X {x}, K {k}");
             let netlist_path = out.join("tia.spice");
+            let fb_path = out.join("netlist").join("tia_fb.spice");
             let folder = out.join("tia");
             let design_path = folder.join("design.json");
             let report_path = folder.join("report.md");
             let tables_text = dir.display().to_string();
             netlist::write(&netlist_path, &netlist::tia(&design.circuit, &source))?;
+            netlist::write(&fb_path, &netlist::tia_fb(&design.circuit, &source))?;
             netlist::write(&design_path, &size::report::design_json(&design, &source, &tables_text))?;
             netlist::write(&report_path, &size::report::report_md(&design, &source, &tables_text))?;
             let values = netlist::bench_values(cpd.0, design.targets.load, rf.0);
             netlist::write_benches(&folder.join("benches"), &values, &source)?;
-            println!("corner    supply   at 3σ    X'K'   at 3σ  trim  Z_T      phase    bandwidth  M8/M10 pole");
+            println!("{}", size::report::network_line(&design.circuit));
+            println!("corner    supply   at 3σ    X'K'   at 3σ  trim  switches  Z_T      phase    bandwidth  M8/M10 pole");
             for f in &design.corners {
                 println!(
-                    "{:<8} {:>6.3} mA {:>5.3} mA {:>6.3} {:>6.3} {:>4}  {:>5.0} ohm {:>5.1} deg {:>5.1} MHz {:>7.1} MHz",
+                    "{:<8} {:>6.3} mA {:>5.3} mA {:>6.3} {:>6.3} {:>4}  {:>5.0} fF  {:>5.0} ohm {:>5.1} deg {:>5.1} MHz {:>7.1} MHz",
                     f.corner,
                     f.solution.supply * 1e3,
                     f.supply_guard * 1e3,
                     f.solution.xk(),
                     f.xk_guard,
                     f.trim_code,
+                    f.c_switches * 1e15,
                     f.transimpedance,
                     f.phase_margin,
                     f.bandwidth / 1e6,
@@ -220,8 +224,9 @@ fn run(cli: Cli) -> Result<()> {
                 );
             }
             println!(
-                "tilesizer: wrote {}, {}, {} and the benches in {} ({} candidates at 6 corners, {:.2} s)",
+                "tilesizer: wrote {}, {}, {}, {} and the benches in {} ({} candidates at 6 corners, {:.2} s)",
                 netlist_path.display(),
+                fb_path.display(),
                 design_path.display(),
                 report_path.display(),
                 folder.join("benches").display(),

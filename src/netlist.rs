@@ -10,7 +10,7 @@ use anyhow::{Context, Result};
 use crate::geom::um;
 use crate::layout::tia_input::{PairSize, CELL, PORTS};
 use crate::pdk;
-use crate::size::circuit::{Cell, Circuit, Geometry, Mosfet};
+use crate::size::circuit::{Cell, Circuit, Geometry, Mosfet, Resistor};
 
 pub fn tia_input(size: &PairSize) -> String {
     let mut text = String::new();
@@ -41,6 +41,7 @@ pub fn tia_input_subcircuit(size: &PairSize) -> String {
 
 pub const IREF_PORTS: [&str; 6] = ["vdd", "vss", "gp", "vcp", "gn3", "vb11"];
 pub const CORE_PORTS: [&str; 15] = ["vdd", "vss", "inp", "inn", "outp", "outn", "fbp", "fbn", "trim0", "trim1", "trim2", "gp", "vcp", "gn3", "vb11"];
+pub const FB_PORTS: [&str; 12] = ["outp", "outn", "fbp", "fbn", "xa", "xb", "inp", "inn", "trim0", "trim1", "trim2", "vss"];
 pub const TIA_PORTS: [&str; 9] = ["vdd", "vss", "inp", "inn", "outp", "outn", "trim0", "trim1", "trim2"];
 
 /// The input pair as `tilesizer layout tia` draws it
@@ -68,34 +69,53 @@ fn mos_line(device: &Mosfet) -> String {
     )
 }
 
-/// The schematic of `iref`, `tia_input`, `tia_core` and `tia`, from a sized design
+fn rppd_line(resistor: &Resistor) -> String {
+    let bends = if resistor.bends > 0 { format!(" b={}", resistor.bends) } else { String::new() };
+    format!("X{} {} {} vss {} w={}u l={}u{bends}", resistor.name, resistor.plus, resistor.minus, pdk::RPPD, microns(resistor.w), microns(resistor.l))
+}
+
+/// `tia_fb` alone, as `tilesizer size tia` writes it next to `tia.spice` for the cell's LVS
+pub fn tia_fb(circuit: &Circuit, command: &str) -> String {
+    let mut text = String::new();
+    writeln!(text, "* tia_fb: Rf and R1 of both halves and their trim switches, the feedback network of tia_core").unwrap();
+    writeln!(text, "* written by tilesizer size tia for {command}; rewrite it rather than edit it").unwrap();
+    text + &subcircuit(Cell::TiaFb, &FB_PORTS, circuit)
+}
+
+/// One of the sized cells as a subcircuit: its MOS devices, its pieces of rppd and its MIM
+/// capacitors, after the instances of the cells that it holds
+fn subcircuit(cell: Cell, ports: &[&str], circuit: &Circuit) -> String {
+    let mut text = String::new();
+    writeln!(text, ".subckt {} {}", cell.name(), ports.join(" ")).unwrap();
+    if cell == Cell::TiaCore {
+        writeln!(text, "Xinput inp inn xa xb tail vss {CELL}").unwrap();
+        writeln!(text, "Xfb {} {}", FB_PORTS.join(" "), Cell::TiaFb.name()).unwrap();
+    }
+    for device in circuit.devices().iter().filter(|d| d.cell == cell) {
+        writeln!(text, "{}", mos_line(device)).unwrap();
+    }
+    for resistor in circuit.resistors().iter().filter(|r| r.cell == cell) {
+        writeln!(text, "{}", rppd_line(resistor)).unwrap();
+    }
+    for capacitor in circuit.capacitors().iter().filter(|c| c.cell == cell) {
+        writeln!(text, "X{} {} {} cap_cmim w={}u l={}u", capacitor.name, capacitor.plus, capacitor.minus, microns(capacitor.w), microns(capacitor.l)).unwrap();
+    }
+    writeln!(text, ".ends {}", cell.name()).unwrap();
+    text
+}
+
+/// The schematic of `iref`, `tia_input`, `tia_fb`, `tia_core` and `tia`, from a sized design
 pub fn tia(circuit: &Circuit, command: &str) -> String {
-    let devices = circuit.devices();
-    let resistors = circuit.resistors();
-    let capacitors = circuit.capacitors();
     let mut text = String::new();
     writeln!(text, "* tia: fully differential TIA with output-stage dynamic biasing, and its reference").unwrap();
     writeln!(text, "* written by tilesizer size tia for {command}; rewrite it rather than edit it").unwrap();
-    for (cell, ports) in [(Cell::Iref, &IREF_PORTS[..]), (Cell::TiaInput, &PORTS[..]), (Cell::TiaCore, &CORE_PORTS[..])] {
+    for (cell, ports) in [(Cell::Iref, &IREF_PORTS[..]), (Cell::TiaInput, &PORTS[..]), (Cell::TiaFb, &FB_PORTS[..]), (Cell::TiaCore, &CORE_PORTS[..])] {
         writeln!(text).unwrap();
         if cell == Cell::TiaInput {
             text += &tia_input_subcircuit(&pair_size(&circuit.input));
             continue;
         }
-        writeln!(text, ".subckt {} {}", cell.name(), ports.join(" ")).unwrap();
-        if cell == Cell::TiaCore {
-            writeln!(text, "Xinput inp inn xa xb tail vss {CELL}").unwrap();
-        }
-        for device in devices.iter().filter(|d| d.cell == cell) {
-            writeln!(text, "{}", mos_line(device)).unwrap();
-        }
-        for resistor in resistors.iter().filter(|r| r.cell == cell) {
-            writeln!(text, "X{} {} {} vss {} w={}u l={}u", resistor.name, resistor.plus, resistor.minus, pdk::RPPD, microns(resistor.w), microns(resistor.l)).unwrap();
-        }
-        for capacitor in capacitors.iter().filter(|c| c.cell == cell) {
-            writeln!(text, "X{} {} {} cap_cmim w={}u l={}u", capacitor.name, capacitor.plus, capacitor.minus, microns(capacitor.w), microns(capacitor.l)).unwrap();
-        }
-        writeln!(text, ".ends {}", cell.name()).unwrap();
+        text += &subcircuit(cell, ports, circuit);
     }
     writeln!(text).unwrap();
     writeln!(text, ".subckt tia {}", TIA_PORTS.join(" ")).unwrap();

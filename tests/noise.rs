@@ -47,10 +47,12 @@ fn op(design: &Value, device: &str, quantity: &str) -> Result<f64> {
     number(&found["corners"]["tt"][quantity], &format!("{quantity} of {device} at tt"))
 }
 
-fn ohms(design: &Value, resistor: &str) -> Result<f64> {
+/// One segment of a chain at tt: the sum of its pieces, each with its own heads
+fn segment_ohms(design: &Value, chain: &str, segment: usize) -> Result<f64> {
     let resistors = design["resistors"].as_array().ok_or_else(|| anyhow!("the design has no list of resistors"))?;
-    let found = resistors.iter().find(|r| r["name"] == resistor).ok_or_else(|| anyhow!("the design has no resistor {resistor}"))?;
-    number(&found["ohms"]["tt"], &format!("resistance of {resistor} at tt"))
+    let pieces: Vec<&Value> = resistors.iter().filter(|r| r["chain"] == chain && r["segment"] == segment).collect();
+    ensure!(!pieces.is_empty(), "the design has no piece of segment {segment} of {chain}");
+    pieces.iter().map(|piece| number(&piece["ohms"]["tt"], &format!("resistance of {} at tt", piece["name"].as_str().unwrap_or("a piece")))).sum()
 }
 
 /// Rf of one half at a trim code, from the drawn segments that the code leaves in. A
@@ -62,7 +64,7 @@ fn drawn_rf(design: &Value, half: char, code: u32) -> Result<f64> {
     let mut total = 0.0;
     for (bit, segment) in segments.iter().enumerate() {
         if segment["switch"].is_null() || code >> bit & 1 == 0 {
-            total += ohms(design, &format!("Rf{bit}{half}"))?;
+            total += segment_ohms(design, &format!("rf{half}"), bit)?;
         }
     }
     Ok(total)
@@ -137,7 +139,7 @@ fn density_at_1mhz_matches_the_half_circuits_at_tt() {
 }
 
 /// A design of two segments with a switch and one without, 1, 2 and 3 kohm on each half,
-/// with M1 and M3 of `gm` and 0.5 pF
+/// the last in two pieces of 1.5 kohm, with M1 and M3 of `gm` and 0.5 pF
 fn small_design(gm: f64) -> Value {
     let op = serde_json::json!({ "corners": { "tt": { "gm": gm, "cgg": 0.5e-12 } } });
     let devices: Vec<Value> = ["M1a", "M1b", "M3a", "M3b"]
@@ -148,9 +150,9 @@ fn small_design(gm: f64) -> Value {
             device
         })
         .collect();
-    let resistors: Vec<Value> = [("0", 1e3), ("1", 2e3), ("2", 3e3)]
+    let resistors: Vec<Value> = [("Rf0", 0, 1e3), ("Rf1", 1, 2e3), ("Rf2", 2, 1.5e3), ("Rf2", 2, 1.5e3)]
         .iter()
-        .flat_map(|(bit, r)| ['a', 'b'].map(|half| serde_json::json!({ "name": format!("Rf{bit}{half}"), "ohms": { "tt": r } })))
+        .flat_map(|(name, segment, r)| ['a', 'b'].map(|half| serde_json::json!({ "name": format!("{name}{half}"), "chain": format!("rf{half}"), "segment": segment, "ohms": { "tt": r } })))
         .collect();
     let switch = serde_json::json!({ "fingers": 1 });
     serde_json::json!({
@@ -200,6 +202,8 @@ fn design_faults() {
     no_m3["devices"].as_array_mut().unwrap().retain(|d| d["name"] != "M3b");
     let mut no_segment = small_design(1e-3);
     no_segment["resistors"].as_array_mut().unwrap().retain(|r| r["name"] != "Rf1a");
+    let mut garbled_piece = small_design(1e-3);
+    garbled_piece["resistors"][5]["ohms"]["tt"] = Value::from("1.5k");
     let mut garbled = small_design(1e-3);
     garbled["devices"][0]["corners"]["tt"]["gm"] = Value::from("2.4m");
     let mut negative = small_design(1e-3);
@@ -209,7 +213,8 @@ fn design_faults() {
 
     let cases = [
         (no_m3, 0, "no device M3b"),
-        (no_segment, 0, "no resistor Rf1a"),
+        (no_segment, 0, "no piece of segment 1 of rfa"),
+        (garbled_piece, 0, "resistance of Rf2b at tt is \"1.5k\", not a number"),
         (garbled, 0, "gm of M1a at tt is \"2.4m\", not a number"),
         (negative, 0, "must be positive"),
         (no_segments, 0, "no segments of Rf"),

@@ -7,7 +7,7 @@ use std::process::{Command, Output};
 use serde_json::Value;
 
 const CORNERS: [&str; 6] = ["tt", "ss_hot", "ss_cold", "ff_cold", "sf_hot", "fs_cold"];
-const SUBCIRCUITS: [&str; 4] = ["iref", "tia_core", "tia", "tia_input"];
+const SUBCIRCUITS: [&str; 5] = ["iref", "tia_core", "tia", "tia_input", "tia_fb"];
 const KIT_DEVICES: [&str; 4] = ["sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim"];
 const DEFAULT: [&str; 10] = ["--rf", "5k", "--cpd", "5p", "--ib", "40u", "--x", "0.1", "--k", "7"];
 
@@ -129,6 +129,8 @@ fn bad_requests_fail_with_one_line_and_write_nothing() {
         assert!(!output.status.success(), "{}: accepted: {stderr}", case.name);
         assert_eq!(stderr.lines().count(), 1, "{}: not one line: {stderr}", case.name);
         assert!(stderr.contains(&says), "{}: '{says}' missing from: {stderr}", case.name);
+        // a refusal names a target in rounded values, never a negative or unrounded length
+        assert!(!stderr.contains("length of -") && !stderr.contains("00000000"), "{}: {stderr}", case.name);
         assert!(files(&out).is_empty(), "{}: files left in {}: {:?}", case.name, out.display(), files(&out));
     }
 }
@@ -140,6 +142,7 @@ fn default_request_writes_its_files_and_six_corners() {
     assert_eq!(
         files(&out),
         [
+            "netlist/tia_fb.spice",
             "tia.spice",
             "tia/benches/ac.sp",
             "tia/benches/dc.sp",
@@ -187,6 +190,32 @@ fn netlist_holds_only_kit_devices() {
             assert_eq!(word, "m=1", "multiplier other than 1: {line}");
         }
     }
+}
+
+/// The lines from `.subckt NAME` to `.ends NAME`
+fn subcircuit_lines<'a>(text: &'a str, name: &str) -> Vec<&'a str> {
+    let open = format!(".subckt {name} ");
+    let close = format!(".ends {name}");
+    let lines: Vec<&str> = text.lines().skip_while(|line| !line.starts_with(&open)).collect();
+    match lines.iter().position(|line| line.trim() == close) {
+        Some(end) => lines[..=end].to_vec(),
+        None => Vec::new(),
+    }
+}
+
+#[test]
+fn feedback_network_file_is_the_subcircuit_of_the_schematic() {
+    let out = scratch("tia_fb");
+    size_default(&out);
+    let whole = fs::read_to_string(out.join("tia.spice")).unwrap();
+    let alone = fs::read_to_string(out.join("netlist/tia_fb.spice")).unwrap();
+    let inside = subcircuit_lines(&whole, "tia_fb");
+    assert!(inside.len() > 2, "no tia_fb in:\n{whole}");
+    assert_eq!(inside, subcircuit_lines(&alone, "tia_fb"));
+    // tia_core holds it as an instance with the ports in the same order
+    let core = subcircuit_lines(&whole, "tia_core");
+    assert!(core.contains(&"Xfb outp outn fbp fbn xa xb inp inn trim0 trim1 trim2 vss tia_fb"), "{core:?}");
+    assert!(subcircuit_lines("x\n.subckt tia_fb a b\nR1 a b 1\n", "tia_fb").is_empty(), "an unclosed subcircuit is not a subcircuit");
 }
 
 #[test]

@@ -170,7 +170,8 @@ impl Fixture {
     }
 
     /// The same fixture redrawn to X and K by finger counts. M9 takes X times the fingers of M7, and M10 takes K times
-    /// those of M8, all at the finger width that the sizing drew. A K such as 3.5 needs M8 doubled. The cascodes M11
+    /// those of M8, all at the finger width that the sizing drew. A K such as 3.5 needs M8 doubled, and an X such as
+    /// 0.05 of a drive device of 10 fingers needs M7 doubled. The cascodes M11
     /// and M12 follow their mirror devices as closely as whole fingers allow.
     fn drawn_at(&self, x: f64, k: f64) -> Fixture {
         for (copy, master) in [("M9a", "M7a"), ("M10a", "M8a")] {
@@ -183,7 +184,12 @@ impl Fixture {
         };
         let follow = |cascode: &str, mirror: &str, fingers: u32| ((self.device(cascode).fingers * fingers) as f64 / self.device(mirror).fingers as f64).round().max(1.0) as u32;
 
-        let copy = whole(x * self.device("M7a").fingers as f64, &format!("M9 at X {x}"));
+        let mut drive = self.device("M7a").fingers;
+        while (drive as f64 * x - (drive as f64 * x).round()).abs() > 1e-6 {
+            drive += self.device("M7a").fingers;
+            assert!(drive <= 8 * self.device("M7a").fingers, "X {x} cannot be drawn in whole fingers");
+        }
+        let copy = whole(x * drive as f64, &format!("M9 at X {x}"));
         let mut sense = self.device("M8a").fingers;
         while (sense as f64 * k - (sense as f64 * k).round()).abs() > 1e-6 {
             sense += self.device("M8a").fingers;
@@ -192,6 +198,7 @@ impl Fixture {
         let source = whole(sense as f64 * k, &format!("M10 at K {k}"));
 
         let mut fixture = self.clone();
+        fixture.set_fingers("M7", drive);
         fixture.set_fingers("M11", follow("M11a", "M9a", copy));
         fixture.set_fingers("M12", follow("M12a", "M10a", source));
         fixture.set_fingers("M9", copy);

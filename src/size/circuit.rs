@@ -1,16 +1,17 @@
 //! The devices of `iref`, `tia_core` and `tia_input`: their geometry, their nets in both
 //! halves, and the netlist lines that they become.
 
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 
 use crate::pdk;
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize)]
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
 #[serde(rename_all = "snake_case")]
 pub enum Cell {
     Iref,
     TiaCore,
     TiaInput,
+    TiaFb,
 }
 
 impl Cell {
@@ -19,6 +20,7 @@ impl Cell {
             Cell::Iref => "iref",
             Cell::TiaCore => "tia_core",
             Cell::TiaInput => "tia_input",
+            Cell::TiaFb => "tia_fb",
         }
     }
 }
@@ -40,7 +42,7 @@ pub enum Role {
 }
 
 /// Geometry of one MOS device, shared by both halves where it has two
-#[derive(Clone, Copy, Debug, PartialEq, Serialize)]
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Geometry {
     pub pmos: bool,
     pub fingers: u32,
@@ -101,7 +103,8 @@ pub struct Mosfet {
     pub geometry: Geometry,
 }
 
-#[derive(Clone, Debug, Serialize)]
+/// One drawn rppd device: `l` is the length of each of its bends + 1 legs
+#[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct Resistor {
     pub name: String,
     pub cell: Cell,
@@ -109,9 +112,23 @@ pub struct Resistor {
     pub minus: String,
     pub w: f64,
     pub l: f64,
+    pub bends: u32,
+    /// the chain of the feedback network (r1a, r1b, rfa, rfb) and the segment of it, by
+    /// trim bit with the fixed part last; none for R_s
+    #[serde(skip_serializing_if = "Option::is_none")]
+    pub chain: Option<String>,
+    #[serde(skip_serializing_if = "Option::is_none")]
+    pub segment: Option<usize>,
 }
 
-#[derive(Clone, Debug, Serialize)]
+impl Resistor {
+    /// The device's resistance at a section of cornerRES.lib and a temperature
+    pub fn resistance(&self, res: &str, temp: f64) -> anyhow::Result<f64> {
+        pdk::rppd_folded_resistance(self.w, self.l, self.bends, res, temp)
+    }
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct Capacitor {
     pub name: String,
     pub cell: Cell,
@@ -121,15 +138,33 @@ pub struct Capacitor {
     pub l: f64,
 }
 
-/// One segment of R1 or Rf and the trim switch across it, if it has one
-#[derive(Clone, Copy, Debug, PartialEq, Serialize)]
+/// One segment of R1 or Rf: `pieces` equal rppd devices in series, each with its own two
+/// heads, `bends` bends and legs `l` long, and the trim switch across the whole segment, if
+/// it has one
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Segment {
+    pub pieces: u32,
     pub l: f64,
+    pub bends: u32,
     pub switch: Option<Geometry>,
 }
 
+impl Segment {
+    /// The segment's resistance at a section of cornerRES.lib and a temperature: every
+    /// piece with its body and its two heads
+    pub fn resistance(&self, w: f64, res: &str, temp: f64) -> anyhow::Result<f64> {
+        Ok(self.pieces as f64 * pdk::rppd_folded_resistance(w, self.l, self.bends, res, temp)?)
+    }
+
+    /// Body capacitance of all of the segment's pieces to bn
+    pub fn capacitance(&self, w: f64) -> f64 {
+        self.pieces as f64 * pdk::rppd_capacitance(w, pdk::rppd_effective_length(w, self.l, self.bends))
+    }
+}
+
 /// The sized circuit. Devices that both halves hold are kept once; `devices` names them.
-#[derive(Clone, Debug, Serialize)]
+/// design.json holds it whole, so a test can read it back.
+#[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct Circuit {
     // reference
     pub mirror: Geometry,
@@ -157,8 +192,11 @@ pub struct Circuit {
     pub bias: Geometry,
     pub bias_cascode: Geometry,
     pub clamp: Geometry,
+    /// the one rppd width of the feedback network
     pub resistor_width: f64,
-    /// R1 and Rf, from the output end: the trim segments (bit 0 first), then the fixed part
+    /// R1 and Rf alike: the trim segments by bit, then the fixed part. R1 runs from the
+    /// output through the trim segments (bit 0 first) and the fixed part to x; Rf runs from
+    /// its feedback pin through the fixed part and the trim segments (bit 0 last) to the input
     pub segments: Vec<Segment>,
     pub cf: Option<(f64, f64)>,
     /// Units of the mirror in the tail, the replica, the level-shift bias and I_B
@@ -245,11 +283,10 @@ impl Circuit {
             let (anode, cathode) = if s == "a" { (half.fed.to_string(), half.fb.to_string()) } else { (half.fb.to_string(), half.fed.to_string()) };
             add(n("Df"), Cell::TiaCore, Role::Off, self.clamp, [&anode, &anode, &cathode, "vss"]);
 
-            for (chain, top) in [("r1", half.out), ("rf", half.fb)] {
-                for (bit, segment) in self.segments.iter().enumerate() {
-                    if let Some(switch) = segment.switch {
-                        let (near, far) = segment_nets(chain, s, bit, top, &x, half.fed, self.segments.len());
-                        add(format!("MT{}{bit}{s}", chain_label(chain)), Cell::TiaCore, Role::Triode, switch, [&near, &format!("trim{bit}"), &far, "vss"]);
+            for chain in Chain::BOTH {
+                for run in self.chain_runs(chain, half) {
+                    if let Some(switch) = self.segments[run.segment].switch {
+                        add(format!("MT{}{}{s}", chain.label(), run.segment), Cell::TiaFb, Role::Triode, switch, [&run.near, &format!("trim{}", run.segment), &run.far, "vss"]);
                     }
                 }
             }
@@ -257,29 +294,64 @@ impl Circuit {
         list
     }
 
-    /// The rppd resistors of R1 and Rf, both halves, and R_s
+    /// The rppd resistors: R_s, then every drawn piece of R1 and Rf of both halves
     pub fn resistors(&self) -> Vec<Resistor> {
         let mut list = vec![self.rs.clone()];
         for half in &HALVES {
             let s = half.suffix;
-            let x = format!("x{s}");
-            for (chain, top) in [("r1", half.out), ("rf", half.fb)] {
-                for (bit, segment) in self.segments.iter().enumerate() {
-                    let (near, far) = segment_nets(chain, s, bit, top, &x, half.fed, self.segments.len());
-                    list.push(Resistor {
-                        name: format!("R{}{bit}{s}", chain_label(chain)),
-                        cell: Cell::TiaCore,
-                        plus: near,
-                        minus: far,
-                        w: self.resistor_width,
-                        l: segment.l,
-                    });
+            for chain in Chain::BOTH {
+                for run in self.chain_runs(chain, half) {
+                    let segment = &self.segments[run.segment];
+                    for (piece, (plus, minus)) in run.pieces.iter().enumerate() {
+                        let stem = format!("R{}{}{s}", chain.label(), run.segment);
+                        list.push(Resistor {
+                            name: if segment.pieces > 1 { format!("{stem}_{}", piece + 1) } else { stem },
+                            cell: Cell::TiaFb,
+                            plus: plus.clone(),
+                            minus: minus.clone(),
+                            w: self.resistor_width,
+                            l: segment.l,
+                            bends: segment.bends,
+                            chain: Some(chain.name(s)),
+                            segment: Some(run.segment),
+                        });
+                    }
                 }
             }
         }
         list
     }
 
+    /// The segments of one chain of one half in the order in which they run from the chain's
+    /// top (the output or the feedback pin) to its far end (x or the input), with the nets
+    /// of every piece
+    fn chain_runs(&self, chain: Chain, half: &Half) -> Vec<Run> {
+        let order = chain.order(self.segments.len());
+        let total: u32 = self.segments.iter().map(|segment| segment.pieces).sum();
+        let (top, end) = match chain {
+            Chain::R1 => (half.out.to_string(), format!("x{}", half.suffix)),
+            Chain::Rf => (half.fb.to_string(), half.fed.to_string()),
+        };
+        let node = |i: u32| -> String {
+            if i == 0 {
+                top.clone()
+            } else if i == total {
+                end.clone()
+            } else {
+                format!("{}_{i}", chain.name(half.suffix))
+            }
+        };
+        let mut at = 0;
+        order
+            .into_iter()
+            .map(|segment| {
+                let start = at;
+                let pieces = (0..self.segments[segment].pieces).map(|p| (node(start + p), node(start + p + 1))).collect();
+                at += self.segments[segment].pieces;
+                Run { segment, near: node(start), far: node(at), pieces }
+            })
+            .collect()
+    }
     pub fn capacitors(&self) -> Vec<Capacitor> {
         let Some((w, l)) = self.cf else { return Vec::new() };
         HALVES
@@ -289,31 +361,48 @@ impl Circuit {
     }
 }
 
-fn chain_label(chain: &str) -> &'static str {
-    if chain == "r1" {
-        "1"
-    } else {
-        "f"
+/// The two resistor chains of each half
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Chain {
+    R1,
+    Rf,
+}
+
+impl Chain {
+    pub const BOTH: [Chain; 2] = [Chain::R1, Chain::Rf];
+
+    fn label(self) -> &'static str {
+        match self {
+            Chain::R1 => "1",
+            Chain::Rf => "f",
+        }
+    }
+
+    /// The chain's name in one half, which also names its joint nets: r1a, rfb
+    pub fn name(self, suffix: &str) -> String {
+        match self {
+            Chain::R1 => format!("r1{suffix}"),
+            Chain::Rf => format!("rf{suffix}"),
+        }
+    }
+
+    /// Segment indices from the top: R1 has its trim segments at the output end, bit 0
+    /// first, and Rf has them at the input end, bit 0 last, near the input common mode
+    pub fn order(self, count: usize) -> Vec<usize> {
+        match self {
+            Chain::R1 => (0..count).collect(),
+            Chain::Rf => (0..count).rev().collect(),
+        }
     }
 }
 
-/// The nets at both ends of segment `index` of a chain that runs from `top` (the output
-/// end) to the far end: x for R1, the opposite input for Rf
-fn segment_nets(chain: &str, suffix: &str, index: usize, top: &str, x: &str, fed: &str, count: usize) -> (String, String) {
-    let node = |i: usize| -> String {
-        if i == 0 {
-            top.to_string()
-        } else if i == count {
-            if chain == "r1" {
-                x.to_string()
-            } else {
-                fed.to_string()
-            }
-        } else {
-            format!("{chain}{suffix}_{i}")
-        }
-    };
-    (node(index), node(index + 1))
+/// One segment in its place along a chain: the nets at its two ends and at both ends of
+/// each of its pieces
+struct Run {
+    segment: usize,
+    near: String,
+    far: String,
+    pieces: Vec<(String, String)>,
 }
 
 #[cfg(test)]
@@ -336,9 +425,9 @@ mod tests {
     }
 
     #[test]
-    fn chains_run_from_the_output_to_the_far_end() {
-        assert_eq!(segment_nets("r1", "a", 0, "outp", "xa", "inn", 4), ("outp".into(), "r1a_1".into()));
-        assert_eq!(segment_nets("r1", "a", 3, "outp", "xa", "inn", 4), ("r1a_3".into(), "xa".into()));
-        assert_eq!(segment_nets("rf", "b", 3, "fbn", "xb", "inp", 4), ("rfb_3".into(), "inp".into()));
+    fn chains_run_from_their_tops_to_the_far_ends() {
+        assert_eq!(Chain::R1.order(4), [0, 1, 2, 3]);
+        assert_eq!(Chain::Rf.order(4), [3, 2, 1, 0]);
+        assert_eq!(Chain::Rf.name("b"), "rfb");
     }
 }

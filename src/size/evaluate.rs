@@ -7,7 +7,7 @@ use serde::Serialize;
 
 use super::circuit::{Circuit, Geometry, Role};
 use super::solve::{self, Corners, Op, Solution};
-use super::{draw, mim, Choice, Request, Tables, RESISTOR_WIDTH, SWITCH_L, TRIM_NOMINAL};
+use super::{draw, mim, Choice, Request, Tables, SWITCH_L, TRIM_CORNER, TRIM_MIDDLE};
 use crate::lut::{table::Bias, Quantity, WIDTH};
 use crate::model::{self, Loop};
 use crate::pdk::{self, Corner};
@@ -26,6 +26,8 @@ pub struct Targets {
     pub xk: f64,
     pub supply: f64,
     pub load: f64,
+    /// most capacitance that the trim switches may put on each output, as a share of `load`
+    pub switch_load: f64,
     /// least V_DS above V_dsat of every device in saturation
     pub headroom: f64,
     pub sigmas: f64,
@@ -43,6 +45,7 @@ impl Default for Targets {
             xk: 0.8,
             supply: 1.52e-3,
             load: 0.5e-12,
+            switch_load: 0.5,
             headroom: 0.05,
             sigmas: 3.0,
         }
@@ -68,6 +71,11 @@ pub struct Figures {
     pub c_internal: f64,
     pub c_output: f64,
     pub c_feedback: f64,
+    /// what R1's trim switches put on each output at this corner's code
+    pub c_switches: f64,
+    /// on-resistance of each trim switch over its segment's resistance, bit 0 first, with
+    /// the gate at this corner's supply and the chain at the quiescent output voltage
+    pub switch_shares: Vec<f64>,
     pub unity_gain: f64,
     pub second_pole: f64,
     pub q: f64,
@@ -113,6 +121,7 @@ impl Figures {
         if self.phase_margin < targets.phase_margin {
             missed.push(format!("phase margin {:.1} deg at {c}, below {}", self.phase_margin, targets.phase_margin));
         }
+        missed.extend(switch_load_failure(self.c_switches, self.trim_code, c, targets));
         if self.gate_pole < targets.gate_pole {
             missed.push(format!("M8/M10 gate pole {:.1} MHz at {c}, below {:.0} MHz", self.gate_pole / 1e6, targets.gate_pole / 1e6));
         }
@@ -131,13 +140,28 @@ impl Figures {
     }
 }
 
+/// What R1's trim switches put on an output at a corner's code, against the share of the
+/// load that they may take
+pub fn switch_load_failure(c_switches: f64, code: u32, corner: &str, targets: &Targets) -> Option<String> {
+    let most = targets.switch_load * targets.load;
+    (!(c_switches <= most)).then(|| {
+        format!(
+            "trim switches {} on each output at {corner} (code {code}), above {}, {:.0}% of the {} load",
+            Capacitance(c_switches),
+            Capacitance(most),
+            targets.switch_load * 100.0,
+            Capacitance(targets.load)
+        )
+    })
+}
+
 /// R1 and Rf at a corner and trim code: every segment, shorted by its switch where the
 /// code's bit is set. `node` is the voltage of the chain, near the output's.
 pub fn chain_resistance(circuit: &Circuit, kit: &Corners, code: u32, node: f64) -> Result<f64> {
     let corner = kit.corner;
     let mut total = 0.0;
     for (bit, segment) in circuit.segments.iter().enumerate() {
-        let r = pdk::rppd_resistance(RESISTOR_WIDTH, segment.l, corner.res, corner.temp)?;
+        let r = segment.resistance(circuit.resistor_width, corner.res, corner.temp)?;
         total += match segment.switch {
             Some(switch) if code >> bit & 1 == 1 => {
                 let on = switch_conductance(&switch, kit, node)?;
@@ -153,6 +177,43 @@ pub fn chain_resistance(circuit: &Circuit, kit: &Corners, code: u32, node: f64) 
 fn switch_conductance(switch: &Geometry, kit: &Corners, node: f64) -> Result<f64> {
     let point = kit.nmos.at(Bias { l: SWITCH_L, vgs: kit.corner.vdd - node, vds: 0.05, vsb: node })?;
     Ok(point.get(Quantity::Id) / 0.05 * switch.width() / WIDTH)
+}
+
+/// On-resistance of each trim switch over its segment's resistance at a corner, bit 0 first
+pub fn switch_shares(circuit: &Circuit, kit: &Corners, node: f64) -> Result<Vec<f64>> {
+    let corner = kit.corner;
+    let mut shares = Vec::new();
+    for segment in &circuit.segments {
+        if let Some(switch) = segment.switch {
+            let r = segment.resistance(circuit.resistor_width, corner.res, corner.temp)?;
+            shares.push(1.0 / (switch_conductance(&switch, kit, node)? * r));
+        }
+    }
+    Ok(shares)
+}
+
+/// Capacitance to AC ground that one trim switch puts on the nets of its chain, with its
+/// source and drain at `node`: both junctions, and the gate's overlaps when it is off or
+/// its whole gate capacitance when it is on, since the gate sits on a quiet trim pin
+pub fn switch_capacitance(switch: &Geometry, kit: &Corners, node: f64, on: bool) -> Result<f64> {
+    let junctions = 2.0 * pdk::drain_junction(false, switch.width(), switch.fingers, node);
+    let gate = if on {
+        kit.op(switch, kit.corner.vdd - node, 0.05, node)?.cgg
+    } else {
+        2.0 * kit.op(switch, 0.0, 0.05, node)?.cgd
+    };
+    Ok(junctions + gate)
+}
+
+/// What the trim switches of one chain put on it at a code
+pub fn chain_switch_capacitance(circuit: &Circuit, kit: &Corners, code: u32, node: f64) -> Result<f64> {
+    let mut total = 0.0;
+    for (bit, segment) in circuit.segments.iter().enumerate() {
+        if let Some(switch) = segment.switch {
+            total += switch_capacitance(&switch, kit, node, code >> bit & 1 == 1)?;
+        }
+    }
+    Ok(total)
 }
 
 /// Output conductance of a source under a cascode
@@ -256,14 +317,13 @@ fn figures_with(circuit: &Circuit, saturated: &[String], request: &Request, kit:
 
     // capacitances of one half in differential mode
     let (clamp_across, clamp_junction) = clamp_capacitance(circuit, kit, out)?;
-    let resistor = pdk::rppd_capacitance(RESISTOR_WIDTH, circuit.segments.iter().map(|s| s.l).sum());
-    let switches_at_output: f64 = circuit.segments[..1]
-        .iter()
-        .filter_map(|s| s.switch)
-        .map(|g| pdk::drain_junction(false, g.width(), g.fingers, out) + kit.op(&g, 0.05, 0.05, out).map(|o| o.cgd).unwrap_or(0.0))
-        .sum::<f64>()
-        * 2.0;
-    let c_input = 2.0 * request.cpd.0 + m1.cgg + resistor / 2.0;
+    // each chain's rppd body, and the trim switches: R1's hang on the output through its
+    // short trim segments, Rf's on the input, and both chains sit at the output's voltage
+    let resistor: f64 = circuit.segments.iter().map(|segment| segment.capacitance(circuit.resistor_width)).sum();
+    let c_switches = chain_switch_capacitance(circuit, kit, trim_code, out)?;
+    let switch_shares = switch_shares(circuit, kit, out)?;
+    // Rf's switches equal R1's and take the same code
+    let c_input = 2.0 * request.cpd.0 + m1.cgg + resistor / 2.0 + c_switches;
     let c_internal = (m7.cgg - m7.cgd)
         + m9.cgg
         + m1.cgd
@@ -280,7 +340,7 @@ fn figures_with(circuit: &Circuit, saturated: &[String], request: &Request, kit:
         + pdk::drain_junction(true, circuit.feed_cascode.width(), circuit.feed_cascode.fingers, m12.vds)
         + 2.0 * clamp_junction
         + clamp_across
-        + switches_at_output
+        + c_switches
         + resistor;
     let cf_drawn = circuit.cf.map_or(0.0, |(w, l)| mim(w, l, corner.cap));
     let c_feedback = m7.cgd + cf_drawn + clamp_across;
@@ -358,6 +418,8 @@ fn figures_with(circuit: &Circuit, saturated: &[String], request: &Request, kit:
         c_internal,
         c_output,
         c_feedback,
+        c_switches,
+        switch_shares,
         unity_gain,
         second_pole,
         q,
@@ -385,28 +447,35 @@ fn figures_with(circuit: &Circuit, saturated: &[String], request: &Request, kit:
     Ok(figures)
 }
 
-/// Draw a choice, with Rf and R1 set so that code 4 gives the requested transimpedance at tt,
+/// R1 and Rf halfway between the two middle codes
+fn middle_resistance(circuit: &Circuit, kit: &Corners, node: f64) -> Result<f64> {
+    Ok((chain_resistance(circuit, kit, TRIM_MIDDLE.0, node)? + chain_resistance(circuit, kit, TRIM_MIDDLE.1, node)?) / 2.0)
+}
+
+/// Draw a choice, with Rf and R1 set so that halfway between codes 3 and 4 they give the
+/// requested transimpedance at tt,
 /// and solve its quiescent point at every corner. The compensation capacitor does not move
 /// the quiescent point, so it is set afterwards by `with_cf`.
 pub fn solved(request: &Request, choice: &Choice, tables: &Tables) -> Result<(Circuit, Vec<Solution>)> {
     let tt = tables.corner(0);
+    let trim = tables.corner(pdk::CORNERS.iter().position(|c| c.name == TRIM_CORNER).expect("the trim corner is one of the six"));
     let mut r = request.rf.0 * 1.07;
-    let mut circuit = draw(request, choice, &tt, r)?;
+    let mut circuit = draw(request, choice, &tt, &trim, r)?;
     {
-        let nominal = chain_resistance(&circuit, &tt, TRIM_NOMINAL, 0.9)?;
+        let nominal = middle_resistance(&circuit, &tt, 0.9)?;
         let solution = solve::solve(&circuit, &tt, nominal)?;
         // A grows about as R1 does, so with a = A/R1 the chain wanted solves a R^2 - Z a R - Z = 0
         let a = low_frequency_gain(&solution, nominal) / nominal;
         let z = request.rf.0;
         let wanted = (z * a + ((z * a).powi(2) + 4.0 * z * a).sqrt()) / (2.0 * a);
-        let at_code = chain_resistance(&circuit, &tt, TRIM_NOMINAL, solution.node("out"))?;
-        r *= wanted / at_code;
-        circuit = draw(request, choice, &tt, r)?;
+        let at_middle = middle_resistance(&circuit, &tt, solution.node("out"))?;
+        r *= wanted / at_middle;
+        circuit = draw(request, choice, &tt, &trim, r)?;
     }
     let mut solutions = Vec::new();
     for index in 0..pdk::CORNERS.len() {
         let kit = tables.corner(index);
-        let nominal = chain_resistance(&circuit, &kit, TRIM_NOMINAL, 0.9)?;
+        let nominal = middle_resistance(&circuit, &kit, 0.9)?;
         solutions.push(solve::solve(&circuit, &kit, nominal)?);
     }
     if solutions.is_empty() {
@@ -425,4 +494,21 @@ pub fn with_cf(request: &Request, circuit: &Circuit, solutions: &[Solution], cf:
         corners.push(figures_with(&circuit, &saturated, request, &tables.corner(index), targets, solution.clone())?);
     }
     Ok((circuit, corners))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn switch_load_just_inside_and_past_its_limit() {
+        let targets = Targets::default();
+        assert!(switch_load_failure(249.9e-15, 6, "ss_hot", &targets).is_none());
+        assert!(switch_load_failure(250e-15, 6, "ss_hot", &targets).is_none());
+        let refused = switch_load_failure(250.3e-15, 6, "ss_hot", &targets).expect("past the limit");
+        assert_eq!(refused, "trim switches 250 fF on each output at ss_hot (code 6), above 250 fF, 50% of the 500 fF load");
+        assert!(switch_load_failure(596e-15, 5, "tt", &targets).unwrap().starts_with("trim switches 596 fF on each output at tt (code 5)"));
+        // an estimate that is not a number is no pass
+        assert!(switch_load_failure(f64::NAN, 0, "tt", &targets).is_some());
+    }
 }

@@ -77,12 +77,31 @@ pub const SHIFTER_GM_ID: f64 = 10.0;
 pub const FEED_CASCODE_L: f64 = 0.4e-6;
 pub const CLAMP: (u32, f64, f64) = (2, 10e-6, 0.45e-6);
 pub const SWITCH_L: f64 = 0.45e-6;
-/// Each trim switch, on at tt, has a quarter of its segment's resistance
+/// Each trim switch, on at the trim corner with its gate at that corner's supply, has this
+/// share of its segment's resistance
 pub const SWITCH_SHARE: f64 = 0.25;
+/// The corner at which the switches are sized: the slowest NMOS, the highest resistance
+/// and the lowest supply, 3.0 V
+pub const TRIM_CORNER: &str = "ss_hot";
+/// R_s, and the least width of the feedback network's rppd
 pub const RESISTOR_WIDTH: f64 = 1e-6;
-/// The trim covers -15% to +20% in 3 bits, with code 4 at the drawn value
+/// The feedback network's width grows in these steps until its shortest trim segment is
+/// at least Rppd.e long
+pub const RESISTOR_WIDTH_STEP: f64 = 0.1e-6;
+pub const RESISTOR_WIDTH_MAX: f64 = 10e-6;
+/// Lengths of rppd legs are drawn on a 10 nm step, so that their middles fall on the grid
+pub const RESISTOR_LENGTH_STEP: f64 = 10e-9;
+/// The fixed part of each chain is cut into this many equal pieces, so that the four
+/// chains can be interleaved about the middle of the array
+pub const BASE_PIECES: u32 = 2;
+/// The longest straight leg; a longer piece is folded into equal legs
+pub const LEG_MAX: f64 = 20e-6;
+/// The trim steps by 5% of the drawn value in 3 bits, and the drawn value lies half a step
+/// from codes 3 and 4, in the middle of the range: the codes span +17.5% to -17.5%
 pub const TRIM_STEP: f64 = 0.05;
-pub const TRIM_NOMINAL: u32 = 4;
+/// The two codes on either side of the drawn value; the sizing aims their mean at the
+/// request at tt, and the start-up benches hold the upper one
+pub const TRIM_MIDDLE: (u32, u32) = (3, 4);
 /// The tail is sized so that at tt the pair can steer the whole recovery pulse into one side
 pub const RECOVERY_PULSE: f64 = 300e-6;
 /// MIM capacitance per area and per perimeter (cornerCAP.lib typ, capacitors_mod.lib)
@@ -170,8 +189,76 @@ fn rppd(r: f64) -> Result<f64> {
     pdk::rppd_length(r, RESISTOR_WIDTH, tt.res, tt.temp)
 }
 
-/// Draws the circuit of one choice from the tt tables. `r_drawn` is R1 and Rf at code 4.
-pub fn draw(request: &Request, choice: &Choice, tt: &Corners, r_drawn: f64) -> Result<Circuit> {
+/// The trim steps of R1 and Rf, bit 0 first, and the fixed part, for a drawn value
+/// `r_drawn`: with every switch off the chain is 3.5 steps above it, and with every one on
+/// 3.5 steps below
+pub fn trim_steps(r_drawn: f64) -> Vec<f64> {
+    let step = TRIM_STEP * r_drawn;
+    let mut steps: Vec<f64> = (0..circuit::TRIM_BITS).map(|bit| step * (1u32 << bit) as f64).collect();
+    steps.push(r_drawn - 3.5 * step);
+    steps
+}
+
+fn on_length_grid(l: f64) -> f64 {
+    (l / RESISTOR_LENGTH_STEP).round() * RESISTOR_LENGTH_STEP
+}
+
+/// The one rppd width of the feedback network for a drawn value `r_drawn`: from
+/// RESISTOR_WIDTH up in steps of RESISTOR_WIDTH_STEP, the first width at which the
+/// shortest trim segment, one straight piece at tt, is at least Rppd.e long on the grid
+pub fn resistor_width(r_drawn: f64) -> Result<f64> {
+    let tt = pdk::CORNERS[0];
+    let shortest = trim_steps(r_drawn)[0];
+    let steps = ((RESISTOR_WIDTH_MAX - RESISTOR_WIDTH) / RESISTOR_WIDTH_STEP).round() as u32;
+    for n in 0..=steps {
+        let w = RESISTOR_WIDTH + n as f64 * RESISTOR_WIDTH_STEP;
+        let w = (w * 1e9).round() / 1e9;
+        if let Ok(l) = pdk::rppd_length(shortest, w, tt.res, tt.temp) {
+            if on_length_grid(l) >= pdk::RPPD_L_MIN as f64 * 1e-9 - 1e-12 {
+                return Ok(w);
+            }
+        }
+    }
+    bail!(
+        "the shortest trim step, {} of R1 and Rf, needs an rppd wider than {} um",
+        Resistance(shortest),
+        crate::geom::um((RESISTOR_WIDTH_MAX * 1e9).round() as i64)
+    )
+}
+
+/// One segment of resistance `r` at tt and width `w`, cut into `pieces` equal pieces, each
+/// folded into the fewest legs of at most LEG_MAX
+pub fn cut(r: f64, w: f64, pieces: u32) -> Result<Segment> {
+    let tt = pdk::CORNERS[0];
+    let piece = r / pieces as f64;
+    for bends in 0..64 {
+        let l = pdk::rppd_leg_length(piece, w, bends, tt.res, tt.temp)?;
+        if l <= LEG_MAX + 1e-12 {
+            let l = on_length_grid(l);
+            return Ok(Segment { pieces, l, bends, switch: None });
+        }
+    }
+    bail!("a piece of {} at w = {} um needs more than 64 bends", Resistance(piece), crate::geom::um((w * 1e9).round() as i64))
+}
+
+/// The trim switches, each sized so that on at the trim corner, with its gate at that
+/// corner's supply and its source and drain at `node`, it has SWITCH_SHARE of its
+/// segment's resistance at that corner
+fn size_switches(segments: &mut [Segment], w: f64, trim: &Corners, node: f64) -> Result<()> {
+    let corner = trim.corner;
+    let on = trim.nmos.at(crate::lut::table::Bias { l: SWITCH_L, vgs: corner.vdd - node, vds: 0.05, vsb: node })?;
+    let conductance_per_width = on.get(crate::lut::Quantity::Id) / 0.05 / crate::lut::WIDTH;
+    for segment in segments.iter_mut().take(circuit::TRIM_BITS) {
+        let r = segment.resistance(w, corner.res, corner.temp)?;
+        let width = 1.0 / (SWITCH_SHARE * r * conductance_per_width);
+        segment.switch = Some(Geometry::split(false, width, SWITCH_L, FINGER_MAX));
+    }
+    Ok(())
+}
+
+/// Draws the circuit of one choice from the tt tables, with the trim switches sized at
+/// `trim`. `r_drawn` is R1 and Rf between codes 3 and 4.
+pub fn draw(request: &Request, choice: &Choice, tt: &Corners, trim: &Corners, r_drawn: f64) -> Result<Circuit> {
     let vdd = tt.corner.vdd;
     let id7 = model::quiescent_drive_current(request.ib, request.x, request.k)?.0;
 
@@ -190,7 +277,7 @@ pub fn draw(request: &Request, choice: &Choice, tt: &Corners, r_drawn: f64) -> R
         let vgs2 = tt.vgs_for(&pair_wide, UNIT_CURRENT, Some(1.0), UNIT_CURRENT * rs)?;
         rs = (vgs1 - vgs2) / UNIT_CURRENT;
     }
-    let rs = circuit::Resistor { name: "RS".into(), cell: Cell::Iref, plus: "rs".into(), minus: "vss".into(), w: RESISTOR_WIDTH, l: rppd(rs)? };
+    let rs = circuit::Resistor { name: "RS".into(), cell: Cell::Iref, plus: "rs".into(), minus: "vss".into(), w: RESISTOR_WIDTH, l: rppd(rs)?, bends: 0, chain: None, segment: None };
 
     // start-up branch
     let startup_load = Geometry::new(true, 1, STARTUP_LOAD.0, STARTUP_LOAD.1);
@@ -245,18 +332,17 @@ pub fn draw(request: &Request, choice: &Choice, tt: &Corners, r_drawn: f64) -> R
     let bias = mirror.scaled(bias_fingers);
     let bias_cascode = mirror_cascode.scaled(bias_fingers);
 
-    // R1 and Rf: code 4 shorts the largest segment
-    let step = TRIM_STEP * r_drawn;
-    let base = r_drawn - 3.0 * step;
+    // R1 and Rf. The trim segments are one straight
+    // piece each and the fixed part is cut for the array; the switches sit at the
+    // quiescent output voltage of the trim corner, V_GS7 there
+    let resistor_width = resistor_width(r_drawn)?;
     let mut segments = Vec::new();
-    for bit in 0..circuit::TRIM_BITS {
-        let r = step * (1u32 << bit) as f64;
-        let on = tt.nmos.at(crate::lut::table::Bias { l: SWITCH_L, vgs: vdd - vgs7, vds: 0.05, vsb: vgs7 })?;
-        let conductance_per_width = on.get(crate::lut::Quantity::Id) / 0.05 / crate::lut::WIDTH;
-        let width = 1.0 / (SWITCH_SHARE * r * conductance_per_width);
-        segments.push(Segment { l: rppd(r)?, switch: Some(Geometry::split(false, width, SWITCH_L, FINGER_MAX)) });
+    for (index, r) in trim_steps(r_drawn).into_iter().enumerate() {
+        let pieces = if index < circuit::TRIM_BITS { 1 } else { BASE_PIECES };
+        segments.push(cut(r, resistor_width, pieces)?);
     }
-    segments.push(Segment { l: rppd(base)?, switch: None });
+    let trim_vgs7 = trim.vgs_for(&drive, id7, None, 0.0)?;
+    size_switches(&mut segments, resistor_width, trim, trim_vgs7)?;
 
     let cf = mim_plate(choice.cf);
 
@@ -285,7 +371,7 @@ pub fn draw(request: &Request, choice: &Choice, tt: &Corners, r_drawn: f64) -> R
         bias,
         bias_cascode,
         clamp: Geometry::new(false, CLAMP.0, CLAMP.1, CLAMP.2),
-        resistor_width: RESISTOR_WIDTH,
+        resistor_width,
         segments,
         cf,
         tail_units,
@@ -427,4 +513,64 @@ fn search_point(request: &Request, choice: &Choice, tables: &Tables, targets: &T
             Err(e) => Outcome::Missed(usize::MAX, format!("{e:#}")),
         })
         .collect()
+}
+
+#[cfg(test)]
+mod network_tests {
+    use super::*;
+
+    /// Every drawn value that a request of the stated range can lead to, from Rf of 1 kohm
+    /// (R1 and Rf at least that) to Rf of 20 kohm with a loop gain of 2 (30 kohm)
+    fn drawn_values() -> Vec<f64> {
+        (0..=200).map(|i| RF_RANGE.0 * (30.0f64).powf(i as f64 / 200.0)).collect()
+    }
+
+    #[test]
+    fn the_width_gives_every_trim_segment_its_least_length_over_the_range() {
+        let tt = pdk::CORNERS[0];
+        let mut widest: f64 = 0.0;
+        for r in drawn_values() {
+            let w = resistor_width(r).unwrap_or_else(|e| panic!("{r} ohm: {e:#}"));
+            widest = widest.max(w);
+            for (index, step) in trim_steps(r).into_iter().enumerate() {
+                let pieces = if index < circuit::TRIM_BITS { 1 } else { BASE_PIECES };
+                let segment = cut(step, w, pieces).unwrap_or_else(|e| panic!("{r} ohm, segment {index}: {e:#}"));
+                assert!(segment.l >= 0.5e-6 - 1e-12 && segment.l <= LEG_MAX + 1e-12, "{r} ohm, segment {index}: {}", segment.l);
+                let drawn = segment.resistance(w, tt.res, tt.temp).unwrap();
+                // the 10 nm grid moves a piece by at most 5 nm of its length
+                assert!((drawn / step - 1.0).abs() < 0.01, "{r} ohm, segment {index}: {drawn} for {step}");
+            }
+            // the least width: one step narrower leaves the shortest segment too short
+            if w > RESISTOR_WIDTH + 1e-12 {
+                let narrower = w - RESISTOR_WIDTH_STEP;
+                let short = pdk::rppd_length(trim_steps(r)[0], narrower, tt.res, tt.temp).map(on_length_grid);
+                assert!(short.is_err() || short.unwrap() < 0.5e-6, "{r} ohm: {narrower} would do");
+            }
+        }
+        // at 1 kohm the steps of 50 ohm need more than 1 um
+        assert!(widest > 2e-6 && widest < 5e-6, "{widest}");
+    }
+
+    // The shortest step is 5% of the drawn value. At w = 1 um, 0.5 um of body is
+    // 260 * 0.5 / 1.012 = 128.46 ohm and the heads 70 ohm, so the step must reach 198.46 ohm
+    // and the drawn value 3969 ohm.
+    #[test]
+    fn the_width_grows_just_below_its_limit() {
+        assert_eq!(resistor_width(3975.0).unwrap(), 1e-6);
+        assert_eq!(resistor_width(3960.0).unwrap(), 1.1e-6);
+    }
+
+    #[test]
+    fn long_pieces_fold_and_cuts_add_pieces() {
+        let tt = pdk::CORNERS[0];
+        let one = cut(20e3, 1e-6, 1).unwrap();
+        assert!(one.bends >= 1 && one.l <= LEG_MAX, "{one:?}");
+        assert!((one.resistance(1e-6, tt.res, tt.temp).unwrap() / 20e3 - 1.0).abs() < 1e-3);
+        let two = cut(4e3, 1e-6, 2).unwrap();
+        assert_eq!((two.pieces, two.bends), (2, 0));
+        assert!((two.resistance(1e-6, tt.res, tt.temp).unwrap() / 4e3 - 1.0).abs() < 1e-3);
+        // a piece shorter than its heads is refused with rounded values, not a negative length
+        let err = cut(50.0, 1e-6, 1).unwrap_err().to_string();
+        assert!(err.contains("an rppd of 50 ohm at w = 1 um is no more than its two heads (70 ohm)"), "{err}");
+    }
 }

@@ -7,7 +7,7 @@ use serde::Serialize;
 use super::circuit::{Cell, Mosfet, Resistor, Role};
 use super::evaluate::Figures;
 use super::solve::Op;
-use super::{Design, Request, TRIM_NOMINAL};
+use super::{Design, Request, TRIM_MIDDLE};
 use crate::model;
 use crate::units::{Capacitance, Conductance, Current, Frequency, Resistance};
 
@@ -18,6 +18,7 @@ pub fn probe(device: &Mosfet) -> String {
         Cell::Iref => "xiref",
         Cell::TiaCore => "xcore",
         Cell::TiaInput => "xcore.xinput",
+        Cell::TiaFb => "xcore.xfb",
     };
     format!("{cell}.x{}.n{}", device.name, device.model).to_lowercase()
 }
@@ -35,7 +36,7 @@ struct DeviceEntry<'a> {
 struct ResistorEntry<'a> {
     #[serde(flatten)]
     resistor: &'a Resistor,
-    /// the segment's resistance at each corner
+    /// the piece's resistance at each corner
     ohms: BTreeMap<&'static str, f64>,
 }
 
@@ -89,7 +90,7 @@ pub fn design_json(design: &Design, command: &str, tables: &str) -> String {
             .iter()
             .map(|resistor| ResistorEntry {
                 resistor,
-                ohms: crate::pdk::CORNERS.iter().filter_map(|c| crate::pdk::rppd_resistance(resistor.w, resistor.l, c.res, c.temp).ok().map(|r| (c.name, r))).collect(),
+                ohms: crate::pdk::CORNERS.iter().filter_map(|c| resistor.resistance(c.res, c.temp).ok().map(|r| (c.name, r))).collect(),
             })
             .collect(),
         corners: design.corners.iter().map(|figures| CornerEntry { figures, xk: figures.solution.xk(), pole_ratio: figures.pole_ratio() }).collect(),
@@ -110,6 +111,22 @@ fn si(value: f64, unit: &str) -> String {
 
 fn um(value: f64) -> String {
     crate::lut::microns(value)
+}
+
+/// One line on the feedback network: its width and how each segment is cut
+pub fn network_line(circuit: &super::circuit::Circuit) -> String {
+    let segments: Vec<String> = circuit
+        .segments
+        .iter()
+        .enumerate()
+        .map(|(index, segment)| {
+            let name = if segment.switch.is_some() { format!("trim {index}") } else { "fixed part".to_string() };
+            let bends = if segment.bends > 0 { format!(" with {} bends", segment.bends) } else { String::new() };
+            let pieces = if segment.pieces == 1 { "1 piece".to_string() } else { format!("{} pieces", segment.pieces) };
+            format!("{name} {pieces} of {} um{bends}", um(segment.l))
+        })
+        .collect();
+    format!("R1 and Rf: rppd {} um wide; {}", um(circuit.resistor_width), segments.join(", "))
 }
 
 /// report.md: the request, the equations at tt with their inputs, the six corners and
@@ -145,6 +162,7 @@ pub fn report_md(design: &Design, command: &str, tables: &str) -> String {
     line(format!("| X'K' at {} sigma of mismatch | at most {} |", targets.sigmas, targets.xk));
     line(format!("| supply current at {} sigma, reference included | at most {} |", targets.sigmas, si(targets.supply, "A")));
     line(format!("| load on each output | {} |", si(targets.load, "F")));
+    line(format!("| trim switches on each output, at every corner's code | at most {} ({:.0}% of the load) |", si(targets.switch_load * targets.load, "F"), targets.switch_load * 100.0));
     line(format!("| V_DS above V_dsat of every device in saturation | at least {} |", si(targets.headroom, "V")));
     line(String::new());
     line(format!(
@@ -248,7 +266,59 @@ pub fn report_md(design: &Design, command: &str, tables: &str) -> String {
         ));
     }
     line(String::new());
-    line(format!("The trim code is the one whose predicted transimpedance lies closest to {}; code {TRIM_NOMINAL} is the drawn value.", request.rf));
+    line(format!("The trim code is the one whose predicted transimpedance lies closest to {}; the drawn value lies halfway between codes {} and {}.", request.rf, TRIM_MIDDLE.0, TRIM_MIDDLE.1));
+    line(String::new());
+
+    line("## Feedback network".into());
+    line(String::new());
+    let circuit = &design.circuit;
+    line(format!(
+        "R1 and Rf of both halves and their trim switches form the cell `tia_fb`. Every piece of rppd is {} um wide, the least width on a {} um step from {} um at which the shortest trim segment is at least {} um long (Rppd.e). R1 runs from the output through the trim segments, bit 0 first, and the fixed part to x; Rf runs from its feedback pin through the fixed part and the trim segments, bit 0 last, to the input. Each piece has its own two heads of {} at tt, and a piece longer than {} um is folded into equal legs. Each switch has {:.0}% of its segment's resistance at {}, on with its gate at that corner's supply.",
+        um(circuit.resistor_width),
+        um(super::RESISTOR_WIDTH_STEP),
+        um(super::RESISTOR_WIDTH),
+        crate::geom::um(crate::pdk::RPPD_L_MIN),
+        Resistance(crate::pdk::rppd_heads(circuit.resistor_width, crate::pdk::CORNERS[0].temp)),
+        um(super::LEG_MAX),
+        super::SWITCH_SHARE * 100.0,
+        super::TRIM_CORNER
+    ));
+    line(String::new());
+    line("| segment | at tt | pieces | bends of each | leg | switch W | switch L | fingers |".into());
+    line("|---|---|---|---|---|---|---|---|".into());
+    let tt_corner = crate::pdk::CORNERS[0];
+    for (index, segment) in circuit.segments.iter().enumerate() {
+        let name = if segment.switch.is_some() { format!("trim bit {index}") } else { "fixed part".to_string() };
+        let ohms = segment.resistance(circuit.resistor_width, tt_corner.res, tt_corner.temp).map(|r| Resistance(r).to_string()).unwrap_or_else(|e| format!("{e}"));
+        let switch = match segment.switch {
+            Some(g) => format!("{} u | {} u | {}", um(g.width()), um(g.l), g.fingers),
+            None => " |  | ".to_string(),
+        };
+        line(format!("| {name} | {ohms} | {} | {} | {} u | {switch} |", segment.pieces, segment.bends, um(segment.l)));
+    }
+    line(String::new());
+    line("At each corner, the code, the share of each segment that its switch takes with its gate at the corner's supply, what R1's switches put on each output at that code (Rf's, equal, sit on the input), and the whole capacitance of the output node, the 500 fF load included:".replace("500 fF", &Capacitance(targets.load).to_string()));
+    line(String::new());
+    line("| corner | code | Z_T | switch bit 0 | bit 1 | bit 2 | switches at the output | output node |".into());
+    line("|---|---|---|---|---|---|---|---|".into());
+    for f in &design.corners {
+        let shares: Vec<String> = f.switch_shares.iter().map(|share| format!("{:.1}%", share * 100.0)).collect();
+        line(format!(
+            "| {} | {} | {} | {} | {} | {} |",
+            f.corner,
+            f.trim_code,
+            Resistance(f.transimpedance),
+            shares.join(" | "),
+            Capacitance(f.c_switches),
+            Capacitance(f.c_output)
+        ));
+    }
+    line(String::new());
+    line(format!(
+        "A request whose switches put more than {:.0}% of the load, {}, on an output at the code of any corner is refused.",
+        targets.switch_load * 100.0,
+        Capacitance(targets.switch_load * targets.load)
+    ));
     line(String::new());
 
     line("## Devices at tt".into());
@@ -281,13 +351,14 @@ pub fn report_md(design: &Design, command: &str, tables: &str) -> String {
     line("| element | cell | from | to | drawn |".into());
     line("|---|---|---|---|---|".into());
     for r in design.circuit.resistors() {
-        line(format!("| {} | {} | {} | {} | rppd {} u by {} u |", r.name, r.cell.name(), r.plus, r.minus, um(r.w), um(r.l)));
+        let bends = if r.bends > 0 { format!(", {} bends", r.bends) } else { String::new() };
+        line(format!("| {} | {} | {} | {} | rppd {} u by {} u{bends} |", r.name, r.cell.name(), r.plus, r.minus, um(r.w), um(r.l)));
     }
     for c in design.circuit.capacitors() {
         line(format!("| {} | {} | {} | {} | cap_cmim {} u by {} u |", c.name, c.cell.name(), c.plus, c.minus, um(c.w), um(c.l)));
     }
     line(String::new());
-    line(format!("R1 and Rf at tt and code {}: {}. R_s at tt: {}.", tt.trim_code, Resistance(tt.r1), Resistance(s.rs)));
+    line(format!("R1 and Rf at tt and code {}: {}. R_s at tt: {}. Each piece of R1 and Rf is an rppd of its own with its own two heads, and the pieces of a segment meet at joint nets.", tt.trim_code, Resistance(tt.r1), Resistance(s.rs)));
     text
 }
 

@@ -51,8 +51,13 @@ Every file in `size/` is one request that `tilesizer size tia` must refuse. Afte
 | `tables_missing.case` | `--lut {empty}` | the folder, and the `tilesizer charac` command that writes the tables |
 | `tables_reduced.case` | `--lut tests/cases/lut` | that the tables were swept on a reduced grid |
 | `ib_high.case` | `--ib 100u` | that no design meets the targets, naming each target, corner and value that the closest candidate misses |
+| `rf_low_thesis.case` | `--rf 1.1k --cpd 6.54p --ib 76.7u --x 0.075 --k 7.7` | the trim switches' capacitance on each output above 250 fF, half of the 500 fF load |
+| `rf_1k.case` | `--rf 1k` | the same target |
+| `rf_2k.case` | `--rf 2k` | the same target |
 
-The same test file sizes the default request (Rf 5 kohm, C_PD 5 pF, I_B 40 uA, X 0.1, K 7) on the full tables in `build/lut`, so it must run after `make lut`. It expects exactly `tia.spice`, `tia/design.json` and `tia/report.md`, a row of figures for each of the six corners, and a netlist of kit devices only (`sg13_hv_nmos`, `sg13_hv_pmos`, `rppd` and `cap_cmim`, with `m=1`) inside `iref`, `tia_input`, `tia_core` and `tia`. `tilesizer check op` must pass on that design. We then raise the tt I_D of the drive transistor `M7a` in a copy of `design.json`, and the check must fail on that device alone at +20% and pass at +10%. Two runs of the same request must write the same netlist and design file to the byte.
+The three low-Rf cases were refused for a resistor length before the feedback network chose its own rppd width (issue 15); every refusal must now name a target of the sizing, and no case may print a negative length or an unrounded number.
+
+The same test file sizes the default request (Rf 5 kohm, C_PD 5 pF, I_B 40 uA, X 0.1, K 7) on the full tables in `build/lut`, so it must run after `make lut`. It expects exactly `tia.spice`, `netlist/tia_fb.spice`, `tia/design.json`, `tia/report.md` and the benches, a row of figures for each of the six corners, and a netlist of kit devices only (`sg13_hv_nmos`, `sg13_hv_pmos`, `rppd` and `cap_cmim`, with `m=1`) inside `iref`, `tia_input`, `tia_fb`, `tia_core` and `tia`. `tilesizer check op` must pass on that design. We then raise the tt I_D of the drive transistor `M7a` in a copy of `design.json`, and the check must fail on that device alone at +20% and pass at +10%. Two runs of the same request must write the same netlist and design file to the byte.
 
 # Bench fixtures
 
