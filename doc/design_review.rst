@@ -3,7 +3,7 @@ Design review
 
 The table holds the findings of the design review of the ``tia`` front end, each with the case that fails, the fix and the test or run that must show it. A fix counts only once the test or run of its row has passed, and until then the row names its keys in ``signoff/pending``.
 
-The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 to L5 limits, errors and mode changes. S1 and S2 are the two cases of the second review. The amplifier and its reference are sized (``tilesizer size tia``, with the netlist at ``netlist/tia.spice``), but only the input pair ``tia_input`` is drawn. The ac, loop, dc, tran, startup, startup_zero and noise benches run in ``signoff run signoff/tia.toml`` on the schematic at the six corners, so a row whose proof is one of those benches is shown on the schematic and stays open for the extracted layout. The rows whose test is the operating-point check, the model's unit tests or the command cases are shown. Where only the sizing's part of a fix is in place, the status says so, and the row stays open until its bench has run.
+The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 to L5 limits, errors and mode changes. S1 and S2 are the two cases of the second review, and F1 to F4 those of the review of the feedback network, ``tia_fb``. The amplifier and its reference are sized (``tilesizer size tia``, with the netlist at ``netlist/tia.spice`` and the feedback network alone at ``netlist/tia_fb.spice``), but only the input pair ``tia_input`` is drawn. The ac, loop, dc, tran, startup, startup_zero and noise benches run in ``signoff run signoff/tia.toml`` on the schematic at the six corners, so a row whose proof is one of those benches is shown on the schematic and stays open for the extracted layout. The rows whose test is the operating-point check, the model's unit tests or the command cases are shown. Where only the sizing's part of a fix is in place, the status says so, and the row stays open until its bench has run.
 
 .. list-table::
    :header-rows: 1
@@ -20,49 +20,49 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - high
      - ``tia_core`` brings the ends of Rf out as ``fbp`` and ``fbn``, ``tia`` joins them to the outputs, and the loop bench drives a Tian probe at each pin in antiphase.
      - The loop bench on the extracted ``tia_core`` at the six corners, and LVS of ``tia`` for the joins.
-     - shown on the schematic: the loop bench holds ``tia_core`` and ``iref`` with a probe at each feedback pin, and its margin is 69.3 to 72.4 degrees with the loads and 72.4 to 75.1 without them over the six corners. Open for the extracted ``tia_core`` and the LVS of ``tia``, ``tia:spec:phase_margin``.
+     - shown on the schematic: the loop bench holds ``tia_core`` and ``iref`` with a probe at each feedback pin, and in the sign-off run of 2026-12-23 that ended at 09:44:20Z its margin is 72.4 to 74.7 degrees with the loads and 75.1 to 77.2 without them over the six corners. Open for the extracted ``tia_core`` and the LVS of ``tia``, ``tia:spec:phase_margin``.
    * - O2
      - Sizing the second pole at twice the loop's unity-gain frequency gives 48 to 54 degrees of phase margin against the 55 required, with Q from 1.1 to 1.45.
      - high
      - The sizing places ω_o at three times the unity-gain frequency or more, with Q at most 0.7 at every corner and G_m = g_m7.
      - The stability model check at tt within 5 degrees of the loop bench on the schematic, then the phase margin row at the six corners.
-     - shown on the schematic. ``tilesizer check stability`` in ``make test`` gives 71.4 degrees on the loop bench at tt against 71.3 degrees expected, and not below the 66.2 degrees of the sizing's targets, which take G_m = g_m7 (``build/tia/report.md`` gives ω_o/ω_t of 3.03 to 3.37 and Q of 0.67 to 0.69). The phase margin row is met on the schematic at the six corners. Open for the extracted layout, ``tia:spec:phase_margin``.
+     - shown on the schematic. ``tilesizer check stability`` in ``make test`` gives 72.9 degrees on the loop bench at tt against 72.3 degrees expected, and not below the 67.4 degrees of the sizing's targets, which take G_m = g_m7 (``build/tia/report.md`` gives ω_o/ω_t of 3.31 to 3.66 and Q of 0.65 to 0.69). The phase margin row is met on the schematic at the six corners. Open for the extracted layout, ``tia:spec:phase_margin``.
    * - O3
      - A reference in strong inversion draws 1.6 to 1.7 times the typical supply current at sf_hot, and at ss_cold the pair steers at most about 200 uA into each side against a 300 uA pulse.
      - high
      - The reference pair runs in weak inversion (about 1.3 times typical at sf_hot and 0.7 times at ss_cold), and the sizing prints the supply current of every corner.
      - The supply budget check at the six corners, the supply_current and recovery rows, and schematic recovery runs at tt and ss_cold.
-     - shown on the schematic. ``tilesizer check supply`` holds the dc bench within 3.0% of the prediction at every corner (0.674 to 1.282 mA), and the recovery bench gives 13.2 to 20.9 ns at the six corners, 20.1 ns at ss_cold. Open for the extracted layout, ``tia:spec:supply_current``, ``tia:spec:recovery``.
+     - shown on the schematic. ``tilesizer check supply`` holds the dc bench within 2.9% of the prediction at every corner (0.674 to 1.279 mA), and the recovery bench gives 13.7 to 21.9 ns at the six corners, 21.2 ns at ss_cold. Open for the extracted layout, ``tia:spec:supply_current``, ``tia:spec:recovery``.
    * - O4
      - The drain voltages of M10 (about 2.4 V) and M8 (about 1.1 V) raise K by about 7%, which the factor 1/(1 - XK) of about 3.3 turns into a shift of 17 to 48% in I_D7 over the corners.
      - high
      - M10 and M6 are cascoded, the sizing reads X' and K' at the real drain voltages, and a design with X'K' above 0.8 at any corner is refused.
      - The thesis-equation test (X' and K' within 5% of the predicted ones) and the operating-point check (15%).
-     - shown at tt by ``tilesizer check op`` in ``make test``: X' 0.1003 against 0.1002 predicted, K' 7.0013 against 6.9992, and every compared device within 15% in I_D and g_m (the largest error is g_m of M11b, +11.9%).
+     - shown at tt by ``tilesizer check op`` in ``make test``: X' 0.1003 against 0.1003 predicted, K' 7.0017 against 6.9986, and every compared device within 15% in I_D and g_m (the largest error is I_D of MSP, +13.3%).
    * - O5
      - The common-mode phase margin row measured a loop gain of about 0.03 with no crossing, so its failed measure could void the run that carries the binding phase margin.
      - low
      - The row is dropped from the specification, the tran bench shows the ringing of the current loop, and the sizing report gives the loop's gain peak.
      - The tran waveform at tt in the datasheet and the gain peak in the sizing report.
-     - shown on the schematic in numbers: the tran bench runs at the six corners, and at tt each output crosses its quiescent voltage at most twice after the pulse and stays within 9 mV of it from 150 ns on, so the current loop does not ring. The gain peak is in the sizing report (0.702 at the lowest frequency at tt, since all four poles of the current loop are real). The waveform at tt is plotted in ``doc/tia.md`` (``doc/img/recovery.png``, drawn by ``make plots`` from the tran bench of the sign-off run of 2026-12-23).
+     - shown on the schematic in numbers: the tran bench runs at the six corners, and at tt each output crosses its quiescent voltage at most twice after the pulse and stays within 7.3 mV of it from 150 ns on, so the current loop does not ring. The gain peak is in the sizing report (0.702 at the lowest frequency at tt, since all four poles of the current loop are real). The waveform at tt is plotted in ``doc/tia.md`` (``doc/img/recovery.png``, drawn by ``make plots`` from the tran bench of the sign-off run of 2026-12-23 that ended at 09:44:20Z).
    * - B1
      - At sf_hot (3.6 V, 85 C, low resistance) the supply current reaches 1.53 to 1.6 mA against the limit of 1.6 mA.
      - high
      - As O3, with a tt budget of at most 1.15 mA and mirror devices that are long or cascoded.
      - The supply budget check and the supply_current row at sf_hot.
-     - shown on the schematic: the dc bench gives 1.282 mA at sf_hot and 0.956 mA at tt, and ``tilesizer check supply`` holds every corner within 10% of the prediction. Open for the extracted layout, ``tia:spec:supply_current``. The samples at sf_hot stand under S1.
+     - shown on the schematic: the dc bench gives 1.279 mA at sf_hot and 0.955 mA at tt, and ``tilesizer check supply`` holds every corner within 10% of the prediction. Open for the extracted layout, ``tia:spec:supply_current``. The samples at sf_hot stand under S1.
    * - B2
      - A difference δ of 5% of 300 uA between the tail half-current and M3 raises I_D7 = (I_B + δ)/(1 - XK) by about 40%.
      - high
      - M3 is biased from a scaled replica of the tail at the same drain voltage, and the sizing solves the quiescent KCL with δ, X' and K'.
      - The thesis-equation test (δ within 2% of I_TAIL/2) and the operating-point check.
-     - shown at tt by ``tilesizer check op``: δ is -0.39 uA against -0.06 uA predicted, within 2% of I_TAIL/2 (6.1 uA).
+     - shown at tt by ``tilesizer check op``: δ is -0.47 uA against +0.04 uA predicted, within 2% of I_TAIL/2 (6.1 uA).
    * - B3
      - Thesis equations 2.1 and 5.16 print the R1² term with the wrong sign, which overstates A by about 25% at G_m R1 of about 10.
      - medium
      - The model codes the form derived from the two nodal equations, with +R1².
      - A unit test against equation 2.3 at its own numbers, and an ngspice ``.ac`` run of the internal stage within 5%.
-     - shown by the unit tests ``derived_gain_matches_2_3_at_dc`` and ``printed_form_reads_higher`` in ``src/model.rs``, and by ``tests/gain.rs``, whose ``.ac`` of ``tia_core`` with open feedback pins at tt gives 12.03 against 11.97 predicted (+0.5%).
+     - shown by the unit tests ``derived_gain_matches_2_3_at_dc`` and ``printed_form_reads_higher`` in ``src/model.rs``, and by ``tests/gain.rs``, whose ``.ac`` of ``tia_core`` with open feedback pins at tt gives 12.26 against 12.20 predicted (+0.5%).
    * - B4
      - The start-up bench at a fixed small step would take 12 to 36 minutes alone, so CI may not finish on 2 cores.
      - medium
@@ -80,13 +80,13 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - medium
      - The sizing places that pole at 60 MHz or more and bounds X'K' by 0.8 at every corner.
      - The schematic tran runs at the six corners, then the recovery row after extraction.
-     - shown on the schematic: the tran bench gives 13.2 to 20.9 ns at the six corners against 40 ns, with the pole at 277 to 333 MHz and X'K' at 3 sigma at 0.749 to 0.776 in the sizing. The datasheet gives recovery against pulses of 100 to 600 uA, and past 500 uA the slow and fs corners exceed 40 ns. Open for the recovery row after extraction, ``tia:spec:recovery``.
+     - shown on the schematic: the tran bench gives 13.7 to 21.9 ns at the six corners against 40 ns, with the pole at 277 to 333 MHz and X'K' at 3 sigma at 0.760 to 0.796 in the sizing. The datasheet gives recovery against pulses of 100 to 600 uA, and at 600 uA the slow and fs corners exceed 40 ns. Open for the recovery row after extraction, ``tia:spec:recovery``.
    * - L3
      - M10 widened after the guard leaves saturation at about 2.3 times its quiescent current, which may give only 1.35 to 1.45 mA at tt and so go uncaught.
      - medium
      - The fault patches the netlist and layout writers after the guard for an X'K' of about 1.3, and the dc bench reads the supply at the end of a short ``.tran`` after a supply ramp.
      - The fault entry prints ``dc.idd_ma`` at the six corners, above 1.6 mA where the hand prediction says, and any other corner is listed as a miss.
-     - shown on the schematic: ``tests/faults/xk_runaway.patch`` widens M10 in the netlist writer after the guard (K' of 13, X'K' of 1.3), and the faults check catches it by ``supply_current/schematic``. The dc bench gives 2.38 to 2.96 mA at the six corners against 2.32 to 2.81 mA by hand, so every corner is above 1.6 mA. M10 leaves saturation at 3 to 7 times its quiescent current, which is more than the case assumed. The layout writer is not patched yet, because ``tia_core`` is not drawn.
+     - shown on the schematic: ``tests/faults/xk_runaway.patch`` widens M10 in the netlist writer after the guard (K' of 13, X'K' of 1.3), and the faults check catches it by ``supply_current/schematic``. The dc bench gives 2.36 to 2.93 mA at the six corners in the run of 09:44:20Z, against 2.32 to 2.81 mA by hand for the design before the feedback network was sized for its layout, so every corner is above 1.6 mA. M10 leaves saturation at 3 to 7 times its quiescent current, which is more than the case assumed. The layout writer is not patched yet, because ``tia_core`` is not drawn.
    * - L4
      - The request's form I_B/(1 - XK) fails a healthy design, because 2% errors in M5 and M3 put I_D7 20 to 25% high.
      - medium
@@ -104,13 +104,37 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - high
      - The sizing applies its X'K' and supply guards at 3-sigma values of X', K' and δ rather than nominal ones.
      - A project check of the supply current over mismatch samples at sf_hot, held to 1.6 mA.
-     - shown on the schematic: the row ``supply_mismatch`` of ``signoff/tia.toml`` holds ``dc.idd_ma`` over 40 samples at sf_hot to 1.6 mA, and in the sign-off run of 2026-12-23 the samples lie from 1.164 to 1.390 mA (mean 1.280 mA, sigma 0.049 mA). Both guards of the sizing are applied at 3 sigma (its supply at 3 sigma is 1.45 mA at sf_hot). Open for the extracted ``tia``, ``tia:spec:supply_mismatch``.
+     - shown on the schematic: the row ``supply_mismatch`` of ``signoff/tia.toml`` holds ``dc.idd_ma`` over 40 samples at sf_hot to 1.6 mA, and in the sign-off run of 2026-12-23 that ended at 09:44:20Z the samples lie from 1.188 to 1.400 mA (mean 1.280 mA, sigma 0.047 mA). Both guards of the sizing are applied at 3 sigma (its supply at 3 sigma is 1.47 mA at sf_hot). Open for the extracted ``tia``, ``tia:spec:supply_mismatch``.
    * - S2
      - A load of 0.5 pF on each output with the sizing unchanged drops the phase margin from 64 to 46 degrees, with Q from 0.70 to 1.08.
      - high
      - The ports table states a maximum load of 0.5 pF per output, the sizing places the second pole with it, and every amplifier bench connects it.
      - The loop bench with the load and without it, and the phase margin row at the six corners.
-     - shown on the schematic: the ac, loop, dc, tran and noise benches all connect 0.5 pF to each output. The loop bench gives 69.3 to 72.4 degrees with the loads and 72.4 to 75.1 without them over the six corners. Open for the extracted ``tia_core``, ``tia:spec:phase_margin``.
+     - shown on the schematic: the ac, loop, dc, tran and noise benches all connect 0.5 pF to each output. The loop bench gives 72.4 to 74.7 degrees with the loads and 75.1 to 77.2 without them over the six corners. Open for the extracted ``tia_core``, ``tia:spec:phase_margin``.
+   * - F1
+     - LVS merges a string of equal-width rppd pieces between two taps and compares only the summed length, so it cannot see how many heads a chain has. Each extra piece adds 70 ohm at w = 1 um, and the 16.96 um base segment cut into 17 pieces passes LVS and gives Z_T = 5.99 kOhm at ss_hot on the last trim code.
+     - high
+     - The sizing decides how each segment is cut and computes every piece with its own two heads. The netlist writes every drawn piece as its own rppd with its own joint net, or one folded device where the kit's bend count serves. Our own check counts the pieces of each chain in the extracted ``tia_fb`` against the design file.
+     - The piece-count check with a planted case (one piece merged), and the extracted resistance of each chain against the sizing within 2%.
+     - the sizing's part shown by ``tests/fb_network.rs``: for the default design, and with its fixed part cut into one and into three pieces, the predicted resistance of every segment equals its pieces with two heads each by hand, and the netlist of ``tia_fb`` holds one device for each piece and one joint net fewer. ``design.json`` names the chain and the segment of every piece, and a piece longer than 20 um is folded (a unit test of ``src/size/mod.rs``). Open: the piece-count check and the extracted resistances need the drawn ``tia_fb``, ``tilesizer:cell:tia_fb``.
+   * - F2
+     - The NMOS trim switches need their gate at the supply: from 1.8 V logic the steps shrink to 40%, and from 1.2 V every code acts as code 0 (Z_T 5.81 kOhm at tt). With the gate at the supply the search still ends on the last code at ss_hot, because the switches were sized at tt, and Rf's switches sat at the output end, which rises to 1.6 V in a pulse.
+     - medium
+     - The trim levels are referred to VDD in the port table and every bench drives them from the supply. The switches are sized at ss_hot and 3.0 V, Rf's trim segments sit at the input end and R1's at the output end, off node x.
+     - The chosen code at ss_hot is not the last one, or the row lists the miss with its Z_T. The report gives each corner's code and switch share.
+     - shown on the schematic. Each switch has 25% of its segment at ss_hot and 12.0 to 22.6% at the other corners (``build/tia/report.md``), the drawn value lies halfway between codes 3 and 4, and every bench drives the trim pins from ``{vdd}``. In the sign-off run of 2026-12-23 that ended at 09:44:20Z the benches' own search chose code 6 at ss_hot (4.94 kOhm) and codes 1 to 6 over the six corners, the codes that the sizing predicts, and ``tests/fb_network.rs`` holds the predicted code at ss_hot off both ends. Open for the extracted ``tia``, ``tia:spec:transimpedance``.
+   * - F3
+     - ``tia_fb`` cannot be checked alone: its segments and switches are flat inside ``tia_core`` in the schematic, and signoff compares each listed cell whole, so the array would first be compared after placement.
+     - low
+     - ``tia_fb`` is its own subcircuit, instantiated in ``tia_core``, declared in the sign-off configuration with its schematic and ``[[rebuilt]]``, and the tie of the dummy segments is stated.
+     - LVS of ``tia_fb`` alone in ``signoff run``.
+     - the schematic's part done: ``netlist/tia_fb.spice`` holds the subcircuit, ``tia_core`` holds it as ``Xfb``, ``signoff/tia.toml`` lists the cell with no layout yet, and its ``[[rebuilt]]`` entry passes in the run of 09:44:20Z. ``tests/size.rs`` holds the file equal to the subcircuit in ``tia.spice``. ``doc/tia.md`` states that each dummy piece has both heads on vss. Open until the cell is drawn and LVS runs on it alone, ``tilesizer:cell:tia_fb``.
+   * - F4
+     - The sizing counts only the two least switches, off, at each output (about 27 fF). The chains put 92 to 283 fF on each output at 5 kOhm depending on the code, and up to 1.3 pF at 1 kOhm, where the switches are five times wider, so a second pole placed at three times the loop's unity gain would land near twice it, about 50 degrees.
+     - medium
+     - The sizing counts the capacitance of every switch at the output node, on or off as the chosen code sets it, with the 0.5 pF load, and refuses a request whose switches exceed a stated share of that load.
+     - The predicted output capacitance compared once with an ngspice measurement, and the phase margin of a low-Rf request on the loop bench.
+     - shown at tt by ``tests/fb_network.rs``: an ngspice ``.ac`` of ``tia_fb`` alone gives 73.9 fF for R1a with its switches at code 0 against 83.7 fF predicted, and 216.1 fF at code 7 against 207.2 fF, within the 20% allowed. The default design puts 127 to 186 fF of switches on each output at the codes of the six corners, and a request above 250 fF, half of the load, is refused (``tests/cases/size``: ``--rf 1k``, ``--rf 2k`` and the low-Rf request of issue 15). On the request ``--rf 3.1k``, the lowest of those tried that is sized, the loop bench gives 81.3 to 84.6 degrees with the loads at the six corners against 77.1 to 80.6 predicted (``signoff sim`` of 2026-12-23, named in ``doc/tia.md``). Open for the extracted ``tia_core``, ``tia:spec:phase_margin``.
 
 The figures in the status column come from ``make test`` and ``signoff run signoff/tia.toml`` on the default request, with the tables of ``make lut``.
 

@@ -25,7 +25,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `tilesizer check tia` | nothing; prints the guard-ring and common-centroid verdicts of `build/gds/tia.gds` and exits non-zero on a failure |
 | `tilesizer charac --pdk ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos` | the gm/ID tables `build/lut/DEVICE.CORNER.csv` of both hv devices at the six corners, and `build/lut/manifest.json` |
 | `tilesizer check lut` | nothing; compares one point of the tables in `build/lut` with ngspice and with hand values, prints the verdicts and exits non-zero on a failure |
-| `tilesizer size tia --rf 5k --cpd 5p --ib 40u --x 0.1 --k 7` | `build/tia.spice` (the subcircuits `iref`, `tia_input`, `tia_core` and `tia`), `build/tia/design.json` (every device with its size and predicted operating point at each corner), `build/tia/report.md`, and the benches `build/tia/benches/*.sp` rendered from `benches/` with the design's values |
+| `tilesizer size tia --rf 5k --cpd 5p --ib 40u --x 0.1 --k 7` | `build/tia.spice` (the subcircuits `iref`, `tia_input`, `tia_fb`, `tia_core` and `tia`), the feedback network alone in `build/netlist/tia_fb.spice`, `build/tia/design.json` (every device with its size and predicted operating point at each corner), `build/tia/report.md`, and the benches `build/tia/benches/*.sp` rendered from `benches/` with the design's values |
 | `tilesizer check op` | nothing; runs an ngspice `.op` of `build/tia.spice` at tt, prints every device whose I_D or g_m is more than 15% from `build/tia/design.json`, and the measured X', K' and δ against the predicted ones, and exits non-zero on a failure |
 | `tilesizer check stability` | the deck and log in `build/tia/checks/stability`; runs the loop bench of `build/tia/benches` on `build/tia.spice` at tt, prints the phase margin with the loads against the one predicted in `build/tia/design.json`, and exits non-zero when they are more than 5 degrees apart |
 | `tilesizer check supply` | a deck and log for each corner in `build/tia/checks/supply/CORNER`; runs the dc bench on `build/tia.spice` at the six corners, two at a time, prints the supply current of each against the one predicted in `build/tia/design.json` and names the worst corner, and exits non-zero when any is more than 10% apart |
@@ -34,9 +34,9 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 `tilesizer charac` runs one ngspice a job, with one thread each, on as many jobs as there are cores (`--jobs N` for fewer), and shows a progress bar. `--corners` takes a list of corners instead of all six, and `--l`, `--vsb`, `--vgs-step` and `--vds-step` make a reduced grid for tests. ngspice is the one on PATH unless `NGSPICE` names another. `make lut` runs the default sweep when it is out of date, and `make test` runs it before `tilesizer check lut`. The sweep, the table format, the lookup and the checks are described in `doc/characterisation.md`, and the sweep's time and memory in `doc/benchmarks.md`.
 
-`tilesizer size tia` takes the transimpedance that the trim aims at (`--rf`), the photodiode capacitance (`--cpd`), the fixed bias (`--ib`) and the ratios X and K, all with the thesis's values as defaults. A value outside the range that the sizing covers, an X or K of zero or less, an X of 1 or more and an XK of 1 or more are refused with one line on stderr, and so are tables that are missing or swept on a reduced grid. On the 8 cores of the development machine a run of `tilesizer size tia` took 0.6 to 1.0 s, loading the tables included. How the design is made, how the benches measure it and what it gives at the six corners is in `doc/tia.md`.
+`tilesizer size tia` takes the transimpedance that the trim aims at (`--rf`), the photodiode capacitance (`--cpd`), the fixed bias (`--ib`) and the ratios X and K, all with the thesis's values as defaults. A value outside the range that the sizing covers, an X or K of zero or less, an X of 1 or more and an XK of 1 or more are refused with one line on stderr, and so are tables that are missing or swept on a reduced grid. A request inside the ranges is sized, or refused with the targets that its closest candidate misses, each with its corner and value; below about 3.1 kOhm of Rf that is the capacitance of the trim switches on the outputs. On the 8 cores of the development machine a run of `tilesizer size tia` took 0.6 to 1.0 s, loading the tables included. How the design is made, how the benches measure it and what it gives at the six corners is in `doc/tia.md`.
 
-The schematics at `netlist/tia_input.spice` and `netlist/tia.spice` are committed, and signoff holds them equal to the ones that `tilesizer layout tia` and `tilesizer size tia` write. Nothing under `build/` is committed.
+The schematics at `netlist/tia_input.spice`, `netlist/tia.spice` and `netlist/tia_fb.spice` are committed, and signoff holds them equal to the ones that `tilesizer layout tia` and `tilesizer size tia` write. `tia_fb` is the feedback network, Rf and R1 of both halves with their trim switches, sized for the way it will be drawn: one rppd width, every piece with its own heads, and the switches sized at ss_hot and counted on the outputs (`doc/tia.md`, "The feedback network"). Nothing under `build/` is committed.
 
 ## Layout of the repository
 

@@ -10,7 +10,7 @@ Each half (`a` and `b`) is a voltage amplifier with a resistor in feedback (thes
 
 At rest R1 ties the gate and drain of M7 together, so each output sits at V_GS7, and because Rf carries no DC current the inputs sit there as well. An NMOS pair would leave no room below that for its tail, which is why the pair is PMOS. Note that thesis equations 2.1 and 5.16 print the R1² term with the wrong sign. We use the form derived from the two nodal equations of the internal stage, which keeps A below g_m1 R1.
 
-R1 is drawn as a copy of Rf, segment for segment, so that the two track over process and temperature and the loop stays stable as the gain changes (thesis section 2.1). The rppd sheet resistance spreads too far for an untrimmed gain, so a 3-bit trim code shorts segments of Rf and R1 alike.
+R1 is drawn as a copy of Rf, piece for piece, so that the two track over process and temperature and the loop stays stable as the gain changes (thesis section 2.1). The rppd sheet resistance spreads too far for an untrimmed gain, so a 3-bit trim code shorts segments of Rf and R1 alike. Rf and R1 of both halves and their trim switches form the cell `tia_fb` (see "The feedback network" below).
 
 Any difference δ between the currents of M1 and M3 flows through R1 into the output, where the dynamic biasing multiplies it. M3 therefore takes its gate from a diode fed by a scaled replica of the tail device at the same drain voltage.
 
@@ -35,9 +35,9 @@ The boost of the stage's transconductance to G_m = g_m7 + g_m10 g_m9/g_m8 (thesi
 | vdd | supply | 3.0 to 3.6 V | |
 | vss | ground | 0 V, substrate | |
 | inp, inn | input | photodiode across them | |
-| outp, outn | output | differential output, about 0.85 V at rest | 0.5 pF on each output, to vss |
+| outp, outn | output | differential output, at V_GS7 at rest, 0.76 V at tt and 0.73 to 0.82 V over the six corners in the sizing's prediction | 0.5 pF on each output, to vss |
 | fbp, fbn | input | output ends of Rf, on `tia_core` only (joined to `outp` and `outn` inside `tia`) | |
-| trim0, trim1, trim2 | input | gain trim code, static levels of 0 V and VDD (the NMOS switches need the full supply on their gates) | |
+| trim0, trim1, trim2 | input | gain trim code, static levels of 0 V and VDD (the NMOS switches need the full supply on their gates; every bench drives them from the supply) | |
 
 ## Cells
 
@@ -45,50 +45,51 @@ The boost of the stage's transconductance to G_m = g_m7 + g_m10 g_m9/g_m8 (thesi
 |---|---|---|
 | `tia_input` | the input pair M1a and M1b as a common-centroid array with dummies, in its n-well with the tie ring, inside the p+ guard ring | drawn, passes DRC and LVS in signoff |
 | `iref` | beta multiplier, start-up, mirror masters and cascode bias | sized and simulated, not drawn yet |
-| `tia_core` | the amplifier around an instance of `tia_input`, with the feedback pins `fbp` and `fbn` open | sized, met on the schematic, not drawn yet |
+| `tia_fb` | Rf and R1 of both halves and their trim switches, with the ports outp, outn, fbp, fbn, xa, xb, inp, inn, trim0 to trim2 and vss | sized for its layout, its own subcircuit in `netlist/tia_fb.spice`, met on the schematic inside `tia_core`, not drawn yet |
+| `tia_core` | the amplifier around instances of `tia_input` and `tia_fb`, with the feedback pins `fbp` and `fbn` open | sized, met on the schematic, not drawn yet |
 | `tia` | `tia_core` and `iref` side by side, with the feedback pins joined to the outputs | sized, met on the schematic, not drawn yet |
 
 ## Measured on the schematic
 
-The figures below come from one whole `taskset -c 0,1 signoff run signoff/tia.toml -j 2` on the default design (signoff 1.6c, netlist/tia.spice 3113296ebe27), the run of 2026-12-23 from 09:08:27Z that `doc/benchmarks.md` times. Since only `tia_input` is drawn, signoff ran every bench on the schematic `build/tia.spice`, so nothing here includes the wiring of a layout. Each row holds at every one of the six corners, and the trim code is the one that each bench's own search chose.
+The figures below come from one whole `taskset -c 0-3 signoff run signoff/tia.toml -j 4` on the default design (signoff 1.6c, netlist/tia.spice 6b6afef8f287), the run of 2026-12-23 that ended at 09:44:20Z, after the feedback network was sized for its layout. Since only `tia_input` is drawn, signoff ran every bench on the schematic `build/tia.spice`, so nothing here includes the wiring of a layout. Each row holds at every one of the six corners, and the trim code is the one that each bench's own search chose.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
-| transimpedance, each output | 4.5 to 5.5 kOhm | 4.97 | 4.92 | 4.91 | 5.02 | 4.92 | 5.12 |
-| trim code | | 4 | 7 | 6 | 1 | 2 | 5 |
-| bandwidth | at least 25 MHz | 59.6 | 54.0 | 53.3 | 71.0 | 66.2 | 55.3 |
-| phase margin, 0.5 pF loads | at least 55 deg | 71.4 | 71.8 | 72.4 | 69.3 | 70.8 | 71.0 |
-| phase margin, no load | at least 55 deg | 74.2 | 74.6 | 75.1 | 72.4 | 73.9 | 73.7 |
-| supply current | at most 1.6 mA | 0.956 | 0.971 | 0.674 | 0.925 | 1.282 | 0.677 |
-| recovery after 300 uA, 50 ns | at most 40 ns | 14.9 | 19.1 | 20.1 | 13.2 | 13.6 | 20.9 |
+| transimpedance, each output | 4.5 to 5.5 kOhm | 5.08 | 4.94 | 5.01 | 4.97 | 5.04 | 4.99 |
+| trim code | | 3 | 6 | 5 | 1 | 1 | 5 |
+| bandwidth | at least 25 MHz | 55.5 | 48.2 | 49.1 | 63.4 | 60.6 | 49.7 |
+| phase margin, 0.5 pF loads | at least 55 deg | 72.9 | 74.7 | 74.3 | 72.4 | 72.7 | 74.1 |
+| phase margin, no load | at least 55 deg | 75.6 | 77.2 | 76.7 | 75.1 | 75.5 | 76.5 |
+| supply current | at most 1.6 mA | 0.955 | 0.969 | 0.674 | 0.927 | 1.279 | 0.678 |
+| recovery after 300 uA, 50 ns | at most 40 ns | 16.1 | 20.9 | 21.2 | 13.7 | 14.4 | 21.9 |
 | reference current after each of the four supply ramps, over its DC value | 0.95 to 1.05 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
 | reference current from the zero-current state, over its DC value | 0.95 to 1.05 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
-| input noise, rms average from 1 to 25 MHz (stretch) | at most 5 pA/rtHz | 3.20 | 3.71 | 2.90 | 2.65 | 3.44 | 2.87 |
+| input noise, rms average from 1 to 25 MHz (stretch) | at most 5 pA/rtHz | 3.21 | 3.70 | 2.90 | 2.66 | 3.43 | 2.89 |
 
-The worst corners are fs_cold for the transimpedance (5.12 kOhm) and the recovery (20.9 ns), ss_cold for the bandwidth (53.3 MHz), ff_cold for the phase margin (69.3 degrees), sf_hot for the supply current (1.28 mA) and ss_hot for the noise (3.71 pA/rtHz). Both start-up rows read between 0.9999986 (fs_cold) and 1.0000005 (ff_cold), and at each corner the four ramps and the zero state end at the same reading to eleven digits, because every run settles into the same operating point by the time it is read.
+The transimpedance lies from 4.94 kOhm (ss_hot) to 5.08 kOhm (tt), within the half step of 2.5% that the trim leaves, and the trim codes are those that the sizing predicts at every corner. The worst corners are fs_cold for the recovery (21.9 ns), ss_hot for the bandwidth (48.2 MHz) and the noise (3.70 pA/rtHz), ff_cold for the phase margin (72.4 degrees) and sf_hot for the supply current (1.28 mA). Against the run before the feedback network was sized for its layout (the run of 09:08:27Z), the bandwidth fell by 5 MHz at its worst corner and the phase margin rose by 3 degrees: the search now keeps M7 at L = 0.6 um rather than 0.8 um, and the switches are wider and counted on each output. Which of the two moved the bandwidth was not simulated apart. Both start-up rows read between 0.9999986 (fs_cold) and 1.0000005 (ff_cold), and at each corner the four ramps and the zero state end at the same reading to eleven digits, because every run settles into the same operating point by the time it is read.
 
-Two rows draw 40 mismatch samples with fixed seeds. The offset of the stretch row, the differential output with no photocurrent at tt, has a mean of 0.149 mV and a sigma of 1.157 mV over its samples, which puts 3 sigma at -3.32 and +3.62 mV against 15 mV (the samples themselves lie from -2.99 to +2.79 mV). The supply current at sf_hot, our own row `supply_mismatch` in `signoff/tia.toml` (design review S1), lies from 1.164 to 1.390 mA over its samples (sample 22 the most) against 1.6 mA, with a mean of 1.280 mA and a sigma of 0.049 mA. That row is held at sf_hot alone, because sf_hot draws the most supply current of the six corners. The sizing's estimate at 3 sigma is 1.45 mA, and the samples give 1.43 mA at their mean plus 3 sigma.
+Two rows draw 40 mismatch samples with fixed seeds. The offset of the stretch row, the differential output with no photocurrent at tt, has a mean of 0.274 mV and a sigma of 1.015 mV over its samples, which puts 3 sigma at -2.77 and +3.32 mV against 15 mV (the samples themselves lie from -1.75 to +3.03 mV). The supply current at sf_hot, our own row `supply_mismatch` in `signoff/tia.toml` (design review S1), lies from 1.188 to 1.400 mA over its samples (sample 4 the most) against 1.6 mA, with a mean of 1.280 mA and a sigma of 0.047 mA. That row is held at sf_hot alone, because sf_hot draws the most supply current of the six corners. The sizing's estimate at 3 sigma is 1.47 mA, and the samples give 1.42 mA at their mean plus 3 sigma.
 
-The figure shows both outputs at tt. During the pulse outp sits at 0.13 V and outn at 1.54 V. After the falling edge at 100.5 ns they come back into the band of 10% around their quiescent 0.748 V at 115.4 ns, 14.9 ns later. outn then undershoots by 19 mV at 122 ns, and from 150 ns on both outputs stay within 9 mV of the quiescent voltage (3.3 mV at 200 ns, 0.5 mV at 300 ns) with no ringing of the current loop. This is the waveform that the design review asks for under O5.
+The figure shows both outputs at tt. During the pulse outp sits at 0.14 V and outn at 1.54 V. After the falling edge at 100.5 ns they come back into the band of 10% around their quiescent 0.761 V at 116.6 ns, 16.1 ns later. outn then undershoots by 12 mV at 126 ns, and from 150 ns on both outputs stay within 7.3 mV of the quiescent voltage (2.5 mV at 200 ns, 0.35 mV at 300 ns) with no ringing of the current loop. This is the waveform that the design review asks for under O5.
 
 ![outputs at tt after a 300 uA, 50 ns pulse](img/recovery.png)
 
-*The outputs at tt after the 300 uA, 50 ns pulse on the schematic, with the 10% band of the recovery row in grey (right). Drawn by `make plots` from the tran bench of `signoff run signoff/tia.toml` (signoff 1.6c, netlist/tia.spice 3113296ebe27).*
+*The outputs at tt after the 300 uA, 50 ns pulse on the schematic, with the 10% band of the recovery row in grey (right). Drawn by `make plots` from the tran bench of `signoff run signoff/tia.toml` (signoff 1.6c, netlist/tia.spice 6b6afef8f287).*
 
-Recovery grows with the pulse, because a larger pulse drives the stage further into the clamped region and the M10 currents grow further (thesis section 5.3). The specification holds it at 300 uA only. From `signoff sim signoff/tia.toml tran --samples 0 --at ipulse=100u,200u,300u,400u,500u,600u`, in ns:
+Recovery grows with the pulse, because a larger pulse drives the stage further into the clamped region and the M10 currents grow further (thesis section 5.3). The specification holds it at 300 uA only. From `signoff sim signoff/tia.toml tran --samples 0 --at ipulse=100u,200u,300u,400u,500u,600u` on the present design, in ns:
 
 | pulse | tt | ss_hot | ss_cold | ff_cold | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|
-| 100 uA | 7.7 | 8.6 | 8.7 | 6.8 | 6.9 | 8.8 |
-| 200 uA | 11.2 | 12.6 | 13.5 | 10.0 | 10.1 | 14.1 |
-| 300 uA | 14.9 | 19.1 | 20.1 | 13.2 | 13.6 | 20.9 |
-| 400 uA | 21.7 | 28.6 | 27.3 | 18.5 | 20.8 | 28.7 |
-| 500 uA | 29.3 | 35.3 | 35.7 | 25.1 | 28.0 | 37.5 |
-| 600 uA | 34.4 | 40.1 | 43.0 | 37.3 | 35.5 | 44.2 |
+| 100 uA | 7.9 | 8.7 | 8.8 | 7.0 | 7.1 | 8.9 |
+| 200 uA | 11.7 | 13.1 | 14.1 | 10.4 | 10.5 | 14.6 |
+| 300 uA | 16.1 | 20.9 | 21.2 | 13.7 | 14.4 | 21.9 |
+| 400 uA | 23.6 | 31.0 | 29.0 | 19.2 | 23.0 | 30.0 |
+| 500 uA | 31.6 | 37.7 | 38.2 | 26.2 | 30.4 | 39.3 |
+| 600 uA | 36.9 | 42.9 | 44.4 | 32.6 | 34.8 | 45.4 |
 
-Above about 500 uA the slow and the fs corners pass 40 ns, so a link that expects larger pulses than the specification needs more clamp current.
+At 600 uA the slow and the fs corners pass 40 ns (42.9 to 45.4 ns), while at 500 uA every corner stays below it, with 39.3 ns at fs_cold, so a link that expects larger pulses than the specification needs more clamp current. The table comes from the run of 2026-12-23 at about 09:53Z, with `--out` in a scratch folder and `-j 8`, which took 26 s.
 
-The six corners of CI do not cover every combination, so the benches of the binding rows were also run once at 72 crossings by `cargo test --release --test crossings -- --ignored`: ff at 85 C and 3.0 V, ss at -40 C and 3.6 V, and each of those and of the six corners with every pair of resistor and capacitor corners (typ, bcs and wcs). These are the ac, loop, dc and tran benches, and the startup bench after each of its four ramps and the startup_zero bench, 648 ngspice runs in all. Every crossing meets every binding row. The worst cases are 5.12 kOhm at fs_cold with wcs resistors and capacitors, 52.8 MHz at ss_cold with wcs resistors and bcs capacitors, 67.1 degrees at ff_cold with bcs resistors and wcs capacitors, 1.28 mA at sf_hot with bcs resistors, and 21.0 ns at ff, 85 C and 3.0 V with wcs passives. The 288 ramp runs and 72 zero-state runs read the reference current between 0.9999986 and 1.000001 of its DC value. The resistor corner moves the supply current by about +13% (bcs) and -11% (wcs) from typ, through the reference's R_s, while the capacitor corner moves only the phase margin, by about a degree. The run of 2026-12-23 took 307 s with four ngspice runs at a time on four cores, while a sign-off run used two others.
+The six corners of CI do not cover every combination, so the benches of the binding rows were also run once at 72 crossings by `cargo test --release --test crossings -- --ignored`: ff at 85 C and 3.0 V, ss at -40 C and 3.6 V, and each of those and of the six corners with every pair of resistor and capacitor corners (typ, bcs and wcs). These are the ac, loop, dc and tran benches, and the startup bench after each of its four ramps and the startup_zero bench, 648 ngspice runs in all. The run of 2026-12-23 that ended at 09:51Z, on the present design, took 357 s with four ngspice runs at a time on four cores, while `make test` used the other four. Every crossing meets every binding row. The worst cases are 5.08 kOhm at tt with typ resistors and wcs capacitors, 47.0 MHz at ss_hot with wcs resistors and bcs capacitors, 70.1 degrees at ff_cold with bcs resistors and wcs capacitors, 1.28 mA at sf_hot with bcs resistors, and 22.7 ns at ff, 85 C and 3.0 V with wcs resistors and bcs capacitors. The trim search chose codes 1 to 6 in every crossing, so neither end of the range was used. The 288 ramp runs and 72 zero-state runs read the reference current between 0.9999986 and 1.000001 of its DC value. The resistor corner moves the supply current by about +13% (bcs) and -10% (wcs) from typ at tt, through the reference's R_s, while the capacitor corner moves only the phase margin, by about a degree.
 
 ### Start-up of the reference
 
@@ -98,7 +99,7 @@ Both benches integrate with gear, with tolerances scaled to nanoampere currents 
 
 ![start-up of the reference at tt and ss_cold](img/startup.png)
 
-*Start-up of the reference at tt and ss_cold on the schematic, after a supply ramp (left) and from the zero-current state (right), with the limit of 0.95 to 1.05 in green. Drawn by `make plots` from `signoff run signoff/tia.toml` (signoff 1.6c, netlist/tia.spice 3113296ebe27).*
+*Start-up of the reference at tt and ss_cold on the schematic, after a supply ramp (left) and from the zero-current state (right), with the limit of 0.95 to 1.05 in green. Drawn by `make plots` from `signoff run signoff/tia.toml` (signoff 1.6c, netlist/tia.spice 6b6afef8f287).*
 
 On a supply ramp the reference stays off, below 5% of its current, until the supply reaches 1.4 V (sf_hot, 1 ms ramp) to 2.7 V (ss_cold, 1 us ramp). It then catches up with the supply quickly. After a ramp of 10 us or more it passes 95% while the supply is still rising, at 2.4 V at tt and 2.5 to 2.8 V at ss_cold. After the 1 us ramp it passes 95% at 0.97 us at tt, and 0.27 us after the end of the ramp at ss_cold, where it comes within 1% at 1.67 us. The largest overshoot over the six corners is 11.1% at ff_cold after the 1 us ramp, at the end of the ramp, and the current is back within 5% 0.05 us later. Every other overshoot is below 5% (4.7% at sf_hot after 1 us), and below 2% after the longer ramps. The time from the start of the ramp until the current reaches 95% is
 
@@ -117,23 +118,23 @@ The noise bench runs an ngspice `.noise` from v(outp, outn) back to the photocur
 
 ![input-referred noise density at the six corners](img/noise.png)
 
-*Input-referred current noise density of the six corners on the schematic, with the limit on the average as a dotted line. Drawn by `make plots` from `signoff run signoff/tia.toml` (signoff 1.6c, netlist/tia.spice 3113296ebe27).*
+*Input-referred current noise density of the six corners on the schematic, with the limit on the average as a dotted line. Drawn by `make plots` from `signoff run signoff/tia.toml` (signoff 1.6c, netlist/tia.spice 6b6afef8f287).*
 
-The density is nearly flat up to 2 MHz and then rises, by a factor of 3.5 to 3.9 up to the top of the band, as the noise voltage of the amplifier sees the photodiode's 5 pF. The worst corner is ss_hot, with an average of 3.71 pA/rtHz.
+The density is nearly flat up to 2 MHz and then rises, by a factor of 3.5 to 3.9 up to the top of the band, as the noise voltage of the amplifier sees the photodiode's 5 pF. The worst corner is ss_hot, with an average of 3.70 pA/rtHz.
 
 | pA/rtHz | tt | ss_hot | ss_cold | ff_cold | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|
-| density at 1 MHz | 1.39 | 1.54 | 1.23 | 1.21 | 1.53 | 1.20 |
-| density at 25 MHz | 5.11 | 5.95 | 4.64 | 4.20 | 5.47 | 4.60 |
-| average, 1 to 25 MHz | 3.20 | 3.71 | 2.90 | 2.65 | 3.44 | 2.87 |
+| density at 1 MHz | 1.37 | 1.54 | 1.22 | 1.21 | 1.50 | 1.22 |
+| density at 25 MHz | 5.12 | 5.94 | 4.64 | 4.20 | 5.45 | 4.62 |
+| average, 1 to 25 MHz | 3.21 | 3.70 | 2.90 | 2.66 | 3.43 | 2.89 |
 
-Near the top of the band the density itself passes 5 pA/rtHz at ss_hot (from 20.8 MHz), sf_hot (from 22.7 MHz) and tt (from 24.5 MHz), which the row allows because it limits the average.
+Near the top of the band the density itself passes 5 pA/rtHz at ss_hot (from 20.8 MHz), sf_hot (from 22.8 MHz) and tt (from 24.4 MHz), which the row allows because it limits the average.
 
-`tests/noise.rs` compares the density at 1 MHz and tt with a hand calculation. Each half contributes the thermal noise of its Rf, 4kT/R_f, and of its input device and M3 referred to the input, with γ = 2/3 and the gate capacitance of M1 at that frequency. The photodiode current flows through both halves in series, so the two halves' noise adds in power and the differential density over the differential transimpedance of 2 Z_T gives half the power of one half. With R_f of 5208.6 Ohm at code 4, g_m1 of 2.41 mS, g_m3 of 3.04 mS and C_gg1 of 0.472 pF from the operating point, the hand figure is 1.343 pA/rtHz, against 1.390 pA/rtHz from the bench (3.5% higher, within the 15% that the test allows, while a factor of 2 in the differential definition would be 41% off). Rf alone gives 1.261 pA/rtHz. A one-off run of the tt deck of the same sign-off run, with ngspice's noise contribution of each device printed at 1 MHz, puts 78% of the output noise power in the segments of Rf, 19% in M1 and M3, 2.5% in the trim switch that is on and 0.6% in R1, so Rf sets the floor, as the hand figure says.
+`tests/noise.rs` compares the density at 1 MHz and tt with a hand calculation. Each half contributes the thermal noise of its Rf, 4kT/R_f, and of its input device and M3 referred to the input, with γ = 2/3 and the gate capacitance of M1 at that frequency. The photodiode current flows through both halves in series, so the two halves' noise adds in power and the differential density over the differential transimpedance of 2 Z_T gives half the power of one half. With R_f of 5410.0 Ohm at code 3, its pieces that the code leaves in, and g_m1, g_m3 and C_gg1 from the operating point, the hand figure is 1.314 pA/rtHz, against 1.371 pA/rtHz from the bench (4.4% higher, within the 15% that the test allows, while a factor of 2 in the differential definition would be 41% off). Rf alone gives 1.238 pA/rtHz. On the design before the feedback network was sized for its layout, with one switch on at code 4, a one-off run of the tt deck of the sign-off run of 09:08:27Z, with ngspice's noise contribution of each device printed at 1 MHz, put 78% of the output noise power in the segments of Rf, 19% in M1 and M3, 2.5% in the trim switch that was on and 0.6% in R1, so Rf sets the floor, as the hand figure says. That split was not run again on the present design, which has two switches on at tt.
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`. `tilesizer size tia` writes a copy of each into `build/tia/benches/` with the design's photodiode capacitance, output load and transimpedance target, and with the trim search of `benches/trim_search.ctl` in place of its marker line. The two start-up benches have no search and hold code 4, the drawn value, with trim2 on the supply, because the reference does not depend on the code, and signoff sets tramp of the startup bench from the `at` of its row. signoff adds the models, the temperature and the supply `{vdd}` of each corner, as it does for every deck. Every amplifier bench puts the photodiode across the inputs as a current source with C_PD in parallel, with the current leaving `inp` and entering `inn`, and a 0.5 pF load from each output to vss. The trim pins are driven from the supply.
+Each bench is a plain ngspice deck in `benches/`. `tilesizer size tia` writes a copy of each into `build/tia/benches/` with the design's photodiode capacitance, output load and transimpedance target, and with the trim search of `benches/trim_search.ctl` in place of its marker line. The two start-up benches have no search and hold code 4, the code just below the drawn value, with trim2 on the supply, because the reference does not depend on the code, and signoff sets tramp of the startup bench from the `at` of its row. signoff adds the models, the temperature and the supply `{vdd}` of each corner, as it does for every deck. Every amplifier bench puts the photodiode across the inputs as a current source with C_PD in parallel, with the current leaving `inp` and entering `inn`, and a 0.5 pF load from each output to vss. The trim pins are driven from the supply.
 
 The trim search is the first step of every bench. For each of the eight codes it takes two operating points with 0 and 1 uA of photocurrent, computes Z_T of each output from their difference, and keeps the code whose mean Z_T lies closest to 5 kOhm. Then the bench runs its own analysis at that code. This is what a production test does once for each part.
 
@@ -147,15 +148,15 @@ The trim search is the first step of every bench. For each of the eight codes it
 | `startup_zero` | `tia`, at trim code 4 | the reference current 20 us after a start from the zero-current state with the supply up, over its DC value (`iref_ratio`), and the current at t = 0 (`iref_start`). A run whose current at t = 0 is 1% of its DC value or more did not start from the zero state and prints no `iref_ratio`. It saves `startup_zero_wave`. |
 | `noise` | `tia` | the rms average of the input-referred current noise density from 1 to 25 MHz (`in_avg_pa`) and the density at 1 MHz (`in_1mhz_pa`), referred to the photocurrent source. It saves both densities as `noise_density`. |
 
-Two figures were compared once with a second method at tt, each by a test that runs the benches itself. `tests/peaking.rs` converts the closed-loop response of the ac bench into a phase margin by the second-order relation, taking the natural frequency where its phase has turned by 90 degrees and Q from the magnitude there, and correcting the relation for the finite loop gain of about 12. It gives 66.4 degrees against the 71.4 degrees of the loop bench, within the 5 degrees allowed. The difference comes from the closed loop not being second order, since its phase falls far below -180 degrees by 1 GHz. `tests/recovery.rs` finds the last exit of either output from its band in the saved `tran_outputs` and gives 14.914 ns, the same as the bench.
+Two figures were compared once with a second method at tt, each by a test that runs the benches itself. `tests/peaking.rs` converts the closed-loop response of the ac bench into a phase margin by the second-order relation, taking the natural frequency where its phase has turned by 90 degrees and Q from the magnitude there, and correcting the relation for the finite loop gain of about 12. It gives 68.6 degrees against the 72.9 degrees of the loop bench, within the 5 degrees allowed. The difference comes from the closed loop not being second order, since its phase falls far below -180 degrees by 1 GHz. `tests/recovery.rs` finds the last exit of either output from its band in the saved `tran_outputs` and gives 16.101 ns, the same as the bench.
 
 ## Planted faults
 
 Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, followed by `make size`, and the row that it names must go from pass to fail. No patch is ever part of the tree.
 
-`xk_runaway.patch` widens M10a and M10b in the netlist writer to 13 fingers, after the sizing's guard has passed, so that X'K' is about 1.3 and the current loop has no quiescent point. The currents grow until M10 falls out of saturation under its cascode, at 3 to 7 times its quiescent current, and M10 then gives just I_D7 - I_B in triode. A hand solution of that state from the tables predicts 2.32 to 2.81 mA of supply current over the corners, and the dc bench gives 2.38 to 2.96 mA, so the supply row fails at all six corners and the fault is caught.
+`xk_runaway.patch` widens M10a and M10b in the netlist writer to 13 fingers, after the sizing's guard has passed, so that X'K' is about 1.3 and the current loop has no quiescent point. The currents grow until M10 falls out of saturation under its cascode, at 3 to 7 times its quiescent current, and M10 then gives just I_D7 - I_B in triode. A hand solution of that state from the tables predicts 2.32 to 2.81 mA of supply current over the corners, and the dc bench gives 2.36 to 2.93 mA in the run of 09:44:20Z (2.38 to 2.96 mA before the feedback network was sized for its layout), so the supply row fails at all six corners and the fault is caught. The hand solution was made for the design of that time and was not made again, since M7 is now 0.6 um long.
 
-`r1_half.patch` draws every piece of R1 at half the length of its piece of Rf, which gives R1 about 52% of Rf, because the heads of each piece stay whole. By thesis equations 2.2 and 2.4 this lowers the loop's unity-gain frequency and raises the second pole, so the phase margin rises, to 89.8 to 92.7 degrees on the schematic. The phase margin row therefore does not catch it, and the fault stands in `signoff/pending` as a miss. The bandwidth row would, since it falls to 19.4 to 24.4 MHz with the lower loop gain, but the fault entry names the row of the plan.
+`r1_half.patch` draws every piece of R1 at half the length of its piece of Rf, which gives R1 about 53% of Rf, because the heads of each of its five pieces stay whole. By thesis equations 2.2 and 2.4 this lowers the loop's unity-gain frequency and raises the second pole, so the phase margin rises, to 90.4 to 93.4 degrees on the schematic in the run of 09:44:20Z. The phase margin row therefore does not catch it, and the fault stands in `signoff/pending` as a miss. On the design before the feedback network was sized for its layout, a one-off run of the ac bench with the fault gave 19.4 to 24.4 MHz of bandwidth with the lower loop gain, so the bandwidth row would catch it, but the fault entry names the row of the plan.
 
 `startup_removed.patch` leaves the start-up device MS out of the device list of `iref` in the generator, so that the netlist loses it, and the layout of `iref` will too, since it is to be drawn from the same list. The nets ns, vcp and gn keep their names. Two entries apply it, one for each start-up row, and both are caught in the run of 2026-12-23. From the zero-current state the reference stays off at all six corners, with a reading at 20 us of 1.6e-5 or less of its DC value (the zero-state bench prints its ratio, because the current at t = 0 is as small as in a healthy run). After a supply ramp it stays off in 19 of the 24 runs, with readings from 4.7e-7 (ss_cold, 1 ms) to 1.3e-3 (ss_hot, 100 us). In the other five it starts without MS and reads 1.0000: after all four ramps at sf_hot, and after the 1 ms ramp at ss_hot. Both are hot corners. At sf_hot even the 1 us ramp starts it, while the faulty reference held in its zero state at sf_hot stays off, at 7.2e-5 of its DC current after 2 ms in a one-off run of the zero-state deck lengthened to 2 ms, so it is the ramp that starts it there, by coupling into the gate lines and the leakage of the hot devices while the supply rises. Which of the two it is was not simulated further. The ramp row is caught by its other corners, so the entry passes, but these five runs of it would not show a missing start-up device, and they stand as a miss of the startup bench in `signoff/pending`. The design is not changed to catch them.
 
@@ -183,13 +184,42 @@ The start-up branch is the pull-up MSP, whose gate sits on vb11, against the sin
 
 M3 takes its gate from the diode M3r, fed through the replica M1r of the input device by M5r. The replica carries the same current density as the pair, so the replica's tail node sits at the tail's voltage within the difference between V_GS of M3 and M7, and M3 is sized so that this difference is zero at tt. The level-shift bias vb11 is the stack of the diodes M7r and M11r, each at the current density of M7 and M11, so M9's drain sits at M7's drain voltage. M12 is sized so that M10 sees the source-drain voltage of M8.
 
-M7 and M9 share their finger width, with X as the ratio of finger counts (20 and 2), and M8 and M10 likewise with K (1 and 7). R1 and Rf are the same chain of four rppd segments, from the output end the trim segments of 5%, 10% and 20% of the drawn value, each shorted by an NMOS switch on trim0, trim1 or trim2, and then the fixed part. Code 4 is the drawn value, and the codes span -15% to +20%. Each switch is sized to a quarter of its segment's resistance at tt. The clamps are NMOS diodes of 20 um by 0.45 um across R1 and Rf, placed for the photocurrent that leaves inp and enters inn, as in thesis section 3.2. C_f is a MIM capacitor from x to the output of each half.
+M7 and M9 share their finger width, with X as the ratio of finger counts (10 and 1), and M8 and M10 likewise with K (1 and 7). R1 and Rf are the same four segments of rppd, the trim segments of 5%, 10% and 20% of the drawn value, each shorted by an NMOS switch on trim0, trim1 or trim2, and the fixed part, drawn as the cell `tia_fb` that the next section describes. The clamps are NMOS diodes of 20 um by 0.45 um across R1 and Rf, placed for the photocurrent that leaves inp and enters inn, as in thesis section 3.2. C_f is a MIM capacitor from x to the output of each half.
+
+### The feedback network
+
+Rf and R1 of both halves and their six pairs of trim switches are the cell `tia_fb`, with the ports outp, outn, fbp, fbn, xa, xb, inp, inn, trim0 to trim2 and vss, and `tia_core` holds it as the instance `Xfb`. `tilesizer size tia` writes it inside `build/tia.spice` and alone in `build/netlist/tia_fb.spice`, which is committed as `netlist/tia_fb.spice` and held equal by signoff, so that the cell can go through LVS alone once it is drawn. It is sized for the way it will be drawn, as one array of rppd pieces of one width:
+
+- **Width.** Every piece has one width. It is the least width on a 0.1 um step from 1 um at which the shortest trim segment, 5% of the drawn value as one straight piece at tt, is at least the 0.5 um of rule Rppd.e on the 10 nm grid of the lengths. At 1 um the two heads alone take 70 ohm, so the width grows once the drawn value falls below about 3.97 kOhm (a shortest step of 198 ohm), up to 4 um at a drawn value of 1 kOhm. A unit test holds this at 201 drawn values from 1 to 30 kOhm, and checks that one step narrower would not do.
+- **Pieces.** Each trim segment is one straight piece. The fixed part is cut into two equal pieces, so that the four chains can be interleaved about the middle of the array, and a piece longer than 20 um is folded into equal legs with the bend count of the kit's rppd model (b, with the legs 0.18 um apart) rather than cut further. The sizing computes every piece with its own two heads of 35 ohm um over the width each, which have their own temperature coefficient, and the netlist writes every piece as its own rppd with its own joint net. LVS adds up the lengths of series pieces and cannot see their heads (design review F1), so the piece count is the sizing's and will be checked in the drawn cell by our own check. R1 is a copy of Rf, piece for piece.
+- **Order.** R1 runs from the output through the trim segments, bit 0 first, and the fixed part to x, so that no switch sits on x. Rf runs from its feedback pin through the fixed part and the trim segments, bit 0 last, to the opposite input, so that its switches sit near the input common mode, which the clamps hold during a pulse while the output end swings to 1.6 V.
+- **Trim.** With every switch off the chain is 3.5 steps of 5% above the drawn value, and with every one on 3.5 steps below, so the drawn value lies halfway between codes 3 and 4 and the codes span +17.5% to -17.5%. The sizing sets the drawn value so that the mean of codes 3 and 4 gives the requested transimpedance at tt. The middle of the range was code 4 before, with -15% to +20%, and ss_hot then ended on code 7, the last one (design review F2).
+- **Switches.** Each switch is sized at ss_hot, the slowest NMOS with the highest resistance and the lowest supply of 3.0 V, so that on with its gate at that supply and its source and drain at V_GS7 it has 25% of its segment's resistance there. At every other corner it has less. The gates take 0 V or the supply.
+- **Output load.** R1's switches hang on the output through its short trim segments, so the sizing counts both junctions of every one of them and, by the code that each corner chooses, the gate overlaps of a switch that is off or the whole gate capacitance of a switch that is on, on the output node together with the 0.5 pF load when it places the second pole (design review F4). Rf's equal switches count on the input. A request whose switches put more than 50% of the load, 250 fF, on an output at any corner's code is refused with that figure.
+- **Dummies.** The array will have one dummy piece at each end, of the width and length of the fixed part's pieces, with both heads tied to vss and its body over the same substrate. A dummy then carries no current and is a shorted device, which LVS drops, so the schematic holds no dummy.
+
+For the default request the width is 1 um. The trim segments are single pieces of 0.75, 1.78 and 3.84 um (263, 527 and 1055 ohm at tt) and the fixed part two pieces of 8.2 um (4.35 kOhm at tt together), with no fold, so each chain has five pieces and ten heads. The switches are 39.96 um in 4 fingers, 19.5 um in 2 and 9.64 um in 1, all at L = 0.45 um. From `make size`:
+
+| corner | code | Z_T | switch share, bit 0, 1 and 2 | R1's switches on each output | output node, load included |
+|---|---|---|---|---|---|
+| tt | 3 | 5.11 kOhm | 17.2, 17.5 and 17.7% | 186 fF | 736 fF |
+| ss_hot | 6 | 4.98 kOhm | 25.1, 25.1 and 25.1% | 127 fF | 677 fF |
+| ss_cold | 5 | 5.04 kOhm | 15.6, 15.9 and 16.0% | 163 fF | 713 fF |
+| ff_cold | 1 | 4.99 kOhm | 12.0, 12.5 and 12.8% | 157 fF | 707 fF |
+| sf_hot | 1 | 5.07 kOhm | 21.8, 22.3 and 22.6% | 149 fF | 698 fF |
+| fs_cold | 5 | 5.02 kOhm | 13.1, 13.3 and 13.4% | 171 fF | 721 fF |
+
+The benches' own trim search in the sign-off run below chose the same code at every corner, so ss_hot ends on code 6 with code 7 still to spare, and ff_cold and sf_hot on code 1 with code 0 to spare.
+
+`tests/fb_network.rs` measures what R1a and its switches put on ground in an ngspice `.ac` of `tia_fb` alone at tt and 10 MHz, with outp and xa driven together at the output's predicted 0.762 V so that no current flows along the chain, and every other port held at that voltage. Against the sizing's switches and rppd bodies it gives 73.9 fF against 83.7 fF predicted at code 0 (+13%) and 216.1 fF against 207.2 fF at code 7 (-4%), within the 20% that the test allows. Before this, the sizing counted only the two least switches, off, at each output, about 27 fF on the design of that time (design review F4).
+
+Below about 3.1 kOhm the switches grow with 1/Rf and pass the limit on the output load, so the sizing refuses these requests for that target rather than for a resistor length shorter than its heads, as before. The closest candidates give `--rf 3k` 261 fF at fs_cold, `--rf 2k` 266 to 358 fF at three corners (width 1.6 um), `--rf 1k` 432 to 695 fF at all six (width 2.2 um), and the request `--rf 1.1k --cpd 6.54p --ib 76.7u --x 0.075 --k 7.7` 338 to 601 fF at all six (width 2.6 um). The last three stand in `tests/cases/size`. `--rf 3.1k` is sized, with a width of 1.1 um and 139 to 247 fF of switches on each output. On that design a `signoff sim signoff/tia.toml loop ac --samples 0` of 2026-12-23 (output in a scratch folder) gave 81.3 to 84.6 degrees of phase margin with the loads at the six corners, against 77.1 to 80.6 degrees predicted, and 29.0 to 37.2 MHz of bandwidth. The transimpedance row of the specification holds at 5 kOhm only, so that run judges nothing else.
 
 ### How the sizing solves and searches
 
 At each corner the operating point is solved from that corner's tables. The beta multiplier comes first, then the replica and the level-shift bias, and then the amplifier, whose output voltage is the one unknown of the KCL at both outputs, I_D7 = I_B + δ + I_D10, with X', K' and δ read at the real drain voltages. Every device is looked up at its own V_GS, V_DS and V_SB, and I_D, g_m and g_ds are interpolated in their logarithm along V_GS and V_SB.
 
-The search then tries every combination of the input pair's g_m/I_D (6 to 16), M7's g_m/I_D (6, 9 and 12) and length (0.45, 0.6 and 0.8 um), M8's g_m/I_D (6, 8 and 10) and C_f (0 to 0.5 pF), 1296 in all. The tail is fixed at 600 uA at tt, so that the pair can steer the whole 300 uA of the recovery pulse into one side. A candidate must meet, at every corner, a bandwidth of 30 MHz (the specification's 25 MHz with 20% kept for the layout), a second pole at three times the loop's unity-gain frequency or more with Q at most 0.7 (with G_m = g_m7 and 0.5 pF on each output), a phase margin of 55 degrees, the pole at the gates of M8 and M10 at 60 MHz or more, X'K' at most 0.8 and the supply current at most 1.52 mA, both at 3 sigma of mismatch, and 50 mV of V_DS above V_dsat for every device in saturation. Of those that do, the one with the widest bandwidth at its worst corner is kept.
+The search then tries every combination of the input pair's g_m/I_D (6 to 16), M7's g_m/I_D (6, 9 and 12) and length (0.45, 0.6 and 0.8 um), M8's g_m/I_D (6, 8 and 10) and C_f (0 to 0.5 pF), 1296 in all. The tail is fixed at 600 uA at tt, so that the pair can steer the whole 300 uA of the recovery pulse into one side. A candidate must meet, at every corner, a bandwidth of 30 MHz (the specification's 25 MHz with 20% kept for the layout), a second pole at three times the loop's unity-gain frequency or more with Q at most 0.7 (with G_m = g_m7 and 0.5 pF on each output), a phase margin of 55 degrees, the pole at the gates of M8 and M10 at 60 MHz or more, X'K' at most 0.8 and the supply current at most 1.52 mA, both at 3 sigma of mismatch, 50 mV of V_DS above V_dsat for every device in saturation, and at most 250 fF of trim switches on each output at the code of each corner. Of those that do, the one with the widest bandwidth at its worst corner is kept.
 
 The second pole is taken from the two nodal equations of the internal stage rather than from equation 2.4, because C_f comes out at about 40% of C_i and C_o, where 2.4 no longer holds. The report gives both. The mismatch guards use the kit's mismatch coefficients for V_th and mobility, so X' and K' at 3 sigma, and the supply current with δ, I_B and the reference at 3 sigma, are linear estimates.
 
@@ -201,20 +231,20 @@ The table comes from `make size` with the tables of `make lut`. Every figure is 
 
 | corner | supply | supply at 3σ | X'K' | X'K' at 3σ | trim code | Z_T | phase margin | bandwidth | M8/M10 pole |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 948 uA | 1.12 mA | 0.702 | 0.760 | 4 | 5.00 kOhm | 66.2 deg | 70.1 MHz | 309 MHz |
-| ss_hot | 968 uA | 1.12 mA | 0.699 | 0.750 | 7 | 4.97 kOhm | 67.7 deg | 62.1 MHz | 291 MHz |
-| ss_cold | 665 uA | 817 uA | 0.701 | 0.773 | 6 | 4.95 kOhm | 67.5 deg | 62.6 MHz | 277 MHz |
-| ff_cold | 898 uA | 1.09 mA | 0.705 | 0.773 | 1 | 5.04 kOhm | 64.6 deg | 78.9 MHz | 323 MHz |
-| sf_hot | 1.27 mA | 1.45 mA | 0.701 | 0.749 | 2 | 4.95 kOhm | 65.9 deg | 76.6 MHz | 333 MHz |
-| fs_cold | 670 uA | 827 uA | 0.702 | 0.776 | 6 | 4.92 kOhm | 67.3 deg | 63.5 MHz | 278 MHz |
+| tt | 949 uA | 1.14 mA | 0.702 | 0.775 | 3 | 5.11 kOhm | 67.4 deg | 68.0 MHz | 309 MHz |
+| ss_hot | 968 uA | 1.13 mA | 0.699 | 0.763 | 6 | 4.98 kOhm | 69.5 deg | 59.6 MHz | 290 MHz |
+| ss_cold | 665 uA | 831 uA | 0.701 | 0.792 | 5 | 5.04 kOhm | 68.9 deg | 60.4 MHz | 277 MHz |
+| ff_cold | 901 uA | 1.11 mA | 0.705 | 0.791 | 1 | 4.99 kOhm | 67.1 deg | 76.6 MHz | 325 MHz |
+| sf_hot | 1.27 mA | 1.47 mA | 0.702 | 0.760 | 1 | 5.07 kOhm | 67.4 deg | 74.0 MHz | 333 MHz |
+| fs_cold | 671 uA | 842 uA | 0.702 | 0.796 | 5 | 5.02 kOhm | 68.6 deg | 61.3 MHz | 279 MHz |
 
-The loop gain A is 10.7 to 13.4, lower than the 16 of the plan, because the search trades it for bandwidth and the second pole. ss_hot needs code 7, the last one, to reach 5 kOhm.
+The loop gain A is 10.7 to 13.3, lower than the 16 of the plan, because the search trades it for bandwidth and the second pole. The search keeps input g_m/I_D 8, M7 at g_m/I_D 12 and L = 0.6 um (10 fingers), M8 at g_m/I_D 6 and C_f of 200 fF. X'K' at 3 sigma comes to 0.796 at fs_cold, close to its guard of 0.8. The trim codes run from 1 to 6, so each end of the range has a code to spare.
 
 ### How the prediction is checked
 
-`tilesizer check op` runs an ngspice `.op` of `tia` at tt with the trim code of tt and compares every device in saturation and every diode with `design.json`. In `make test` on the default design all 34 lie within 15% in I_D and g_m, and the largest error is +11.9% in g_m of M11, whose V_SB of 0.77 V lies between the tables' points at 0.6 and 1.2 V. X' is 0.1003 against 0.1002 predicted, K' 7.0013 against 6.9992, and δ -0.39 uA against -0.06 uA. The clamps and the start-up device must carry less than 100 nA, and the trim switches and the start-up sink, which sit in deep triode below the tables' least V_DS of 50 mV, are not compared. `tests/gain.rs` runs an `.ac` of `tia_core` with its feedback pins open at tt, which gives a differential gain of 12.03 against the 11.97 that the model predicts. `tests/transimpedance.rs` takes the transimpedance at tt and code 4 from two operating points 1 uA apart, 4.97 kOhm on each output against 5.00 kOhm predicted, and `tests/gate_pole.rs` runs an `.ac` of the gate line of M8a and M10b alone, whose pole lies at 334 MHz against 309 MHz predicted. `tests/thesis.rs` builds a fixture of the dynamic-biasing stage alone from the sized devices, with an ideal I_B and no tail, so that δ is zero. Over 13 values of X and K it holds I_D7 to I_B/(1 - X'K') and to I_B/(1 - XK) within the ratio error over 1 - XK plus 1%, and with M10 2% wide the fixture is 6.2% off against 2.9% allowed and fails. It also gives G_m 1.2% below equation 5.15 in differential mode and 7.1% above g_m7 - g_m10 g_m9/g_m8 in common mode, and the cut-off of the starved M7 of the traditional stage at 19.8 uA against I_B/2. That last figure follows from the fixture's KCL, because the fixture copies i_PD into i_o with an ideal source, so it shows which currents M7b carries rather than how closely i_o follows i_PD. The settling of the current loop and the guards at 3 sigma have no simulation to meet yet, and stand in `signoff/pending`.
+`tilesizer check op` runs an ngspice `.op` of `tia` at tt with the trim code of tt and compares every device in saturation and every diode with `design.json`. In `make test` on the default design all 34 lie within 15% in I_D and g_m, and the largest error is +13.3% in I_D of the start-up pull-up MSP (+8.1% in its g_m). X' is 0.1003 against 0.1003 predicted, K' 7.0017 against 6.9986, and δ -0.47 uA against +0.04 uA. The clamps and the start-up device must carry less than 100 nA, and the trim switches and the start-up sink, which sit in deep triode below the tables' least V_DS of 50 mV, are not compared. `tests/gain.rs` runs an `.ac` of `tia_core` with its feedback pins open at tt, which gives a differential gain of 12.26 against the 12.20 that the model predicts. `tests/transimpedance.rs` takes the transimpedance at tt and code 3 from two operating points 1 uA apart, 5.08 kOhm on each output against 5.11 kOhm predicted, and `tests/gate_pole.rs` runs an `.ac` of the gate line of M8a and M10b alone, whose pole lies at 334 MHz against 309 MHz predicted. `tests/thesis.rs` builds a fixture of the dynamic-biasing stage alone from the sized devices, with an ideal I_B and no tail, so that δ is zero. Over 13 values of X and K it holds I_D7 to I_B/(1 - X'K') and to I_B/(1 - XK) within the ratio error over 1 - XK plus 1%, and with M10 2% wide the fixture is 6.7% off against 3.4% allowed and fails. M7 now has 10 fingers, so the fixture doubles it for X = 0.05. It also gives G_m 1.4% below equation 5.15 in differential mode and 8.0% above g_m7 - g_m10 g_m9/g_m8 in common mode, and the cut-off of the starved M7 of the traditional stage at 19.8 uA against I_B/2. That last figure follows from the fixture's KCL, because the fixture copies i_PD into i_o with an ideal source, so it shows which currents M7b carries rather than how closely i_o follows i_PD. The settling of the current loop and the guards at 3 sigma have no simulation to meet yet, and stand in `signoff/pending`.
 
-Two more checks hold the sizing to the benches on the schematic, and both run in `make test`. `tilesizer check stability` runs the loop bench at tt and compares its margin with the loaded outputs with the sizing's. The sizing gives two margins. The one of its targets takes G_m = g_m7 for the second pole, as a bound, while the expected one solves the two nodal equations of the stage with G_m = g_m7 + g_m10 g_m9/g_m8 rolling off at the gate pole of M8 and M10. The bench must lie within 5 degrees of the expected margin and not below the bound. The first version of the check compared the bench with the bound alone, 71.4 against 66.2 degrees, and failed by 0.2 degrees. With the expected margin it gives 71.4 against 71.3 degrees at tt. The design did not change, because the targets still use the bound. `tilesizer check supply` runs the dc bench at the six corners and holds each supply current within 10% of the prediction. The largest difference is +3.0% at ff_cold (0.925 mA against 0.898 mA), and tt gives 0.956 mA against 0.948 mA.
+Two more checks hold the sizing to the benches on the schematic, and both run in `make test`. `tilesizer check stability` runs the loop bench at tt and compares its margin with the loaded outputs with the sizing's. The sizing gives two margins. The one of its targets takes G_m = g_m7 for the second pole, as a bound, while the expected one solves the two nodal equations of the stage with G_m = g_m7 + g_m10 g_m9/g_m8 rolling off at the gate pole of M8 and M10. The bench must lie within 5 degrees of the expected margin and not below the bound. The first version of the check compared the bench with the bound alone, 71.4 against 66.2 degrees, and failed by 0.2 degrees. With the expected margin it gives 72.9 against 72.3 degrees at tt on the present design. The design did not change for the check, because the targets still use the bound. `tilesizer check supply` runs the dc bench at the six corners and holds each supply current within 10% of the prediction. The largest difference is +2.9% at ff_cold (0.927 mA against 0.901 mA), and tt gives 0.955 mA against 0.949 mA.
 
 ## Design rules for the sizing and the benches
 
