@@ -10,7 +10,8 @@ LUT_SOURCES := src/spice.rs src/pdk.rs src/lut/mod.rs src/lut/sweep.rs src/lut/t
 build:
 	$(CARGO) build --release --locked
 
-layout: build
+# tia_input, and tia_fb from the design file
+layout: size
 	$(TILESIZER) layout tia
 
 # The gm/ID tables of both hv devices at the six corners, on all cores

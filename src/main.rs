@@ -109,6 +109,9 @@ enum Command {
         gds: PathBuf,
         #[arg(long, default_value = "build/netlist/tia_input.spice")]
         netlist: PathBuf,
+        /// Design file whose feedback network is drawn as tia_fb
+        #[arg(long = "design", default_value = "build/tia/design.json")]
+        design_file: PathBuf,
     },
     /// Check the written layout (guard ring and common centroid), the tables against
     /// ngspice, or the sized netlist's operating points, phase margin or supply current
@@ -130,20 +133,21 @@ enum Command {
 
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
-        Command::Layout { design: Design::Tia, fingers, w, l, gds, netlist: schematic } => {
+        Command::Layout { design: Design::Tia, fingers, w, l, gds, netlist: schematic, design_file } => {
             pdk::kit_root()?;
             let size = PairSize { fingers, w: w.nm(), l: l.nm() };
-            let cell = layout::tia_input::draw(&size)?;
-            let bbox = cell.bbox().expect("a drawn cell has shapes");
-            layout::gds::write(&gds, "tia", &[cell])?;
+            let circuit = size::circuit::Circuit::read(&design_file)?;
+            let cells = [layout::tia_input::draw(&size)?, layout::tia_fb::draw(&circuit).map_err(|e| anyhow::anyhow!("{}: {e}", layout::tia_fb::CELL))?];
+            layout::gds::write(&gds, "tia", &cells)?;
             netlist::write(&schematic, &netlist::tia_input(&size))?;
-            println!(
-                "tilesizer: wrote {} ({} um x {} um) and {}",
-                gds.display(),
-                tilesizer::geom::um(bbox.width()),
-                tilesizer::geom::um(bbox.height()),
-                schematic.display()
-            );
+            let extents: Vec<String> = cells
+                .iter()
+                .map(|cell| {
+                    let bbox = cell.bbox().expect("a drawn cell has shapes");
+                    format!("{} {} um x {} um", cell.name, tilesizer::geom::um(bbox.width()), tilesizer::geom::um(bbox.height()))
+                })
+                .collect();
+            println!("tilesizer: wrote {} ({}) and {}", gds.display(), extents.join(", "), schematic.display());
             Ok(())
         }
         Command::Check { what: Checked::Op, netlist, design, .. } => {

@@ -24,8 +24,11 @@ pub const PSD: Layer = Layer::new(14, 0);
 pub const VIA1: Layer = Layer::new(19, 0);
 pub const VIA2: Layer = Layer::new(29, 0);
 pub const METAL3: Layer = Layer::new(30, 0);
+pub const SALBLOCK: Layer = Layer::new(28, 0);
 pub const NWELL: Layer = Layer::new(31, 0);
 pub const THICKGATEOX: Layer = Layer::new(44, 0);
+pub const EXTBLOCK: Layer = Layer::new(111, 0);
+pub const POLYRES: Layer = Layer::new(128, 0);
 
 /// Pin shapes and label texts of a metal sit on these datatypes.
 pub const PIN_DATATYPE: i16 = 2;
@@ -62,6 +65,9 @@ pub const METAL1_SPACE: i64 = 180; // M1.b
 pub const METAL_ENDCAP: i64 = 50; // M1.c1, V1.c1, Mn.c1
 pub const VIA_SIZE: i64 = 190; // V1.a, Vn.a
 pub const METAL2_WIDTH_MIN: i64 = 200; // Mn.a
+pub const METALN_SPACE: i64 = 210; // Mn.b
+/// Metal wider than this needs more space beside a long parallel run (M1.e, Mn.e)
+pub const METAL_WIDE: i64 = 300;
 
 // Implants and wells, for devices inside ThickGateOx
 pub const PSD_ENCLOSES_PACTIV_NWELL: i64 = 180; // pSD.c
@@ -72,6 +78,16 @@ pub const NWELL_ENCLOSES_PACTIV_TGO: i64 = 620; // NW.c1
 pub const NWELL_ENCLOSES_TIE_TGO: i64 = 620; // NW.e1
 pub const NWELL_TO_SUBSTRATE_TIE_TGO: i64 = 620; // NW.f1
 pub const TGO_ENCLOSES_ACTIV: i64 = 270; // TGO.a
+pub const PSD_TO_NACTIV: i64 = 180; // pSD.d
+pub const PSD_TO_HV_NGATE: i64 = 400; // pSD.j1
+
+// rppd and the layers around it
+pub const SAL_ENCLOSES_POLY: i64 = 200; // Sal.c
+pub const SAL_SPACE: i64 = 420; // Sal.b
+pub const SAL_TO_CONT: i64 = 200; // Rppd.c, both the least and the most
+pub const PSD_ENCLOSES_RPPD: i64 = 180; // Rppd.b, pSD.n
+pub const EXTB_ENCLOSES_RPPD: i64 = 180; // Rppd.d
+pub const EXTB_TO_PSD: i64 = 310; // EXTB.c
 
 // Devices
 pub const HV_PMOS: &str = "sg13_hv_pmos";

@@ -4,6 +4,8 @@
 pub mod gds;
 pub mod mos;
 pub mod ring;
+pub mod rppd;
+pub mod tia_fb;
 pub mod tia_input;
 
 use crate::geom::{Layer, Rect};

@@ -78,6 +78,31 @@ impl Row {
     }
 }
 
+/// Poly bar below a row that joins all of its gates, contacted beyond the row's left end,
+/// for a row that holds one device. Returns the bar with its contact and the Metal1 pad over
+/// the contact, which is as large as a via landing.
+pub fn gate_bar(geometry: &RowGeometry) -> (Cell, Rect) {
+    let mut cell = Cell::new("gate bar");
+    let top = -pdk::GAT_ENDCAP;
+    let bottom = top - GATE_BAR;
+    let last = geometry.gate_x.last().expect("a row has gates").1;
+    cell.add(GATPOLY, Rect::new(GATE_BAR_REACH, bottom, last, top));
+    let centre = (GATE_BAR_REACH + GATE_CONTACT_INSET + pdk::CONT_SIZE / 2, (top + bottom) / 2);
+    cell.add(CONT, Rect::centred(centre.0, centre.1, pdk::CONT_SIZE, pdk::CONT_SIZE));
+    let pad = Rect::centred(centre.0, centre.1, PAD_WIDTH, STRAP_WIDTH);
+    cell.add(METAL1, pad);
+    (cell, pad)
+}
+
+/// Height of the gate bar: a contact and its poly enclosure
+pub const GATE_BAR: i64 = pdk::CONT_SIZE + 2 * pdk::POLY_ENCLOSES_CONT;
+/// x of the bar's left end, past the row's active edge at 0, so that the contact's pad and
+/// a strap from it keep their space to the first diffusion's strap
+pub const GATE_BAR_REACH: i64 = -700;
+const GATE_CONTACT_INSET: i64 = 70;
+/// A via landing wide enough for the least Metal1 area (M1.d)
+pub const PAD_WIDTH: i64 = 320;
+
 /// Contacts spread evenly between y0 and y1 with the active enclosure at both ends.
 pub fn contact_column(y0: i64, y1: i64) -> Vec<(i64, i64)> {
     let room = y1 - y0 - 2 * pdk::ACTIV_ENCLOSES_CONT;
@@ -112,5 +137,18 @@ mod tests {
             assert!(column.iter().all(|&(y0, _)| y0 % pdk::GRID == 0));
         }
         assert_eq!(contact_column(0, 5000).len(), 14);
+    }
+
+    // The contact sits 0.47 um left of the active edge, past Cnt.e, and its pad is 0.41 um
+    // from the strap of the first diffusion
+    #[test]
+    fn gate_bar_is_contacted_beyond_the_row() {
+        let row = Row { gates: 2, w: 9750, l: 450 }.draw();
+        let (bar, pad) = gate_bar(&row);
+        let contact = *bar.on(CONT).next().unwrap();
+        assert_eq!(contact, Rect::new(-630, -410, -470, -250));
+        assert!(-contact.x1 >= pdk::POLY_CONT_TO_ACTIV);
+        let strap_left = row.diffusion_x[0] - STRAP_WIDTH / 2;
+        assert!(strap_left - pad.x1 >= pdk::METALN_SPACE, "{pad:?}");
     }
 }

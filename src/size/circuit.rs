@@ -221,7 +221,19 @@ const HALVES: [Half; 2] = [
     Half { suffix: "b", gate: "inn", fed: "inp", out: "outn", fb: "fbn", other: "a" },
 ];
 
+#[derive(Deserialize)]
+struct DesignFile {
+    circuit: Circuit,
+}
+
 impl Circuit {
+    /// The circuit of a design file that `tilesizer size tia` wrote
+    pub fn read(path: &std::path::Path) -> anyhow::Result<Circuit> {
+        let text = std::fs::read_to_string(path).map_err(|e| anyhow::anyhow!("cannot read {}: {e}; run tilesizer size tia first", path.display()))?;
+        let file: DesignFile = serde_json::from_str(&text).map_err(|e| anyhow::anyhow!("{} is not a design file: {e}", path.display()))?;
+        Ok(file.circuit)
+    }
+
     /// Every MOS device of the three cells by name
     pub fn devices(&self) -> Vec<Mosfet> {
         let mut list = Vec::new();
