@@ -113,9 +113,9 @@ enum Command {
         #[arg(long = "design", default_value = "build/tia/design.json")]
         design_file: PathBuf,
     },
-    /// Check the written layout (guard ring and common centroid), the tables against
-    /// ngspice, or the sized netlist's operating points, phase margin or supply current
-    /// against the design
+    /// Check the written layout (guard ring, common centroid and the piece count of the
+    /// feedback network), the tables against ngspice, or the sized netlist's operating
+    /// points, phase margin or supply current against the design
     Check {
         what: Checked,
         #[arg(long, default_value = "build/gds/tia.gds")]
@@ -123,9 +123,10 @@ enum Command {
         /// Folder of the tables, for `check lut`
         #[arg(long, default_value = "build/lut")]
         dir: PathBuf,
-        /// Netlist and design file, for `check op`, `check stability` and `check supply`
+        /// Netlist, for `check op`, `check stability` and `check supply`
         #[arg(long, default_value = "build/tia.spice")]
         netlist: PathBuf,
+        /// Design file, for `check tia` and the netlist checks
         #[arg(long, default_value = "build/tia/design.json")]
         design: PathBuf,
     },
@@ -239,9 +240,9 @@ fn run(cli: Cli) -> Result<()> {
             );
             Ok(())
         }
-        Command::Check { what, gds, dir, .. } => {
+        Command::Check { what, gds, dir, design, .. } => {
             let (report, file) = match what {
-                Checked::Tia => (check::run(&gds)?, gds),
+                Checked::Tia => (check::run(&gds, &design)?, gds),
                 Checked::Lut => (lut::verify::run(&dir)?, dir),
                 Checked::Op | Checked::Stability | Checked::Supply => unreachable!("matched above"),
             };

@@ -9,7 +9,8 @@ use std::sync::OnceLock;
 
 use tilesizer::check;
 use tilesizer::layout::tia_input::{self, PairSize};
-use tilesizer::layout::{gds, Cell};
+use tilesizer::layout::{gds, tia_fb, Cell};
+use tilesizer::size::circuit::Circuit;
 
 fn scratch(name: &str) -> PathBuf {
     let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("check_cases");
@@ -25,26 +26,60 @@ fn fresh(name: &str) -> PathBuf {
     dir
 }
 
+/// The design file of the default request, which `make test` writes before the tests
+fn design() -> PathBuf {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/tia/design.json");
+    assert!(path.is_file(), "{} is missing; run make size first", path.display());
+    path
+}
+
 fn tilesizer_check(path: &Path) -> Output {
-    Command::new(env!("CARGO_BIN_EXE_tilesizer")).args(["check", "tia", "--gds"]).arg(path).output().unwrap()
+    tilesizer_check_with(path, &design())
+}
+
+fn tilesizer_check_with(path: &Path, design: &Path) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_tilesizer")).args(["check", "tia", "--gds"]).arg(path).arg("--design").arg(design).output().unwrap()
 }
 
 fn text(bytes: &[u8]) -> String {
     String::from_utf8_lossy(bytes).into_owned()
 }
 
-/// The default cell as `tilesizer layout tia` draws it
-fn draw_default(dir: &Path) -> PathBuf {
-    let path = dir.join("tia.gds");
-    let output = Command::new(env!("CARGO_BIN_EXE_tilesizer"))
-        .args(["layout", "tia", "--gds"])
-        .arg(&path)
-        .arg("--netlist")
-        .arg(dir.join("tia_input.spice"))
-        .output()
-        .unwrap();
+/// Both cells as `tilesizer layout tia` draws them from the default design, with the input
+/// pair of `size` or of the command's defaults
+fn draw(path: &Path, size: Option<&PairSize>) -> PathBuf {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_tilesizer"));
+    command.args(["layout", "tia", "--gds"]).arg(path).arg("--netlist").arg(path.with_extension("spice")).arg("--design").arg(design());
+    if let Some(size) = size {
+        command.arg("--fingers").arg(size.fingers.to_string()).arg("--w").arg(format!("{}n", size.w)).arg("--l").arg(format!("{}n", size.l));
+    }
+    let output = command.output().unwrap();
     assert!(output.status.success(), "tilesizer layout tia: {}", text(&output.stderr));
-    path
+    path.to_path_buf()
+}
+
+fn draw_default(dir: &Path) -> PathBuf {
+    draw(&dir.join("tia.gds"), None)
+}
+
+/// The detail of a passing pieces check, counted from the design file's resistors
+fn designed_pieces() -> String {
+    let file: serde_json::Value = serde_json::from_str(&fs::read_to_string(design()).unwrap()).unwrap();
+    let mut chains: Vec<(String, String, String, usize)> = Vec::new();
+    for resistor in file["resistors"].as_array().unwrap() {
+        let (Some(chain), "tia_fb") = (resistor["chain"].as_str(), resistor["cell"].as_str().unwrap()) else { continue };
+        let (plus, minus) = (resistor["plus"].as_str().unwrap(), resistor["minus"].as_str().unwrap());
+        match chains.iter_mut().find(|c| c.0 == chain) {
+            Some(c) => {
+                c.2 = minus.to_string();
+                c.3 += 1;
+            }
+            None => chains.push((chain.to_string(), plus.to_string(), minus.to_string(), 1)),
+        }
+    }
+    chains.sort();
+    let counts: Vec<String> = chains.iter().map(|(chain, top, far, count)| format!("{chain} {count} pieces from {top} to {far}")).collect();
+    format!("{} as designed, and 2 dummies with shorted heads", counts.join(", "))
 }
 
 /// What runs tests/cases/make_cases.py
@@ -162,15 +197,15 @@ fn case(name: &str) -> PathBuf {
 }
 
 #[test]
-fn drawn_cell_passes_both_checks() {
+fn drawn_cells_pass_every_check() {
     for (name, size) in [
         ("default.gds", PairSize::default()),
         ("small.gds", PairSize { fingers: 4, w: 1000, l: 400 }),
         ("wide.gds", PairSize { fingers: 32, w: 2000, l: 1000 }),
     ] {
-        let path = scratch(name);
-        gds::write(&path, "tia", &[tia_input::draw(&size).unwrap()]).unwrap();
-        let report = check::run(&path).unwrap();
+        let path = draw(&scratch(name), Some(&size));
+        let report = check::run(&path, &design()).unwrap();
+        assert_eq!(report.outcomes.len(), 3, "{size:?}: {:?}", report.lines());
         assert_eq!(report.failures(), 0, "{size:?}: {:?}", report.lines());
         let detail = &report.outcome("centroid").unwrap().detail;
         let per_device = format!("{} gates", size.fingers);
@@ -180,16 +215,30 @@ fn drawn_cell_passes_both_checks() {
 }
 
 #[test]
-fn command_passes_the_drawn_cell() {
-    let path = scratch("command.gds");
-    gds::write(&path, "tia", &[tia_input::draw(&PairSize::default()).unwrap()]).unwrap();
+fn command_passes_the_drawn_cells() {
+    let path = draw(&scratch("command.gds"), Some(&PairSize::default()));
     let output = tilesizer_check(&path);
     let stdout = text(&output.stdout);
     assert!(output.status.success(), "{stdout}{}", text(&output.stderr));
     let lines: Vec<&str> = stdout.lines().collect();
-    assert_eq!(lines.len(), 2, "{stdout}");
+    assert_eq!(lines.len(), 3, "{stdout}");
     assert!(lines[0].starts_with("ring: pass ") && lines[0].contains("closes around 36 gates"), "{stdout}");
     assert!(lines[1].starts_with("centroid: pass ") && lines[1].contains("A minus B 0 nm in x and 0 nm in y"), "{stdout}");
+    assert!(lines[2].starts_with("pieces: pass ") && lines[2].ends_with(&designed_pieces()), "{stdout}");
+}
+
+/// The default design cuts each of the four chains into 5 pieces: 3 trim segments of one
+/// piece and a fixed part of two
+#[test]
+fn reported_pieces_match_the_design_file() {
+    let path = draw(&scratch("pieces.gds"), None);
+    let report = check::run(&path, &design()).unwrap();
+    let outcome = report.outcome("pieces").unwrap();
+    assert!(outcome.passed, "{outcome:?}");
+    assert_eq!(outcome.detail, designed_pieces());
+    for (chain, top, far) in [("r1a", "outp", "xa"), ("r1b", "outn", "xb"), ("rfa", "fbp", "inn"), ("rfb", "fbn", "inp")] {
+        assert!(outcome.detail.contains(&format!("{chain} 5 pieces from {top} to {far}")), "{}", outcome.detail);
+    }
 }
 
 /// The reported centroids against a hand calculation of the default row. A row holds
@@ -198,28 +247,29 @@ fn command_passes_the_drawn_cell() {
 /// Both devices sit at its middle, 8.07 um, and on the channel's centre line, y = 0.
 #[test]
 fn reported_centroid_matches_the_hand_calculation() {
-    let path = scratch("hand.gds");
-    gds::write(&path, "tia", &[tia_input::draw(&PairSize::default()).unwrap()]).unwrap();
-    let report = check::run(&path).unwrap();
+    let path = draw(&scratch("hand.gds"), Some(&PairSize::default()));
+    let report = check::run(&path, &design()).unwrap();
     let detail = &report.outcome("centroid").unwrap().detail;
     assert!(detail.contains("A (inp) 16 gates at (8.07, 0) um"), "{detail}");
     assert!(detail.contains("B (inn) 16 gates at (8.07, 0) um"), "{detail}");
 }
 
 /// Each planted case of tests/cases: the check that must fail and what it must say
-const PLANTED: [(&str, &str, &[&str]); 5] = [
+const PLANTED: [(&str, &str, &[&str]); 7] = [
     ("ring_gap", "ring", &["leaks out of the p+ ring", "x 5 nm at"]),
     ("no_ring", "ring", &["no p+ substrate ring"]),
     ("centroid_a_left", "centroid", &["A lies 10 nm left of B", "A minus B -10 nm in x"]),
     ("centroid_b_left", "centroid", &["B lies 10 nm left of A", "A minus B 10 nm in x"]),
     ("no_dummy", "centroid", &["the row at y", "begins with a gate on", "not a dummy"]),
+    ("piece_fewer", "pieces", &["r1a has 4 pieces drawn from outp to xa against 5 designed"]),
+    ("piece_more", "pieces", &["r1a has 6 pieces drawn from outp to xa against 5 designed"]),
 ];
 
 #[test]
 fn every_case_fails_its_own_check() {
     for (name, failing, messages) in PLANTED {
-        let report = check::run(&case(name)).unwrap();
-        assert_eq!(report.outcomes.len(), 2, "{name}: {:?}", report.lines());
+        let report = check::run(&case(name), &design()).unwrap();
+        assert_eq!(report.outcomes.len(), 3, "{name}: {:?}", report.lines());
         for outcome in &report.outcomes {
             if outcome.check == failing {
                 assert!(!outcome.passed, "{name}: {outcome:?}");
@@ -241,7 +291,7 @@ fn command_fails_every_case() {
         assert!(!output.status.success(), "{name}: {stdout}");
         let line = stdout.lines().find(|l| l.starts_with(&format!("{failing}: FAIL "))).unwrap_or_else(|| panic!("{name}: {stdout}"));
         assert!(line.contains(&format!("{name}.gds")) && line.contains(messages[0]), "{line}");
-        assert!(text(&output.stderr).contains("1 of 2 checks failed"), "{name}");
+        assert!(text(&output.stderr).contains("1 of 3 checks failed"), "{name}");
     }
 }
 
@@ -281,7 +331,7 @@ fn cut_must_fall_inside_a_record() {
 #[test]
 fn garbled_file_cannot_be_checked() {
     let path = case("garbled");
-    let err = format!("{:#}", check::run(&path).unwrap_err());
+    let err = format!("{:#}", check::run(&path, &design()).unwrap_err());
     assert!(err.contains("garbled.gds") && err.contains("inside a record") && err.contains("truncated"), "{err}");
     let output = tilesizer_check(&path);
     assert!(!output.status.success());
@@ -294,7 +344,7 @@ fn garbled_file_cannot_be_checked() {
 #[test]
 fn missing_file_cannot_be_checked() {
     let path = scratch("does_not_exist.gds");
-    let err = format!("{:#}", check::run(&path).unwrap_err());
+    let err = format!("{:#}", check::run(&path, &design()).unwrap_err());
     assert!(err.contains("does_not_exist.gds") && err.contains("cannot read"), "{err}");
     let output = tilesizer_check(&path);
     assert!(!output.status.success());
@@ -305,12 +355,13 @@ fn missing_file_cannot_be_checked() {
 fn empty_libraries_cannot_be_checked() {
     let no_cell = scratch("no_cell.gds");
     gds::write(&no_cell, "empty", &[]).unwrap();
-    let err = format!("{:#}", check::run(&no_cell).unwrap_err());
+    let err = format!("{:#}", check::run(&no_cell, &design()).unwrap_err());
     assert!(err.contains("no_cell.gds") && err.contains("holds no cell"), "{err}");
 
+    let feedback = || tia_fb::draw(&Circuit::read(&design()).unwrap()).unwrap();
     let no_shapes = scratch("no_shapes.gds");
-    gds::write(&no_shapes, "empty", &[Cell::new(tia_input::CELL)]).unwrap();
-    let err = format!("{:#}", check::run(&no_shapes).unwrap_err());
+    gds::write(&no_shapes, "empty", &[Cell::new(tia_input::CELL), feedback()]).unwrap();
+    let err = format!("{:#}", check::run(&no_shapes, &design()).unwrap_err());
     assert!(err.contains("no_shapes.gds") && err.contains("tia_input holds no shapes"), "{err}");
     let output = tilesizer_check(&no_shapes);
     assert!(!output.status.success());
@@ -319,7 +370,47 @@ fn empty_libraries_cannot_be_checked() {
     let other_cell = scratch("other_cell.gds");
     let mut cell = tia_input::draw(&PairSize::default()).unwrap();
     cell.name = "tia_other".to_string();
-    gds::write(&other_cell, "tia", &[cell]).unwrap();
-    let err = format!("{:#}", check::run(&other_cell).unwrap_err());
-    assert!(err.contains("no cell tia_input (the file holds tia_other)"), "{err}");
+    gds::write(&other_cell, "tia", &[cell, feedback()]).unwrap();
+    let err = format!("{:#}", check::run(&other_cell, &design()).unwrap_err());
+    assert!(err.contains("no cell tia_input (the file holds tia_fb, tia_other)"), "{err}");
+
+    let no_feedback = scratch("no_feedback.gds");
+    gds::write(&no_feedback, "tia", &[tia_input::draw(&PairSize::default()).unwrap()]).unwrap();
+    let err = format!("{:#}", check::run(&no_feedback, &design()).unwrap_err());
+    assert!(err.contains("no_feedback.gds") && err.contains("no cell tia_fb (the file holds tia_input)"), "{err}");
+    let output = tilesizer_check(&no_feedback);
+    assert!(!output.status.success() && output.stdout.is_empty());
+    assert!(text(&output.stderr).contains("no cell tia_fb"));
+}
+
+/// A design file that is missing, cut short or without its list of resistors stops the
+/// check with one line naming the file, before any verdict is printed
+#[test]
+fn unreadable_design_file_cannot_be_checked() {
+    let gds = draw_default(&fresh("design_cases"));
+    let dir = gds.parent().unwrap();
+    let missing = dir.join("missing.json");
+    let garbled = dir.join("garbled.json");
+    fs::write(&garbled, &fs::read(design()).unwrap()[..500]).unwrap();
+    let no_list = dir.join("no_list.json");
+    fs::write(&no_list, "{\"circuit\": {}}\n").unwrap();
+    for (path, phrase) in [(&missing, "cannot read the design file"), (&garbled, "not a design file (EOF while parsing"), (&no_list, "missing field `resistors`")] {
+        let err = format!("{:#}", check::run(&gds, path).unwrap_err());
+        assert!(err.contains(&path.display().to_string()) && err.contains(phrase), "{err}");
+        let output = tilesizer_check_with(&gds, path);
+        assert!(!output.status.success() && output.stdout.is_empty(), "{}", text(&output.stdout));
+        let stderr = text(&output.stderr);
+        assert_eq!(stderr.lines().count(), 1, "{stderr}");
+        assert!(stderr.contains(&path.display().to_string()) && stderr.contains(phrase), "{stderr}");
+    }
+
+    // A design that lists no chain of tia_fb is read, and the pieces check fails
+    let no_chain = dir.join("no_chain.json");
+    fs::write(&no_chain, "{\"resistors\": []}\n").unwrap();
+    let report = check::run(&gds, &no_chain).unwrap();
+    let outcome = report.outcome("pieces").unwrap();
+    assert!(!outcome.passed && outcome.detail == "the design file lists no chain of tia_fb", "{outcome:?}");
+    let output = tilesizer_check_with(&gds, &no_chain);
+    assert!(!output.status.success());
+    assert!(text(&output.stderr).contains("1 of 3 checks failed"));
 }

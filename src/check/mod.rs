@@ -1,13 +1,15 @@
-//! Our own layout checks on a written GDS: the p+ guard ring around the input pair and
-//! the common centroid of its two devices. The file is flattened into rectangles first,
-//! and a file that cannot be read is an error, so that a check that did not run can never
-//! be taken for a pass.
+//! Our own layout checks on a written GDS: the p+ guard ring around the input pair, the
+//! common centroid of its two devices, and the piece count of each chain of the feedback
+//! network against the design file. The cells are flattened into rectangles first, and a
+//! file that cannot be read is an error, so that a check that did not run can never be
+//! taken for a pass.
 
 pub mod bench;
 pub mod centroid;
 pub mod gds;
 pub mod nets;
 pub mod op;
+pub mod pieces;
 pub mod plane;
 pub mod ring;
 
@@ -16,8 +18,8 @@ use std::path::{Path, PathBuf};
 use anyhow::Result;
 
 use crate::geom::Layer;
-use crate::layout::tia_input::CELL;
-use crate::pdk::{ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA1, VIA2};
+use crate::layout::{tia_fb, tia_input};
+use crate::pdk::{ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, POLYRES, PSD, VIA1, VIA2};
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Outcome {
@@ -61,13 +63,17 @@ impl Report {
 
 /// Every layer that a check reads, text layers included
 pub fn layers() -> Vec<Layer> {
-    let mut layers = vec![ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3, PSD, NWELL];
+    let mut layers = vec![ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3, PSD, NWELL, POLYRES];
     layers.extend(nets::text_layers());
     layers
 }
 
-/// Run every check on the cell of the input pair in `path`.
-pub fn run(path: &Path) -> Result<Report> {
-    let cell = gds::load(path, CELL, &layers())?;
-    Ok(Report { file: path.to_path_buf(), outcomes: vec![ring::check(&cell), centroid::check(&cell)] })
+/// Run the checks of the input pair and of the feedback network in `path`, the latter
+/// against the chains of the design file `design`.
+pub fn run(path: &Path, design: &Path) -> Result<Report> {
+    let input = gds::load(path, tia_input::CELL, &layers())?;
+    let feedback = gds::load(path, tia_fb::CELL, &layers())?;
+    let chains = pieces::chains(design)?;
+    let outcomes = vec![ring::check(&input), centroid::check(&input), pieces::check(&feedback, &chains)];
+    Ok(Report { file: path.to_path_buf(), outcomes })
 }

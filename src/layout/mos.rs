@@ -96,9 +96,9 @@ pub fn gate_bar(geometry: &RowGeometry) -> (Cell, Rect) {
 
 /// Height of the gate bar: a contact and its poly enclosure
 pub const GATE_BAR: i64 = pdk::CONT_SIZE + 2 * pdk::POLY_ENCLOSES_CONT;
-/// x of the bar's left end, past the row's active edge at 0, so that the contact's pad and
-/// a strap from it keep their space to the first diffusion's strap
-pub const GATE_BAR_REACH: i64 = -700;
+/// x of the bar's left end, past the row's active edge at 0, so that a strap from the
+/// contact keeps its space to a two-cut landing on the first diffusion's strap
+pub const GATE_BAR_REACH: i64 = -800;
 const GATE_CONTACT_INSET: i64 = 70;
 /// A via landing wide enough for the least Metal1 area (M1.d)
 pub const PAD_WIDTH: i64 = 320;
@@ -139,14 +139,14 @@ mod tests {
         assert_eq!(contact_column(0, 5000).len(), 14);
     }
 
-    // The contact sits 0.47 um left of the active edge, past Cnt.e, and its pad is 0.41 um
+    // The contact sits 0.57 um left of the active edge, past Cnt.e, and its pad is 0.5 um
     // from the strap of the first diffusion
     #[test]
     fn gate_bar_is_contacted_beyond_the_row() {
         let row = Row { gates: 2, w: 9750, l: 450 }.draw();
         let (bar, pad) = gate_bar(&row);
         let contact = *bar.on(CONT).next().unwrap();
-        assert_eq!(contact, Rect::new(-630, -410, -470, -250));
+        assert_eq!(contact, Rect::new(-730, -410, -570, -250));
         assert!(-contact.x1 >= pdk::POLY_CONT_TO_ACTIV);
         let strap_left = row.diffusion_x[0] - STRAP_WIDTH / 2;
         assert!(strap_left - pad.x1 >= pdk::METALN_SPACE, "{pad:?}");

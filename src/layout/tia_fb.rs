@@ -13,7 +13,8 @@ use anyhow::{anyhow, bail, Result};
 
 use crate::geom::Rect;
 use crate::layout::mos::{self, Row, STRAP_WIDTH};
-use crate::layout::rppd::{Piece, Rppd, PIECE_SPACE};
+use crate::layout::rppd::{Piece, Rppd};
+use crate::geom::Layer;
 use crate::layout::ring::{self, Tie};
 use crate::layout::{via, Cell};
 use crate::netlist::FB_PORTS;
@@ -22,6 +23,14 @@ use crate::size::circuit::{Cell as Owner, Circuit, Mosfet, Resistor};
 
 pub const CELL: &str = "tia_fb";
 
+// A head reaches its track through two cuts side by side at each via, four of Via1, which
+// takes the series resistance of a chain's joints from 46 to about 23 ohm
+const CUT_PITCH: i64 = pdk::VIA_SIZE + 220; // V1.b, Vn.b
+const WIDE_STRAP: i64 = CUT_PITCH + STRAP_WIDTH;
+/// Poly of neighbouring pieces in the row. The gap strap's landing then keeps M1.b to the
+/// pad of a neighbour of equal length, and every wide strap keeps Mn.e to the next.
+const ROW_SPACE: i64 = 1100;
+
 // Channels
 const TRACK_PITCH: i64 = STRAP_WIDTH + 250;
 const TRACK_GAP: i64 = 300;
@@ -29,7 +38,9 @@ const TRACK_MIN: i64 = 1000;
 const CHANNEL_GAP: i64 = 400;
 
 // Switches and columns
-const SWITCH_SPACE: i64 = 300;
+/// From a row's active edge to the next row's gate bar, which keeps the gate strap Mn.b
+/// from the last diffusion's landing
+const SWITCH_SPACE: i64 = 500;
 const COLUMN_PITCH: i64 = STRAP_WIDTH + 250;
 const COLUMN_TO_BAR: i64 = 400;
 
@@ -62,6 +73,20 @@ struct Strap {
     x: i64,
     y: i64,
     side: Side,
+    width: i64,
+    /// width of the landing on the track, which holds two Via2 cuts where it is WIDE_STRAP
+    landing: i64,
+}
+
+/// Cuts of `layer` in a grid of `columns` by `rows` centred on a point, with their metals
+fn cuts(cell: &mut Cell, layer: Layer, below: Layer, above: Layer, (x, y): (i64, i64), columns: i64, rows: i64) {
+    for i in 0..columns {
+        for j in 0..rows {
+            let cx = x + (2 * i - (columns - 1)) * CUT_PITCH / 2;
+            let cy = y + (2 * j - (rows - 1)) * CUT_PITCH / 2;
+            via(cell, layer, below, above, cx, cy);
+        }
+    }
 }
 
 fn nm(metres: f64) -> i64 {
@@ -182,7 +207,8 @@ struct Switch {
     cell: Cell,
     width: i64,
     finger: i64,
-    straps: Vec<(String, i64, i64)>,
+    /// net, place and width of the landing on the track
+    straps: Vec<(String, i64, i64, i64)>,
 }
 
 fn draw_switch(device: &Mosfet) -> Result<Switch> {
@@ -194,17 +220,20 @@ fn draw_switch(device: &Mosfet) -> Result<Switch> {
     let row = Row { gates: g.fingers as usize, w: finger, l }.draw();
     let mut cell = row.cell.clone();
     let mut straps = Vec::new();
+    // up to three Via1 cuts down the top of each diffusion's strap
     let top = row.contact_y.1 + pdk::METAL_ENDCAP - STRAP_WIDTH / 2;
+    let length = row.contact_y.1 - row.contact_y.0 + 2 * pdk::METAL_ENDCAP;
+    let stacked = ((length - STRAP_WIDTH) / CUT_PITCH + 1).clamp(1, 3);
     for (k, &x) in row.diffusion_x.iter().enumerate() {
         let net = if k % 2 == 0 { &device.drain } else { &device.source };
-        via(&mut cell, VIA1, METAL1, METAL2, x, top);
-        straps.push((net.clone(), x, top));
+        cuts(&mut cell, VIA1, METAL1, METAL2, (x, top - (stacked - 1) * CUT_PITCH / 2), 1, stacked);
+        straps.push((net.clone(), x, top - (stacked - 1) * CUT_PITCH, WIDE_STRAP));
     }
     let (bar, pad) = mos::gate_bar(&row);
     cell.extend(bar);
     let (gx, gy) = pad.centre();
     via(&mut cell, VIA1, METAL1, METAL2, gx, gy);
-    straps.push((device.gate.clone(), gx, gy));
+    straps.push((device.gate.clone(), gx, gy, STRAP_WIDTH));
     Ok(Switch { cell, width: row.activ.x1, finger, straps })
 }
 
@@ -379,8 +408,8 @@ pub fn draw(circuit: &Circuit) -> Result<Cell> {
     for s in &group_a {
         let dy = band - pdk::GAT_ENDCAP - s.finger;
         cell.extend(transformed(&s.cell, shift(cursor, dy)));
-        for (net, x, y) in &s.straps {
-            straps.push(Strap { net: net.clone(), x: x + cursor, y: y + dy, side: Side::Above });
+        for (net, x, y, landing) in &s.straps {
+            straps.push(Strap { net: net.clone(), x: x + cursor, y: y + dy, side: Side::Above, width: STRAP_WIDTH, landing: *landing });
         }
         cursor += s.width + SWITCH_SPACE - mos::GATE_BAR_REACH;
     }
@@ -399,7 +428,7 @@ pub fn draw(circuit: &Circuit) -> Result<Cell> {
             Kind::Fixed | Kind::Dummy => middle - poly.height() / 2,
         };
         let p = p.moved(x - poly.x0, pdk::on_grid(y0) - poly.y0);
-        x = p.piece.poly.x1 + PIECE_SPACE;
+        x = p.piece.poly.x1 + ROW_SPACE;
         drawn.push(p);
     }
     for p in &drawn {
@@ -408,16 +437,19 @@ pub fn draw(circuit: &Circuit) -> Result<Cell> {
             let Some(net) = &p.nets[head] else { continue };
             let pad = p.piece.heads[head];
             let side = sides[net];
-            let (cx, cy) = pad.centre();
-            let sx = if p.gap == Some(head) {
-                let gx = p.piece.poly.x1 + PIECE_SPACE / 2;
-                cell.add(METAL1, Rect::new(pad.x1 - STRAP_WIDTH, pad.y0, gx + STRAP_WIDTH / 2, pad.y1));
-                gx
-            } else {
-                cx
+            let sx = if p.gap == Some(head) { p.piece.poly.x1 + ROW_SPACE / 2 } else { pad.centre().0 };
+            // the landing runs from the pad towards the channel: outwards from a head that
+            // faces it, and up the gap beside the body from one that does not
+            let (y0, y1) = match side {
+                Side::Above => (pad.y0, pad.y0 + WIDE_STRAP),
+                Side::Below => (pad.y1 - WIDE_STRAP, pad.y1),
             };
-            via(&mut cell, VIA1, METAL1, METAL2, sx, cy);
-            straps.push(Strap { net: net.clone(), x: sx, y: cy, side });
+            let landing = Rect::new(sx - WIDE_STRAP / 2, y0, sx + WIDE_STRAP / 2, y1);
+            cell.add(METAL1, landing);
+            cell.add(METAL2, landing);
+            cell.add(METAL1, Rect::new(pad.x0.min(landing.x0), pad.y0, pad.x1.max(landing.x1), pad.y1));
+            cuts(&mut cell, VIA1, METAL1, METAL2, landing.centre(), 2, 2);
+            straps.push(Strap { net: net.clone(), x: sx, y: landing.centre().1, side, width: WIDE_STRAP, landing: WIDE_STRAP });
         }
     }
     let dummies = [&drawn[0], &drawn[last]];
@@ -430,8 +462,8 @@ pub fn draw(circuit: &Circuit) -> Result<Cell> {
         let dx = cursor + s.width;
         let dy = pdk::GAT_ENDCAP + s.finger;
         cell.extend(transformed(&transformed(&s.cell, turned), shift(dx, dy)));
-        for (net, x, y) in &s.straps {
-            straps.push(Strap { net: net.clone(), x: dx - x, y: dy - y, side: Side::Below });
+        for (net, x, y, landing) in &s.straps {
+            straps.push(Strap { net: net.clone(), x: dx - x, y: dy - y, side: Side::Below, width: STRAP_WIDTH, landing: *landing });
         }
         cursor += s.width + SWITCH_SPACE - mos::GATE_BAR_REACH;
     }
@@ -439,8 +471,8 @@ pub fn draw(circuit: &Circuit) -> Result<Cell> {
     // Columns reach both channels
     for (net, x) in &columns {
         let y = pdk::on_grid(band / 2);
-        straps.push(Strap { net: net.clone(), x: *x, y, side: Side::Above });
-        straps.push(Strap { net: net.clone(), x: *x, y, side: Side::Below });
+        straps.push(Strap { net: net.clone(), x: *x, y, side: Side::Above, width: STRAP_WIDTH, landing: STRAP_WIDTH });
+        straps.push(Strap { net: net.clone(), x: *x, y, side: Side::Below, width: STRAP_WIDTH, landing: STRAP_WIDTH });
     }
 
     // Tracks
@@ -448,11 +480,12 @@ pub fn draw(circuit: &Circuit) -> Result<Cell> {
     for side in [Side::Above, Side::Below] {
         let mut spans: BTreeMap<String, (i64, i64)> = BTreeMap::new();
         for s in straps.iter().filter(|s| s.side == side) {
-            let span = spans.entry(s.net.clone()).or_insert((s.x, s.x));
-            *span = (span.0.min(s.x), span.1.max(s.x));
+            let (x0, x1) = (s.x - s.landing / 2, s.x + s.landing / 2);
+            let span = spans.entry(s.net.clone()).or_insert((x0, x1));
+            *span = (span.0.min(x0), span.1.max(x1));
         }
         for span in spans.values_mut() {
-            let short = TRACK_MIN - (span.1 - span.0 + STRAP_WIDTH);
+            let short = TRACK_MIN - (span.1 - span.0);
             if short > 0 {
                 span.1 += pdk::on_grid(short + pdk::GRID);
             }
@@ -464,7 +497,7 @@ pub fn draw(circuit: &Circuit) -> Result<Cell> {
                 Side::Below => -CHANNEL_GAP - STRAP_WIDTH / 2 - *row as i64 * TRACK_PITCH,
             };
             let (x0, x1) = spans[net];
-            let track = Rect::new(x0 - STRAP_WIDTH / 2, y - STRAP_WIDTH / 2, x1 + STRAP_WIDTH / 2, y + STRAP_WIDTH / 2);
+            let track = Rect::new(x0, y - STRAP_WIDTH / 2, x1, y + STRAP_WIDTH / 2);
             cell.add(METAL3, track);
             tracks.insert((side, net.clone()), track);
         }
@@ -472,10 +505,15 @@ pub fn draw(circuit: &Circuit) -> Result<Cell> {
     for s in &straps {
         let track = tracks[&(s.side, s.net.clone())];
         let (_, ty) = track.centre();
-        let half = STRAP_WIDTH / 2;
-        let strap = Rect::new(s.x - half, s.y.min(ty) - half, s.x + half, s.y.max(ty) + half);
+        let half = s.width / 2;
+        let strap = Rect::new(s.x - half, s.y.min(ty) - STRAP_WIDTH / 2, s.x + half, s.y.max(ty) + STRAP_WIDTH / 2);
         cell.add(METAL2, strap);
-        via(&mut cell, VIA2, METAL2, METAL3, s.x, ty);
+        if s.landing == WIDE_STRAP {
+            cuts(&mut cell, VIA2, METAL2, METAL3, (s.x, ty), 2, 1);
+            cell.add(METAL2, Rect::new(s.x - WIDE_STRAP / 2, ty - STRAP_WIDTH / 2, s.x + WIDE_STRAP / 2, ty + STRAP_WIDTH / 2));
+        } else {
+            via(&mut cell, VIA2, METAL2, METAL3, s.x, ty);
+        }
     }
 
     // Ring, tie bars and the dummies' heads on them

@@ -1,4 +1,4 @@
-# Reading, editing and writing the tia_input cell for the planted cases
+# Reading, editing and writing the tia_input and tia_fb cells for the planted cases
 
 import os
 
@@ -19,17 +19,19 @@ GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
 PSD = (14, 0)
+SALBLOCK = (28, 0)
 NWELL = (31, 0)
+POLYRES = (128, 0)
 STACK = [(5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)]
 TEXTS = {(8, 0): (8, 25), (10, 0): (10, 25), (30, 0): (30, 25)}
 
 
-def load(src):
+def load(src, name=CELL):
     layout = db.Layout(True)
     layout.read(src)
-    cell = layout.cell(CELL)
+    cell = layout.cell(name)
     if cell is None:
-        raise RuntimeError("%s holds no cell %s" % (src, CELL))
+        raise RuntimeError("%s holds no cell %s" % (src, name))
     return layout, cell
 
 
@@ -73,11 +75,10 @@ def cut(layout, cell, layer, box):
     return len(hit)
 
 
-def gate_nets(layout, cell):
-    """Each GatPoly finger that crosses a transistor row, as (shape, box, row, net name).
-
-    The nets come from KLayout's netlist extraction and the pin labels, not from the
-    finger pattern, so a case does not share a mistake with the layout code.
+def extract(layout, cell):
+    """KLayout's nets of the stack from GatPoly to Metal3, named by the pin labels, and the
+    layers to probe them on. Diffusion and PolyRes are left out, so neither a transistor
+    nor an rppd body joins the nets on its two sides.
     """
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     layers = {key: l2n.make_layer(layout.layer(*key), "%d_%d" % key) for key in STACK}
@@ -89,7 +90,21 @@ def gate_nets(layout, cell):
         labels = l2n.make_text_layer(layout.layer(*text), "%d_%d" % text)
         l2n.connect(layers[metal], labels)
     l2n.extract_netlist()
+    return l2n, layers
 
+
+def net_name(l2n, layers, layer, box):
+    net = l2n.probe_net(layers[layer], box.center())
+    return net.expanded_name() if net else None
+
+
+def gate_nets(layout, cell):
+    """Each GatPoly finger that crosses a transistor row, as (shape, box, row, net name).
+
+    The nets come from KLayout's netlist extraction and the pin labels, not from the
+    finger pattern, so a case does not share a mistake with the layout code.
+    """
+    l2n, layers = extract(layout, cell)
     well = well_box(layout, cell)
     rows = [s.bbox() for s in shapes(layout, cell, ACTIV) if well.contains(s.bbox().p1) and well.contains(s.bbox().p2)]
     rows = [r for r in rows if any(g.bbox().overlaps(r) for g in shapes(layout, cell, GATPOLY))]
@@ -98,9 +113,28 @@ def gate_nets(layout, cell):
         box = s.bbox()
         row = [r for r in rows if box.overlaps(r)]
         if row:
-            net = l2n.probe_net(layers[GATPOLY], box.center())
-            fingers.append((s, box, row[0], net.expanded_name() if net else None))
+            fingers.append((s, box, row[0], net_name(l2n, layers, GATPOLY, box)))
     return fingers
+
+
+def piece_on(layout, cell, net):
+    """The PolyRes shapes of the one rppd piece that has a GatPoly head on the net labelled `net`.
+
+    A piece is found from its head's net by extraction, and its body as the PolyRes shapes
+    that touch that head and each other, not by the order in which the pieces were drawn.
+    """
+    l2n, layers = extract(layout, cell)
+    bodies = shapes(layout, cell, POLYRES)
+    heads = [s.bbox() for s in shapes(layout, cell, GATPOLY) if net_name(l2n, layers, GATPOLY, s.bbox()) == net]
+    piece = {k for k, b in enumerate(bodies) if any(b.bbox().touches(h) for h in heads)}
+    if len(piece) != 1:
+        raise RuntimeError("expected one PolyRes shape against a head on %s, found %d" % (net, len(piece)))
+    grown = True
+    while grown:
+        more = {k for k, b in enumerate(bodies) if k not in piece and any(b.bbox().touches(bodies[j].bbox()) for j in piece)}
+        piece |= more
+        grown = bool(more)
+    return [bodies[k] for k in sorted(piece)]
 
 
 def shift_device(layout, cell, device, other):

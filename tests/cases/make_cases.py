@@ -1,8 +1,9 @@
-# Draws each planted case of tests/cases from the tia_input cell of `tilesizer layout tia`.
+# Draws each planted case of tests/cases from the GDS of `tilesizer layout tia`.
 #
 # Every .py file here whose first line marks a deliberate test bug is a patch with a
-# function plant(layout, cell). Each patch gets a fresh copy of the cell and is written to
-# OUT/NAME.gds. Failures raise RuntimeError, because KLayout ends with status 0 on SystemExit.
+# function plant(layout, cell). Each patch gets a fresh copy of the file with the cell named
+# by its CELL, tia_input where it names none, and the whole file is written to OUT/NAME.gds.
+# Failures raise RuntimeError, because KLayout ends with status 0 on SystemExit.
 
 import importlib
 import os
@@ -37,8 +38,9 @@ def main():
     if not names:
         raise RuntimeError("no patch in %s" % HERE)
     for name in names:
-        layout, cell = gds_edit.load(src)
-        importlib.import_module(name).plant(layout, cell)
+        patch = importlib.import_module(name)
+        layout, cell = gds_edit.load(src, getattr(patch, "CELL", gds_edit.CELL))
+        patch.plant(layout, cell)
         path = gds_edit.write(layout, os.path.join(out, name + ".gds"))
         print("make_cases: wrote %s (%d bytes)" % (path, os.path.getsize(path)))
 

@@ -1,8 +1,8 @@
 # Planted layout cases
 
-Each planted case is the default `tia_input` cell of `tilesizer layout tia` with exactly one fault in it. A case must fail its own check in `tilesizer check tia` and pass the other one, so that we know each check sees its fault and nothing else. No case is committed as GDS. `tests/check_cases.rs` draws the default cell into its scratch folder under `target/` and plants every case into a copy of it each time the tests run.
+Each planted case is the default GDS of `tilesizer layout tia`, with its cells `tia_input` and `tia_fb` drawn from `build/tia/design.json`, and exactly one fault in one of them. A case must fail its own check in `tilesizer check tia` and pass the other two, so that we know each check sees its fault and nothing else. No case is committed as GDS. `tests/check_cases.rs` draws the default file into its scratch folder under `target/` and plants every case into a copy of it each time the tests run.
 
-Every patch is a Python file here whose first line says that it is a deliberate test bug, what it changes and which check must then fail. It has one function, `plant(layout, cell)`, that edits the cell in KLayout's database.
+Every patch is a Python file here whose first line says that it is a deliberate test bug, what it changes and which check must then fail. It has one function, `plant(layout, cell)`, that edits the cell in KLayout's database. The cell is `tia_input` unless the patch names another in its `CELL`, as the two patches of `tia_fb` do.
 
 | patch | what it changes | check that must fail |
 |---|---|---|
@@ -11,12 +11,14 @@ Every patch is a Python file here whose first line says that it is a deliberate 
 | `centroid_a_left.py` | moves every gate finger of device A (`inp`) 10 nm left, one grid step past the 5 nm tolerance | centroid, with A 10 nm left of B |
 | `centroid_b_left.py` | the same for device B (`inn`) | centroid, with B 10 nm left of A |
 | `no_dummy.py` | removes the left dummy gate of the upper row | centroid, with the upper row beginning on a gate of A |
+| `piece_fewer.py` | turns the rppd piece of `tia_fb` whose head reaches `xa` into salicided GatPoly and removes its SalBlock, so that chain `r1a` reaches `xa` through a wire | pieces, with 4 pieces of `r1a` drawn against 5 designed |
+| `piece_more.py` | cuts the same piece in two with a 1 um band of GatPoly across the middle of its body, with the SalBlock cut away over the band | pieces, with 6 pieces of `r1a` drawn against 5 designed |
 
-`make_cases.py` runs every patch on a fresh copy of the cell and writes `NAME.gds` into its output folder. `gds_edit.py` holds what the patches share. The patches find the gates of A and B by the labels of their nets (KLayout's netlist extraction), not by the finger pattern, so they do not share a mistake with the layout code. A patch that cannot plant its fault as described (for instance because the p+ ring is not closed to begin with) raises an error and nothing is written for it, and the test fails.
+`make_cases.py` runs every patch on a fresh copy of the file and writes `NAME.gds` into its output folder. `gds_edit.py` holds what the patches share. The patches find the gates of A and B, and the piece on `xa`, by the labels of their nets (KLayout's netlist extraction), not by the finger pattern or the order of the pieces, so they do not share a mistake with the layout code. The 5 pieces of `r1a` are those of the default design (three trim segments of one piece each and a fixed part of two). A patch that cannot plant its fault as described (for instance because the p+ ring is not closed to begin with) raises an error and nothing is written for it, and the test fails.
 
-The test runs the generator with `$PYTHON_EXE`, which must have the `klayout` module, or with `klayout -b` where `PYTHON_EXE` is not set. If neither can be started, the test fails with one line that says so. It then checks that the generator wrote exactly the five cases of its table, so a case that is not drawn, or a patch without a row in the table, fails the test.
+The test runs the generator with `$PYTHON_EXE`, which must have the `klayout` module, or with `klayout -b` where `PYTHON_EXE` is not set. If neither can be started, the test fails with one line that says so. It then checks that the generator wrote exactly the seven cases of its table, so a case that is not drawn, or a patch without a row in the table, fails the test.
 
-The garbled case is made by the test itself. It cuts the drawn file at byte 4096, checks that this falls inside a record, and expects both checks to stop with one line naming the file.
+The garbled case is made by the test itself. It cuts the drawn file at byte 4096, checks that this falls inside a record, and expects every check to stop with one line naming the file. In the same way a file without `tia_fb`, and a design file that is missing, cut short or without its `resistors` list, must stop `tilesizer check tia` with one line that names the file, before any verdict is printed.
 
 To look at the cases in KLayout, `make cases` draws them into `build/cases`.
 
