@@ -3,7 +3,7 @@ Design review
 
 The table holds the findings of the design review of the ``tia`` front end, each with the case that fails, the fix and the test or run that must show it. A fix counts only once the test or run of its row has passed, and until then the row names its keys in ``signoff/pending``.
 
-The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 to L5 limits, errors and mode changes. S1 and S2 are the two cases of the second review, and F1 to F4 those of the review of the feedback network, ``tia_fb``. The amplifier and its reference are sized (``tilesizer size tia``, with the netlist at ``netlist/tia.spice`` and the feedback network alone at ``netlist/tia_fb.spice``), but only the input pair ``tia_input`` is drawn. The ac, loop, dc, tran, startup, startup_zero and noise benches run in ``signoff run signoff/tia.toml`` on the schematic at the six corners, so a row whose proof is one of those benches is shown on the schematic and stays open for the extracted layout. The rows whose test is the operating-point check, the model's unit tests or the command cases are shown. Where only the sizing's part of a fix is in place, the status says so, and the row stays open until its bench has run.
+The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 to L5 limits, errors and mode changes. S1 and S2 are the two cases of the second review, and F1 to F4 those of the review of the feedback network, ``tia_fb``. The amplifier and its reference are sized (``tilesizer size tia``, with the netlist at ``netlist/tia.spice`` and the feedback network alone at ``netlist/tia_fb.spice``), and the input pair ``tia_input`` and the feedback network ``tia_fb`` are drawn. The ac, loop, dc, tran, startup, startup_zero and noise benches run in ``signoff run signoff/tia.toml`` on the schematic at the six corners, so a row whose proof is one of those benches is shown on the schematic and stays open for the extracted layout. The rows whose test is the operating-point check, the model's unit tests or the command cases are shown. Where only the sizing's part of a fix is in place, the status says so, and the row stays open until its bench has run.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +116,7 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - high
      - The sizing decides how each segment is cut and computes every piece with its own two heads. The netlist writes every drawn piece as its own rppd with its own joint net, or one folded device where the kit's bend count serves. Our own check counts the pieces of each chain in the extracted ``tia_fb`` against the design file.
      - The piece-count check with a planted case (one piece merged), and the extracted resistance of each chain against the sizing within 2%.
-     - the sizing's part shown by ``tests/fb_network.rs``: for the default design, and with its fixed part cut into one and into three pieces, the predicted resistance of every segment equals its pieces with two heads each by hand, and the netlist of ``tia_fb`` holds one device for each piece and one joint net fewer. ``design.json`` names the chain and the segment of every piece, and a piece longer than 20 um is folded (a unit test of ``src/size/mod.rs``). Open: the piece-count check and the extracted resistances need the drawn ``tia_fb``, ``tilesizer:cell:tia_fb``.
+     - shown on the drawn ``tia_fb``. The sizing's part by ``tests/fb_network.rs``: for the default design, and with its fixed part cut into one and into three pieces, the predicted resistance of every segment equals its pieces with two heads each by hand, and the netlist holds one device for each piece. ``tilesizer check tia`` in ``make test`` counts five pieces in each of r1a, r1b, rfa and rfb against the design file, and fails the planted cases ``piece_fewer`` (r1a with four pieces) and ``piece_more`` (six) of ``tests/cases``. ``tests/fb_extracted.rs`` gives the resistance of Magic's extraction of ``tia_fb`` from fbp to inn and from outp to xa at tt within +1.47% of the sizing at code 0 and +1.62% at code 7, against 2% (``doc/tia.md``).
    * - F2
      - The NMOS trim switches need their gate at the supply: from 1.8 V logic the steps shrink to 40%, and from 1.2 V every code acts as code 0 (Z_T 5.81 kOhm at tt). With the gate at the supply the search still ends on the last code at ss_hot, because the switches were sized at tt, and Rf's switches sat at the output end, which rises to 1.6 V in a pulse.
      - medium
@@ -128,7 +128,7 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - low
      - ``tia_fb`` is its own subcircuit, instantiated in ``tia_core``, declared in the sign-off configuration with its schematic and ``[[rebuilt]]``, and the tie of the dummy segments is stated.
      - LVS of ``tia_fb`` alone in ``signoff run``.
-     - the schematic's part done: ``netlist/tia_fb.spice`` holds the subcircuit, ``tia_core`` holds it as ``Xfb``, ``signoff/tia.toml`` lists the cell with no layout yet, and its ``[[rebuilt]]`` entry passes in the run of 09:44:20Z. ``tests/size.rs`` holds the file equal to the subcircuit in ``tia.spice``. ``doc/tia.md`` states that each dummy piece has both heads on vss. Open until the cell is drawn and LVS runs on it alone, ``tilesizer:cell:tia_fb``.
+     - shown: ``tia_fb`` is drawn, and ``signoff run signoff/tia.toml`` of 2026-12-23 passes its DRC and its LVS alone (the built ``build/netlist/tia_fb.spice``, which ``[[rebuilt]]`` holds equal to ``netlist/tia_fb.spice``), with the two dummy pieces, both heads on vss, dropped as shorted devices. ``tia_core`` holds the subcircuit as ``Xfb`` and ``tests/size.rs`` holds the file equal to the subcircuit in ``tia.spice``.
    * - F4
      - The sizing counts only the two least switches, off, at each output (about 27 fF). The chains put 92 to 283 fF on each output at 5 kOhm depending on the code, and up to 1.3 pF at 1 kOhm, where the switches are five times wider, so a second pole placed at three times the loop's unity gain would land near twice it, about 50 degrees.
      - medium

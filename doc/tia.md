@@ -1,6 +1,6 @@
 # tia front end
 
-`tia` is a photodiode preamplifier for a wide range of input currents on ihp-sg13g2. It is the fully differential transimpedance amplifier with output-stage dynamic biasing from the thesis "Wide Dynamic Range, Low Power Dissipation Optical Preamplifier for Wireless Infrared and LAN Communications" (section 5.3), together with the beta-multiplier reference that biases it. Every device is a thick-oxide sg13_hv_nmos or sg13_hv_pmos for the 3.0 to 3.6 V supply. The photodiode sits across the two inputs (thesis section 1.2.1), and each output moves by Rf times the photocurrent for a large loop gain. The specification is kept in `signoff/tia.limits.toml`. This datasheet is in progress. The whole front end is sized and its schematic is `netlist/tia.spice`. Every row of the specification but the area now has a bench, and all of them are met on that schematic at the six corners: the amplifier's five binding rows, the reference's two start-up rows, the stretch rows noise and offset, and our own row of the supply current over mismatch. The layout of everything but the input pair, and with it the area row and every figure after extraction, is still to come. The findings of the design review and their status are kept in `doc/design_review.rst`.
+`tia` is a photodiode preamplifier for a wide range of input currents on ihp-sg13g2. It is the fully differential transimpedance amplifier with output-stage dynamic biasing from the thesis "Wide Dynamic Range, Low Power Dissipation Optical Preamplifier for Wireless Infrared and LAN Communications" (section 5.3), together with the beta-multiplier reference that biases it. Every device is a thick-oxide sg13_hv_nmos or sg13_hv_pmos for the 3.0 to 3.6 V supply. The photodiode sits across the two inputs (thesis section 1.2.1), and each output moves by Rf times the photocurrent for a large loop gain. The specification is kept in `signoff/tia.limits.toml`. This datasheet is in progress. The whole front end is sized and its schematic is `netlist/tia.spice`. Every row of the specification but the area now has a bench, and all of them are met on that schematic at the six corners: the amplifier's five binding rows, the reference's two start-up rows, the stretch rows noise and offset, and our own row of the supply current over mismatch. The layout of everything but the input pair and the feedback network, and with it the area row and every figure after extraction, is still to come. The findings of the design review and their status are kept in `doc/design_review.rst`.
 
 ## The circuit
 
@@ -45,7 +45,7 @@ The boost of the stage's transconductance to G_m = g_m7 + g_m10 g_m9/g_m8 (thesi
 |---|---|---|
 | `tia_input` | the input pair M1a and M1b as a common-centroid array with dummies, in its n-well with the tie ring, inside the p+ guard ring | drawn, passes DRC and LVS in signoff |
 | `iref` | beta multiplier, start-up, mirror masters and cascode bias | sized and simulated, not drawn yet |
-| `tia_fb` | Rf and R1 of both halves and their trim switches, with the ports outp, outn, fbp, fbn, xa, xb, inp, inn, trim0 to trim2 and vss | sized for its layout, its own subcircuit in `netlist/tia_fb.spice`, met on the schematic inside `tia_core`, not drawn yet |
+| `tia_fb` | Rf and R1 of both halves and their trim switches, with the ports outp, outn, fbp, fbn, xa, xb, inp, inn, trim0 to trim2 and vss | drawn from the design file, passes DRC and LVS in signoff, its pieces counted by `tilesizer check tia` |
 | `tia_core` | the amplifier around instances of `tia_input` and `tia_fb`, with the feedback pins `fbp` and `fbn` open | sized, met on the schematic, not drawn yet |
 | `tia` | `tia_core` and `iref` side by side, with the feedback pins joined to the outputs | sized, met on the schematic, not drawn yet |
 
@@ -152,11 +152,11 @@ Two figures were compared once with a second method at tt, each by a test that r
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, followed by `make size`, and the row that it names must go from pass to fail. No patch is ever part of the tree.
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, followed by the build of its entry (`make size`, or `make layout` where the layout must carry the fault), and the row that it names must go from pass to fail. No patch is ever part of the tree.
 
 `xk_runaway.patch` widens M10a and M10b in the netlist writer to 13 fingers, after the sizing's guard has passed, so that X'K' is about 1.3 and the current loop has no quiescent point. The currents grow until M10 falls out of saturation under its cascode, at 3 to 7 times its quiescent current, and M10 then gives just I_D7 - I_B in triode. A hand solution of that state from the tables predicts 2.32 to 2.81 mA of supply current over the corners, and the dc bench gives 2.36 to 2.93 mA in the run of 09:44:20Z (2.38 to 2.96 mA before the feedback network was sized for its layout), so the supply row fails at all six corners and the fault is caught. The hand solution was made for the design of that time and was not made again, since M7 is now 0.6 um long.
 
-`r1_half.patch` draws every piece of R1 at half the length of its piece of Rf, which gives R1 about 53% of Rf, because the heads of each of its five pieces stay whole. By thesis equations 2.2 and 2.4 this lowers the loop's unity-gain frequency and raises the second pole, so the phase margin rises, to 90.4 to 93.4 degrees on the schematic in the run of 09:44:20Z. The phase margin row therefore does not catch it, and the fault stands in `signoff/pending` as a miss. On the design before the feedback network was sized for its layout, a one-off run of the ac bench with the fault gave 19.4 to 24.4 MHz of bandwidth with the lower loop gain, so the bandwidth row would catch it, but the fault entry names the row of the plan.
+`r1_half.patch` gives every piece of R1 twice the width of its piece of Rf in the circuit's list of pieces, from which both netlist writers and the layout of `tia_fb` draw, so both views carry the fault and LVS of `tia_fb` still matches (a `signoff run --only lvs` on a copy with the patch and `make layout`). Twice the width halves both the body and the heads of each piece, so R1 is 50.3% of Rf at tt with every trim segment in. Halving the length instead, as the patch did before `tia_fb` was drawn, left the heads whole (53% of Rf) and put the shortest piece at 0.375 um, below the 0.5 um of Rppd.e, which the layout generator refuses. By thesis equations 2.2 and 2.4 the fault lowers the loop's unity-gain frequency and raises the second pole, so the phase margin rises. On the same copy, `signoff sim signoff/tia.toml loop --samples 0` gave 91.7 to 94.2 degrees on the schematic (72.4 to 77.2 degrees healthy), and `signoff sim signoff/tia.toml ac --samples 0` gave 17.9 to 22.3 MHz of bandwidth, so the bandwidth row would catch it, but the fault entry names the row of the plan. While the phase margin row is still pending for the extracted `tia_core`, signoff does not run the entry, because a row that fails without the fault can catch nothing. The fault stands in `signoff/pending` as a miss.
 
 `startup_removed.patch` leaves the start-up device MS out of the device list of `iref` in the generator, so that the netlist loses it, and the layout of `iref` will too, since it is to be drawn from the same list. The nets ns, vcp and gn keep their names. Two entries apply it, one for each start-up row, and both are caught in the run of 2026-12-23. From the zero-current state the reference stays off at all six corners, with a reading at 20 us of 1.6e-5 or less of its DC value (the zero-state bench prints its ratio, because the current at t = 0 is as small as in a healthy run). After a supply ramp it stays off in 19 of the 24 runs, with readings from 4.7e-7 (ss_cold, 1 ms) to 1.3e-3 (ss_hot, 100 us). In the other five it starts without MS and reads 1.0000: after all four ramps at sf_hot, and after the 1 ms ramp at ss_hot. Both are hot corners. At sf_hot even the 1 us ramp starts it, while the faulty reference held in its zero state at sf_hot stays off, at 7.2e-5 of its DC current after 2 ms in a one-off run of the zero-state deck lengthened to 2 ms, so it is the ramp that starts it there, by coupling into the gate lines and the leakage of the hot devices while the supply rises. Which of the two it is was not simulated further. The ramp row is caught by its other corners, so the entry passes, but these five runs of it would not show a missing start-up device, and they stand as a miss of the startup bench in `signoff/pending`. The design is not changed to catch them.
 
@@ -171,6 +171,39 @@ tilesizer layout tia --fingers 24 --w 4u
 ```
 
 draws 24 fingers of 4 um by 0.6 um for each device.
+
+## The feedback network as drawn
+
+`tia_fb` holds R1 and Rf of both halves and their twelve trim switches. `tilesizer layout tia` draws it from `build/tia/design.json` into the same GDS as `tia_input`, from the pieces and switches that the sizing lists, so every length, width and finger count comes from the design file. For the default request the cell measures 94.2 um by 24.0 um, and `signoff run signoff/tia.toml` gives 2262.1 um² as its figure `tia_fb.area_um2`.
+
+The pieces stand side by side in one row, every one 1 um wide and 1.1 um from the next. From left to right the row holds
+
+| place | pieces | faces |
+|---|---|---|
+| left end | a dummy of the fixed part's size | both heads on vss |
+| trim pieces of half a | R10a, R11a, R12a, then Rf2a, Rf1a, Rf0a | the channel above |
+| fixed parts | R13a, Rf3a, Rf3b, R13b, then the same in reverse, one piece of each chain in each half of the group | above and below by turns |
+| trim pieces of half b | Rf0b, Rf1b, Rf2b, then R12b, R11b, R10b | the channel below |
+| right end | a dummy | both heads on vss |
+
+The fixed parts are interleaved as A B C D D C B A, so each chain has its centroid in the middle of the group, and R1 and Rf of each half see the same gradient. The trim switches of half a stand to the left of the row, in the order of their trim pieces, and those of half b to the right, turned by half a turn. Each switch is one NMOS row with its gates joined by a poly bar contacted past its end. p+ bars between the switches and the row run from the bottom to the top of the p+ ring around the cell and tie the substrate there, and the dummies' heads reach them on Metal1. Thick oxide covers the whole cell.
+
+Half a's nets run on Metal3 tracks in a channel above the row and half b's in a channel below it, each net on one track, and nets whose tracks do not overlap share a row of the channel. Every terminal rises or falls to its track on a Metal2 strap. A trim piece sits against its half's channel, and its far head reaches the channel on a strap in the gap to its right. Each piece of a fixed part turns its head towards the channel of the net that its neighbour along the chain already uses, so the joints between the two fixed pieces of half a's chains (r1a_4 and rfa_1) fall in the channel below and those of half b in the one above. The gate nets trim0 to trim2 reach both channels on Metal2 columns at the left edge, which carry their pins. A folded piece, which the sizing draws where a fixed piece would be longer than 20 um, turns both heads to one channel. The ports outp, outn, fbp, fbn, xa, xb, inp and inn are pins on their tracks and vss is a pin on the ring.
+
+Every head reaches its track through a 2 by 2 array of Via1 cuts and two Via2 cuts, and every switch terminal through up to three Via1 cuts and two Via2 cuts. With one cut of each, the wiring of Magic's extraction added 3.3 to 3.4% to each chain, mostly 9 ohm for each Via1 and Via2 at the ten heads of a chain, against the 2% that the comparison below allows. Two cuts at the heads brought code 0 to +1.47% and code 7 to +2.01%, and two cuts at the switch terminals too brought code 7 to +1.62%.
+
+signoff runs DRC, LVS and extraction with resistance on the cell alone. LVS compares it with `build/netlist/tia_fb.spice`, which `[[rebuilt]]` holds equal to the committed schematic, and drops the two dummies as shorted devices. It adds up the pieces of a fixed part between their joint and cannot see the heads, so `tilesizer check tia` counts the pieces of every chain in the drawn cell against the design file, walking each chain through its pieces from the label of its top net to the label of its far end. On the default design it finds five pieces in each of r1a, r1b, rfa and rfb and two dummies. The planted cases `piece_fewer` and `piece_more` of `tests/cases` draw r1a with four and with six pieces, and the check fails each.
+
+`tests/fb_extracted.rs` runs `signoff extract` on the cell and an ngspice `.op` of the extraction at tt, with 1 uA pushed through each chain and every port at the output's DC voltage of 0.762 V, and compares the resistance with the sizing's at codes 0 and 7. The kit's rppd takes 4.5 ohm um over the width off each head in an extracted netlist, and the contacts, cuts and metal that the extraction adds make up for it and a little more.
+
+| chain | code | extracted | sizing | difference |
+|---|---|---|---|---|
+| fbp to inn | 0 | 6291.1 ohm | 6200.0 ohm | +1.47% |
+| fbp to inn | 7 | 4704.4 ohm | 4629.4 ohm | +1.62% |
+| outp to xa | 0 | 6291.4 ohm | 6200.0 ohm | +1.47% |
+| outp to xa | 7 | 4704.5 ohm | 4629.4 ohm | +1.62% |
+
+The figures come from `cargo test --release --test fb_extracted -- --nocapture` on the present layout, and the test fails outside 2%. The same cell at `--rf 20k`, whose fixed pieces are folded, passed DRC and LVS in a run of a scratch configuration, which is not part of CI.
 
 ## Sizing
 
