@@ -30,6 +30,7 @@ const WIDE_STRAP: i64 = CUT_PITCH + STRAP_WIDTH;
 /// Poly of neighbouring pieces in the row. The gap strap's landing then keeps M1.b to the
 /// pad of a neighbour of equal length, and every wide strap keeps Mn.e to the next.
 const ROW_SPACE: i64 = 1100;
+const _: () = assert!(ROW_SPACE >= crate::layout::rppd::PIECE_SPACE);
 
 // Channels
 const TRACK_PITCH: i64 = STRAP_WIDTH + 250;
