@@ -48,6 +48,20 @@ impl Cell {
         self.labels.push(Label { layer: pdk::text_layer(metal), text: name.to_string(), x, y });
     }
 
+    /// The same cell with every shape and label moved by `f`, such as a shift or a mirror
+    pub fn transformed(&self, f: impl Fn(Rect) -> Rect) -> Cell {
+        let shapes = self.shapes.iter().map(|(layer, r)| (*layer, f(*r))).collect();
+        let labels = self
+            .labels
+            .iter()
+            .map(|label| {
+                let (x, y) = f(Rect::new(label.x, label.y, label.x, label.y)).centre();
+                Label { x, y, ..label.clone() }
+            })
+            .collect();
+        Cell { name: self.name.clone(), shapes, labels }
+    }
+
     pub fn bbox(&self) -> Option<Rect> {
         self.shapes.iter().map(|(_, r)| *r).reduce(|a, b| a.union(&b))
     }

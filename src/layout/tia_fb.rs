@@ -94,14 +94,6 @@ fn nm(metres: f64) -> i64 {
     (metres * 1e9).round() as i64
 }
 
-fn transformed(cell: &Cell, f: impl Fn(Rect) -> Rect) -> Cell {
-    let mut out = Cell::new(&cell.name);
-    for (layer, r) in &cell.shapes {
-        out.add(*layer, f(*r));
-    }
-    out
-}
-
 fn shift(dx: i64, dy: i64) -> impl Fn(Rect) -> Rect {
     move |r: Rect| r.shifted(dx, dy)
 }
@@ -129,7 +121,7 @@ struct Placed {
 impl Placed {
     fn moved(self, dx: i64, dy: i64) -> Placed {
         let piece = Piece {
-            cell: transformed(&self.piece.cell, shift(dx, dy)),
+            cell: self.piece.cell.transformed(shift(dx, dy)),
             heads: self.piece.heads.map(|h| h.shifted(dx, dy)),
             poly: self.piece.poly.shifted(dx, dy),
         };
@@ -148,7 +140,7 @@ impl Placed {
 }
 
 fn flipped(piece: Piece) -> Piece {
-    Piece { cell: transformed(&piece.cell, |r| r.mirrored_y()), heads: piece.heads.map(|h| h.mirrored_y()), poly: piece.poly.mirrored_y() }
+    Piece { cell: piece.cell.transformed(|r| r.mirrored_y()), heads: piece.heads.map(|h| h.mirrored_y()), poly: piece.poly.mirrored_y() }
 }
 
 fn draw_piece(resistor: &Resistor) -> Result<Piece> {
@@ -293,11 +285,7 @@ fn parts(circuit: &Circuit) -> Result<(Vec<Resistor>, Vec<Mosfet>)> {
 
 pub fn draw(circuit: &Circuit) -> Result<Cell> {
     let (resistors, switches) = parts(circuit)?;
-    let trimmed: BTreeSet<usize> = resistors
-        .iter()
-        .filter(|r| circuit.segments.get(r.segment.unwrap_or(usize::MAX)).is_some_and(|s| s.switch.is_some()))
-        .filter_map(|r| r.segment)
-        .collect();
+    let trimmed: BTreeSet<usize> = circuit.segments.iter().enumerate().filter(|(_, s)| s.switch.is_some()).map(|(bit, _)| bit).collect();
     let chain_of = |r: &Resistor| r.chain.clone().unwrap_or_default();
 
     // Channels of the nets that the switches fix
@@ -408,7 +396,7 @@ pub fn draw(circuit: &Circuit) -> Result<Cell> {
     let mut cursor = columns.last().map_or(0, |c| c.1) + COLUMN_TO_BAR - mos::GATE_BAR_REACH;
     for s in &group_a {
         let dy = band - pdk::GAT_ENDCAP - s.finger;
-        cell.extend(transformed(&s.cell, shift(cursor, dy)));
+        cell.extend(s.cell.transformed(shift(cursor, dy)));
         for (net, x, y, landing) in &s.straps {
             straps.push(Strap { net: net.clone(), x: x + cursor, y: y + dy, side: Side::Above, width: STRAP_WIDTH, landing: *landing });
         }
@@ -462,7 +450,7 @@ pub fn draw(circuit: &Circuit) -> Result<Cell> {
     for s in group_b.iter().rev() {
         let dx = cursor + s.width;
         let dy = pdk::GAT_ENDCAP + s.finger;
-        cell.extend(transformed(&transformed(&s.cell, turned), shift(dx, dy)));
+        cell.extend(s.cell.transformed(turned).transformed(shift(dx, dy)));
         for (net, x, y, landing) in &s.straps {
             straps.push(Strap { net: net.clone(), x: dx - x, y: dy - y, side: Side::Below, width: STRAP_WIDTH, landing: *landing });
         }
