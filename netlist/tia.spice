@@ -2,14 +2,14 @@
 * written by tilesizer size tia for Rf 5 kohm, C_PD 5 pF, I_B 40 uA, X 0.1, K 7; rewrite it rather than edit it
 
 .subckt iref vdd vss gp vcp gn3 vb11
-XMN1 gn gn vss vss sg13_hv_nmos w=138.46u l=2u ng=14 m=1
-XMN2 vcp gn rs vss sg13_hv_nmos w=553.84u l=2u ng=56 m=1
+XMN1 gn gn vss vss sg13_hv_nmos w=138.4u l=2u ng=16 m=1
+XMN2 vcp gn rs vss sg13_hv_nmos w=553.6u l=2u ng=64 m=1
 XMP1 p1 gp vdd vdd sg13_hv_pmos w=9.54u l=1u ng=1 m=1
 XMPC1 gn vcp p1 vdd sg13_hv_pmos w=9.54u l=1u ng=1 m=1
 XMP2 gp gp vdd vdd sg13_hv_pmos w=9.54u l=1u ng=1 m=1
 XMPC2 vcp vcp gp vdd sg13_hv_pmos w=9.54u l=1u ng=1 m=1
 XMSP ns vb11 vdd vdd sg13_hv_pmos w=2u l=5u ng=1 m=1
-XMSN ns gn vss vss sg13_hv_nmos w=276.92u l=2u ng=28 m=1
+XMSN ns gn vss vss sg13_hv_nmos w=276.8u l=2u ng=32 m=1
 XMS vcp ns gn vss sg13_hv_nmos w=2u l=1u ng=1 m=1
 XM5r tr gp vdd vdd sg13_hv_pmos w=9.54u l=1u ng=1 m=1
 XM1r gn3 gn3 tr tr sg13_hv_pmos w=7.55u l=0.6u ng=1 m=1
@@ -17,7 +17,7 @@ XM3r gn3 gn3 vss vss sg13_hv_nmos w=13.34u l=2u ng=2 m=1
 XMPB vb11 gp vdd vdd sg13_hv_pmos w=9.54u l=1u ng=1 m=1
 XM11r vb11 vb11 m7r vss sg13_hv_nmos w=2.14u l=0.45u ng=1 m=1
 XM7r m7r m7r vss vss sg13_hv_nmos w=5.45u l=0.6u ng=1 m=1
-XRS rs vss vss rppd w=1u l=17.749u
+XRS rs vss vss rppd w=1u l=17.75u
 .ends iref
 
 .subckt tia_input inp inn xa xb tail vss

@@ -269,7 +269,11 @@ pub fn draw(request: &Request, choice: &Choice, tt: &Corners, trim: &Corners, r_
 
     // beta multiplier pair in weak inversion, and R_s from the tt tables
     let pair_point = tt.nmos.at_gm_id(PAIR_GM_ID, PAIR_L, 0.6, 0.0)?;
-    let pair_unit = Geometry::split(false, UNIT_CURRENT / pair_point.current_density(), PAIR_L, FINGER_MAX);
+    // MN1 in a multiple of four fingers, so that each of the two rows of the common-centroid
+    // array holds the same number of its drain-sharing pairs
+    let pair_width = UNIT_CURRENT / pair_point.current_density();
+    let pair_fingers = 4 * (pair_width / (4.0 * FINGER_MAX) - 1e-9).ceil().max(1.0) as u32;
+    let pair_unit = Geometry::new(false, pair_fingers, pair_width / pair_fingers as f64, PAIR_L);
     let pair_wide = pair_unit.scaled(pair_unit.fingers * PAIR_RATIO);
     let vgs1 = tt.vgs_for(&pair_unit, UNIT_CURRENT, None, 0.0)?;
     let mut rs = 50e-3 / UNIT_CURRENT;
@@ -277,7 +281,7 @@ pub fn draw(request: &Request, choice: &Choice, tt: &Corners, trim: &Corners, r_
         let vgs2 = tt.vgs_for(&pair_wide, UNIT_CURRENT, Some(1.0), UNIT_CURRENT * rs)?;
         rs = (vgs1 - vgs2) / UNIT_CURRENT;
     }
-    let rs = circuit::Resistor { name: "RS".into(), cell: Cell::Iref, plus: "rs".into(), minus: "vss".into(), w: RESISTOR_WIDTH, l: rppd(rs)?, bends: 0, chain: None, segment: None };
+    let rs = circuit::Resistor { name: "RS".into(), cell: Cell::Iref, plus: "rs".into(), minus: "vss".into(), w: RESISTOR_WIDTH, l: on_length_grid(rppd(rs)?), bends: 0, chain: None, segment: None };
 
     // start-up branch
     let startup_load = Geometry::new(true, 1, STARTUP_LOAD.0, STARTUP_LOAD.1);

@@ -358,7 +358,7 @@ pub fn report_md(design: &Design, command: &str, tables: &str) -> String {
         line(format!("| {} | {} | {} | {} | cap_cmim {} u by {} u |", c.name, c.cell.name(), c.plus, c.minus, um(c.w), um(c.l)));
     }
     line(String::new());
-    line(format!("R1 and Rf at tt and code {}: {}. R_s at tt: {}. Each piece of R1 and Rf is an rppd of its own with its own two heads, and the pieces of a segment meet at joint nets.", tt.trim_code, Resistance(tt.r1), Resistance(s.rs)));
+    line(format!("R1 and Rf at tt and code {}: {}. R_s at tt from its drawn length of {} um: {}. Each piece of R1 and Rf is an rppd of its own with its own two heads, and the pieces of a segment meet at joint nets.", tt.trim_code, Resistance(tt.r1), um(design.circuit.rs.l), Resistance(s.rs)));
     text
 }
 
