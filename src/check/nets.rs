@@ -1,16 +1,21 @@
-//! Nets of the gate stack, from GatPoly up to Metal3, found by joining rectangles that
-//! overlap or touch and named by the text labels that sit on their metal. Diffusion is
-//! left out, because the gates split it into sources and drains.
+//! Nets from diffusion and GatPoly up to Metal4, found by joining rectangles that overlap
+//! or touch and named by the text labels that sit on their metal. Diffusion is Activ
+//! outside the gates, cut into pieces by them, so that a transistor's source and drain
+//! stay apart and each joins the contacts above it.
 
 use std::collections::{BTreeSet, HashMap};
 
 use super::gds::{FlatCell, Text};
+use super::plane::Plane;
 use crate::geom::{Layer, Rect};
-use crate::pdk::{self, CONT, GATPOLY, METAL1, METAL2, METAL3, VIA1, VIA2};
+use crate::pdk::{self, ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, VIA1, VIA2, VIA3};
 
 /// From the bottom up; each layer joins the one below and the one above
-pub const STACK: [Layer; 7] = [GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3];
-pub const METALS: [Layer; 3] = [METAL1, METAL2, METAL3];
+pub const STACK: [Layer; 9] = [GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4];
+pub const METALS: [Layer; 4] = [METAL1, METAL2, METAL3, METAL4];
+
+/// Diffusion is kept under the key of Activ
+pub const DIFFUSION: Layer = ACTIV;
 
 pub struct UnionFind {
     parent: Vec<usize>,
@@ -91,6 +96,9 @@ impl Nets {
             });
             rects.insert(layer, list.collect());
         }
+        let pieces = diffusion(cell);
+        let first = count;
+        count += pieces.iter().map(Vec::len).sum::<usize>();
 
         let mut uf = UnionFind::new(count);
         for layer in STACK {
@@ -99,6 +107,18 @@ impl Nets {
         for pair in STACK.windows(2) {
             join(&mut uf, &rects[&pair[0]], &rects[&pair[1]], across_layers);
         }
+
+        // Runs of one diffusion piece are joined as a whole, since a gate may end in them
+        let mut runs = Vec::new();
+        for piece in pieces {
+            let start = first + runs.len();
+            for run in piece {
+                uf.union(start, first + runs.len());
+                runs.push((first + runs.len(), run));
+            }
+        }
+        join(&mut uf, &runs, &rects[&CONT], across_layers);
+        rects.insert(DIFFUSION, runs);
         let root: Vec<usize> = (0..count).map(|k| uf.find(k)).collect();
 
         let mut nets = Nets { rects, root, names: HashMap::new(), floating: Vec::new() };
@@ -135,6 +155,51 @@ impl Nets {
     pub fn labelled(&self, name: &str) -> bool {
         self.names.values().any(|set| set.contains(name))
     }
+
+    /// Why `name` names no net: a label off its metal, or no label at all
+    pub fn missing(&self, name: &str) -> String {
+        match self.floating.iter().find(|t| t.text == name) {
+            Some(t) => format!("the label {name} at {} sits on no {} shape", super::gds::point_um((t.x, t.y)), metal_name(metal_of_text(t.layer).unwrap())),
+            None => format!("no label {name} on Metal1 to Metal4"),
+        }
+    }
+}
+
+pub fn metal_name(metal: Layer) -> String {
+    match METALS.iter().position(|m| *m == metal) {
+        Some(k) => format!("Metal{}", k + 1),
+        None => metal.to_string(),
+    }
+}
+
+/// Pieces of Activ outside GatPoly, each as horizontal runs of the plane's cells
+pub fn diffusion(cell: &FlatCell) -> Vec<Vec<Rect>> {
+    const A: u16 = 1;
+    const G: u16 = 2;
+    let activ = cell.on(ACTIV);
+    let Some(frame) = activ.iter().copied().reduce(|a, b| a.union(&b)) else {
+        return Vec::new();
+    };
+    let gates: Vec<Rect> = cell.on(GATPOLY).iter().filter_map(|g| g.intersection(&frame)).collect();
+    let mut plane = Plane::new(frame, activ.iter().chain(&gates));
+    plane.paint(A, activ);
+    plane.paint(G, &gates);
+    let mut pieces = Vec::new();
+    for mut cells in plane.components(|bits| bits & (A | G) == A) {
+        cells.sort_unstable();
+        let mut runs: Vec<Rect> = Vec::new();
+        let mut last: Option<usize> = None;
+        for k in cells {
+            let r = plane.rect(k);
+            match runs.last_mut() {
+                Some(run) if last == Some(k - 1) && run.y0 == r.y0 && run.x1 == r.x0 => run.x1 = r.x1,
+                _ => runs.push(r),
+            }
+            last = Some(k);
+        }
+        pieces.push(runs);
+    }
+    pieces
 }
 
 #[cfg(test)]
@@ -213,5 +278,64 @@ mod tests {
         cell.add(GATPOLY, Rect::new(900, 0, 1000, 1000));
         let nets = Nets::extract(&cell);
         assert_ne!(nets.net_at(GATPOLY, 50, 500), nets.net_at(GATPOLY, 950, 500));
+    }
+
+    /// A source reaches a Metal4 strap through a stack of Via1, Via2 and Via3, the drain a
+    /// Metal1 label of its own
+    #[test]
+    fn diffusion_reaches_metal4_through_the_via_stack() {
+        let mut cell = FlatCell::default();
+        cell.add(ACTIV, Rect::new(0, 0, 2000, 1000));
+        cell.add(GATPOLY, Rect::new(900, -200, 1100, 1200));
+        cell.add(CONT, Rect::new(300, 400, 460, 560));
+        cell.add(CONT, Rect::new(1500, 400, 1660, 560));
+        cell.add(METAL1, Rect::new(200, 300, 600, 700));
+        cell.add(METAL1, Rect::new(1400, 300, 1800, 700));
+        cell.texts.push(text(METAL1, "gn", 1600, 500));
+        for via in [VIA1, VIA2, VIA3] {
+            cell.add(via, Rect::new(305, 405, 495, 595));
+        }
+        for metal in [METAL2, METAL3] {
+            cell.add(metal, Rect::new(250, 350, 550, 650));
+        }
+        cell.add(METAL4, Rect::new(-5000, 350, 550, 650));
+        cell.texts.push(text(METAL4, "vss", -4000, 500));
+
+        let nets = Nets::extract(&cell);
+        let source = nets.net_at(DIFFUSION, 100, 500).unwrap();
+        let drain = nets.net_at(DIFFUSION, 1900, 500).unwrap();
+        assert_eq!(nets.names(source), vec!["vss"]);
+        assert_eq!(nets.names(drain), vec!["gn"]);
+        assert_eq!(nets.net_at(DIFFUSION, 1000, 500), None);
+        assert!(nets.floating.is_empty());
+
+        // Without the Via3 cut the strap is a net of its own
+        cell.shapes.get_mut(&VIA3).unwrap().clear();
+        let nets = Nets::extract(&cell);
+        assert!(nets.names(nets.net_at(DIFFUSION, 100, 500).unwrap()).is_empty());
+        assert_eq!(nets.missing("gp"), "no label gp on Metal1 to Metal4");
+    }
+
+    /// A gate that stops inside its Activ leaves one piece of diffusion around its end
+    #[test]
+    fn diffusion_around_a_short_gate_is_one_piece() {
+        let mut cell = FlatCell::default();
+        cell.add(ACTIV, Rect::new(0, 0, 2000, 1000));
+        cell.add(GATPOLY, Rect::new(900, -200, 1100, 800));
+        let pieces = diffusion(&cell);
+        assert_eq!(pieces.len(), 1);
+        assert_eq!(pieces[0].iter().map(Rect::area).sum::<i128>(), 2000 * 1000 - 200 * 800);
+        let nets = Nets::extract(&cell);
+        assert_eq!(nets.net_at(DIFFUSION, 100, 500), nets.net_at(DIFFUSION, 1900, 500));
+    }
+
+    #[test]
+    fn labels_off_their_metal_are_named() {
+        let mut cell = FlatCell::default();
+        cell.add(METAL4, Rect::new(0, 0, 1000, 1000));
+        cell.texts.push(text(METAL4, "vdd", 5000, 500));
+        let nets = Nets::extract(&cell);
+        assert_eq!(nets.missing("vdd"), "the label vdd at (5, 0.5) um sits on no Metal4 shape");
+        assert!(crate::check::layers().contains(&pdk::text_layer(METAL4)) && crate::check::layers().contains(&VIA3));
     }
 }
