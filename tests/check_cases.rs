@@ -79,7 +79,7 @@ fn designed_pieces() -> String {
     }
     chains.sort();
     let counts: Vec<String> = chains.iter().map(|(chain, top, far, count)| format!("{chain} {count} pieces from {top} to {far}")).collect();
-    format!("{} as designed, and 2 dummies with shorted heads", counts.join(", "))
+    format!("{} as designed, every piece within 5 nm of its designed length, and 2 dummies with shorted heads", counts.join(", "))
 }
 
 /// What runs tests/cases/make_cases.py
@@ -207,7 +207,7 @@ fn drawn_cells_pass_every_check() {
         let report = check::run(&path, &design()).unwrap();
         assert_eq!(report.outcomes.len(), 3, "{size:?}: {:?}", report.lines());
         assert_eq!(report.failures(), 0, "{size:?}: {:?}", report.lines());
-        let detail = &report.outcome("centroid").unwrap().detail;
+        let detail = &report.outcome("centroid tia_input").unwrap().detail;
         let per_device = format!("{} gates", size.fingers);
         assert!(detail.contains(&format!("A (inp) {per_device}")) && detail.contains(&format!("B (inn) {per_device}")), "{detail}");
         assert!(detail.contains("4 dummies"), "{detail}");
@@ -223,8 +223,8 @@ fn command_passes_the_drawn_cells() {
     let lines: Vec<&str> = stdout.lines().collect();
     assert_eq!(lines.len(), 3, "{stdout}");
     assert!(lines[0].starts_with("ring: pass ") && lines[0].contains("closes around 36 gates"), "{stdout}");
-    assert!(lines[1].starts_with("centroid: pass ") && lines[1].contains("A minus B 0 nm in x and 0 nm in y"), "{stdout}");
-    assert!(lines[2].starts_with("pieces: pass ") && lines[2].ends_with(&designed_pieces()), "{stdout}");
+    assert!(lines[1].starts_with("centroid tia_input: pass ") && lines[1].contains("A minus B 0 nm in x and 0 nm in y"), "{stdout}");
+    assert!(lines[2].starts_with("pieces tia_fb: pass ") && lines[2].ends_with(&designed_pieces()), "{stdout}");
 }
 
 /// The default design cuts each of the four chains into 5 pieces: 3 trim segments of one
@@ -233,7 +233,7 @@ fn command_passes_the_drawn_cells() {
 fn reported_pieces_match_the_design_file() {
     let path = draw(&scratch("pieces.gds"), None);
     let report = check::run(&path, &design()).unwrap();
-    let outcome = report.outcome("pieces").unwrap();
+    let outcome = report.outcome("pieces tia_fb").unwrap();
     assert!(outcome.passed, "{outcome:?}");
     assert_eq!(outcome.detail, designed_pieces());
     for (chain, top, far) in [("r1a", "outp", "xa"), ("r1b", "outn", "xb"), ("rfa", "fbp", "inn"), ("rfb", "fbn", "inp")] {
@@ -249,7 +249,7 @@ fn reported_pieces_match_the_design_file() {
 fn reported_centroid_matches_the_hand_calculation() {
     let path = draw(&scratch("hand.gds"), Some(&PairSize::default()));
     let report = check::run(&path, &design()).unwrap();
-    let detail = &report.outcome("centroid").unwrap().detail;
+    let detail = &report.outcome("centroid tia_input").unwrap().detail;
     assert!(detail.contains("A (inp) 16 gates at (8.07, 0) um"), "{detail}");
     assert!(detail.contains("B (inn) 16 gates at (8.07, 0) um"), "{detail}");
 }
@@ -258,11 +258,11 @@ fn reported_centroid_matches_the_hand_calculation() {
 const PLANTED: [(&str, &str, &[&str]); 7] = [
     ("ring_gap", "ring", &["leaks out of the p+ ring", "x 5 nm at"]),
     ("no_ring", "ring", &["no p+ substrate ring"]),
-    ("centroid_a_left", "centroid", &["A lies 10 nm left of B", "A minus B -10 nm in x"]),
-    ("centroid_b_left", "centroid", &["B lies 10 nm left of A", "A minus B 10 nm in x"]),
-    ("no_dummy", "centroid", &["the row at y", "begins with a gate on", "not a dummy"]),
-    ("piece_fewer", "pieces", &["r1a has 4 pieces drawn from outp to xa against 5 designed"]),
-    ("piece_more", "pieces", &["r1a has 6 pieces drawn from outp to xa against 5 designed"]),
+    ("centroid_a_left", "centroid tia_input", &["A lies 10 nm left of B", "A minus B -10 nm in x"]),
+    ("centroid_b_left", "centroid tia_input", &["B lies 10 nm left of A", "A minus B 10 nm in x"]),
+    ("no_dummy", "centroid tia_input", &["the row at y", "begins with a gate on", "not a dummy"]),
+    ("piece_fewer", "pieces tia_fb", &["r1a has 4 pieces drawn from outp to xa against 5 designed"]),
+    ("piece_more", "pieces tia_fb", &["r1a has 6 pieces drawn from outp to xa against 5 designed"]),
 ];
 
 #[test]
@@ -408,7 +408,7 @@ fn unreadable_design_file_cannot_be_checked() {
     let no_chain = dir.join("no_chain.json");
     fs::write(&no_chain, "{\"resistors\": []}\n").unwrap();
     let report = check::run(&gds, &no_chain).unwrap();
-    let outcome = report.outcome("pieces").unwrap();
+    let outcome = report.outcome("pieces tia_fb").unwrap();
     assert!(!outcome.passed && outcome.detail == "the design file lists no chain of tia_fb", "{outcome:?}");
     let output = tilesizer_check_with(&gds, &no_chain);
     assert!(!output.status.success());

@@ -1,24 +1,104 @@
-//! Common centroid of the input pair. Every gate is given to a device by the label of its
-//! net, gates on one piece of Activ form a row, and the gate-area centroids of the two
-//! devices must meet within one grid step while every row ends in a dummy at both sides.
+//! Common centroid of a matched pair. A gate belongs to a device by its own net and the
+//! nets of the two diffusion pieces beside it, and a dummy has all three on one net. A row
+//! is a connected piece of Activ, and only the rows that hold a gate of the pair are
+//! judged: each must begin and end on a dummy, and the gate-area centroids of the two
+//! devices must meet within one grid step in x and in y.
 
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 
 use super::gds::{point_um, FlatCell};
-use super::nets::{metal_of_text, Nets, UnionFind};
+use super::nets::{join, same_layer, Nets, UnionFind, DIFFUSION};
 use super::plane::{Gate, Plane};
 use super::Outcome;
 use crate::geom::{um, Rect};
+use crate::layout::tia_input;
 use crate::pdk::{self, ACTIV, GATPOLY};
-
-const NAME: &str = "centroid";
-
-pub const DEVICE_A: &str = "inp";
-pub const DEVICE_B: &str = "inn";
-pub const DUMMY: &str = "tail";
 
 /// Largest distance between the two centroids, in each axis
 pub const TOLERANCE: i64 = pdk::GRID;
+
+/// One device of a pair: its gate net and the nets of its source and drain, either way round
+#[derive(Clone, Copy, Debug)]
+pub struct Device {
+    pub name: &'static str,
+    pub gate: &'static str,
+    pub diffusions: [&'static str; 2],
+}
+
+impl Device {
+    fn matches(&self, gate: &str, sides: [&str; 2]) -> bool {
+        let [one, other] = self.diffusions;
+        gate == self.gate && (sides == [one, other] || sides == [other, one])
+    }
+
+    /// Where the gate net names the device, the gate is named by its net
+    fn gate_text(&self, letter: &str) -> String {
+        if self.name == self.gate {
+            format!("a gate on {} ({letter})", self.gate)
+        } else {
+            format!("a gate of {} ({letter})", self.name)
+        }
+    }
+
+    fn text(&self) -> String {
+        format!("{} ({} and {})", self.name, self.diffusions[0], self.diffusions[1])
+    }
+}
+
+#[derive(Clone, Copy, Debug)]
+pub struct Pair {
+    pub cell: &'static str,
+    pub a: Device,
+    pub b: Device,
+    /// Nets that a shorted dummy may sit on
+    pub dummies: &'static [&'static str],
+}
+
+impl Pair {
+    pub fn check_name(&self) -> String {
+        format!("centroid {}", self.cell)
+    }
+
+    /// Every net the pair is found by, each once
+    fn labels(&self) -> Vec<&'static str> {
+        let mut names: Vec<&'static str> = Vec::new();
+        let all = [self.a.gate, self.b.gate].into_iter().chain(self.a.diffusions).chain(self.b.diffusions).chain(self.dummies.iter().copied());
+        for name in all {
+            if !names.contains(&name) {
+                names.push(name);
+            }
+        }
+        names
+    }
+
+    /// The nets a gate of the pair or a dummy may sit on, as "inp, inn or tail"
+    fn gate_nets(&self) -> String {
+        let mut names: Vec<&str> = Vec::new();
+        for name in [self.a.gate, self.b.gate].into_iter().chain(self.dummies.iter().copied()) {
+            if !names.contains(&name) {
+                names.push(name);
+            }
+        }
+        either(&names)
+    }
+}
+
+/// The input pair of tia_input, with its dummies on the tail
+pub const INPUT: Pair = Pair {
+    cell: tia_input::CELL,
+    a: Device { name: "inp", gate: "inp", diffusions: ["xa", "tail"] },
+    b: Device { name: "inn", gate: "inn", diffusions: ["xb", "tail"] },
+    dummies: &["tail"],
+};
+
+/// The reference pair of iref, 1:4 on one gate net. The dummies beside MN1 are shorted to
+/// vss and those beside MN2 to rs.
+pub const REFERENCE: Pair = Pair {
+    cell: "iref",
+    a: Device { name: "MN1", gate: "gn", diffusions: ["gn", "vss"] },
+    b: Device { name: "MN2", gate: "gn", diffusions: ["vcp", "rs"] },
+    dummies: &["vss", "rs"],
+};
 
 // Plane bits
 const A: u16 = 1;
@@ -31,103 +111,119 @@ enum Role {
     Dummy,
 }
 
-impl Role {
-    fn label(self) -> &'static str {
-        match self {
-            Role::A => "a gate on inp (A)",
-            Role::B => "a gate on inn (B)",
-            Role::Dummy => "a dummy",
-        }
+/// What a net is called by its labels
+enum Named<'a> {
+    One(&'a str),
+    Unlabelled,
+    Several(String),
+}
+
+fn named<'a>(nets: &'a Nets, net: Option<usize>) -> Named<'a> {
+    match net.map(|n| nets.names(n)).unwrap_or_default().as_slice() {
+        [] => Named::Unlabelled,
+        [one] => Named::One(one),
+        many => Named::Several(many.join(" and ")),
     }
 }
 
-pub fn check(cell: &FlatCell) -> Outcome {
+pub fn check(cell: &FlatCell, pair: &Pair) -> Outcome {
+    let name = pair.check_name();
     let shapes = || cell.on(GATPOLY).iter().chain(cell.on(ACTIV));
     let Some(bbox) = shapes().copied().reduce(|a, b| a.union(&b)) else {
-        return Outcome::fail(NAME, "no gates (no GatPoly or Activ shapes)".to_string());
+        return Outcome::fail(name, "no gates (no GatPoly or Activ shapes)".to_string());
     };
     let mut plane = Plane::new(bbox, shapes());
     plane.paint(A, cell.on(ACTIV));
     plane.paint(G, cell.on(GATPOLY));
     let gates: Vec<Gate> = plane.components(|bits| bits & (A | G) == A | G).into_iter().map(|cells| Gate::new(&plane, cells)).collect();
     if gates.is_empty() {
-        return Outcome::fail(NAME, "no gates (no GatPoly over Activ)".to_string());
+        return Outcome::fail(name, "no gates (no GatPoly over Activ)".to_string());
+    }
+
+    // Diffusion pieces
+    let pieces = plane.components(|bits| bits & (A | G) == A);
+    let mut piece_of = vec![usize::MAX; plane.len()];
+    for (k, cells) in pieces.iter().enumerate() {
+        for &c in cells {
+            piece_of[c] = k;
+        }
     }
 
     // Labels the devices are found by
     let nets = Nets::extract(cell);
-    for name in [DEVICE_A, DEVICE_B, DUMMY] {
-        if nets.labelled(name) {
-            continue;
-        }
-        let reason = match nets.floating.iter().find(|t| t.text == name) {
-            Some(t) => format!("the label {name} at {} sits on no {} shape", point_um((t.x, t.y)), metal_of_text(t.layer).unwrap()),
-            None => format!("no label {name} on Metal1, Metal2 or Metal3"),
-        };
-        return Outcome::fail(NAME, reason);
+    let missing: Vec<String> = pair.labels().into_iter().filter(|n| !nets.labelled(n)).map(|n| nets.missing(n)).collect();
+    if !missing.is_empty() {
+        return Outcome::fail(name, missing.join("; "));
     }
 
     // Device of every gate
-    let mut problems = Vec::new();
-    let mut unassigned: BTreeMap<Stray, (usize, (i64, i64))> = BTreeMap::new();
-    let mut roles = Vec::with_capacity(gates.len());
+    let mut verdicts = Vec::with_capacity(gates.len());
     for gate in &gates {
-        let net = nets.net_over(GATPOLY, &plane.rect(gate.cells[0])).expect("a gate lies on GatPoly");
-        let stray = match nets.names(net).as_slice() {
-            [name] if *name == DEVICE_A => Ok(Role::A),
-            [name] if *name == DEVICE_B => Ok(Role::B),
-            [name] if *name == DUMMY => Ok(Role::Dummy),
-            [] => Err(Stray::NoLabel),
-            [name] => Err(Stray::Foreign(name.to_string())),
-            names => Err(Stray::Short(names.join(" and "))),
-        };
-        match stray {
-            Ok(role) => roles.push(Some(role)),
-            Err(stray) => {
-                unassigned.entry(stray).or_insert((0, gate.point(&plane))).0 += 1;
-                roles.push(None);
-            }
-        }
-    }
-    for (stray, (count, at)) in unassigned {
-        problems.push(stray.text(count, at));
+        let gate_net = nets.net_over(GATPOLY, &plane.rect(gate.cells[0]));
+        let beside: BTreeSet<usize> = gate.cells.iter().flat_map(|&c| plane.neighbours(c)).map(|c| piece_of[c]).filter(|&p| p != usize::MAX).collect();
+        let sides: Vec<Named> = beside.iter().map(|&p| named(&nets, nets.net_over(DIFFUSION, &plane.rect(pieces[p][0])))).collect();
+        verdicts.push(classify(pair, named(&nets, gate_net), &sides));
     }
 
-    // Rows: gates on one connected piece of Activ, ordered by x
+    // Rows: gates on one connected piece of Activ, ordered by x. Only rows that hold a
+    // gate of the pair are judged.
     let activ = cell.on(ACTIV);
     let indexed: Vec<(usize, Rect)> = activ.iter().copied().enumerate().collect();
     let mut uf = UnionFind::new(activ.len());
-    super::nets::join(&mut uf, &indexed, &indexed, super::nets::same_layer);
+    join(&mut uf, &indexed, &indexed, same_layer);
     let mut rows: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
     for (k, gate) in gates.iter().enumerate() {
-        let cell_rect = plane.rect(gate.cells[0]);
-        let piece = activ.iter().position(|r| r.x0 <= cell_rect.x0 && cell_rect.x1 <= r.x1 && r.y0 <= cell_rect.y0 && cell_rect.y1 <= r.y1).expect("a gate lies on Activ");
+        let r = plane.rect(gate.cells[0]);
+        let piece = activ.iter().position(|a| a.x0 <= r.x0 && r.x1 <= a.x1 && a.y0 <= r.y0 && r.y1 <= a.y1).expect("a gate lies on Activ");
         rows.entry(uf.find(piece)).or_default().push(k);
     }
-    let mut row_list: Vec<Vec<usize>> = rows.into_values().collect();
+    let is_device = |k: &usize| matches!(verdicts[*k], Ok(Role::A | Role::B));
+    let mut row_list: Vec<Vec<usize>> = rows.into_values().filter(|row| row.iter().any(is_device)).collect();
     for row in &mut row_list {
         row.sort_by(|&a, &b| gates[a].centre().0.total_cmp(&gates[b].centre().0));
     }
-    row_list.sort_by_key(|row| std::cmp::Reverse(gates[row[0]].bbox.y1));
+    row_list.sort_by_key(|row| (std::cmp::Reverse(gates[row[0]].bbox.y1), gates[row[0]].bbox.x0));
+
+    // Gates in the judged rows that are neither device nor dummy
+    let mut problems = Vec::new();
+    let mut unassigned: BTreeMap<Stray, (usize, (i64, i64))> = BTreeMap::new();
+    for &k in row_list.iter().flatten() {
+        if let Err(stray) = &verdicts[k] {
+            unassigned.entry(stray.clone()).or_insert((0, gates[k].point(&plane))).0 += 1;
+        }
+    }
+    for (stray, (count, at)) in unassigned {
+        problems.push(stray.text(pair, count, at));
+    }
+
+    // Row ends
+    let role_text = |role: Role| match role {
+        Role::A => pair.a.gate_text("A"),
+        Role::B => pair.b.gate_text("B"),
+        Role::Dummy => "a dummy".to_string(),
+    };
     for row in &row_list {
         let extent = row.iter().map(|&k| gates[k].bbox).reduce(|a, b| a.union(&b)).unwrap();
-        let y = um((extent.y0 + extent.y1) / 2);
+        let place = format!("the row at y {} um from x {} to {} um", um((extent.y0 + extent.y1) / 2), um(extent.x0), um(extent.x1));
         for (end, k) in [("begins", row[0]), ("ends", *row.last().unwrap())] {
-            if let Some(role) = roles[k].filter(|r| *r != Role::Dummy) {
-                problems.push(format!("the row at y {y} um {end} with {}, not a dummy", role.label()));
+            if let Ok(role) = verdicts[k] {
+                if role != Role::Dummy {
+                    problems.push(format!("{place} {end} with {}, not a dummy", role_text(role)));
+                }
             }
         }
     }
 
     // Centroids
-    let pick = |role: Role| -> Vec<&Gate> { gates.iter().zip(&roles).filter(|(_, r)| **r == Some(role)).map(|(g, _)| g).collect() };
+    let pick = |role: Role| -> Vec<&Gate> { row_list.iter().flatten().filter(|&&k| verdicts[k] == Ok(role)).map(|&k| &gates[k]).collect() };
     let (a, b) = (pick(Role::A), pick(Role::B));
     let dummies = pick(Role::Dummy).len();
-    let mut row_sizes: Vec<String> = row_list.iter().map(|row| row.len().to_string()).collect();
-    row_sizes.dedup();
-    let mut figures = format!("{} rows of {} gates, {dummies} dummies", row_list.len(), row_sizes.join(" and "));
+    let sizes: BTreeSet<usize> = row_list.iter().map(Vec::len).collect();
+    let sizes: Vec<String> = sizes.iter().map(usize::to_string).collect();
+    let mut figures = format!("{} of {} gates, {}", several(row_list.len(), "row", "rows"), sizes.join(" and "), several(dummies, "dummy", "dummies"));
+    let (title_a, title_b) = (format!("A ({})", pair.a.name), format!("B ({})", pair.b.name));
     if a.is_empty() || b.is_empty() {
-        for (gates, device) in [(&a, "A (inp)"), (&b, "B (inn)")] {
+        for (gates, device) in [(&a, &title_a), (&b, &title_b)] {
             if gates.is_empty() {
                 problems.push(format!("device {device} has no gates"));
             }
@@ -135,7 +231,7 @@ pub fn check(cell: &FlatCell) -> Outcome {
     } else {
         let (ca, cb) = (Centroid::of(&a), Centroid::of(&b));
         figures = format!(
-            "A (inp) {} gates at {}, B (inn) {} gates at {}, A minus B {} nm in x and {} nm in y; {figures}",
+            "{title_a} {} gates at {}, {title_b} {} gates at {}, A minus B {} nm in x and {} nm in y; {figures}",
             a.len(),
             ca.text(),
             b.len(),
@@ -156,33 +252,94 @@ pub fn check(cell: &FlatCell) -> Outcome {
     }
 
     if problems.is_empty() {
-        Outcome::pass(NAME, format!("{figures}, every row ends in a dummy at both sides"))
+        Outcome::pass(name, format!("{figures}, every row ends in a dummy at both sides"))
     } else {
-        Outcome::fail(NAME, format!("{}; {figures}", problems.join("; ")))
+        Outcome::fail(name, format!("{}; {figures}", problems.join("; ")))
     }
 }
 
-/// Gates that belong to neither device nor the dummies
+/// The device of a gate from the names of its own net and of the diffusions beside it
+fn classify(pair: &Pair, gate: Named, sides: &[Named]) -> Result<Role, Stray> {
+    let gate = match gate {
+        Named::One(name) => name,
+        Named::Unlabelled => return Err(Stray::NoLabel),
+        Named::Several(names) => return Err(Stray::Short(names)),
+    };
+    if ![pair.a.gate, pair.b.gate].contains(&gate) && !pair.dummies.contains(&gate) {
+        return Err(Stray::Foreign(gate.to_string()));
+    }
+    let mut names = Vec::new();
+    for side in sides {
+        match side {
+            Named::One(name) => names.push(*name),
+            Named::Unlabelled => return Err(Stray::DiffusionNoLabel),
+            Named::Several(joined) => return Err(Stray::DiffusionShort(joined.clone())),
+        }
+    }
+    let [one, other] = names[..] else {
+        return Err(Stray::Sides(names.len()));
+    };
+    if pair.a.matches(gate, [one, other]) {
+        Ok(Role::A)
+    } else if pair.b.matches(gate, [one, other]) {
+        Ok(Role::B)
+    } else if one == gate && other == gate && pair.dummies.contains(&gate) {
+        Ok(Role::Dummy)
+    } else {
+        let (low, high) = if one <= other { (one, other) } else { (other, one) };
+        Err(Stray::Mismatch { gate: gate.to_string(), sides: [low.to_string(), high.to_string()] })
+    }
+}
+
+/// Gates in a judged row that belong to neither device and are no dummy
 #[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
 enum Stray {
     NoLabel,
-    Foreign(String),
     Short(String),
+    Foreign(String),
+    DiffusionNoLabel,
+    DiffusionShort(String),
+    Sides(usize),
+    Mismatch { gate: String, sides: [String; 2] },
 }
 
 impl Stray {
-    fn text(&self, count: usize, at: (i64, i64)) -> String {
-        let (subject, verb, be) = if count == 1 {
-            (format!("a gate at {}", point_um(at)), "reaches", "is")
+    fn text(&self, pair: &Pair, count: usize, at: (i64, i64)) -> String {
+        let (subject, verb, be, has) = if count == 1 {
+            (format!("a gate at {}", point_um(at)), "reaches", "is", "has")
         } else {
-            (format!("{count} gates (one at {})", point_um(at)), "reach", "are")
+            (format!("{count} gates (one at {})", point_um(at)), "reach", "are", "have")
         };
         match self {
             Stray::NoLabel => format!("{subject} {verb} no label"),
-            Stray::Foreign(name) => format!("{subject} {be} on {name}, not inp, inn or tail"),
             Stray::Short(names) => format!("{subject} {be} on one net labelled {names}"),
+            Stray::Foreign(name) => format!("{subject} {be} on {name}, not {}", pair.gate_nets()),
+            Stray::DiffusionNoLabel => format!("{subject} {has} a diffusion beside it that reaches no label"),
+            Stray::DiffusionShort(names) => format!("{subject} {has} a diffusion beside it on one net labelled {names}"),
+            Stray::Sides(sides) => format!("{subject} {has} diffusion on {sides} sides, not 2"),
+            Stray::Mismatch { gate, sides } => {
+                let found = format!("{subject} {be} on {gate} with diffusions on {} and {}", sides[0], sides[1]);
+                if [pair.a.gate, pair.b.gate].contains(&gate.as_str()) {
+                    format!("{found}, which match neither {} nor {}", pair.a.text(), pair.b.text())
+                } else {
+                    format!("{found}, not a dummy shorted to {gate}")
+                }
+            }
         }
     }
+}
+
+/// "a", "a or b", "a, b or c"
+fn either(names: &[&str]) -> String {
+    match names {
+        [] => String::new(),
+        [one] => one.to_string(),
+        [rest @ .., last] => format!("{} or {last}", rest.join(", ")),
+    }
+}
+
+fn several(count: usize, one: &str, many: &str) -> String {
+    format!("{count} {}", if count == 1 { one } else { many })
 }
 
 /// "A lies 10 nm left of B", with the device that lies lower or further left named first
@@ -257,28 +414,67 @@ mod tests {
 
     const W: i64 = 1000;
     const L: i64 = 200;
+    const PITCH: i64 = 1000;
 
-    /// A gate on a row at `y`, with its own contact, Metal1 pad and label above the row
-    fn gate(cell: &mut FlatCell, x: i64, y: i64, net: &str) {
-        cell.add(GATPOLY, Rect::new(x, y - 100, x + L, y + W + 300));
-        cell.add(CONT, Rect::new(x + 20, y + W + 120, x + 180, y + W + 280));
-        cell.add(METAL1, Rect::new(x, y + W + 100, x + L, y + W + 300));
-        cell.texts.push(Text { layer: pdk::text_layer(METAL1), text: net.to_string(), x: x + L / 2, y: y + W + 200 });
+    fn label(cell: &mut FlatCell, name: &str, x: i64, y: i64) {
+        cell.texts.push(Text { layer: pdk::text_layer(METAL1), text: name.to_string(), x, y });
     }
 
-    /// Two rows, A B B A over B A A B, dummies at the ends; A moved by (dx_a, 0), B by (dx_b, 0)
+    /// A piece of Activ from x0 at height y holding diffusions and gates in turn, such as
+    /// "tail D tail A xa A tail". A gate is A or B of the pair, D for a dummy shorted to the
+    /// diffusion on its left, or else the name of its net. Every gate has a contact, Metal1
+    /// pad and label above the row, and every diffusion has its own inside it. The gates of
+    /// A and B are moved by `dx` in x.
+    fn segment(cell: &mut FlatCell, pair: &Pair, x0: i64, y: i64, items: &str, dx: (i64, i64)) {
+        let items: Vec<&str> = items.split_whitespace().collect();
+        let gates = items.len() as i64 / 2;
+        cell.add(ACTIV, Rect::new(x0 - 400, y, x0 + gates * PITCH + 400, y + W));
+        for (k, item) in items.iter().enumerate() {
+            let i = k as i64 / 2;
+            if k % 2 == 0 {
+                let x = x0 + i * PITCH;
+                cell.add(CONT, Rect::new(x - 80, y + 420, x + 80, y + 580));
+                cell.add(METAL1, Rect::new(x - 150, y + 350, x + 150, y + 650));
+                label(cell, item, x, y + W / 2);
+                continue;
+            }
+            let (net, shift) = match *item {
+                "A" => (pair.a.gate, dx.0),
+                "B" => (pair.b.gate, dx.1),
+                "D" => (items[k - 1], 0),
+                other => (other, 0),
+            };
+            let x = x0 + i * PITCH + (PITCH - L) / 2 + shift;
+            cell.add(GATPOLY, Rect::new(x, y - 100, x + L, y + W + 300));
+            cell.add(CONT, Rect::new(x + 20, y + W + 120, x + 180, y + W + 280));
+            cell.add(METAL1, Rect::new(x, y + W + 100, x + L, y + W + 300));
+            label(cell, net, x + L / 2, y + W + 200);
+        }
+    }
+
+    const UPPER: &str = "tail D tail A xa A tail B xb B tail B xb B tail A xa A tail D tail";
+    const LOWER: &str = "tail D tail B xb B tail A xa A tail A xa A tail B xb B tail D tail";
+
+    /// Two rows of the input pair, dummies at the ends; A moved by (dx_a, 0), B by (dx_b, 0)
     fn pair(dx_a: i64, dx_b: i64) -> FlatCell {
         let mut cell = FlatCell::default();
-        for (y, pattern) in [(0, "DABBAD"), (-3000, "DBAABD")] {
-            cell.add(ACTIV, Rect::new(-500, y, 6000, y + W));
-            for (k, device) in pattern.chars().enumerate() {
-                let x = k as i64 * 1000;
-                match device {
-                    'A' => gate(&mut cell, x + dx_a, y, DEVICE_A),
-                    'B' => gate(&mut cell, x + dx_b, y, DEVICE_B),
-                    _ => gate(&mut cell, x, y, DUMMY),
-                }
-            }
+        segment(&mut cell, &INPUT, 0, 0, UPPER, (dx_a, dx_b));
+        segment(&mut cell, &INPUT, 0, -3000, LOWER, (dx_a, dx_b));
+        cell
+    }
+
+    const MN2: &str = "rs D rs B vcp B rs B vcp B rs D rs";
+    const MN1: &str = "vss D vss A gn A vss D vss";
+
+    /// Two rows of the reference pair, each [MN2 2 pairs][MN1 1 pair][MN2 2 pairs] in pieces
+    /// of Activ of their own. MN1's gates are moved by (dx_a, dy_a) and MN2's by (dx_b, dy_b),
+    /// in y with the pieces of Activ that hold them.
+    fn reference(dx_a: i64, dx_b: i64, dy_a: i64, dy_b: i64) -> FlatCell {
+        let mut cell = FlatCell::default();
+        for y in [0, -4000] {
+            segment(&mut cell, &REFERENCE, 0, y + dy_b, MN2, (dx_a, dx_b));
+            segment(&mut cell, &REFERENCE, 8000, y + dy_a, MN1, (dx_a, dx_b));
+            segment(&mut cell, &REFERENCE, 14000, y + dy_b, MN2, (dx_a, dx_b));
         }
         cell
     }
@@ -293,23 +489,24 @@ mod tests {
 
     #[test]
     fn balanced_pair_passes() {
-        let outcome = check(&pair(0, 0));
+        let outcome = check(&pair(0, 0), &INPUT);
         assert!(outcome.passed, "{outcome:?}");
-        assert!(outcome.detail.contains("A (inp) 4 gates") && outcome.detail.contains("4 dummies"), "{outcome:?}");
+        assert_eq!(outcome.check, "centroid tia_input");
+        assert!(outcome.detail.contains("A (inp) 8 gates") && outcome.detail.contains("2 rows of 10 gates, 4 dummies"), "{outcome:?}");
     }
 
     #[test]
     fn one_step_inside_the_tolerance_passes() {
-        assert!(check(&pair(-5, 0)).passed);
-        assert!(check(&pair(0, -5)).passed);
+        assert!(check(&pair(-5, 0), &INPUT).passed);
+        assert!(check(&pair(0, -5), &INPUT).passed);
     }
 
     #[test]
     fn one_step_past_the_tolerance_fails() {
-        let outcome = check(&pair(-10, 0));
+        let outcome = check(&pair(-10, 0), &INPUT);
         assert!(!outcome.passed);
         assert!(outcome.detail.starts_with("A lies 10 nm left of B"), "{outcome:?}");
-        let outcome = check(&pair(0, -10));
+        let outcome = check(&pair(0, -10), &INPUT);
         assert!(!outcome.passed);
         assert!(outcome.detail.starts_with("B lies 10 nm left of A"), "{outcome:?}");
     }
@@ -317,49 +514,131 @@ mod tests {
     #[test]
     fn offset_in_y_names_the_lower_device() {
         let mut cell = FlatCell::default();
-        for (y, pattern) in [(0, "DAAD"), (-3000, "DBBD")] {
-            cell.add(ACTIV, Rect::new(-500, y, 4000, y + W));
-            for (k, device) in pattern.chars().enumerate() {
-                let net = match device {
-                    'A' => DEVICE_A,
-                    'B' => DEVICE_B,
-                    _ => DUMMY,
-                };
-                gate(&mut cell, k as i64 * 1000, y, net);
-            }
-        }
-        let outcome = check(&cell);
+        segment(&mut cell, &INPUT, 0, 0, "tail D tail A xa A tail D tail", (0, 0));
+        segment(&mut cell, &INPUT, 0, -3000, "tail D tail B xb B tail D tail", (0, 0));
+        let outcome = check(&cell, &INPUT);
         assert!(outcome.detail.starts_with("B lies 3000 nm below A"), "{outcome:?}");
     }
 
     #[test]
     fn row_without_its_left_dummy_fails() {
-        let mut cell = pair(0, 0);
-        let first = cell.shapes[&GATPOLY].iter().position(|r| r.x0 == 0 && r.y0 == -100).unwrap();
-        cell.shapes.get_mut(&GATPOLY).unwrap().remove(first);
-        let outcome = check(&cell);
+        let mut cell = FlatCell::default();
+        segment(&mut cell, &INPUT, 0, 0, &UPPER[7..], (0, 0));
+        segment(&mut cell, &INPUT, 0, -3000, LOWER, (0, 0));
+        let outcome = check(&cell, &INPUT);
         assert!(!outcome.passed);
-        assert!(outcome.detail.contains("the row at y 0.5 um begins with a gate on inp (A), not a dummy"), "{outcome:?}");
+        assert!(outcome.detail.contains("the row at y 0.5 um from x 0.4 to 8.6 um begins with a gate on inp (A), not a dummy"), "{outcome:?}");
     }
 
     #[test]
     fn unlabelled_and_foreign_gates_fail() {
         let mut cell = pair(0, 0);
-        cell.add(GATPOLY, Rect::new(5300, -100, 5400, W + 100));
-        let outcome = check(&cell);
-        assert!(outcome.detail.starts_with("a gate at (5.35, 0.5") && outcome.detail.contains("reaches no label"), "{outcome:?}");
+        cell.add(GATPOLY, Rect::new(10_200, -100, 10_300, W + 100));
+        let outcome = check(&cell, &INPUT);
+        assert!(outcome.detail.starts_with("a gate at (10.25, 0.5") && outcome.detail.contains("reaches no label"), "{outcome:?}");
 
         let mut cell = pair(0, 0);
-        cell.texts.iter_mut().find(|t| t.text == DUMMY).unwrap().text = "xa".to_string();
-        let outcome = check(&cell);
-        assert!(outcome.detail.contains("is on xa, not inp, inn or tail"), "{outcome:?}");
+        let dummy = cell.texts.iter_mut().find(|t| t.text == "tail" && t.y == W + 200).unwrap();
+        dummy.text = "xa".to_string();
+        let outcome = check(&cell, &INPUT);
+        assert!(outcome.detail.contains("a gate at (0.5, 0.5) um is on xa, not inp, inn or tail"), "{outcome:?}");
+    }
+
+    #[test]
+    fn gate_with_the_wrong_diffusions_fails() {
+        let mut cell = FlatCell::default();
+        segment(&mut cell, &INPUT, 0, 0, "tail D tail A xa A tail A xb A tail D tail", (0, 0));
+        segment(&mut cell, &INPUT, 0, -3000, "tail D tail B xb B tail D tail", (0, 0));
+        let outcome = check(&cell, &INPUT);
+        let expected = "2 gates (one at (3.5, 0.5) um) are on inp with diffusions on tail and xb, which match neither inp (xa and tail) nor inn (xb and tail)";
+        assert!(outcome.detail.starts_with(expected), "{outcome:?}");
     }
 
     #[test]
     fn missing_label_or_device_fails() {
         let mut cell = pair(0, 0);
-        cell.texts.retain(|t| t.text != DEVICE_B);
-        assert!(check(&cell).detail.contains("no label inn"));
-        assert!(!check(&FlatCell::default()).passed);
+        cell.texts.retain(|t| t.text != "inn");
+        assert!(check(&cell, &INPUT).detail.contains("no label inn on Metal1 to Metal4"));
+        assert!(!check(&FlatCell::default(), &INPUT).passed);
+    }
+
+    #[test]
+    fn balanced_reference_passes() {
+        let outcome = check(&reference(0, 0, 0, 0), &REFERENCE);
+        assert!(outcome.passed, "{outcome:?}");
+        assert_eq!(outcome.check, "centroid iref");
+        let detail = &outcome.detail;
+        assert!(detail.contains("A (MN1) 4 gates at (10, -1.5) um, B (MN2) 16 gates at (10, -1.5) um, A minus B 0 nm in x and 0 nm in y"), "{detail}");
+        assert!(detail.contains("6 rows of 4 and 6 gates, 12 dummies"), "{detail}");
+    }
+
+    #[test]
+    fn reference_one_step_past_the_tolerance_fails_in_x() {
+        assert!(check(&reference(-5, 0, 0, 0), &REFERENCE).passed);
+        assert!(check(&reference(0, 5, 0, 0), &REFERENCE).passed);
+        let outcome = check(&reference(-10, 0, 0, 0), &REFERENCE);
+        assert!(!outcome.passed && outcome.detail.starts_with("A lies 10 nm left of B"), "{outcome:?}");
+        let outcome = check(&reference(0, -10, 0, 0), &REFERENCE);
+        assert!(!outcome.passed && outcome.detail.starts_with("B lies 10 nm left of A"), "{outcome:?}");
+    }
+
+    #[test]
+    fn reference_one_step_past_the_tolerance_fails_in_y() {
+        assert!(check(&reference(0, 0, 5, 0), &REFERENCE).passed);
+        assert!(check(&reference(0, 0, 0, -5), &REFERENCE).passed);
+        let outcome = check(&reference(0, 0, -10, 0), &REFERENCE);
+        assert!(!outcome.passed && outcome.detail.starts_with("A lies 10 nm below B"), "{outcome:?}");
+        let outcome = check(&reference(0, 0, 0, -10), &REFERENCE);
+        assert!(!outcome.passed && outcome.detail.starts_with("B lies 10 nm below A"), "{outcome:?}");
+        assert!(outcome.detail.contains("A minus B 0 nm in x and 10 nm in y"), "{outcome:?}");
+    }
+
+    #[test]
+    fn reference_row_that_ends_on_mn2_fails() {
+        let mut cell = reference(0, 0, 0, 0);
+        segment(&mut cell, &REFERENCE, 0, 8000, "rs D rs B vcp B rs B vcp B rs", (0, 0));
+        segment(&mut cell, &REFERENCE, 0, 12_000, "rs D rs B vcp B rs", (0, 0));
+        let outcome = check(&cell, &REFERENCE);
+        assert!(!outcome.passed);
+        assert!(outcome.detail.starts_with("the row at y 12.5 um from x 0.4 to 2.6 um ends with a gate of MN2 (B), not a dummy"), "{outcome:?}");
+        assert!(outcome.detail.contains("the row at y 8.5 um from x 0.4 to 4.6 um ends with a gate of MN2 (B), not a dummy"), "{outcome:?}");
+    }
+
+    #[test]
+    fn reference_gate_on_gn_that_matches_neither_device_fails() {
+        let mut cell = reference(0, 0, 0, 0);
+        segment(&mut cell, &REFERENCE, 0, 8000, "vss D vss A gn A rs D rs", (0, 0));
+        let outcome = check(&cell, &REFERENCE);
+        assert!(!outcome.passed);
+        let expected = "a gate at (2.5, 8.5) um is on gn with diffusions on gn and rs, which match neither MN1 (gn and vss) nor MN2 (vcp and rs)";
+        assert!(outcome.detail.starts_with(expected), "{outcome:?}");
+    }
+
+    /// Gates of other devices count only in a row that holds the pair
+    #[test]
+    fn reference_ignores_other_rows_but_not_strangers_in_its_own() {
+        let mut cell = reference(0, 0, 0, 0);
+        segment(&mut cell, &REFERENCE, 0, 8000, "vcp gp vdd gp vcp", (0, 0));
+        assert!(check(&cell, &REFERENCE).passed);
+        segment(&mut cell, &REFERENCE, 0, 12_000, "vss D vss A gn A vss gp vdd D vdd", (0, 0));
+        let outcome = check(&cell, &REFERENCE);
+        assert!(outcome.detail.starts_with("a gate at (3.5, 12.5) um is on gp, not gn, vss or rs; a gate at (4.5, 12.5) um is on vdd, not gn, vss or rs"), "{outcome:?}");
+    }
+
+    #[test]
+    fn reference_label_missing_fails_naming_it() {
+        for name in ["gn", "rs", "vcp", "vss"] {
+            let mut cell = reference(0, 0, 0, 0);
+            cell.texts.retain(|t| t.text != name);
+            let outcome = check(&cell, &REFERENCE);
+            assert!(!outcome.passed);
+            assert_eq!(outcome.detail, format!("no label {name} on Metal1 to Metal4"));
+        }
+        let mut cell = reference(0, 0, 0, 0);
+        for text in cell.texts.iter_mut().filter(|t| t.text == "rs") {
+            text.x += 100_000;
+        }
+        let outcome = check(&cell, &REFERENCE);
+        assert!(outcome.detail.starts_with("the label rs at (100") && outcome.detail.contains("sits on no Metal1 shape"), "{outcome:?}");
     }
 }

@@ -18,23 +18,24 @@ use std::path::{Path, PathBuf};
 use anyhow::Result;
 
 use crate::geom::Layer;
+use crate::size::circuit::Cell;
 use crate::layout::{tia_fb, tia_input};
-use crate::pdk::{ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, POLYRES, PSD, VIA1, VIA2};
+use crate::pdk::{ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, POLYRES, PSD, VIA1, VIA2, VIA3};
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Outcome {
-    pub check: &'static str,
+    pub check: String,
     pub passed: bool,
     pub detail: String,
 }
 
 impl Outcome {
-    pub fn pass(check: &'static str, detail: String) -> Self {
-        Outcome { check, passed: true, detail }
+    pub fn pass(check: impl Into<String>, detail: String) -> Self {
+        Outcome { check: check.into(), passed: true, detail }
     }
 
-    pub fn fail(check: &'static str, detail: String) -> Self {
-        Outcome { check, passed: false, detail }
+    pub fn fail(check: impl Into<String>, detail: String) -> Self {
+        Outcome { check: check.into(), passed: false, detail }
     }
 }
 
@@ -63,7 +64,7 @@ impl Report {
 
 /// Every layer that a check reads, text layers included
 pub fn layers() -> Vec<Layer> {
-    let mut layers = vec![ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3, PSD, NWELL, POLYRES];
+    let mut layers = vec![ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, PSD, NWELL, POLYRES];
     layers.extend(nets::text_layers());
     layers
 }
@@ -73,7 +74,7 @@ pub fn layers() -> Vec<Layer> {
 pub fn run(path: &Path, design: &Path) -> Result<Report> {
     let input = gds::load(path, tia_input::CELL, &layers())?;
     let feedback = gds::load(path, tia_fb::CELL, &layers())?;
-    let chains = pieces::chains(design)?;
-    let outcomes = vec![ring::check(&input), centroid::check(&input), pieces::check(&feedback, &chains)];
+    let chains = pieces::chains(design, Cell::TiaFb)?;
+    let outcomes = vec![ring::check(&input), centroid::check(&input, &centroid::INPUT), pieces::check(&feedback, Cell::TiaFb, &chains)];
     Ok(Report { file: path.to_path_buf(), outcomes })
 }
