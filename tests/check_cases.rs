@@ -255,7 +255,7 @@ fn reported_centroid_matches_the_hand_calculation() {
 }
 
 /// Each planted case of tests/cases: the check that must fail and what it must say
-const PLANTED: [(&str, &str, &[&str]); 7] = [
+const PLANTED: [(&str, &str, &[&str]); 8] = [
     ("ring_gap", "ring", &["leaks out of the p+ ring", "x 5 nm at"]),
     ("no_ring", "ring", &["no p+ substrate ring"]),
     ("centroid_a_left", "centroid tia_input", &["A lies 10 nm left of B", "A minus B -10 nm in x"]),
@@ -263,6 +263,7 @@ const PLANTED: [(&str, &str, &[&str]); 7] = [
     ("no_dummy", "centroid tia_input", &["the row at y", "begins with a gate on", "not a dummy"]),
     ("piece_fewer", "pieces tia_fb", &["r1a has 4 pieces drawn from outp to xa against 5 designed"]),
     ("piece_more", "pieces tia_fb", &["r1a has 6 pieces drawn from outp to xa against 5 designed"]),
+    ("piece_long", "pieces tia_fb", &["r1a: piece 5 of 5 (R13a_2) at", "is drawn 8.61 um long against 8.2 um designed"]),
 ];
 
 #[test]

@@ -13,10 +13,11 @@ Every patch is a Python file here whose first line says that it is a deliberate 
 | `no_dummy.py` | removes the left dummy gate of the upper row | centroid, with the upper row beginning on a gate of A |
 | `piece_fewer.py` | turns the rppd piece of `tia_fb` whose head reaches `xa` into salicided GatPoly and removes its SalBlock, so that chain `r1a` reaches `xa` through a wire | pieces, with 4 pieces of `r1a` drawn against 5 designed |
 | `piece_more.py` | cuts the same piece in two with a 1 um band of GatPoly across the middle of its body, with the SalBlock cut away over the band | pieces, with 6 pieces of `r1a` drawn against 5 designed |
+| `piece_long.py` | stretches the same piece by 5% of its length (0.41 um) at its head on `xa`, with its SalBlock, pSD and EXTBlock, and moves that head with its contacts and pad out by as much, with Metal1 from the pad back to its vias | pieces, with the last piece of `r1a` (R13a_2) drawn 8.61 um long against 8.2 um designed |
 
-`make_cases.py` runs every patch on a fresh copy of the file and writes `NAME.gds` into its output folder. `gds_edit.py` holds what the patches share. The patches find the gates of A and B, and the piece on `xa`, by the labels of their nets (KLayout's netlist extraction), not by the finger pattern or the order of the pieces, so they do not share a mistake with the layout code. The 5 pieces of `r1a` are those of the default design (three trim segments of one piece each and a fixed part of two). A patch that cannot plant its fault as described (for instance because the p+ ring is not closed to begin with) raises an error and nothing is written for it, and the test fails.
+`make_cases.py` runs every patch on a fresh copy of the file and writes `NAME.gds` into its output folder. `gds_edit.py` holds what the patches share. The patches find the gates of A and B, and the piece on `xa`, by the labels of their nets (KLayout's netlist extraction), not by the finger pattern or the order of the pieces, so they do not share a mistake with the layout code. The 5 pieces of `r1a` are those of the default design (three trim segments of one piece each and a fixed part of two). The pieces check walks `r1a` from `outp`, so the long piece is the fifth and is named after its resistor in the design file. LVS adds up the lengths of series pieces, and it saw this case only as a longer fixed part: when we ran signoff's LVS once on `piece_long.gds`, it failed `tia_fb` with `XR13a_1 is rppd W=1 L=16.4 in the schematic and W=1 L=16.81 in the layout`. A patch that cannot plant its fault as described (for instance because the p+ ring is not closed to begin with) raises an error and nothing is written for it, and the test fails.
 
-The test runs the generator with `$PYTHON_EXE`, which must have the `klayout` module, or with `klayout -b` where `PYTHON_EXE` is not set. If neither can be started, the test fails with one line that says so. It then checks that the generator wrote exactly the seven cases of its table, so a case that is not drawn, or a patch without a row in the table, fails the test.
+The test runs the generator with `$PYTHON_EXE`, which must have the `klayout` module, or with `klayout -b` where `PYTHON_EXE` is not set. If neither can be started, the test fails with one line that says so. It then checks that the generator wrote exactly the cases of its table, so a case that is not drawn, or a patch without a row in the table, fails the test.
 
 The garbled case is made by the test itself. It cuts the drawn file at byte 4096, checks that this falls inside a record, and expects every check to stop with one line naming the file. In the same way a file without `tia_fb`, and a design file that is missing, cut short or without its `resistors` list, must stop `tilesizer check tia` with one line that names the file, before any verdict is printed.
 
