@@ -138,7 +138,11 @@ fn run(cli: Cli) -> Result<()> {
             pdk::kit_root()?;
             let size = PairSize { fingers, w: w.nm(), l: l.nm() };
             let circuit = size::circuit::Circuit::read(&design_file)?;
-            let cells = [layout::tia_input::draw(&size)?, layout::tia_fb::draw(&circuit).map_err(|e| anyhow::anyhow!("{}: {e}", layout::tia_fb::CELL))?];
+            let cells = [
+                layout::tia_input::draw(&size)?,
+                layout::tia_fb::draw(&circuit).map_err(|e| anyhow::anyhow!("{}: {e}", layout::tia_fb::CELL))?,
+                layout::iref::draw(&circuit).map_err(|e| anyhow::anyhow!("{}: {e}", layout::iref::CELL))?,
+            ];
             layout::gds::write(&gds, "tia", &cells)?;
             netlist::write(&schematic, &netlist::tia_input(&size))?;
             let extents: Vec<String> = cells

@@ -24,6 +24,8 @@ pub const PSD: Layer = Layer::new(14, 0);
 pub const VIA1: Layer = Layer::new(19, 0);
 pub const VIA2: Layer = Layer::new(29, 0);
 pub const METAL3: Layer = Layer::new(30, 0);
+pub const VIA3: Layer = Layer::new(49, 0);
+pub const METAL4: Layer = Layer::new(50, 0);
 pub const SALBLOCK: Layer = Layer::new(28, 0);
 pub const NWELL: Layer = Layer::new(31, 0);
 pub const THICKGATEOX: Layer = Layer::new(44, 0);
@@ -41,6 +43,10 @@ pub fn pin_layer(metal: Layer) -> Layer {
 pub fn text_layer(metal: Layer) -> Layer {
     Layer::new(metal.number, TEXT_DATATYPE)
 }
+
+// NWell
+pub const NWELL_SPACE_OTHER_NET: i64 = 1800; // NW.b1
+pub const NWELL_TO_NACTIV_TGO: i64 = 620; // NW.d1
 
 // Activ
 pub const ACT_SPACE: i64 = 210; // Act.b

@@ -1,10 +1,12 @@
 //! Our own device generators and cells, drawn as rectangles on the kit's layers and
 //! written to GDS through gds21. No kit cell or PCell output is used.
 
+pub mod band;
 pub mod gds;
 pub mod mos;
 pub mod ring;
 pub mod rppd;
+pub mod iref;
 pub mod tia_fb;
 pub mod tia_input;
 

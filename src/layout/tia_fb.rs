@@ -12,6 +12,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use anyhow::{anyhow, bail, Result};
 
 use crate::geom::Rect;
+use crate::layout::band;
 use crate::layout::mos::{self, Row, STRAP_WIDTH};
 use crate::layout::rppd::{Piece, Rppd};
 use crate::geom::Layer;
@@ -242,27 +243,6 @@ fn tie_bar(cell: &mut Cell, x0: i64, inner: Rect) {
     }
 }
 
-/// Rows of one channel by the left-edge rule: each net gets one track, and nets whose
-/// tracks do not overlap share a row. Row 0 lies next to the switches and the pieces.
-fn assign_rows(spans: &BTreeMap<String, (i64, i64)>) -> BTreeMap<String, usize> {
-    let mut order: Vec<(&String, &(i64, i64))> = spans.iter().collect();
-    order.sort_by_key(|(net, (x0, _))| (*x0, (*net).clone()));
-    let mut ends: Vec<i64> = Vec::new();
-    let mut rows = BTreeMap::new();
-    for (net, &(x0, x1)) in order {
-        let row = match ends.iter().position(|&end| end + TRACK_GAP <= x0) {
-            Some(row) => row,
-            None => {
-                ends.push(i64::MIN);
-                ends.len() - 1
-            }
-        };
-        ends[row] = x1;
-        rows.insert(net.clone(), row);
-    }
-    rows
-}
-
 /// The nets of the switches, resistors and ports of `tia_fb`, checked against each other
 fn parts(circuit: &Circuit) -> Result<(Vec<Resistor>, Vec<Mosfet>)> {
     let resistors: Vec<Resistor> = circuit.resistors().into_iter().filter(|r| r.cell == Owner::TiaFb).collect();
@@ -479,7 +459,7 @@ pub fn draw(circuit: &Circuit) -> Result<Cell> {
                 span.1 += pdk::on_grid(short + pdk::GRID);
             }
         }
-        let rows = assign_rows(&spans);
+        let rows = band::assign_rows(&spans, TRACK_GAP);
         for (net, row) in &rows {
             let y = match side {
                 Side::Above => band + CHANNEL_GAP + STRAP_WIDTH / 2 + *row as i64 * TRACK_PITCH,

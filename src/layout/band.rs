@@ -1,0 +1,621 @@
+//! Cells built of bands and channels. Devices stand in bands of finger rows, each band
+//! faces the channel above or below it, and every terminal reaches a horizontal Metal3
+//! track of its net in that channel on a vertical Metal2 strap, with one Via2 where the two
+//! meet. vdd and vss run on Metal4 over the bands, with via stacks down to the sources and
+//! to the tie strip along each band's far side. A net with tracks in more than one channel,
+//! or on both sides of one, joins them on a Metal2 column at the cell's left side.
+
+use std::collections::{BTreeMap, BTreeSet};
+
+use anyhow::{anyhow, bail, Result};
+
+use crate::geom::{um, Rect};
+use crate::layout::mos::{self, Row, PAD_WIDTH, STRAP_WIDTH};
+use crate::layout::ring::{self, Tie};
+use crate::layout::rppd::Rppd;
+use crate::layout::{via, Cell};
+use crate::pdk::{self, ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, THICKGATEOX, VIA1, VIA2, VIA3};
+use crate::size::circuit::{Mosfet, Resistor};
+
+pub const VDD: &str = "vdd";
+pub const VSS: &str = "vss";
+
+/// The channel that a band's gates and straps face
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Face {
+    Up,
+    Down,
+}
+
+/// One entry of a band, left to right
+#[derive(Clone, Debug)]
+pub enum Part<'a> {
+    /// `fingers` of a device in one row of their own, with a shorted dummy at each end
+    /// where `dummies` is set
+    Mos { device: &'a Mosfet, fingers: u32, dummies: bool },
+    /// An rppd lying along the band, its first head on the left
+    Resistor(&'a Resistor),
+}
+
+#[derive(Clone, Debug)]
+pub struct Band<'a> {
+    pub face: Face,
+    pub parts: Vec<Part<'a>>,
+}
+
+/// A cell as its bands from the top down, the ports that get pins (vdd on Metal4, vss on
+/// the ring and the rest on a track of theirs) and inner nets that get a text label
+pub struct Plan<'a> {
+    pub name: &'a str,
+    pub bands: Vec<Band<'a>>,
+    pub ports: &'a [&'a str],
+    pub labels: &'a [&'a str],
+}
+
+// Parts and bands
+const PART_SPACE: i64 = 700;
+/// Active areas of a well and of the substrate, or of wells on two nets, stand this far
+/// apart: NW.d1 or twice NW.c1 and NW.b1, with room to spare
+const WELL_TO_SUBSTRATE: i64 = pdk::NWELL_ENCLOSES_PACTIV_TGO + pdk::NWELL_TO_NACTIV_TGO + 300;
+const WELL_TO_WELL: i64 = 2 * pdk::NWELL_ENCLOSES_PACTIV_TGO + pdk::NWELL_SPACE_OTHER_NET + 300;
+/// From the band's far edge to its tie strip. It keeps the strip's pSD pSD.j1 from an NMOS
+/// gate and EXTB.c from a resistor's EXTBlock, and its Metal1 clear of the dummies' heads.
+const TIE_GAP: i64 = 450;
+const STRIP: i64 = ring::WIDTH;
+const STRIP_IMPLANT: i64 = 100;
+const STRIP_TAP_PITCH: i64 = 5000;
+/// A resistor's poly starts this far into the band from the channel side
+const RESISTOR_LIFT: i64 = 600;
+/// Least channel length of a row with dummies: the dummy's head and its strap to the outer
+/// diffusion keep M1.b from the next drain only over a gate this long
+const DUMMY_L_MIN: i64 = 1000;
+const DUMMY_HEAD: i64 = pdk::POLY_CONT_TO_ACTIV + pdk::CONT_SIZE + pdk::POLY_ENCLOSES_CONT;
+
+// Channels and columns
+const TRACK_PITCH: i64 = STRAP_WIDTH + 250;
+const TRACK_GAP: i64 = 300;
+const TRACK_MIN: i64 = 1000;
+const CHANNEL_GAP: i64 = 500;
+const COLUMN_PITCH: i64 = STRAP_WIDTH + 250;
+const COLUMN_CLEAR: i64 = 800;
+
+// Supplies and ring
+const CONNECTOR: i64 = 2000;
+const RING_MARGIN: i64 = 700;
+const HALF: i64 = STRAP_WIDTH / 2;
+const STACK_LANDING: i64 = 500;
+
+fn nm(metres: f64) -> i64 {
+    (metres * 1e9).round() as i64
+}
+
+fn is_supply(net: &str) -> bool {
+    net == VDD || net == VSS
+}
+
+/// The well a part stands in: an n-well on its body net, or the substrate
+#[derive(Clone, Debug, PartialEq, Eq)]
+enum Body {
+    Well(String),
+    Substrate,
+}
+
+impl Body {
+    fn supply(&self) -> Option<&str> {
+        match self {
+            Body::Well(net) if is_supply(net) => Some(net),
+            Body::Well(_) => None,
+            Body::Substrate => Some(VSS),
+        }
+    }
+}
+
+/// A point where a strap or a via stack starts
+#[derive(Clone, Debug)]
+struct Terminal {
+    net: String,
+    x: i64,
+    y: i64,
+}
+
+/// A part or a band drawn with its channel below (Face::Down)
+struct Drawn {
+    cell: Cell,
+    terminals: Vec<Terminal>,
+    /// via stacks from Metal1 to Metal4
+    taps: Vec<Terminal>,
+    runs: Vec<Run>,
+}
+
+/// Parts side by side on one body, with the tie strip along their far side
+#[derive(Clone, Debug)]
+struct Run {
+    body: Body,
+    /// active areas, or a resistor's poly
+    core: Rect,
+    /// Metal1 straps on a body net that is not a supply, which rise to the strip: x and top
+    body_straps: Vec<(i64, i64)>,
+}
+
+impl Drawn {
+    fn moved(self, f: impl Fn(Rect) -> Rect + Copy) -> Drawn {
+        let point = |t: Terminal| {
+            let (x, y) = f(Rect::new(t.x, t.y, t.x, t.y)).centre();
+            Terminal { x, y, ..t }
+        };
+        Drawn {
+            cell: self.cell.transformed(f),
+            terminals: self.terminals.into_iter().map(point).collect(),
+            taps: self.taps.into_iter().map(point).collect(),
+            runs: self
+                .runs
+                .into_iter()
+                .map(|run| Run {
+                    core: f(run.core),
+                    body_straps: run.body_straps.iter().map(|&(x, y)| f(Rect::new(x, y, x, y)).centre()).collect(),
+                    ..run
+                })
+                .collect(),
+        }
+    }
+}
+
+/// Via1, Via2 and Via3 stacked on a point, with their landings. The Metal2 and Metal3
+/// landings are drawn taller than a via's, to the least area of M2.d and M3.d.
+fn stack(cell: &mut Cell, x: i64, y: i64) {
+    via(cell, VIA1, METAL1, METAL2, x, y);
+    via(cell, VIA2, METAL2, METAL3, x, y);
+    via(cell, VIA3, METAL3, METAL4, x, y);
+    for metal in [METAL2, METAL3] {
+        cell.add(metal, Rect::centred(x, y, STRAP_WIDTH, STACK_LANDING));
+    }
+}
+
+/// A terminal of `net`: a via stack on a supply, or a Via1 landing where a strap starts
+fn terminal(drawn: &mut Drawn, net: &str, x: i64, y: i64) {
+    if is_supply(net) {
+        stack(&mut drawn.cell, x, y);
+        drawn.taps.push(Terminal { net: net.to_string(), x, y });
+    } else {
+        via(&mut drawn.cell, VIA1, METAL1, METAL2, x, y);
+        drawn.terminals.push(Terminal { net: net.to_string(), x, y });
+    }
+}
+
+fn draw_mos(device: &Mosfet, fingers: u32, dummies: bool) -> Result<Drawn> {
+    let g = &device.geometry;
+    let (w, l) = (nm(g.finger_width), nm(g.l));
+    let l_min = if g.pmos { pdk::HV_PMOS_L_MIN } else { pdk::HV_NMOS_L_MIN };
+    if l < l_min || w < nm(crate::size::circuit::WIDTH_MIN) || fingers == 0 {
+        bail!("{}: {fingers} fingers of {} um by {} um are below the least size of {}", device.name, um(w), um(l), g.model());
+    }
+    if dummies && (fingers % 2 != 0 || l < DUMMY_L_MIN) {
+        bail!("{}: a row with dummies needs an even number of fingers and L of at least {} um, not {fingers} fingers at {} um", device.name, um(DUMMY_L_MIN), um(l));
+    }
+    let body = if g.pmos {
+        Body::Well(device.bulk.clone())
+    } else if device.bulk == VSS {
+        Body::Substrate
+    } else {
+        bail!("{}: an NMOS body on {} needs a well of its own, which is not drawn", device.name, device.bulk);
+    };
+
+    let edge = usize::from(dummies);
+    let gates = fingers as usize + 2 * edge;
+    let row = Row { gates, w, l }.draw();
+    let mut drawn = Drawn { cell: row.cell.clone(), terminals: Vec::new(), taps: Vec::new(), runs: Vec::new() };
+
+    // Gate bar on the channel side, below the dummies' end caps
+    let real = &row.gate_x[edge..edge + fingers as usize];
+    let top = -pdk::GAT_ENDCAP - if dummies { pdk::GAT_SPACE } else { 0 };
+    let bottom = top - mos::GATE_BAR;
+    if dummies {
+        for &(x0, x1) in real {
+            drawn.cell.add(GATPOLY, Rect::new(x0, top, x1, -pdk::GAT_ENDCAP));
+        }
+    }
+    drawn.cell.add(GATPOLY, Rect::new(mos::GATE_BAR_REACH, bottom, real[real.len() - 1].1, top));
+    let (cx, cy) = (mos::GATE_BAR_REACH + 70 + pdk::CONT_SIZE / 2, (top + bottom) / 2);
+    drawn.cell.add(CONT, Rect::centred(cx, cy, pdk::CONT_SIZE, pdk::CONT_SIZE));
+    drawn.cell.add(METAL1, Rect::centred(cx, cy, PAD_WIDTH, STRAP_WIDTH));
+    terminal(&mut drawn, &device.gate, cx, cy);
+
+    // Diffusions: landings at the channel end of each strap, stacks at the far end
+    let strap = (row.contact_y.0 - pdk::METAL_ENDCAP, row.contact_y.1 + pdk::METAL_ENDCAP);
+    let mut body_straps = Vec::new();
+    for (k, &x) in row.diffusion_x.iter().enumerate() {
+        let outer = dummies && (k == 0 || k == gates);
+        let net = if outer || (k - edge) % 2 == 0 { &device.source } else { &device.drain };
+        let y = if is_supply(net) { strap.1 - HALF } else { strap.0 + HALF };
+        terminal(&mut drawn, net, x, y);
+        if body == Body::Well(net.clone()) && !is_supply(net) {
+            body_straps.push((x, strap.1));
+        }
+    }
+
+    // Each dummy's gate is contacted past the far end of its finger and tied to its outer
+    // diffusion, which is on the source
+    if dummies {
+        for (gate, outer) in [(0, 0), (gates - 1, gates)] {
+            let (x0, x1) = row.gate_x[gate];
+            let cx = pdk::on_grid((x0 + x1) / 2);
+            drawn.cell.add(GATPOLY, Rect::new(x0, w, x1, w + DUMMY_HEAD));
+            let contact = Rect::new(cx - pdk::CONT_SIZE / 2, w + pdk::POLY_CONT_TO_ACTIV, cx + pdk::CONT_SIZE / 2, w + pdk::POLY_CONT_TO_ACTIV + pdk::CONT_SIZE);
+            drawn.cell.add(CONT, contact);
+            let pad = Rect::new(cx - HALF + 15, contact.y0 - pdk::METAL_ENDCAP, cx + HALF - 15, contact.y1 + pdk::METAL_ENDCAP);
+            let ox = row.diffusion_x[outer];
+            drawn.cell.add(METAL1, Rect::new(pad.x0.min(ox - HALF), pad.y0, pad.x1.max(ox + HALF), pad.y1));
+            drawn.cell.add(METAL1, Rect::new(ox - HALF, strap.1 - HALF, ox + HALF, pad.y1));
+        }
+    }
+
+    if g.pmos {
+        let gate_enclosure = pdk::PSD_ENCLOSES_HV_GATE;
+        drawn.cell.add(PSD, Rect::new(-pdk::PSD_ENCLOSES_PACTIV_NWELL, -gate_enclosure, row.activ.x1 + pdk::PSD_ENCLOSES_PACTIV_NWELL, w + gate_enclosure));
+    }
+    drawn.runs.push(Run { body, core: row.activ, body_straps });
+    Ok(drawn)
+}
+
+/// An rppd turned to lie along the band, its first head on the left
+fn draw_resistor(resistor: &Resistor) -> Result<Drawn> {
+    let piece = Rppd { w: nm(resistor.w), l: nm(resistor.l), bends: resistor.bends }.draw().map_err(|e| anyhow!("{}: {e}", resistor.name))?;
+    let turn = |r: Rect| Rect::new(r.y0, -r.x1, r.y1, -r.x0);
+    let poly = turn(piece.poly);
+    let lift = |r: Rect| turn(r).shifted(0, RESISTOR_LIFT - poly.y0);
+    let mut drawn = Drawn { cell: piece.cell.transformed(lift), terminals: Vec::new(), taps: Vec::new(), runs: Vec::new() };
+    for (head, net) in piece.heads.iter().zip([&resistor.plus, &resistor.minus]) {
+        let (x, y) = lift(*head).centre();
+        terminal(&mut drawn, net, x, y);
+    }
+    drawn.runs.push(Run { body: Body::Substrate, core: lift(piece.poly), body_straps: Vec::new() });
+    Ok(drawn)
+}
+
+/// Parts left to right from x = 0, with their channel below
+fn draw_band(band: &Band) -> Result<Drawn> {
+    let mut out = Drawn { cell: Cell::new("band"), terminals: Vec::new(), taps: Vec::new(), runs: Vec::new() };
+    let mut cursor = 0;
+    for part in &band.parts {
+        let drawn = match part {
+            Part::Mos { device, fingers, dummies } => draw_mos(device, *fingers, *dummies)?,
+            Part::Resistor(resistor) => draw_resistor(resistor)?,
+        };
+        let bbox = drawn.cell.bbox().expect("a part has shapes");
+        let run = &drawn.runs[0];
+        let mut dx = cursor - bbox.x0;
+        if let Some(last) = out.runs.last() {
+            let gap = match (&last.body, &run.body) {
+                (a, b) if a == b => 0,
+                (Body::Well(_), Body::Well(_)) => WELL_TO_WELL,
+                _ => WELL_TO_SUBSTRATE,
+            };
+            dx = dx.max(last.core.x1 + gap - run.core.x0);
+        }
+        let dx = pdk::on_grid(dx);
+        let drawn = drawn.moved(move |r| r.shifted(dx, 0));
+        cursor = bbox.x1 + dx + PART_SPACE;
+        out.cell.extend(drawn.cell);
+        out.terminals.extend(drawn.terminals);
+        out.taps.extend(drawn.taps);
+        for run in drawn.runs {
+            match out.runs.last_mut() {
+                Some(last) if last.body == run.body => {
+                    last.core = last.core.union(&run.core);
+                    last.body_straps.extend(run.body_straps);
+                }
+                _ => out.runs.push(run),
+            }
+        }
+    }
+    if out.runs.is_empty() {
+        bail!("a band holds no part");
+    }
+    Ok(out)
+}
+
+/// Rows of one side of a channel by the left-edge rule: each net gets one track, and nets
+/// whose tracks do not overlap share a row. Row 0 lies next to the band.
+pub fn assign_rows(spans: &BTreeMap<String, (i64, i64)>, gap: i64) -> BTreeMap<String, usize> {
+    let mut order: Vec<(&String, &(i64, i64))> = spans.iter().collect();
+    order.sort_by_key(|(net, (x0, _))| (*x0, (*net).clone()));
+    let mut ends: Vec<i64> = Vec::new();
+    let mut rows = BTreeMap::new();
+    for (net, &(x0, x1)) in order {
+        let row = match ends.iter().position(|&end| end + gap <= x0) {
+            Some(row) => row,
+            None => {
+                ends.push(i64::MIN);
+                ends.len() - 1
+            }
+        };
+        ends[row] = x1;
+        rows.insert(net.clone(), row);
+    }
+    rows
+}
+
+/// A side of a channel: its index from the top, and whether its straps come from above
+type Side = (usize, bool);
+
+/// A tie strip along the far side of a run, or of two runs back to back
+struct Strip {
+    body: Body,
+    x: (i64, i64),
+    y: (i64, i64),
+    /// the run is alone in its band, so the strip reaches the ring at both ends
+    to_ring: bool,
+}
+
+/// A strip from `x.0` to `x.1`, with its via stacks up to Metal4 over the run alone, clear
+/// of the columns beside the bands
+fn draw_strip(cell: &mut Cell, strip: &Strip, x: (i64, i64)) -> Vec<Terminal> {
+    let bar = Rect::new(x.0, strip.y.0, x.1, strip.y.1);
+    cell.add(ACTIV, bar);
+    cell.add(METAL1, bar);
+    if strip.body == Body::Substrate {
+        cell.add(PSD, bar.grown(STRIP_IMPLANT));
+    }
+    let cy = (strip.y.0 + strip.y.1) / 2;
+    let pitch = pdk::CONT_SIZE + pdk::CONT_SPACE + 2 * pdk::GRID;
+    let count = ((x.1 - x.0 - 2 * pdk::ACTIV_ENCLOSES_CONT - pdk::CONT_SIZE) / pitch).max(0) + 1;
+    let start = pdk::on_grid(x.0 + (x.1 - x.0 - (count - 1) * pitch) / 2);
+    for k in 0..count {
+        cell.add(CONT, Rect::centred(start + k * pitch, cy, pdk::CONT_SIZE, pdk::CONT_SIZE));
+    }
+    let Some(supply) = strip.body.supply() else { return Vec::new() };
+    let run = strip.x;
+    let taps = ((run.1 - run.0 - STRAP_WIDTH) / STRIP_TAP_PITCH).max(1) + 1;
+    (0..taps)
+        .map(|k| {
+            let tx = pdk::on_grid(run.0 + HALF + (run.1 - run.0 - STRAP_WIDTH) * k / (taps - 1));
+            stack(cell, tx, cy);
+            Terminal { net: supply.to_string(), x: tx, y: cy }
+        })
+        .collect()
+}
+
+pub fn draw(plan: &Plan) -> Result<Cell> {
+    // Bands with their channel below, turned over where they face up
+    let mut bands = Vec::new();
+    for (k, band) in plan.bands.iter().enumerate() {
+        let drawn = draw_band(band).map_err(|e| anyhow!("band {} of {}: {e}", k + 1, plan.name))?;
+        bands.push(match band.face {
+            Face::Down => drawn,
+            Face::Up => drawn.moved(|r| r.mirrored_y()),
+        });
+    }
+    let faces: Vec<Face> = plan.bands.iter().map(|b| b.face).collect();
+
+    // Sides of channels, and the nets that need a column
+    let side_of = |k: usize| -> Side {
+        match faces[k] {
+            Face::Down => (k + 1, true),
+            Face::Up => (k, false),
+        }
+    };
+    let mut uses: BTreeMap<String, BTreeSet<Side>> = BTreeMap::new();
+    for (k, band) in bands.iter().enumerate() {
+        for t in &band.terminals {
+            uses.entry(t.net.clone()).or_default().insert(side_of(k));
+        }
+    }
+    let left = bands.iter().filter_map(|b| b.cell.bbox()).map(|b| b.x0).min().expect("bands have shapes");
+    let column_nets: Vec<&String> = uses.iter().filter(|(_, sides)| sides.len() > 1).map(|(net, _)| net).collect();
+    let columns: BTreeMap<String, i64> =
+        column_nets.iter().enumerate().map(|(k, net)| ((*net).clone(), left - COLUMN_CLEAR - HALF - k as i64 * COLUMN_PITCH)).collect();
+
+    // Tracks of each side by the left-edge rule
+    let mut spans: BTreeMap<Side, BTreeMap<String, (i64, i64)>> = BTreeMap::new();
+    for (k, band) in bands.iter().enumerate() {
+        for t in &band.terminals {
+            let span = spans.entry(side_of(k)).or_default().entry(t.net.clone()).or_insert((t.x - HALF, t.x + HALF));
+            *span = (span.0.min(t.x - HALF), span.1.max(t.x + HALF));
+        }
+    }
+    for side in spans.values_mut() {
+        for (net, span) in side.iter_mut() {
+            if let Some(&x) = columns.get(net) {
+                span.0 = span.0.min(x - HALF);
+            }
+            let short = TRACK_MIN - (span.1 - span.0);
+            if short > 0 {
+                span.1 += pdk::on_grid(short + pdk::GRID);
+            }
+        }
+    }
+    let rows: BTreeMap<Side, BTreeMap<String, usize>> = spans.iter().map(|(side, s)| (*side, assign_rows(s, TRACK_GAP))).collect();
+    let depth = |side: Side| rows.get(&side).map_or(0, |r| r.values().max().map_or(0, |m| *m as i64 + 1));
+
+    // Bands and channels from the top down
+    let mut cell = Cell::new(plan.name);
+    let mut track_y: BTreeMap<(Side, String), i64> = BTreeMap::new();
+    let mut strips: Vec<Strip> = Vec::new();
+    let mut placed: Vec<(Drawn, Vec<usize>)> = Vec::new();
+    let mut cursor = 0;
+    let mut bands = bands.into_iter();
+    for channel in 0..=faces.len() {
+        let (above, below) = (depth((channel, true)), depth((channel, false)));
+        if above + below > 0 {
+            let top = cursor - CHANNEL_GAP;
+            for (net, row) in rows.get(&(channel, true)).into_iter().flatten() {
+                track_y.insert(((channel, true), net.clone()), top - HALF - *row as i64 * TRACK_PITCH);
+            }
+            let split = if above > 0 && below > 0 { TRACK_GAP } else { 0 };
+            let bottom = top - (above + below) * TRACK_PITCH - split + (TRACK_PITCH - STRAP_WIDTH);
+            for (net, row) in rows.get(&(channel, false)).into_iter().flatten() {
+                track_y.insert(((channel, false), net.clone()), bottom + HALF + *row as i64 * TRACK_PITCH);
+            }
+            cursor = bottom - CHANNEL_GAP;
+        }
+        let Some(drawn) = bands.next() else { break };
+        let face = faces[channel];
+        let bbox = drawn.cell.bbox().expect("bands have shapes");
+        let (near, far) = match face {
+            Face::Down => (bbox.y0, bbox.y1 + TIE_GAP + STRIP),
+            Face::Up => (bbox.y1, bbox.y0 - TIE_GAP - STRIP),
+        };
+        // A band that faces down below one that faces up shares its tie strip
+        let shared = channel > 0 && faces[channel - 1] == Face::Up && face == Face::Down;
+        let dy = match face {
+            Face::Down if shared => strips.last().map_or(cursor, |s| s.y.1) - far,
+            Face::Down => cursor - far,
+            Face::Up => cursor - near,
+        };
+        let drawn = drawn.moved(move |r| r.shifted(0, dy));
+        let strip_y = match face {
+            Face::Down => (far + dy - STRIP, far + dy),
+            Face::Up => (far + dy, far + dy + STRIP),
+        };
+        let alone = drawn.runs.len() == 1;
+        let mut mine = Vec::new();
+        for run in &drawn.runs {
+            let x = (run.core.x0, run.core.x1);
+            match strips.iter().position(|s| s.body == run.body && s.y == strip_y && s.x.0 <= x.1 && x.0 <= s.x.1) {
+                Some(k) => {
+                    let s = &mut strips[k];
+                    s.x = (s.x.0.min(x.0), s.x.1.max(x.1));
+                    s.to_ring &= alone;
+                    mine.push(k);
+                }
+                None => {
+                    strips.push(Strip { body: run.body.clone(), x, y: strip_y, to_ring: alone });
+                    mine.push(strips.len() - 1);
+                }
+            }
+        }
+        cursor = match face {
+            Face::Down => near + dy,
+            Face::Up => far + dy,
+        };
+        placed.push((drawn, mine));
+    }
+
+    // Straps and tracks
+    let mut tracks: BTreeMap<(Side, String), Rect> = BTreeMap::new();
+    for (side, s) in &spans {
+        for (net, &(x0, x1)) in s {
+            let y = track_y[&(*side, net.clone())];
+            let track = Rect::new(x0, y - HALF, x1, y + HALF);
+            cell.add(METAL3, track);
+            tracks.insert((*side, net.clone()), track);
+        }
+    }
+    for (k, (band, _)) in placed.iter().enumerate() {
+        let side = side_of(k);
+        for t in &band.terminals {
+            let y = track_y[&(side, t.net.clone())];
+            cell.add(METAL2, Rect::new(t.x - HALF, y.min(t.y) - HALF, t.x + HALF, y.max(t.y) + HALF));
+            via(&mut cell, VIA2, METAL2, METAL3, t.x, y);
+        }
+    }
+    for (net, &x) in &columns {
+        let ys: Vec<i64> = track_y.iter().filter(|((_, n), _)| n == net).map(|(_, y)| *y).collect();
+        let (y0, y1) = (*ys.iter().min().unwrap(), *ys.iter().max().unwrap());
+        cell.add(METAL2, Rect::new(x - HALF, y0 - HALF, x + HALF, y1 + HALF));
+        for y in ys {
+            via(&mut cell, VIA2, METAL2, METAL3, x, y);
+        }
+    }
+
+    // Body straps rise to their strip, and the wells
+    for (band, mine) in &placed {
+        for (run, &k) in band.runs.iter().zip(mine) {
+            let strip = &strips[k];
+            for &(x, y) in &run.body_straps {
+                let (y0, y1) = if strip.y.0 > y { (y - HALF, strip.y.1) } else { (strip.y.0, y + HALF) };
+                cell.add(METAL1, Rect::new(x - HALF, y0, x + HALF, y1));
+            }
+            if let Body::Well(_) = run.body {
+                let bar = Rect::new(run.core.x0, strip.y.0, run.core.x1, strip.y.1);
+                cell.add(NWELL, run.core.union(&bar).grown(pdk::NWELL_ENCLOSES_PACTIV_TGO));
+            }
+        }
+        cell.extend(band.cell.clone());
+    }
+
+    // Ring, then the strips, those alone in their band out to the ring
+    let mut extent = cell.bbox().expect("the cell has shapes");
+    for s in &strips {
+        extent = extent.union(&Rect::new(s.x.0, s.y.0, s.x.1, s.y.1).grown(STRIP_IMPLANT));
+    }
+    let inner = extent.grown(RING_MARGIN);
+    for s in &strips {
+        let x = if s.to_ring { (inner.x0, inner.x1) } else { s.x };
+        draw_strip(&mut cell, s, x);
+    }
+    cell.extend(ring::tie_ring(inner, Tie::Substrate));
+
+    // Metal4 over each run on a supply, from its stacks to its strip
+    let mut straps: Vec<(String, Rect)> = Vec::new();
+    for (band, mine) in &placed {
+        for (run, &k) in band.runs.iter().zip(mine) {
+            let within = |t: &&Terminal| run.core.x0 - HALF <= t.x && t.x <= run.core.x1 + HALF;
+            let Some(supply) = run.body.supply() else {
+                if let Some(t) = band.taps.iter().find(within) {
+                    bail!("{}: {} at ({}, {}) um stands in a well on another net", plan.name, t.net, um(t.x), um(t.y));
+                }
+                continue;
+            };
+            let mut area = Rect::new(run.core.x0, strips[k].y.0, run.core.x1, strips[k].y.1);
+            for t in band.taps.iter().filter(within) {
+                if t.net != supply {
+                    bail!("{}: {} at ({}, {}) um stands over {supply}", plan.name, t.net, um(t.x), um(t.y));
+                }
+                area = area.union(&Rect::centred(t.x, t.y, STRAP_WIDTH, STRAP_WIDTH));
+            }
+            cell.add(METAL4, area);
+            straps.push((supply.to_string(), area));
+        }
+    }
+
+    // Straps of one supply joined by Metal4 bars where they share an x range
+    for supply in [VDD, VSS] {
+        let mut mine: Vec<Rect> = straps.iter().filter(|(net, _)| net == supply).map(|(_, r)| *r).collect();
+        mine.sort_by_key(|r| std::cmp::Reverse(r.y1));
+        for pair in mine.windows(2) {
+            let (upper, lower) = (pair[0], pair[1]);
+            if upper.touches(&lower) {
+                continue;
+            }
+            let (x0, x1) = (upper.x0.max(lower.x0), upper.x1.min(lower.x1));
+            if x1 - x0 < CONNECTOR {
+                bail!("{}: the {supply} straps at y {} um and {} um share no {} um to be joined", plan.name, um(upper.y0), um(lower.y1), um(CONNECTOR));
+            }
+            let bar = Rect::new(x1 - CONNECTOR, lower.y1 - HALF, x1, upper.y0 + HALF);
+            if let Some((net, _)) = straps.iter().find(|(net, r)| net != supply && r.intersection(&bar).is_some()) {
+                bail!("{}: the {supply} bar at x {} um would cross the {net} strap", plan.name, um(bar.x0));
+            }
+            cell.add(METAL4, bar);
+        }
+    }
+
+    // Thick oxide over it all
+    let outer = inner.grown(ring::WIDTH);
+    cell.add(THICKGATEOX, outer.grown(pdk::TGO_ENCLOSES_ACTIV + 30));
+
+    // Pins and labels
+    for port in plan.ports {
+        match *port {
+            VDD => {
+                let (_, strap) = straps.iter().find(|(net, _)| net == VDD).ok_or_else(|| anyhow!("{}: no vdd strap to pin", plan.name))?;
+                cell.pin(METAL4, *strap, VDD);
+            }
+            VSS => {
+                let side = ring::sides(inner, ring::WIDTH)[0];
+                let cx = pdk::on_grid(side.centre().0);
+                cell.pin(METAL1, Rect::new(cx - 1000, side.y0, cx + 1000, side.y1), VSS);
+            }
+            net => {
+                let track = tracks.iter().find(|((_, n), _)| n == net).map(|(_, r)| *r).ok_or_else(|| anyhow!("port {net} of {} reaches no device", plan.name))?;
+                cell.pin(METAL3, track, net);
+            }
+        }
+    }
+    for net in plan.labels {
+        let track = tracks.iter().find(|((_, n), _)| n == net).map(|(_, r)| *r).ok_or_else(|| anyhow!("net {net} of {} reaches no device", plan.name))?;
+        let (x, y) = track.centre();
+        cell.labels.push(crate::layout::Label { layer: pdk::text_layer(METAL3), text: net.to_string(), x, y });
+    }
+    Ok(cell)
+}
