@@ -81,6 +81,7 @@ const COLUMN_CLEAR: i64 = 800;
 
 // Supplies and ring
 const CONNECTOR: i64 = 2000;
+const CONNECTOR_MIN: i64 = 1000;
 const RING_MARGIN: i64 = 700;
 const HALF: i64 = STRAP_WIDTH / 2;
 const STACK_LANDING: i64 = 500;
@@ -119,6 +120,7 @@ struct Terminal {
 }
 
 /// A part or a band drawn with its channel below (Face::Down)
+#[derive(Debug)]
 struct Drawn {
     cell: Cell,
     terminals: Vec<Terminal>,
@@ -579,10 +581,10 @@ pub fn draw(plan: &Plan) -> Result<Cell> {
                 continue;
             }
             let (x0, x1) = (upper.x0.max(lower.x0), upper.x1.min(lower.x1));
-            if x1 - x0 < CONNECTOR {
-                bail!("{}: the {supply} straps at y {} um and {} um share no {} um to be joined", plan.name, um(upper.y0), um(lower.y1), um(CONNECTOR));
+            if x1 - x0 < CONNECTOR_MIN {
+                bail!("{}: the {supply} straps at y {} um and {} um share less than {} um in x to be joined", plan.name, um(upper.y0), um(lower.y1), um(CONNECTOR_MIN));
             }
-            let bar = Rect::new(x1 - CONNECTOR, lower.y1 - HALF, x1, upper.y0 + HALF);
+            let bar = Rect::new(x1 - CONNECTOR.min(x1 - x0), lower.y1 - HALF, x1, upper.y0 + HALF);
             if let Some((net, _)) = straps.iter().find(|(net, r)| net != supply && r.intersection(&bar).is_some()) {
                 bail!("{}: the {supply} bar at x {} um would cross the {net} strap", plan.name, um(bar.x0));
             }
@@ -618,4 +620,79 @@ pub fn draw(plan: &Plan) -> Result<Cell> {
         cell.labels.push(crate::layout::Label { layer: pdk::text_layer(METAL3), text: net.to_string(), x, y });
     }
     Ok(cell)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::size::circuit::{Cell as Owner, Geometry, Role};
+
+    fn device(name: &str, pmos: bool, nets: [&str; 4], fingers: u32, w: f64, l: f64) -> Mosfet {
+        Mosfet {
+            name: name.to_string(),
+            cell: Owner::Iref,
+            role: Role::Active,
+            model: if pmos { pdk::HV_PMOS } else { pdk::HV_NMOS },
+            drain: nets[0].to_string(),
+            gate: nets[1].to_string(),
+            source: nets[2].to_string(),
+            bulk: nets[3].to_string(),
+            geometry: Geometry::new(pmos, fingers, w, l),
+        }
+    }
+
+    #[test]
+    fn tracks_share_a_row_only_with_room_between() {
+        let spans: BTreeMap<String, (i64, i64)> = [("a", (0, 1000)), ("b", (1300, 2000)), ("c", (500, 1500)), ("d", (1200, 3000))].iter().map(|(n, s)| (n.to_string(), *s)).collect();
+        let rows = assign_rows(&spans, 300);
+        assert_eq!(rows["a"], 0);
+        assert_eq!(rows["b"], 0);
+        assert_eq!(rows["c"], 1);
+        assert_eq!(rows["d"], 2);
+    }
+
+    #[test]
+    fn rows_with_dummies_need_even_fingers_and_long_gates() {
+        let odd = device("MA", false, ["d", "g", "s", VSS], 3, 5e-6, 2e-6);
+        assert!(draw_mos(&odd, 3, true).unwrap_err().to_string().contains("not 3 fingers at 2 um"));
+        let short = device("MB", false, ["d", "g", "s", VSS], 2, 5e-6, 0.5e-6);
+        assert!(draw_mos(&short, 2, true).unwrap_err().to_string().contains("L of at least 1 um"));
+        let floating = device("MC", false, ["d", "g", "s", "x"], 2, 5e-6, 1e-6);
+        assert!(draw_mos(&floating, 2, false).unwrap_err().to_string().contains("NMOS body on x"));
+    }
+
+    #[test]
+    fn dummies_are_shorted_to_the_source_and_supplies_take_stacks() {
+        let pair = device("MN", false, ["d", "g", VSS, VSS], 4, 5e-6, 2e-6);
+        let drawn = draw_mos(&pair, 4, true).unwrap();
+        // two drains and the gate reach tracks; three sources and both outer diffusions take stacks
+        let nets: Vec<&str> = drawn.terminals.iter().map(|t| t.net.as_str()).collect();
+        assert_eq!(nets, vec!["g", "d", "d"]);
+        assert_eq!(drawn.taps.len(), 5);
+        assert_eq!(drawn.cell.on(GATPOLY).filter(|r| r.y1 > 5000 + pdk::GAT_ENDCAP).count(), 2);
+    }
+
+    #[test]
+    fn two_bands_share_a_channel_and_every_net_has_its_track() {
+        let p = device("MP", true, ["x", "g", VDD, VDD], 2, 4e-6, 1e-6);
+        let n = device("MN", false, ["x", "g", VSS, VSS], 1, 2e-6, 1e-6);
+        let m = device("MM", false, ["y", "x", VSS, VSS], 1, 2e-6, 1e-6);
+        let plan = Plan {
+            name: "test",
+            bands: vec![
+                Band { face: Face::Down, parts: vec![Part::Mos { device: &n, fingers: 1, dummies: false }, Part::Mos { device: &p, fingers: 2, dummies: false }] },
+                Band { face: Face::Up, parts: vec![Part::Mos { device: &m, fingers: 1, dummies: false }] },
+            ],
+            ports: &[VDD, VSS, "x", "y"],
+            labels: &["g"],
+        };
+        let cell = draw(&plan).unwrap();
+        for net in ["vdd", "vss", "x", "y", "g"] {
+            assert!(cell.labels.iter().any(|l| l.text == net), "{net}");
+        }
+        // x is used from above and below, so it has a Metal2 column joining two tracks
+        assert_eq!(cell.on(METAL3).filter(|r| r.height() == STRAP_WIDTH && r.width() > STRAP_WIDTH).count(), 4);
+        assert!(cell.on(METAL4).count() >= 2);
+        assert!(cell.shapes.iter().all(|(_, r)| [r.x0, r.y0, r.x1, r.y1].iter().all(|v| v % pdk::GRID == 0)));
+    }
 }
