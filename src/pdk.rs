@@ -44,6 +44,10 @@ pub fn text_layer(metal: Layer) -> Layer {
     Layer::new(metal.number, TEXT_DATATYPE)
 }
 
+// NWell
+pub const NWELL_SPACE_OTHER_NET: i64 = 1800; // NW.b1
+pub const NWELL_TO_NACTIV_TGO: i64 = 620; // NW.d1
+
 // Activ
 pub const ACT_SPACE: i64 = 210; // Act.b
 
