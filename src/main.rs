@@ -113,9 +113,9 @@ enum Command {
         #[arg(long = "design", default_value = "build/tia/design.json")]
         design_file: PathBuf,
     },
-    /// Check the written layout (guard ring, common centroid and the piece count of the
-    /// feedback network), the tables against ngspice, or the sized netlist's operating
-    /// points, phase margin or supply current against the design
+    /// Check the written layout (guard ring, common centroid of both pairs, and the pieces of
+    /// the feedback network and of R_s against the design), the tables against ngspice, or
+    /// the sized netlist's operating points, phase margin or supply current against the design
     Check {
         what: Checked,
         #[arg(long, default_value = "build/gds/tia.gds")]

@@ -9,7 +9,7 @@ use std::sync::OnceLock;
 
 use tilesizer::check;
 use tilesizer::layout::tia_input::{self, PairSize};
-use tilesizer::layout::{gds, tia_fb, Cell};
+use tilesizer::layout::{gds, iref, tia_fb, Cell};
 use tilesizer::size::circuit::Circuit;
 
 fn scratch(name: &str) -> PathBuf {
@@ -168,6 +168,28 @@ fn cut_inside_record(bytes: &[u8], at: usize) -> Result<Vec<u8>, String> {
 /// Byte at which the garbled case is cut
 const GARBLE_AT: usize = 4096;
 
+/// The bytes from the BGNSTR record of cell `name` to its ENDSTR record
+fn cell_span(bytes: &[u8], name: &str) -> Result<(usize, usize), String> {
+    const BGNSTR: u8 = 0x05;
+    const STRNAME: u8 = 0x06;
+    const ENDSTR: u8 = 0x07;
+    let (mut pos, mut start, mut found) = (0, 0, false);
+    while let Some(header) = bytes.get(pos..pos + 4) {
+        let length = u16::from_be_bytes([header[0], header[1]]) as usize;
+        if length < 4 || pos + length > bytes.len() {
+            return Err(format!("a record of {length} bytes at byte {pos}"));
+        }
+        match header[2] {
+            BGNSTR => start = pos,
+            STRNAME => found = bytes[pos + 4..pos + length].split(|b| *b == 0).next() == Some(name.as_bytes()),
+            ENDSTR if found => return Ok((start, pos)),
+            _ => {}
+        }
+        pos += length;
+    }
+    Err(format!("no cell {name} in the stream"))
+}
+
 /// The planted cases and the garbled file, drawn once for every test of this file. The
 /// generator must write exactly the cases of PLANTED, so a case that is not drawn fails here.
 fn cases() -> &'static Path {
@@ -182,8 +204,13 @@ fn cases() -> &'static Path {
         if written != expected {
             return Err(format!("make_cases.py wrote {written:?}, the planted cases are {expected:?}"));
         }
-        let garbled = cut_inside_record(&fs::read(&source).unwrap(), GARBLE_AT)?;
-        fs::write(out.join("garbled.gds"), garbled).unwrap();
+        let bytes = fs::read(&source).unwrap();
+        fs::write(out.join("garbled.gds"), cut_inside_record(&bytes, GARBLE_AT)?).unwrap();
+        // The same cut half way through the records of iref
+        let (start, end) = cell_span(&bytes, iref::CELL)?;
+        let middle = (start + end) / 2;
+        let garbled = cut_inside_record(&bytes, middle).or_else(|_| cut_inside_record(&bytes, middle + 1))?;
+        fs::write(out.join("garbled_iref.gds"), garbled).unwrap();
         Ok(out)
     });
     match drawn {
@@ -205,13 +232,40 @@ fn drawn_cells_pass_every_check() {
     ] {
         let path = draw(&scratch(name), Some(&size));
         let report = check::run(&path, &design()).unwrap();
-        assert_eq!(report.outcomes.len(), 3, "{size:?}: {:?}", report.lines());
+        assert_eq!(report.outcomes.len(), 5, "{size:?}: {:?}", report.lines());
         assert_eq!(report.failures(), 0, "{size:?}: {:?}", report.lines());
         let detail = &report.outcome("centroid tia_input").unwrap().detail;
         let per_device = format!("{} gates", size.fingers);
         assert!(detail.contains(&format!("A (inp) {per_device}")) && detail.contains(&format!("B (inn) {per_device}")), "{detail}");
         assert!(detail.contains("4 dummies"), "{detail}");
     }
+}
+
+/// The fingers of MN1 and MN2 in the design file, and the length of R_s in nanometres
+fn reference_design() -> (u64, u64, i64) {
+    let file: serde_json::Value = serde_json::from_str(&fs::read_to_string(design()).unwrap()).unwrap();
+    let fingers = |name: &str| file["devices"].as_array().unwrap().iter().find(|d| d["name"] == name).unwrap()["fingers"].as_u64().unwrap();
+    let rs = file["resistors"].as_array().unwrap().iter().find(|r| r["name"] == "RS").unwrap();
+    (fingers("MN1"), fingers("MN2"), (rs["l"].as_f64().unwrap() * 1e9).round() as i64)
+}
+
+/// Two rows of the reference pair, each MN2, MN1 and MN2 in pieces of Activ of their own
+/// with a dummy at both ends, and R_s from rs to vss as long as the design file says
+#[test]
+fn reference_passes_as_designed() {
+    let path = draw(&scratch("reference.gds"), None);
+    let report = check::run(&path, &design()).unwrap();
+    let (mn1, mn2, rs) = reference_design();
+    let centroid = report.outcome("centroid iref").unwrap();
+    assert!(centroid.passed, "{centroid:?}");
+    let counts = format!("A (MN1) {mn1} gates at");
+    assert!(centroid.detail.contains(&counts) && centroid.detail.contains(&format!("B (MN2) {mn2} gates at")), "{centroid:?}");
+    assert!(centroid.detail.contains("A minus B 0 nm in x and 0 nm in y; 6 rows of"), "{centroid:?}");
+    assert!(centroid.detail.contains("12 dummies, every row ends in a dummy at both sides"), "{centroid:?}");
+    let pieces = report.outcome("pieces iref").unwrap();
+    assert!(pieces.passed, "{pieces:?}");
+    assert_eq!(pieces.detail, "RS 1 piece from rs to vss as designed, every piece within 5 nm of its designed length");
+    assert!(rs % 10 == 0 && rs > 0, "{rs}");
 }
 
 #[test]
@@ -221,10 +275,12 @@ fn command_passes_the_drawn_cells() {
     let stdout = text(&output.stdout);
     assert!(output.status.success(), "{stdout}{}", text(&output.stderr));
     let lines: Vec<&str> = stdout.lines().collect();
-    assert_eq!(lines.len(), 3, "{stdout}");
+    assert_eq!(lines.len(), 5, "{stdout}");
     assert!(lines[0].starts_with("ring: pass ") && lines[0].contains("closes around 36 gates"), "{stdout}");
     assert!(lines[1].starts_with("centroid tia_input: pass ") && lines[1].contains("A minus B 0 nm in x and 0 nm in y"), "{stdout}");
     assert!(lines[2].starts_with("pieces tia_fb: pass ") && lines[2].ends_with(&designed_pieces()), "{stdout}");
+    assert!(lines[3].starts_with("centroid iref: pass ") && lines[3].contains("A minus B 0 nm in x and 0 nm in y"), "{stdout}");
+    assert!(lines[4].starts_with("pieces iref: pass ") && lines[4].contains("RS 1 piece from rs to vss as designed"), "{stdout}");
 }
 
 /// The default design cuts each of the four chains into 5 pieces: 3 trim segments of one
@@ -255,7 +311,7 @@ fn reported_centroid_matches_the_hand_calculation() {
 }
 
 /// Each planted case of tests/cases: the check that must fail and what it must say
-const PLANTED: [(&str, &str, &[&str]); 8] = [
+const PLANTED: [(&str, &str, &[&str]); 9] = [
     ("ring_gap", "ring", &["leaks out of the p+ ring", "x 5 nm at"]),
     ("no_ring", "ring", &["no p+ substrate ring"]),
     ("centroid_a_left", "centroid tia_input", &["A lies 10 nm left of B", "A minus B -10 nm in x"]),
@@ -263,6 +319,7 @@ const PLANTED: [(&str, &str, &[&str]); 8] = [
     ("no_dummy", "centroid tia_input", &["the row at y", "begins with a gate on", "not a dummy"]),
     ("piece_fewer", "pieces tia_fb", &["r1a has 4 pieces drawn from outp to xa against 5 designed"]),
     ("piece_more", "pieces tia_fb", &["r1a has 6 pieces drawn from outp to xa against 5 designed"]),
+    ("centroid_mn2_end", "centroid iref", &["the row at y", "begins with a gate of MN2 (B), not a dummy", "B lies", "nm left of A", "B (MN2) 64 gates"]),
     ("piece_long", "pieces tia_fb", &["r1a: piece 5 of 5 (R13a_2) at", "is drawn 8.61 um long against 8.2 um designed"]),
 ];
 
@@ -270,7 +327,7 @@ const PLANTED: [(&str, &str, &[&str]); 8] = [
 fn every_case_fails_its_own_check() {
     for (name, failing, messages) in PLANTED {
         let report = check::run(&case(name), &design()).unwrap();
-        assert_eq!(report.outcomes.len(), 3, "{name}: {:?}", report.lines());
+        assert_eq!(report.outcomes.len(), 5, "{name}: {:?}", report.lines());
         for outcome in &report.outcomes {
             if outcome.check == failing {
                 assert!(!outcome.passed, "{name}: {outcome:?}");
@@ -292,7 +349,7 @@ fn command_fails_every_case() {
         assert!(!output.status.success(), "{name}: {stdout}");
         let line = stdout.lines().find(|l| l.starts_with(&format!("{failing}: FAIL "))).unwrap_or_else(|| panic!("{name}: {stdout}"));
         assert!(line.contains(&format!("{name}.gds")) && line.contains(messages[0]), "{line}");
-        assert!(text(&output.stderr).contains("1 of 3 checks failed"), "{name}");
+        assert!(text(&output.stderr).contains("1 of 5 checks failed"), "{name}");
     }
 }
 
@@ -331,15 +388,30 @@ fn cut_must_fall_inside_a_record() {
 
 #[test]
 fn garbled_file_cannot_be_checked() {
-    let path = case("garbled");
-    let err = format!("{:#}", check::run(&path, &design()).unwrap_err());
-    assert!(err.contains("garbled.gds") && err.contains("inside a record") && err.contains("truncated"), "{err}");
-    let output = tilesizer_check(&path);
-    assert!(!output.status.success());
-    assert!(output.stdout.is_empty());
-    let stderr = text(&output.stderr);
-    assert_eq!(stderr.lines().count(), 1, "{stderr}");
-    assert!(stderr.contains("garbled.gds") && stderr.contains("truncated"), "{stderr}");
+    for name in ["garbled", "garbled_iref"] {
+        let path = case(name);
+        let file = format!("{name}.gds");
+        let err = format!("{:#}", check::run(&path, &design()).unwrap_err());
+        assert!(err.contains(&file) && err.contains("inside a record") && err.contains("truncated"), "{err}");
+        let output = tilesizer_check(&path);
+        assert!(!output.status.success());
+        assert!(output.stdout.is_empty());
+        let stderr = text(&output.stderr);
+        assert_eq!(stderr.lines().count(), 1, "{stderr}");
+        assert!(stderr.contains(&file) && stderr.contains("truncated"), "{stderr}");
+    }
+}
+
+#[test]
+fn cell_is_found_by_its_name_record() {
+    // BGNSTR, STRNAME "ab", ENDSTR, then STRNAME "iref" padded, ENDSTR
+    let mut stream = vec![0, 4, 5, 2, 0, 6, 6, 6, b'a', b'b', 0, 4, 7, 0];
+    stream.extend([0, 4, 5, 2, 0, 8, 6, 6, b'i', b'r', b'e', b'f', 0, 4, 7, 0]);
+    assert_eq!(cell_span(&stream, "ab").unwrap(), (0, 10));
+    assert_eq!(cell_span(&stream, "iref").unwrap(), (14, 26));
+    assert!(cell_span(&stream, "tia_fb").unwrap_err().contains("no cell tia_fb"));
+    assert!(cell_span(&stream[..22], "iref").unwrap_err().contains("a record of 8 bytes at byte 18"));
+    assert!(cell_span(&stream[..16], "iref").unwrap_err().contains("no cell iref"));
 }
 
 #[test]
@@ -382,6 +454,22 @@ fn empty_libraries_cannot_be_checked() {
     let output = tilesizer_check(&no_feedback);
     assert!(!output.status.success() && output.stdout.is_empty());
     assert!(text(&output.stderr).contains("no cell tia_fb"));
+
+    let no_reference = scratch("no_reference.gds");
+    gds::write(&no_reference, "tia", &[tia_input::draw(&PairSize::default()).unwrap(), feedback()]).unwrap();
+    let err = format!("{:#}", check::run(&no_reference, &design()).unwrap_err());
+    assert!(err.contains("no_reference.gds") && err.contains("no cell iref (the file holds tia_fb, tia_input)"), "{err}");
+    let output = tilesizer_check(&no_reference);
+    assert!(!output.status.success() && output.stdout.is_empty());
+    let stderr = text(&output.stderr);
+    assert_eq!(stderr.lines().count(), 1, "{stderr}");
+    assert!(stderr.contains("no_reference.gds") && stderr.contains("no cell iref"), "{stderr}");
+
+    // A reference without a single shape is refused like the other cells
+    let empty_reference = scratch("empty_reference.gds");
+    gds::write(&empty_reference, "tia", &[tia_input::draw(&PairSize::default()).unwrap(), feedback(), Cell::new(iref::CELL)]).unwrap();
+    let err = format!("{:#}", check::run(&empty_reference, &design()).unwrap_err());
+    assert!(err.contains("empty_reference.gds") && err.contains("cell iref holds no shapes"), "{err}");
 }
 
 /// A design file that is missing, cut short or without its list of resistors stops the
@@ -405,13 +493,15 @@ fn unreadable_design_file_cannot_be_checked() {
         assert!(stderr.contains(&path.display().to_string()) && stderr.contains(phrase), "{stderr}");
     }
 
-    // A design that lists no chain of tia_fb is read, and the pieces check fails
+    // A design that lists no resistor is read, and both pieces checks fail
     let no_chain = dir.join("no_chain.json");
     fs::write(&no_chain, "{\"resistors\": []}\n").unwrap();
     let report = check::run(&gds, &no_chain).unwrap();
-    let outcome = report.outcome("pieces tia_fb").unwrap();
-    assert!(!outcome.passed && outcome.detail == "the design file lists no chain of tia_fb", "{outcome:?}");
+    for cell in ["tia_fb", "iref"] {
+        let outcome = report.outcome(&format!("pieces {cell}")).unwrap();
+        assert!(!outcome.passed && outcome.detail == format!("the design file lists no chain of {cell}"), "{outcome:?}");
+    }
     let output = tilesizer_check_with(&gds, &no_chain);
     assert!(!output.status.success());
-    assert!(text(&output.stderr).contains("1 of 3 checks failed"));
+    assert!(text(&output.stderr).contains("2 of 5 checks failed"));
 }

@@ -11,7 +11,7 @@ use super::nets::{join, same_layer, Nets, UnionFind, DIFFUSION};
 use super::plane::{Gate, Plane};
 use super::Outcome;
 use crate::geom::{um, Rect};
-use crate::layout::tia_input;
+use crate::layout::{iref, tia_input};
 use crate::pdk::{self, ACTIV, GATPOLY};
 
 /// Largest distance between the two centroids, in each axis
@@ -94,7 +94,7 @@ pub const INPUT: Pair = Pair {
 /// The reference pair of iref, 1:4 on one gate net. The dummies beside MN1 are shorted to
 /// vss and those beside MN2 to rs.
 pub const REFERENCE: Pair = Pair {
-    cell: "iref",
+    cell: iref::CELL,
     a: Device { name: "MN1", gate: "gn", diffusions: ["gn", "vss"] },
     b: Device { name: "MN2", gate: "gn", diffusions: ["vcp", "rs"] },
     dummies: &["vss", "rs"],

@@ -1,8 +1,8 @@
 //! Our own layout checks on a written GDS: the p+ guard ring around the input pair, the
-//! common centroid of its two devices, and the piece count of each chain of the feedback
-//! network against the design file. The cells are flattened into rectangles first, and a
-//! file that cannot be read is an error, so that a check that did not run can never be
-//! taken for a pass.
+//! common centroid of the input pair and of the reference pair, and the pieces of each
+//! chain of the feedback network and of R_s against the design file. The cells are
+//! flattened into rectangles first, and a file that cannot be read is an error, so that a
+//! check that did not run can never be taken for a pass.
 
 pub mod bench;
 pub mod centroid;
@@ -19,7 +19,7 @@ use anyhow::Result;
 
 use crate::geom::Layer;
 use crate::size::circuit::Cell;
-use crate::layout::{tia_fb, tia_input};
+use crate::layout::{iref, tia_fb, tia_input};
 use crate::pdk::{ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, POLYRES, PSD, VIA1, VIA2, VIA3};
 
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -69,12 +69,21 @@ pub fn layers() -> Vec<Layer> {
     layers
 }
 
-/// Run the checks of the input pair and of the feedback network in `path`, the latter
-/// against the chains of the design file `design`.
+/// Run the checks of the input pair, of the feedback network and of the reference in
+/// `path`, the resistors against the design file `design`. Every cell is read before any
+/// check runs, so that a file without one of them is an error and no verdict.
 pub fn run(path: &Path, design: &Path) -> Result<Report> {
     let input = gds::load(path, tia_input::CELL, &layers())?;
     let feedback = gds::load(path, tia_fb::CELL, &layers())?;
-    let chains = pieces::chains(design, Cell::TiaFb)?;
-    let outcomes = vec![ring::check(&input), centroid::check(&input, &centroid::INPUT), pieces::check(&feedback, Cell::TiaFb, &chains)];
+    let reference = gds::load(path, iref::CELL, &layers())?;
+    let feedback_chains = pieces::chains(design, Cell::TiaFb)?;
+    let reference_chains = pieces::chains(design, Cell::Iref)?;
+    let outcomes = vec![
+        ring::check(&input),
+        centroid::check(&input, &centroid::INPUT),
+        pieces::check(&feedback, Cell::TiaFb, &feedback_chains),
+        centroid::check(&reference, &centroid::REFERENCE),
+        pieces::check(&reference, Cell::Iref, &reference_chains),
+    ];
     Ok(Report { file: path.to_path_buf(), outcomes })
 }

@@ -1,4 +1,4 @@
-# Reading, editing and writing the tia_input and tia_fb cells for the planted cases
+# Reading, editing and writing the cells of tia.gds for the planted cases
 
 import os
 
@@ -18,13 +18,19 @@ ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
 PSD = (14, 0)
 SALBLOCK = (28, 0)
 NWELL = (31, 0)
 POLYRES = (128, 0)
 EXTBLOCK = (111, 0)
-STACK = [(5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)]
-TEXTS = {(8, 0): (8, 25), (10, 0): (10, 25), (30, 0): (30, 25)}
+STACK = [(5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)]
+TEXTS = {(8, 0): (8, 25), (10, 0): (10, 25), (30, 0): (30, 25), (50, 0): (50, 25)}
+# Key of Activ outside the gates in the layers of extract(..., diffusion=True)
+DIFFUSION = "diffusion"
+VIA_SIZE = 190
 
 
 def load(src, name=CELL):
@@ -76,10 +82,11 @@ def cut(layout, cell, layer, box):
     return len(hit)
 
 
-def extract(layout, cell):
-    """KLayout's nets of the stack from GatPoly to Metal3, named by the pin labels, and the
-    layers to probe them on. Diffusion and PolyRes are left out, so neither a transistor
-    nor an rppd body joins the nets on its two sides.
+def extract(layout, cell, diffusion=False):
+    """KLayout's nets of the stack from GatPoly to Metal4, named by the labels, and the
+    layers to probe them on. PolyRes is left out, so that an rppd body does not join the
+    nets on its two sides. With `diffusion`, Activ outside GatPoly joins the contacts on it
+    under the key DIFFUSION, so that a transistor's source and drain are nets of their own.
     """
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     layers = {key: l2n.make_layer(layout.layer(*key), "%d_%d" % key) for key in STACK}
@@ -87,6 +94,12 @@ def extract(layout, cell):
         l2n.connect(layers[key])
     for below, above in zip(STACK, STACK[1:]):
         l2n.connect(layers[below], layers[above])
+    if diffusion:
+        activ = l2n.make_layer(layout.layer(*ACTIV), "activ")
+        layers[DIFFUSION] = activ - layers[GATPOLY]
+        l2n.register(layers[DIFFUSION], DIFFUSION)
+        l2n.connect(layers[DIFFUSION])
+        l2n.connect(layers[DIFFUSION], layers[CONT])
     for metal, text in TEXTS.items():
         labels = l2n.make_text_layer(layout.layer(*text), "%d_%d" % text)
         l2n.connect(layers[metal], labels)
@@ -97,6 +110,35 @@ def extract(layout, cell):
 def net_name(l2n, layers, layer, box):
     net = l2n.probe_net(layers[layer], box.center())
     return net.expanded_name() if net else None
+
+
+def net_at(l2n, layers, layer, x, y):
+    net = l2n.probe_net(layers[layer], db.Point(x, y))
+    return net.expanded_name() if net else None
+
+
+def fingers(layout, cell):
+    """Every gate of the cell's vertical fingers on a box of Activ, as a dict with the GatPoly
+    shape, the gate box over Activ, the Activ box, and the nets of the gate and of the diffusion to its
+    left and right, all from KLayout's extraction with diffusion.
+    """
+    l2n, layers = extract(layout, cell, diffusion=True)
+    found = []
+    for row in [s.bbox() for s in shapes(layout, cell, ACTIV) if s.is_box()]:
+        for s in shapes(layout, cell, GATPOLY):
+            gate = s.bbox() & row
+            if gate.empty() or gate.width() == 0 or gate.height() == 0:
+                continue
+            y = gate.center().y
+            found.append({
+                "shape": s,
+                "gate": gate,
+                "row": row,
+                "net": net_name(l2n, layers, GATPOLY, gate),
+                "left": net_at(l2n, layers, DIFFUSION, gate.left - 1, y),
+                "right": net_at(l2n, layers, DIFFUSION, gate.right + 1, y),
+            })
+    return l2n, layers, found
 
 
 def gate_nets(layout, cell):

@@ -1,25 +1,40 @@
 # Planted layout cases
 
-Each planted case is the default GDS of `tilesizer layout tia`, with its cells `tia_input` and `tia_fb` drawn from `build/tia/design.json`, and exactly one fault in one of them. A case must fail its own check in `tilesizer check tia` and pass the other two, so that we know each check sees its fault and nothing else. No case is committed as GDS. `tests/check_cases.rs` draws the default file into its scratch folder under `target/` and plants every case into a copy of it each time the tests run.
+Each planted case is the default GDS of `tilesizer layout tia`, with its cells `tia_input`, `tia_fb` and `iref` drawn from `build/tia/design.json`, and exactly one fault in one of them. `tilesizer check tia` runs five checks on that file, each named by its cell:
 
-Every patch is a Python file here whose first line says that it is a deliberate test bug, what it changes and which check must then fail. It has one function, `plant(layout, cell)`, that edits the cell in KLayout's database. The cell is `tia_input` unless the patch names another in its `CELL`, as the two patches of `tia_fb` do.
+| check | what it judges |
+|---|---|
+| `ring` | the p+ guard ring closes around the input pair of `tia_input` |
+| `centroid tia_input` | the common centroid of the input pair, A on `inp` between `xa` and `tail`, B on `inn` between `xb` and `tail`, dummies shorted to `tail` |
+| `pieces tia_fb` | the piece count of each chain of the feedback network, and the length of every piece, against the design file |
+| `centroid iref` | the common centroid of the reference pair, MN1 (A) on `gn` between `gn` and `vss`, MN2 (B) on `gn` between `vcp` and `rs`, dummies shorted to `vss` or `rs` |
+| `pieces iref` | R_s as a chain of one piece from `rs` to `vss`, with its length |
+
+A gate belongs to a device by the net of its gate and the nets of the two diffusions beside it, reached through their contacts, so MN1 and MN2 are told apart although they share `gn`. Only the rows (pieces of Activ) that hold a gate of the pair are judged, so the other devices of `iref` are left alone. A case must fail its own check and pass the other four, so that we know each check sees its fault and nothing else. No case is committed as GDS. `tests/check_cases.rs` draws the default file into its scratch folder under `target/` and plants every case into a copy of it each time the tests run.
+
+Every patch is a Python file here whose first line says that it is a deliberate test bug, what it changes and which check must then fail. It has one function, `plant(layout, cell)`, that edits the cell in KLayout's database. The cell is `tia_input` unless the patch names another in its `CELL`, as the patches of `tia_fb` and `iref` do.
 
 | patch | what it changes | check that must fail |
 |---|---|---|
 | `ring_gap.py` | cuts the p+ guard ring (Activ and pSD) by a gap of one 5 nm grid step, between two contacts half way up its left side | ring, with a leak through an opening 5 nm high |
 | `no_ring.py` | removes the p+ guard ring with its Activ, pSD, Cont and Metal1 | ring, with no p+ substrate ring |
-| `centroid_a_left.py` | moves every gate finger of device A (`inp`) 10 nm left, one grid step past the 5 nm tolerance | centroid, with A 10 nm left of B |
-| `centroid_b_left.py` | the same for device B (`inn`) | centroid, with B 10 nm left of A |
-| `no_dummy.py` | removes the left dummy gate of the upper row | centroid, with the upper row beginning on a gate of A |
-| `piece_fewer.py` | turns the rppd piece of `tia_fb` whose head reaches `xa` into salicided GatPoly and removes its SalBlock, so that chain `r1a` reaches `xa` through a wire | pieces, with 4 pieces of `r1a` drawn against 5 designed |
-| `piece_more.py` | cuts the same piece in two with a 1 um band of GatPoly across the middle of its body, with the SalBlock cut away over the band | pieces, with 6 pieces of `r1a` drawn against 5 designed |
-| `piece_long.py` | stretches the same piece by 5% of its length (0.41 um) at its head on `xa`, with its SalBlock, pSD and EXTBlock, and moves that head with its contacts and pad out by as much, with Metal1 from the pad back to its vias | pieces, with the last piece of `r1a` (R13a_2) drawn 8.61 um long against 8.2 um designed |
+| `centroid_a_left.py` | moves every gate finger of device A (`inp`) 10 nm left, one grid step past the 5 nm tolerance | centroid tia_input, with A 10 nm left of B |
+| `centroid_b_left.py` | the same for device B (`inn`) | centroid tia_input, with B 10 nm left of A |
+| `no_dummy.py` | removes the left dummy gate of the upper row | centroid tia_input, with the upper row beginning on a gate of A |
+| `centroid_mn2_end.py` | moves one finger of MN2 in the upper row of `iref` to the row's left end (see below) | centroid iref, with B 297.5 nm left of A and the row beginning on MN2 |
+| `piece_fewer.py` | turns the rppd piece of `tia_fb` whose head reaches `xa` into salicided GatPoly and removes its SalBlock, so that chain `r1a` reaches `xa` through a wire | pieces tia_fb, with 4 pieces of `r1a` drawn against 5 designed |
+| `piece_more.py` | cuts the same piece in two with a 1 um band of GatPoly across the middle of its body, with the SalBlock cut away over the band | pieces tia_fb, with 6 pieces of `r1a` drawn against 5 designed |
+| `piece_long.py` | stretches the same piece by 5% of its length (0.41 um) at its head on `xa`, with its SalBlock, pSD and EXTBlock, and moves that head with its contacts and pad out by as much, with Metal1 from the pad back to its vias | pieces tia_fb, with the last piece of `r1a` (R13a_2) drawn 8.61 um long against 8.2 um designed |
 
-`make_cases.py` runs every patch on a fresh copy of the file and writes `NAME.gds` into its output folder. `gds_edit.py` holds what the patches share. The patches find the gates of A and B, and the piece on `xa`, by the labels of their nets (KLayout's netlist extraction), not by the finger pattern or the order of the pieces, so they do not share a mistake with the layout code. The 5 pieces of `r1a` are those of the default design (three trim segments of one piece each and a fixed part of two). The pieces check walks `r1a` from `outp`, so the long piece is the fifth and is named after its resistor in the design file. LVS adds up the lengths of series pieces, and it saw this case only as a longer fixed part: when we ran signoff's LVS once on `piece_long.gds`, it failed `tia_fb` with `XR13a_1 is rppd W=1 L=16.4 in the schematic and W=1 L=16.81 in the layout`. A patch that cannot plant its fault as described (for instance because the p+ ring is not closed to begin with) raises an error and nothing is written for it, and the test fails.
+`make_cases.py` runs every patch on a fresh copy of the file and writes `NAME.gds` into its output folder. `gds_edit.py` holds what the patches share. The patches find the gates of A and B, the fingers of MN2 and the piece on `xa` by the labels of their nets (KLayout's netlist extraction, with the diffusion beside each gate where a finger is told by its source and drain), not by the finger pattern or the order of the pieces, so they do not share a mistake with the layout code. A patch that cannot plant its fault as described (for instance because the p+ ring is not closed to begin with) raises an error and nothing is written for it, and the test fails.
+
+The 5 pieces of `r1a` are those of the default design (three trim segments of one piece each and a fixed part of two). The pieces check walks `r1a` from `outp`, so the long piece is the fifth and is named after its resistor in the design file. LVS adds up the lengths of series pieces, and it saw this case only as a longer fixed part: when we ran signoff's LVS once on `piece_long.gds`, it failed `tia_fb` with `XR13a_1 is rppd W=1 L=16.4 in the schematic and W=1 L=16.81 in the layout`.
+
+`centroid_mn2_end.py` keeps every net whole, as a real misplaced finger would. Taking a gate out of a row would join its source and drain through the diffusion, so the finger of MN2 nearest the middle of the upper row's left segment is taken out with the Activ under it, which leaves two pieces of Activ that each end on MN2 at the cut. The dummy at the left end of that row then becomes a finger of MN2: its gate is tied to the GatPoly bar on `gn` and its head contacts are removed, and the strap of its outer diffusion lands on the `vcp` track instead of the `rs` track. MN2 keeps its 64 fingers and its gate area, its centroid moves 297.5 nm to the left, and the check reports three row ends on MN2 as well.
 
 The test runs the generator with `$PYTHON_EXE`, which must have the `klayout` module, or with `klayout -b` where `PYTHON_EXE` is not set. If neither can be started, the test fails with one line that says so. It then checks that the generator wrote exactly the cases of its table, so a case that is not drawn, or a patch without a row in the table, fails the test.
 
-The garbled case is made by the test itself. It cuts the drawn file at byte 4096, checks that this falls inside a record, and expects every check to stop with one line naming the file. In the same way a file without `tia_fb`, and a design file that is missing, cut short or without its `resistors` list, must stop `tilesizer check tia` with one line that names the file, before any verdict is printed.
+The garbled cases are made by the test itself. It cuts the drawn file at byte 4096, and once more half way through the records of `iref`, checks that each cut falls inside a record, and expects every check to stop with one line naming the file. In the same way a file without `tia_fb` or without `iref`, and a design file that is missing, cut short or without its `resistors` list, must stop `tilesizer check tia` with one line that names the file, before any verdict is printed.
 
 To look at the cases in KLayout, `make cases` draws them into `build/cases`.
 
