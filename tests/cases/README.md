@@ -30,7 +30,7 @@ Every patch is a Python file here whose first line says that it is a deliberate 
 
 The 5 pieces of `r1a` are those of the default design (three trim segments of one piece each and a fixed part of two). The pieces check walks `r1a` from `outp`, so the long piece is the fifth and is named after its resistor in the design file. LVS adds up the lengths of series pieces, and it saw this case only as a longer fixed part: when we ran signoff's LVS once on `piece_long.gds`, it failed `tia_fb` with `XR13a_1 is rppd W=1 L=16.4 in the schematic and W=1 L=16.81 in the layout`.
 
-`centroid_mn2_end.py` keeps every net whole, as a real misplaced finger would. Taking a gate out of a row would join its source and drain through the diffusion, so the finger of MN2 nearest the middle of the upper row's left segment is taken out with the Activ under it, which leaves two pieces of Activ that each end on MN2 at the cut. The dummy at the left end of that row then becomes a finger of MN2: its gate is tied to the GatPoly bar on `gn` and its head contacts are removed, and the strap of its outer diffusion lands on the `vcp` track instead of the `rs` track. MN2 keeps its 64 fingers and its gate area, its centroid moves 297.5 nm to the left, and the check reports three row ends on MN2 as well.
+`centroid_mn2_end.py` keeps every net whole, as a real misplaced finger would. Taking a gate out of a row would join its source and drain through the diffusion, so the finger of MN2 nearest the middle of the upper row's left segment is taken out with the Activ under it, which leaves two pieces of Activ that each end on MN2 at the cut. The dummy at the left end of that row then becomes a finger of MN2: its gate is tied to the GatPoly bar on `gn` and its head contacts are removed, and the strap of its outer diffusion lands on the `vcp` track instead of the `rs` track. MN2 keeps its 64 fingers and its gate area, its centroid moves 297.5 nm to the left, and the check reports three row ends on MN2 as well. When we ran signoff's LVS once on `centroid_mn2_end.gds`, it passed all three drawn cells, so this fault is one that only our own check sees.
 
 The test runs the generator with `$PYTHON_EXE`, which must have the `klayout` module, or with `klayout -b` where `PYTHON_EXE` is not set. If neither can be started, the test fails with one line that says so. It then checks that the generator wrote exactly the cases of its table, so a case that is not drawn, or a patch without a row in the table, fails the test.
 
