@@ -91,8 +91,8 @@ pub const INPUT: Pair = Pair {
     dummies: &["tail"],
 };
 
-/// The reference pair of iref, 1:4 on one gate net. The dummies beside MN1 are shorted to
-/// vss and those beside MN2 to rs.
+/// The reference pair of iref, 1:4 on one gate net. iref shorts the dummies beside MN1 to
+/// vss and those beside MN2 to rs, and the check takes a dummy on either.
 pub const REFERENCE: Pair = Pair {
     cell: iref::CELL,
     a: Device { name: "MN1", gate: "gn", diffusions: ["gn", "vss"] },

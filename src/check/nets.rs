@@ -108,7 +108,7 @@ impl Nets {
             join(&mut uf, &rects[&pair[0]], &rects[&pair[1]], across_layers);
         }
 
-        // Runs of one diffusion piece are joined as a whole, since a gate may end in them
+        // Diffusion pieces and the contacts on them
         let mut runs = Vec::new();
         for piece in pieces {
             let start = first + runs.len();
