@@ -5,7 +5,7 @@ TILESIZER := target/release/tilesizer
 # The sources that shape the characterisation tables; a change to one sweeps again
 LUT_SOURCES := src/spice.rs src/pdk.rs src/lut/mod.rs src/lut/sweep.rs src/lut/table.rs
 
-.PHONY: build layout lut size test signoff cases plots clean
+.PHONY: build layout lut size test signoff cases plots pictures clean
 
 build:
 	$(CARGO) build --release --locked
@@ -45,6 +45,16 @@ plots:
 	test -x build/plotenv/bin/python || $(PYTHON3) -m venv build/plotenv
 	build/plotenv/bin/python -m pip install --quiet matplotlib==3.10.8
 	build/plotenv/bin/python doc/plots/datasheet.py build/signoff/tia --out doc/img
+
+# A picture of each drawn cell in doc/img, which names the commit that drew it. A tree whose
+# sources differ from that commit marks it -dirty, since the picture would not match it.
+PICTURE_CELLS := tia_input tia_fb
+pictures: layout
+	commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- src Cargo.toml Cargo.lock Makefile || echo -dirty); \
+	for cell in $(PICTURE_CELLS); do \
+		klayout -b -r doc/plots/cell_picture.py -rd gds=build/gds/tia.gds -rd cell=$$cell \
+			-rd out=doc/img/$${cell}_layout.png -rd commit=$$commit || exit 1; \
+	done
 
 clean:
 	rm -rf build

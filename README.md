@@ -13,7 +13,7 @@ make signoff    # builds tilesizer, sizes and draws the default design and runs 
 make test       # builds tilesizer, sweeps the tables, sizes the default design, runs the tests and our layout, table, operating-point, stability and supply checks, and reads doc/design_review.rst
 ```
 
-After a sign-off run, `make plots` draws the datasheet figures in `doc/img` from what signoff saved in `build/signoff/tia`, with matplotlib from the Python package index in a virtual environment of its own (`build/plotenv`), and `build/plotenv/bin/python doc/plots/test_datasheet.py` runs its tests. CI does not draw them.
+After a sign-off run, `make plots` draws the datasheet figures in `doc/img` from what signoff saved in `build/signoff/tia`, with matplotlib from the Python package index in a virtual environment of its own (`build/plotenv`), and `build/plotenv/bin/python doc/plots/test_datasheet.py` runs its tests. CI does not draw them. `make pictures` draws the layout and renders each drawn cell to `doc/img/CELL_layout.png` with KLayout and the kit's layer colours (`doc/plots/cell_picture.py`), and each picture holds the GDS, the cell and the commit that drew it in its PNG text field `Source`.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, and that is where the project stands until every cell and bench is built.
 
@@ -48,4 +48,4 @@ The schematics at `netlist/tia_input.spice`, `netlist/tia.spice` and `netlist/ti
 | `netlist/` | committed schematic views |
 | `signoff/` | `tia.toml`, the locked specification `tia.limits.toml`, and `pending` |
 | `tests/` | command and check tests, and in `tests/cases/` the patches that plant one layout fault each into a copy of a drawn cell when the tests run (no GDS is committed), a reduced table fixture, a stand-in for ngspice and the refused sizing requests, and in `tests/faults/` the patches of the planted faults that `signoff` applies to a copy of the project |
-| `doc/` | the design description `tia.md`, `characterisation.md`, `benchmarks.md`, `design_review.rst`, the table of the design review's findings with the status of each, the datasheet figures in `img/` and their generator `plots/datasheet.py` with its tests |
+| `doc/` | the design description `tia.md`, `characterisation.md`, `benchmarks.md`, `design_review.rst`, the table of the design review's findings with the status of each, the datasheet figures and the cell pictures in `img/`, and their generators `plots/datasheet.py` with its tests and `plots/cell_picture.py` |
