@@ -172,6 +172,10 @@ tilesizer layout tia --fingers 24 --w 4u
 
 draws 24 fingers of 4 um by 0.6 um for each device.
 
+![layout of tia_input](img/tia_input_layout.png)
+
+*`tia_input` for the default request, with the two rows of fingers, the channel of tail straps and well ties between them, the n+ tie ring and the p+ guard ring. Drawn by `make pictures` at commit d3c0441 (`tilesizer layout tia`, rendered by `doc/plots/cell_picture.py` in the kit's layer colours).*
+
 ## The feedback network as drawn
 
 `tia_fb` holds R1 and Rf of both halves and their twelve trim switches. `tilesizer layout tia` draws it from `build/tia/design.json` into the same GDS as `tia_input`, from the pieces and switches that the sizing lists, so every length, width and finger count comes from the design file. For the default request the cell measures 94.2 um by 24.0 um, and `signoff run signoff/tia.toml` gives 2262.1 um² as its figure `tia_fb.area_um2`.
@@ -187,6 +191,10 @@ The pieces stand side by side in one row, every one 1 um wide and 1.1 um from th
 | right end | a dummy | both heads on vss |
 
 The fixed parts are interleaved as A B C D D C B A, so each chain has its centroid in the middle of the group, and R1 and Rf of each half see the same gradient. The trim switches of half a stand to the left of the row, in the order of their trim pieces, and those of half b to the right, turned by half a turn. Each switch is one NMOS row with its gates joined by a poly bar contacted past its end. p+ bars between the switches and the row run from the bottom to the top of the p+ ring around the cell and tie the substrate there, and the dummies' heads reach them on Metal1. Thick oxide covers the whole cell.
+
+![layout of tia_fb](img/tia_fb_layout.png)
+
+*`tia_fb` for the default request, with the switches of half a on the left, the row of pieces in the middle between the Metal3 channels of half a (above) and half b (below), the switches of half b on the right, and the p+ ring with its bars. Drawn by `make pictures` at commit d3c0441 (`tilesizer layout tia`, rendered by `doc/plots/cell_picture.py` in the kit's layer colours).*
 
 Half a's nets run on Metal3 tracks in a channel above the row and half b's in a channel below it, each net on one track, and nets whose tracks do not overlap share a row of the channel. Every terminal rises or falls to its track on a Metal2 strap. A trim piece sits against its half's channel, and its far head reaches the channel on a strap in the gap to its right. Each piece of a fixed part turns its head towards the channel of the net that its neighbour along the chain already uses, so the joints between the two fixed pieces of half a's chains (r1a_4 and rfa_1) fall in the channel below and those of half b in the one above. The gate nets trim0 to trim2 reach both channels on Metal2 columns at the left edge, which carry their pins. A folded piece, which the sizing draws where a fixed piece would be longer than 20 um, turns both heads to one channel. The ports outp, outn, fbp, fbn, xa, xb, inp and inn are pins on their tracks and vss is a pin on the ring.
 
