@@ -15,9 +15,15 @@ OVERSAMPLING = 2
 BACKGROUND = 0xFF000000
 TEXT_DATATYPE = 25
 HOLLOW = 1
-# A layer that covers more than this share of the cell (well, implant, thick oxide)
-# is drawn as its outline, so that it does not hide the layers under it.
-OUTLINE_COVER = 0.4
+# Wells, implants and thick oxide are drawn as outlines, so that they hide no device
+OUTLINED = {
+    (31, 0): "NWell",
+    (46, 0): "PWell",
+    (32, 0): "nBuLay",
+    (7, 0): "nSD",
+    (14, 0): "pSD",
+    (44, 0): "ThickGateOx",
+}
 
 
 class PictureError(Exception):
@@ -49,18 +55,12 @@ def layer_file():
 
 
 def drawn_layers(layout, cell):
-    regions = {}
+    drawn = set()
     for index in layout.layer_indexes():
         info = layout.get_info(index)
-        region = db.Region(layout.begin_shapes(cell, index)).merged()
-        if info.datatype != TEXT_DATATYPE and region.area() > 0:
-            regions[(info.layer, info.datatype)] = region
-
-    # Shares of the area that all the drawn layers span
-    span = db.Box()
-    for region in regions.values():
-        span += region.bbox()
-    return {source: region.area() / span.area() for source, region in regions.items()}
+        if info.datatype != TEXT_DATATYPE and db.Region(layout.begin_shapes(cell, index)).area() > 0:
+            drawn.add((info.layer, info.datatype))
+    return drawn
 
 
 def show_drawn(view, drawn):
@@ -70,7 +70,7 @@ def show_drawn(view, drawn):
         if not props.has_children():
             source = (props.source_layer, props.source_datatype)
             props.visible = source in drawn
-            if drawn.get(source, 0.0) > OUTLINE_COVER:
+            if source in OUTLINED:
                 props.dither_pattern = HOLLOW
         node.next()
 
