@@ -3,7 +3,7 @@ Design review
 
 The table holds the findings of the design review of the ``tia`` front end, each with the case that fails, the fix and the test or run that must show it. A fix counts only once the test or run of its row has passed, and until then the row names its keys in ``signoff/pending``.
 
-The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 to L5 limits, errors and mode changes. S1 and S2 are the two cases of the second review, and F1 to F4 those of the review of the feedback network, ``tia_fb``. The amplifier and its reference are sized (``tilesizer size tia``, with the netlist at ``netlist/tia.spice`` and the feedback network alone at ``netlist/tia_fb.spice``), and the input pair ``tia_input`` and the feedback network ``tia_fb`` are drawn. The ac, loop, dc, tran, startup, startup_zero and noise benches run in ``signoff run signoff/tia.toml`` on the schematic at the six corners, so a row whose proof is one of those benches is shown on the schematic and stays open for the extracted layout. The rows whose test is the operating-point check, the model's unit tests or the command cases are shown. Where only the sizing's part of a fix is in place, the status says so, and the row stays open until its bench has run.
+The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 to L5 limits, errors and mode changes. S1 and S2 are the two cases of the second review, F1 to F4 those of the review of the feedback network, ``tia_fb``, and P1 to P5 those of the review of the layout plan. The amplifier and its reference are sized (``tilesizer size tia``, with the netlist at ``netlist/tia.spice`` and the feedback network alone at ``netlist/tia_fb.spice``), and the input pair ``tia_input``, the feedback network ``tia_fb`` and the reference ``iref`` are drawn. The ac, loop, dc, tran, startup, startup_zero and noise benches run in ``signoff run signoff/tia.toml`` on the schematic at the six corners, so a row whose proof is one of those benches is shown on the schematic and stays open for the extracted layout. The rows whose test is the operating-point check, the model's unit tests or the command cases are shown. Where only the sizing's part of a fix is in place, the status says so, and the row stays open until its bench has run.
 
 .. list-table::
    :header-rows: 1
@@ -135,6 +135,36 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - The sizing counts the capacitance of every switch at the output node, on or off as the chosen code sets it, with the 0.5 pF load, and refuses a request whose switches exceed a stated share of that load.
      - The predicted output capacitance compared once with an ngspice measurement, and the phase margin of a low-Rf request on the loop bench.
      - shown at tt by ``tests/fb_network.rs``: an ngspice ``.ac`` of ``tia_fb`` alone gives 73.9 fF for R1a with its switches at code 0 against 83.7 fF predicted, and 216.1 fF at code 7 against 207.2 fF, within the 20% allowed. The default design puts 127 to 186 fF of switches on each output at the codes of the six corners, and a request above 250 fF, half of the load, is refused (``tests/cases/size``: ``--rf 1k``, ``--rf 2k`` and the low-Rf request of issue 15). On the request ``--rf 3.1k``, the lowest of those tried that is sized, the loop bench gives 81.3 to 84.6 degrees with the loads at the six corners against 77.1 to 80.6 predicted (``signoff sim`` of 2026-12-23, named in ``doc/tia.md``). Open for the extracted ``tia_core``, ``tia:spec:phase_margin``.
+   * - P1
+     - No single open clamp fails the recovery row. With each clamp taken out in turn at the six corners, recovery stays at or below 34.6 ns against 40 ns (28.2 to 34.6 ns without Dfa, 24.1 to 31.4 ns without Dfb, at most 19.6 ns without D1a and 8.2 to 17.9 ns without D1b), so a fault entry on ``spec:recovery`` changes no verdict. At tt with a 1 mA pulse the outputs even recover sooner without D1a, in 24.6 ns against 51.3 ns.
+     - high
+     - The clamp fault opens Dfa, whose loss slows recovery most, and has one entry on LVS and one on recovery. The recovery entry is expected to stay uncaught and stands as a listed miss with its figure, as r1_half does, and the design is not weakened to catch it. Should the block need a larger input current, the clamps are the first thing to change.
+     - Both entries of the clamp fault in ``signoff run`` once ``tia_core`` is drawn, and the recovery entry on the extracted ``tia``.
+     - open: ``tia_core`` is not drawn, so the fault has no layout to open, ``tilesizer:fault:clamp_open``.
+   * - P2
+     - M3a and M3b drawn as one interleaved row take about 84 fingers over about 200 um, so the ``x`` tracks run about 195 um. Magic's extraction of test tracks gives 12.7 fF for such a track alone and 43 fF between two at the least spacing, which counts twice because ``xa`` and ``xb`` move in antiphase, so each ``x`` carries about 90 fF against the 30 fF allowed. The row also makes ``tia_core`` about 20,000 um² against a budget of 15,000 um². With that wiring added to the schematic the rows still hold (71.0 degrees at ff_cold, 51.2 MHz at ss_hot).
+     - medium
+     - M3a and M3b are drawn as two common-centroid rows of about 100 um, and the ``x`` tracks of the two halves never run side by side. The allowances are 60 fF on ``x`` and 20 fF on the gate lines, and the area budgets 20,000 um² for ``tia_core`` and less than 35,000 um² for ``tia``.
+     - The extracted capacitance of every sensitive net of ``tia_core`` against its allowance, and the figure ``tia_core.area_um2``.
+     - open: ``tia_core`` is not drawn, ``tilesizer:cell:tia_core``, ``tilesizer:review:x_tracks``.
+   * - P3
+     - In a row of shared diffusion that ends on sources, each device needs an even number of fingers, because each of its drains is shared by two of its own fingers. The sizing gives M3 41 fingers, M8 and M10 1 and 7, and M9 and M7 1 and 10, so those rows end on a drain. A dummy there is an off transistor between a signal net and a supply, which LVS does not drop.
+     - medium
+     - The sizing gives the devices that share a row even finger counts at the designed ratio (M9 2 with M7 20, M8 2 with M10 14, M3 40 or 42), so every shared row begins and ends on a source and its dummies are shorted.
+     - LVS of ``tia_core`` with no device beyond the schematic's, and the centroid check over these rows.
+     - open: the default design still has M3 at 41 fingers, M8 and M10 at 1 and 7, and M9 and M7 at 1 and 10 (``build/tia/design.json``), and ``tia_core`` is not drawn, ``tilesizer:review:even_fingers``.
+   * - P4
+     - The transimpedance row cannot catch a wrong rppd chain, because the trim search takes up errors of up to 17.5%. A chain 10% long moves the chosen code by two steps and leaves Z_T within 2.5%. LVS compares sizes within 1% after it merges series resistors, and ``signoff help checks`` states that it does not compare resistor bodies.
+     - low
+     - Our own check compares each drawn piece of every chain with the design file, in count and in length, and a planted case with one piece 5% long records what LVS makes of it. The transimpedance row is no longer counted on to catch a chain fault.
+     - The piece check with a planted case of one piece 5% long, and the LVS verdict on the same case.
+     - open: ``tilesizer check tia`` counts the pieces of each chain but does not compare their lengths, and no case with a long piece exists yet, ``tilesizer:review:piece_length``.
+   * - P5
+     - Labels ``rs`` and ``gn`` in the top cell do not serve the start-up fault. The fault is planted in the device list, so both views lose MS and LVS still matches, and a plain label does not give the names ``xiref.rs`` and ``xiref.gn`` that the benches read.
+     - low
+     - Labels are added only if ``signoff extract`` under the fault shows that the benches cannot read those nets, and then with the names that the benches use.
+     - ``signoff extract`` of ``tia`` under the start-up fault, and both start-up fault entries on the drawn block.
+     - open: ``tia`` is not drawn. ``iref`` as drawn carries text labels ``gn`` and ``rs`` on their Metal3 tracks for our own checks (``src/layout/iref.rs``), and no extraction under the fault has been run, ``tilesizer:review:startup_labels``.
 
 The figures in the status column come from ``make test`` and ``signoff run signoff/tia.toml`` on the default request, with the tables of ``make lut``.
 

@@ -1,6 +1,6 @@
 # tia front end
 
-`tia` is a photodiode preamplifier for a wide range of input currents on ihp-sg13g2. It is the fully differential transimpedance amplifier with output-stage dynamic biasing from the thesis "Wide Dynamic Range, Low Power Dissipation Optical Preamplifier for Wireless Infrared and LAN Communications" (section 5.3), together with the beta-multiplier reference that biases it. Every device is a thick-oxide sg13_hv_nmos or sg13_hv_pmos for the 3.0 to 3.6 V supply. The photodiode sits across the two inputs (thesis section 1.2.1), and each output moves by Rf times the photocurrent for a large loop gain. The specification is kept in `signoff/tia.limits.toml`. This datasheet is in progress. The whole front end is sized and its schematic is `netlist/tia.spice`. Every row of the specification but the area now has a bench, and all of them are met on that schematic at the six corners: the amplifier's five binding rows, the reference's two start-up rows, the stretch rows noise and offset, and our own row of the supply current over mismatch. The layout of everything but the input pair and the feedback network, and with it the area row and every figure after extraction, is still to come. The findings of the design review and their status are kept in `doc/design_review.rst`.
+`tia` is a photodiode preamplifier for a wide range of input currents on ihp-sg13g2. It is the fully differential transimpedance amplifier with output-stage dynamic biasing from the thesis "Wide Dynamic Range, Low Power Dissipation Optical Preamplifier for Wireless Infrared and LAN Communications" (section 5.3), together with the beta-multiplier reference that biases it. Every device is a thick-oxide sg13_hv_nmos or sg13_hv_pmos for the 3.0 to 3.6 V supply. The photodiode sits across the two inputs (thesis section 1.2.1), and each output moves by Rf times the photocurrent for a large loop gain. The specification is kept in `signoff/tia.limits.toml`. This datasheet is in progress. The whole front end is sized and its schematic is `netlist/tia.spice`. Every row of the specification but the area now has a bench, and all of them are met on that schematic at the six corners: the amplifier's five binding rows, the reference's two start-up rows, the stretch rows noise and offset, and our own row of the supply current over mismatch. The layout of everything but the input pair, the feedback network and the reference, and with it the area row and every figure after extraction, is still to come. The findings of the design review and their status are kept in `doc/design_review.rst`.
 
 ## The circuit
 
@@ -44,7 +44,7 @@ The boost of the stage's transconductance to G_m = g_m7 + g_m10 g_m9/g_m8 (thesi
 | cell | contents | status |
 |---|---|---|
 | `tia_input` | the input pair M1a and M1b as a common-centroid array with dummies, in its n-well with the tie ring, inside the p+ guard ring | drawn, passes DRC and LVS in signoff |
-| `iref` | beta multiplier, start-up, mirror masters and cascode bias | sized and simulated, not drawn yet |
+| `iref` | beta multiplier, start-up, mirror masters and cascode bias, with the ports vdd, vss, gp, vcp, gn3 and vb11 | drawn from the design file, passes DRC and LVS in signoff |
 | `tia_fb` | Rf and R1 of both halves and their trim switches, with the ports outp, outn, fbp, fbn, xa, xb, inp, inn, trim0 to trim2 and vss | drawn from the design file, passes DRC and LVS in signoff, its pieces counted by `tilesizer check tia` |
 | `tia_core` | the amplifier around instances of `tia_input` and `tia_fb`, with the feedback pins `fbp` and `fbn` open | sized, met on the schematic, not drawn yet |
 | `tia` | `tia_core` and `iref` side by side, with the feedback pins joined to the outputs | sized, met on the schematic, not drawn yet |
@@ -158,7 +158,7 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 
 `r1_half.patch` gives every piece of R1 twice the width of its piece of Rf in the circuit's list of pieces, from which both netlist writers and the layout of `tia_fb` draw, so both views carry the fault and LVS of `tia_fb` still matches (a `signoff run --only lvs` on a copy with the patch and `make layout`). Twice the width halves both the body and the heads of each piece, so R1 is 50.3% of Rf at tt with every trim segment in. Halving the length instead, as the patch did before `tia_fb` was drawn, left the heads whole (53% of Rf) and put the shortest piece at 0.375 um, below the 0.5 um of Rppd.e, which the layout generator refuses. By thesis equations 2.2 and 2.4 the fault lowers the loop's unity-gain frequency and raises the second pole, so the phase margin rises. On the same copy, `signoff sim signoff/tia.toml loop --samples 0` gave 91.7 to 94.2 degrees on the schematic (72.4 to 77.2 degrees healthy), and `signoff sim signoff/tia.toml ac --samples 0` gave 17.9 to 22.3 MHz of bandwidth, so the bandwidth row would catch it, but the fault entry names the row of the plan. While the phase margin row is still pending for the extracted `tia_core`, signoff does not run the entry, because a row that fails without the fault can catch nothing. The fault stands in `signoff/pending` as a miss.
 
-`startup_removed.patch` leaves the start-up device MS out of the device list of `iref` in the generator, so that the netlist loses it, and the layout of `iref` will too, since it is to be drawn from the same list. The nets ns, vcp and gn keep their names. Two entries apply it, one for each start-up row, and both are caught in the run of 2026-12-23. From the zero-current state the reference stays off at all six corners, with a reading at 20 us of 1.6e-5 or less of its DC value (the zero-state bench prints its ratio, because the current at t = 0 is as small as in a healthy run). After a supply ramp it stays off in 19 of the 24 runs, with readings from 4.7e-7 (ss_cold, 1 ms) to 1.3e-3 (ss_hot, 100 us). In the other five it starts without MS and reads 1.0000: after all four ramps at sf_hot, and after the 1 ms ramp at ss_hot. Both are hot corners. At sf_hot even the 1 us ramp starts it, while the faulty reference held in its zero state at sf_hot stays off, at 7.2e-5 of its DC current after 2 ms in a one-off run of the zero-state deck lengthened to 2 ms, so it is the ramp that starts it there, by coupling into the gate lines and the leakage of the hot devices while the supply rises. Which of the two it is was not simulated further. The ramp row is caught by its other corners, so the entry passes, but these five runs of it would not show a missing start-up device, and they stand as a miss of the startup bench in `signoff/pending`. The design is not changed to catch them.
+`startup_removed.patch` leaves the start-up device MS out of the device list of `iref` in the generator, so that the netlist loses it, and so does the layout of `iref`, which is drawn from the same list (both entries build with `make layout`). The nets ns, vcp and gn keep their names. Two entries apply it, one for each start-up row, and both are caught in the run of 2026-12-23. From the zero-current state the reference stays off at all six corners, with a reading at 20 us of 1.6e-5 or less of its DC value (the zero-state bench prints its ratio, because the current at t = 0 is as small as in a healthy run). After a supply ramp it stays off in 19 of the 24 runs, with readings from 4.7e-7 (ss_cold, 1 ms) to 1.3e-3 (ss_hot, 100 us). In the other five it starts without MS and reads 1.0000: after all four ramps at sf_hot, and after the 1 ms ramp at ss_hot. Both are hot corners. At sf_hot even the 1 us ramp starts it, while the faulty reference held in its zero state at sf_hot stays off, at 7.2e-5 of its DC current after 2 ms in a one-off run of the zero-state deck lengthened to 2 ms, so it is the ramp that starts it there, by coupling into the gate lines and the leakage of the hot devices while the supply rises. Which of the two it is was not simulated further. The ramp row is caught by its other corners, so the entry passes, but these five runs of it would not show a missing start-up device, and they stand as a miss of the startup bench in `signoff/pending`. The design is not changed to catch them.
 
 ## The input pair
 
@@ -174,7 +174,7 @@ draws 24 fingers of 4 um by 0.6 um for each device.
 
 ![layout of tia_input](img/tia_input_layout.png)
 
-*`tia_input` for the default request, with the two rows of fingers, the channel of tail straps and well ties between them, the n+ tie ring and the p+ guard ring. Drawn by `make pictures` at commit d3c0441 (`tilesizer layout tia`, rendered by `doc/plots/cell_picture.py` in the kit's layer colours).*
+*`tia_input` for the default request, with the two rows of fingers, the channel of tail straps and well ties between them, the n+ tie ring and the p+ guard ring. Drawn by `make pictures` at commit 6da994b (`tilesizer layout tia`, rendered by `doc/plots/cell_picture.py` in the kit's layer colours).*
 
 ## The feedback network as drawn
 
@@ -194,7 +194,7 @@ The fixed parts are interleaved as A B C D D C B A, so each chain has its centro
 
 ![layout of tia_fb](img/tia_fb_layout.png)
 
-*`tia_fb` for the default request, with the switches of half a on the left, the row of pieces in the middle between the Metal3 channels of half a (above) and half b (below), the switches of half b on the right, and the p+ ring with its bars. Drawn by `make pictures` at commit d3c0441 (`tilesizer layout tia`, rendered by `doc/plots/cell_picture.py` in the kit's layer colours).*
+*`tia_fb` for the default request, with the switches of half a on the left, the row of pieces in the middle between the Metal3 channels of half a (above) and half b (below), the switches of half b on the right, and the p+ ring with its bars. Drawn by `make pictures` at commit 6da994b (`tilesizer layout tia`, rendered by `doc/plots/cell_picture.py` in the kit's layer colours).*
 
 Half a's nets run on Metal3 tracks in a channel above the row and half b's in a channel below it, each net on one track, and nets whose tracks do not overlap share a row of the channel. Every terminal rises or falls to its track on a Metal2 strap. A trim piece sits against its half's channel, and its far head reaches the channel on a strap in the gap to its right. Each piece of a fixed part turns its head towards the channel of the net that its neighbour along the chain already uses, so the joints between the two fixed pieces of half a's chains (r1a_4 and rfa_1) fall in the channel below and those of half b in the one above. The gate nets trim0 to trim2 reach both channels on Metal2 columns at the left edge, which carry their pins. A folded piece, which the sizing draws where a fixed piece would be longer than 20 um, turns both heads to one channel. The ports outp, outn, fbp, fbn, xa, xb, inp and inn are pins on their tracks and vss is a pin on the ring.
 
@@ -212,6 +212,36 @@ signoff runs DRC, LVS and extraction with resistance on the cell alone. LVS comp
 | outp to xa | 7 | 4704.5 ohm | 4629.4 ohm | +1.62% |
 
 The figures come from `cargo test --release --test fb_extracted -- --nocapture` on the present layout, and the test fails outside 2%. The same cell at `--rf 20k`, whose fixed pieces are folded, passed DRC and LVS in a run of a scratch configuration, which is not part of CI.
+
+## The reference as drawn
+
+`iref` is drawn from the devices and R_s in `build/tia/design.json` on our band-and-track scheme (`src/layout/band.rs`). The devices stand in bands of finger rows, and each band faces the channel above or below it, where every terminal reaches a Metal3 track of its net on a Metal2 strap. A net with tracks in more than one channel joins them on a Metal2 column at the left side of the cell. vdd and vss run on Metal4 over the bands, a tie strip runs along the far side of each band, and a p+ ring to vss closes the cell. For the default request the cell measures 138.89 um by 43.13 um, or 5990.3 um², as `tilesizer layout tia` printed it at commit 6da994b, and `signoff run signoff/tia.toml --only drc,lvs -v` gives the same 5990.3 um² as its figure `iref.area_um2`.
+
+From the top down the cell holds
+
+| band | parts, left to right | body | faces |
+|---|---|---|---|
+| upper | MSP, MP2, MPC2, MP1, MPC1, MPB, M5r, one finger each | n-well on vdd | the middle channel, below it |
+| upper | M1r | n-well on tr | the middle channel |
+| upper | M3r (2 fingers), M7r, M11r, MS, MSN (32 fingers) | substrate | the middle channel |
+| upper row of the pair | MN2 (16 fingers), MN1 (8), MN2 (16), each with a dummy at both ends | substrate | the middle channel, above it |
+| lower row of the pair | MN2 (16), MN1 (8), MN2 (16) with their dummies, then R_s (rppd 1 um by 17.75 um, rs on the left) | substrate | the bottom channel |
+
+The two rows of the pair stand back to back and share one tie strip. Each row holds half of MN1 between two quarters of MN2, so both devices have their centroid in the middle of the array. The generator therefore needs MN1 in a multiple of four fingers and MN2 in a multiple of eight and refuses any other count, and the sizing gives MN1 a multiple of four, with MN2 at four times that. The middle channel carries the tracks of the upper band in its upper half and those of the upper row of the pair in its lower half. The inner nets gn and rs carry text labels on their tracks for our own checks. The generator draws only the devices that the design holds, so under `startup_removed.patch` the upper band is drawn without MS.
+
+| port | comes from | drives |
+|---|---|---|
+| vdd, vss | | supply and ground, vss on the ring |
+| gp | the diode MP2 | the PMOS mirror: M5, M6a and M6b, and M5r, MPB and MP1 in `iref` |
+| vcp | the diode MPC2 | the cascodes M6ca, M6cb, M12a and M12b, and MPC1 in `iref` |
+| gn3 | the diode M3r, fed through the replica M1r | M3a and M3b |
+| vb11 | the stacked diodes M11r and M7r, fed by MPB | the cascodes M11a and M11b, and the start-up pull-up MSP |
+
+In `signoff run signoff/tia.toml --only drc,lvs -v` (signoff 1.6c) on the layout of commit 6da994b, DRC of `iref` finds no violation, and LVS against the built schematic `build/tia.spice` matches 16 devices and 6 ports.
+
+![layout of iref](img/iref_layout.png)
+
+*`iref` for the default request, with the upper band of mirror, replica and start-up devices at the top, the middle channel, the two rows of the pair back to back with R_s at the lower right, and the bottom channel. Drawn by `make pictures` at commit 6da994b (`tilesizer layout tia`, rendered by `doc/plots/cell_picture.py` in the kit's layer colours).*
 
 ## Sizing
 
