@@ -1,14 +1,13 @@
 //! Rf and R1 of the drawn tia_fb, as Magic extracts them, against the sizing at tt.
 
+mod extract;
+
 use std::fmt::Write as _;
 use std::fs;
-use std::os::unix::process::CommandExt as _;
 use std::path::{Path, PathBuf};
-use std::process::Command;
-use std::thread;
 use std::time::{Duration, Instant};
 
-use anyhow::{anyhow, bail, Context, Result};
+use anyhow::{anyhow, bail, Result};
 
 use tilesizer::netlist::FB_PORTS;
 use tilesizer::pdk;
@@ -54,47 +53,6 @@ fn scratch(name: &str) -> PathBuf {
     let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("fb_extracted").join(name);
     let _ = fs::remove_dir_all(&dir);
     dir
-}
-
-/// Runs `signoff extract` of one cell from the top of the repository with its logs and its
-/// netlist in `folder`, and returns the netlist's text
-fn extract(program: &str, cell: &str, folder: &Path, limit: Duration) -> Result<String> {
-    fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
-    let log_path = folder.join("extract.log");
-    let log = fs::File::create(&log_path).with_context(|| format!("cannot write {}", log_path.display()))?;
-    let mut child = Command::new(program)
-        .args(["extract", "-j", "1", "--out"])
-        .arg(folder.join("out"))
-        .arg("--to")
-        .arg(folder)
-        .args([CONFIG, cell])
-        .current_dir(root())
-        .stdout(log.try_clone()?)
-        .stderr(log)
-        .process_group(0)
-        .spawn()
-        .map_err(|e| anyhow!("cannot start {program}: {e}"))?;
-
-    // Magic runs under signoff, so a time-out kills the whole process group
-    let start = Instant::now();
-    let status = loop {
-        if let Some(status) = child.try_wait()? {
-            break status;
-        }
-        if start.elapsed() > limit {
-            let _ = Command::new("kill").args(["-KILL", "--", &format!("-{}", child.id())]).status();
-            let _ = child.wait();
-            bail!("signoff extract {cell} took more than {} s (log in {})", limit.as_secs_f64(), log_path.display());
-        }
-        thread::sleep(Duration::from_millis(100));
-    };
-
-    let said = fs::read_to_string(&log_path).unwrap_or_default();
-    if !status.success() {
-        bail!("signoff extract {cell} failed with {status}: {}", said.trim());
-    }
-    let netlist = folder.join(format!("{cell}.spice"));
-    fs::read_to_string(&netlist).with_context(|| format!("signoff extract {cell} wrote no {}", netlist.display()))
 }
 
 /// A length or width of a netlist line in nanometres, from `8.2u` or from metres
@@ -277,7 +235,7 @@ fn extracted_chains_match_the_sizing_at_codes_0_and_7() {
     let circuit = &design.circuit;
 
     let folder = scratch("extract");
-    let extracted = extract("signoff", CELL, &folder, EXTRACT_LIMIT).unwrap();
+    let extracted = extract::extract("signoff", CONFIG, CELL, &folder, EXTRACT_LIMIT).unwrap();
     same_design(circuit, &extracted).unwrap();
 
     let run = scratch("op");
@@ -315,9 +273,9 @@ fn tolerance_is_two_percent_either_way() {
 
 #[test]
 fn failing_extraction_is_an_error() {
-    let err = extract("signoff", "no_such_cell", &scratch("no_cell"), EXTRACT_LIMIT).unwrap_err().to_string();
+    let err = extract::extract("signoff", CONFIG, "no_such_cell", &scratch("no_cell"), EXTRACT_LIMIT).unwrap_err().to_string();
     assert!(err.contains("no_such_cell") && err.contains("failed"), "{err}");
-    let err = extract("no-such-signoff", CELL, &scratch("no_tool"), EXTRACT_LIMIT).unwrap_err().to_string();
+    let err = extract::extract("no-such-signoff", CONFIG, CELL, &scratch("no_tool"), EXTRACT_LIMIT).unwrap_err().to_string();
     assert!(err.contains("cannot start no-such-signoff"), "{err}");
 
     // a stand-in that never finishes
@@ -329,7 +287,7 @@ fn failing_extraction_is_an_error() {
     let start = Instant::now();
     // A script just written is busy while another test thread forks, so it is tried again
     let err = (0..3)
-        .map(|_| extract(slow.to_str().unwrap(), CELL, &folder.join("run"), Duration::from_millis(500)).unwrap_err().to_string())
+        .map(|_| extract::extract(slow.to_str().unwrap(), CONFIG, CELL, &folder.join("run"), Duration::from_millis(500)).unwrap_err().to_string())
         .find(|err| !err.contains("Text file busy"))
         .expect("the stand-in starts");
     assert!(err.contains("took more than 0.5 s") && start.elapsed() < Duration::from_secs(10), "{err}");
