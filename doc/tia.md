@@ -239,6 +239,10 @@ The two rows of the pair stand back to back and share one tie strip. Each row ho
 
 In `signoff run signoff/tia.toml --only drc,lvs -v` (signoff 1.6c) on the layout of commit 6da994b, DRC of `iref` finds no violation, and LVS against the built schematic `build/tia.spice` matches 16 devices and 6 ports.
 
+R_s is drawn 1 um by 17.75 um, on the 10 nm grid, and the sizing computes the reference current from that drawn length with its two heads: 4.63 kOhm and 10.0 uA at tt. The `.op` of `tilesizer check op` on the schematic gives 10.12 uA in MN1 at tt.
+
+Magic's extraction of `iref` with wire resistance draws 45.26 uA from vdd at tt, with its bias lines unloaded, against 45.98 uA for the schematic (-1.6%), and gp, vcp, gn3 and vb11 lie within 5.2 mV of the schematic's. With every extracted wire shorted the two agree within 0.2%, so the difference is the wiring in series with R_s and the pair. `cargo test --release --test iref_extracted -- --nocapture` prints these figures and holds the current within 3% and the lines within 2%.
+
 ![layout of iref](img/iref_layout.png)
 
 *`iref` for the default request, with the upper band of mirror, replica and start-up devices at the top, the middle channel, the two rows of the pair back to back with R_s at the lower right, and the bottom channel. Drawn by `make pictures` at commit 6da994b (`tilesizer layout tia`, rendered by `doc/plots/cell_picture.py` in the kit's layer colours).*
