@@ -45,7 +45,7 @@ The boost of the stage's transconductance to G_m = g_m7 + g_m10 g_m9/g_m8 (thesi
 |---|---|---|
 | `tia_input` | the input pair M1a and M1b as a common-centroid array with dummies, in its n-well with the tie ring, inside the p+ guard ring | drawn, passes DRC and LVS in signoff |
 | `iref` | beta multiplier, start-up, mirror masters and cascode bias, with the ports vdd, vss, gp, vcp, gn3 and vb11 | drawn from the design file, passes DRC and LVS in signoff |
-| `tia_fb` | Rf and R1 of both halves and their trim switches, with the ports outp, outn, fbp, fbn, xa, xb, inp, inn, trim0 to trim2 and vss | drawn from the design file, passes DRC and LVS in signoff, its pieces counted by `tilesizer check tia` |
+| `tia_fb` | Rf and R1 of both halves and their trim switches, with the ports outp, outn, fbp, fbn, xa, xb, inp, inn, trim0 to trim2 and vss | drawn from the design file, passes DRC and LVS in signoff, its pieces counted and measured by `tilesizer check tia` |
 | `tia_core` | the amplifier around instances of `tia_input` and `tia_fb`, with the feedback pins `fbp` and `fbn` open | sized, met on the schematic, not drawn yet |
 | `tia` | `tia_core` and `iref` side by side, with the feedback pins joined to the outputs | sized, met on the schematic, not drawn yet |
 
@@ -200,7 +200,7 @@ Half a's nets run on Metal3 tracks in a channel above the row and half b's in a 
 
 Every head reaches its track through a 2 by 2 array of Via1 cuts and two Via2 cuts, and every switch terminal through up to three Via1 cuts and two Via2 cuts. With one cut of each, the wiring of Magic's extraction added 3.3 to 3.4% to each chain, mostly 9 ohm for each Via1 and Via2 at the ten heads of a chain, against the 2% that the comparison below allows. Two cuts at the heads brought code 0 to +1.47% and code 7 to +2.01%, and two cuts at the switch terminals too brought code 7 to +1.62%.
 
-signoff runs DRC, LVS and extraction with resistance on the cell alone. LVS compares it with `build/netlist/tia_fb.spice`, which `[[rebuilt]]` holds equal to the committed schematic, and drops the two dummies as shorted devices. It adds up the pieces of a fixed part between their joint and cannot see the heads, so `tilesizer check tia` counts the pieces of every chain in the drawn cell against the design file, walking each chain through its pieces from the label of its top net to the label of its far end. On the default design it finds five pieces in each of r1a, r1b, rfa and rfb and two dummies. The planted cases `piece_fewer` and `piece_more` of `tests/cases` draw r1a with four and with six pieces, and the check fails each.
+signoff runs DRC, LVS and extraction with resistance on the cell alone. LVS compares it with `build/netlist/tia_fb.spice`, which `[[rebuilt]]` holds equal to the committed schematic, and drops the two dummies as shorted devices. It adds up the pieces of a fixed part between their joint and cannot see the heads, so `tilesizer check tia` counts the pieces of every chain in the drawn cell against the design file, walking each chain through its pieces from the label of its top net to the label of its far end. On the default design it finds five pieces in each of r1a, r1b, rfa and rfb and two dummies. It also compares the length of every piece with the design file within one 5 nm grid step. The planted cases `piece_fewer` and `piece_more` of `tests/cases` draw r1a with four and with six pieces, and `piece_long` draws one fixed piece of r1a 5% long (8.61 um against 8.2 um), and the check fails each. signoff's LVS fails `piece_long` too, since the two fixed pieces of r1a add up to 16.81 um against 16.4 um, more than its 1%, but it names the merged pair rather than the long piece.
 
 `tests/fb_extracted.rs` runs `signoff extract` on the cell and an ngspice `.op` of the extraction at tt, with 1 uA pushed through each chain and every port at the output's DC voltage of 0.762 V, and compares the resistance with the sizing's at codes 0 and 7. The kit's rppd takes 4.5 ohm um over the width off each head in an extracted netlist, and the contacts, cuts and metal that the extraction adds make up for it and a little more.
 
@@ -227,7 +227,7 @@ From the top down the cell holds
 | upper row of the pair | MN2 (16 fingers), MN1 (8), MN2 (16), each with a dummy at both ends | substrate | the middle channel, above it |
 | lower row of the pair | MN2 (16), MN1 (8), MN2 (16) with their dummies, then R_s (rppd 1 um by 17.75 um, rs on the left) | substrate | the bottom channel |
 
-The two rows of the pair stand back to back and share one tie strip. Each row holds half of MN1 between two quarters of MN2, so both devices have their centroid in the middle of the array. The generator therefore needs MN1 in a multiple of four fingers and MN2 in a multiple of eight and refuses any other count, and the sizing gives MN1 a multiple of four, with MN2 at four times that. The middle channel carries the tracks of the upper band in its upper half and those of the upper row of the pair in its lower half. The inner nets gn and rs carry text labels on their tracks for our own checks. The generator draws only the devices that the design holds, so under `startup_removed.patch` the upper band is drawn without MS.
+The two rows of the pair stand back to back and share one tie strip. Each row holds half of MN1 between two quarters of MN2, so both devices have their centroid in the middle of the array. The generator therefore needs MN1 in a multiple of four fingers and MN2 in a multiple of eight and refuses any other count, and the sizing gives MN1 a multiple of four, with MN2 at four times that. The middle channel carries the tracks of the upper band in its upper half and those of the upper row of the pair in its lower half. The inner nets gn and rs carry text labels on their tracks for our own checks. `tilesizer check tia` finds the gates of MN1 and MN2 by their gate net and the nets of the diffusions beside them, since both have their gates on gn, and on the default design both centroids lie at (57.51, -27.51) um, with a dummy at both ends of each of the six segments. It also measures R_s against the design file. The planted case `centroid_mn2_end` takes one MN2 finger out of the middle of a segment and turns that row's end dummy into an MN2 finger, and the check fails it with MN2 297.5 nm left of MN1, while LVS still matches. The generator draws only the devices that the design holds, so under `startup_removed.patch` the upper band is drawn without MS.
 
 | port | comes from | drives |
 |---|---|---|
