@@ -158,7 +158,7 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - low
      - Our own check compares each drawn piece of every chain with the design file, in count and in length, and a planted case with one piece 5% long records what LVS makes of it. The transimpedance row is no longer counted on to catch a chain fault.
      - The piece check with a planted case of one piece 5% long, and the LVS verdict on the same case.
-     - shown: ``tilesizer check tia`` compares every drawn piece of each chain of ``tia_fb``, and R_s of ``iref``, with the design file in count and in length within one 5 nm grid step. The planted case ``piece_long`` (``tests/cases``) draws one fixed piece of r1a 5% long, 8.61 um against 8.2 um, and the check fails it by name, while signoff's LVS on the same case fails ``tia_fb`` because the merged fixed part of r1a reads L = 16.81 um against 16.4 um in the schematic, without naming the piece. Both were run in issue 21 (``cargo test --release --test check_cases`` and ``signoff run --only lvs`` on a scratch configuration).
+     - shown: ``tilesizer check tia`` compares every drawn piece of each chain of ``tia_fb``, and R_s of ``iref``, with the design file in count and in length within one 5 nm grid step. The planted case ``piece_long`` (``tests/cases``) draws one fixed piece of r1a 5% long, 8.61 um against 8.2 um, and the check fails it by name, while signoff's LVS on the same case fails ``tia_fb`` because the merged fixed part of r1a reads L = 16.81 um against 16.4 um in the schematic, without naming the piece. Both were run on 2026-12-23, the check by ``cargo test --release --test check_cases`` and LVS by ``signoff run --only lvs`` on a scratch configuration that points at the case.
    * - P5
      - Labels ``rs`` and ``gn`` in the top cell do not serve the start-up fault. The fault is planted in the device list, so both views lose MS and LVS still matches, and a plain label does not give the names ``xiref.rs`` and ``xiref.gn`` that the benches read.
      - low
