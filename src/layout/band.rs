@@ -5,7 +5,7 @@
 //! to the tie strip along each band's far side. A net with tracks in more than one channel,
 //! or on both sides of one, joins them on a Metal2 column at the cell's left side.
 
-use std::collections::{BTreeMap, BTreeSet};
+use std::collections::BTreeMap;
 
 use anyhow::{anyhow, bail, Result};
 
@@ -72,11 +72,12 @@ const DUMMY_L_MIN: i64 = 1000;
 const DUMMY_HEAD: i64 = pdk::POLY_CONT_TO_ACTIV + pdk::CONT_SIZE + pdk::POLY_ENCLOSES_CONT;
 
 // Channels and columns
-const TRACK_PITCH: i64 = STRAP_WIDTH + 250;
-const TRACK_GAP: i64 = 300;
-const TRACK_MIN: i64 = 1000;
+pub const TRACK_PITCH: i64 = STRAP_WIDTH + 250;
+pub const TRACK_GAP: i64 = 300;
+/// A track long enough for the least Metal3 area
+pub const TRACK_MIN: i64 = 1000;
 const CHANNEL_GAP: i64 = 500;
-const COLUMN_PITCH: i64 = STRAP_WIDTH + 250;
+pub const COLUMN_PITCH: i64 = STRAP_WIDTH + 250;
 const COLUMN_CLEAR: i64 = 800;
 
 // Supplies and ring
@@ -351,7 +352,7 @@ struct Strip {
 
 /// A strip from `x.0` to `x.1`, with its via stacks up to Metal4 over the run alone, clear
 /// of the columns beside the bands
-fn draw_strip(cell: &mut Cell, strip: &Strip, x: (i64, i64)) -> Vec<Terminal> {
+fn draw_strip(cell: &mut Cell, strip: &Strip, x: (i64, i64)) {
     let bar = Rect::new(x.0, strip.y.0, x.1, strip.y.1);
     cell.add(ACTIV, bar);
     cell.add(METAL1, bar);
@@ -365,16 +366,14 @@ fn draw_strip(cell: &mut Cell, strip: &Strip, x: (i64, i64)) -> Vec<Terminal> {
     for k in 0..count {
         cell.add(CONT, Rect::centred(start + k * pitch, cy, pdk::CONT_SIZE, pdk::CONT_SIZE));
     }
-    let Some(supply) = strip.body.supply() else { return Vec::new() };
+    if strip.body.supply().is_none() {
+        return;
+    }
     let run = strip.x;
     let taps = ((run.1 - run.0 - STRAP_WIDTH) / STRIP_TAP_PITCH).max(1) + 1;
-    (0..taps)
-        .map(|k| {
-            let tx = pdk::on_grid(run.0 + HALF + (run.1 - run.0 - STRAP_WIDTH) * k / (taps - 1));
-            stack(cell, tx, cy);
-            Terminal { net: supply.to_string(), x: tx, y: cy }
-        })
-        .collect()
+    for k in 0..taps {
+        stack(cell, pdk::on_grid(run.0 + HALF + (run.1 - run.0 - STRAP_WIDTH) * k / (taps - 1)), cy);
+    }
 }
 
 pub fn draw(plan: &Plan) -> Result<Cell> {
@@ -389,25 +388,13 @@ pub fn draw(plan: &Plan) -> Result<Cell> {
     }
     let faces: Vec<Face> = plan.bands.iter().map(|b| b.face).collect();
 
-    // Sides of channels, and the nets that need a column
+    // Spans of each net on each side of a channel; a net on more than one side gets a column
     let side_of = |k: usize| -> Side {
         match faces[k] {
             Face::Down => (k + 1, true),
             Face::Up => (k, false),
         }
     };
-    let mut uses: BTreeMap<String, BTreeSet<Side>> = BTreeMap::new();
-    for (k, band) in bands.iter().enumerate() {
-        for t in &band.terminals {
-            uses.entry(t.net.clone()).or_default().insert(side_of(k));
-        }
-    }
-    let left = bands.iter().filter_map(|b| b.cell.bbox()).map(|b| b.x0).min().expect("bands have shapes");
-    let column_nets: Vec<&String> = uses.iter().filter(|(_, sides)| sides.len() > 1).map(|(net, _)| net).collect();
-    let columns: BTreeMap<String, i64> =
-        column_nets.iter().enumerate().map(|(k, net)| ((*net).clone(), left - COLUMN_CLEAR - HALF - k as i64 * COLUMN_PITCH)).collect();
-
-    // Tracks of each side by the left-edge rule
     let mut spans: BTreeMap<Side, BTreeMap<String, (i64, i64)>> = BTreeMap::new();
     for (k, band) in bands.iter().enumerate() {
         for t in &band.terminals {
@@ -415,6 +402,19 @@ pub fn draw(plan: &Plan) -> Result<Cell> {
             *span = (span.0.min(t.x - HALF), span.1.max(t.x + HALF));
         }
     }
+    let mut sides_of: BTreeMap<&String, usize> = BTreeMap::new();
+    for net in spans.values().flat_map(|s| s.keys()) {
+        *sides_of.entry(net).or_default() += 1;
+    }
+    let left = bands.iter().filter_map(|b| b.cell.bbox()).map(|b| b.x0).min().expect("bands have shapes");
+    let columns: BTreeMap<String, i64> = sides_of
+        .iter()
+        .filter(|(_, count)| **count > 1)
+        .enumerate()
+        .map(|(k, (net, _))| ((*net).clone(), left - COLUMN_CLEAR - HALF - k as i64 * COLUMN_PITCH))
+        .collect();
+
+    // Tracks of each side by the left-edge rule
     for side in spans.values_mut() {
         for (net, span) in side.iter_mut() {
             if let Some(&x) = columns.get(net) {

@@ -12,7 +12,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use anyhow::{anyhow, bail, Result};
 
 use crate::geom::Rect;
-use crate::layout::band;
+use crate::layout::band::{self, COLUMN_PITCH, TRACK_GAP, TRACK_MIN, TRACK_PITCH};
 use crate::layout::mos::{self, Row, STRAP_WIDTH};
 use crate::layout::rppd::{Piece, Rppd};
 use crate::geom::Layer;
@@ -33,17 +33,13 @@ const WIDE_STRAP: i64 = CUT_PITCH + STRAP_WIDTH;
 const ROW_SPACE: i64 = 1100;
 const _: () = assert!(ROW_SPACE >= crate::layout::rppd::PIECE_SPACE);
 
-// Channels
-const TRACK_PITCH: i64 = STRAP_WIDTH + 250;
-const TRACK_GAP: i64 = 300;
-const TRACK_MIN: i64 = 1000;
+// Channels, with the tracks and columns of the band-and-track scheme
 const CHANNEL_GAP: i64 = 400;
 
 // Switches and columns
 /// From a row's active edge to the next row's gate bar, which keeps the gate strap Mn.b
 /// from the last diffusion's landing
 const SWITCH_SPACE: i64 = 500;
-const COLUMN_PITCH: i64 = STRAP_WIDTH + 250;
 const COLUMN_TO_BAR: i64 = 400;
 
 // Tie bars: n+ active this far from their pSD, which keeps EXTB.c to the dummy's EXTBlock
