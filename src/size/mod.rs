@@ -109,6 +109,13 @@ pub const MIM_AREA: f64 = 1.5e-3;
 pub const MIM_PERIMETER: f64 = 40e-12;
 pub const MIM_SIDE_MIN: f64 = 1.14e-6;
 
+/// Wiring allowances of the drawn tia_core, carried in the poles: each input, each x, each
+/// output, and each gate line of M8 and M10
+pub const WIRING_INPUT: f64 = 100e-15;
+pub const WIRING_X: f64 = 60e-15;
+pub const WIRING_OUTPUT: f64 = 60e-15;
+pub const WIRING_GATE: f64 = 20e-15;
+
 /// The command that makes the tables, named when they are missing
 pub const CHARAC: &str = "tilesizer charac --pdk ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos";
 
