@@ -33,8 +33,34 @@ pub enum Part<'a> {
     /// `fingers` of a device in one row of their own, with a shorted dummy at each end
     /// where `dummies` is set
     Mos { device: &'a Mosfet, fingers: u32, dummies: bool },
+    /// Devices on one gate, source and body in one row of shared diffusion, left to right,
+    /// each an even number of fingers, so that every segment begins and ends on the source
+    Shared { segments: Vec<(&'a Mosfet, u32)>, dummies: bool },
     /// An rppd lying along the band, its first head on the left
     Resistor(&'a Resistor),
+    /// Shapes drawn elsewhere with their channel below, such as a MIM capacitor, and the
+    /// Metal2 landings where their nets leave for the channel
+    Flat { cell: Cell, terminals: Vec<(String, i64, i64)> },
+    /// Another cell placed as an instance
+    Instance(Block<'a>),
+}
+
+/// A cell placed in a band, with its nets brought to its edges. The shapes are given in
+/// the instance's own coordinates and drawn in the parent: each exit is a landing on
+/// Metal2 at the instance's edge, and an exit above the instance's centre (as placed in a
+/// band drawn with its channel below) goes to the channel on the band's far side.
+#[derive(Clone, Debug)]
+pub struct Block<'a> {
+    pub cell: &'a Cell,
+    /// reflected about the x axis, as the band is drawn with its channel below
+    pub reflected: bool,
+    pub exits: Vec<(String, i64, i64)>,
+    pub shapes: Vec<(crate::geom::Layer, Rect)>,
+    /// pins of the instance's ports that the parent labels again, on the same metal
+    pub pins: Vec<(String, crate::geom::Layer, Rect)>,
+    /// pieces of the instance's vss ring on Metal1, each joined by a Metal1 bar to the
+    /// parent's ring on its own side
+    pub ties: Vec<Rect>,
 }
 
 #[derive(Clone, Debug)]
@@ -50,6 +76,10 @@ pub struct Plan<'a> {
     pub bands: Vec<Band<'a>>,
     pub ports: &'a [&'a str],
     pub labels: &'a [&'a str],
+    /// nets whose column stands at the right side rather than the left
+    pub right: &'a [&'a str],
+    /// pairs of nets whose tracks never lie next to each other in a channel
+    pub apart: &'a [(&'a str, &'a str)],
 }
 
 // Parts and bands
@@ -66,8 +96,8 @@ const STRIP_IMPLANT: i64 = 100;
 const STRIP_TAP_PITCH: i64 = 5000;
 /// A resistor's poly starts this far into the band from the channel side
 const RESISTOR_LIFT: i64 = 600;
-/// Least channel length of a row with dummies: the dummy's head and its strap to the outer
-/// diffusion keep M1.b from the next drain only over a gate this long
+/// Below this channel length a dummy's head pad is joined to the source strap beside it as
+/// well as to the outer one
 const DUMMY_L_MIN: i64 = 1000;
 const DUMMY_HEAD: i64 = pdk::POLY_CONT_TO_ACTIV + pdk::CONT_SIZE + pdk::POLY_ENCLOSES_CONT;
 
@@ -128,6 +158,11 @@ struct Drawn {
     /// via stacks from Metal1 to Metal4
     taps: Vec<Terminal>,
     runs: Vec<Run>,
+    /// terminals that leave for the channel on the far side
+    away: Vec<Terminal>,
+    /// the ports of instances to label again, and the pieces of their rings to tie out
+    pins: Vec<(String, crate::geom::Layer, Rect)>,
+    ties: Vec<Rect>,
 }
 
 /// Parts side by side on one body, with the tie strip along their far side
@@ -150,6 +185,9 @@ impl Drawn {
             cell: self.cell.transformed(f),
             terminals: self.terminals.into_iter().map(point).collect(),
             taps: self.taps.into_iter().map(point).collect(),
+            away: self.away.into_iter().map(point).collect(),
+            pins: self.pins.into_iter().map(|(net, layer, r)| (net, layer, f(r))).collect(),
+            ties: self.ties.into_iter().map(f).collect(),
             runs: self
                 .runs
                 .into_iter()
@@ -186,15 +224,33 @@ fn terminal(drawn: &mut Drawn, net: &str, x: i64, y: i64) {
 }
 
 fn draw_mos(device: &Mosfet, fingers: u32, dummies: bool) -> Result<Drawn> {
+    draw_row(&[(device, fingers)], dummies)
+}
+
+/// One row of shared diffusion: the segments' devices share the gate, the source and the
+/// body, and each drain is shared by two fingers of its own segment
+fn draw_row(segments: &[(&Mosfet, u32)], dummies: bool) -> Result<Drawn> {
+    let (device, _) = *segments.first().ok_or_else(|| anyhow!("a row holds no device"))?;
+    let fingers: u32 = segments.iter().map(|(_, n)| n).sum();
     let g = &device.geometry;
     let (w, l) = (nm(g.finger_width), nm(g.l));
+    for (other, n) in segments {
+        let o = &other.geometry;
+        if (other.gate.as_str(), other.source.as_str(), other.bulk.as_str(), o.pmos) != (device.gate.as_str(), device.source.as_str(), device.bulk.as_str(), g.pmos) || nm(o.finger_width) != w || nm(o.l) != l {
+            bail!("{} and {} differ in gate, source, body or finger and cannot share a row", device.name, other.name);
+        }
+        if segments.len() > 1 && (*n == 0 || n % 2 != 0) {
+            bail!("{}: {n} fingers in a shared row, which needs an even number for every device", other.name);
+        }
+    }
     let l_min = if g.pmos { pdk::HV_PMOS_L_MIN } else { pdk::HV_NMOS_L_MIN };
     if l < l_min || w < nm(crate::size::circuit::WIDTH_MIN) || fingers == 0 {
         bail!("{}: {fingers} fingers of {} um by {} um are below the least size of {}", device.name, um(w), um(l), g.model());
     }
-    if dummies && (fingers % 2 != 0 || l < DUMMY_L_MIN) {
-        bail!("{}: a row with dummies needs an even number of fingers and L of at least {} um, not {fingers} fingers at {} um", device.name, um(DUMMY_L_MIN), um(l));
+    if dummies && fingers % 2 != 0 {
+        bail!("{}: a row with dummies needs an even number of fingers, not {fingers}", device.name);
     }
+    let drains: Vec<&str> = segments.iter().flat_map(|(d, n)| std::iter::repeat_n(d.drain.as_str(), *n as usize)).collect();
     let body = if g.pmos {
         Body::Well(device.bulk.clone())
     } else if device.bulk == VSS {
@@ -206,7 +262,7 @@ fn draw_mos(device: &Mosfet, fingers: u32, dummies: bool) -> Result<Drawn> {
     let edge = usize::from(dummies);
     let gates = fingers as usize + 2 * edge;
     let row = Row { gates, w, l }.draw();
-    let mut drawn = Drawn { cell: row.cell.clone(), terminals: Vec::new(), taps: Vec::new(), runs: Vec::new() };
+    let mut drawn = Drawn { cell: row.cell.clone(), terminals: Vec::new(), taps: Vec::new(), runs: Vec::new(), away: Vec::new(), pins: Vec::new(), ties: Vec::new() };
 
     // Gate bar on the channel side, below the dummies' end caps
     let real = &row.gate_x[edge..edge + fingers as usize];
@@ -228,10 +284,10 @@ fn draw_mos(device: &Mosfet, fingers: u32, dummies: bool) -> Result<Drawn> {
     let mut body_straps = Vec::new();
     for (k, &x) in row.diffusion_x.iter().enumerate() {
         let outer = dummies && (k == 0 || k == gates);
-        let net = if outer || (k - edge) % 2 == 0 { &device.source } else { &device.drain };
+        let net = if outer || (k - edge) % 2 == 0 { device.source.as_str() } else { drains[k - edge - 1] };
         let y = if is_supply(net) { strap.1 - HALF } else { strap.0 + HALF };
         terminal(&mut drawn, net, x, y);
-        if body == Body::Well(net.clone()) && !is_supply(net) {
+        if body == Body::Well(net.to_string()) && !is_supply(net) {
             body_straps.push((x, strap.1));
         }
     }
@@ -239,7 +295,7 @@ fn draw_mos(device: &Mosfet, fingers: u32, dummies: bool) -> Result<Drawn> {
     // Each dummy's gate is contacted past the far end of its finger and tied to its outer
     // diffusion, which is on the source
     if dummies {
-        for (gate, outer) in [(0, 0), (gates - 1, gates)] {
+        for (gate, outer, inner) in [(0, 0, 1), (gates - 1, gates, gates - 1)] {
             let (x0, x1) = row.gate_x[gate];
             let cx = pdk::on_grid((x0 + x1) / 2);
             drawn.cell.add(GATPOLY, Rect::new(x0, w, x1, w + DUMMY_HEAD));
@@ -249,6 +305,13 @@ fn draw_mos(device: &Mosfet, fingers: u32, dummies: bool) -> Result<Drawn> {
             let ox = row.diffusion_x[outer];
             drawn.cell.add(METAL1, Rect::new(pad.x0.min(ox - HALF), pad.y0, pad.x1.max(ox + HALF), pad.y1));
             drawn.cell.add(METAL1, Rect::new(ox - HALF, strap.1 - HALF, ox + HALF, pad.y1));
+            // Over a short gate the pad comes closer than M1.b to the source strap beside
+            // it, so the two are joined
+            if l < DUMMY_L_MIN {
+                let ix = row.diffusion_x[inner];
+                drawn.cell.add(METAL1, Rect::new(pad.x0.min(ix - HALF), pad.y0, pad.x1.max(ix + HALF), pad.y1));
+                drawn.cell.add(METAL1, Rect::new(ix - HALF, strap.1 - HALF, ix + HALF, pad.y1));
+            }
         }
     }
 
@@ -266,7 +329,7 @@ fn draw_resistor(resistor: &Resistor) -> Result<Drawn> {
     let turn = |r: Rect| Rect::new(r.y0, -r.x1, r.y1, -r.x0);
     let poly = turn(piece.poly);
     let lift = |r: Rect| turn(r).shifted(0, RESISTOR_LIFT - poly.y0);
-    let mut drawn = Drawn { cell: piece.cell.transformed(lift), terminals: Vec::new(), taps: Vec::new(), runs: Vec::new() };
+    let mut drawn = Drawn { cell: piece.cell.transformed(lift), terminals: Vec::new(), taps: Vec::new(), runs: Vec::new(), away: Vec::new(), pins: Vec::new(), ties: Vec::new() };
     for (head, net) in piece.heads.iter().zip([&resistor.plus, &resistor.minus]) {
         let (x, y) = lift(*head).centre();
         terminal(&mut drawn, net, x, y);
@@ -277,17 +340,19 @@ fn draw_resistor(resistor: &Resistor) -> Result<Drawn> {
 
 /// Parts left to right from x = 0, with their channel below
 fn draw_band(band: &Band) -> Result<Drawn> {
-    let mut out = Drawn { cell: Cell::new("band"), terminals: Vec::new(), taps: Vec::new(), runs: Vec::new() };
+    let mut out = Drawn { cell: Cell::new("band"), terminals: Vec::new(), taps: Vec::new(), runs: Vec::new(), away: Vec::new(), pins: Vec::new(), ties: Vec::new() };
     let mut cursor = 0;
     for part in &band.parts {
         let drawn = match part {
             Part::Mos { device, fingers, dummies } => draw_mos(device, *fingers, *dummies)?,
+            Part::Shared { segments, dummies } => draw_row(segments, *dummies)?,
             Part::Resistor(resistor) => draw_resistor(resistor)?,
+            Part::Flat { cell, terminals } => draw_flat(cell, terminals),
+            Part::Instance(block) => draw_instance(block)?,
         };
         let bbox = drawn.cell.bbox().expect("a part has shapes");
-        let run = &drawn.runs[0];
         let mut dx = cursor - bbox.x0;
-        if let Some(last) = out.runs.last() {
+        if let (Some(last), Some(run)) = (out.runs.last(), drawn.runs.first()) {
             let gap = match (&last.body, &run.body) {
                 (a, b) if a == b => 0,
                 (Body::Well(_), Body::Well(_)) => WELL_TO_WELL,
@@ -301,6 +366,9 @@ fn draw_band(band: &Band) -> Result<Drawn> {
         out.cell.extend(drawn.cell);
         out.terminals.extend(drawn.terminals);
         out.taps.extend(drawn.taps);
+        out.away.extend(drawn.away);
+        out.pins.extend(drawn.pins);
+        out.ties.extend(drawn.ties);
         for run in drawn.runs {
             match out.runs.last_mut() {
                 Some(last) if last.body == run.body => {
@@ -311,10 +379,47 @@ fn draw_band(band: &Band) -> Result<Drawn> {
             }
         }
     }
-    if out.runs.is_empty() {
+    if band.parts.is_empty() {
         bail!("a band holds no part");
     }
     Ok(out)
+}
+
+/// Shapes drawn elsewhere, with Metal2 landings where their nets leave
+fn draw_flat(cell: &Cell, terminals: &[(String, i64, i64)]) -> Drawn {
+    let mut drawn = Drawn { cell: cell.clone(), terminals: Vec::new(), taps: Vec::new(), runs: Vec::new(), away: Vec::new(), pins: Vec::new(), ties: Vec::new() };
+    drawn.terminals = terminals.iter().map(|(net, x, y)| Terminal { net: net.clone(), x: *x, y: *y }).collect();
+    drawn
+}
+
+/// An instance with its exits, the shapes that bring its nets out, its pins and its ties
+fn draw_instance(block: &Block) -> Result<Drawn> {
+    let flip = |r: Rect| if block.reflected { r.mirrored_y() } else { r };
+    let mut cell = Cell::new("instance");
+    cell.place(block.cell, 0, 0, block.reflected);
+    for (layer, r) in &block.shapes {
+        cell.add(*layer, flip(*r));
+    }
+    let bbox = cell.bbox().expect("an instance has a box");
+    let mut drawn = Drawn { cell, terminals: Vec::new(), taps: Vec::new(), runs: Vec::new(), away: Vec::new(), pins: Vec::new(), ties: Vec::new() };
+    let (_, middle) = bbox.centre();
+    for (net, x, y) in &block.exits {
+        let (x, y) = flip(Rect::new(*x, *y, *x, *y)).centre();
+        let t = Terminal { net: net.clone(), x, y };
+        if y > middle {
+            drawn.away.push(t);
+        } else {
+            drawn.terminals.push(t);
+        }
+    }
+    drawn.pins = block.pins.iter().map(|(net, layer, r)| (net.clone(), *layer, flip(*r))).collect();
+    for r in &block.ties {
+        if !bbox.touches(&flip(*r)) {
+            bail!("{}: a tie at ({}, {}) um lies outside the instance", block.cell.name, um(r.x0), um(r.y0));
+        }
+        drawn.ties.push(flip(*r));
+    }
+    Ok(drawn)
 }
 
 /// Rows of one side of a channel by the left-edge rule: each net gets one track, and nets
@@ -336,6 +441,34 @@ pub fn assign_rows(spans: &BTreeMap<String, (i64, i64)>, gap: i64) -> BTreeMap<S
         rows.insert(net.clone(), row);
     }
     rows
+}
+
+/// Rows of one side reordered so that the nets of each pair lie apart. Where both are on
+/// the side in different rows, the first goes next to the band and the second farthest
+/// from it, with at least an empty row between them. A net that is alone on its side goes
+/// next to the band, away from the channel's other side.
+fn keep_apart(rows: BTreeMap<String, usize>, apart: &[(&str, &str)]) -> BTreeMap<String, usize> {
+    let count = rows.values().max().map_or(0, |m| m + 1);
+    let mut order: Vec<Option<usize>> = (0..count).map(Some).collect();
+    for (a, b) in apart {
+        match (rows.get(*a), rows.get(*b)) {
+            (Some(&ra), Some(&rb)) if ra != rb => {
+                order.retain(|r| *r != Some(ra) && *r != Some(rb));
+                order.insert(0, Some(ra));
+                if order.len() == 1 {
+                    order.push(None);
+                }
+                order.push(Some(rb));
+            }
+            (Some(&r), None) | (None, Some(&r)) => {
+                order.retain(|x| *x != Some(r));
+                order.insert(0, Some(r));
+            }
+            _ => {}
+        }
+    }
+    let moved: BTreeMap<usize, usize> = order.iter().enumerate().filter_map(|(new, old)| old.map(|old| (old, new))).collect();
+    rows.into_iter().map(|(net, row)| (net, moved[&row])).collect()
 }
 
 /// A side of a channel: its index from the top, and whether its straps come from above
@@ -395,10 +528,16 @@ pub fn draw(plan: &Plan) -> Result<Cell> {
             Face::Up => (k, false),
         }
     };
+    let far_side_of = |k: usize| -> Side {
+        match faces[k] {
+            Face::Down => (k, false),
+            Face::Up => (k + 1, true),
+        }
+    };
     let mut spans: BTreeMap<Side, BTreeMap<String, (i64, i64)>> = BTreeMap::new();
     for (k, band) in bands.iter().enumerate() {
-        for t in &band.terminals {
-            let span = spans.entry(side_of(k)).or_default().entry(t.net.clone()).or_insert((t.x - HALF, t.x + HALF));
+        for (side, t) in band.terminals.iter().map(|t| (side_of(k), t)).chain(band.away.iter().map(|t| (far_side_of(k), t))) {
+            let span = spans.entry(side).or_default().entry(t.net.clone()).or_insert((t.x - HALF, t.x + HALF));
             *span = (span.0.min(t.x - HALF), span.1.max(t.x + HALF));
         }
     }
@@ -407,18 +546,22 @@ pub fn draw(plan: &Plan) -> Result<Cell> {
         *sides_of.entry(net).or_default() += 1;
     }
     let left = bands.iter().filter_map(|b| b.cell.bbox()).map(|b| b.x0).min().expect("bands have shapes");
-    let columns: BTreeMap<String, i64> = sides_of
-        .iter()
-        .filter(|(_, count)| **count > 1)
-        .enumerate()
-        .map(|(k, (net, _))| ((*net).clone(), left - COLUMN_CLEAR - HALF - k as i64 * COLUMN_PITCH))
-        .collect();
+    let right = bands.iter().filter_map(|b| b.cell.bbox()).map(|b| b.x1).max().expect("bands have shapes");
+    let joined: Vec<&String> = sides_of.iter().filter(|(_, count)| **count > 1).map(|(net, _)| *net).collect();
+    let mut columns: BTreeMap<String, i64> = BTreeMap::new();
+    let (on_right, on_left): (Vec<&String>, Vec<&String>) = joined.into_iter().partition(|net| plan.right.contains(&net.as_str()));
+    for (k, net) in on_left.into_iter().enumerate() {
+        columns.insert(net.clone(), left - COLUMN_CLEAR - HALF - k as i64 * COLUMN_PITCH);
+    }
+    for (k, net) in on_right.into_iter().enumerate() {
+        columns.insert(net.clone(), right + COLUMN_CLEAR + HALF + k as i64 * COLUMN_PITCH);
+    }
 
     // Tracks of each side by the left-edge rule
     for side in spans.values_mut() {
         for (net, span) in side.iter_mut() {
             if let Some(&x) = columns.get(net) {
-                span.0 = span.0.min(x - HALF);
+                *span = (span.0.min(x - HALF), span.1.max(x + HALF));
             }
             let short = TRACK_MIN - (span.1 - span.0);
             if short > 0 {
@@ -426,7 +569,7 @@ pub fn draw(plan: &Plan) -> Result<Cell> {
             }
         }
     }
-    let rows: BTreeMap<Side, BTreeMap<String, usize>> = spans.iter().map(|(side, s)| (*side, assign_rows(s, TRACK_GAP))).collect();
+    let rows: BTreeMap<Side, BTreeMap<String, usize>> = spans.iter().map(|(side, s)| (*side, keep_apart(assign_rows(s, TRACK_GAP), plan.apart))).collect();
     let depth = |side: Side| rows.get(&side).map_or(0, |r| r.values().max().map_or(0, |m| *m as i64 + 1));
 
     // Bands and channels from the top down
@@ -453,12 +596,14 @@ pub fn draw(plan: &Plan) -> Result<Cell> {
         let Some(drawn) = bands.next() else { break };
         let face = faces[channel];
         let bbox = drawn.cell.bbox().expect("bands have shapes");
+        let tied = !drawn.runs.is_empty();
+        let strip = if tied { TIE_GAP + STRIP } else { 0 };
         let (near, far) = match face {
-            Face::Down => (bbox.y0, bbox.y1 + TIE_GAP + STRIP),
-            Face::Up => (bbox.y1, bbox.y0 - TIE_GAP - STRIP),
+            Face::Down => (bbox.y0, bbox.y1 + strip),
+            Face::Up => (bbox.y1, bbox.y0 - strip),
         };
         // A band that faces down below one that faces up shares its tie strip
-        let shared = channel > 0 && faces[channel - 1] == Face::Up && face == Face::Down;
+        let shared = tied && channel > 0 && faces[channel - 1] == Face::Up && face == Face::Down && placed.last().is_some_and(|(_, mine): &(Drawn, Vec<usize>)| !mine.is_empty());
         let dy = match face {
             Face::Down if shared => strips.last().map_or(cursor, |s| s.y.1) - far,
             Face::Down => cursor - far,
@@ -504,8 +649,7 @@ pub fn draw(plan: &Plan) -> Result<Cell> {
         }
     }
     for (k, (band, _)) in placed.iter().enumerate() {
-        let side = side_of(k);
-        for t in &band.terminals {
+        for (side, t) in band.terminals.iter().map(|t| (side_of(k), t)).chain(band.away.iter().map(|t| (far_side_of(k), t))) {
             let y = track_y[&(side, t.net.clone())];
             cell.add(METAL2, Rect::new(t.x - HALF, y.min(t.y) - HALF, t.x + HALF, y.max(t.y) + HALF));
             via(&mut cell, VIA2, METAL2, METAL3, t.x, y);
@@ -547,6 +691,20 @@ pub fn draw(plan: &Plan) -> Result<Cell> {
         draw_strip(&mut cell, s, x);
     }
     cell.extend(ring::tie_ring(inner, Tie::Substrate));
+
+    // Instances' rings tied to the cell's ring on Metal1 at both sides, and their pins
+    for (band, _) in &placed {
+        for r in &band.ties {
+            let bar = if r.centre().0 < inner.centre().0 { Rect::new(inner.x0, r.y0, r.x1, r.y1) } else { Rect::new(r.x0, r.y0, inner.x1, r.y1) };
+            cell.add(METAL1, bar);
+        }
+        for (net, layer, r) in &band.pins {
+            cell.add(*layer, *r);
+            if plan.ports.contains(&net.as_str()) {
+                cell.pin(*layer, *r, net);
+            }
+        }
+    }
 
     // Metal4 over each run on a supply, from its stacks to its strip
     let mut straps: Vec<(String, Rect)> = Vec::new();
@@ -685,6 +843,8 @@ mod tests {
             ],
             ports: &[VDD, VSS, "x", "y"],
             labels: &["g"],
+            right: &[],
+            apart: &[],
         };
         let cell = draw(&plan).unwrap();
         for net in ["vdd", "vss", "x", "y", "g"] {

@@ -6,7 +6,7 @@ use std::path::Path;
 
 use anyhow::{Context, Result};
 use chrono::NaiveDate;
-use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem};
+use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem};
 
 use super::Cell;
 
@@ -40,6 +40,14 @@ pub fn library(name: &str, cells: &[Cell]) -> GdsLibrary {
                 layer: label.layer.number,
                 texttype: label.layer.datatype,
                 xy: point(label.x, label.y),
+                ..Default::default()
+            }));
+        }
+        for instance in &cell.instances {
+            s.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+                name: instance.cell.clone(),
+                xy: point(instance.x, instance.y),
+                strans: instance.reflected.then(|| GdsStrans { reflected: true, ..Default::default() }),
                 ..Default::default()
             }));
         }

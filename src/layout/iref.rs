@@ -58,6 +58,8 @@ pub fn draw_parts(devices: &[Mosfet], resistors: &[Resistor]) -> Result<Cell> {
         bands: vec![Band { face: Face::Down, parts: upper }, Band { face: Face::Up, parts: row() }, Band { face: Face::Down, parts: lower }],
         ports: &PORTS,
         labels: &LABELS,
+        right: &[],
+        apart: &[],
     };
     band::draw(&plan)
 }

@@ -21,11 +21,23 @@ pub struct Label {
     pub y: i64,
 }
 
+/// A placed copy of another cell: its origin, whether it is reflected about the x axis
+/// before the move, and its box in the parent's coordinates
+#[derive(Clone, Debug, PartialEq)]
+pub struct Instance {
+    pub cell: String,
+    pub x: i64,
+    pub y: i64,
+    pub reflected: bool,
+    pub bbox: Rect,
+}
+
 #[derive(Clone, Debug, Default)]
 pub struct Cell {
     pub name: String,
     pub shapes: Vec<(Layer, Rect)>,
     pub labels: Vec<Label>,
+    pub instances: Vec<Instance>,
 }
 
 impl Cell {
@@ -41,6 +53,14 @@ impl Cell {
     pub fn extend(&mut self, other: Cell) {
         self.shapes.extend(other.shapes);
         self.labels.extend(other.labels);
+        self.instances.extend(other.instances);
+    }
+
+    /// `child` placed with its origin at (x, y), reflected about the x axis first if asked
+    pub fn place(&mut self, child: &Cell, x: i64, y: i64, reflected: bool) {
+        let bbox = child.bbox().expect("a placed cell has shapes");
+        let bbox = if reflected { bbox.mirrored_y() } else { bbox };
+        self.instances.push(Instance { cell: child.name.clone(), x, y, reflected, bbox: bbox.shifted(x, y) });
     }
 
     /// A port: a pin shape on the metal's pin datatype and a text at its centre.
@@ -61,11 +81,22 @@ impl Cell {
                 Label { x, y, ..label.clone() }
             })
             .collect();
-        Cell { name: self.name.clone(), shapes, labels }
+        // a move keeps the order of two points above each other, a mirror swaps it
+        let point = |x: i64, y: i64| f(Rect::new(x, y, x, y)).centre();
+        let instances = self
+            .instances
+            .iter()
+            .map(|i| {
+                let (x, y) = point(i.x, i.y);
+                let flipped = point(i.x, i.y + 1000).1 < y;
+                Instance { x, y, reflected: i.reflected != flipped, bbox: f(i.bbox), ..i.clone() }
+            })
+            .collect();
+        Cell { name: self.name.clone(), shapes, labels, instances }
     }
 
     pub fn bbox(&self) -> Option<Rect> {
-        self.shapes.iter().map(|(_, r)| *r).reduce(|a, b| a.union(&b))
+        self.shapes.iter().map(|(_, r)| *r).chain(self.instances.iter().map(|i| i.bbox)).reduce(|a, b| a.union(&b))
     }
 
     pub fn on(&self, layer: Layer) -> impl Iterator<Item = &Rect> {
