@@ -80,6 +80,8 @@ pub struct Plan<'a> {
     pub right: &'a [&'a str],
     /// pairs of nets whose tracks never lie next to each other in a channel
     pub apart: &'a [(&'a str, &'a str)],
+    /// every band centred on x = 0, for a cell mirrored about that axis
+    pub centred: bool,
 }
 
 // Parts and bands
@@ -514,10 +516,12 @@ pub fn draw(plan: &Plan) -> Result<Cell> {
     let mut bands = Vec::new();
     for (k, band) in plan.bands.iter().enumerate() {
         let drawn = draw_band(band).map_err(|e| anyhow!("band {} of {}: {e}", k + 1, plan.name))?;
-        bands.push(match band.face {
+        let drawn = match band.face {
             Face::Down => drawn,
             Face::Up => drawn.moved(|r| r.mirrored_y()),
-        });
+        };
+        let dx = if plan.centred { -pdk::on_grid(drawn.cell.bbox().expect("a band has shapes").centre().0) } else { 0 };
+        bands.push(drawn.moved(move |r| r.shifted(dx, 0)));
     }
     let faces: Vec<Face> = plan.bands.iter().map(|b| b.face).collect();
 
@@ -687,7 +691,7 @@ pub fn draw(plan: &Plan) -> Result<Cell> {
     }
     let inner = extent.grown(RING_MARGIN);
     for s in &strips {
-        let x = if s.to_ring { (inner.x0, inner.x1) } else { s.x };
+        let x = if s.to_ring && s.body == Body::Substrate { (inner.x0, inner.x1) } else { s.x };
         draw_strip(&mut cell, s, x);
     }
     cell.extend(ring::tie_ring(inner, Tie::Substrate));
@@ -766,6 +770,7 @@ pub fn draw(plan: &Plan) -> Result<Cell> {
                 let cx = pdk::on_grid(side.centre().0);
                 cell.pin(METAL1, Rect::new(cx - 1000, side.y0, cx + 1000, side.y1), VSS);
             }
+            net if placed.iter().any(|(band, _)| band.pins.iter().any(|(n, _, _)| n == net)) => {}
             net => {
                 let track = tracks.iter().find(|((_, n), _)| n == net).map(|(_, r)| *r).ok_or_else(|| anyhow!("port {net} of {} reaches no device", plan.name))?;
                 cell.pin(METAL3, track, net);
@@ -845,6 +850,7 @@ mod tests {
             labels: &["g"],
             right: &[],
             apart: &[],
+            centred: false,
         };
         let cell = draw(&plan).unwrap();
         for net in ["vdd", "vss", "x", "y", "g"] {
