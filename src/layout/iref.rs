@@ -60,6 +60,7 @@ pub fn draw_parts(devices: &[Mosfet], resistors: &[Resistor]) -> Result<Cell> {
         labels: &LABELS,
         right: &[],
         apart: &[],
+        centred: false,
     };
     band::draw(&plan)
 }
