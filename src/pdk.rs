@@ -605,3 +605,30 @@ mod junction_tests {
         assert!(drain_junction(true, 20e-6, 2, 2.0) < shared);
     }
 }
+
+// Upper metals and the MIM capacitor cap_cmim
+pub const VIA4: Layer = Layer::new(66, 0);
+pub const METAL5: Layer = Layer::new(67, 0);
+pub const TOPVIA1: Layer = Layer::new(125, 0);
+pub const TOPMETAL1: Layer = Layer::new(126, 0);
+pub const MIM: Layer = Layer::new(36, 0);
+pub const VMIM: Layer = Layer::new(129, 0);
+
+pub const CMIM: &str = "cap_cmim";
+pub const VIA_SPACE: i64 = 220; // Vn.b, V4.b, in arrays of up to 3 rows or 3 columns
+pub const METALN_SPACE_WIDE: i64 = 240; // Mn.e, M5.e
+pub const TOPVIA1_SIZE: i64 = 420; // TV1.a
+pub const TOPVIA1_SPACE: i64 = 420; // TV1.b
+pub const METAL5_ENCLOSES_TOPVIA1: i64 = 100; // TV1.c
+pub const TOPMETAL1_ENCLOSES_TOPVIA1: i64 = 420; // TV1.d
+pub const TOPMETAL1_WIDTH_MIN: i64 = 1640; // TM1.a
+pub const MIM_SIDE_MIN: i64 = 1140; // MIM.a
+pub const METAL5_ENCLOSES_MIM: i64 = 600; // MIM.c
+pub const MIM_ENCLOSES_VMIM: i64 = 360; // MIM.d
+/// Least and greatest MIM area in nm^2 (MIM.f, MIM.g)
+pub const MIM_AREA_MIN: i128 = 1_300_000;
+pub const MIM_AREA_MAX: i128 = 5_625_000_000;
+/// Vmim has no size or space rule of its own in the deck; the cuts take TopVia1's size
+/// and the space that the kit's cmim PCell draws
+pub const VMIM_SIZE: i64 = TOPVIA1_SIZE;
+pub const VMIM_SPACE: i64 = 840;

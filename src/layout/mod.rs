@@ -7,6 +7,7 @@ pub mod mos;
 pub mod ring;
 pub mod rppd;
 pub mod iref;
+pub mod mim;
 pub mod tia_fb;
 pub mod tia_input;
 
