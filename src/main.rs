@@ -95,16 +95,16 @@ enum Command {
     /// Draw the layout and write the schematic of the same sizes
     Layout {
         design: Design,
-        /// Fingers of each input device, a multiple of 4; the default is the pair that
-        /// `tilesizer size tia` gives the default request
-        #[arg(long, default_value_t = 24, allow_hyphen_values = true)]
-        fingers: u32,
+        /// Fingers of each input device, a multiple of 4; the default is the design's pair.
+        /// A pair other than the design's is drawn alone, without tia_core.
+        #[arg(long, allow_hyphen_values = true)]
+        fingers: Option<u32>,
         /// Width of one finger
-        #[arg(long, default_value = "9.44u", allow_hyphen_values = true)]
-        w: Length,
+        #[arg(long, allow_hyphen_values = true)]
+        w: Option<Length>,
         /// Channel length
-        #[arg(long, default_value = "0.6u", allow_hyphen_values = true)]
-        l: Length,
+        #[arg(long, allow_hyphen_values = true)]
+        l: Option<Length>,
         #[arg(long, default_value = "build/gds/tia.gds")]
         gds: PathBuf,
         #[arg(long, default_value = "build/netlist/tia_input.spice")]
@@ -136,13 +136,19 @@ fn run(cli: Cli) -> Result<()> {
     match cli.command {
         Command::Layout { design: Design::Tia, fingers, w, l, gds, netlist: schematic, design_file } => {
             pdk::kit_root()?;
-            let size = PairSize { fingers, w: w.nm(), l: l.nm() };
             let circuit = size::circuit::Circuit::read(&design_file)?;
-            let cells = [
-                layout::tia_input::draw(&size)?,
-                layout::tia_fb::draw(&circuit).map_err(|e| anyhow::anyhow!("{}: {e}", layout::tia_fb::CELL))?,
-                layout::iref::draw(&circuit).map_err(|e| anyhow::anyhow!("{}: {e}", layout::iref::CELL))?,
-            ];
+            let design_pair = PairSize::of(&circuit.input);
+            let size = PairSize { fingers: fingers.unwrap_or(design_pair.fingers), w: w.map_or(design_pair.w, |w| w.nm()), l: l.map_or(design_pair.l, |l| l.nm()) };
+            let input = layout::tia_input::draw(&size)?;
+            let feedback = layout::tia_fb::draw(&circuit).map_err(|e| anyhow::anyhow!("{}: {e}", layout::tia_fb::CELL))?;
+            let core = if size == design_pair {
+                Some(layout::tia_core::draw(&circuit, &input, &feedback).map_err(|e| anyhow::anyhow!("{}: {e}", layout::tia_core::CELL))?)
+            } else {
+                println!("tilesizer: the pair differs from the design's M1a and M1b ({} fingers of {} um by {} um), so tia_core is not drawn", design_pair.fingers, tilesizer::geom::um(design_pair.w), tilesizer::geom::um(design_pair.l));
+                None
+            };
+            let mut cells = vec![input, feedback, layout::iref::draw(&circuit).map_err(|e| anyhow::anyhow!("{}: {e}", layout::iref::CELL))?];
+            cells.extend(core);
             layout::gds::write(&gds, "tia", &cells)?;
             netlist::write(&schematic, &netlist::tia_input(&size))?;
             let extents: Vec<String> = cells

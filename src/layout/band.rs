@@ -5,7 +5,7 @@
 //! to the tie strip along each band's far side. A net with tracks in more than one channel,
 //! or on both sides of one, joins them on a Metal2 column at the cell's left side.
 
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 
 use anyhow::{anyhow, bail, Result};
 
@@ -80,8 +80,14 @@ pub struct Plan<'a> {
     pub right: &'a [&'a str],
     /// pairs of nets whose tracks never lie next to each other in a channel
     pub apart: &'a [(&'a str, &'a str)],
+    /// nets whose tracks and columns keep an empty row or column from any other that runs
+    /// beside them
+    pub isolated: &'a [&'a str],
     /// every band centred on x = 0, for a cell mirrored about that axis
     pub centred: bool,
+    /// a net that the bands on both sides of a channel reach gets one track between them,
+    /// rather than one on each side joined at a column
+    pub merged: bool,
 }
 
 // Parts and bands
@@ -473,8 +479,61 @@ fn keep_apart(rows: BTreeMap<String, usize>, apart: &[(&str, &str)]) -> BTreeMap
     rows.into_iter().map(|(net, row)| (net, moved[&row])).collect()
 }
 
-/// A side of a channel: its index from the top, and whether its straps come from above
-type Side = (usize, bool);
+/// Middle rows reordered, as little as they must be, so that no strap from above to a
+/// lower row passes a strap of another net from below to a higher row. Each such pair of
+/// straps orders its two rows, and the rows are sorted by those orders.
+fn clear_of_straps(rows: BTreeMap<String, usize>, straps: &[(String, i64, bool)]) -> Result<BTreeMap<String, usize>> {
+    let count = rows.values().max().map_or(0, |m| m + 1);
+    let mut before: BTreeSet<(usize, usize)> = BTreeSet::new();
+    for (net, x, _) in straps.iter().filter(|s| s.2) {
+        for (other, ox, _) in straps.iter().filter(|s| !s.2) {
+            let (i, j) = (rows[net], rows[other]);
+            if net != other && i != j && (ox - x).abs() < STRAP_WIDTH + pdk::METALN_SPACE {
+                before.insert((i, j));
+            }
+        }
+    }
+    let mut order = Vec::new();
+    let mut left: Vec<usize> = (0..count).collect();
+    while !left.is_empty() {
+        let Some(k) = left.iter().position(|r| !before.iter().any(|(i, j)| j == r && left.contains(i))) else {
+            let names: Vec<&String> = rows.iter().filter(|(_, r)| left.contains(r)).map(|(n, _)| n).collect();
+            bail!("the straps of {names:?} cross each other in every order of their tracks");
+        };
+        order.push(left.remove(k));
+    }
+    let moved: BTreeMap<usize, usize> = order.iter().enumerate().map(|(new, old)| (*old, new)).collect();
+    Ok(rows.into_iter().map(|(net, row)| (net, moved[&row])).collect())
+}
+
+/// Rows of one side with an empty row on either side of each row that holds an isolated
+/// net, where another row lies there
+fn isolate(rows: BTreeMap<String, usize>, isolated: &[&str]) -> BTreeMap<String, usize> {
+    let count = rows.values().max().map_or(0, |m| m + 1);
+    let loud: BTreeSet<usize> = rows.iter().filter(|(n, _)| isolated.contains(&n.as_str())).map(|(_, r)| *r).collect();
+    let mut moved = BTreeMap::new();
+    let mut next = 0;
+    for row in 0..count {
+        if row > 0 && (loud.contains(&row) || loud.contains(&(row - 1))) {
+            next += 1;
+        }
+        moved.insert(row, next);
+        next += 1;
+    }
+    rows.into_iter().map(|(net, row)| (net, moved[&row])).collect()
+}
+
+/// Where a track lies in a channel: among the rows reached from the band above, among
+/// those reached from below, or between them for a net that both bands reach
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+enum Place {
+    Above,
+    Middle,
+    Below,
+}
+
+/// A group of rows in a channel: the channel's index from the top, and its place
+type Side = (usize, Place);
 
 /// A tie strip along the far side of a run, or of two runs back to back
 struct Strip {
@@ -528,14 +587,14 @@ pub fn draw(plan: &Plan) -> Result<Cell> {
     // Spans of each net on each side of a channel; a net on more than one side gets a column
     let side_of = |k: usize| -> Side {
         match faces[k] {
-            Face::Down => (k + 1, true),
-            Face::Up => (k, false),
+            Face::Down => (k + 1, Place::Above),
+            Face::Up => (k, Place::Below),
         }
     };
     let far_side_of = |k: usize| -> Side {
         match faces[k] {
-            Face::Down => (k, false),
-            Face::Up => (k + 1, true),
+            Face::Down => (k, Place::Below),
+            Face::Up => (k + 1, Place::Above),
         }
     };
     let mut spans: BTreeMap<Side, BTreeMap<String, (i64, i64)>> = BTreeMap::new();
@@ -545,6 +604,30 @@ pub fn draw(plan: &Plan) -> Result<Cell> {
             *span = (span.0.min(t.x - HALF), span.1.max(t.x + HALF));
         }
     }
+    // A net that the bands on both sides of a channel reach gets one track between them
+    let mut middle: BTreeMap<Side, BTreeMap<String, (i64, i64)>> = BTreeMap::new();
+    if plan.merged {
+        let channels: BTreeSet<usize> = spans.keys().map(|(c, _)| *c).collect();
+        for c in channels {
+            let above: BTreeSet<String> = spans.get(&(c, Place::Above)).map(|m| m.keys().cloned().collect()).unwrap_or_default();
+            for net in above {
+                if let Some(b) = spans.get_mut(&(c, Place::Below)).and_then(|m| m.remove(&net)) {
+                    let a = spans.get_mut(&(c, Place::Above)).and_then(|m| m.remove(&net)).expect("the net is above");
+                    middle.entry((c, Place::Middle)).or_default().insert(net, (a.0.min(b.0), a.1.max(b.1)));
+                }
+            }
+        }
+        spans.retain(|_, m| !m.is_empty());
+        spans.extend(middle);
+    }
+    let shared: BTreeSet<(usize, String)> = spans.iter().filter(|((_, place), _)| *place == Place::Middle).flat_map(|((c, _), m)| m.keys().map(move |net| (*c, net.clone()))).collect();
+    let place_of = |side: Side, net: &str| -> Side {
+        if shared.contains(&(side.0, net.to_string())) {
+            (side.0, Place::Middle)
+        } else {
+            side
+        }
+    };
     let mut sides_of: BTreeMap<&String, usize> = BTreeMap::new();
     for net in spans.values().flat_map(|s| s.keys()) {
         *sides_of.entry(net).or_default() += 1;
@@ -554,11 +637,16 @@ pub fn draw(plan: &Plan) -> Result<Cell> {
     let joined: Vec<&String> = sides_of.iter().filter(|(_, count)| **count > 1).map(|(net, _)| *net).collect();
     let mut columns: BTreeMap<String, i64> = BTreeMap::new();
     let (on_right, on_left): (Vec<&String>, Vec<&String>) = joined.into_iter().partition(|net| plan.right.contains(&net.as_str()));
-    for (k, net) in on_left.into_iter().enumerate() {
-        columns.insert(net.clone(), left - COLUMN_CLEAR - HALF - k as i64 * COLUMN_PITCH);
-    }
-    for (k, net) in on_right.into_iter().enumerate() {
-        columns.insert(net.clone(), right + COLUMN_CLEAR + HALF + k as i64 * COLUMN_PITCH);
+    // quiet columns nearest the bands, then each isolated one a column apart from the next
+    for (nets, edge, sense) in [(on_left, left, -1), (on_right, right, 1)] {
+        let (loud, quiet): (Vec<&String>, Vec<&String>) = nets.into_iter().partition(|net| plan.isolated.contains(&net.as_str()));
+        let mut offset = COLUMN_CLEAR + HALF;
+        for (k, net) in quiet.iter().chain(&loud).enumerate() {
+            if k > 0 {
+                offset += if plan.isolated.contains(&net.as_str()) { 2 * COLUMN_PITCH } else { COLUMN_PITCH };
+            }
+            columns.insert((*net).clone(), edge + sense * offset);
+        }
     }
 
     // Tracks of each side by the left-edge rule
@@ -573,8 +661,66 @@ pub fn draw(plan: &Plan) -> Result<Cell> {
             }
         }
     }
-    let rows: BTreeMap<Side, BTreeMap<String, usize>> = spans.iter().map(|(side, s)| (*side, keep_apart(assign_rows(s, TRACK_GAP), plan.apart))).collect();
-    let depth = |side: Side| rows.get(&side).map_or(0, |r| r.values().max().map_or(0, |m| *m as i64 + 1));
+    // Straps to the middle tracks, by channel: net, x and whether it comes from above
+    let mut to_middle: BTreeMap<usize, Vec<(String, i64, bool)>> = BTreeMap::new();
+    for (k, band) in bands.iter().enumerate() {
+        for (side, t) in band.terminals.iter().map(|t| (side_of(k), t)).chain(band.away.iter().map(|t| (far_side_of(k), t))) {
+            if place_of(side, &t.net).1 == Place::Middle {
+                to_middle.entry(side.0).or_default().push((t.net.clone(), t.x, side.1 == Place::Above));
+            }
+        }
+    }
+    let mut rows: BTreeMap<Side, BTreeMap<String, usize>> = BTreeMap::new();
+    for (side, s) in &spans {
+        let mut packed = keep_apart(assign_rows(s, TRACK_GAP), plan.apart);
+        if side.1 == Place::Middle {
+            packed = clear_of_straps(packed, to_middle.get(&side.0).map_or(&[][..], |v| v.as_slice())).map_err(|e| anyhow!("{}: {e} in channel {}", plan.name, side.0))?;
+        }
+        rows.insert(*side, isolate(packed, plan.isolated));
+    }
+    // Where a pair kept apart would meet across two groups of a channel, the upper group
+    // gets an empty row at its lower end (a group below, at its upper end)
+    let mut spacers: BTreeMap<Side, i64> = BTreeMap::new();
+    let used = |side: Side| rows.get(&side).map_or(0, |r| r.values().max().map_or(0, |m| *m as i64 + 1));
+    let channels: BTreeSet<usize> = rows.keys().map(|(c, _)| *c).collect();
+    for c in channels {
+        let groups: Vec<Side> = [Place::Above, Place::Middle, Place::Below].into_iter().map(|p| (c, p)).filter(|side| used(*side) > 0).collect();
+        for pair in groups.windows(2) {
+            let (upper, lower) = (pair[0], pair[1]);
+            // the row of each group that lies next to the other
+            let edge_of_upper = if upper.1 == Place::Below { 0 } else { used(upper) as usize - 1 };
+            let edge_of_lower = if lower.1 == Place::Below { used(lower) as usize - 1 } else { 0 };
+            let on = |side: Side, row: usize| -> Vec<&String> { rows[&side].iter().filter(|(_, r)| **r == row).map(|(n, _)| n).collect() };
+            let loud = |side: Side, row: usize| on(side, row).iter().any(|n| plan.isolated.contains(&n.as_str()));
+            let meet = (loud(upper, edge_of_upper) || loud(lower, edge_of_lower)) && on(upper, edge_of_upper).iter().any(|p| on(lower, edge_of_lower).iter().any(|q| {
+                let (sp, sq) = (spans[&upper][*p], spans[&lower][*q]);
+                sp.0 < sq.1 && sq.0 < sp.1
+            })) || plan.apart.iter().any(|(a, b)| {
+                [(a, b), (b, a)].iter().any(|(p, q)| {
+                    let (p, q) = (p.to_string(), q.to_string());
+                    on(upper, edge_of_upper).contains(&&p) && on(lower, edge_of_lower).contains(&&q) && {
+                        let (sp, sq) = (spans[&upper][&p], spans[&lower][&q]);
+                        sp.0 < sq.1 && sq.0 < sp.1
+                    }
+                })
+            });
+            if meet {
+                let side = if upper.1 == Place::Below { lower } else { upper };
+                *spacers.entry(side).or_default() += 1;
+            }
+        }
+    }
+    let depth = |side: Side| used(side) + spacers.get(&side).copied().unwrap_or(0);
+    if std::env::var("BAND_DEBUG").is_ok() {
+        for (side, r) in &rows {
+            let mut v: Vec<_> = r.iter().map(|(n, row)| (*row, n.clone(), spans[side][n])).collect();
+            v.sort();
+            for (row, n, (x0, x1)) in v {
+                eprintln!("{side:?} row {row} {n} {} .. {} ({} um)", um(x0), um(x1), um(x1 - x0));
+            }
+        }
+        eprintln!("columns {columns:?}");
+    }
 
     // Bands and channels from the top down
     let mut cell = Cell::new(plan.name);
@@ -584,16 +730,24 @@ pub fn draw(plan: &Plan) -> Result<Cell> {
     let mut cursor = 0;
     let mut bands = bands.into_iter();
     for channel in 0..=faces.len() {
-        let (above, below) = (depth((channel, true)), depth((channel, false)));
-        if above + below > 0 {
+        let (above, between, below) = (depth((channel, Place::Above)), depth((channel, Place::Middle)), depth((channel, Place::Below)));
+        if above + between + below > 0 {
             let top = cursor - CHANNEL_GAP;
-            for (net, row) in rows.get(&(channel, true)).into_iter().flatten() {
-                track_y.insert(((channel, true), net.clone()), top - HALF - *row as i64 * TRACK_PITCH);
+            for (net, row) in rows.get(&(channel, Place::Above)).into_iter().flatten() {
+                track_y.insert(((channel, Place::Above), net.clone()), top - HALF - *row as i64 * TRACK_PITCH);
             }
-            let split = if above > 0 && below > 0 { TRACK_GAP } else { 0 };
-            let bottom = top - (above + below) * TRACK_PITCH - split + (TRACK_PITCH - STRAP_WIDTH);
-            for (net, row) in rows.get(&(channel, false)).into_iter().flatten() {
-                track_y.insert(((channel, false), net.clone()), bottom + HALF + *row as i64 * TRACK_PITCH);
+            let split = |a: i64, b: i64| if a > 0 && b > 0 { TRACK_GAP } else { 0 };
+            let first = top - above * TRACK_PITCH - split(above, between + below);
+            for (net, row) in rows.get(&(channel, Place::Middle)).into_iter().flatten() {
+                track_y.insert(((channel, Place::Middle), net.clone()), first - HALF - *row as i64 * TRACK_PITCH);
+            }
+            let bottom = if between == 0 {
+                top - (above + below) * TRACK_PITCH - split(above, below) + (TRACK_PITCH - STRAP_WIDTH)
+            } else {
+                first - (between + below) * TRACK_PITCH - split(between, below) + (TRACK_PITCH - STRAP_WIDTH)
+            };
+            for (net, row) in rows.get(&(channel, Place::Below)).into_iter().flatten() {
+                track_y.insert(((channel, Place::Below), net.clone()), bottom + HALF + *row as i64 * TRACK_PITCH);
             }
             cursor = bottom - CHANNEL_GAP;
         }
@@ -652,11 +806,23 @@ pub fn draw(plan: &Plan) -> Result<Cell> {
             tracks.insert((*side, net.clone()), track);
         }
     }
+    let mut between: Vec<(usize, String, i64, i64, bool)> = Vec::new();
     for (k, (band, _)) in placed.iter().enumerate() {
         for (side, t) in band.terminals.iter().map(|t| (side_of(k), t)).chain(band.away.iter().map(|t| (far_side_of(k), t))) {
-            let y = track_y[&(side, t.net.clone())];
+            let place = place_of(side, &t.net);
+            let y = track_y[&(place, t.net.clone())];
             cell.add(METAL2, Rect::new(t.x - HALF, y.min(t.y) - HALF, t.x + HALF, y.max(t.y) + HALF));
             via(&mut cell, VIA2, METAL2, METAL3, t.x, y);
+            if place.1 == Place::Middle {
+                between.push((place.0, t.net.clone(), t.x, y, side.1 == Place::Above));
+            }
+        }
+    }
+    // A strap from above to a lower middle track must pass clear of one from below to a
+    // higher track
+    for (c, net, x, y, from_above) in &between {
+        if let Some((_, other, ox, _, _)) = between.iter().find(|(oc, other, ox, oy, other_above)| oc == c && other != net && *from_above && !other_above && oy > y && (ox - x).abs() < STRAP_WIDTH + pdk::METALN_SPACE) {
+            bail!("{}: the straps of {net} and {other} meet at x {} um and {} um in channel {c}", plan.name, um(*x), um(*ox));
         }
     }
     for (net, &x) in &columns {
@@ -850,7 +1016,9 @@ mod tests {
             labels: &["g"],
             right: &[],
             apart: &[],
+            isolated: &[],
             centred: false,
+            merged: false,
         };
         let cell = draw(&plan).unwrap();
         for net in ["vdd", "vss", "x", "y", "g"] {

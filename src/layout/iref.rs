@@ -60,7 +60,9 @@ pub fn draw_parts(devices: &[Mosfet], resistors: &[Resistor]) -> Result<Cell> {
         labels: &LABELS,
         right: &[],
         apart: &[],
+        isolated: &[],
         centred: false,
+        merged: false,
     };
     band::draw(&plan)
 }

@@ -32,6 +32,11 @@ impl Default for PairSize {
 }
 
 impl PairSize {
+    /// The pair of a sized input device, on the 5 nm grid
+    pub fn of(device: &crate::size::circuit::Geometry) -> PairSize {
+        PairSize { fingers: device.fingers, w: (device.finger_width * 1e9).round() as i64, l: (device.l * 1e9).round() as i64 }
+    }
+
     pub fn check(&self) -> Result<()> {
         if self.fingers == 0 || !self.fingers.is_multiple_of(4) || self.fingers > 64 {
             bail!("--fingers must be a multiple of 4 from 4 to 64 (two rows of drain-sharing pairs), not {}", self.fingers);
