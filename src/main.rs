@@ -31,6 +31,7 @@ enum Checked {
     Op,
     Stability,
     Supply,
+    Wiring,
 }
 
 #[derive(Subcommand)]
@@ -129,6 +130,12 @@ enum Command {
         /// Design file, for `check tia` and the netlist checks
         #[arg(long, default_value = "build/tia/design.json")]
         design: PathBuf,
+        /// Extracted netlist, for `check wiring`
+        #[arg(long, default_value = "build/extracted/tia_core.spice")]
+        extracted: PathBuf,
+        /// Nets for `check wiring`, separated by commas; all eight by default
+        #[arg(long)]
+        nets: Option<String>,
     },
 }
 
@@ -190,6 +197,22 @@ fn run(cli: Cli) -> Result<()> {
             }
             Ok(())
         }
+        Command::Check { what: Checked::Wiring, extracted, nets, .. } => {
+            let nets = match &nets {
+                Some(text) => check::wiring::select(&list(text, "--nets")?)?,
+                None => check::wiring::NETS.to_vec(),
+            };
+            let verdict = check::wiring::run(&extracted, &nets)?;
+            for line in verdict.lines() {
+                println!("{line}");
+            }
+            let over = verdict.over();
+            if !over.is_empty() {
+                let named: Vec<String> = over.iter().map(|f| format!("{} {:.1} fF of {:.1} fF", f.net.name, f.total() * 1e15, f.net.allowance * 1e15)).collect();
+                bail!("{} of {} nets over their wiring allowances in {}: {}", over.len(), verdict.figures.len(), extracted.display(), named.join(", "));
+            }
+            Ok(())
+        }
         Command::Size { design: Design::Tia, rf, cpd, ib, x, k, lut: dir, out, jobs } => {
             let started = std::time::Instant::now();
             let request = size::Request { rf, cpd, ib, x, k };
@@ -248,7 +271,7 @@ fn run(cli: Cli) -> Result<()> {
             let (report, file) = match what {
                 Checked::Tia => (check::run(&gds, &design)?, gds),
                 Checked::Lut => (lut::verify::run(&dir)?, dir),
-                Checked::Op | Checked::Stability | Checked::Supply => unreachable!("matched above"),
+                Checked::Op | Checked::Stability | Checked::Supply | Checked::Wiring => unreachable!("matched above"),
             };
             for line in report.lines() {
                 println!("{line}");

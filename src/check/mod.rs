@@ -12,6 +12,7 @@ pub mod op;
 pub mod pieces;
 pub mod plane;
 pub mod ring;
+pub mod wiring;
 
 use std::path::{Path, PathBuf};
 

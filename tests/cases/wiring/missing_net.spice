@@ -1,0 +1,10 @@
+* deliberate test case: a netlist without g8b, so the check of all eight nets fails naming g8b
+.subckt tia_core vdd vss inp inn outp outn fbp fbn trim0 trim1 trim2 gp vcp gn3 vb11
+Cw0 xa vss 1e-15
+Cw1 xb vss 1e-15
+Cw2 inp vss 1e-15
+Cw3 inn vss 1e-15
+Cw4 outp vss 1e-15
+Cw5 outn vss 1e-15
+Cw6 g8a vss 1e-15
+.ends tia_core
