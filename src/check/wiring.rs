@@ -234,16 +234,19 @@ pub fn figure(netlist: &Netlist, net: &Net) -> Figure {
     figure
 }
 
-/// The nets of `--nets`, which must be among the eight
+/// The nets of `--nets`, which must be among the eight and each named once
 pub fn select(names: &[&str]) -> Result<Vec<Net>> {
-    names
-        .iter()
-        .map(|name| {
-            NETS.iter().find(|net| net.name == name.to_ascii_lowercase()).copied().ok_or_else(|| {
-                anyhow!("--nets names {name}, which is none of {}", NETS.iter().map(|net| net.name).collect::<Vec<_>>().join(", "))
-            })
-        })
-        .collect()
+    let mut nets: Vec<Net> = Vec::new();
+    for name in names {
+        let Some(net) = NETS.iter().find(|net| net.name == name.to_ascii_lowercase()) else {
+            bail!("--nets names {name}, which is none of {}", NETS.iter().map(|net| net.name).collect::<Vec<_>>().join(", "));
+        };
+        if nets.contains(net) {
+            bail!("--nets names {} twice", net.name);
+        }
+        nets.push(*net);
+    }
+    Ok(nets)
 }
 
 #[derive(Clone, Debug)]
@@ -420,6 +423,8 @@ mod tests {
         assert_eq!(select(&["xa", "OUTP"]).unwrap(), vec![net("xa"), net("outp")]);
         let error = select(&["xa", "tail"]).unwrap_err().to_string();
         assert!(error.contains("--nets names tail"), "{error}");
+        let error = select(&["xa", "XA"]).unwrap_err().to_string();
+        assert!(error.contains("--nets names xa twice"), "{error}");
     }
 
     #[test]
