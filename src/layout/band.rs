@@ -981,13 +981,77 @@ mod tests {
     }
 
     #[test]
-    fn rows_with_dummies_need_even_fingers_and_long_gates() {
+    fn rows_with_dummies_need_even_fingers() {
         let odd = device("MA", false, ["d", "g", "s", VSS], 3, 5e-6, 2e-6);
-        assert!(draw_mos(&odd, 3, true).unwrap_err().to_string().contains("not 3 fingers at 2 um"));
-        let short = device("MB", false, ["d", "g", "s", VSS], 2, 5e-6, 0.5e-6);
-        assert!(draw_mos(&short, 2, true).unwrap_err().to_string().contains("L of at least 1 um"));
+        assert!(draw_mos(&odd, 3, true).unwrap_err().to_string().contains("not 3"));
         let floating = device("MC", false, ["d", "g", "s", "x"], 2, 5e-6, 1e-6);
         assert!(draw_mos(&floating, 2, false).unwrap_err().to_string().contains("NMOS body on x"));
+    }
+
+    // Over a short gate each dummy's head pad runs on to the source strap beside it
+    #[test]
+    fn short_dummies_join_both_source_straps() {
+        let long = device("MB", false, ["d", "g", VSS, VSS], 2, 5e-6, 1e-6);
+        let short = device("MB", false, ["d", "g", VSS, VSS], 2, 5e-6, 0.45e-6);
+        let bars = |d: &Mosfet| draw_mos(d, 2, true).unwrap().cell.on(METAL1).filter(|r| r.y1 > 5000).count();
+        assert_eq!(bars(&short), bars(&long) + 4);
+    }
+
+    #[test]
+    fn shared_rows_take_each_drain_from_its_own_segment() {
+        let outer = device("M7", false, ["out", "x", VSS, VSS], 4, 3e-6, 0.6e-6);
+        let inner = device("M9", false, ["d9", "x", VSS, VSS], 2, 3e-6, 0.6e-6);
+        let drawn = draw_row(&[(&outer, 2), (&inner, 2), (&outer, 2)], true).unwrap();
+        let nets: Vec<&str> = drawn.terminals.iter().map(|t| t.net.as_str()).collect();
+        assert_eq!(nets, vec!["x", "out", "d9", "out"]);
+        // sources: four inside and the two outer diffusions under the dummies
+        assert_eq!(drawn.taps.len(), 6);
+
+        let odd = device("M9", false, ["d9", "x", VSS, VSS], 1, 3e-6, 0.6e-6);
+        assert!(draw_row(&[(&outer, 2), (&odd, 1), (&outer, 2)], true).unwrap_err().to_string().contains("M9: 1 fingers"));
+        let other_gate = device("M9", false, ["d9", "y", VSS, VSS], 2, 3e-6, 0.6e-6);
+        assert!(draw_row(&[(&outer, 2), (&other_gate, 2)], true).unwrap_err().to_string().contains("cannot share a row"));
+        let other_finger = device("M9", false, ["d9", "x", VSS, VSS], 2, 3.5e-6, 0.6e-6);
+        assert!(draw_row(&[(&outer, 2), (&other_finger, 2)], true).is_err());
+    }
+
+    #[test]
+    fn pairs_kept_apart_take_the_outer_rows() {
+        let rows: BTreeMap<String, usize> = [("xa", 1), ("q", 0), ("xb", 2)].iter().map(|(n, r)| (n.to_string(), *r)).collect();
+        let moved = keep_apart(rows, &[("xa", "xb")]);
+        assert_eq!((moved["xa"], moved["q"], moved["xb"]), (0, 1, 2));
+        // two alone on a side stand a row apart, in either order
+        for (a, b) in [(0, 1), (1, 0)] {
+            let rows: BTreeMap<String, usize> = [("xa", a), ("xb", b)].iter().map(|(n, r)| (n.to_string(), *r)).collect();
+            let moved = keep_apart(rows, &[("xa", "xb")]);
+            assert_eq!((moved["xa"], moved["xb"]), (0, 2));
+        }
+        let alone: BTreeMap<String, usize> = [("q", 0), ("xb", 1)].iter().map(|(n, r)| (n.to_string(), *r)).collect();
+        assert_eq!(keep_apart(alone, &[("xa", "xb")])["xb"], 0);
+    }
+
+    #[test]
+    fn isolated_rows_keep_an_empty_row_either_side() {
+        let rows: BTreeMap<String, usize> = [("a", 0), ("x", 1), ("b", 2), ("c", 3)].iter().map(|(n, r)| (n.to_string(), *r)).collect();
+        let moved = isolate(rows, &["x"]);
+        assert_eq!((moved["a"], moved["x"], moved["b"], moved["c"]), (0, 2, 4, 5));
+    }
+
+    #[test]
+    fn middle_rows_order_crossing_straps() {
+        // a strap from above to b's track lies on one from below to a's, so b must be higher
+        let rows: BTreeMap<String, usize> = [("a", 0), ("b", 1)].iter().map(|(n, r)| (n.to_string(), *r)).collect();
+        let straps = vec![("b".to_string(), 1000, true), ("a".to_string(), 1100, false), ("a".to_string(), 5000, true), ("b".to_string(), 9000, false)];
+        let moved = clear_of_straps(rows.clone(), &straps).unwrap();
+        assert_eq!((moved["b"], moved["a"]), (0, 1));
+        // apart by a strap's width and space, they keep their order
+        let clear = vec![("b".to_string(), 1000, true), ("a".to_string(), 1000 + STRAP_WIDTH + pdk::METALN_SPACE, false)];
+        assert_eq!(clear_of_straps(rows.clone(), &clear).unwrap()["a"], 0);
+        // crossing both ways has no order
+        let mut both = straps.clone();
+        both.push(("a".to_string(), 7000, true));
+        both.push(("b".to_string(), 7100, false));
+        assert!(clear_of_straps(rows, &both).unwrap_err().to_string().contains("every order"));
     }
 
     #[test]
