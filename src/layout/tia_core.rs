@@ -20,6 +20,9 @@ use crate::size::circuit::{Capacitor, Cell as Owner, Circuit, Mosfet};
 pub const CELL: &str = "tia_core";
 pub const PORTS: [&str; 15] = ["vdd", "vss", "inp", "inn", "outp", "outn", "fbp", "fbn", "trim0", "trim1", "trim2", "gp", "vcp", "gn3", "vb11"];
 
+/// Inner nets labelled for our own checks: the drains of the shared rows
+pub const LABELS: [&str; 8] = ["xa", "xb", "d9a", "d9b", "g8a", "g8b", "m10a", "m10b"];
+
 /// Nets of half b, whose columns stand at the right side
 const RIGHT: [&str; 5] = ["xb", "outn", "g8b", "fbn", "inp"];
 const APART: [(&str, &str); 1] = [("xa", "xb")];
@@ -106,7 +109,7 @@ pub fn draw_parts(devices: &[Mosfet], capacitors: &[Capacitor], input: &Cell, fe
             Band { face: Face::Up, parts: vec![Part::Instance(feedback_block(feedback)?)] },
         ],
         ports: &PORTS,
-        labels: &[],
+        labels: &LABELS,
         right: &RIGHT,
         apart: &APART,
         isolated: &ISOLATED,
