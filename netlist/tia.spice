@@ -13,7 +13,7 @@ XMSN ns gn vss vss sg13_hv_nmos w=276.8u l=2u ng=32 m=1
 XMS vcp ns gn vss sg13_hv_nmos w=2u l=1u ng=1 m=1
 XM5r tr gp vdd vdd sg13_hv_pmos w=9.54u l=1u ng=1 m=1
 XM1r gn3 gn3 tr tr sg13_hv_pmos w=7.55u l=0.6u ng=1 m=1
-XM3r gn3 gn3 vss vss sg13_hv_nmos w=13.34u l=2u ng=2 m=1
+XM3r gn3 gn3 vss vss sg13_hv_nmos w=13.32u l=2u ng=2 m=1
 XMPB vb11 gp vdd vdd sg13_hv_pmos w=9.54u l=1u ng=1 m=1
 XM11r vb11 vb11 m7r vss sg13_hv_nmos w=2.14u l=0.45u ng=1 m=1
 XM7r m7r m7r vss vss sg13_hv_nmos w=5.45u l=0.6u ng=1 m=1
@@ -26,18 +26,18 @@ XM1b xb inn tail tail sg13_hv_pmos w=226.56u l=0.6u ng=24 m=1
 .ends tia_input
 
 .subckt tia_fb outp outn fbp fbn xa xb inp inn trim0 trim1 trim2 vss
-XMT10a outp trim0 r1a_1 vss sg13_hv_nmos w=39.96u l=0.45u ng=4 m=1
+XMT10a outp trim0 r1a_1 vss sg13_hv_nmos w=40u l=0.45u ng=4 m=1
 XMT11a r1a_1 trim1 r1a_2 vss sg13_hv_nmos w=19.5u l=0.45u ng=2 m=1
 XMT12a r1a_2 trim2 r1a_3 vss sg13_hv_nmos w=9.64u l=0.45u ng=1 m=1
 XMTf2a rfa_2 trim2 rfa_3 vss sg13_hv_nmos w=9.64u l=0.45u ng=1 m=1
 XMTf1a rfa_3 trim1 rfa_4 vss sg13_hv_nmos w=19.5u l=0.45u ng=2 m=1
-XMTf0a rfa_4 trim0 inn vss sg13_hv_nmos w=39.96u l=0.45u ng=4 m=1
-XMT10b outn trim0 r1b_1 vss sg13_hv_nmos w=39.96u l=0.45u ng=4 m=1
+XMTf0a rfa_4 trim0 inn vss sg13_hv_nmos w=40u l=0.45u ng=4 m=1
+XMT10b outn trim0 r1b_1 vss sg13_hv_nmos w=40u l=0.45u ng=4 m=1
 XMT11b r1b_1 trim1 r1b_2 vss sg13_hv_nmos w=19.5u l=0.45u ng=2 m=1
 XMT12b r1b_2 trim2 r1b_3 vss sg13_hv_nmos w=9.64u l=0.45u ng=1 m=1
 XMTf2b rfb_2 trim2 rfb_3 vss sg13_hv_nmos w=9.64u l=0.45u ng=1 m=1
 XMTf1b rfb_3 trim1 rfb_4 vss sg13_hv_nmos w=19.5u l=0.45u ng=2 m=1
-XMTf0b rfb_4 trim0 inp vss sg13_hv_nmos w=39.96u l=0.45u ng=4 m=1
+XMTf0b rfb_4 trim0 inp vss sg13_hv_nmos w=40u l=0.45u ng=4 m=1
 XR10a outp r1a_1 vss rppd w=1u l=0.75u
 XR11a r1a_1 r1a_2 vss rppd w=1u l=1.78u
 XR12a r1a_2 r1a_3 vss rppd w=1u l=3.84u
@@ -64,30 +64,30 @@ XRf0b rfb_4 inp vss rppd w=1u l=0.75u
 Xinput inp inn xa xb tail vss tia_input
 Xfb outp outn fbp fbn xa xb inp inn trim0 trim1 trim2 vss tia_fb
 XM5 tail gp vdd vdd sg13_hv_pmos w=572.4u l=1u ng=60 m=1
-XM3a xa gn3 vss vss sg13_hv_nmos w=400.16u l=2u ng=41 m=1
-XM7a outp xa vss vss sg13_hv_nmos w=72.7u l=0.6u ng=10 m=1
+XM3a xa gn3 vss vss sg13_hv_nmos w=399.6u l=2u ng=40 m=1
+XM7a outp xa vss vss sg13_hv_nmos w=72.6u l=0.6u ng=20 m=1
 XM6a m6a gp vdd vdd sg13_hv_pmos w=38.16u l=1u ng=4 m=1
 XM6ca outp vcp m6a vdd sg13_hv_pmos w=38.16u l=1u ng=4 m=1
-XM9a d9a xa vss vss sg13_hv_nmos w=7.27u l=0.6u ng=1 m=1
+XM9a d9a xa vss vss sg13_hv_nmos w=7.26u l=0.6u ng=2 m=1
 XM11a g8a vb11 d9a vss sg13_hv_nmos w=2.85u l=0.45u ng=1 m=1
-XM8a g8a g8a vdd vdd sg13_hv_pmos w=3.25u l=0.4u ng=1 m=1
-XM10a m10a g8b vdd vdd sg13_hv_pmos w=22.75u l=0.4u ng=7 m=1
-XM12a outp vcp m10a vdd sg13_hv_pmos w=18.98u l=0.4u ng=2 m=1
+XM8a g8a g8a vdd vdd sg13_hv_pmos w=3.24u l=0.4u ng=2 m=1
+XM10a m10a g8b vdd vdd sg13_hv_pmos w=22.68u l=0.4u ng=14 m=1
+XM12a outp vcp m10a vdd sg13_hv_pmos w=19.04u l=0.4u ng=2 m=1
 XD1a xa xa outp vss sg13_hv_nmos w=20u l=0.45u ng=2 m=1
 XDfa inn inn fbp vss sg13_hv_nmos w=20u l=0.45u ng=2 m=1
-XM3b xb gn3 vss vss sg13_hv_nmos w=400.16u l=2u ng=41 m=1
-XM7b outn xb vss vss sg13_hv_nmos w=72.7u l=0.6u ng=10 m=1
+XM3b xb gn3 vss vss sg13_hv_nmos w=399.6u l=2u ng=40 m=1
+XM7b outn xb vss vss sg13_hv_nmos w=72.6u l=0.6u ng=20 m=1
 XM6b m6b gp vdd vdd sg13_hv_pmos w=38.16u l=1u ng=4 m=1
 XM6cb outn vcp m6b vdd sg13_hv_pmos w=38.16u l=1u ng=4 m=1
-XM9b d9b xb vss vss sg13_hv_nmos w=7.27u l=0.6u ng=1 m=1
+XM9b d9b xb vss vss sg13_hv_nmos w=7.26u l=0.6u ng=2 m=1
 XM11b g8b vb11 d9b vss sg13_hv_nmos w=2.85u l=0.45u ng=1 m=1
-XM8b g8b g8b vdd vdd sg13_hv_pmos w=3.25u l=0.4u ng=1 m=1
-XM10b m10b g8a vdd vdd sg13_hv_pmos w=22.75u l=0.4u ng=7 m=1
-XM12b outn vcp m10b vdd sg13_hv_pmos w=18.98u l=0.4u ng=2 m=1
+XM8b g8b g8b vdd vdd sg13_hv_pmos w=3.24u l=0.4u ng=2 m=1
+XM10b m10b g8a vdd vdd sg13_hv_pmos w=22.68u l=0.4u ng=14 m=1
+XM12b outn vcp m10b vdd sg13_hv_pmos w=19.04u l=0.4u ng=2 m=1
 XD1b outn outn xb vss sg13_hv_nmos w=20u l=0.45u ng=2 m=1
 XDfb fbn fbn inp vss sg13_hv_nmos w=20u l=0.45u ng=2 m=1
-XCfa xa outp cap_cmim w=11.55u l=11.55u
-XCfb xb outn cap_cmim w=11.55u l=11.55u
+XCfa xa outp cap_cmim w=12.25u l=12.25u
+XCfb xb outn cap_cmim w=12.25u l=12.25u
 .ends tia_core
 
 .subckt tia vdd vss inp inn outp outn trim0 trim1 trim2

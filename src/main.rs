@@ -129,11 +129,16 @@ enum Command {
         /// Design file, for `check tia` and the netlist checks
         #[arg(long, default_value = "build/tia/design.json")]
         design: PathBuf,
+        /// For `check stability`: the netlist holds the extracted tia_core and iref, so the
+        /// bench is held to the margin with the sizing's wiring allowances
+        #[arg(long)]
+        extracted: bool,
     },
 }
 
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
+        Command::Check { what, extracted: true, .. } if !matches!(what, Checked::Stability) => bail!("--extracted applies to check stability alone"),
         Command::Layout { design: Design::Tia, fingers, w, l, gds, netlist: schematic, design_file } => {
             pdk::kit_root()?;
             let size = PairSize { fingers, w: w.nm(), l: l.nm() };
@@ -167,14 +172,22 @@ fn run(cli: Cli) -> Result<()> {
             }
             Ok(())
         }
-        Command::Check { what: Checked::Stability, netlist, design, .. } => {
-            let folder = design.parent().unwrap_or(std::path::Path::new(".")).join("checks/stability");
-            let verdict = check::bench::stability(&netlist, &design, &folder)?;
+        Command::Check { what: Checked::Stability, netlist, design, extracted, .. } => {
+            let view = if extracted { check::bench::View::Extracted } else { check::bench::View::Schematic };
+            let folder = design.parent().unwrap_or(std::path::Path::new(".")).join(if extracted { "checks/stability_extracted" } else { "checks/stability" });
+            let verdict = check::bench::stability(&netlist, view, &design, &folder)?;
             for line in verdict.lines() {
                 println!("{line}");
             }
             if !verdict.passed() {
-                bail!("phase margin at tt {:.1} deg on the loop bench, against {:.1} deg expected and {:.1} deg conservative, in {}", verdict.measured, verdict.predicted, verdict.conservative, netlist.display());
+                bail!(
+                    "phase margin at tt {:.1} deg on the loop bench, against {:.1} deg expected and {:.1} deg conservative for the {} netlist, in {}",
+                    verdict.measured,
+                    verdict.predicted,
+                    verdict.conservative,
+                    view.name(),
+                    netlist.display()
+                );
             }
             Ok(())
         }

@@ -33,7 +33,7 @@ fn assert_fails(output: &Output, says: &str) {
 
 /// A design file of the given corners, each with the same prediction
 fn design(dir: &Path, corners: &[&str]) -> PathBuf {
-    let listed: Vec<String> = corners.iter().map(|c| format!(r#"{{"corner": "{c}", "phase_margin": 66.2, "phase_margin_expected": 71.3, "solution": {{"supply": 9.5e-4}}}}"#)).collect();
+    let listed: Vec<String> = corners.iter().map(|c| format!(r#"{{"corner": "{c}", "phase_margin": 66.2, "phase_margin_expected": 71.3, "phase_margin_schematic": 67.9, "phase_margin_expected_schematic": 72.6, "solution": {{"supply": 9.5e-4}}}}"#)).collect();
     let path = dir.join("tia/design.json");
     fs::create_dir_all(path.parent().unwrap()).unwrap();
     fs::write(&path, format!("{{\"corners\": [{}]}}\n", listed.join(", "))).unwrap();

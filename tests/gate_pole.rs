@@ -33,7 +33,8 @@ struct Device {
 #[derive(serde::Deserialize)]
 struct Corner {
     corner: String,
-    gate_pole: f64,
+    /// the bench has no wiring, so the prediction without the allowance
+    gate_pole_schematic: f64,
     solution: Solution,
 }
 
@@ -107,8 +108,9 @@ fn gate_pole_matches_ngspice_at_tt() {
     Ngspice::new().unwrap().run(&run, &deck(&design, tt)).unwrap();
     let data = spice::read_wrdata(&run.join(DATA), &["frequency", "magnitude"], 401).unwrap();
     let measured = corner_frequency(&data.rows).unwrap();
-    println!("gate pole: measured {:.1} MHz, predicted {:.1} MHz, ratio {:.3}", measured / 1e6, tt.gate_pole / 1e6, measured / tt.gate_pole);
-    assert!((measured / tt.gate_pole - 1.0).abs() <= TOLERANCE, "measured {measured:.4e} Hz against {:.4e} Hz", tt.gate_pole);
+    let predicted = tt.gate_pole_schematic;
+    println!("gate pole: measured {:.1} MHz, predicted {:.1} MHz, ratio {:.3}", measured / 1e6, predicted / 1e6, measured / predicted);
+    assert!((measured / predicted - 1.0).abs() <= TOLERANCE, "measured {measured:.4e} Hz against {predicted:.4e} Hz");
 }
 
 #[test]

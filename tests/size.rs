@@ -264,3 +264,69 @@ fn same_request_writes_same_files() {
         assert!(fs::read(first.join(file)).unwrap() == fs::read(second.join(file)).unwrap(), "{file} differs between two runs");
     }
 }
+
+/// Finger width, length and finger count of a device of a netlist, from its w, l and ng
+fn fingers(netlist: &str, device: &str) -> (f64, f64, u32) {
+    let line = statements(netlist).into_iter().find(|line| line.split_whitespace().next() == Some(&format!("X{device}"))).unwrap_or_else(|| panic!("no X{device}"));
+    let value = |key: &str| -> String {
+        line.split_whitespace().find_map(|word| word.strip_prefix(key)).unwrap_or_else(|| panic!("no {key} in {line}")).trim_end_matches('u').to_string()
+    };
+    let ng: u32 = value("ng=").parse().unwrap();
+    (value("w=").parse::<f64>().unwrap() / ng as f64, value("l=").parse().unwrap(), ng)
+}
+
+/// The finger counts of a shared pair in both halves, (device, copy), with the finger width
+/// and length held equal
+fn shared_pair(netlist: &str, device: &str, copy: &str) -> (u32, u32) {
+    let mut counts = Vec::new();
+    for half in ["a", "b"] {
+        let (w, l, ng) = fingers(netlist, &format!("{device}{half}"));
+        let (w_copy, l_copy, ng_copy) = fingers(netlist, &format!("{copy}{half}"));
+        assert!((w - w_copy).abs() < 1e-3 && l == l_copy, "{device}{half} {w} um by {l} um, {copy}{half} {w_copy} um by {l_copy} um");
+        assert!(ng % 2 == 0 && ng_copy % 2 == 0, "{device}{half} {ng}, {copy}{half} {ng_copy}");
+        counts.push((ng, ng_copy));
+    }
+    assert_eq!(counts[0], counts[1]);
+    counts[0]
+}
+
+fn size_request(out: &Path, args: &[&str]) -> String {
+    let output = tilesizer(&[&["size", "tia"], args, &["--lut", "build/lut", "--out"]].concat()).arg(out).output().unwrap();
+    assert!(output.status.success(), "size {args:?} failed: {}", text(&output.stderr));
+    fs::read_to_string(out.join("tia.spice")).unwrap()
+}
+
+#[test]
+fn shared_rows_hold_even_fingers_at_the_designed_ratio() {
+    let out = scratch("shared_default");
+    let netlist = size_request(&out, &DEFAULT);
+    assert_eq!(shared_pair(&netlist, "M7", "M9"), (20, 2));
+    assert_eq!(shared_pair(&netlist, "M8", "M10"), (2, 14));
+
+    // M3a and M3b at even counts of one geometry, and M3r at the mirror's ratio
+    let (w3, l3, ng3) = fingers(&netlist, "M3a");
+    assert_eq!(fingers(&netlist, "M3b"), (w3, l3, ng3));
+    assert_eq!(ng3 % 2, 0, "M3 has {ng3} fingers");
+    let (w3r, _, ng3r) = fingers(&netlist, "M3r");
+    let design: Value = serde_json::from_str(&fs::read_to_string(out.join("tia/design.json")).unwrap()).unwrap();
+    let units = design["circuit"]["tail_units"].as_f64().unwrap();
+    let ratio = w3 * ng3 as f64 / (w3r * ng3r as f64);
+    assert!((ratio / (units / 2.0) - 1.0).abs() < 0.01, "M3 over M3r {ratio}, want {}", units / 2.0);
+}
+
+#[test]
+fn shared_rows_at_other_ratios() {
+    let out = scratch("shared_low_x");
+    let netlist = size_request(&out, &["--x", "0.05", "--k", "12"]);
+    assert_eq!(shared_pair(&netlist, "M7", "M9"), (40, 2));
+    assert_eq!(shared_pair(&netlist, "M8", "M10"), (2, 24));
+
+    // 0.09 has no pair of at most 64 fingers; 2 of 22 (0.0909) is the nearest, and the
+    // report states it
+    let out = scratch("shared_awkward");
+    let netlist = size_request(&out, &["--x", "0.09", "--k", "6.5"]);
+    assert_eq!(shared_pair(&netlist, "M7", "M9"), (22, 2));
+    assert_eq!(shared_pair(&netlist, "M8", "M10"), (4, 26));
+    let report = fs::read_to_string(out.join("tia/report.md")).unwrap();
+    assert!(report.contains("| drawn M9/M7 and M10/M8, even fingers of one width in each shared row | 2/22 = 0.0909, 26/4 = 6.5000 |"), "{report}");
+}

@@ -1,10 +1,11 @@
 //! The stability and supply checks: the phase margin and supply current that the sizing
 //! predicted, against the loop and dc benches that `tilesizer size tia` rendered, run on
-//! the schematic. The sizing gives two margins, the conservative one of its targets (G_m =
-//! g_m7) and the one that it expects on the bench, so the bench must lie within the
-//! tolerance of the second and not below the first. Every bench run gets a folder of its
-//! own, and anything that cannot be read or run is an error, so that a check that did not
-//! run is never taken for a pass.
+//! the schematic or on the extracted block. The sizing gives two margins, the conservative
+//! one of its targets (G_m = g_m7) and the one that it expects on the bench, so the bench
+//! must lie within the tolerance of the second and not below the first. It gives both for
+//! the schematic and for the drawn block with its wiring allowances. Every bench run gets a
+//! folder of its own, and anything that cannot be read or run is an error, so that a check
+//! that did not run is never taken for a pass.
 
 use std::path::Path;
 
@@ -35,6 +36,8 @@ struct DesignCorner {
     corner: String,
     phase_margin: f64,
     phase_margin_expected: f64,
+    phase_margin_schematic: f64,
+    phase_margin_expected_schematic: f64,
     solution: DesignSolution,
 }
 
@@ -43,15 +46,47 @@ struct DesignSolution {
     supply: f64,
 }
 
+/// The netlist that a bench runs on
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum View {
+    /// the sized schematic, with no wiring
+    Schematic,
+    /// tia_core and iref extracted from the layout, which the sizing's wiring allowances stand for
+    Extracted,
+}
+
+impl View {
+    pub fn name(self) -> &'static str {
+        match self {
+            View::Schematic => "schematic",
+            View::Extracted => "extracted",
+        }
+    }
+}
+
 /// What the sizing predicted at one corner
 #[derive(Clone, Debug, PartialEq)]
 pub struct Prediction {
     pub corner: String,
-    /// degrees, the conservative one of the targets and the expected one
+    /// degrees, the conservative one of the targets and the expected one, with the wiring
+    /// allowances
     pub phase_margin: f64,
     pub phase_margin_expected: f64,
+    /// degrees, both without the allowances
+    pub phase_margin_schematic: f64,
+    pub phase_margin_expected_schematic: f64,
     /// amperes
     pub supply: f64,
+}
+
+impl Prediction {
+    /// The expected and the conservative margin of a view
+    pub fn margins(&self, view: View) -> (f64, f64) {
+        match view {
+            View::Schematic => (self.phase_margin_expected_schematic, self.phase_margin_schematic),
+            View::Extracted => (self.phase_margin_expected, self.phase_margin),
+        }
+    }
 }
 
 /// The corners of a design file's text
@@ -66,6 +101,8 @@ pub fn predictions(text: &str) -> Result<Vec<Prediction>> {
             corner: corner.corner,
             phase_margin: corner.phase_margin,
             phase_margin_expected: corner.phase_margin_expected,
+            phase_margin_schematic: corner.phase_margin_schematic,
+            phase_margin_expected_schematic: corner.phase_margin_expected_schematic,
             supply: corner.solution.supply,
         });
     }
@@ -89,17 +126,24 @@ pub fn measured(log: &str, name: &str) -> Result<f64> {
 /// The loaded phase margin at tt, expected, conservative and on the loop bench, in degrees
 #[derive(Clone, Debug, PartialEq)]
 pub struct Stability {
+    pub view: View,
     pub predicted: f64,
     pub conservative: f64,
     pub measured: f64,
 }
 
 impl Stability {
-    pub fn new(predicted: f64, conservative: f64, measured: f64) -> Result<Self> {
+    pub fn new(view: View, predicted: f64, conservative: f64, measured: f64) -> Result<Self> {
         if !(predicted.is_finite() && conservative.is_finite() && measured.is_finite()) {
             bail!("phase margins of {predicted} deg expected, {conservative} deg conservative and {measured} deg measured cannot be compared");
         }
-        Ok(Stability { predicted, conservative, measured })
+        Ok(Stability { view, predicted, conservative, measured })
+    }
+
+    /// The comparison of a bench run on `view` with the sizing's figures of that view
+    pub fn of(view: View, tt: &Prediction, measured: f64) -> Result<Self> {
+        let (predicted, conservative) = tt.margins(view);
+        Stability::new(view, predicted, conservative, measured)
     }
 
     pub fn difference(&self) -> f64 {
@@ -122,14 +166,19 @@ impl Stability {
     pub fn lines(&self) -> Vec<String> {
         let verdict = if self.within() { "within" } else { "more than" };
         let bound = if self.bounded() { "not below" } else { "below" };
+        let allowances = match self.view {
+            View::Schematic => "without",
+            View::Extracted => "with",
+        };
         vec![
             format!(
-                "stability: tt phase margin {:.1} deg on the loop bench with the loads, against {:.1} deg expected ({:+.1} deg), {verdict} {MARGIN_TOLERANCE:.0} deg",
+                "stability: tt phase margin {:.1} deg on the loop bench of the {} netlist with the loads, against {:.1} deg expected {allowances} the wiring allowances ({:+.1} deg), {verdict} {MARGIN_TOLERANCE:.0} deg",
                 self.measured,
+                self.view.name(),
                 self.predicted,
                 self.difference()
             ),
-            format!("stability: {bound} the {:.1} deg of the sizing's targets, which take G_m = g_m7", self.conservative),
+            format!("stability: {bound} the {:.1} deg that the sizing's targets give {allowances} the allowances, with G_m = g_m7", self.conservative),
         ]
     }
 }
@@ -214,15 +263,35 @@ impl Supply {
     }
 }
 
-/// Runs the loop bench beside `design` on `netlist` at tt in `folder`
-pub fn stability(netlist: &Path, design: &Path, folder: &Path) -> Result<Stability> {
+/// The subcircuits that the loop bench instantiates
+pub const LOOP_SUBCIRCUITS: [&str; 2] = ["tia_core", "iref"];
+
+/// The first of `names` that no `.subckt` line of a netlist defines
+pub fn missing_subcircuit<'a>(netlist: &str, names: &[&'a str]) -> Option<&'a str> {
+    let defined: Vec<String> = netlist
+        .lines()
+        .map(|line| line.trim().to_ascii_lowercase())
+        .filter(|line| line.starts_with(".subckt"))
+        .filter_map(|line| line.split_whitespace().nth(1).map(str::to_string))
+        .collect();
+    names.iter().copied().find(|name| !defined.iter().any(|d| d == &name.to_ascii_lowercase()))
+}
+
+/// Runs the loop bench beside `design` on `netlist`, a netlist of `view`, at tt in `folder`
+pub fn stability(netlist: &Path, view: View, design: &Path, folder: &Path) -> Result<Stability> {
     let predictions = read_design(design)?;
     let tt = prediction(&predictions, "tt").map_err(|e| anyhow!("{}: {e}", design.display()))?;
     let deck = design.parent().unwrap_or(Path::new(".")).join("benches/loop.sp");
+    // a netlist that cannot be read is left to the bench, which names it
+    if let Ok(text) = std::fs::read_to_string(netlist) {
+        if let Some(name) = missing_subcircuit(&text, &LOOP_SUBCIRCUITS) {
+            bail!("{} defines no subcircuit {name}, which the loop bench needs with {}", netlist.display(), LOOP_SUBCIRCUITS.join(" and "));
+        }
+    }
     let ngspice = Ngspice::new()?;
     let log = spice::run_bench(&ngspice, folder, &deck, netlist, &pdk::corner("tt")?)?;
     let margin = measured(&log, MARGIN).map_err(|e| anyhow!("{}: {e}", folder.join(spice::LOG).display()))?;
-    Stability::new(tt.phase_margin_expected, tt.phase_margin, margin)
+    Stability::of(view, tt, margin)
 }
 
 /// Runs the dc bench beside `design` on `netlist` at the six corners, each in a folder of
@@ -256,7 +325,14 @@ mod tests {
     fn design(corners: &[(&str, f64, f64)]) -> String {
         let listed: Vec<String> = corners
             .iter()
-            .map(|(name, margin, supply)| format!(r#"{{"corner": "{name}", "phase_margin": {margin}, "phase_margin_expected": {}, "solution": {{"supply": {supply}, "tail": 6e-4}}}}"#, margin + 5.0))
+            .map(|(name, margin, supply)| {
+                format!(
+                    r#"{{"corner": "{name}", "phase_margin": {margin}, "phase_margin_expected": {}, "phase_margin_schematic": {}, "phase_margin_expected_schematic": {}, "solution": {{"supply": {supply}, "tail": 6e-4}}}}"#,
+                    margin + 5.0,
+                    margin + 2.0,
+                    margin + 7.0
+                )
+            })
             .collect();
         format!("{{\"generator\": \"tilesizer\", \"corners\": [\n{}\n]}}", listed.join(",\n"))
     }
@@ -265,37 +341,76 @@ mod tests {
     #[test]
     fn margin_just_inside_and_past_the_limit() {
         for measured in [61.3, 71.1, 66.2] {
-            assert!(Stability::new(66.2, 55.0, measured).unwrap().passed(), "{measured}");
+            assert!(Stability::new(View::Schematic, 66.2, 55.0, measured).unwrap().passed(), "{measured}");
         }
         for measured in [61.1, 71.3] {
-            let stability = Stability::new(66.2, 55.0, measured).unwrap();
+            let stability = Stability::new(View::Schematic, 66.2, 55.0, measured).unwrap();
             assert!(!stability.passed(), "{measured}");
             assert!(stability.lines()[0].contains("more than 5 deg"), "{:?}", stability.lines());
         }
         for values in [(f64::NAN, 55.0, 66.0), (66.2, f64::NAN, 66.0), (66.2, 55.0, f64::NAN)] {
-            assert!(Stability::new(values.0, values.1, values.2).unwrap_err().to_string().contains("cannot be compared"));
+            assert!(Stability::new(View::Schematic, values.0, values.1, values.2).unwrap_err().to_string().contains("cannot be compared"));
         }
     }
 
     // a bench just below the conservative margin fails, even within 5 deg of the expected one
     #[test]
     fn margin_below_the_bound() {
-        let below = Stability::new(66.2, 64.0, 63.9).unwrap();
+        let below = Stability::new(View::Schematic, 66.2, 64.0, 63.9).unwrap();
         assert!(below.within() && !below.bounded() && !below.passed());
         assert!(below.lines()[1].starts_with("stability: below the 64.0 deg"), "{:?}", below.lines());
-        assert!(Stability::new(66.2, 64.0, 64.1).unwrap().passed());
+        assert!(Stability::new(View::Schematic, 66.2, 64.0, 64.1).unwrap().passed());
     }
 
     #[test]
     fn margin_line() {
-        let stability = Stability::new(66.18, 61.0, 63.04).unwrap();
+        let stability = Stability::new(View::Schematic, 66.18, 61.0, 63.04).unwrap();
         assert_eq!(
             stability.lines(),
             [
-                "stability: tt phase margin 63.0 deg on the loop bench with the loads, against 66.2 deg expected (-3.1 deg), within 5 deg",
-                "stability: not below the 61.0 deg of the sizing's targets, which take G_m = g_m7",
+                "stability: tt phase margin 63.0 deg on the loop bench of the schematic netlist with the loads, against 66.2 deg expected without the wiring allowances (-3.1 deg), within 5 deg",
+                "stability: not below the 61.0 deg that the sizing's targets give without the allowances, with G_m = g_m7",
             ]
         );
+        let extracted = Stability::new(View::Extracted, 64.9, 59.7, 58.0).unwrap();
+        assert_eq!(
+            extracted.lines(),
+            [
+                "stability: tt phase margin 58.0 deg on the loop bench of the extracted netlist with the loads, against 64.9 deg expected with the wiring allowances (-6.9 deg), more than 5 deg",
+                "stability: below the 59.7 deg that the sizing's targets give with the allowances, with G_m = g_m7",
+            ]
+        );
+    }
+
+    // Each view takes its own pair of margins, and a measurement that passes one fails the other
+    #[test]
+    fn each_view_takes_its_own_margins() {
+        let tt = Prediction { corner: "tt".into(), phase_margin: 65.4, phase_margin_expected: 71.6, phase_margin_schematic: 67.2, phase_margin_expected_schematic: 72.9, supply: 9.4e-4 };
+        assert_eq!(tt.margins(View::Schematic), (72.9, 67.2));
+        assert_eq!(tt.margins(View::Extracted), (71.6, 65.4));
+        let schematic = Stability::of(View::Schematic, &tt, 68.5).unwrap();
+        assert_eq!((schematic.predicted, schematic.conservative, schematic.view), (72.9, 67.2, View::Schematic));
+        assert!(schematic.within() && schematic.bounded());
+        // 67.0 deg is within 5 deg of the extracted 71.6 but not of the schematic's 72.9
+        let low = 67.0;
+        assert!(!Stability::of(View::Schematic, &tt, low).unwrap().passed());
+        assert!(Stability::of(View::Extracted, &tt, low).unwrap().passed());
+        // 77.5 deg is within 5 deg of the schematic's 72.9 but not of the extracted 71.6
+        assert!(Stability::of(View::Schematic, &tt, 77.5).unwrap().passed());
+        assert!(!Stability::of(View::Extracted, &tt, 77.5).unwrap().passed());
+        let garbled = Prediction { phase_margin: f64::NAN, ..tt.clone() };
+        assert!(Stability::of(View::Extracted, &garbled, 66.0).is_err());
+        assert!(Stability::of(View::Schematic, &garbled, 68.0).unwrap().passed());
+    }
+
+    #[test]
+    fn loop_bench_subcircuits() {
+        let both = ".subckt iref vdd vss gp vcp gn3 vb11\n.ends iref\n.SUBCKT tia_core vdd vss\n.ends\n";
+        assert_eq!(missing_subcircuit(both, &LOOP_SUBCIRCUITS), None);
+        assert_eq!(missing_subcircuit(".subckt tia_core a b\n.ends\n", &LOOP_SUBCIRCUITS), Some("iref"));
+        assert_eq!(missing_subcircuit("* .subckt tia_core\nXiref a b iref\n.subckt iref a\n", &LOOP_SUBCIRCUITS), Some("tia_core"));
+        assert_eq!(missing_subcircuit(".subckt tia_core_x a\n.subckt iref a\n", &LOOP_SUBCIRCUITS), Some("tia_core"));
+        assert_eq!(missing_subcircuit("", &LOOP_SUBCIRCUITS), Some("tia_core"));
     }
 
     fn supply(pairs: &[(&str, f64, f64)]) -> Supply {
@@ -375,7 +490,10 @@ mod tests {
     fn design_corners() {
         let text = design(&[("tt", 66.18, 0.948e-3), ("sf_hot", 65.9, 1.269e-3)]);
         let read = predictions(&text).unwrap();
-        assert_eq!(prediction(&read, "sf_hot").unwrap(), &Prediction { corner: "sf_hot".into(), phase_margin: 65.9, phase_margin_expected: 70.9, supply: 1.269e-3 });
+        assert_eq!(
+            prediction(&read, "sf_hot").unwrap(),
+            &Prediction { corner: "sf_hot".into(), phase_margin: 65.9, phase_margin_expected: 70.9, phase_margin_schematic: 67.9, phase_margin_expected_schematic: 72.9, supply: 1.269e-3 }
+        );
         assert_eq!(prediction(&read, "ss_cold").unwrap_err().to_string(), "no ss_cold corner");
     }
 

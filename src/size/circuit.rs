@@ -61,6 +61,13 @@ impl Geometry {
         Geometry::new(pmos, fingers, w / fingers as f64, l)
     }
 
+    /// The fewest even fingers of at most `max_finger` that make the width `w`, for a
+    /// row that begins and ends on a source
+    pub fn split_even(pmos: bool, w: f64, l: f64, max_finger: f64) -> Geometry {
+        let fingers = 2 * (w / (2.0 * max_finger) - 1e-9).ceil().max(1.0) as u32;
+        Geometry::new(pmos, fingers, w / fingers as f64, l)
+    }
+
     pub fn width(&self) -> f64 {
         self.finger_width * self.fingers as f64
     }
@@ -428,6 +435,17 @@ mod tests {
         assert!((g.width() - 25e-6).abs() < 0.05e-6);
         assert_eq!(Geometry::split(true, 4e-6, 1e-6, FINGER_MAX).fingers, 1);
         assert_eq!(Geometry::split(true, 10e-6, 1e-6, FINGER_MAX).fingers, 1);
+    }
+
+    #[test]
+    fn even_split_rounds_up_to_pairs() {
+        assert_eq!(Geometry::split_even(false, 400.16e-6, 2e-6, FINGER_MAX).fingers, 42);
+        assert_eq!(Geometry::split_even(false, 400e-6, 2e-6, FINGER_MAX).fingers, 40);
+        assert_eq!(Geometry::split_even(false, 400.1e-6, 2e-6, FINGER_MAX).fingers, 42);
+        assert_eq!(Geometry::split_even(true, 4e-6, 1e-6, FINGER_MAX).fingers, 2);
+        let g = Geometry::split_even(false, 25e-6, 1e-6, FINGER_MAX);
+        assert_eq!(g.fingers, 4);
+        assert!((g.width() - 25e-6).abs() < 0.05e-6);
     }
 
     #[test]

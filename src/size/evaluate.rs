@@ -7,7 +7,7 @@ use serde::Serialize;
 
 use super::circuit::{Circuit, Geometry, Role};
 use super::solve::{self, Corners, Op, Solution};
-use super::{draw, mim, Choice, Request, Tables, SWITCH_L, TRIM_CORNER, TRIM_MIDDLE};
+use super::{draw, mim, Choice, Request, Tables, SWITCH_L, TRIM_CORNER, TRIM_MIDDLE, WIRING_GATE, WIRING_INPUT, WIRING_OUTPUT, WIRING_X};
 use crate::lut::{table::Bias, Quantity, WIDTH};
 use crate::model::{self, Loop};
 use crate::pdk::{self, Corner};
@@ -71,6 +71,8 @@ pub struct Figures {
     pub c_internal: f64,
     pub c_output: f64,
     pub c_feedback: f64,
+    /// the gate line of M8 and M10
+    pub c_gate: f64,
     /// what R1's trim switches put on each output at this corner's code
     pub c_switches: f64,
     /// on-resistance of each trim switch over its segment's resistance, bit 0 first, with
@@ -85,9 +87,14 @@ pub struct Figures {
     pub phase_margin: f64,
     /// with the boost of G_m below the gate pole, for the comparison with the loop bench
     pub phase_margin_expected: f64,
+    /// both margins and the bandwidth of the schematic, without the wiring allowances
+    pub phase_margin_schematic: f64,
+    pub phase_margin_expected_schematic: f64,
     pub bandwidth: f64,
+    pub bandwidth_schematic: f64,
     pub peaking_db: f64,
     pub gate_pole: f64,
+    pub gate_pole_schematic: f64,
     pub loop_settling: f64,
     pub loop_gain_peak: f64,
     pub loop_gain_peak_at: f64,
@@ -268,6 +275,91 @@ fn idle_devices(circuit: &Circuit, s: &Solution, code: u32) -> Vec<(String, Op)>
     list
 }
 
+/// Wiring capacitance on each node that sets a pole, in one half
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Wiring {
+    pub input: f64,
+    pub x: f64,
+    pub output: f64,
+    pub gate: f64,
+}
+
+impl Wiring {
+    /// The schematic
+    pub const NONE: Wiring = Wiring { input: 0.0, x: 0.0, output: 0.0, gate: 0.0 };
+    /// The drawn tia_core
+    pub const DRAWN: Wiring = Wiring { input: WIRING_INPUT, x: WIRING_X, output: WIRING_OUTPUT, gate: WIRING_GATE };
+}
+
+/// Capacitance of each node of one half in differential mode
+#[derive(Clone, Copy, Debug)]
+struct Nodes {
+    input: f64,
+    internal: f64,
+    output: f64,
+    feedback: f64,
+    gate: f64,
+}
+
+/// The loop of one half with its node capacitances
+struct Poles {
+    nodes: Nodes,
+    unity_gain: f64,
+    second_pole: f64,
+    q: f64,
+    second_pole_2_4: f64,
+    q_2_4: f64,
+    zero: f64,
+    phase_margin: f64,
+    phase_margin_expected: f64,
+    bandwidth: f64,
+    peaking_db: f64,
+    gate_pole: f64,
+}
+
+impl Poles {
+    /// `gm` is G_m with the boost of M9, M8 and M10, `gm7` that of M7 alone and `gm8` the
+    /// conductance of the diode M8
+    #[allow(clippy::too_many_arguments)]
+    fn new(nodes: Nodes, gain: f64, r: f64, ro1: f64, ro2: f64, gm: f64, gm7: f64, gm8: f64) -> Result<Poles> {
+        // the pole pair of the two nodal equations with G_m = g_m7 (conservative above the gate pole)
+        let (gx, go, g1) = (1.0 / ro1, 1.0 / ro2, 1.0 / r);
+        let (ci, co, cf) = (nodes.internal, nodes.output, nodes.feedback);
+        let a2 = ci * co + cf * (ci + co);
+        let a1 = gx * co + go * ci + g1 * (ci + co) + cf * (gx + go + gm7);
+        let a0 = gx * go + g1 * (gx + go + gm7);
+        let second_pole = (a0 / a2).sqrt() / (2.0 * std::f64::consts::PI);
+        let q = (a0 * a2).sqrt() / a1;
+        let (pole_2_4, q_2_4) = model::second_pole(Conductance(gm7), Capacitance(ci), Capacitance(co), Capacitance(cf), Resistance(r));
+        let zero = model::right_half_plane_zero(Conductance(gm7), Resistance(r), Capacitance(cf));
+        let unity_gain = model::unity_gain_frequency(gain, Resistance(r), Capacitance(nodes.input)).0;
+        let feedback_loop = Loop { a: gain, rf: Resistance(r), c: Capacitance(nodes.input), second_pole: Frequency(second_pole), q, zero: Some(zero) };
+        let phase_margin = feedback_loop.phase_margin()?;
+        let bandwidth = feedback_loop.bandwidth()?.0;
+        let peaking_db = feedback_loop.peaking_db();
+
+        // The margin that the loop bench should measure: the stage's nodal equations with the
+        // boost of G_m that rolls off at the gate pole. The targets keep the conservative G_m = g_m7.
+        let gate_pole = model::gate_pole(Conductance(gm8), Capacitance(nodes.gate));
+        let stage = model::Stage { gx, go, g1, ci, co, cf, gm7, boost: gm - gm7, gate_pole };
+        let phase_margin_expected = model::StageLoop { a: gain, rf: Resistance(r), c: Capacitance(nodes.input), stage }.phase_margin()?;
+        Ok(Poles {
+            nodes,
+            unity_gain,
+            second_pole,
+            q,
+            second_pole_2_4: pole_2_4.0,
+            q_2_4,
+            zero: zero.0,
+            phase_margin,
+            phase_margin_expected,
+            bandwidth,
+            peaking_db,
+            gate_pole: gate_pole.0,
+        })
+    }
+}
+
 /// The figures of a solved corner at the trim code that the production trim would pick
 pub fn figures(circuit: &Circuit, request: &Request, kit: &Corners, targets: &Targets, solution: Solution) -> Result<Figures> {
     let saturated = saturated(circuit);
@@ -323,8 +415,8 @@ fn figures_with(circuit: &Circuit, saturated: &[String], request: &Request, kit:
     let c_switches = chain_switch_capacitance(circuit, kit, trim_code, out)?;
     let switch_shares = switch_shares(circuit, kit, out)?;
     // Rf's switches equal R1's and take the same code
-    let c_input = 2.0 * request.cpd.0 + m1.cgg + resistor / 2.0 + c_switches;
-    let c_internal = (m7.cgg - m7.cgd)
+    let devices_input = 2.0 * request.cpd.0 + m1.cgg + resistor / 2.0 + c_switches;
+    let devices_internal = (m7.cgg - m7.cgd)
         + m9.cgg
         + m1.cgd
         + pdk::drain_junction(true, circuit.input.width(), circuit.input.fingers, m1.vds)
@@ -332,7 +424,7 @@ fn figures_with(circuit: &Circuit, saturated: &[String], request: &Request, kit:
         + pdk::drain_junction(false, circuit.sink.width(), circuit.sink.fingers, s.node("x"))
         + clamp_junction
         + resistor / 2.0;
-    let c_output = targets.load
+    let devices_output = targets.load
         + pdk::drain_junction(false, circuit.drive.width(), circuit.drive.fingers, out)
         + m6c.cgd
         + pdk::drain_junction(true, circuit.bias_cascode.width(), circuit.bias_cascode.fingers, m6c.vds)
@@ -344,29 +436,19 @@ fn figures_with(circuit: &Circuit, saturated: &[String], request: &Request, kit:
         + resistor;
     let cf_drawn = circuit.cf.map_or(0.0, |(w, l)| mim(w, l, corner.cap));
     let c_feedback = m7.cgd + cf_drawn + clamp_across;
+    let devices_gate = m8.cgg + m10.cgg + pdk::drain_junction(true, circuit.sense.width(), circuit.sense.fingers, m8.vds) + m11.cgd + pdk::drain_junction(false, circuit.shifter.width(), circuit.shifter.fingers, m11.vds);
 
-    // the pole pair of the two nodal equations with G_m = g_m7 (conservative above the gate pole)
-    let (gx, go, g1) = (1.0 / ro1, 1.0 / ro2, 1.0 / r);
-    let (ci, co, cf) = (c_internal, c_output, c_feedback);
-    let a2 = ci * co + cf * (ci + co);
-    let a1 = gx * co + go * ci + g1 * (ci + co) + cf * (gx + go + m7.gm);
-    let a0 = gx * go + g1 * (gx + go + m7.gm);
-    let second_pole = (a0 / a2).sqrt() / (2.0 * std::f64::consts::PI);
-    let q = (a0 * a2).sqrt() / a1;
-    let (pole_2_4, q_2_4) = model::second_pole(Conductance(m7.gm), Capacitance(ci), Capacitance(co), Capacitance(cf), Resistance(r));
-    let zero = model::right_half_plane_zero(Conductance(m7.gm), Resistance(r), Capacitance(cf));
-    let unity_gain = model::unity_gain_frequency(gain, Resistance(r), Capacitance(c_input)).0;
-    let feedback_loop = Loop { a: gain, rf: Resistance(r), c: Capacitance(c_input), second_pole: Frequency(second_pole), q, zero: Some(zero) };
-    let phase_margin = feedback_loop.phase_margin()?;
-    let bandwidth = feedback_loop.bandwidth()?.0;
-    let peaking_db = feedback_loop.peaking_db();
-
-    // The margin that the loop bench should measure: the stage's nodal equations with the
-    // boost of G_m that rolls off at the gate pole. The targets keep the conservative G_m = g_m7.
-    let c_gate = m8.cgg + m10.cgg + pdk::drain_junction(true, circuit.sense.width(), circuit.sense.fingers, m8.vds) + m11.cgd + pdk::drain_junction(false, circuit.shifter.width(), circuit.shifter.fingers, m11.vds);
-    let gate_pole = model::gate_pole(Conductance(m8.gm + m8.gds), Capacitance(c_gate));
-    let stage = model::Stage { gx, go, g1, ci, co, cf, gm7: m7.gm, boost: gm.0 - m7.gm, gate_pole };
-    let phase_margin_expected = model::StageLoop { a: gain, rf: Resistance(r), c: Capacitance(c_input), stage }.phase_margin()?;
+    // The targets hold for the drawn block, with the wiring allowances; the schematic's
+    // margins, without them, are kept for the loop bench on the schematic.
+    let poles = |wiring: Wiring| -> Result<Poles> {
+        let nodes = Nodes { input: devices_input + wiring.input, internal: devices_internal + wiring.x, output: devices_output + wiring.output, feedback: c_feedback, gate: devices_gate + wiring.gate };
+        Poles::new(nodes, gain, r, ro1, ro2, gm.0, m7.gm, m8.gm + m8.gds)
+    };
+    let schematic = poles(Wiring::NONE)?;
+    let drawn = poles(Wiring::DRAWN)?;
+    let Poles { nodes, unity_gain, second_pole, q, second_pole_2_4: pole_2_4, q_2_4, zero, phase_margin, phase_margin_expected, bandwidth, peaking_db, gate_pole } = drawn;
+    let Nodes { input: c_input, internal: c_internal, output: c_output, gate: c_gate, .. } = nodes;
+    let gate_pole = Frequency(gate_pole);
 
     // the current loop through M9, M8 and M10
     let xk = s.xk();
@@ -423,14 +505,19 @@ fn figures_with(circuit: &Circuit, saturated: &[String], request: &Request, kit:
         unity_gain,
         second_pole,
         q,
-        second_pole_2_4: pole_2_4.0,
+        c_gate,
+        second_pole_2_4: pole_2_4,
         q_2_4,
-        zero: zero.0,
+        zero,
         phase_margin,
         phase_margin_expected,
+        phase_margin_schematic: schematic.phase_margin,
+        phase_margin_expected_schematic: schematic.phase_margin_expected,
         bandwidth,
+        bandwidth_schematic: schematic.bandwidth,
         peaking_db,
         gate_pole: gate_pole.0,
+        gate_pole_schematic: schematic.gate_pole,
         loop_settling,
         loop_gain_peak,
         loop_gain_peak_at: peak_at.0,

@@ -52,6 +52,8 @@ impl Request {
         if !within(self.ib.0, IB_RANGE) {
             bail!("--ib {} lies outside {} to {}, the range that the sizing covers", self.ib, Current(IB_RANGE.0), Current(IB_RANGE.1));
         }
+        PAIR_X.fingers(None, self.x)?;
+        PAIR_K.fingers(None, self.k)?;
         Ok(())
     }
 }
@@ -174,20 +176,91 @@ pub struct Design {
     pub candidates: usize,
 }
 
-/// Fingers of a device and of its copy at `ratio`, with equal finger widths where a
-/// finger count of at most 40 allows it
-fn ratioed(pmos: bool, w: f64, l: f64, ratio: f64) -> (Geometry, Geometry) {
-    let least = (w / FINGER_MAX - 1e-9).ceil().max(1.0) as u32;
-    for fingers in least..=40 {
-        let copied = ratio * fingers as f64;
-        if copied >= 1.0 - 1e-9 && (copied - copied.round()).abs() < 1e-6 && w / fingers as f64 >= circuit::WIDTH_MIN {
-            let main = Geometry::new(pmos, fingers, w / fingers as f64, l);
-            return (main, Geometry::new(pmos, copied.round() as u32, main.finger_width, l));
+/// The larger device of a shared row has at most this many fingers
+pub const SHARED_FINGERS_MAX: u32 = 64;
+/// The drawn ratio of a shared pair may miss the requested one by this share
+pub const RATIO_TOLERANCE: f64 = 0.02;
+
+/// Even finger counts of a device and of its copy at `ratio` for one shared row, as
+/// (device, copy). Of the pairs with at most SHARED_FINGERS_MAX fingers each, it is the one
+/// whose ratio lies nearest the request, with the fewest fingers of the device among equals.
+/// With a width `w`, the device's finger, which the copy shares, must lie between
+/// circuit::WIDTH_MIN and FINGER_MAX.
+pub fn shared_fingers(w: Option<f64>, ratio: f64) -> Option<(u32, u32)> {
+    let mut best: Option<(f64, u32, u32)> = None;
+    for fingers in (2..=SHARED_FINGERS_MAX).step_by(2) {
+        if let Some(w) = w {
+            let finger = w / fingers as f64;
+            if finger > FINGER_MAX * (1.0 + 1e-9) || finger < circuit::WIDTH_MIN * (1.0 - 1e-9) {
+                continue;
+            }
+        }
+        let below = 2 * (ratio * fingers as f64 / 2.0).floor().min(SHARED_FINGERS_MAX as f64) as u32;
+        for copied in [below, below + 2] {
+            let copied = copied.clamp(2, SHARED_FINGERS_MAX);
+            let error = ratio_error(fingers, copied, ratio);
+            if best.is_none_or(|(least, ..)| error < least - 1e-9) {
+                best = Some((error, fingers, copied));
+            }
         }
     }
-    let main = Geometry::split(pmos, w, l, FINGER_MAX);
-    let copied = Geometry::split(pmos, ratio * main.width(), l, FINGER_MAX);
-    (main, copied)
+    best.map(|(_, fingers, copied)| (fingers, copied))
+}
+
+/// How far the drawn ratio copied/fingers lies from `ratio`, as a share of it
+pub fn ratio_error(fingers: u32, copied: u32, ratio: f64) -> f64 {
+    (copied as f64 / (fingers as f64 * ratio) - 1.0).abs()
+}
+
+/// A shared pair of a request: the ratio's name, the copy and the device
+struct SharedPair {
+    ratio: &'static str,
+    copy: &'static str,
+    device: &'static str,
+}
+
+const PAIR_X: SharedPair = SharedPair { ratio: "X", copy: "M9", device: "M7" };
+const PAIR_K: SharedPair = SharedPair { ratio: "K", copy: "M10", device: "M8" };
+
+impl SharedPair {
+    /// The refusal of a ratio that no pair draws within RATIO_TOLERANCE; `w` names the
+    /// device's width where that limited the pairs
+    fn refusal(&self, ratio: f64, w: Option<f64>, nearest: Option<(u32, u32)>) -> anyhow::Error {
+        let of = w.map_or(String::new(), |w| format!(" of {} um", crate::lut::microns(w)));
+        let nearest = match nearest {
+            Some((fingers, copied)) => format!(
+                "the nearest, {} {copied} and {} {fingers}, gives {:.4}, {:+.1}% from it",
+                self.copy,
+                self.device,
+                copied as f64 / fingers as f64,
+                (copied as f64 / (fingers as f64 * ratio) - 1.0) * 100.0
+            ),
+            None => "no pair fits the finger widths".to_string(),
+        };
+        anyhow::anyhow!(
+            "{} = {ratio} needs {} and {}{of} at even finger counts of one finger width, at most {SHARED_FINGERS_MAX}, for their shared row, within {:.0}% of the ratio; {nearest}",
+            self.ratio,
+            self.copy,
+            self.device,
+            RATIO_TOLERANCE * 100.0
+        )
+    }
+
+    /// The finger counts (device, copy) within RATIO_TOLERANCE of `ratio`
+    fn fingers(&self, w: Option<f64>, ratio: f64) -> Result<(u32, u32)> {
+        match shared_fingers(w, ratio) {
+            Some((fingers, copied)) if ratio_error(fingers, copied, ratio) <= RATIO_TOLERANCE => Ok((fingers, copied)),
+            nearest => Err(self.refusal(ratio, w, nearest)),
+        }
+    }
+}
+
+/// A device of width `w` and its copy at `ratio`, both at even finger counts of the same
+/// finger width and length, so that they share one row
+fn ratioed(pair: &SharedPair, pmos: bool, w: f64, l: f64, ratio: f64) -> Result<(Geometry, Geometry)> {
+    let (fingers, copied) = pair.fingers(Some(w), ratio)?;
+    let main = Geometry::new(pmos, fingers, w / fingers as f64, l);
+    Ok((main, main.scaled(copied)))
 }
 
 /// The rppd length of a resistance at tt
@@ -310,18 +383,19 @@ pub fn draw(request: &Request, choice: &Choice, tt: &Corners, trim: &Corners, r_
 
     // drive transistor and its copy at X
     let drive_point = tt.nmos.at_gm_id(choice.drive_gm_id, choice.drive_l, 0.9, 0.0)?;
-    let (drive, copy) = ratioed(false, id7 / drive_point.current_density(), choice.drive_l, request.x);
+    let (drive, copy) = ratioed(&PAIR_X, false, id7 / drive_point.current_density(), choice.drive_l, request.x)?;
     let vgs7 = tt.vgs_for(&drive, id7, Some(drive_point.vgs), 0.0)?;
 
-    // M3 at the V_GS of M7, so that the replica diode sits at M3's drain voltage
+    // M3 at the V_GS of M7, so that the replica diode sits at M3's drain voltage. M3a and
+    // M3b fill common-centroid rows that begin and end on a source, so each has even fingers.
     let sink_density = tt.nmos.at(crate::lut::table::Bias { l: SINK_L, vgs: vgs7, vds: vgs7, vsb: 0.0 })?.current_density();
-    let sink = Geometry::split(false, half / sink_density, SINK_L, FINGER_MAX);
+    let sink = Geometry::split_even(false, half / sink_density, SINK_L, FINGER_MAX);
     let replica_sink = Geometry::split(false, sink.width() * UNIT_CURRENT / half, SINK_L, FINGER_MAX);
 
     // sensing diode and M10 at K, M11 and the level-shift bias
     let id8 = request.x * id7;
     let sense_point = tt.pmos.at_gm_id(choice.sense_gm_id, SENSE_L, sense_vsd(choice, tt)?, 0.0)?;
-    let (sense, feed) = ratioed(true, id8 / sense_point.current_density(), SENSE_L, request.k);
+    let (sense, feed) = ratioed(&PAIR_K, true, id8 / sense_point.current_density(), SENSE_L, request.k)?;
     let shifter_point = tt.nmos.at_gm_id(SHIFTER_GM_ID, SHIFTER_L, 1.0, vgs7)?;
     let shifter = Geometry::split(false, id8 / shifter_point.current_density(), SHIFTER_L, FINGER_MAX);
     let bias_units = 1;
@@ -424,7 +498,9 @@ pub const INPUT_GM_ID: [f64; 6] = [6.0, 8.0, 10.0, 12.0, 14.0, 16.0];
 pub const DRIVE_GM_ID: [f64; 3] = [6.0, 9.0, 12.0];
 pub const DRIVE_L: [f64; 3] = [0.45e-6, 0.6e-6, 0.8e-6];
 pub const SENSE_GM_ID: [f64; 3] = [6.0, 8.0, 10.0];
-pub const CF: [f64; 8] = [0.0, 0.05e-12, 0.1e-12, 0.15e-12, 0.2e-12, 0.3e-12, 0.4e-12, 0.5e-12];
+/// C_f steps by 25 fF from 150 to 300 fF, where Q and the second pole of the default
+/// request both lie near their targets
+pub const CF: [f64; 12] = [0.0, 0.05e-12, 0.1e-12, 0.15e-12, 0.175e-12, 0.2e-12, 0.225e-12, 0.25e-12, 0.275e-12, 0.3e-12, 0.4e-12, 0.5e-12];
 
 /// One searched point's outcome: a design that meets every target, or what it missed
 enum Outcome {
@@ -583,5 +659,83 @@ mod network_tests {
         // a piece shorter than its heads is refused with rounded values, not a negative length
         let err = cut(50.0, 1e-6, 1).unwrap_err().to_string();
         assert!(err.contains("an rppd of 50 ohm at w = 1 um is no more than its two heads (70 ohm)"), "{err}");
+    }
+}
+
+#[cfg(test)]
+mod shared_tests {
+    use super::*;
+
+    #[test]
+    fn default_ratios_draw_exact_even_pairs() {
+        // M7 of 72.7 um and M8 of 3.25 um, as the default request sizes them
+        assert_eq!(shared_fingers(Some(72.7e-6), 0.1), Some((20, 2)));
+        assert_eq!(shared_fingers(Some(3.25e-6), 7.0), Some((2, 14)));
+        let (drive, copy) = ratioed(&PAIR_X, false, 72.7e-6, 0.6e-6, 0.1).unwrap();
+        assert_eq!((drive.fingers, copy.fingers), (20, 2));
+        assert_eq!(drive.finger_width, copy.finger_width);
+        assert_eq!((drive.l, copy.l), (0.6e-6, 0.6e-6));
+        assert!((drive.width() - 72.7e-6).abs() < 0.2e-6, "{drive:?}");
+        let (sense, feed) = ratioed(&PAIR_K, true, 3.25e-6, SENSE_L, 7.0).unwrap();
+        assert_eq!((sense.fingers, feed.fingers, sense.finger_width, feed.finger_width), (2, 14, 1.63e-6, 1.63e-6));
+    }
+
+    #[test]
+    fn low_x_and_high_k() {
+        assert_eq!(shared_fingers(Some(72.7e-6), 0.05), Some((40, 2)));
+        assert_eq!(shared_fingers(Some(3.25e-6), 12.0), Some((2, 24)));
+    }
+
+    // 0.12 is 6 of 50 fingers and 7.5 is 30 of 4; 7.7 has no exact pair, so 46 of 6 (7.667,
+    // -0.43%) is drawn, nearer than 62 of 8 (+0.65%)
+    #[test]
+    fn awkward_ratios_take_the_nearest_pair() {
+        assert_eq!(shared_fingers(Some(72.7e-6), 0.12), Some((50, 6)));
+        assert_eq!(shared_fingers(Some(3.25e-6), 7.5), Some((4, 30)));
+        assert_eq!(shared_fingers(Some(3.25e-6), 7.7), Some((6, 46)));
+        assert_eq!(PAIR_K.fingers(Some(3.25e-6), 7.7).unwrap(), (6, 46));
+        // 0.075: 54 of 4 (-1.2%) is within the tolerance, 26 of 2 (+2.6%) is not
+        assert_eq!(PAIR_X.fingers(Some(72.7e-6), 0.075).unwrap(), (54, 4));
+        assert!(ratio_error(26, 2, 0.075) > RATIO_TOLERANCE);
+    }
+
+    // below 2/64 and above 64/2 only the extreme pair is left, so its error grows
+    #[test]
+    fn ratio_just_inside_and_past_the_tolerance() {
+        for (ratio, pair) in [(0.03125 / 1.0199, (64, 2)), (32.0 / 0.9801, (2, 64))] {
+            assert_eq!(PAIR_X.fingers(None, ratio).unwrap(), pair, "{ratio}");
+        }
+        for ratio in [0.03125 / 1.0201, 32.0 / 0.9799] {
+            assert!(PAIR_X.fingers(None, ratio).is_err(), "{ratio}");
+        }
+    }
+
+    // 1.2 um allows at most 4 fingers of 0.3 um, so 7.7 can only be drawn as 7.5 (-2.6%)
+    #[test]
+    fn finger_width_limits_the_pairs() {
+        assert_eq!(shared_fingers(Some(1.2e-6), 7.7), Some((4, 30)));
+        let err = PAIR_K.fingers(Some(1.2e-6), 7.7).unwrap_err().to_string();
+        assert_eq!(
+            err,
+            "K = 7.7 needs M10 and M8 of 1.2 um at even finger counts of one finger width, at most 64, for their shared row, within 2% of the ratio; the nearest, M10 30 and M8 4, gives 7.5000, -2.6% from it"
+        );
+        // a device wider than 64 fingers of FINGER_MAX has no pair at all
+        assert_eq!(shared_fingers(Some(700e-6), 0.1), None);
+        assert!(PAIR_X.fingers(Some(700e-6), 0.1).unwrap_err().to_string().ends_with("no pair fits the finger widths"));
+    }
+
+    #[test]
+    fn ratios_out_of_reach_are_refused_with_the_nearest_pair() {
+        let err = PAIR_X.fingers(None, 0.01).unwrap_err().to_string();
+        assert_eq!(
+            err,
+            "X = 0.01 needs M9 and M7 at even finger counts of one finger width, at most 64, for their shared row, within 2% of the ratio; the nearest, M9 2 and M7 64, gives 0.0312, +212.5% from it"
+        );
+        let err = PAIR_K.fingers(None, 40.0).unwrap_err().to_string();
+        assert!(err.ends_with("the nearest, M10 64 and M8 2, gives 32.0000, -20.0% from it"), "{err}");
+        assert!(PAIR_K.fingers(None, 32.0).is_ok());
+        let request = Request { rf: Resistance(5e3), cpd: Capacitance(5e-12), ib: Current(40e-6), x: 0.01, k: 7.0 };
+        assert!(request.check().unwrap_err().to_string().starts_with("X = 0.01 needs M9 and M7"));
+        assert!(Request { x: 0.1, ..request }.check().is_ok());
     }
 }

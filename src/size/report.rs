@@ -154,6 +154,16 @@ pub fn report_md(design: &Design, command: &str, tables: &str) -> String {
     line(format!("| photodiode capacitance C_PD | {} |", request.cpd));
     line(format!("| fixed bias I_B | {} |", request.ib));
     line(format!("| X, K | {}, {} |", request.x, request.k));
+    let circuit = &design.circuit;
+    line(format!(
+        "| drawn M9/M7 and M10/M8, even fingers of one width in each shared row | {}/{} = {:.4}, {}/{} = {:.4} |",
+        circuit.copy.fingers,
+        circuit.drive.fingers,
+        circuit.copy.fingers as f64 / circuit.drive.fingers as f64,
+        circuit.feed.fingers,
+        circuit.sense.fingers,
+        circuit.feed.fingers as f64 / circuit.sense.fingers as f64
+    ));
     line(format!("| bandwidth, at every corner | at least {} (the specification's {} times {}) |", si(targets.bandwidth * targets.bandwidth_margin, "Hz"), si(targets.bandwidth, "Hz"), targets.bandwidth_margin));
     line(format!("| second pole over unity-gain frequency | at least {} |", targets.pole_ratio));
     line(format!("| Q of the second pole | at most {} |", targets.q));
@@ -232,10 +242,32 @@ pub fn report_md(design: &Design, command: &str, tables: &str) -> String {
         Frequency(tt.gate_pole),
         tt.phase_margin_expected
     ));
-    line(format!("| gate pole of M8 and M10, g_m8/(2π C) | g_m8 = {}, C = C_gg8 + C_gg10 + junctions | {} |", Conductance(m8.gm + m8.gds), Frequency(tt.gate_pole)));
+    line(format!(
+        "| both margins of the schematic, without the wiring allowances | as above | {:.1} deg with G_m = g_m7, {:.1} deg expected on the loop bench |",
+        tt.phase_margin_schematic, tt.phase_margin_expected_schematic
+    ));
+    line(format!("| gate pole of M8 and M10, g_m8/(2π C) | g_m8 = {}, C = C_gg8 + C_gg10 + junctions + wiring = {} | {} ({} on the schematic) |", Conductance(m8.gm + m8.gds), Capacitance(tt.c_gate), Frequency(tt.gate_pole), Frequency(tt.gate_pole_schematic)));
     line(format!("| settling of the current loop to 10%, 2.3/(2π f_p (1 - X'K')) | f_p = {}, X'K' = {:.3} | {} |", Frequency(tt.gate_pole), s.xk(), si(tt.loop_settling, "s")));
     line(format!("| gain peak of the current loop, X'K' over two gate and two output poles | X'K' = {:.3} | {:.3} at {} |", s.xk(), tt.loop_gain_peak, Frequency(tt.loop_gain_peak_at)));
     line(format!("| input pair g_m/I_D | g_m1 = {}, I_D1 = {} | {:.1} /V |", Conductance(m1.gm), si(m1.id, "A"), m1.gm / m1.id));
+    line(String::new());
+
+    line("## Node capacitances at tt".into());
+    line(String::new());
+    line("Each node of one half in differential mode carries the capacitance of its devices and resistors and a wiring allowance for the drawn `tia_core`. Every pole, margin and bandwidth of the targets is taken with the allowances. The schematic has no wiring, so the loop bench on it is compared with the margin without them.".into());
+    line(String::new());
+    line("| node | devices and resistors | wiring allowance | total |".into());
+    line("|---|---|---|---|".into());
+    let wiring = super::evaluate::Wiring::DRAWN;
+    for (node, total, allowance) in [
+        ("input, 2 C_PD included", tt.c_input, wiring.input),
+        ("x, C_i", tt.c_internal, wiring.x),
+        ("output, the load included, C_o", tt.c_output, wiring.output),
+        ("feedback from x to the output, C_f", tt.c_feedback, 0.0),
+        ("gate line of M8 and M10", tt.c_gate, wiring.gate),
+    ] {
+        line(format!("| {node} | {} | {} | {} |", Capacitance(total - allowance), Capacitance(allowance), Capacitance(total)));
+    }
     line(String::new());
 
     line("## Six corners".into());
@@ -271,7 +303,6 @@ pub fn report_md(design: &Design, command: &str, tables: &str) -> String {
 
     line("## Feedback network".into());
     line(String::new());
-    let circuit = &design.circuit;
     line(format!(
         "R1 and Rf of both halves and their trim switches form the cell `tia_fb`. Every piece of rppd is {} um wide, the least width on a {} um step from {} um at which the shortest trim segment is at least {} um long (Rppd.e). R1 runs from the output through the trim segments, bit 0 first, and the fixed part to x; Rf runs from its feedback pin through the fixed part and the trim segments, bit 0 last, to the input. Each piece has its own two heads of {} at tt, and a piece longer than {} um is folded into equal legs. Each switch has {:.0}% of its segment's resistance at {}, on with its gate at that corner's supply.",
         um(circuit.resistor_width),
