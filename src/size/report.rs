@@ -266,7 +266,8 @@ pub fn report_md(design: &Design, command: &str, tables: &str) -> String {
         ("feedback from x to the output, C_f", tt.c_feedback, 0.0),
         ("gate line of M8 and M10", tt.c_gate, wiring.gate),
     ] {
-        line(format!("| {node} | {} | {} | {} |", Capacitance(total - allowance), Capacitance(allowance), Capacitance(total)));
+        let wired = if allowance > 0.0 { Capacitance(allowance).to_string() } else { "none".to_string() };
+        line(format!("| {node} | {} | {wired} | {} |", Capacitance(total - allowance), Capacitance(total)));
     }
     line(String::new());
 
