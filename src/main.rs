@@ -132,15 +132,20 @@ enum Command {
         design: PathBuf,
         /// Extracted netlist, for `check wiring`
         #[arg(long, default_value = "build/extracted/tia_core.spice")]
-        extracted: PathBuf,
+        extraction: PathBuf,
         /// Nets for `check wiring`, separated by commas; all eight by default
         #[arg(long)]
         nets: Option<String>,
+        /// For `check stability`: the netlist holds the extracted tia_core and iref, so the
+        /// bench is held to the margin with the sizing's wiring allowances
+        #[arg(long)]
+        extracted: bool,
     },
 }
 
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
+        Command::Check { what, extracted: true, .. } if !matches!(what, Checked::Stability) => bail!("--extracted applies to check stability alone"),
         Command::Layout { design: Design::Tia, fingers, w, l, gds, netlist: schematic, design_file } => {
             pdk::kit_root()?;
             let circuit = size::circuit::Circuit::read(&design_file)?;
@@ -180,14 +185,22 @@ fn run(cli: Cli) -> Result<()> {
             }
             Ok(())
         }
-        Command::Check { what: Checked::Stability, netlist, design, .. } => {
-            let folder = design.parent().unwrap_or(std::path::Path::new(".")).join("checks/stability");
-            let verdict = check::bench::stability(&netlist, &design, &folder)?;
+        Command::Check { what: Checked::Stability, netlist, design, extracted, .. } => {
+            let view = if extracted { check::bench::View::Extracted } else { check::bench::View::Schematic };
+            let folder = design.parent().unwrap_or(std::path::Path::new(".")).join(if extracted { "checks/stability_extracted" } else { "checks/stability" });
+            let verdict = check::bench::stability(&netlist, view, &design, &folder)?;
             for line in verdict.lines() {
                 println!("{line}");
             }
             if !verdict.passed() {
-                bail!("phase margin at tt {:.1} deg on the loop bench, against {:.1} deg expected and {:.1} deg conservative, in {}", verdict.measured, verdict.predicted, verdict.conservative, netlist.display());
+                bail!(
+                    "phase margin at tt {:.1} deg on the loop bench, against {:.1} deg expected and {:.1} deg conservative for the {} netlist, in {}",
+                    verdict.measured,
+                    verdict.predicted,
+                    verdict.conservative,
+                    view.name(),
+                    netlist.display()
+                );
             }
             Ok(())
         }
@@ -203,19 +216,19 @@ fn run(cli: Cli) -> Result<()> {
             }
             Ok(())
         }
-        Command::Check { what: Checked::Wiring, extracted, nets, .. } => {
+        Command::Check { what: Checked::Wiring, extraction, nets, .. } => {
             let nets = match &nets {
                 Some(text) => check::wiring::select(&list(text, "--nets")?)?,
                 None => check::wiring::NETS.to_vec(),
             };
-            let verdict = check::wiring::run(&extracted, &nets)?;
+            let verdict = check::wiring::run(&extraction, &nets)?;
             for line in verdict.lines() {
                 println!("{line}");
             }
             let over = verdict.over();
             if !over.is_empty() {
                 let named: Vec<String> = over.iter().map(|f| format!("{} {:.1} fF of {:.1} fF", f.net.name, f.total() * 1e15, f.net.allowance * 1e15)).collect();
-                bail!("{} of {} nets over their wiring allowances in {}: {}", over.len(), verdict.figures.len(), extracted.display(), named.join(", "));
+                bail!("{} of {} nets over their wiring allowances in {}: {}", over.len(), verdict.figures.len(), extraction.display(), named.join(", "));
             }
             Ok(())
         }
