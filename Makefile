@@ -10,7 +10,7 @@ LUT_SOURCES := src/spice.rs src/pdk.rs src/lut/mod.rs src/lut/sweep.rs src/lut/t
 build:
 	$(CARGO) build --release --locked
 
-# tia_input, and tia_fb from the design file
+# Every drawn cell from the design file
 layout: size
 	$(TILESIZER) layout tia
 
@@ -31,6 +31,9 @@ test: layout lut size
 	$(TILESIZER) check op
 	$(TILESIZER) check stability
 	$(TILESIZER) check supply
+	signoff extract signoff/tia.toml tia_core iref
+	cat build/extracted/tia_core.spice build/extracted/iref.spice > build/extracted/loop.spice
+	$(TILESIZER) check stability --extracted --netlist build/extracted/loop.spice
 	$(PYTHON3) -m docutils --halt=warning doc/design_review.rst /dev/null
 
 signoff: layout size
@@ -48,7 +51,7 @@ plots:
 
 # A picture of each drawn cell in doc/img, which names the commit that drew it. A tree whose
 # sources differ from that commit marks it -dirty, since the picture would not match it.
-PICTURE_CELLS := tia_input tia_fb iref
+PICTURE_CELLS := tia_input tia_fb iref tia_core
 pictures: layout
 	commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- src Cargo.toml Cargo.lock Makefile || echo -dirty); \
 	for cell in $(PICTURE_CELLS); do \

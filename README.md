@@ -21,16 +21,17 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 | command | writes |
 |---|---|
-| `tilesizer layout tia` | `build/gds/tia.gds` with the cells `tia_input`, `tia_fb` and `iref`, the schematic of `tia_input` in `build/netlist/tia_input.spice` from the same sizes; `tia_fb` and `iref` are drawn from `build/tia/design.json` (`--design`), whose schematic `tilesizer size tia` writes |
+| `tilesizer layout tia` | `build/gds/tia.gds` with the cells `tia_input`, `tia_fb`, `iref` and `tia_core`, and the schematic of `tia_input` in `build/netlist/tia_input.spice` from the same sizes; every cell is drawn from `build/tia/design.json` (`--design`), whose schematic `tilesizer size tia` writes |
 | `tilesizer check tia` | nothing; prints the guard-ring and common-centroid verdicts of `tia_input`, the common centroid of the reference pair of `iref`, and the count and length of every rppd piece of `tia_fb` and of R_s in `iref` against `build/tia/design.json`, from `build/gds/tia.gds`, and exits non-zero on a failure |
 | `tilesizer charac --pdk ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos` | the gm/ID tables `build/lut/DEVICE.CORNER.csv` of both hv devices at the six corners, and `build/lut/manifest.json` |
 | `tilesizer check lut` | nothing; compares one point of the tables in `build/lut` with ngspice and with hand values, prints the verdicts and exits non-zero on a failure |
 | `tilesizer size tia --rf 5k --cpd 5p --ib 40u --x 0.1 --k 7` | `build/tia.spice` (the subcircuits `iref`, `tia_input`, `tia_fb`, `tia_core` and `tia`), the feedback network alone in `build/netlist/tia_fb.spice`, `build/tia/design.json` (every device with its size and predicted operating point at each corner), `build/tia/report.md`, and the benches `build/tia/benches/*.sp` rendered from `benches/` with the design's values |
 | `tilesizer check op` | nothing; runs an ngspice `.op` of `build/tia.spice` at tt, prints every device whose I_D or g_m is more than 15% from `build/tia/design.json`, and the measured X', K' and δ against the predicted ones, and exits non-zero on a failure |
-| `tilesizer check stability` | the deck and log in `build/tia/checks/stability`; runs the loop bench of `build/tia/benches` on `build/tia.spice` at tt, prints the phase margin with the loads against the one predicted in `build/tia/design.json`, and exits non-zero when they are more than 5 degrees apart |
+| `tilesizer check stability` | the deck and log in `build/tia/checks/stability`; runs the loop bench of `build/tia/benches` on `build/tia.spice` at tt, prints the phase margin with the loads against the one predicted in `build/tia/design.json`, and exits non-zero when they are more than 5 degrees apart. With `--extracted` and a `--netlist` that holds the extracted `tia_core` and `iref`, the margin is held to the one predicted with the wiring allowances, in `build/tia/checks/stability_extracted` |
+| `tilesizer check wiring` | nothing; sums the extracted capacitance of `inp`, `inn`, `xa`, `xb`, `outp`, `outn`, `g8a` and `g8b` in `build/extracted/tia_core.spice` (`--extraction`, written by `signoff extract signoff/tia.toml tia_core`), counting a capacitance to the other net of the pair twice, prints each against its wiring allowance, and exits non-zero when any is over; `--nets` takes fewer |
 | `tilesizer check supply` | a deck and log for each corner in `build/tia/checks/supply/CORNER`; runs the dc bench on `build/tia.spice` at the six corners, two at a time, prints the supply current of each against the one predicted in `build/tia/design.json` and names the worst corner, and exits non-zero when any is more than 10% apart |
 
-`tilesizer layout tia` draws `tia_fb` and `iref` from the design file, so `tilesizer size tia` must run first (`make layout` does), and a missing or unreadable design file stops it with one line before anything is written. It still takes the size of the pair from flags. The default is the pair that `tilesizer size tia` gives the default request, 24 fingers of 9.44 um by 0.6 um for each device (`--fingers 24 --w 9.44u --l 0.6u`), and a test holds the two equal. The number of fingers must be a multiple of 4, because each row holds drain-sharing pairs of both devices. Values are read as in SPICE (`0.5u`, `500n`), only the unit `m` may follow the scale, and a bad value stops the command with one line on stderr before anything is written.
+`tilesizer layout tia` draws every cell from the design file, so `tilesizer size tia` must run first (`make layout` does), and a missing or unreadable design file stops it with one line before anything is written. The pair of `tia_input` is the design's, 24 fingers of 9.44 um by 0.6 um for each device at the default request, and the flags `--fingers`, `--w` and `--l` draw another pair alone. `tia_core` is then left out, with a line saying so, because it would not match the design's schematic. The number of fingers must be a multiple of 4, because each row holds drain-sharing pairs of both devices. Values are read as in SPICE (`0.5u`, `500n`), only the unit `m` may follow the scale, and a bad value stops the command with one line on stderr before anything is written.
 
 `tilesizer charac` runs one ngspice a job, with one thread each, on as many jobs as there are cores (`--jobs N` for fewer), and shows a progress bar. `--corners` takes a list of corners instead of all six, and `--l`, `--vsb`, `--vgs-step` and `--vds-step` make a reduced grid for tests. ngspice is the one on PATH unless `NGSPICE` names another. `make lut` runs the default sweep when it is out of date, and `make test` runs it before `tilesizer check lut`. The sweep, the table format, the lookup and the checks are described in `doc/characterisation.md`, and the sweep's time and memory in `doc/benchmarks.md`.
 
