@@ -11,7 +11,7 @@ use super::nets::{join, same_layer, Nets, UnionFind, DIFFUSION};
 use super::plane::{Gate, Plane};
 use super::Outcome;
 use crate::geom::{um, Rect};
-use crate::layout::{iref, tia_input};
+use crate::layout::{iref, tia_core, tia_input};
 use crate::pdk::{self, ACTIV, GATPOLY};
 
 /// Largest distance between the two centroids, in each axis
@@ -48,6 +48,8 @@ impl Device {
 #[derive(Clone, Copy, Debug)]
 pub struct Pair {
     pub cell: &'static str,
+    /// Which rows of the cell, where it holds more than one pair
+    pub group: Option<&'static str>,
     pub a: Device,
     pub b: Device,
     /// Nets that a shorted dummy may sit on
@@ -56,7 +58,10 @@ pub struct Pair {
 
 impl Pair {
     pub fn check_name(&self) -> String {
-        format!("centroid {}", self.cell)
+        match self.group {
+            Some(group) => format!("centroid {} {group}", self.cell),
+            None => format!("centroid {}", self.cell),
+        }
     }
 
     /// Every net the pair is found by, each once
@@ -86,6 +91,7 @@ impl Pair {
 /// The input pair of tia_input, with its dummies on the tail
 pub const INPUT: Pair = Pair {
     cell: tia_input::CELL,
+    group: None,
     a: Device { name: "inp", gate: "inp", diffusions: ["xa", "tail"] },
     b: Device { name: "inn", gate: "inn", diffusions: ["xb", "tail"] },
     dummies: &["tail"],
@@ -95,10 +101,62 @@ pub const INPUT: Pair = Pair {
 /// vss and those beside MN2 to rs, and the check takes a dummy on either.
 pub const REFERENCE: Pair = Pair {
     cell: iref::CELL,
+    group: None,
     a: Device { name: "MN1", gate: "gn", diffusions: ["gn", "vss"] },
     b: Device { name: "MN2", gate: "gn", diffusions: ["vcp", "rs"] },
     dummies: &["vss", "rs"],
 };
+
+/// The sinks of tia_core in their two rows, pairs of fingers alternating between the halves
+pub const SINKS: Pair = Pair {
+    cell: tia_core::CELL,
+    group: Some("sinks"),
+    a: Device { name: "M3a", gate: "gn3", diffusions: ["xa", "vss"] },
+    b: Device { name: "M3b", gate: "gn3", diffusions: ["xb", "vss"] },
+    dummies: &["vss"],
+};
+
+/// The drive-and-copy row of each half, M9's fingers in the middle of M7's
+pub const DRIVE_A: Pair = Pair {
+    cell: tia_core::CELL,
+    group: Some("drive a"),
+    a: Device { name: "M7a", gate: "xa", diffusions: ["outp", "vss"] },
+    b: Device { name: "M9a", gate: "xa", diffusions: ["d9a", "vss"] },
+    dummies: &["vss"],
+};
+
+pub const DRIVE_B: Pair = Pair {
+    cell: tia_core::CELL,
+    group: Some("drive b"),
+    a: Device { name: "M7b", gate: "xb", diffusions: ["outn", "vss"] },
+    b: Device { name: "M9b", gate: "xb", diffusions: ["d9b", "vss"] },
+    dummies: &["vss"],
+};
+
+/// The sense-and-return row of each half: the diode M8 in the middle of the other half's M10
+pub const SENSE_A: Pair = Pair {
+    cell: tia_core::CELL,
+    group: Some("sense a"),
+    a: Device { name: "M10b", gate: "g8a", diffusions: ["m10b", "vdd"] },
+    b: Device { name: "M8a", gate: "g8a", diffusions: ["g8a", "vdd"] },
+    dummies: &["vdd"],
+};
+
+pub const SENSE_B: Pair = Pair {
+    cell: tia_core::CELL,
+    group: Some("sense b"),
+    a: Device { name: "M10a", gate: "g8b", diffusions: ["m10a", "vdd"] },
+    b: Device { name: "M8b", gate: "g8b", diffusions: ["g8b", "vdd"] },
+    dummies: &["vdd"],
+};
+
+/// The pairs of tia_core that `tilesizer check tia` judges
+pub const CORE: [Pair; 3] = [SINKS, DRIVE_A, DRIVE_B];
+
+/// The sense rows, which split an M10 of 14 fingers as 6 and 8 around M8, so that their
+/// centroids lie about a finger pitch apart. They are judged on their own and not by
+/// `tilesizer check tia`.
+pub const SENSE: [Pair; 2] = [SENSE_A, SENSE_B];
 
 // Plane bits
 const A: u16 = 1;
@@ -126,70 +184,114 @@ fn named<'a>(nets: &'a Nets, net: Option<usize>) -> Named<'a> {
     }
 }
 
-pub fn check(cell: &FlatCell, pair: &Pair) -> Outcome {
-    let name = pair.check_name();
-    let shapes = || cell.on(GATPOLY).iter().chain(cell.on(ACTIV));
-    let Some(bbox) = shapes().copied().reduce(|a, b| a.union(&b)) else {
-        return Outcome::fail(name, "no gates (no GatPoly or Activ shapes)".to_string());
-    };
-    let mut plane = Plane::new(bbox, shapes());
-    plane.paint(A, cell.on(ACTIV));
-    plane.paint(G, cell.on(GATPOLY));
-    let gates: Vec<Gate> = plane.components(|bits| bits & (A | G) == A | G).into_iter().map(|cells| Gate::new(&plane, cells)).collect();
-    if gates.is_empty() {
-        return Outcome::fail(name, "no gates (no GatPoly over Activ)".to_string());
-    }
+/// The gates of a cell with the nets around them and its rows, found once for every pair
+/// that is judged on the cell
+pub struct Gates {
+    plane: Plane,
+    gates: Vec<Gate>,
+    nets: Nets,
+    /// net of each gate's GatPoly and of the diffusion pieces beside it
+    around: Vec<(Option<usize>, Vec<Option<usize>>)>,
+    /// gates on one connected piece of Activ, ordered by x, rows from the top down
+    rows: Vec<Vec<usize>>,
+}
 
-    // Diffusion pieces
-    let pieces = plane.components(|bits| bits & (A | G) == A);
-    let mut piece_of = vec![usize::MAX; plane.len()];
-    for (k, cells) in pieces.iter().enumerate() {
-        for &c in cells {
-            piece_of[c] = k;
+impl Gates {
+    /// The gates of `cell`, or why it holds none
+    pub fn find(cell: &FlatCell) -> Result<Gates, String> {
+        let shapes = || cell.on(GATPOLY).iter().chain(cell.on(ACTIV));
+        let Some(bbox) = shapes().copied().reduce(|a, b| a.union(&b)) else {
+            return Err("no gates (no GatPoly or Activ shapes)".to_string());
+        };
+        let mut plane = Plane::new(bbox, shapes());
+        plane.paint(A, cell.on(ACTIV));
+        plane.paint(G, cell.on(GATPOLY));
+        let gates: Vec<Gate> = plane.components(|bits| bits & (A | G) == A | G).into_iter().map(|cells| Gate::new(&plane, cells)).collect();
+        if gates.is_empty() {
+            return Err("no gates (no GatPoly over Activ)".to_string());
         }
+
+        // Diffusion pieces
+        let pieces = plane.components(|bits| bits & (A | G) == A);
+        let mut piece_of = vec![usize::MAX; plane.len()];
+        for (k, cells) in pieces.iter().enumerate() {
+            for &c in cells {
+                piece_of[c] = k;
+            }
+        }
+
+        // Nets around every gate
+        let nets = Nets::extract(cell);
+        let mut around = Vec::with_capacity(gates.len());
+        for gate in &gates {
+            let gate_net = nets.net_over(GATPOLY, &plane.rect(gate.cells[0]));
+            let beside: BTreeSet<usize> = gate.cells.iter().flat_map(|&c| plane.neighbours(c)).map(|c| piece_of[c]).filter(|&p| p != usize::MAX).collect();
+            let sides = beside.iter().map(|&p| nets.net_over(DIFFUSION, &plane.rect(pieces[p][0]))).collect();
+            around.push((gate_net, sides));
+        }
+
+        // Rows
+        let activ = cell.on(ACTIV);
+        let indexed: Vec<(usize, Rect)> = activ.iter().copied().enumerate().collect();
+        let mut uf = UnionFind::new(activ.len());
+        join(&mut uf, &indexed, &indexed, same_layer);
+        let mut rows: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
+        for (k, gate) in gates.iter().enumerate() {
+            let r = plane.rect(gate.cells[0]);
+            let piece = activ.iter().position(|a| a.x0 <= r.x0 && r.x1 <= a.x1 && a.y0 <= r.y0 && r.y1 <= a.y1).expect("a gate lies on Activ");
+            rows.entry(uf.find(piece)).or_default().push(k);
+        }
+        let mut rows: Vec<Vec<usize>> = rows.into_values().collect();
+        for row in &mut rows {
+            row.sort_by(|&a, &b| gates[a].centre().0.total_cmp(&gates[b].centre().0));
+        }
+        rows.sort_by_key(|row| (std::cmp::Reverse(gates[row[0]].bbox.y1), gates[row[0]].bbox.x0));
+
+        Ok(Gates { plane, gates, nets, around, rows })
     }
+}
+
+pub fn check(cell: &FlatCell, pair: &Pair) -> Outcome {
+    check_all(cell, &[*pair]).remove(0)
+}
+
+/// One outcome for every pair, each in the order given, on the gates of `cell` found once
+pub fn check_all(cell: &FlatCell, pairs: &[Pair]) -> Vec<Outcome> {
+    match Gates::find(cell) {
+        Ok(found) => pairs.iter().map(|pair| judge(&found, pair)).collect(),
+        Err(reason) => pairs.iter().map(|pair| Outcome::fail(pair.check_name(), reason.clone())).collect(),
+    }
+}
+
+pub fn judge(found: &Gates, pair: &Pair) -> Outcome {
+    let name = pair.check_name();
+    let Gates { plane, gates, nets, around, rows } = found;
 
     // Labels the devices are found by
-    let nets = Nets::extract(cell);
     let missing: Vec<String> = pair.labels().into_iter().filter(|n| !nets.labelled(n)).map(|n| nets.missing(n)).collect();
     if !missing.is_empty() {
         return Outcome::fail(name, missing.join("; "));
     }
 
     // Device of every gate
-    let mut verdicts = Vec::with_capacity(gates.len());
-    for gate in &gates {
-        let gate_net = nets.net_over(GATPOLY, &plane.rect(gate.cells[0]));
-        let beside: BTreeSet<usize> = gate.cells.iter().flat_map(|&c| plane.neighbours(c)).map(|c| piece_of[c]).filter(|&p| p != usize::MAX).collect();
-        let sides: Vec<Named> = beside.iter().map(|&p| named(&nets, nets.net_over(DIFFUSION, &plane.rect(pieces[p][0])))).collect();
-        verdicts.push(classify(pair, named(&nets, gate_net), &sides));
-    }
+    let verdicts: Vec<Result<Role, Stray>> = around
+        .iter()
+        .map(|(gate, sides)| {
+            let sides: Vec<Named> = sides.iter().map(|&side| named(nets, side)).collect();
+            classify(pair, named(nets, *gate), &sides)
+        })
+        .collect();
 
-    // Rows: gates on one connected piece of Activ, ordered by x. Only rows that hold a
-    // gate of the pair are judged.
-    let activ = cell.on(ACTIV);
-    let indexed: Vec<(usize, Rect)> = activ.iter().copied().enumerate().collect();
-    let mut uf = UnionFind::new(activ.len());
-    join(&mut uf, &indexed, &indexed, same_layer);
-    let mut rows: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
-    for (k, gate) in gates.iter().enumerate() {
-        let r = plane.rect(gate.cells[0]);
-        let piece = activ.iter().position(|a| a.x0 <= r.x0 && r.x1 <= a.x1 && a.y0 <= r.y0 && r.y1 <= a.y1).expect("a gate lies on Activ");
-        rows.entry(uf.find(piece)).or_default().push(k);
-    }
+    // Only rows that hold a gate of the pair are judged
     let is_device = |k: &usize| matches!(verdicts[*k], Ok(Role::A | Role::B));
-    let mut row_list: Vec<Vec<usize>> = rows.into_values().filter(|row| row.iter().any(is_device)).collect();
-    for row in &mut row_list {
-        row.sort_by(|&a, &b| gates[a].centre().0.total_cmp(&gates[b].centre().0));
-    }
-    row_list.sort_by_key(|row| (std::cmp::Reverse(gates[row[0]].bbox.y1), gates[row[0]].bbox.x0));
+    let row_list: Vec<&Vec<usize>> = rows.iter().filter(|row| row.iter().any(is_device)).collect();
 
     // Gates in the judged rows that are neither device nor dummy
     let mut problems = Vec::new();
     let mut unassigned: BTreeMap<Stray, (usize, (i64, i64))> = BTreeMap::new();
-    for &k in row_list.iter().flatten() {
+    for &k in row_list.iter().copied().flatten() {
         if let Err(stray) = &verdicts[k] {
-            unassigned.entry(stray.clone()).or_insert((0, gates[k].point(&plane))).0 += 1;
+            unassigned.entry(stray.clone()).or_insert((0, gates[k].point(plane))).0 += 1;
         }
     }
     for (stray, (count, at)) in unassigned {
@@ -215,10 +317,10 @@ pub fn check(cell: &FlatCell, pair: &Pair) -> Outcome {
     }
 
     // Centroids
-    let pick = |role: Role| -> Vec<&Gate> { row_list.iter().flatten().filter(|&&k| verdicts[k] == Ok(role)).map(|&k| &gates[k]).collect() };
+    let pick = |role: Role| -> Vec<&Gate> { row_list.iter().copied().flatten().filter(|&&k| verdicts[k] == Ok(role)).map(|&k| &gates[k]).collect() };
     let (a, b) = (pick(Role::A), pick(Role::B));
     let dummies = pick(Role::Dummy).len();
-    let sizes: BTreeSet<usize> = row_list.iter().map(Vec::len).collect();
+    let sizes: BTreeSet<usize> = row_list.iter().map(|row| row.len()).collect();
     let sizes: Vec<String> = sizes.iter().map(usize::to_string).collect();
     let mut figures = format!("{} of {} gates, {}", several(row_list.len(), "row", "rows"), sizes.join(" and "), several(dummies, "dummy", "dummies"));
     let (title_a, title_b) = (format!("A ({})", pair.a.name), format!("B ({})", pair.b.name));
@@ -640,5 +742,130 @@ mod tests {
         }
         let outcome = check(&cell, &REFERENCE);
         assert!(outcome.detail.starts_with("the label rs at (100") && outcome.detail.contains("sits on no Metal1 shape"), "{outcome:?}");
+    }
+    const SINK_UPPER: &str = "vss D vss A xa A vss B xb B vss A xa A vss B xb B vss D vss";
+    const SINK_LOWER: &str = "vss D vss B xb B vss A xa A vss B xb B vss A xa A vss D vss";
+
+    /// The two sink rows; A moved by (dx_a, 0), B by (dx_b, 0)
+    fn sinks(dx_a: i64, dx_b: i64) -> FlatCell {
+        let mut cell = FlatCell::default();
+        segment(&mut cell, &SINKS, 0, 0, SINK_UPPER, (dx_a, dx_b));
+        segment(&mut cell, &SINKS, 0, -3000, SINK_LOWER, (dx_a, dx_b));
+        cell
+    }
+
+    const DRIVE: &str = "vss D vss A outp A vss A outp A vss B d9a B vss A outp A vss A outp A vss D vss";
+
+    #[test]
+    fn core_pairs_are_named_by_cell_and_group() {
+        let names: Vec<String> = CORE.iter().chain(&SENSE).map(Pair::check_name).collect();
+        assert_eq!(names, ["centroid tia_core sinks", "centroid tia_core drive a", "centroid tia_core drive b", "centroid tia_core sense a", "centroid tia_core sense b"]);
+    }
+
+    #[test]
+    fn balanced_sinks_pass() {
+        let outcome = check(&sinks(0, 0), &SINKS);
+        assert!(outcome.passed, "{outcome:?}");
+        assert!(outcome.detail.contains("A (M3a) 8 gates at (5, -1) um, B (M3b) 8 gates at (5, -1) um"), "{outcome:?}");
+        assert!(outcome.detail.contains("2 rows of 10 gates, 4 dummies"), "{outcome:?}");
+    }
+
+    #[test]
+    fn sinks_one_step_past_the_tolerance_fail() {
+        assert!(check(&sinks(5, 0), &SINKS).passed);
+        assert!(check(&sinks(0, 5), &SINKS).passed);
+        let outcome = check(&sinks(-10, 0), &SINKS);
+        assert!(!outcome.passed && outcome.detail.starts_with("A lies 10 nm left of B"), "{outcome:?}");
+        let outcome = check(&sinks(0, -10), &SINKS);
+        assert!(!outcome.passed && outcome.detail.starts_with("B lies 10 nm left of A"), "{outcome:?}");
+    }
+
+    /// The first A and B pairs of the upper row swapped: A moves right by one pair in four
+    /// and B left by as much, so A ends up one finger pitch right of B
+    #[test]
+    fn sinks_with_a_pair_swapped_at_one_end_fail() {
+        let mut cell = FlatCell::default();
+        segment(&mut cell, &SINKS, 0, 0, "vss D vss B xb B vss A xa A vss A xa A vss B xb B vss D vss", (0, 0));
+        segment(&mut cell, &SINKS, 0, -3000, SINK_LOWER, (0, 0));
+        let outcome = check(&cell, &SINKS);
+        assert!(!outcome.passed);
+        assert!(outcome.detail.starts_with("B lies 1000 nm left of A"), "{outcome:?}");
+    }
+
+    #[test]
+    fn sink_row_that_ends_on_a_pair_fails() {
+        let mut cell = FlatCell::default();
+        segment(&mut cell, &SINKS, 0, 0, &SINK_UPPER[..SINK_UPPER.len() - 6], (0, 0));
+        segment(&mut cell, &SINKS, 0, -3000, SINK_LOWER, (0, 0));
+        let outcome = check(&cell, &SINKS);
+        assert!(!outcome.passed);
+        assert!(outcome.detail.contains("the row at y 0.5 um from x 0.4 to 8.6 um ends with a gate of M3b (B), not a dummy"), "{outcome:?}");
+    }
+
+    #[test]
+    fn drive_row_with_the_copy_in_the_middle_passes() {
+        let mut cell = FlatCell::default();
+        segment(&mut cell, &DRIVE_A, 0, 0, DRIVE, (0, 0));
+        let outcome = check(&cell, &DRIVE_A);
+        assert!(outcome.passed, "{outcome:?}");
+        assert_eq!(outcome.check, "centroid tia_core drive a");
+        assert!(outcome.detail.contains("A (M7a) 8 gates at (6, 0.5) um, B (M9a) 2 gates at (6, 0.5) um"), "{outcome:?}");
+    }
+
+    #[test]
+    fn drive_row_one_step_past_the_tolerance_fails() {
+        for (dx, passed, start) in [((5, 0), true, ""), ((0, -5), true, ""), ((10, 0), false, "B lies 10 nm left of A"), ((0, -10), false, "B lies 10 nm left of A"), ((-10, 0), false, "A lies 10 nm left of B")] {
+            let mut cell = FlatCell::default();
+            segment(&mut cell, &DRIVE_A, 0, 0, DRIVE, dx);
+            let outcome = check(&cell, &DRIVE_A);
+            assert_eq!(outcome.passed, passed, "{dx:?}: {outcome:?}");
+            assert!(outcome.detail.starts_with(start), "{dx:?}: {outcome:?}");
+        }
+    }
+
+    /// M10 split unequally around M8, with the longer part on either side
+    #[test]
+    fn sense_row_split_unequally_fails_in_both_orders() {
+        let mut cell = FlatCell::default();
+        segment(&mut cell, &SENSE_A, 0, 0, "vdd D vdd A m10b A vdd B g8a B vdd A m10b A vdd A m10b A vdd D vdd", (0, 0));
+        let outcome = check(&cell, &SENSE_A);
+        assert!(!outcome.passed);
+        assert!(outcome.detail.starts_with("B lies 1333.3 nm left of A"), "{outcome:?}");
+        assert!(outcome.detail.contains("A (M10b) 6 gates") && outcome.detail.contains("A minus B 1333.3 nm in x and 0 nm in y"), "{outcome:?}");
+
+        let mut cell = FlatCell::default();
+        segment(&mut cell, &SENSE_B, 0, 0, "vdd D vdd A m10a A vdd A m10a A vdd B g8b B vdd A m10a A vdd D vdd", (0, 0));
+        let outcome = check(&cell, &SENSE_B);
+        assert!(!outcome.passed);
+        assert!(outcome.detail.starts_with("A lies 1333.3 nm left of B"), "{outcome:?}");
+    }
+
+    /// Each pair of one cell judges its own rows, and a gate of another pair in a row of its
+    /// own is left alone
+    #[test]
+    fn pairs_of_one_cell_judge_their_own_rows() {
+        let mut cell = sinks(0, 0);
+        segment(&mut cell, &DRIVE_A, 0, 4000, DRIVE, (0, 0));
+        segment(&mut cell, &DRIVE_B, 14_000, 4000, "vss D vss A outn A vss B d9b B vss A outn A vss D vss", (-10, 0));
+        let outcomes = check_all(&cell, &[SINKS, DRIVE_A, DRIVE_B]);
+        assert!(outcomes[0].passed && outcomes[0].detail.contains("2 rows of 10 gates"), "{:?}", outcomes[0]);
+        assert!(outcomes[1].passed && outcomes[1].detail.contains("1 row of 12 gates"), "{:?}", outcomes[1]);
+        assert!(!outcomes[2].passed && outcomes[2].detail.starts_with("A lies 10 nm left of B"), "{:?}", outcomes[2]);
+        assert_eq!(outcomes[2].check, "centroid tia_core drive b");
+    }
+
+    #[test]
+    fn core_pair_without_its_label_or_gates_fails() {
+        let mut cell = FlatCell::default();
+        segment(&mut cell, &DRIVE_A, 0, 0, DRIVE, (0, 0));
+        cell.texts.retain(|t| t.text != "d9a");
+        let outcome = check(&cell, &DRIVE_A);
+        assert!(!outcome.passed && outcome.detail == "no label d9a on Metal1 to Metal4", "{outcome:?}");
+
+        let outcomes = check_all(&FlatCell::default(), &CORE);
+        assert_eq!(outcomes.len(), 3);
+        for (outcome, pair) in outcomes.iter().zip(&CORE) {
+            assert!(!outcome.passed && outcome.check == pair.check_name() && outcome.detail.starts_with("no gates"), "{outcome:?}");
+        }
     }
 }

@@ -1,6 +1,7 @@
 //! Our own layout checks on a written GDS: the p+ guard ring around the input pair, the
-//! common centroid of the input pair and of the reference pair, and the pieces of each
-//! chain of the feedback network and of R_s against the design file. The cells are
+//! common centroid of the input pair, of the reference pair and of the matched rows of
+//! tia_core, and the pieces of each chain of the feedback network and of R_s against the
+//! design file. The cells are
 //! flattened into rectangles first, and a file that cannot be read is an error, so that a
 //! check that did not run can never be taken for a pass.
 
@@ -20,7 +21,7 @@ use anyhow::Result;
 
 use crate::geom::Layer;
 use crate::size::circuit::Cell;
-use crate::layout::{iref, tia_fb, tia_input};
+use crate::layout::{iref, tia_core, tia_fb, tia_input};
 use crate::pdk::{ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, POLYRES, PSD, VIA1, VIA2, VIA3};
 
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -70,21 +71,31 @@ pub fn layers() -> Vec<Layer> {
     layers
 }
 
-/// Run the checks of the input pair, of the feedback network and of the reference in
-/// `path`, the resistors against the design file `design`. Every cell is read before any
-/// check runs, so that a file without one of them is an error and no verdict.
+/// Run the checks of the input pair, of the feedback network, of the reference and of the
+/// sinks and drive rows of tia_core in `path`, the resistors against the design file
+/// `design`. Every cell is read before any check runs, so that a file without one of them
+/// is an error and no verdict.
 pub fn run(path: &Path, design: &Path) -> Result<Report> {
     let input = gds::load(path, tia_input::CELL, &layers())?;
     let feedback = gds::load(path, tia_fb::CELL, &layers())?;
     let reference = gds::load(path, iref::CELL, &layers())?;
+    let core = gds::load(path, tia_core::CELL, &layers())?;
     let feedback_chains = pieces::chains(design, Cell::TiaFb)?;
     let reference_chains = pieces::chains(design, Cell::Iref)?;
-    let outcomes = vec![
+    let mut outcomes = vec![
         ring::check(&input),
         centroid::check(&input, &centroid::INPUT),
         pieces::check(&feedback, Cell::TiaFb, &feedback_chains),
         centroid::check(&reference, &centroid::REFERENCE),
         pieces::check(&reference, Cell::Iref, &reference_chains),
     ];
+    outcomes.extend(centroid::check_all(&core, &centroid::CORE));
     Ok(Report { file: path.to_path_buf(), outcomes })
+}
+
+/// The centroid checks of the two sense-and-return rows of tia_core in `path`, which
+/// `run` leaves out
+pub fn sense(path: &Path) -> Result<Report> {
+    let core = gds::load(path, tia_core::CELL, &layers())?;
+    Ok(Report { file: path.to_path_buf(), outcomes: centroid::check_all(&core, &centroid::SENSE) })
 }
