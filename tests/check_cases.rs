@@ -7,9 +7,9 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 use std::sync::OnceLock;
 
-use tilesizer::check;
+use tilesizer::check::{self, centroid, ring, Outcome};
 use tilesizer::layout::tia_input::{self, PairSize};
-use tilesizer::layout::{gds, iref, tia_fb, Cell};
+use tilesizer::layout::{gds, iref, tia_core, tia_fb, Cell};
 use tilesizer::size::circuit::Circuit;
 
 fn scratch(name: &str) -> PathBuf {
@@ -206,11 +206,15 @@ fn cases() -> &'static Path {
         }
         let bytes = fs::read(&source).unwrap();
         fs::write(out.join("garbled.gds"), cut_inside_record(&bytes, GARBLE_AT)?).unwrap();
-        // The same cut half way through the records of iref
+        // The same cut half way through the records of iref and of tia_core
         let (start, end) = cell_span(&bytes, iref::CELL)?;
         let middle = (start + end) / 2;
         let garbled = cut_inside_record(&bytes, middle).or_else(|_| cut_inside_record(&bytes, middle + 1))?;
         fs::write(out.join("garbled_iref.gds"), garbled).unwrap();
+        let (start, end) = cell_span(&bytes, tia_core::CELL)?;
+        let middle = (start + end) / 2;
+        let garbled = cut_inside_record(&bytes, middle).or_else(|_| cut_inside_record(&bytes, middle + 1))?;
+        fs::write(out.join("garbled_core.gds"), garbled).unwrap();
         Ok(out)
     });
     match drawn {
@@ -223,22 +227,91 @@ fn case(name: &str) -> PathBuf {
     cases().join(format!("{name}.gds"))
 }
 
+/// The checks of tia_input alone, on a file drawn with a pair other than the design's
+fn input_checks(path: &Path) -> [Outcome; 2] {
+    let input = check::gds::load(path, tia_input::CELL, &check::layers()).unwrap();
+    [ring::check(&input), centroid::check(&input, &centroid::INPUT)]
+}
+
+/// The pair of the design file, whose file holds every cell
+fn design_pair() -> PairSize {
+    PairSize::of(&Circuit::read(&design()).unwrap().input)
+}
+
 #[test]
 fn drawn_cells_pass_every_check() {
+    let path = draw(&scratch("design.gds"), None);
+    let report = check::run(&path, &design()).unwrap();
+    assert_eq!(report.outcomes.len(), 8, "{:?}", report.lines());
+    assert_eq!(report.failures(), 0, "{:?}", report.lines());
+
+    // Another pair is drawn without tia_core, so the whole check cannot run on its file
     for (name, size) in [
         ("default.gds", PairSize::default()),
         ("small.gds", PairSize { fingers: 4, w: 1000, l: 400 }),
         ("wide.gds", PairSize { fingers: 32, w: 2000, l: 1000 }),
     ] {
+        assert_ne!(size, design_pair());
         let path = draw(&scratch(name), Some(&size));
-        let report = check::run(&path, &design()).unwrap();
-        assert_eq!(report.outcomes.len(), 5, "{size:?}: {:?}", report.lines());
-        assert_eq!(report.failures(), 0, "{size:?}: {:?}", report.lines());
-        let detail = &report.outcome("centroid tia_input").unwrap().detail;
+        let err = format!("{:#}", check::run(&path, &design()).unwrap_err());
+        assert!(err.contains(name) && err.contains("no cell tia_core"), "{err}");
+        let [ring, centroid] = input_checks(&path);
+        assert!(ring.passed && centroid.passed, "{size:?}: {ring:?} {centroid:?}");
         let per_device = format!("{} gates", size.fingers);
+        let detail = &centroid.detail;
         assert!(detail.contains(&format!("A (inp) {per_device}")) && detail.contains(&format!("B (inn) {per_device}")), "{detail}");
         assert!(detail.contains("4 dummies"), "{detail}");
     }
+}
+
+/// The fingers of a device of the design file
+fn designed_fingers(name: &str) -> u32 {
+    let circuit = Circuit::read(&design()).unwrap();
+    circuit.devices().into_iter().find(|d| d.name == name).unwrap_or_else(|| panic!("no {name} in the design")).geometry.fingers
+}
+
+/// The sinks in two rows and each drive row in one, every row between two dummies, with
+/// every finger of the design and nothing of the instances in tia_core
+#[test]
+fn core_rows_pass_as_designed() {
+    let path = draw(&scratch("core.gds"), None);
+    let report = check::run(&path, &design()).unwrap();
+    let sinks = report.outcome("centroid tia_core sinks").unwrap();
+    assert!(sinks.passed, "{sinks:?}");
+    let m3 = designed_fingers("M3a");
+    assert_eq!(designed_fingers("M3b"), m3);
+    for text in [format!("A (M3a) {m3} gates at"), format!("B (M3b) {m3} gates at"), "A minus B 0 nm in x and 0 nm in y".to_string(), format!("2 rows of {} gates, 4 dummies,", m3 + 2)] {
+        assert!(sinks.detail.contains(&text), "no '{text}' in {}", sinks.detail);
+    }
+    for (half, out) in [("a", "outp"), ("b", "outn")] {
+        let outcome = report.outcome(&format!("centroid tia_core drive {half}")).unwrap();
+        assert!(outcome.passed, "{outcome:?}");
+        let (m7, m9) = (designed_fingers(&format!("M7{half}")), designed_fingers(&format!("M9{half}")));
+        let texts = [format!("A (M7{half}) {m7} gates at"), format!("B (M9{half}) {m9} gates at"), "A minus B 0 nm in x and 0 nm in y".to_string(), format!("1 row of {} gates, 2 dummies,", m7 + m9 + 2)];
+        for text in texts {
+            assert!(outcome.detail.contains(&text), "{out}: no '{text}' in {}", outcome.detail);
+        }
+    }
+}
+
+/// The sense-and-return rows are judged apart from `check tia`, and their figures are
+/// printed here. The test asserts only that both rows were found and measured.
+#[test]
+fn sense_rows_report_their_offsets() {
+    let path = draw(&scratch("sense.gds"), None);
+    let report = check::sense(&path).unwrap();
+    for line in report.lines() {
+        eprintln!("{line}");
+    }
+    assert_eq!(report.outcomes.len(), 2, "{:?}", report.lines());
+    for (half, feed, sense) in [("a", "M10b", "M8a"), ("b", "M10a", "M8b")] {
+        let outcome = report.outcome(&format!("centroid tia_core sense {half}")).unwrap();
+        let texts = [format!("A ({feed}) {} gates at", designed_fingers(feed)), format!("B ({sense}) {} gates at", designed_fingers(sense)), "nm in y; 1 row of".to_string(), "2 dummies".to_string()];
+        for text in texts {
+            assert!(outcome.detail.contains(&text), "no '{text}' in {}", outcome.detail);
+        }
+    }
+    assert!(!check::run(&path, &design()).unwrap().outcomes.iter().any(|o| o.check.contains("sense")));
 }
 
 /// The fingers of MN1 and MN2 in the design file, and the length of R_s in nanometres
@@ -270,17 +343,21 @@ fn reference_passes_as_designed() {
 
 #[test]
 fn command_passes_the_drawn_cells() {
-    let path = draw(&scratch("command.gds"), Some(&PairSize::default()));
+    let path = draw(&scratch("command.gds"), None);
     let output = tilesizer_check(&path);
     let stdout = text(&output.stdout);
     assert!(output.status.success(), "{stdout}{}", text(&output.stderr));
     let lines: Vec<&str> = stdout.lines().collect();
-    assert_eq!(lines.len(), 5, "{stdout}");
-    assert!(lines[0].starts_with("ring: pass ") && lines[0].contains("closes around 36 gates"), "{stdout}");
+    assert_eq!(lines.len(), 8, "{stdout}");
+    let ring_gates = format!("closes around {} gates", 2 * design_pair().fingers + 4);
+    assert!(lines[0].starts_with("ring: pass ") && lines[0].contains(&ring_gates), "{stdout}");
     assert!(lines[1].starts_with("centroid tia_input: pass ") && lines[1].contains("A minus B 0 nm in x and 0 nm in y"), "{stdout}");
     assert!(lines[2].starts_with("pieces tia_fb: pass ") && lines[2].ends_with(&designed_pieces()), "{stdout}");
     assert!(lines[3].starts_with("centroid iref: pass ") && lines[3].contains("A minus B 0 nm in x and 0 nm in y"), "{stdout}");
     assert!(lines[4].starts_with("pieces iref: pass ") && lines[4].contains("RS 1 piece from rs to vss as designed"), "{stdout}");
+    for (line, group) in lines[5..].iter().zip(["sinks", "drive a", "drive b"]) {
+        assert!(line.starts_with(&format!("centroid tia_core {group}: pass ")) && line.contains("A minus B 0 nm in x and 0 nm in y"), "{stdout}");
+    }
 }
 
 /// The default design cuts each of the four chains into 5 pieces: 3 trim segments of one
@@ -304,14 +381,14 @@ fn reported_pieces_match_the_design_file() {
 #[test]
 fn reported_centroid_matches_the_hand_calculation() {
     let path = draw(&scratch("hand.gds"), Some(&PairSize::default()));
-    let report = check::run(&path, &design()).unwrap();
-    let detail = &report.outcome("centroid tia_input").unwrap().detail;
+    let [_, centroid] = input_checks(&path);
+    let detail = &centroid.detail;
     assert!(detail.contains("A (inp) 16 gates at (8.07, 0) um"), "{detail}");
     assert!(detail.contains("B (inn) 16 gates at (8.07, 0) um"), "{detail}");
 }
 
 /// Each planted case of tests/cases: the check that must fail and what it must say
-const PLANTED: [(&str, &str, &[&str]); 9] = [
+const PLANTED: [(&str, &str, &[&str]); 11] = [
     ("ring_gap", "ring", &["leaks out of the p+ ring", "x 5 nm at"]),
     ("no_ring", "ring", &["no p+ substrate ring"]),
     ("centroid_a_left", "centroid tia_input", &["A lies 10 nm left of B", "A minus B -10 nm in x"]),
@@ -321,13 +398,15 @@ const PLANTED: [(&str, &str, &[&str]); 9] = [
     ("piece_more", "pieces tia_fb", &["r1a has 6 pieces drawn from outp to xa against 5 designed"]),
     ("centroid_mn2_end", "centroid iref", &["the row at y", "begins with a gate of MN2 (B), not a dummy", "B lies", "nm left of A", "B (MN2) 64 gates"]),
     ("piece_long", "pieces tia_fb", &["r1a: piece 5 of 5 (R13a_2) at", "is drawn 8.61 um long against 8.2 um designed"]),
+    ("centroid_tia_core_sink_swap", "centroid tia_core sinks", &["B lies", "nm left of A", "2 rows of", "4 dummies"]),
+    ("centroid_tia_core_no_dummy", "centroid tia_core drive a", &["the row at y", "begins with a gate of M7a (A), not a dummy", "1 dummy"]),
 ];
 
 #[test]
 fn every_case_fails_its_own_check() {
     for (name, failing, messages) in PLANTED {
         let report = check::run(&case(name), &design()).unwrap();
-        assert_eq!(report.outcomes.len(), 5, "{name}: {:?}", report.lines());
+        assert_eq!(report.outcomes.len(), 8, "{name}: {:?}", report.lines());
         for outcome in &report.outcomes {
             if outcome.check == failing {
                 assert!(!outcome.passed, "{name}: {outcome:?}");
@@ -349,7 +428,7 @@ fn command_fails_every_case() {
         assert!(!output.status.success(), "{name}: {stdout}");
         let line = stdout.lines().find(|l| l.starts_with(&format!("{failing}: FAIL "))).unwrap_or_else(|| panic!("{name}: {stdout}"));
         assert!(line.contains(&format!("{name}.gds")) && line.contains(messages[0]), "{line}");
-        assert!(text(&output.stderr).contains("1 of 5 checks failed"), "{name}");
+        assert!(text(&output.stderr).contains("1 of 8 checks failed"), "{name}");
     }
 }
 
@@ -388,7 +467,7 @@ fn cut_must_fall_inside_a_record() {
 
 #[test]
 fn garbled_file_cannot_be_checked() {
-    for name in ["garbled", "garbled_iref"] {
+    for name in ["garbled", "garbled_iref", "garbled_core"] {
         let path = case(name);
         let file = format!("{name}.gds");
         let err = format!("{:#}", check::run(&path, &design()).unwrap_err());
@@ -470,6 +549,24 @@ fn empty_libraries_cannot_be_checked() {
     gds::write(&empty_reference, "tia", &[tia_input::draw(&PairSize::default()).unwrap(), feedback(), Cell::new(iref::CELL)]).unwrap();
     let err = format!("{:#}", check::run(&empty_reference, &design()).unwrap_err());
     assert!(err.contains("empty_reference.gds") && err.contains("cell iref holds no shapes"), "{err}");
+
+    // So is a file without tia_core or with an empty one, and the sense rows too
+    let reference = || iref::draw(&Circuit::read(&design()).unwrap()).unwrap();
+    let no_core = scratch("no_core.gds");
+    gds::write(&no_core, "tia", &[tia_input::draw(&PairSize::default()).unwrap(), feedback(), reference()]).unwrap();
+    let err = format!("{:#}", check::run(&no_core, &design()).unwrap_err());
+    assert!(err.contains("no_core.gds") && err.contains("no cell tia_core (the file holds iref, tia_fb, tia_input)"), "{err}");
+    assert!(format!("{:#}", check::sense(&no_core).unwrap_err()).contains("no cell tia_core"));
+    let output = tilesizer_check(&no_core);
+    assert!(!output.status.success() && output.stdout.is_empty());
+    let stderr = text(&output.stderr);
+    assert_eq!(stderr.lines().count(), 1, "{stderr}");
+    assert!(stderr.contains("no_core.gds") && stderr.contains("no cell tia_core"), "{stderr}");
+
+    let empty_core = scratch("empty_core.gds");
+    gds::write(&empty_core, "tia", &[tia_input::draw(&PairSize::default()).unwrap(), feedback(), reference(), Cell::new(tia_core::CELL)]).unwrap();
+    let err = format!("{:#}", check::run(&empty_core, &design()).unwrap_err());
+    assert!(err.contains("empty_core.gds") && err.contains("cell tia_core holds no shapes"), "{err}");
 }
 
 /// A design file that is missing, cut short or without its list of resistors stops the
@@ -503,5 +600,5 @@ fn unreadable_design_file_cannot_be_checked() {
     }
     let output = tilesizer_check_with(&gds, &no_chain);
     assert!(!output.status.success());
-    assert!(text(&output.stderr).contains("2 of 5 checks failed"));
+    assert!(text(&output.stderr).contains("2 of 8 checks failed"));
 }

@@ -1,6 +1,6 @@
 # Planted layout cases
 
-Each planted case is the default GDS of `tilesizer layout tia`, with its cells `tia_input`, `tia_fb` and `iref` drawn from `build/tia/design.json`, and exactly one fault in one of them. `tilesizer check tia` runs five checks on that file, each named by its cell:
+Each planted case is the default GDS of `tilesizer layout tia`, with its cells `tia_input`, `tia_fb`, `iref` and `tia_core` drawn from `build/tia/design.json`, and exactly one fault in one of them. `tilesizer check tia` runs eight checks on that file, each named by its cell:
 
 | check | what it judges |
 |---|---|
@@ -9,8 +9,11 @@ Each planted case is the default GDS of `tilesizer layout tia`, with its cells `
 | `pieces tia_fb` | the piece count of each chain of the feedback network, and the length of every piece, against the design file |
 | `centroid iref` | the common centroid of the reference pair, MN1 (A) on `gn` between `gn` and `vss`, MN2 (B) on `gn` between `vcp` and `rs`, dummies shorted to `vss` or `rs` |
 | `pieces iref` | R_s as a chain of one piece from `rs` to `vss`, with its length |
+| `centroid tia_core sinks` | the common centroid of the sinks over their two rows, M3a (A) on `gn3` between `xa` and `vss`, M3b (B) on `gn3` between `xb` and `vss`, dummies shorted to `vss` |
+| `centroid tia_core drive a` | the drive-and-copy row of half a, M7a (A) on `xa` between `outp` and `vss`, M9a (B) on `xa` between `d9a` and `vss`, dummies shorted to `vss` |
+| `centroid tia_core drive b` | the same row of half b, M7b on `xb` between `outn` and `vss`, M9b on `xb` between `d9b` and `vss` |
 
-A gate belongs to a device by the net of its gate and the nets of the two diffusions beside it, reached through their contacts, so MN1 and MN2 are told apart although they share `gn`. Only the rows (pieces of Activ) that hold a gate of the pair are judged, so the other devices of `iref` are left alone. A case must fail its own check and pass the other four, so that we know each check sees its fault and nothing else. No case is committed as GDS. `tests/check_cases.rs` draws the default file into its scratch folder under `target/` and plants every case into a copy of it each time the tests run.
+A gate belongs to a device by the net of its gate and the nets of the two diffusions beside it, reached through their contacts, so MN1 and MN2 are told apart although they share `gn`. Only the rows (pieces of Activ) that hold a gate of the pair are judged, so the other devices of `iref` are left alone. The instances of `tia_input` and `tia_fb` inside `tia_core` are flattened with it, and their gates classify as neither device of a pair of `tia_core`, so none of their rows is judged there. A case must fail its own check and pass the other seven, so that we know each check sees its fault and nothing else. No case is committed as GDS. `tests/check_cases.rs` draws the default file into its scratch folder under `target/` and plants every case into a copy of it each time the tests run.
 
 Every patch is a Python file here whose first line says that it is a deliberate test bug, what it changes and which check must then fail. It has one function, `plant(layout, cell)`, that edits the cell in KLayout's database. The cell is `tia_input` unless the patch names another in its `CELL`, as the patches of `tia_fb` and `iref` do.
 
@@ -24,6 +27,8 @@ Every patch is a Python file here whose first line says that it is a deliberate 
 | `centroid_mn2_end.py` | moves one finger of MN2 in the upper row of `iref` to the row's left end (see below) | centroid iref, with B 297.5 nm left of A and the row beginning on MN2 |
 | `piece_fewer.py` | turns the rppd piece of `tia_fb` whose head reaches `xa` into salicided GatPoly and removes its SalBlock, so that chain `r1a` reaches `xa` through a wire | pieces tia_fb, with 4 pieces of `r1a` drawn against 5 designed |
 | `piece_more.py` | cuts the same piece in two with a 1 um band of GatPoly across the middle of its body, with the SalBlock cut away over the band | pieces tia_fb, with 6 pieces of `r1a` drawn against 5 designed |
+| `centroid_tia_core_sink_swap.py` | swaps the first pair of fingers of M3a at the left end of the upper sink row of `tia_core` with the pair of M3b beside it, by landing each drain strap on the other half's track | centroid tia_core sinks, with B 476 nm left of A on the scratch design of 40 fingers each |
+| `centroid_tia_core_no_dummy.py` | removes the dummy at the left end of the drive-and-copy row of half a, with its head and the head's contacts | centroid tia_core drive a, with the row beginning on a gate of M7a |
 | `piece_long.py` | stretches the same piece by 5% of its length (0.41 um) at its head on `xa`, with its SalBlock, pSD and EXTBlock, and moves that head with its contacts and pad out by as much, with Metal1 from the pad back to its vias | pieces tia_fb, with the last piece of `r1a` (R13a_2) drawn 8.61 um long against 8.2 um designed |
 
 `make_cases.py` runs every patch on a fresh copy of the file and writes `NAME.gds` into its output folder. `gds_edit.py` holds what the patches share. The patches find the gates of A and B, the fingers of MN2 and the piece on `xa` by the labels of their nets (KLayout's netlist extraction, with the diffusion beside each gate where a finger is told by its source and drain), not by the finger pattern or the order of the pieces, so they do not share a mistake with the layout code. A patch that cannot plant its fault as described (for instance because the p+ ring is not closed to begin with) raises an error and nothing is written for it, and the test fails.
@@ -32,9 +37,13 @@ The 5 pieces of `r1a` are those of the default design (three trim segments of on
 
 `centroid_mn2_end.py` keeps every net whole, as a real misplaced finger would. Taking a gate out of a row would join its source and drain through the diffusion, so the finger of MN2 nearest the middle of the upper row's left segment is taken out with the Activ under it, which leaves two pieces of Activ that each end on MN2 at the cut. The dummy at the left end of that row then becomes a finger of MN2: its gate is tied to the GatPoly bar on `gn` and its head contacts are removed, and the strap of its outer diffusion lands on the `vcp` track instead of the `rs` track. MN2 keeps its 64 fingers and its gate area, its centroid moves 297.5 nm to the left, and the check reports three row ends on MN2 as well. When we ran signoff's LVS once on `centroid_mn2_end.gds`, it passed all three drawn cells, so this fault is one that only our own check sees.
 
+`centroid_tia_core_sink_swap.py` also keeps every net whole. The fingers of M3a and M3b share `gn3` and `vss`, so a pair belongs to a half only by its drain, and the patch moves the Via2 of each of the two drain straps onto the other half's track. The `xb` track lies further out in the channel than the `xa` track and starts further right, so the `xa` strap is stretched on Metal2 and the `xb` track on Metal3 until they meet, and the patch raises an error if either would come within 210 nm of other metal. One pair of M3a of the 20 moves right by two finger pitches (2.38 um each) and one of M3b left by as much, which puts A 476 nm right of B.
+
+The two sense-and-return rows of `tia_core` (M8a in the middle of M10b on `g8a`, and M8b in the middle of M10a on `g8b`) have checks of their own, `centroid tia_core sense a` and `sense b`, which `tilesizer check tia` does not run. An M10 of 14 fingers cannot be split into two equal even parts, so the layout draws 6 and 8, and on the scratch design M10 lies 891.4 nm right of M8 in both rows (8/7 of the 0.78 um finger pitch). `sense_rows_report_their_offsets` in `tests/check_cases.rs` prints both lines.
+
 The test runs the generator with `$PYTHON_EXE`, which must have the `klayout` module, or with `klayout -b` where `PYTHON_EXE` is not set. If neither can be started, the test fails with one line that says so. It then checks that the generator wrote exactly the cases of its table, so a case that is not drawn, or a patch without a row in the table, fails the test.
 
-The garbled cases are made by the test itself. It cuts the drawn file at byte 4096, and once more half way through the records of `iref`, checks that each cut falls inside a record, and expects every check to stop with one line naming the file. In the same way a file without `tia_fb` or without `iref`, and a design file that is missing, cut short or without its `resistors` list, must stop `tilesizer check tia` with one line that names the file, before any verdict is printed.
+The garbled cases are made by the test itself. It cuts the drawn file at byte 4096, and once more half way through the records of `iref` and of `tia_core`, checks that each cut falls inside a record, and expects every check to stop with one line naming the file. In the same way a file without `tia_fb`, `iref` or `tia_core`, or with an empty `tia_core`, and a design file that is missing, cut short or without its `resistors` list, must stop `tilesizer check tia` with one line that names the file, before any verdict is printed.
 
 To look at the cases in KLayout, `make cases` draws them into `build/cases`.
 
