@@ -18,7 +18,7 @@ fn feedback() -> PathBuf {
 
 fn check(path: &Path, nets: Option<&str>) -> Output {
     let mut command = Command::new(env!("CARGO_BIN_EXE_tilesizer"));
-    command.args(["check", "wiring", "--extracted"]).arg(path);
+    command.args(["check", "wiring", "--extraction"]).arg(path);
     if let Some(nets) = nets {
         command.args(["--nets", nets]);
     }
