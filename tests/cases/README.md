@@ -27,7 +27,7 @@ Every patch is a Python file here whose first line says that it is a deliberate 
 | `centroid_mn2_end.py` | moves one finger of MN2 in the upper row of `iref` to the row's left end (see below) | centroid iref, with B 297.5 nm left of A and the row beginning on MN2 |
 | `piece_fewer.py` | turns the rppd piece of `tia_fb` whose head reaches `xa` into salicided GatPoly and removes its SalBlock, so that chain `r1a` reaches `xa` through a wire | pieces tia_fb, with 4 pieces of `r1a` drawn against 5 designed |
 | `piece_more.py` | cuts the same piece in two with a 1 um band of GatPoly across the middle of its body, with the SalBlock cut away over the band | pieces tia_fb, with 6 pieces of `r1a` drawn against 5 designed |
-| `centroid_tia_core_sink_swap.py` | swaps the first pair of fingers of M3a at the left end of the upper sink row of `tia_core` with the pair of M3b beside it, by landing each drain strap on the other half's track | centroid tia_core sinks, with B 476 nm left of A on the scratch design of 40 fingers each |
+| `centroid_tia_core_sink_swap.py` | swaps the first pair of fingers of M3a at the left end of the upper sink row of `tia_core` with the pair of M3b beside it, by landing each drain strap on the other half's track | centroid tia_core sinks, with B 476 nm left of A on the default design of 40 fingers each |
 | `centroid_tia_core_no_dummy.py` | removes the dummy at the left end of the drive-and-copy row of half a, with its head and the head's contacts | centroid tia_core drive a, with the row beginning on a gate of M7a |
 | `piece_long.py` | stretches the same piece by 5% of its length (0.41 um) at its head on `xa`, with its SalBlock, pSD and EXTBlock, and moves that head with its contacts and pad out by as much, with Metal1 from the pad back to its vias | pieces tia_fb, with the last piece of `r1a` (R13a_2) drawn 8.61 um long against 8.2 um designed |
 
@@ -39,7 +39,7 @@ The 5 pieces of `r1a` are those of the default design (three trim segments of on
 
 `centroid_tia_core_sink_swap.py` also keeps every net whole. The fingers of M3a and M3b share `gn3` and `vss`, so a pair belongs to a half only by its drain, and the patch moves the Via2 of each of the two drain straps onto the other half's track. The `xb` track lies further out in the channel than the `xa` track and starts further right, so the `xa` strap is stretched on Metal2 and the `xb` track on Metal3 until they meet, and the patch raises an error if either would come within 210 nm of other metal. One pair of M3a of the 20 moves right by two finger pitches (2.38 um each) and one of M3b left by as much, which puts A 476 nm right of B.
 
-The two sense-and-return rows of `tia_core` (M8a in the middle of M10b on `g8a`, and M8b in the middle of M10a on `g8b`) have checks of their own, `centroid tia_core sense a` and `sense b`, which `tilesizer check tia` does not run. An M10 of 14 fingers cannot be split into two equal even parts, so the layout draws 6 and 8, and on the scratch design M10 lies 891.4 nm right of M8 in both rows (8/7 of the 0.78 um finger pitch). `sense_rows_report_their_offsets` in `tests/check_cases.rs` prints both lines.
+The two sense-and-return rows of `tia_core` (M8a in the middle of M10b on `g8a`, and M8b in the middle of M10a on `g8b`) have checks of their own, `centroid tia_core sense a` and `sense b`, which `tilesizer check tia` does not run. An M10 of 14 fingers cannot be split into two equal even parts, so the layout draws 6 and 8, and on the default design M10 lies 891.4 nm right of M8 in both rows (8/7 of the 0.78 um finger pitch). `sense_rows_report_their_offsets` in `tests/check_cases.rs` prints both lines.
 
 The test runs the generator with `$PYTHON_EXE`, which must have the `klayout` module, or with `klayout -b` where `PYTHON_EXE` is not set. If neither can be started, the test fails with one line that says so. It then checks that the generator wrote exactly the cases of its table, so a case that is not drawn, or a patch without a row in the table, fails the test.
 
