@@ -123,7 +123,9 @@ fn nm(metres: f64) -> i64 {
     (metres * 1e9).round() as i64
 }
 
-/// A shared row of `outer` split in two even parts around `inner`, on their common gate
+/// A shared row of `outer` split in two even parts around `inner`, on their common gate.
+/// A count that is not a multiple of 4 leaves the larger part on the right, in both halves
+/// alike, so that a gradient across the cell moves the ratio of both halves the same way.
 fn shared_around<'a>(outer: &'a Mosfet, inner: &'a Mosfet) -> Result<Part<'a>> {
     let n = outer.geometry.fingers;
     if n % 2 != 0 || inner.geometry.fingers % 2 != 0 {
@@ -146,8 +148,8 @@ fn sinks<'a>(a: &'a Mosfet, b: &'a Mosfet, upper: bool) -> Result<Part<'a>> {
     if fa != fb || fa % 2 != 0 {
         bail!("{} and {} need one even number of fingers for their two rows, not {fa} and {fb}", a.name, b.name);
     }
-    // each row holds half of every device's pairs, so with an odd count of pairs each row
-    // begins and ends on the half that it starts with
+    // each row holds half of every device's pairs; with an odd count of them (42 fingers)
+    // each row begins and ends on the half that it starts with
     let (first, second) = if upper { (a, b) } else { (b, a) };
     let mut segments = Vec::new();
     for k in 0..fa / 2 {
