@@ -34,6 +34,7 @@ test: layout lut size
 	signoff extract signoff/tia.toml tia_core iref
 	cat build/extracted/tia_core.spice build/extracted/iref.spice > build/extracted/loop.spice
 	$(TILESIZER) check stability --extracted --netlist build/extracted/loop.spice
+	$(TILESIZER) check wiring --nets inp,inn,g8a,g8b
 	$(PYTHON3) -m docutils --halt=warning doc/design_review.rst /dev/null
 
 signoff: layout size

@@ -46,7 +46,7 @@ The boost of the stage's transconductance to G_m = g_m7 + g_m10 g_m9/g_m8 (thesi
 | `tia_input` | the input pair M1a and M1b as a common-centroid array with dummies, in its n-well with the tie ring, inside the p+ guard ring | drawn, passes DRC and LVS in signoff |
 | `iref` | beta multiplier, start-up, mirror masters and cascode bias, with the ports vdd, vss, gp, vcp, gn3 and vb11 | drawn from the design file, passes DRC and LVS in signoff |
 | `tia_fb` | Rf and R1 of both halves and their trim switches, with the ports outp, outn, fbp, fbn, xa, xb, inp, inn, trim0 to trim2 and vss | drawn from the design file, passes DRC and LVS in signoff, its pieces counted and measured by `tilesizer check tia` |
-| `tia_core` | the amplifier around instances of `tia_input` and `tia_fb`, with the feedback pins `fbp` and `fbn` open | sized, met on the schematic, not drawn yet |
+| `tia_core` | the amplifier around instances of `tia_input` and `tia_fb`, with the feedback pins `fbp` and `fbn` open | drawn from the design file, passes DRC and LVS in signoff, the phase margin row met on its extracted netlist |
 | `tia` | `tia_core` and `iref` side by side, with the feedback pins joined to the outputs | sized, met on the schematic, not drawn yet |
 
 ## Measured on the schematic
@@ -154,9 +154,11 @@ Two figures were compared once with a second method at tt, each by a test that r
 
 Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, followed by the build of its entry (`make size`, or `make layout` where the layout must carry the fault), and the row that it names must go from pass to fail. No patch is ever part of the tree.
 
-`xk_runaway.patch` widens M10a and M10b in the netlist writer to 13 fingers, after the sizing's guard has passed, so that X'K' is about 1.3 and the current loop has no quiescent point. The currents grow until M10 falls out of saturation under its cascode, at 3 to 7 times its quiescent current, and M10 then gives just I_D7 - I_B in triode. A hand solution of that state from the tables predicts 2.32 to 2.81 mA of supply current over the corners, and the dc bench gives 2.36 to 2.93 mA in the run of 09:44:20Z (2.38 to 2.96 mA before the feedback network was sized for its layout), so the supply row fails at all six corners and the fault is caught. The hand solution was made for the design of that time and was not made again, since M7 is now 0.6 um long.
+`xk_runaway.patch` widens M10a and M10b in the circuit's device list to 26 fingers, 13 times the 2 of M8, after the sizing's guard has passed, so that X'K' is about 1.3 and the current loop has no quiescent point. The netlist writer and the layout of `tia_core` both draw from that list, so both views carry the fault, and `signoff run signoff/tia.toml --only lvs` on a copy with the patch and `make layout` matches all four drawn cells. The currents grow until M10 falls out of saturation under its cascode, at 3 to 7 times its quiescent current, and M10 then gives just I_D7 - I_B in triode. A hand solution of that state from the tables, made again for the present design, predicts 2.34 to 2.88 mA of supply current over the corners, and the dc bench gives 2.38 to 2.96 mA in the whole run of 2026-12-23 from 19:06Z, so the supply row fails at all six corners and the fault is caught.
 
-`r1_half.patch` gives every piece of R1 twice the width of its piece of Rf in the circuit's list of pieces, from which both netlist writers and the layout of `tia_fb` draw, so both views carry the fault and LVS of `tia_fb` still matches (a `signoff run --only lvs` on a copy with the patch and `make layout`). Twice the width halves both the body and the heads of each piece, so R1 is 50.3% of Rf at tt with every trim segment in. Halving the length instead, as the patch did before `tia_fb` was drawn, left the heads whole (53% of Rf) and put the shortest piece at 0.375 um, below the 0.5 um of Rppd.e, which the layout generator refuses. By thesis equations 2.2 and 2.4 the fault lowers the loop's unity-gain frequency and raises the second pole, so the phase margin rises. On the same copy, `signoff sim signoff/tia.toml loop --samples 0` gave 91.7 to 94.2 degrees on the schematic (72.4 to 77.2 degrees healthy), and `signoff sim signoff/tia.toml ac --samples 0` gave 17.9 to 22.3 MHz of bandwidth, so the bandwidth row would catch it, but the fault entry names the row of the plan. While the phase margin row is still pending for the extracted `tia_core`, signoff does not run the entry, because a row that fails without the fault can catch nothing. The fault stands in `signoff/pending` as a miss.
+`clamp_open.patch` leaves the clamp Dfa out of the layout of `tia_core` alone, so the clamp across Rf of half a is open in the layout while the schematic keeps it. Its entry for LVS is caught in the same run, with 23 NMOS devices in the layout against 24 in the schematic and inn and fbp each short of one clamp terminal. Its entry for the recovery row cannot catch anything yet, because `tia` is not drawn and the row still runs on the schematic. Once it runs on the extracted `tia`, it is expected to stand as a listed miss, since on the schematic recovery with Dfa open stays at 28.2 to 34.6 ns over the six corners, below the 40 ns of the row (design review P1).
+
+`r1_half.patch` gives every piece of R1 twice the width of its piece of Rf in the circuit's list of pieces, from which both netlist writers and the layout of `tia_fb` draw, so both views carry the fault and LVS of `tia_fb` still matches (a `signoff run --only lvs` on a copy with the patch and `make layout`). Twice the width halves both the body and the heads of each piece, so R1 is 50.3% of Rf at tt with every trim segment in. Halving the length instead, as the patch did before `tia_fb` was drawn, left the heads whole (53% of Rf) and put the shortest piece at 0.375 um, below the 0.5 um of Rppd.e, which the layout generator refuses. By thesis equations 2.2 and 2.4 the fault lowers the loop's unity-gain frequency and raises the second pole, so the phase margin rises. On the same copy, `signoff sim signoff/tia.toml loop --samples 0` gave 91.7 to 94.2 degrees on the schematic (72.4 to 77.2 degrees healthy), and `signoff sim signoff/tia.toml ac --samples 0` gave 17.9 to 22.3 MHz of bandwidth, so the bandwidth row would catch it, but the fault entry names the row of the plan. On the extracted `tia_core`, in the whole run of 2026-12-23 from 19:06Z, the fault gives 90.1 to 91.9 degrees against 71.9 to 73.6 degrees healthy, so the entry is not caught and stands in `signoff/pending` as a miss.
 
 `startup_removed.patch` leaves the start-up device MS out of the device list of `iref` in the generator, so that the netlist loses it, and so does the layout of `iref`, which is drawn from the same list (both entries build with `make layout`). The nets ns, vcp and gn keep their names. Two entries apply it, one for each start-up row, and both are caught in the run of 2026-12-23. From the zero-current state the reference stays off at all six corners, with a reading at 20 us of 1.6e-5 or less of its DC value (the zero-state bench prints its ratio, because the current at t = 0 is as small as in a healthy run). After a supply ramp it stays off in 19 of the 24 runs, with readings from 4.7e-7 (ss_cold, 1 ms) to 1.3e-3 (ss_hot, 100 us). In the other five it starts without MS and reads 1.0000: after all four ramps at sf_hot, and after the 1 ms ramp at ss_hot. Both are hot corners. At sf_hot even the 1 us ramp starts it, while the faulty reference held in its zero state at sf_hot stays off, at 7.2e-5 of its DC current after 2 ms in a one-off run of the zero-state deck lengthened to 2 ms, so it is the ramp that starts it there, by coupling into the gate lines and the leakage of the hot devices while the supply rises. Which of the two it is was not simulated further. The ramp row is caught by its other corners, so the entry passes, but these five runs of it would not show a missing start-up device, and they stand as a miss of the startup bench in `signoff/pending`. The design is not changed to catch them.
 
@@ -247,6 +249,54 @@ Magic's extraction of `iref` with wire resistance draws 45.26 uA from vdd at tt,
 
 *`iref` for the default request, with the upper band of mirror, replica and start-up devices at the top, the middle channel, the two rows of the pair back to back with R_s at the lower right, and the bottom channel. Drawn by `make pictures` at commit 6da994b (`tilesizer layout tia`, rendered by `doc/plots/cell_picture.py` in the kit's layer colours).*
 
+## The amplifier as drawn
+
+`tia_core` is drawn from the design file on the same band-and-track scheme as `iref`, mirrored about the vertical axis with half a on the left. Every band is centred on that axis. From the top down the cell holds
+
+| band | parts, left to right | faces |
+|---|---|---|
+| PMOS | the row M10b, M8a, M10b; M12a, M6ca and M6a; the tail M5 (60 fingers); M6b, M6cb and M12b; the row M10a, M8b, M10a, all in one n-well on vdd | the channel below |
+| middle | C_fa, the instance of `tia_input`, C_fb | the channel below, with the tail leaving upward |
+| upper NMOS | Dfa, D1a and M11a; the row M7a, M9a, M7a; the upper row of M3a and M3b; the row M7b, M9b, M7b; M11b, D1b and Dfb | the channel above |
+| lower NMOS | the lower row of M3a and M3b | the channel below |
+| bottom | the instance of `tia_fb` | the channel above, with half b's nets leaving downward |
+
+The rows of shared diffusion begin and end on the source with a shorted dummy at each end. In the sink rows the pairs of fingers alternate between the halves, A B A B in the upper row and B A B A in the lower one, so M3a and M3b have one centroid, and each row is 97 um long. M9's fingers stand in the middle of M7's (10, 2, 10), and M8's in the middle of M10's. M10 has 14 fingers, which cannot be split into two equal even parts, so each sense row is drawn 6, 2, 8 in both halves alike, and the centroids of M10 and M8 lie 891.4 nm apart (a miss in `signoff/pending`). `tilesizer check tia` holds the sink and drive rows to one grid step, and on the default design both sinks meet at (0.405, -72.04) um and each M9 meets its M7 exactly.
+
+The MIM capacitors come from our own generator (`src/layout/mim.rs`), with the bottom plate on Metal5 0.6 um beyond the Cmim layer, Vmim cuts under a TopMetal1 top plate, and each plate brought down to a Metal2 landing at the capacitor's lower edge. The top plate is on x and the bottom plate on the output, so that the bottom plate's capacitance to the substrate loads the output. `tia_input` and `tia_fb` stand as GDS instances. Their nets leave them on short Metal3 or Metal4 exits drawn in `tia_core`, and their vss rings are tied to the cell's ring with Metal1. A net that the bands on both sides of a channel reach gets one track between the two groups of tracks, and a net with tracks in more than one channel joins them on a Metal2 column, at the left for half a and at the right for half b. The tracks and columns of inp, inn, xa, xb, outp, outn, g8a and g8b keep an empty row or column from their neighbours, and xa and xb never lie in neighbouring rows. fbp and fbn are pins on tracks of their own, and trim0 to trim2 are pinned again on the Metal2 columns of `tia_fb`.
+
+For the default request the cell measures 185.05 um by 122.395 um, as `tilesizer layout tia` printed it, and signoff gives 22,649 um² as its figure `tia_core.area_um2`, above the 20,000 um² of the budget. Most of the excess is the middle band, as tall as `tia_input`, which stands empty beside the two capacitors. In `signoff run signoff/tia.toml` of 2026-12-23 from 19:06Z (signoff 1.6c), DRC of `tia_core` finds no violation and LVS against `build/tia.spice` matches, with the instances flattened.
+
+The wiring capacitance of each sensitive net, from `signoff extract signoff/tia.toml tia_core` and `tilesizer check wiring`, counts every extracted capacitance from the net to another net or to ground, and a capacitance to the other net of the pair twice, since the two move in antiphase. The instances' own wiring is included: `tia_input` alone carries 37.1 fF on each x and 47.6 fF on each input.
+
+| net | extracted | allowance | to ground | to the other half |
+|---|---|---|---|---|
+| inp | 96.4 fF | 100 fF | 12.5 fF | 8.9 fF, counted twice |
+| inn | 88.4 fF | 100 fF | 8.3 fF | 8.9 fF, counted twice |
+| xa | 131.2 fF | 60 fF | 35.9 fF | 16.1 fF, counted twice |
+| xb | 142.6 fF | 60 fF | 40.2 fF | 16.1 fF, counted twice |
+| outp | 68.2 fF | 60 fF | 22.5 fF | 0 |
+| outn | 68.8 fF | 60 fF | 21.4 fF | 0 |
+| g8a | 13.0 fF | 20 fF | 4.5 fF | 0 |
+| g8b | 12.5 fF | 20 fF | 4.6 fF | 0 |
+
+The inputs and the gate lines stay within their allowances, and `make test` holds them there. Each x carries more than twice its allowance, and each output about 14% more, which stand in `signoff/pending` as misses. Much of the x wiring lies in tia_input itself and next to the sinks' gates, and part of it lies between x and the output of the same half, where it adds to C_f rather than loading x. The loop bench on the extracted netlists still gives more margin than on the schematic.
+
+| corner | phase margin, extracted | schematic | unity gain, extracted | schematic |
+|---|---|---|---|---|
+| tt | 72.96 deg | 71.87 deg | 29.10 MHz | 30.02 MHz |
+| ss_hot | 73.56 deg | 73.53 deg | 25.52 MHz | 26.43 MHz |
+| ss_cold | 73.59 deg | 73.28 deg | 26.26 MHz | 26.97 MHz |
+| ff_cold | 71.91 deg | 71.48 deg | 33.33 MHz | 34.46 MHz |
+| sf_hot | 72.48 deg | 71.59 deg | 31.41 MHz | 32.69 MHz |
+| fs_cold | 73.49 deg | 73.12 deg | 26.62 MHz | 27.34 MHz |
+
+Both columns are with the 0.5 pF loads. The extracted figures come from the whole `signoff run` of 2026-12-23 from 19:06Z, on the extracted `tia_core` with the extracted `iref`, and the schematic ones from `signoff sim signoff/tia.toml loop --schematic` on the same commit. Without the loads the margin is 2.1 to 2.4 degrees higher in both. `tilesizer check stability --extracted` on the two extracted netlists measures 72.9 degrees at tt against the 70.1 degrees that the sizing expects with the wiring allowances.
+
+![layout of tia_core](img/tia_core_layout.png)
+
+*`tia_core` for the default request: the PMOS band with M5 in the middle at the top, C_fa, `tia_input` and C_fb below it, the two NMOS bands with the sink rows in the middle, and `tia_fb` at the bottom. Drawn by `make pictures` at commit d35da12.*
+
 ## Sizing
 
 `tilesizer size tia` draws every device of `iref`, `tia_input` and `tia_core` from the request and the characterisation tables, and predicts its operating point at the six corners. For the default request (Rf 5 kOhm, C_PD 5 pF, I_B 40 uA, X 0.1, K 7) it writes the schematic that is committed as `netlist/tia.spice`, the design file `build/tia/design.json` and the report `build/tia/report.md`. The report lists every equation with its inputs and its value, every device with its predicted operating point, and the figures of each corner. The request's Rf is the transimpedance that the trim aims at, Rf A/(1 + A), so R1 and Rf are drawn about 8% larger.
@@ -259,7 +309,7 @@ The start-up branch is the pull-up MSP, whose gate sits on vb11, against the sin
 
 M3 takes its gate from the diode M3r, fed through the replica M1r of the input device by M5r. The replica carries the same current density as the pair, so the replica's tail node sits at the tail's voltage within the difference between V_GS of M3 and M7, and M3 is sized so that this difference is zero at tt. The level-shift bias vb11 is the stack of the diodes M7r and M11r, each at the current density of M7 and M11, so M9's drain sits at M7's drain voltage. M12 is sized so that M10 sees the source-drain voltage of M8.
 
-M7 and M9 share their finger width, with X as the ratio of finger counts (10 and 1), and M8 and M10 likewise with K (1 and 7). R1 and Rf are the same four segments of rppd, the trim segments of 5%, 10% and 20% of the drawn value, each shorted by an NMOS switch on trim0, trim1 or trim2, and the fixed part, drawn as the cell `tia_fb` that the next section describes. The clamps are NMOS diodes of 20 um by 0.45 um across R1 and Rf, placed for the photocurrent that leaves inp and enters inn, as in thesis section 3.2. C_f is a MIM capacitor from x to the output of each half.
+M7 and M9 share their finger width, with X as the ratio of finger counts (20 and 2), and M8 and M10 likewise with K (2 and 14). Each pair shares one row of diffusion in `tia_core`, which begins and ends on the source, so both counts are even, and M3a and M3b take 40 fingers each for their two rows. A ratio that no even pair of at most 64 fingers meets within 2% is refused with the nearest pair named, and the report states the drawn ratio. R1 and Rf are the same four segments of rppd, the trim segments of 5%, 10% and 20% of the drawn value, each shorted by an NMOS switch on trim0, trim1 or trim2, and the fixed part, drawn as the cell `tia_fb` that the next section describes. The clamps are NMOS diodes of 20 um by 0.45 um across R1 and Rf, placed for the photocurrent that leaves inp and enters inn, as in thesis section 3.2. C_f is a MIM capacitor from x to the output of each half.
 
 ### The feedback network
 
@@ -306,14 +356,14 @@ The table comes from `make size` with the tables of `make lut`. Every figure is 
 
 | corner | supply | supply at 3σ | X'K' | X'K' at 3σ | trim code | Z_T | phase margin | bandwidth | M8/M10 pole |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 949 uA | 1.14 mA | 0.702 | 0.775 | 3 | 5.11 kOhm | 67.4 deg | 68.0 MHz | 309 MHz |
-| ss_hot | 968 uA | 1.13 mA | 0.699 | 0.763 | 6 | 4.98 kOhm | 69.5 deg | 59.6 MHz | 290 MHz |
-| ss_cold | 665 uA | 831 uA | 0.701 | 0.792 | 5 | 5.04 kOhm | 68.9 deg | 60.4 MHz | 277 MHz |
-| ff_cold | 901 uA | 1.11 mA | 0.705 | 0.791 | 1 | 4.99 kOhm | 67.1 deg | 76.6 MHz | 325 MHz |
-| sf_hot | 1.27 mA | 1.47 mA | 0.702 | 0.760 | 1 | 5.07 kOhm | 67.4 deg | 74.0 MHz | 333 MHz |
-| fs_cold | 671 uA | 842 uA | 0.702 | 0.796 | 5 | 5.02 kOhm | 68.6 deg | 61.3 MHz | 279 MHz |
+| tt | 949 uA | 1.14 mA | 0.702 | 0.775 | 3 | 5.11 kOhm | 64.9 deg | 67.7 MHz | 211 MHz |
+| ss_hot | 968 uA | 1.13 mA | 0.699 | 0.763 | 6 | 4.98 kOhm | 67.0 deg | 60.0 MHz | 196 MHz |
+| ss_cold | 665 uA | 831 uA | 0.701 | 0.792 | 5 | 5.04 kOhm | 66.4 deg | 60.5 MHz | 187 MHz |
+| ff_cold | 900 uA | 1.11 mA | 0.705 | 0.791 | 1 | 4.99 kOhm | 64.5 deg | 76.3 MHz | 224 MHz |
+| sf_hot | 1.27 mA | 1.47 mA | 0.702 | 0.761 | 1 | 5.07 kOhm | 64.8 deg | 73.9 MHz | 229 MHz |
+| fs_cold | 671 uA | 842 uA | 0.702 | 0.796 | 5 | 5.02 kOhm | 66.1 deg | 61.3 MHz | 189 MHz |
 
-The loop gain A is 10.7 to 13.3, lower than the 16 of the plan, because the search trades it for bandwidth and the second pole. The search keeps input g_m/I_D 8, M7 at g_m/I_D 12 and L = 0.6 um (10 fingers), M8 at g_m/I_D 6 and C_f of 200 fF. X'K' at 3 sigma comes to 0.796 at fs_cold, close to its guard of 0.8. The trim codes run from 1 to 6, so each end of the range has a code to spare.
+The phase margin, the bandwidth and the pole at the gates of M8 and M10 are taken with the wiring allowances of the drawn `tia_core`: 100 fF on each input, 60 fF on each x, 60 fF on each output and 20 fF on each M8/M10 gate line. Without them the same design gives 66.0 degrees at tt. The loop gain A is 10.7 to 13.3, lower than the 16 of the plan, because the search trades it for bandwidth and the second pole. The search keeps input g_m/I_D 8, M7 at g_m/I_D 12 and L = 0.6 um (20 fingers), M8 at g_m/I_D 6 and C_f of 225 fF, in steps of 25 fF from 150 to 300 fF. X'K' at 3 sigma comes to 0.796 at fs_cold, close to its guard of 0.8. The trim codes run from 1 to 6, so each end of the range has a code to spare.
 
 ### How the prediction is checked
 
