@@ -10,7 +10,7 @@ use std::sync::OnceLock;
 use tilesizer::geom::{Layer, Rect};
 use tilesizer::layout::tia_input::PairSize;
 use tilesizer::layout::{tia_core, tia_fb, tia_input, Cell};
-use tilesizer::pdk::{self, METAL1, METAL2, METAL3, METAL4, MIM};
+use tilesizer::pdk::{self, METAL1, METAL2, METAL3, METAL4, MIM, VIA2};
 use tilesizer::size::circuit::{Capacitor, Cell as Owner, Circuit, Mosfet};
 
 fn root() -> PathBuf {
@@ -26,9 +26,19 @@ fn sized(name: &str, args: &[&str]) -> Circuit {
     Circuit::read(&out.join("tia/design.json")).unwrap()
 }
 
-fn default_design() -> &'static Circuit {
-    static DESIGN: OnceLock<Circuit> = OnceLock::new();
-    DESIGN.get_or_init(|| sized("default", &[]))
+const REQUESTS: [(&str, &[&str]); 4] = [("default", &[]), ("rf20k", &["--rf", "20k"]), ("ib60u", &["--ib", "60u"]), ("x005", &["--x", "0.05", "--k", "12"])];
+
+/// Each request sized once for every test of the run
+fn design(name: &str) -> &'static Circuit {
+    static DESIGNS: [OnceLock<Circuit>; 4] = [const { OnceLock::new() }; 4];
+    let k = REQUESTS.iter().position(|(n, _)| *n == name).unwrap_or_else(|| panic!("no request {name}"));
+    DESIGNS[k].get_or_init(|| sized(name, REQUESTS[k].1))
+}
+
+fn drawn(name: &str) -> Cell {
+    let circuit = design(name);
+    let (input, feedback) = instances(circuit);
+    tia_core::draw(circuit, &input, &feedback).unwrap_or_else(|e| panic!("{name}: {e}"))
 }
 
 fn instances(circuit: &Circuit) -> (Cell, Cell) {
@@ -100,25 +110,19 @@ fn assert_drawn(cell: &Cell, circuit: &Circuit, name: &str) {
 
 #[test]
 fn default_core_has_its_ports_pinned_and_both_instances() {
-    let circuit = default_design();
-    let (input, feedback) = instances(circuit);
-    let cell = tia_core::draw(circuit, &input, &feedback).unwrap();
-    assert_drawn(&cell, circuit, "default");
+    assert_drawn(&drawn("default"), design("default"), "default");
 }
 
 #[test]
 fn other_requests_are_drawn() {
-    for (name, args) in [("rf20k", vec!["--rf", "20k"]), ("ib60u", vec!["--ib", "60u"]), ("x005", vec!["--x", "0.05", "--k", "12"])] {
-        let circuit = sized(name, &args);
-        let (input, feedback) = instances(&circuit);
-        let cell = tia_core::draw(&circuit, &input, &feedback).unwrap_or_else(|e| panic!("{name}: {e}"));
-        assert_drawn(&cell, &circuit, name);
+    for (name, _) in &REQUESTS[1..] {
+        assert_drawn(&drawn(name), design(name), name);
     }
 }
 
 #[test]
 fn device_lists_that_cannot_be_drawn_are_refused_by_name() {
-    let circuit = default_design();
+    let circuit = design("default");
     let (input, feedback) = instances(circuit);
     let (devices, capacitors) = parts(circuit);
     tia_core::draw_parts(&devices, &capacitors, &input, &feedback).unwrap();
@@ -151,6 +155,140 @@ fn device_lists_that_cannot_be_drawn_are_refused_by_name() {
     let no_capacitor: Vec<Capacitor> = capacitors.iter().filter(|c| c.name != "Cfa").cloned().collect();
     let err = refused(&devices, &no_capacitor);
     assert!(err.contains("the design holds no Cfa of tia_core"), "{err}");
+}
+
+/// Least Metal1 area, M1.d, in nm^2
+const METAL1_AREA_MIN: i128 = 90_000;
+
+/// Pairs of distinct Via2 cuts that overlap or stand closer than Vn.b
+fn via2_clashes(cell: &Cell) -> Vec<(Rect, Rect)> {
+    let mut cuts: Vec<Rect> = cell.on(VIA2).copied().collect();
+    cuts.sort_by_key(|r| (r.x0, r.y0, r.x1, r.y1));
+    cuts.dedup();
+    let mut clashes = Vec::new();
+    for (i, a) in cuts.iter().enumerate() {
+        for b in cuts[i + 1..].iter().take_while(|b| b.x0 < a.x1 + pdk::VIA_SPACE) {
+            let dx = (a.x0.max(b.x0) - a.x1.min(b.x1)).max(0);
+            let dy = (a.y0.max(b.y0) - a.y1.min(b.y1)).max(0);
+            if dx * dx + dy * dy < pdk::VIA_SPACE * pdk::VIA_SPACE {
+                clashes.push((*a, *b));
+            }
+        }
+    }
+    clashes
+}
+
+/// Metal1 islands of the cell's own shapes below the least area: each island's box and area
+fn small_metal1(cell: &Cell) -> Vec<(Rect, i128)> {
+    let mut shapes: Vec<Rect> = cell.on(METAL1).copied().collect();
+    shapes.sort_by_key(|r| r.x0);
+    let mut parent: Vec<usize> = (0..shapes.len()).collect();
+    fn root(parent: &mut [usize], mut k: usize) -> usize {
+        while parent[k] != k {
+            parent[k] = parent[parent[k]];
+            k = parent[k];
+        }
+        k
+    }
+    // shapes that share an edge or an area join, shapes that meet at a corner do not
+    for i in 0..shapes.len() {
+        for j in i + 1..shapes.len() {
+            let (a, b) = (shapes[i], shapes[j]);
+            if b.x0 > a.x1 {
+                break;
+            }
+            let x_overlap = a.x1.min(b.x1) - a.x0.max(b.x0);
+            let y_overlap = a.y1.min(b.y1) - a.y0.max(b.y0);
+            if x_overlap >= 0 && y_overlap >= 0 && (x_overlap > 0 || y_overlap > 0) {
+                let (ra, rb) = (root(&mut parent, i), root(&mut parent, j));
+                parent[ra] = rb;
+            }
+        }
+    }
+    let mut islands: BTreeMap<usize, Vec<Rect>> = BTreeMap::new();
+    for k in 0..shapes.len() {
+        let r = root(&mut parent, k);
+        islands.entry(r).or_default().push(shapes[k]);
+    }
+
+    // exact areas only where no single shape reaches the limit
+    let mut small = Vec::new();
+    for island in islands.values().filter(|island| island.iter().all(|r| r.area() < METAL1_AREA_MIN)) {
+        let mut xs: Vec<i64> = island.iter().flat_map(|r| [r.x0, r.x1]).collect();
+        let mut ys: Vec<i64> = island.iter().flat_map(|r| [r.y0, r.y1]).collect();
+        xs.sort();
+        xs.dedup();
+        ys.sort();
+        ys.dedup();
+        let mut area = 0i128;
+        for x in xs.windows(2) {
+            for y in ys.windows(2) {
+                if island.iter().any(|r| r.x0 <= x[0] && x[1] <= r.x1 && r.y0 <= y[0] && y[1] <= r.y1) {
+                    area += ((x[1] - x[0]) * (y[1] - y[0])) as i128;
+                }
+            }
+        }
+        if area < METAL1_AREA_MIN {
+            small.push((island.iter().copied().reduce(|a, b| a.union(&b)).unwrap(), area));
+        }
+    }
+    small
+}
+
+#[test]
+fn layout_checks_find_cuts_too_close_and_metal1_too_small() {
+    let mut cell = Cell::new("probe");
+    let cut = |x: i64| Rect::new(x, 0, x + pdk::VIA_SIZE, pdk::VIA_SIZE);
+    for x in [0, 0, pdk::VIA_SIZE + pdk::VIA_SPACE] {
+        cell.add(VIA2, cut(x));
+    }
+    assert!(via2_clashes(&cell).is_empty(), "a repeated cut and one at Vn.b");
+    cell.add(VIA2, cut(-pdk::VIA_SIZE - pdk::VIA_SPACE + pdk::GRID));
+    cell.add(VIA2, cut(25));
+    assert_eq!(via2_clashes(&cell).len(), 2 + 1, "one cut 5 nm too close, one 25 nm over the first two");
+
+    let mut cell = Cell::new("probe");
+    cell.add(METAL1, Rect::new(0, 0, 300, 300));
+    cell.add(METAL1, Rect::new(1000, 0, 1290, 260));
+    cell.add(METAL1, Rect::new(1000, 0, 1290, 300));
+    cell.add(METAL1, Rect::new(2000, 0, 2150, 300));
+    cell.add(METAL1, Rect::new(2150, 0, 2300, 300));
+    cell.add(METAL1, Rect::new(3000, 0, 3150, 300));
+    cell.add(METAL1, Rect::new(3150, 300, 3300, 600));
+    let small = small_metal1(&cell);
+    assert_eq!(small, vec![(Rect::new(1000, 0, 1290, 300), 87_000), (Rect::new(3000, 0, 3150, 300), 45_000), (Rect::new(3150, 300, 3300, 600), 45_000)]);
+}
+
+#[test]
+fn via2_cuts_keep_their_space_in_the_default_core() {
+    let clashes = via2_clashes(&drawn("default"));
+    assert!(clashes.is_empty(), "{} pairs of Via2 cuts too close: {:?}", clashes.len(), &clashes[..clashes.len().min(3)]);
+}
+
+#[test]
+#[ignore = "known miss: two straps of one net meet a merged track from both sides a few tens of nm apart, each with its own Via2 (rf20k, ib60u, x005)"]
+fn via2_cuts_keep_their_space_in_other_requests() {
+    let mut found = Vec::new();
+    for (name, _) in &REQUESTS[1..] {
+        let clashes = via2_clashes(&drawn(name));
+        if !clashes.is_empty() {
+            found.push(format!("{name}: {} pairs, first {:?}", clashes.len(), clashes[0]));
+        }
+    }
+    assert!(found.is_empty(), "Via2 cuts too close: {found:?}");
+}
+
+#[test]
+#[ignore = "known miss: a diffusion strap of a finger with one contact and its Via1 landing make 0.29 um by 0.29 um of Metal1 (x005, M7 and M9 of 0.63 um)"]
+fn metal1_islands_meet_the_least_area() {
+    let mut found = Vec::new();
+    for (name, _) in &REQUESTS {
+        let small = small_metal1(&drawn(name));
+        if !small.is_empty() {
+            found.push(format!("{name}: {} islands, first {:?}", small.len(), small[0]));
+        }
+    }
+    assert!(found.is_empty(), "Metal1 below 0.09 um2: {found:?}");
 }
 
 fn applies(patch: &str) -> Result<(), String> {
