@@ -266,7 +266,6 @@ fn via2_cuts_keep_their_space_in_the_default_core() {
 }
 
 #[test]
-#[ignore = "known miss: two straps of one net meet a merged track from both sides a few tens of nm apart, each with its own Via2 (rf20k, ib60u, x005)"]
 fn via2_cuts_keep_their_space_in_other_requests() {
     let mut found = Vec::new();
     for (name, _) in &REQUESTS[1..] {
@@ -279,7 +278,6 @@ fn via2_cuts_keep_their_space_in_other_requests() {
 }
 
 #[test]
-#[ignore = "known miss: a diffusion strap of a finger with one contact and its Via1 landing make 0.29 um by 0.29 um of Metal1 (x005, M7 and M9 of 0.63 um)"]
 fn metal1_islands_meet_the_least_area() {
     let mut found = Vec::new();
     for (name, _) in &REQUESTS {

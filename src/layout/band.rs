@@ -107,6 +107,8 @@ const RESISTOR_LIFT: i64 = 600;
 /// Below this channel length a dummy's head pad is joined to the source strap beside it as
 /// well as to the outer one
 const DUMMY_L_MIN: i64 = 1000;
+/// M1.d, in nm2
+const METAL1_AREA_MIN: i64 = 90_000;
 const DUMMY_HEAD: i64 = pdk::POLY_CONT_TO_ACTIV + pdk::CONT_SIZE + pdk::POLY_ENCLOSES_CONT;
 
 // Channels and columns
@@ -289,8 +291,15 @@ fn draw_row(segments: &[(&Mosfet, u32)], dummies: bool) -> Result<Drawn> {
 
     // Diffusions: landings at the channel end of each strap, stacks at the far end
     let strap = (row.contact_y.0 - pdk::METAL_ENDCAP, row.contact_y.1 + pdk::METAL_ENDCAP);
+    // A strap over a single contact is drawn taller, to the least Metal1 area
+    let short = (METAL1_AREA_MIN / STRAP_WIDTH + 1 - (strap.1 - strap.0)).max(0);
+    let grow = pdk::on_grid(short / 2 + pdk::GRID);
+    let strap = if short > 0 { (strap.0 - grow, strap.1 + grow) } else { strap };
     let mut body_straps = Vec::new();
     for (k, &x) in row.diffusion_x.iter().enumerate() {
+        if short > 0 {
+            drawn.cell.add(METAL1, Rect::new(x - HALF, strap.0, x + HALF, strap.1));
+        }
         let outer = dummies && (k == 0 || k == gates);
         let net = if outer || (k - edge) % 2 == 0 { device.source.as_str() } else { drains[k - edge - 1] };
         let y = if is_supply(net) { strap.1 - HALF } else { strap.0 + HALF };
@@ -807,12 +816,22 @@ pub fn draw(plan: &Plan) -> Result<Cell> {
         }
     }
     let mut between: Vec<(usize, String, i64, i64, bool)> = Vec::new();
+    let mut vias: BTreeMap<(Side, String), Vec<i64>> = BTreeMap::new();
     for (k, (band, _)) in placed.iter().enumerate() {
         for (side, t) in band.terminals.iter().map(|t| (side_of(k), t)).chain(band.away.iter().map(|t| (far_side_of(k), t))) {
             let place = place_of(side, &t.net);
             let y = track_y[&(place, t.net.clone())];
             cell.add(METAL2, Rect::new(t.x - HALF, y.min(t.y) - HALF, t.x + HALF, y.max(t.y) + HALF));
-            via(&mut cell, VIA2, METAL2, METAL3, t.x, y);
+            // Two straps of one net that meet a middle track from both sides close together
+            // share one Via2, with their Metal2 bridged along the track
+            let cuts = vias.entry((place, t.net.clone())).or_default();
+            match cuts.iter().find(|&&x| (x - t.x).abs() < STRAP_WIDTH + pdk::METALN_SPACE) {
+                Some(&x) => cell.add(METAL2, Rect::new(x.min(t.x) - HALF, y - HALF, x.max(t.x) + HALF, y + HALF)),
+                None => {
+                    via(&mut cell, VIA2, METAL2, METAL3, t.x, y);
+                    cuts.push(t.x);
+                }
+            }
             if place.1 == Place::Middle {
                 between.push((place.0, t.net.clone(), t.x, y, side.1 == Place::Above));
             }
