@@ -3,7 +3,7 @@ Design review
 
 The table holds the findings of the design review of the ``tia`` front end, each with the case that fails, the fix and the test or run that must show it. A fix counts only once the test or run of its row has passed, and until then the row names its keys in ``signoff/pending``.
 
-The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 to L5 limits, errors and mode changes. S1 and S2 are the two cases of the second review, F1 to F4 those of the review of the feedback network, ``tia_fb``, and P1 to P5 those of the review of the layout plan. The amplifier and its reference are sized (``tilesizer size tia``, with the netlist at ``netlist/tia.spice`` and the feedback network alone at ``netlist/tia_fb.spice``), and the input pair ``tia_input``, the feedback network ``tia_fb`` and the reference ``iref`` are drawn. The ac, loop, dc, tran, startup, startup_zero and noise benches run in ``signoff run signoff/tia.toml`` on the schematic at the six corners, so a row whose proof is one of those benches is shown on the schematic and stays open for the extracted layout. The rows whose test is the operating-point check, the model's unit tests or the command cases are shown. Where only the sizing's part of a fix is in place, the status says so, and the row stays open until its bench has run.
+The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 to L5 limits, errors and mode changes. S1 and S2 are the two cases of the second review, F1 to F4 those of the review of the feedback network, ``tia_fb``, and P1 to P5 those of the review of the layout plan. The amplifier and its reference are sized (``tilesizer size tia``, with the netlist at ``netlist/tia.spice`` and the feedback network alone at ``netlist/tia_fb.spice``), and the input pair ``tia_input``, the feedback network ``tia_fb``, the reference ``iref`` and the amplifier ``tia_core`` are drawn. The loop bench runs in ``signoff run signoff/tia.toml`` on the extracted ``tia_core`` and ``iref``, and the ac, dc, tran, startup, startup_zero and noise benches on the schematic at the six corners, since ``tia`` is not drawn yet, so a row whose proof is one of those benches is shown on the schematic and stays open for the extracted layout. The rows whose test is the operating-point check, the model's unit tests or the command cases are shown. Where only the sizing's part of a fix is in place, the status says so, and the row stays open until its bench has run.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - medium
      - The fault patches the netlist and layout writers after the guard for an X'K' of about 1.3, and the dc bench reads the supply at the end of a short ``.tran`` after a supply ramp.
      - The fault entry prints ``dc.idd_ma`` at the six corners, above 1.6 mA where the hand prediction says, and any other corner is listed as a miss.
-     - shown on the schematic: ``tests/faults/xk_runaway.patch`` widens M10 in the netlist writer after the guard (K' of 13, X'K' of 1.3), and the faults check catches it by ``supply_current/schematic``. The dc bench gives 2.36 to 2.93 mA at the six corners in the run of 09:44:20Z, against 2.32 to 2.81 mA by hand for the design before the feedback network was sized for its layout, so every corner is above 1.6 mA. M10 leaves saturation at 3 to 7 times its quiescent current, which is more than the case assumed. The layout writer is not patched yet, because ``tia_core`` is not drawn.
+     - shown on the schematic: ``tests/faults/xk_runaway.patch`` widens M10 to 26 fingers in the circuit's device list after the guard (K' of 13, X'K' of 1.3), which both the netlist writer and the layout of ``tia_core`` read, and LVS of the four drawn cells still matches on a copy with the patch. The faults check catches it by ``supply_current/schematic``. The dc bench gives 2.38 to 2.96 mA at the six corners in the whole run of 2026-12-23 from 19:06Z, against 2.34 to 2.88 mA by hand for the present design, so every corner is above 1.6 mA. M10 leaves saturation at 3 to 7 times its quiescent current, which is more than the case assumed. Open for the supply row on the extracted ``tia``.
    * - L4
      - The request's form I_B/(1 - XK) fails a healthy design, because 2% errors in M5 and M3 put I_D7 20 to 25% high.
      - medium
@@ -140,19 +140,19 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - high
      - The clamp fault opens Dfa, whose loss slows recovery most, and has one entry on LVS and one on recovery. The recovery entry is expected to stay uncaught and stands as a listed miss with its figure, as r1_half does, and the design is not weakened to catch it. Should the block need a larger input current, the clamps are the first thing to change.
      - Both entries of the clamp fault in ``signoff run`` once ``tia_core`` is drawn, and the recovery entry on the extracted ``tia``.
-     - open: ``tia_core`` is not drawn, so the fault has no layout to open, ``tilesizer:fault:clamp_open``.
+     - open: ``tests/faults/clamp_open.patch`` leaves Dfa out of the layout of ``tia_core``, and its ``lvs`` entry is caught in the whole run of 2026-12-23 from 19:06Z (23 NMOS devices in the layout against 24 in the schematic). Its recovery entry waits for the extracted ``tia``, ``tia:faults:clamp_open_recovery``.
    * - P2
      - M3a and M3b drawn as one interleaved row take about 84 fingers over about 200 um, so the ``x`` tracks run about 195 um. Magic's extraction of test tracks gives 12.7 fF for such a track alone and 43 fF between two at the least spacing, which counts twice because ``xa`` and ``xb`` move in antiphase, so each ``x`` carries about 90 fF against the 30 fF allowed. The row also makes ``tia_core`` about 20,000 um² against a budget of 15,000 um². With that wiring added to the schematic the rows still hold (71.0 degrees at ff_cold, 51.2 MHz at ss_hot).
      - medium
      - M3a and M3b are drawn as two common-centroid rows of about 100 um, and the ``x`` tracks of the two halves never run side by side. The allowances are 60 fF on ``x`` and 20 fF on the gate lines, and the area budgets 20,000 um² for ``tia_core`` and less than 35,000 um² for ``tia``.
      - The extracted capacitance of every sensitive net of ``tia_core`` against its allowance, and the figure ``tia_core.area_um2``.
-     - open: ``tia_core`` is not drawn, ``tilesizer:cell:tia_core``, ``tilesizer:review:x_tracks``.
+     - open, with misses: ``tia_core`` is drawn with M3a and M3b in two rows of 97 um (ABAB over BABA), the tracks of xa and xb never in neighbouring rows, and an empty row beside every sensitive track. In ``tilesizer check wiring`` on ``signoff extract`` of commit d35da12, inp, inn, g8a and g8b stay within their allowances (96.4, 88.4, 13.0 and 12.5 fF), but xa and xb carry 131.2 and 142.6 fF against 60 fF and the outputs 68.2 and 68.8 fF against 60 fF. ``tia_core.area_um2`` is 22,649 um² against 20,000 um². The phase margin on the extracted ``tia_core`` is still 71.9 to 73.6 degrees in the run of 2026-12-23 from 19:06Z. ``tilesizer:miss:wiring_x``, ``tilesizer:miss:wiring_out``, ``tilesizer:miss:core_area``.
    * - P3
      - In a row of shared diffusion that ends on sources, each device needs an even number of fingers, because each of its drains is shared by two of its own fingers. The sizing gives M3 41 fingers, M8 and M10 1 and 7, and M9 and M7 1 and 10, so those rows end on a drain. A dummy there is an off transistor between a signal net and a supply, which LVS does not drop.
      - medium
      - The sizing gives the devices that share a row even finger counts at the designed ratio (M9 2 with M7 20, M8 2 with M10 14, M3 40 or 42), so every shared row begins and ends on a source and its dummies are shorted.
      - LVS of ``tia_core`` with no device beyond the schematic's, and the centroid check over these rows.
-     - open: the default design still has M3 at 41 fingers, M8 and M10 at 1 and 7, and M9 and M7 at 1 and 10 (``build/tia/design.json``), and ``tia_core`` is not drawn, ``tilesizer:review:even_fingers``.
+     - shown, with a miss: the sizing gives M3a and M3b 40 fingers each, M9 2 with M7 20 and M8 2 with M10 14, and every shared row of ``tia_core`` begins and ends on a source with a shorted dummy. LVS of ``tia_core`` in the whole run of 2026-12-23 from 19:06Z matches with no device beyond the schematic's. ``tilesizer check tia`` finds both sink rows and both drive rows balanced to 0 nm. M10's 14 fingers cannot be split into two equal even parts around M8, so the sense rows are drawn 6, 2, 8, and their centroids lie 891.4 nm apart, ``tilesizer:miss:sense_centroid``.
    * - P4
      - The transimpedance row cannot catch a wrong rppd chain, because the trim search takes up errors of up to 17.5%. A chain 10% long moves the chosen code by two steps and leaves Z_T within 2.5%. LVS compares sizes within 1% after it merges series resistors, and ``signoff help checks`` states that it does not compare resistor bodies.
      - low

@@ -22,7 +22,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | command | writes |
 |---|---|
 | `tilesizer layout tia` | `build/gds/tia.gds` with the cells `tia_input`, `tia_fb`, `iref` and `tia_core`, and the schematic of `tia_input` in `build/netlist/tia_input.spice` from the same sizes; every cell is drawn from `build/tia/design.json` (`--design`), whose schematic `tilesizer size tia` writes |
-| `tilesizer check tia` | nothing; prints the guard-ring and common-centroid verdicts of `tia_input`, the common centroid of the reference pair of `iref`, and the count and length of every rppd piece of `tia_fb` and of R_s in `iref` against `build/tia/design.json`, from `build/gds/tia.gds`, and exits non-zero on a failure |
+| `tilesizer check tia` | nothing; prints the guard-ring and common-centroid verdicts of `tia_input`, the common centroid of the reference pair of `iref` and of the sink and drive-and-copy rows of `tia_core`, and the count and length of every rppd piece of `tia_fb` and of R_s in `iref` against `build/tia/design.json`, from `build/gds/tia.gds`, and exits non-zero on a failure |
 | `tilesizer charac --pdk ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos` | the gm/ID tables `build/lut/DEVICE.CORNER.csv` of both hv devices at the six corners, and `build/lut/manifest.json` |
 | `tilesizer check lut` | nothing; compares one point of the tables in `build/lut` with ngspice and with hand values, prints the verdicts and exits non-zero on a failure |
 | `tilesizer size tia --rf 5k --cpd 5p --ib 40u --x 0.1 --k 7` | `build/tia.spice` (the subcircuits `iref`, `tia_input`, `tia_fb`, `tia_core` and `tia`), the feedback network alone in `build/netlist/tia_fb.spice`, `build/tia/design.json` (every device with its size and predicted operating point at each corner), `build/tia/report.md`, and the benches `build/tia/benches/*.sp` rendered from `benches/` with the design's values |

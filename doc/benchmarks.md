@@ -20,14 +20,15 @@ The script prints every figure of the table. Wall time comes from `date` around 
 
 ## Sign-off run
 
-A whole `signoff run signoff/tia.toml` runs every bench of the specification on the schematic at the six corners: ac, loop, dc and tran, the startup bench after each of its four supply ramps (1 us to 1 ms, with a time step of at most tramp/200), startup_zero and noise, the 40 mismatch samples of the dc bench at tt for the offset row and the 40 at sf_hot for our own row `supply_mismatch`. It also runs the four planted faults, each of which simulates its row again at the six corners in a copy of the project after its build. DRC, LVS and extraction run on the drawn cells. `tia_core` and `tia` are not drawn yet, so no bench runs on an extracted netlist, and those runs are still to be timed.
+A whole `signoff run signoff/tia.toml` runs every bench of the specification at the six corners: ac, loop, dc and tran, the startup bench after each of its four supply ramps (1 us to 1 ms, with a time step of at most tramp/200), startup_zero and noise, the 40 mismatch samples of the dc bench at tt for the offset row and the 40 at sf_hot for our own row `supply_mismatch`. The loop bench runs on the extracted `tia_core` and `iref`, and the others on the schematic, since `tia` is not drawn yet, so the run with every bench extracted is still to be timed. It also runs the six planted fault entries, each of which simulates its row again at the six corners in a copy of the project after its build, or runs LVS there. DRC, LVS and extraction run on the drawn cells.
 
 | run | spec | faults | whole run |
 |---|---|---|---|
-| `taskset -c 0,1 signoff run signoff/tia.toml -j 2`, with `tia_input`, `tia_fb` and `iref` drawn, 2026-12-23 from 17:03:33Z | 211 s | 145 s | 5 min 57 s |
+| `taskset -c 0,1 signoff run signoff/tia.toml -j 2`, with `tia_core` drawn as well and the loop bench extracted, 2026-12-23 from 19:35Z | 411 s | 554 s | 16 min 7 s |
+| the same, with `tia_input`, `tia_fb` and `iref` drawn, 2026-12-23 from 17:03:33Z | 211 s | 145 s | 5 min 57 s |
 | the same, with `tia_input` alone drawn, 2026-12-23 from 09:08:27Z | 170 s | 92 s | 4 min 22 s |
 | the same, before the start-up and noise benches and the supply samples, with two faults | 93 s | 124 s | 3 min 38 s |
 
-In the newest run DRC took 13 s, LVS 6 s and extraction 10 s for the three drawn cells. The faults took longer than before, because both start-up entries now build with `make layout`, which draws `iref` without its start-up device. The benches still run on the schematic, since `tia_core` and `tia` are not drawn.
+In the newest run DRC took 26 s, LVS 12 s and extraction 20 s for the four drawn cells. A `signoff sim` of the loop bench on the extracted netlists took 75 s at tt on one core, with its trim search, and the faults took longer mostly because the entry r1_half now runs it at all six corners, one after the other, where it did not run before. The clean clone's `.ci/run` of the same commit, with six cores while the two-core run held the other two, took 14 min 43 s from the clone to its end, `make test` included.
 
-All three were made on the same 8-core AMD EPYC with the release build, the first two in the working tree after `make test` or `make layout` with nothing else of ours running, and the third on a clean clone after `make test`. Wall time is from the shell's `time`, and the check times are those that signoff prints. On two cores the whole run takes under 6 minutes against the budget of 60, so the benches on extracted netlists have most of the budget left. With the step limited to tramp/200, the startup bench stores 582 time points after its 1 ms ramp at tt and 4,674 after its 1 us ramp, where the reference's turn-on forces smaller steps. signoff does not print the time of each bench, so the share of each is not measured.
+All four were made on the same 8-core AMD EPYC with the release build. The newest ran in the working tree on cores 0 and 1 while the clean clone's `.ci/run` used the other six, the next two in the working tree after `make test` or `make layout` with nothing else of ours running, and the oldest on a clean clone after `make test`. Wall time is from the shell's `time`, and the check times are those that signoff prints. On two cores the whole run now takes 16 minutes against the budget of 60, with one bench extracted. With the step limited to tramp/200, the startup bench stores 582 time points after its 1 ms ramp at tt and 4,674 after its 1 us ramp, where the reference's turn-on forces smaller steps. signoff does not print the time of each bench, so the share of each is not measured.

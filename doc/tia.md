@@ -51,22 +51,22 @@ The boost of the stage's transconductance to G_m = g_m7 + g_m10 g_m9/g_m8 (thesi
 
 ## Measured on the schematic
 
-The figures below come from one whole `taskset -c 0-3 signoff run signoff/tia.toml -j 4` on the default design (signoff 1.6c, netlist/tia.spice 6b6afef8f287), the run of 2026-12-23 that ended at 09:44:20Z, after the feedback network was sized for its layout. Since only `tia_input` is drawn, signoff ran every bench on the schematic `build/tia.spice`, so nothing here includes the wiring of a layout. Each row holds at every one of the six corners, and the trim code is the one that each bench's own search chose.
+The figures below come from one whole `taskset -c 0,1 signoff run signoff/tia.toml -j 2` on the default design (signoff 1.6c, commit 7e86d98), the run of 2026-12-23 from 19:35Z. `tia` is not drawn yet, so signoff ran every bench but the loop bench on the schematic `build/tia.spice`, and those figures include no wiring. The loop bench ran on the extracted `tia_core` with the extracted `iref`, so the two phase-margin rows are after extraction ("The amplifier as drawn" sets them beside the schematic's). Each row holds at every one of the six corners, and the trim code is the one that each bench's own search chose.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
 | transimpedance, each output | 4.5 to 5.5 kOhm | 5.08 | 4.94 | 5.01 | 4.97 | 5.04 | 4.99 |
 | trim code | | 3 | 6 | 5 | 1 | 1 | 5 |
-| bandwidth | at least 25 MHz | 55.5 | 48.2 | 49.1 | 63.4 | 60.6 | 49.7 |
-| phase margin, 0.5 pF loads | at least 55 deg | 72.9 | 74.7 | 74.3 | 72.4 | 72.7 | 74.1 |
-| phase margin, no load | at least 55 deg | 75.6 | 77.2 | 76.7 | 75.1 | 75.5 | 76.5 |
-| supply current | at most 1.6 mA | 0.955 | 0.969 | 0.674 | 0.927 | 1.279 | 0.678 |
-| recovery after 300 uA, 50 ns | at most 40 ns | 16.1 | 20.9 | 21.2 | 13.7 | 14.4 | 21.9 |
+| bandwidth | at least 25 MHz | 55.5 | 48.5 | 49.3 | 63.2 | 60.7 | 49.9 |
+| phase margin, 0.5 pF loads, extracted | at least 55 deg | 73.0 | 73.6 | 73.6 | 71.9 | 72.5 | 73.5 |
+| phase margin, no load, extracted | at least 55 deg | 75.2 | 75.8 | 75.7 | 74.2 | 74.9 | 75.6 |
+| supply current | at most 1.6 mA | 0.957 | 0.971 | 0.676 | 0.931 | 1.282 | 0.681 |
+| recovery after 300 uA, 50 ns | at most 40 ns | 15.0 | 19.7 | 18.8 | 12.7 | 14.1 | 19.1 |
 | reference current after each of the four supply ramps, over its DC value | 0.95 to 1.05 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
 | reference current from the zero-current state, over its DC value | 0.95 to 1.05 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
-| input noise, rms average from 1 to 25 MHz (stretch) | at most 5 pA/rtHz | 3.21 | 3.70 | 2.90 | 2.66 | 3.43 | 2.89 |
+| input noise, rms average from 1 to 25 MHz (stretch) | at most 5 pA/rtHz | 3.20 | 3.70 | 2.89 | 2.65 | 3.43 | 2.88 |
 
-The transimpedance lies from 4.94 kOhm (ss_hot) to 5.08 kOhm (tt), within the half step of 2.5% that the trim leaves, and the trim codes are those that the sizing predicts at every corner. The worst corners are fs_cold for the recovery (21.9 ns), ss_hot for the bandwidth (48.2 MHz) and the noise (3.70 pA/rtHz), ff_cold for the phase margin (72.4 degrees) and sf_hot for the supply current (1.28 mA). Against the run before the feedback network was sized for its layout (the run of 09:08:27Z), the bandwidth fell by 5 MHz at its worst corner and the phase margin rose by 3 degrees: the search now keeps M7 at L = 0.6 um rather than 0.8 um, and the switches are wider and counted on each output. Which of the two moved the bandwidth was not simulated apart. Both start-up rows read between 0.9999986 (fs_cold) and 1.0000005 (ff_cold), and at each corner the four ramps and the zero state end at the same reading to eleven digits, because every run settles into the same operating point by the time it is read.
+The transimpedance lies from 4.94 kOhm (ss_hot) to 5.08 kOhm (tt), within the half step of 2.5% that the trim leaves, and the trim codes are those that the sizing predicts at every corner. The worst corners are ss_hot for the recovery (19.7 ns), the bandwidth (48.5 MHz) and the noise (3.70 pA/rtHz), ff_cold for the phase margin (71.9 degrees) and sf_hot for the supply current (1.28 mA). Against the run that ended at 09:44:20Z, with the sizing of before (odd finger counts, no wiring allowances and C_f of 200 fF), the bandwidth and the supply moved by less than 1%, and recovery became 0.3 to 2.8 ns faster at every corner. The offset row gives 3.49 mV at 3 sigma over its 40 samples at tt, and the 40 supply samples at sf_hot give at most 1.40 mA (sample 20). Both start-up rows read between 0.9999989 (fs_cold) and 1.0000008 (ff_cold), and at each corner the four ramps and the zero state end at the same reading to eleven digits, because every run settles into the same operating point by the time it is read.
 
 Two rows draw 40 mismatch samples with fixed seeds. The offset of the stretch row, the differential output with no photocurrent at tt, has a mean of 0.274 mV and a sigma of 1.015 mV over its samples, which puts 3 sigma at -2.77 and +3.32 mV against 15 mV (the samples themselves lie from -1.75 to +3.03 mV). The supply current at sf_hot, our own row `supply_mismatch` in `signoff/tia.toml` (design review S1), lies from 1.188 to 1.400 mA over its samples (sample 4 the most) against 1.6 mA, with a mean of 1.280 mA and a sigma of 0.047 mA. That row is held at sf_hot alone, because sf_hot draws the most supply current of the six corners. The sizing's estimate at 3 sigma is 1.47 mA, and the samples give 1.42 mA at their mean plus 3 sigma.
 
@@ -344,7 +344,7 @@ Below about 3.1 kOhm the switches grow with 1/Rf and pass the limit on the outpu
 
 At each corner the operating point is solved from that corner's tables. The beta multiplier comes first, then the replica and the level-shift bias, and then the amplifier, whose output voltage is the one unknown of the KCL at both outputs, I_D7 = I_B + δ + I_D10, with X', K' and δ read at the real drain voltages. Every device is looked up at its own V_GS, V_DS and V_SB, and I_D, g_m and g_ds are interpolated in their logarithm along V_GS and V_SB.
 
-The search then tries every combination of the input pair's g_m/I_D (6 to 16), M7's g_m/I_D (6, 9 and 12) and length (0.45, 0.6 and 0.8 um), M8's g_m/I_D (6, 8 and 10) and C_f (0 to 0.5 pF), 1296 in all. The tail is fixed at 600 uA at tt, so that the pair can steer the whole 300 uA of the recovery pulse into one side. A candidate must meet, at every corner, a bandwidth of 30 MHz (the specification's 25 MHz with 20% kept for the layout), a second pole at three times the loop's unity-gain frequency or more with Q at most 0.7 (with G_m = g_m7 and 0.5 pF on each output), a phase margin of 55 degrees, the pole at the gates of M8 and M10 at 60 MHz or more, X'K' at most 0.8 and the supply current at most 1.52 mA, both at 3 sigma of mismatch, 50 mV of V_DS above V_dsat for every device in saturation, and at most 250 fF of trim switches on each output at the code of each corner. Of those that do, the one with the widest bandwidth at its worst corner is kept.
+The search then tries every combination of the input pair's g_m/I_D (6 to 16), M7's g_m/I_D (6, 9 and 12) and length (0.45, 0.6 and 0.8 um), M8's g_m/I_D (6, 8 and 10) and C_f (0 to 0.5 pF, in steps of 25 fF from 150 to 300 fF), 1944 in all. The tail is fixed at 600 uA at tt, so that the pair can steer the whole 300 uA of the recovery pulse into one side. A candidate must meet, at every corner, a bandwidth of 30 MHz (the specification's 25 MHz with 20% kept for the layout), a second pole at three times the loop's unity-gain frequency or more with Q at most 0.7 (with G_m = g_m7 and 0.5 pF on each output), a phase margin of 55 degrees, the pole at the gates of M8 and M10 at 60 MHz or more, X'K' at most 0.8 and the supply current at most 1.52 mA, both at 3 sigma of mismatch, 50 mV of V_DS above V_dsat for every device in saturation, and at most 250 fF of trim switches on each output at the code of each corner. Of those that do, the one with the widest bandwidth at its worst corner is kept.
 
 The second pole is taken from the two nodal equations of the internal stage rather than from equation 2.4, because C_f comes out at about 40% of C_i and C_o, where 2.4 no longer holds. The report gives both. The mismatch guards use the kit's mismatch coefficients for V_th and mobility, so X' and K' at 3 sigma, and the supply current with δ, I_B and the reference at 3 sigma, are linear estimates.
 
@@ -363,11 +363,11 @@ The table comes from `make size` with the tables of `make lut`. Every figure is 
 | sf_hot | 1.27 mA | 1.47 mA | 0.702 | 0.761 | 1 | 5.07 kOhm | 64.8 deg | 73.9 MHz | 229 MHz |
 | fs_cold | 671 uA | 842 uA | 0.702 | 0.796 | 5 | 5.02 kOhm | 66.1 deg | 61.3 MHz | 189 MHz |
 
-The phase margin, the bandwidth and the pole at the gates of M8 and M10 are taken with the wiring allowances of the drawn `tia_core`: 100 fF on each input, 60 fF on each x, 60 fF on each output and 20 fF on each M8/M10 gate line. Without them the same design gives 66.0 degrees at tt. The loop gain A is 10.7 to 13.3, lower than the 16 of the plan, because the search trades it for bandwidth and the second pole. The search keeps input g_m/I_D 8, M7 at g_m/I_D 12 and L = 0.6 um (20 fingers), M8 at g_m/I_D 6 and C_f of 225 fF, in steps of 25 fF from 150 to 300 fF. X'K' at 3 sigma comes to 0.796 at fs_cold, close to its guard of 0.8. The trim codes run from 1 to 6, so each end of the range has a code to spare.
+The phase margin, the bandwidth and the pole at the gates of M8 and M10 are taken with the wiring allowances of the drawn `tia_core`: 100 fF on each input, 60 fF on each x, 60 fF on each output and 20 fF on each M8/M10 gate line. Without them the same design gives 66.0 degrees at tt. The loop gain A is 10.7 to 13.3, lower than the 16 of the plan, because the search trades it for bandwidth and the second pole. The search keeps input g_m/I_D 8, M7 at g_m/I_D 12 and L = 0.6 um (20 fingers), M8 at g_m/I_D 6 and C_f of 225 fF. X'K' at 3 sigma comes to 0.796 at fs_cold, close to its guard of 0.8. The trim codes run from 1 to 6, so each end of the range has a code to spare.
 
 ### How the prediction is checked
 
-`tilesizer check op` runs an ngspice `.op` of `tia` at tt with the trim code of tt and compares every device in saturation and every diode with `design.json`. In `make test` on the default design all 34 lie within 15% in I_D and g_m, and the largest error is +13.3% in I_D of the start-up pull-up MSP (+8.1% in its g_m). X' is 0.1003 against 0.1003 predicted, K' 7.0017 against 6.9986, and δ -0.47 uA against +0.04 uA. The clamps and the start-up device must carry less than 100 nA, and the trim switches and the start-up sink, which sit in deep triode below the tables' least V_DS of 50 mV, are not compared. `tests/gain.rs` runs an `.ac` of `tia_core` with its feedback pins open at tt, which gives a differential gain of 12.26 against the 12.20 that the model predicts. `tests/transimpedance.rs` takes the transimpedance at tt and code 3 from two operating points 1 uA apart, 5.08 kOhm on each output against 5.11 kOhm predicted, and `tests/gate_pole.rs` runs an `.ac` of the gate line of M8a and M10b alone, whose pole lies at 334 MHz against 309 MHz predicted. `tests/thesis.rs` builds a fixture of the dynamic-biasing stage alone from the sized devices, with an ideal I_B and no tail, so that δ is zero. Over 13 values of X and K it holds I_D7 to I_B/(1 - X'K') and to I_B/(1 - XK) within the ratio error over 1 - XK plus 1%, and with M10 2% wide the fixture is 6.7% off against 3.4% allowed and fails. M7 now has 10 fingers, so the fixture doubles it for X = 0.05. It also gives G_m 1.4% below equation 5.15 in differential mode and 8.0% above g_m7 - g_m10 g_m9/g_m8 in common mode, and the cut-off of the starved M7 of the traditional stage at 19.8 uA against I_B/2. That last figure follows from the fixture's KCL, because the fixture copies i_PD into i_o with an ideal source, so it shows which currents M7b carries rather than how closely i_o follows i_PD. The settling of the current loop and the guards at 3 sigma have no simulation to meet yet, and stand in `signoff/pending`.
+`tilesizer check op` runs an ngspice `.op` of `tia` at tt with the trim code of tt and compares every device in saturation and every diode with `design.json`. In `make test` on the default design all 34 lie within 15% in I_D and g_m, and the largest error is +13.3% in I_D of the start-up pull-up MSP (+8.1% in its g_m). X' is 0.1005 against 0.1003 predicted, K' 7.0040 against 6.9987, and δ -0.35 uA against +0.01 uA (the `make test` of a clean clone at commit 7e86d98). The clamps and the start-up device must carry less than 100 nA, and the trim switches and the start-up sink, which sit in deep triode below the tables' least V_DS of 50 mV, are not compared. `tests/gain.rs` runs an `.ac` of `tia_core` with its feedback pins open at tt, which gives a differential gain of 12.29 against the 12.20 that the model predicts. `tests/transimpedance.rs` takes the transimpedance at tt and code 3 from two operating points 1 uA apart, 5.08 kOhm on each output against 5.11 kOhm predicted, and `tests/gate_pole.rs` runs an `.ac` of the gate line of M8a and M10b alone, whose pole lies at 363 MHz against the 313 MHz that the sizing predicts for the schematic, without the wiring allowance (these three with `--nocapture` at commit 7e86d98). `tests/thesis.rs` builds a fixture of the dynamic-biasing stage alone from the sized devices, with an ideal I_B and no tail, so that δ is zero. Over 13 values of X and K it holds I_D7 to I_B/(1 - X'K') and to I_B/(1 - XK) within the ratio error over 1 - XK plus 1%, and with M10 2% wide the fixture is 7.4% off against 4.1% allowed and fails. It also gives G_m 1.5% below equation 5.15 in differential mode and 8.6% above g_m7 - g_m10 g_m9/g_m8 in common mode, and the cut-off of the starved M7 of the traditional stage at 19.8 uA against I_B/2. That last figure follows from the fixture's KCL, because the fixture copies i_PD into i_o with an ideal source, so it shows which currents M7b carries rather than how closely i_o follows i_PD. The settling of the current loop and the guards at 3 sigma have no simulation to meet yet, and stand in `signoff/pending`.
 
 Two more checks hold the sizing to the benches on the schematic, and both run in `make test`. `tilesizer check stability` runs the loop bench at tt and compares its margin with the loaded outputs with the sizing's. The sizing gives two margins. The one of its targets takes G_m = g_m7 for the second pole, as a bound, while the expected one solves the two nodal equations of the stage with G_m = g_m7 + g_m10 g_m9/g_m8 rolling off at the gate pole of M8 and M10. The bench must lie within 5 degrees of the expected margin and not below the bound. The first version of the check compared the bench with the bound alone, 71.4 against 66.2 degrees, and failed by 0.2 degrees. With the expected margin it gives 72.9 against 72.3 degrees at tt on the present design. The design did not change for the check, because the targets still use the bound. `tilesizer check supply` runs the dc bench at the six corners and holds each supply current within 10% of the prediction. The largest difference is +2.9% at ff_cold (0.927 mA against 0.901 mA), and tt gives 0.955 mA against 0.949 mA.
 
