@@ -148,7 +148,7 @@ The trim search is the first step of every bench. For each of the eight codes it
 | `startup_zero` | `tia`, at trim code 4 | the reference current 20 us after a start from the zero-current state with the supply up, over its DC value (`iref_ratio`), and the current at t = 0 (`iref_start`). A run whose current at t = 0 is 1% of its DC value or more did not start from the zero state and prints no `iref_ratio`. It saves `startup_zero_wave`. |
 | `noise` | `tia` | the rms average of the input-referred current noise density from 1 to 25 MHz (`in_avg_pa`) and the density at 1 MHz (`in_1mhz_pa`), referred to the photocurrent source. It saves both densities as `noise_density`. |
 
-Two figures were compared once with a second method at tt, each by a test that runs the benches itself. `tests/peaking.rs` converts the closed-loop response of the ac bench into a phase margin by the second-order relation, taking the natural frequency where its phase has turned by 90 degrees and Q from the magnitude there, and correcting the relation for the finite loop gain of about 12. It gives 68.6 degrees against the 72.9 degrees of the loop bench, within the 5 degrees allowed. The difference comes from the closed loop not being second order, since its phase falls far below -180 degrees by 1 GHz. `tests/recovery.rs` finds the last exit of either output from its band in the saved `tran_outputs` and gives 16.101 ns, the same as the bench.
+Two figures were compared once with a second method at tt, each by a test that runs the benches itself. `tests/peaking.rs` converts the closed-loop response of the ac bench into a phase margin by the second-order relation, taking the natural frequency where its phase has turned by 90 degrees and Q from the magnitude there, and correcting the relation for the finite loop gain of about 12. It gives 67.7 degrees against the 71.9 degrees of the loop bench on the schematic, within the 5 degrees allowed (with `--nocapture` at commit 857f500). The difference comes from the closed loop not being second order, since its phase falls far below -180 degrees by 1 GHz. `tests/recovery.rs` finds the last exit of either output from its band in the saved `tran_outputs` and gives 15.027 ns, the same as the bench.
 
 ## Planted faults
 
