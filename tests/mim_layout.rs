@@ -39,7 +39,7 @@ fn is_sound(w: i64, l: i64) -> Mim {
         assert!([r.x0, r.y0, r.x1, r.y1].iter().all(|v| v % pdk::GRID == 0), "{layer} {r:?} is off the grid");
     }
     assert_eq!(cell.on(MIM).copied().collect::<Vec<_>>(), vec![Rect::new(0, 0, w, l)]);
-    assert_eq!(cell.on(METAL1).count() + cell.on(VIA1).count(), 0, "Metal1 is the lead's");
+    assert_eq!(cell.on(METAL1).count() + cell.on(VIA1).count(), 0, "Metal1 stays free for the cell that places the capacitor");
 
     // Landings below the capacitor, and nothing lower
     let bottom_edge = mim.top.1 - mim::LANDING / 2;

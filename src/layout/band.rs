@@ -404,9 +404,8 @@ fn draw_band(band: &Band) -> Result<Drawn> {
 
 /// Shapes drawn elsewhere, with Metal2 landings where their nets leave
 fn draw_flat(cell: &Cell, terminals: &[(String, i64, i64)]) -> Drawn {
-    let mut drawn = Drawn { cell: cell.clone(), terminals: Vec::new(), taps: Vec::new(), runs: Vec::new(), away: Vec::new(), pins: Vec::new(), ties: Vec::new() };
-    drawn.terminals = terminals.iter().map(|(net, x, y)| Terminal { net: net.clone(), x: *x, y: *y }).collect();
-    drawn
+    let terminals = terminals.iter().map(|(net, x, y)| Terminal { net: net.clone(), x: *x, y: *y }).collect();
+    Drawn { cell: cell.clone(), terminals, taps: Vec::new(), runs: Vec::new(), away: Vec::new(), pins: Vec::new(), ties: Vec::new() }
 }
 
 /// An instance with its exits, the shapes that bring its nets out, its pins and its ties
