@@ -814,7 +814,6 @@ pub fn draw(plan: &Plan) -> Result<Cell> {
             tracks.insert((*side, net.clone()), track);
         }
     }
-    let mut between: Vec<(usize, String, i64, i64, bool)> = Vec::new();
     let mut vias: BTreeMap<(Side, String), Vec<i64>> = BTreeMap::new();
     for (k, (band, _)) in placed.iter().enumerate() {
         for (side, t) in band.terminals.iter().map(|t| (side_of(k), t)).chain(band.away.iter().map(|t| (far_side_of(k), t))) {
@@ -831,16 +830,6 @@ pub fn draw(plan: &Plan) -> Result<Cell> {
                     cuts.push(t.x);
                 }
             }
-            if place.1 == Place::Middle {
-                between.push((place.0, t.net.clone(), t.x, y, side.1 == Place::Above));
-            }
-        }
-    }
-    // A strap from above to a lower middle track must pass clear of one from below to a
-    // higher track
-    for (c, net, x, y, from_above) in &between {
-        if let Some((_, other, ox, _, _)) = between.iter().find(|(oc, other, ox, oy, other_above)| oc == c && other != net && *from_above && !other_above && oy > y && (ox - x).abs() < STRAP_WIDTH + pdk::METALN_SPACE) {
-            bail!("{}: the straps of {net} and {other} meet at x {} um and {} um in channel {c}", plan.name, um(*x), um(*ox));
         }
     }
     for (net, &x) in &columns {

@@ -6,7 +6,7 @@
 # the rs track. MN2 keeps its 64 fingers and its gate area, its centroid moves left and the row
 # begins on MN2, so the centroid check of iref must fail.
 
-from gds_edit import ACTIV, CONT, GATPOLY, GRID, METAL1, METAL2, METAL3, VIA2, VIA_SIZE, cut, db, fingers, net_name, shapes
+from gds_edit import ACTIV, CONT, GATPOLY, GRID, METAL1, METAL2, METAL3, VIA2, VIA_SIZE, cut, db, fingers, merged, net_name, one, shapes
 
 CELL = "iref"
 VIA1 = (19, 0)
@@ -14,19 +14,6 @@ VIA1 = (19, 0)
 
 def is_mn2(f):
     return f["net"] == "gn" and sorted([f["left"], f["right"]]) == ["rs", "vcp"]
-
-
-def one(found, what):
-    if len(found) != 1:
-        raise RuntimeError("expected one %s, found %d" % (what, len(found)))
-    return found[0]
-
-
-def merged(layout, cell, layer):
-    region = db.Region()
-    for s in shapes(layout, cell, layer):
-        region.insert(s.polygon)
-    return region.merged()
 
 
 def plant(layout, cell):

@@ -5,26 +5,13 @@
 # track, which lies further out in the channel, and that track along Metal3 to the strap. The row keeps its dummies and every net
 # stays whole, M3a moves right and M3b left, so the centroid check of the sinks must fail.
 
-from gds_edit import CONT, DIFFUSION, GRID, METAL1, METAL2, METAL3, VIA2, VIA_SIZE, db, fingers, net_at, net_name, shapes
+from gds_edit import CONT, DIFFUSION, GRID, METAL1, METAL2, METAL3, VIA2, VIA_SIZE, db, fingers, merged, net_at, net_name, one, shapes
 
 CELL = "tia_core"
 VIA1 = (19, 0)
 # Metal2 and Metal3 spacing, M2.b and M3.b
 SPACE = 210
 DRAINS = ("xa", "xb")
-
-
-def one(found, what):
-    if len(found) != 1:
-        raise RuntimeError("expected one %s, found %d" % (what, len(found)))
-    return found[0]
-
-
-def merged(layout, cell, layer):
-    region = db.Region()
-    for s in shapes(layout, cell, layer):
-        region.insert(s.polygon)
-    return region.merged()
 
 
 def is_sink(f):

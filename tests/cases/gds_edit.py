@@ -59,6 +59,19 @@ def region(layout, cell, layer):
     return db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
 
 
+def one(found, what):
+    if len(found) != 1:
+        raise RuntimeError("expected one %s, found %d" % (what, len(found)))
+    return found[0]
+
+
+def merged(layout, cell, layer):
+    region = db.Region()
+    for s in shapes(layout, cell, layer):
+        region.insert(s.polygon)
+    return region.merged()
+
+
 def p_ring(layout, cell):
     return (region(layout, cell, ACTIV) & region(layout, cell, PSD)) - region(layout, cell, NWELL)
 
