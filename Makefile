@@ -52,7 +52,7 @@ plots:
 
 # A picture of each drawn cell in doc/img, which names the commit that drew it. A tree whose
 # sources differ from that commit marks it -dirty, since the picture would not match it.
-PICTURE_CELLS := tia_input tia_fb iref tia_core
+PICTURE_CELLS := tia_input tia_fb iref tia_core tia
 pictures: layout
 	commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- src Cargo.toml Cargo.lock Makefile || echo -dirty); \
 	for cell in $(PICTURE_CELLS); do \

@@ -4,6 +4,10 @@
 .param cpd=5p
 .param cload=0.5p
 
+* KLU solves the extracted netlists more than twice as fast as the default solver, with
+* the same results
+.option klu
+
 * trim bits, set by the search; the supply ramp, switched on for the last run
 .param b0=0 b1=0 b2=1 ramp=0
 
@@ -30,13 +34,15 @@ reset
 * Trapezoidal integration stops with a time step too small during the ramp at ff, 85 C
 * and 3.0 V, while gear reaches the same end state as a ramp ten times slower.
 option method=gear
-tran 10n 20u
-meas tran idd avg i(vdd) from=19u to=20u
+* The reading ends at 5 us. At ss_cold, fs_cold, sf_hot and tt both figures read the same
+* from 4 to 5 us as from 19 to 20 us, to seven digits of the supply current.
+tran 10n 5u
+meas tran idd avg i(vdd) from=4u to=5u
 let vdiff = v(outp) - v(outn)
-meas tran vod avg vdiff from=19u to=20u
+meas tran vod avg vdiff from=4u to=5u
 * An average whose window runs past a run that stopped early reads 0, so the figures also
-* take the supply at 20 us, whose measure fails then and leaves them unprinted.
-meas tran vdd_end find v(vdd) at=20u
+* take the supply at 5 us, whose measure fails then and leaves them unprinted.
+meas tran vdd_end find v(vdd) at=5u
 let idd_ma = -idd*1000 + 0*vdd_end
 print idd_ma
 let vod_mv = vod*1000 + 0*vdd_end

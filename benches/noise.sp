@@ -4,6 +4,9 @@
 .param cpd=5p
 .param cload=0.5p
 
+* The other benches set KLU, but ngspice 45 refuses a .noise with it, so this one keeps the
+* default solver
+
 * trim bits, set by the search
 .param b0=0 b1=0 b2=1
 

@@ -4,6 +4,10 @@
 .param cpd=5p
 .param cload=0.5p
 
+* KLU solves the extracted netlists more than twice as fast as the default solver, with
+* the same results
+.option klu
+
 * trim bits, set by the search
 .param b0=0 b1=0 b2=1
 

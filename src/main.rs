@@ -156,11 +156,17 @@ fn run(cli: Cli) -> Result<()> {
             let core = if size == design_pair {
                 Some(layout::tia_core::draw(&circuit, &input, &feedback).map_err(|e| anyhow::anyhow!("{}: {e}", layout::tia_core::CELL))?)
             } else {
-                println!("tilesizer: the pair differs from the design's M1a and M1b ({} fingers of {} um by {} um), so tia_core is not drawn", design_pair.fingers, tilesizer::geom::um(design_pair.w), tilesizer::geom::um(design_pair.l));
+                println!("tilesizer: the pair differs from the design's M1a and M1b ({} fingers of {} um by {} um), so tia_core and tia are not drawn", design_pair.fingers, tilesizer::geom::um(design_pair.w), tilesizer::geom::um(design_pair.l));
                 None
             };
-            let mut cells = vec![input, feedback, layout::iref::draw(&circuit).map_err(|e| anyhow::anyhow!("{}: {e}", layout::iref::CELL))?];
+            let reference = layout::iref::draw(&circuit).map_err(|e| anyhow::anyhow!("{}: {e}", layout::iref::CELL))?;
+            let top = match &core {
+                Some(core) => Some(layout::tia::draw(core, &reference, &[&input, &feedback]).map_err(|e| anyhow::anyhow!("{}: {e}", layout::tia::CELL))?),
+                None => None,
+            };
+            let mut cells = vec![input, feedback, reference];
             cells.extend(core);
+            cells.extend(top);
             layout::gds::write(&gds, "tia", &cells)?;
             netlist::write(&schematic, &netlist::tia_input(&size))?;
             let extents: Vec<String> = cells

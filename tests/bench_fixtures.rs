@@ -345,9 +345,9 @@ fn dc_reads_supply_current_and_offset() {
 
 #[test]
 fn dc_stopped_early_prints_no_passing_figure() {
-    let run = run("dc_stopped", "dc", &["dc.spice", "stop.spice"], &[("rsupply", 1.65e3), ("vos", 20e-3), ("t_stop", 10e-6)]);
+    let run = run("dc_stopped", "dc", &["dc.spice", "stop.spice"], &[("rsupply", 1.65e3), ("vos", 20e-3), ("t_stop", 3e-6)]);
     println!("dc_stopped: {:?}", run.complaints());
-    assert!(run.error.is_some(), "run_bench passed a transient that stopped at 10 us");
+    assert!(run.error.is_some(), "run_bench passed a transient that stopped at 3 us");
     assert!(run.passing("idd_ma", |idd| idd <= IDD_MAX_MA).is_empty(), "idd_ma passes, the fixture draws 2 mA");
     assert!(run.passing("vod_mv", |vod| vod.abs() <= VOD_MAX_MV).is_empty(), "vod_mv passes, the fixture has 20 mV");
 }

@@ -397,7 +397,7 @@ const PLANTED: [(&str, &str, &[&str]); 11] = [
     ("piece_fewer", "pieces tia_fb", &["r1a has 4 pieces drawn from outp to xa against 5 designed"]),
     ("piece_more", "pieces tia_fb", &["r1a has 6 pieces drawn from outp to xa against 5 designed"]),
     ("centroid_mn2_end", "centroid iref", &["the row at y", "begins with a gate of MN2 (B), not a dummy", "B lies", "nm left of A", "B (MN2) 64 gates"]),
-    ("piece_long", "pieces tia_fb", &["r1a: piece 5 of 5 (R13a_2) at", "is drawn 8.61 um long against 8.2 um designed"]),
+    ("piece_long", "pieces tia_fb", &["r1a: piece 5 of 5 (R13a_2) at", "is drawn 8.115 um long against 7.73 um designed"]),
     ("centroid_tia_core_sink_swap", "centroid tia_core sinks", &["B lies", "nm left of A", "2 rows of", "4 dummies"]),
     ("centroid_tia_core_no_dummy", "centroid tia_core drive a", &["the row at y", "begins with a gate of M7a (A), not a dummy", "1 dummy"]),
 ];

@@ -1,9 +1,11 @@
-//! The corner crossings that CI does not run, with every binding figure of the benches.
+//! The corner crossings that CI does not run, with every binding figure of the benches. With
+//! CROSSINGS_EXTRACTED naming a folder of `signoff extract signoff/tia.toml tia tia_core iref`,
+//! they run on the extracted netlists instead of the schematic.
 
 mod common;
 
 use std::fs;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::time::Instant;
 
 use anyhow::{anyhow, bail, Result};
@@ -12,7 +14,7 @@ use tilesizer::jobs;
 use tilesizer::pdk::{self, Corner};
 use tilesizer::spice::{self, Ngspice};
 
-/// ngspice runs at once, because the machine is shared
+/// ngspice runs at once, because the machine is shared; CROSSINGS_JOBS sets another count
 const JOBS: usize = 4;
 const PASSIVES: [&str; 3] = ["typ", "bcs", "wcs"];
 
@@ -28,6 +30,60 @@ const BENCHES: [(&str, &[(&str, usize)]); 6] = [
 
 /// The supply ramps of the startup row, the `at` of the specification
 const RAMPS: [f64; 4] = [1e-6, 1e-5, 1e-4, 1e-3];
+
+/// The netlists that the benches include: the schematic, or the extracted tia and, for the
+/// loop bench, the extracted tia_core with iref
+struct Netlists {
+    tia: PathBuf,
+    core: PathBuf,
+    extracted: bool,
+}
+
+impl Netlists {
+    fn of(sized: &Path) -> Result<Netlists> {
+        let Ok(folder) = std::env::var("CROSSINGS_EXTRACTED") else {
+            let schematic = sized.join("tia.spice");
+            return Ok(Netlists { tia: schematic.clone(), core: schematic, extracted: false });
+        };
+        let folder = PathBuf::from(folder).canonicalize().map_err(|e| anyhow!("CROSSINGS_EXTRACTED: {e}"))?;
+        let mut parts = String::from("* the extracted tia_core and iref of the loop bench\n");
+        for cell in ["tia_core", "iref"] {
+            let path = folder.join(format!("{cell}.spice"));
+            if !fs::read_to_string(&path).is_ok_and(|text| text.contains(&format!(".subckt {cell} "))) {
+                bail!("{} holds no extracted {cell}", path.display());
+            }
+            parts.push_str(&format!(".include {}\n", path.display()));
+        }
+        let core = sized.join("loop_extracted.spice");
+        fs::write(&core, parts)?;
+        let tia = folder.join("tia.spice");
+        if !fs::read_to_string(&tia).is_ok_and(|text| text.contains(".subckt tia ")) {
+            bail!("{} holds no extracted tia", tia.display());
+        }
+        Ok(Netlists { tia, core, extracted: true })
+    }
+
+    fn of_bench(&self, bench: &str) -> &Path {
+        if bench == "loop" {
+            &self.core
+        } else {
+            &self.tia
+        }
+    }
+}
+
+/// A bench's deck for the netlists: the extraction is flat, so an inner net of the reference
+/// such as xdut.xiref.rs is xdut.xiref_rs there, as signoff names it
+fn deck_for(deck: &Path, netlists: &Netlists, run: &Path) -> Result<PathBuf> {
+    if !netlists.extracted {
+        return Ok(deck.to_path_buf());
+    }
+    let text = fs::read_to_string(deck)?.replace("xdut.xiref.", "xdut.xiref_");
+    fs::create_dir_all(run)?;
+    let path = run.join("bench.sp");
+    fs::write(&path, text)?;
+    Ok(path)
+}
 
 /// The runs of one bench: a name and the netlist that it includes. The startup bench runs
 /// once a ramp, on a netlist that sets tramp before the design's.
@@ -117,17 +173,20 @@ fn crossings_meet_every_binding_figure() {
     let _ = fs::remove_dir_all(&dir);
     let sized = dir.join("size");
     common::size_default(&sized).unwrap_or_else(|e| panic!("{e}"));
-    let netlist = sized.join("tia.spice");
+    let netlists = Netlists::of(&sized).unwrap_or_else(|e| panic!("{e:#}"));
     let ngspice = Ngspice::new().unwrap_or_else(|e| panic!("{e:#}"));
+    let jobs = std::env::var("CROSSINGS_JOBS").map_or(JOBS, |n| n.parse().unwrap_or_else(|_| panic!("CROSSINGS_JOBS={n} is not a count")));
+    println!("netlists: {} and {}", netlists.tia.display(), netlists.core.display());
 
     // every bench of a crossing, each in its own folder
     let crossings = crossings();
-    let results = jobs::in_order(&crossings, JOBS, |crossing| -> anyhow::Result<Row> {
+    let results = jobs::in_order(&crossings, jobs, |crossing| -> anyhow::Result<Row> {
         let mut row = Row::default();
         for (bench, printed) in BENCHES {
-            let deck = sized.join("tia/benches").join(format!("{bench}.sp"));
-            for (name, included) in runs(bench, &netlist, &sized)? {
+            let template = sized.join("tia/benches").join(format!("{bench}.sp"));
+            for (name, included) in runs(bench, netlists.of_bench(bench), &sized)? {
                 let run = dir.join("runs").join(crossing.name).join(&name);
+                let deck = deck_for(&template, &netlists, &run.with_extension("deck"))?;
                 let log = match spice::run_bench(&ngspice, &run, &deck, &included, crossing) {
                     Ok(log) => log,
                     Err(e) => {

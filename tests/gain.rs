@@ -23,8 +23,8 @@ struct Design {
 #[derive(serde::Deserialize)]
 struct Corner {
     corner: String,
-    trim_code: u32,
-    gain: f64,
+    trim_code_schematic: u32,
+    gain_schematic: f64,
     solution: Solution,
 }
 
@@ -46,7 +46,7 @@ fn scratch(name: &str) -> PathBuf {
 
 /// tia_core at tt with its own iref, fbp and fbn each on a net of their own
 fn deck(netlist: &Path, tt: &Corner) -> String {
-    let mut text = op::supplies_at_tt("tilesizer test: differential gain of tia_core with open feedback", netlist, tt.trim_code).unwrap();
+    let mut text = op::supplies_at_tt("tilesizer test: differential gain of tia_core with open feedback", netlist, tt.trim_code_schematic).unwrap();
 
     // Inputs about the predicted output voltage
     writeln!(text, "vcm cm 0 {}", tt.solution.nodes.out).unwrap();
@@ -93,10 +93,10 @@ fn internal_gain_matches_ngspice_at_tt() {
     let outp = value(&log, "outp_dc").unwrap();
     let outn = value(&log, "outn_dc").unwrap();
 
-    println!("gain: measured {measured:.4} at {FREQUENCY}Hz, predicted {:.4}, ratio {:.4}", tt.gain, measured / tt.gain);
+    println!("gain: measured {measured:.4} at {FREQUENCY}Hz, predicted {:.4} without the wiring of the chains, ratio {:.4}", tt.gain_schematic, measured / tt.gain_schematic);
     println!("gain: output at rest {outp:.4} V and {outn:.4} V, predicted {:.4} V", tt.solution.nodes.out);
     assert!(in_phase > 0.0, "v(outp) - v(outn) is inverted ({in_phase:e})");
-    assert!((measured / tt.gain - 1.0).abs() <= TOLERANCE, "measured gain {measured:.4} against {:.4} predicted", tt.gain);
+    assert!((measured / tt.gain_schematic - 1.0).abs() <= TOLERANCE, "measured gain {measured:.4} against {:.4} predicted", tt.gain_schematic);
 }
 
 #[test]

@@ -86,7 +86,7 @@ fn closed_loop_margin_matches_the_loop_bench_at_tt() {
     let text = common::size_default(&sized).unwrap_or_else(|e| panic!("{e}"));
     let design: serde_json::Value = serde_json::from_str(&text).unwrap();
     let corners = design["corners"].as_array().expect("a list of corners");
-    let gain = corners.iter().find(|c| c["corner"] == "tt").and_then(|c| c["gain"].as_f64()).expect("the gain A at tt");
+    let gain = corners.iter().find(|c| c["corner"] == "tt").and_then(|c| c["gain_schematic"].as_f64()).expect("the gain A of the schematic at tt");
     let netlist = sized.join("tia.spice");
     let benches = sized.join("tia/benches");
 

@@ -8,7 +8,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Output;
 
-use tilesizer::size::{WIRING_GATE, WIRING_INPUT, WIRING_OUTPUT, WIRING_X};
+use tilesizer::size::{WIRING_CHAIN, WIRING_GATE, WIRING_INPUT, WIRING_OUTPUT, WIRING_X};
 
 /// The bench's loss of margin from the allowances against the sizing's, in degrees
 const LOSS_TOLERANCE: f64 = 1.0;
@@ -41,16 +41,25 @@ fn margins(output: &Output) -> (f64, f64) {
     (numbers[0], numbers[1])
 }
 
-/// The schematic with every allowance as a capacitor to vss on its nets in both halves
+/// The feedback network's instance in tia_core and the same with its chains' top ends moved
+/// to nets of their own, where the wiring resistance joins them
+const FB_INSTANCE: &str = "\nXfb outp outn fbp fbn xa xb inp inn ";
+const FB_WIRED: &str = "\nXfb outp_w outn_w fbp_w fbn_w xa xb inp inn ";
+
+/// The schematic with every allowance on its nets in both halves: a capacitor to vss on each
+/// node, and a resistor in series with each chain of R1 and Rf at its output end
 fn wired(schematic: &str) -> String {
-    let mut capacitors = String::new();
+    let mut allowances = String::new();
     for (nets, c) in [(["inp", "inn"], WIRING_INPUT), (["xa", "xb"], WIRING_X), (["outp", "outn"], WIRING_OUTPUT), (["g8a", "g8b"], WIRING_GATE)] {
         for net in nets {
-            capacitors.push_str(&format!("Cwire_{net} {net} vss {:.0}f\n", c * 1e15));
+            allowances.push_str(&format!("Cwire_{net} {net} vss {:.0}f\n", c * 1e15));
         }
     }
-    assert!(schematic.contains("\n.ends tia_core"), "no tia_core in the schematic");
-    schematic.replacen("\n.ends tia_core", &format!("\n{capacitors}.ends tia_core"), 1)
+    for net in ["outp", "outn", "fbp", "fbn"] {
+        allowances.push_str(&format!("Rwire_{net} {net} {net}_w {WIRING_CHAIN}\n"));
+    }
+    assert!(schematic.contains("\n.ends tia_core") && schematic.matches(FB_INSTANCE).count() == 1, "no tia_core with one Xfb in the schematic");
+    schematic.replacen(FB_INSTANCE, FB_WIRED, 1).replacen("\n.ends tia_core", &format!("\n{allowances}.ends tia_core"), 1)
 }
 
 #[test]

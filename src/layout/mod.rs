@@ -8,6 +8,7 @@ pub mod ring;
 pub mod rppd;
 pub mod iref;
 pub mod mim;
+pub mod tia;
 pub mod tia_core;
 pub mod tia_fb;
 pub mod tia_input;

@@ -7,7 +7,7 @@ use serde::Serialize;
 
 use super::circuit::{Circuit, Geometry, Role};
 use super::solve::{self, Corners, Op, Solution};
-use super::{draw, mim, Choice, Request, Tables, SWITCH_L, TRIM_CORNER, TRIM_MIDDLE, WIRING_GATE, WIRING_INPUT, WIRING_OUTPUT, WIRING_X};
+use super::{draw, mim, Choice, Request, Tables, SWITCH_L, TRIM_CORNER, TRIM_MIDDLE, WIRING_CHAIN, WIRING_GATE, WIRING_INPUT, WIRING_OUTPUT, WIRING_X};
 use crate::lut::{table::Bias, Quantity, WIDTH};
 use crate::model::{self, Loop};
 use crate::pdk::{self, Corner};
@@ -61,6 +61,11 @@ pub struct Figures {
     pub rf: f64,
     pub r1: f64,
     pub transimpedance: f64,
+    /// the code, transimpedance and A of the schematic, which has no wiring in series with
+    /// the chains, so that its own trim search ends on another code
+    pub trim_code_schematic: u32,
+    pub transimpedance_schematic: f64,
+    pub gain_schematic: f64,
     pub gm1: f64,
     pub gm: f64,
     pub ro1: f64,
@@ -275,20 +280,22 @@ fn idle_devices(circuit: &Circuit, s: &Solution, code: u32) -> Vec<(String, Op)>
     list
 }
 
-/// Wiring capacitance on each node that sets a pole, in one half
+/// Wiring capacitance on each node that sets a pole, in one half, and the wiring
+/// resistance in series with each chain of R1 and Rf
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Wiring {
     pub input: f64,
     pub x: f64,
     pub output: f64,
     pub gate: f64,
+    pub chain: f64,
 }
 
 impl Wiring {
     /// The schematic
-    pub const NONE: Wiring = Wiring { input: 0.0, x: 0.0, output: 0.0, gate: 0.0 };
-    /// The drawn tia_core
-    pub const DRAWN: Wiring = Wiring { input: WIRING_INPUT, x: WIRING_X, output: WIRING_OUTPUT, gate: WIRING_GATE };
+    pub const NONE: Wiring = Wiring { input: 0.0, x: 0.0, output: 0.0, gate: 0.0, chain: 0.0 };
+    /// The drawn tia
+    pub const DRAWN: Wiring = Wiring { input: WIRING_INPUT, x: WIRING_X, output: WIRING_OUTPUT, gate: WIRING_GATE, chain: WIRING_CHAIN };
 }
 
 /// Capacitance of each node of one half in differential mode
@@ -393,19 +400,27 @@ fn figures_with(circuit: &Circuit, saturated: &[String], request: &Request, kit:
 
     let (gm, ro1, ro2) = small_signal(s);
 
-    // the trim code whose transimpedance is closest to the request
-    let mut trim = None;
-    for code in 0..(1u32 << circuit.segments.iter().filter(|s| s.switch.is_some()).count()) {
-        let r = chain_resistance(circuit, kit, code, out)?;
-        let a = model::voltage_gain(Conductance(m1.gm), Resistance(r), gm, Resistance(ro1), Resistance(ro2));
-        let z = r * a / (1.0 + a);
-        if trim.is_none_or(|(_, _, best): (u32, f64, f64)| (z - request.rf.0).abs() < (best - request.rf.0).abs()) {
-            trim = Some((code, r, z));
+    // The trim code whose transimpedance is closest to the request: on the drawn block, with
+    // the wiring in series with the chains, and on the schematic, whose own search in the
+    // benches ends on the code that it chooses without that wiring
+    let gain_of = |r: f64| model::voltage_gain(Conductance(m1.gm), Resistance(r), gm, Resistance(ro1), Resistance(ro2));
+    let trim_with = |wiring: Wiring| -> Result<(u32, f64, f64)> {
+        let mut trim = None;
+        for code in 0..(1u32 << circuit.segments.iter().filter(|s| s.switch.is_some()).count()) {
+            let r = chain_resistance(circuit, kit, code, out)? + wiring.chain;
+            let a = gain_of(r);
+            let z = r * a / (1.0 + a);
+            if trim.is_none_or(|(_, _, best): (u32, f64, f64)| (z - request.rf.0).abs() < (best - request.rf.0).abs()) {
+                trim = Some((code, r, z));
+            }
         }
-    }
-    let (trim_code, r, transimpedance) = trim.expect("at least one code");
-    let gain = model::voltage_gain(Conductance(m1.gm), Resistance(r), gm, Resistance(ro1), Resistance(ro2));
+        Ok(trim.expect("at least one code"))
+    };
+    let (trim_code, r, transimpedance) = trim_with(Wiring::DRAWN)?;
+    let gain = gain_of(r);
     let gain_as_printed = model::voltage_gain_as_printed(Conductance(m1.gm), Resistance(r), gm, Resistance(ro1), Resistance(ro2));
+    let (trim_code_schematic, r_schematic, transimpedance_schematic) = trim_with(Wiring::NONE)?;
+    let gain_schematic = gain_of(r_schematic);
 
     // capacitances of one half in differential mode
     let (clamp_across, clamp_junction) = clamp_capacitance(circuit, kit, out)?;
@@ -442,7 +457,8 @@ fn figures_with(circuit: &Circuit, saturated: &[String], request: &Request, kit:
     // margins, without them, are kept for the loop bench on the schematic.
     let poles = |wiring: Wiring| -> Result<Poles> {
         let nodes = Nodes { input: devices_input + wiring.input, internal: devices_internal + wiring.x, output: devices_output + wiring.output, feedback: c_feedback, gate: devices_gate + wiring.gate };
-        Poles::new(nodes, gain, r, ro1, ro2, gm.0, m7.gm, m8.gm + m8.gds)
+        let chain = if wiring == Wiring::NONE { r_schematic } else { r };
+        Poles::new(nodes, gain_of(chain), chain, ro1, ro2, gm.0, m7.gm, m8.gm + m8.gds)
     };
     let schematic = poles(Wiring::NONE)?;
     let drawn = poles(Wiring::DRAWN)?;
@@ -490,6 +506,9 @@ fn figures_with(circuit: &Circuit, saturated: &[String], request: &Request, kit:
         rf: r,
         r1: r,
         transimpedance,
+        trim_code_schematic,
+        transimpedance_schematic,
+        gain_schematic,
         gm1: m1.gm,
         gm: gm.0,
         ro1,
@@ -534,9 +553,9 @@ fn figures_with(circuit: &Circuit, saturated: &[String], request: &Request, kit:
     Ok(figures)
 }
 
-/// R1 and Rf halfway between the two middle codes
+/// R1 and Rf of the drawn block halfway between the two middle codes
 fn middle_resistance(circuit: &Circuit, kit: &Corners, node: f64) -> Result<f64> {
-    Ok((chain_resistance(circuit, kit, TRIM_MIDDLE.0, node)? + chain_resistance(circuit, kit, TRIM_MIDDLE.1, node)?) / 2.0)
+    Ok((chain_resistance(circuit, kit, TRIM_MIDDLE.0, node)? + chain_resistance(circuit, kit, TRIM_MIDDLE.1, node)?) / 2.0 + Wiring::DRAWN.chain)
 }
 
 /// Draw a choice, with Rf and R1 set so that halfway between codes 3 and 4 they give the
@@ -555,8 +574,9 @@ pub fn solved(request: &Request, choice: &Choice, tables: &Tables) -> Result<(Ci
         let a = low_frequency_gain(&solution, nominal) / nominal;
         let z = request.rf.0;
         let wanted = (z * a + ((z * a).powi(2) + 4.0 * z * a).sqrt()) / (2.0 * a);
+        // the pieces scale with the drawn value, the wiring stays
         let at_middle = middle_resistance(&circuit, &tt, solution.node("out"))?;
-        r *= wanted / at_middle;
+        r *= (wanted - Wiring::DRAWN.chain) / (at_middle - Wiring::DRAWN.chain);
         circuit = draw(request, choice, &tt, &trim, r)?;
     }
     let mut solutions = Vec::new();

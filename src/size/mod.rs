@@ -118,6 +118,10 @@ pub const WIRING_INPUT: f64 = 100e-15;
 pub const WIRING_X: f64 = 60e-15;
 pub const WIRING_OUTPUT: f64 = 60e-15;
 pub const WIRING_GATE: f64 = 20e-15;
+/// Wiring in series with each chain of R1 and Rf in the drawn tia, in ohm: the extracted
+/// chains of the default design are 300 to 320 ohm above their pieces and switches, mostly
+/// in single via cuts of 9 ohm on the way from tia_fb to the ports of tia_core
+pub const WIRING_CHAIN: f64 = 300.0;
 
 /// The command that makes the tables, named when they are missing
 pub const CHARAC: &str = "tilesizer charac --pdk ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos";

@@ -270,6 +270,13 @@ pub fn report_md(design: &Design, command: &str, tables: &str) -> String {
         line(format!("| {node} | {} | {wired} | {} |", Capacitance(total - allowance), Capacitance(total)));
     }
     line(String::new());
+    line(format!(
+        "Each chain of R1 and Rf also carries {} of wiring in series in the drawn `tia`, which the trim code, the transimpedance, A and every pole of the targets include. The schematic has none, so its own trim search ends on another code: at tt code {}, with a transimpedance of {}.",
+        Resistance(wiring.chain),
+        tt.trim_code_schematic,
+        Resistance(tt.transimpedance_schematic)
+    ));
+    line(String::new());
 
     line("## Six corners".into());
     line(String::new());
@@ -390,7 +397,7 @@ pub fn report_md(design: &Design, command: &str, tables: &str) -> String {
         line(format!("| {} | {} | {} | {} | cap_cmim {} u by {} u |", c.name, c.cell.name(), c.plus, c.minus, um(c.w), um(c.l)));
     }
     line(String::new());
-    line(format!("R1 and Rf at tt and code {}: {}. R_s at tt from its drawn length of {} um: {}. Each piece of R1 and Rf is an rppd of its own with its own two heads, and the pieces of a segment meet at joint nets.", tt.trim_code, Resistance(tt.r1), um(design.circuit.rs.l), Resistance(s.rs)));
+    line(format!("R1 and Rf at tt and code {}, with the wiring: {}. R_s at tt from its drawn length of {} um: {}. Each piece of R1 and Rf is an rppd of its own with its own two heads, and the pieces of a segment meet at joint nets.", tt.trim_code, Resistance(tt.r1), um(design.circuit.rs.l), Resistance(s.rs)));
     text
 }
 

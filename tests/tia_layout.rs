@@ -1,0 +1,161 @@
+//! The drawn front end `tia` of the default design and of other requests, and the cells
+//! around which it cannot be drawn.
+
+use std::fs;
+use std::path::PathBuf;
+use std::process::Command;
+use std::sync::OnceLock;
+
+use tilesizer::geom::{Layer, Rect};
+use tilesizer::layout::tia_input::PairSize;
+use tilesizer::layout::{iref, tia, tia_core, tia_fb, tia_input, Cell, Label};
+use tilesizer::pdk::{self, METAL1, METAL2, METAL3, METAL4, METAL5};
+use tilesizer::size::circuit::Circuit;
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+const REQUESTS: [(&str, &[&str]); 4] = [("default", &[]), ("rf20k", &["--rf", "20k"]), ("ib60u", &["--ib", "60u"]), ("x005", &["--x", "0.05", "--k", "12"])];
+
+/// One search thread, so that two tests sizing at once keep to two cores
+fn sized(name: &str, args: &[&str]) -> Circuit {
+    let out = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("tia_layout").join(name);
+    let _ = fs::remove_dir_all(&out);
+    let output = Command::new(env!("CARGO_BIN_EXE_tilesizer")).args(["size", "tia", "--jobs", "1", "--lut"]).arg(root().join("build/lut")).arg("--out").arg(&out).args(args).output().unwrap();
+    assert!(output.status.success(), "{name}: size failed: {}", String::from_utf8_lossy(&output.stderr));
+    Circuit::read(&out.join("tia/design.json")).unwrap()
+}
+
+/// The drawn cells of a request: tia_input, tia_fb, iref and tia_core
+struct Drawn {
+    input: Cell,
+    feedback: Cell,
+    reference: Cell,
+    core: Cell,
+}
+
+fn cells(name: &str) -> &'static Drawn {
+    static DRAWN: [OnceLock<Drawn>; 4] = [const { OnceLock::new() }; 4];
+    let k = REQUESTS.iter().position(|(n, _)| *n == name).unwrap_or_else(|| panic!("no request {name}"));
+    DRAWN[k].get_or_init(|| {
+        let circuit = sized(name, REQUESTS[k].1);
+        let input = tia_input::draw(&PairSize::of(&circuit.input)).unwrap();
+        let feedback = tia_fb::draw(&circuit).unwrap();
+        let reference = iref::draw(&circuit).unwrap();
+        let core = tia_core::draw(&circuit, &input, &feedback).unwrap();
+        Drawn { input, feedback, reference, core }
+    })
+}
+
+fn front_end(drawn: &Drawn, core: &Cell, reference: &Cell) -> anyhow::Result<Cell> {
+    tia::draw(core, reference, &[&drawn.input, &drawn.feedback])
+}
+
+fn metal_of(port: &str) -> Layer {
+    match port {
+        "vdd" => METAL4,
+        "vss" => METAL1,
+        "trim0" | "trim1" | "trim2" => METAL2,
+        _ => METAL3,
+    }
+}
+
+fn assert_drawn(cell: &Cell, drawn: &Drawn, name: &str) {
+    assert_eq!(cell.name, tia::CELL);
+
+    // Every port pinned in this cell on the metal where tia_core has it
+    let core_pins = tia_core::pins(&drawn.core);
+    for port in tia::PORTS {
+        let metal = metal_of(port);
+        let label = cell.labels.iter().find(|l| l.text == port && l.layer == pdk::text_layer(metal));
+        let label = label.unwrap_or_else(|| panic!("{name}: {port} is not labelled on {metal}"));
+        let shape = cell.on(pdk::pin_layer(metal)).find(|r| r.x0 <= label.x && label.x <= r.x1 && r.y0 <= label.y && label.y <= r.y1);
+        let shape = shape.unwrap_or_else(|| panic!("{name}: {port} has no pin shape under its label"));
+        assert!(cell.on(metal).any(|r| r == shape), "{name}: the pin of {port} has no {metal} of this cell under it");
+        assert!(core_pins.iter().any(|(n, layer, r)| n == port && *layer == metal && r == shape), "{name}: {port} is pinned off tia_core's pin");
+    }
+    let texts: Vec<&str> = cell.labels.iter().map(|l| l.text.as_str()).collect();
+    assert_eq!(texts.len(), tia::PORTS.len(), "{name}: labels {texts:?}");
+
+    // tia_core upright at the origin, iref turned over on top of it and clear of it
+    assert_eq!(cell.instances.len(), 2, "{name}");
+    let core = cell.instances.iter().find(|i| i.cell == tia_core::CELL).unwrap_or_else(|| panic!("{name}: no tia_core"));
+    let reference = cell.instances.iter().find(|i| i.cell == iref::CELL).unwrap_or_else(|| panic!("{name}: no iref"));
+    assert_eq!((core.x, core.y, core.reflected), (0, 0, false), "{name}");
+    assert!(reference.reflected, "{name}: iref is upright");
+    assert!(reference.bbox.y0 >= core.bbox.y1 + 2000, "{name}: iref at {} um over tia_core's top at {} um", reference.bbox.y0, core.bbox.y1);
+    assert_eq!(reference.bbox.x1, core.bbox.x1, "{name}: iref is not flush with tia_core's right side");
+
+    let off: Vec<_> = cell.shapes.iter().filter(|(_, r)| [r.x0, r.y0, r.x1, r.y1].iter().any(|v| v % pdk::GRID != 0)).take(3).collect();
+    assert!(off.is_empty(), "{name}: shapes off the grid: {off:?}");
+    assert!(cell.instances.iter().all(|i| i.x % pdk::GRID == 0 && i.y % pdk::GRID == 0), "{name}: an instance off the grid");
+
+    // The bias lines drop on Metal5 and stay off the input pair
+    let input = drawn.core.instances.iter().find(|i| i.cell == tia_input::CELL).expect("tia_core places tia_input").bbox;
+    let drops: Vec<&Rect> = cell.on(METAL5).filter(|r| r.height() > r.width()).collect();
+    assert!(drops.len() >= 4, "{name}: {} drops on Metal5", drops.len());
+    assert!(drops.iter().all(|r| r.intersection(&input).is_none()), "{name}: a bias line crosses tia_input");
+}
+
+#[test]
+fn default_front_end_pins_its_ports_over_both_cells() {
+    let drawn = cells("default");
+    let cell = front_end(drawn, &drawn.core, &drawn.reference).unwrap();
+    assert_drawn(&cell, drawn, "default");
+
+    // the box of the default design, against the budget of 35,000 um2
+    let bbox = cell.bbox().unwrap();
+    assert!(bbox.area() < 35_000 * 1_000_000, "{} um2", bbox.area() / 1_000_000);
+}
+
+#[test]
+fn other_requests_are_drawn() {
+    for (name, _) in &REQUESTS[1..] {
+        let drawn = cells(name);
+        let cell = front_end(drawn, &drawn.core, &drawn.reference).unwrap_or_else(|e| panic!("{name}: {e}"));
+        assert_drawn(&cell, drawn, name);
+    }
+}
+
+/// A copy of a cell without the text of one port, so that the port has no pin
+fn unlabelled(cell: &Cell, port: &str) -> Cell {
+    let mut copy = cell.clone();
+    copy.labels.retain(|l: &Label| l.text != port);
+    copy
+}
+
+#[test]
+fn cells_that_cannot_be_joined_are_refused_by_name() {
+    let drawn = cells("default");
+    let refused = |core: &Cell, reference: &Cell| front_end(drawn, core, reference).unwrap_err().to_string();
+
+    for port in ["gp", "vb11", "fbp", "vdd"] {
+        let err = refused(&unlabelled(&drawn.core, port), &drawn.reference);
+        assert!(err.contains(&format!("tia_core has no pin {port}")), "{port}: {err}");
+    }
+    let err = refused(&drawn.core, &unlabelled(&drawn.reference, "gn3"));
+    assert!(err.contains("iref has no pin gn3"), "{err}");
+
+    // Metal5 over all of tia_core leaves the bias lines no way down
+    let mut covered = drawn.core.clone();
+    covered.add(METAL5, covered.bbox().unwrap());
+    let err = refused(&covered, &drawn.reference);
+    assert!(err.contains("no clear way for vb11"), "{err}");
+
+    // Metal4 over all of tia_core leaves the feedback pins no way to the outputs
+    let mut covered = drawn.core.clone();
+    covered.add(METAL4, covered.bbox().unwrap());
+    let err = refused(&covered, &drawn.reference);
+    assert!(err.contains("no clear way on Metal4 from fbp to outp"), "{err}");
+
+    // a bias track in iref that is not on Metal3
+    let mut moved = drawn.reference.clone();
+    for label in moved.labels.iter_mut().filter(|l| l.text == "vcp") {
+        label.layer = pdk::text_layer(METAL2);
+    }
+    let r = tia_core::pins(&drawn.reference).into_iter().find(|(n, _, _)| n == "vcp").unwrap().2;
+    moved.add(pdk::pin_layer(METAL2), r);
+    let err = refused(&drawn.core, &moved);
+    assert!(err.contains("vcp of iref is not on a Metal3 track"), "{err}");
+}

@@ -2,7 +2,7 @@
 
 tilesizer sizes, draws and checks a wide-dynamic-range photodiode preamplifier on IHP SG13G2. Its first design is `tia`, the fully differential transimpedance amplifier with output-stage dynamic biasing from the thesis "Wide Dynamic Range, Low Power Dissipation Optical Preamplifier for Wireless Infrared and LAN Communications" (section 5.3), with a beta-multiplier current reference beside it. Every device is drawn by our own generators, and no kit cell or PCell output is copied.
 
-The whole front end is sized: `tilesizer size tia` turns a request and the characterisation tables into every device of the amplifier and its reference, and writes the schematic, a design file and a report. So far three cells are drawn. The input pair `tia_input` holds M1a and M1b as a common-centroid array of two rows (drain-sharing finger pairs in the order A B B A over B A A B) with a dummy finger at each row end, in an n-well tied to the tail node by an n+ ring, inside a closed p+ guard ring tied to `vss`. The feedback network `tia_fb` holds R1 and Rf of both halves as one row of rppd pieces with a dummy at each end, the fixed parts interleaved, and the trim switches of each half beside its trim pieces, inside a p+ ring. The reference `iref` holds its mirror, replica and start-up devices in one band over the reference pair, which stands in two rows back to back with R_s beside it, and every band reaches its nets on Metal3 tracks in a channel beside it. Every row of the specification but the area has a bench, and the benches (ac, loop, dc, tran, startup, startup_zero and noise) run in `signoff` on the schematic of the undrawn cells, where the transimpedance, bandwidth, phase margin, supply, recovery and both start-up rows, the noise and offset stretch rows and our own row of the supply over 40 mismatch samples at sf_hot are met at the six corners. The rest of the front end is listed in `signoff/pending`.
+The whole front end is sized and drawn. `tilesizer size tia` turns a request and the characterisation tables into every device of the amplifier and its reference, and writes the schematic, a design file and a report. `tilesizer layout tia` then draws five cells from that design file with our own generators. The input pair `tia_input` holds M1a and M1b as a common-centroid array of two rows (drain-sharing finger pairs in the order A B B A over B A A B) with a dummy finger at each row end, in an n-well tied to the tail node by an n+ ring, inside a closed p+ guard ring tied to `vss`. The feedback network `tia_fb` holds R1 and Rf of both halves as one row of rppd pieces with a dummy at each end, the fixed parts interleaved, and the trim switches of each half beside its trim pieces, inside a p+ ring. The reference `iref` and the amplifier `tia_core` stand in bands of finger rows that reach their nets on Metal3 tracks in the channels between them, and `tia_core` holds `tia_input` and `tia_fb` as instances. The front end `tia` places `iref` turned over on top of `tia_core`, joins the feedback pins to the outputs and pins every port. signoff runs DRC and LVS on all five cells, extracts them with wire resistance, and runs every bench (ac, loop, dc, tran, startup, startup_zero and noise) on the extracted `tia`, the loop bench on the extracted `tia_core` with `iref`. Every binding row of the specification, the noise, area and offset stretch rows and our own row of the supply over 40 mismatch samples at sf_hot are met after extraction at the six corners. What is still open, the LEF view and the misses of our own checks and faults among it, is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -21,7 +21,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 | command | writes |
 |---|---|
-| `tilesizer layout tia` | `build/gds/tia.gds` with the cells `tia_input`, `tia_fb`, `iref` and `tia_core`, and the schematic of `tia_input` in `build/netlist/tia_input.spice` from the same sizes; every cell is drawn from `build/tia/design.json` (`--design`), whose schematic `tilesizer size tia` writes |
+| `tilesizer layout tia` | `build/gds/tia.gds` with the cells `tia_input`, `tia_fb`, `iref`, `tia_core` and `tia`, and the schematic of `tia_input` in `build/netlist/tia_input.spice` from the same sizes; every cell is drawn from `build/tia/design.json` (`--design`), whose schematic `tilesizer size tia` writes |
 | `tilesizer check tia` | nothing; prints the guard-ring and common-centroid verdicts of `tia_input`, the common centroid of the reference pair of `iref` and of the sink and drive-and-copy rows of `tia_core`, and the count and length of every rppd piece of `tia_fb` and of R_s in `iref` against `build/tia/design.json`, from `build/gds/tia.gds`, and exits non-zero on a failure |
 | `tilesizer charac --pdk ihp-sg13g2 --dev sg13_hv_nmos,sg13_hv_pmos` | the gm/ID tables `build/lut/DEVICE.CORNER.csv` of both hv devices at the six corners, and `build/lut/manifest.json` |
 | `tilesizer check lut` | nothing; compares one point of the tables in `build/lut` with ngspice and with hand values, prints the verdicts and exits non-zero on a failure |
@@ -31,7 +31,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `tilesizer check wiring` | nothing; sums the extracted capacitance of `inp`, `inn`, `xa`, `xb`, `outp`, `outn`, `g8a` and `g8b` in `build/extracted/tia_core.spice` (`--extraction`, written by `signoff extract signoff/tia.toml tia_core`), counting a capacitance to the other net of the pair twice, prints each against its wiring allowance, and exits non-zero when any is over; `--nets` takes fewer |
 | `tilesizer check supply` | a deck and log for each corner in `build/tia/checks/supply/CORNER`; runs the dc bench on `build/tia.spice` at the six corners, two at a time, prints the supply current of each against the one predicted in `build/tia/design.json` and names the worst corner, and exits non-zero when any is more than 10% apart |
 
-`tilesizer layout tia` draws every cell from the design file, so `tilesizer size tia` must run first (`make layout` does), and a missing or unreadable design file stops it with one line before anything is written. The pair of `tia_input` is the design's, 24 fingers of 9.44 um by 0.6 um for each device at the default request, and the flags `--fingers`, `--w` and `--l` draw another pair alone. `tia_core` is then left out, with a line saying so, because it would not match the design's schematic. The number of fingers must be a multiple of 4, because each row holds drain-sharing pairs of both devices. Values are read as in SPICE (`0.5u`, `500n`), only the unit `m` may follow the scale, and a bad value stops the command with one line on stderr before anything is written.
+`tilesizer layout tia` draws every cell from the design file, so `tilesizer size tia` must run first (`make layout` does), and a missing or unreadable design file stops it with one line before anything is written. The pair of `tia_input` is the design's, 24 fingers of 9.44 um by 0.6 um for each device at the default request, and the flags `--fingers`, `--w` and `--l` draw another pair alone. `tia_core` and `tia` are then left out, with a line saying so, because they would not match the design's schematic. The number of fingers must be a multiple of 4, because each row holds drain-sharing pairs of both devices. Values are read as in SPICE (`0.5u`, `500n`), only the unit `m` may follow the scale, and a bad value stops the command with one line on stderr before anything is written.
 
 `tilesizer charac` runs one ngspice a job, with one thread each, on as many jobs as there are cores (`--jobs N` for fewer), and shows a progress bar. `--corners` takes a list of corners instead of all six, and `--l`, `--vsb`, `--vgs-step` and `--vds-step` make a reduced grid for tests. ngspice is the one on PATH unless `NGSPICE` names another. `make lut` runs the default sweep when it is out of date, and `make test` runs it before `tilesizer check lut`. The sweep, the table format, the lookup and the checks are described in `doc/characterisation.md`, and the sweep's time and memory in `doc/benchmarks.md`.
 

@@ -29,11 +29,11 @@ Every patch is a Python file here whose first line says that it is a deliberate 
 | `piece_more.py` | cuts the same piece in two with a 1 um band of GatPoly across the middle of its body, with the SalBlock cut away over the band | pieces tia_fb, with 6 pieces of `r1a` drawn against 5 designed |
 | `centroid_tia_core_sink_swap.py` | swaps the first pair of fingers of M3a at the left end of the upper sink row of `tia_core` with the pair of M3b beside it, by landing each drain strap on the other half's track | centroid tia_core sinks, with B 476 nm left of A on the default design of 40 fingers each |
 | `centroid_tia_core_no_dummy.py` | removes the dummy at the left end of the drive-and-copy row of half a, with its head and the head's contacts | centroid tia_core drive a, with the row beginning on a gate of M7a |
-| `piece_long.py` | stretches the same piece by 5% of its length (0.41 um) at its head on `xa`, with its SalBlock, pSD and EXTBlock, and moves that head with its contacts and pad out by as much, with Metal1 from the pad back to its vias | pieces tia_fb, with the last piece of `r1a` (R13a_2) drawn 8.61 um long against 8.2 um designed |
+| `piece_long.py` | stretches the same piece by 5% of its length (0.385 um, on the 5 nm grid) at its head on `xa`, with its SalBlock, pSD and EXTBlock, and moves that head with its contacts and pad out by as much, with Metal1 from the pad back to its vias | pieces tia_fb, with the last piece of `r1a` (R13a_2) drawn 8.115 um long against 7.73 um designed |
 
 `make_cases.py` runs every patch on a fresh copy of the file and writes `NAME.gds` into its output folder. `gds_edit.py` holds what the patches share. The patches find the gates of A and B, the fingers of MN2 and the piece on `xa` by the labels of their nets (KLayout's netlist extraction, with the diffusion beside each gate where a finger is told by its source and drain), not by the finger pattern or the order of the pieces, so they do not share a mistake with the layout code. A patch that cannot plant its fault as described (for instance because the p+ ring is not closed to begin with) raises an error and nothing is written for it, and the test fails.
 
-The 5 pieces of `r1a` are those of the default design (three trim segments of one piece each and a fixed part of two). The pieces check walks `r1a` from `outp`, so the long piece is the fifth and is named after its resistor in the design file. LVS adds up the lengths of series pieces, and it saw this case only as a longer fixed part: when we ran signoff's LVS once on `piece_long.gds`, it failed `tia_fb` with `XR13a_1 is rppd W=1 L=16.4 in the schematic and W=1 L=16.81 in the layout`.
+The 5 pieces of `r1a` are those of the default design (three trim segments of one piece each and a fixed part of two). The pieces check walks `r1a` from `outp`, so the long piece is the fifth and is named after its resistor in the design file. LVS adds up the lengths of series pieces, and it saw this case only as a longer fixed part: when we ran signoff's LVS once on `piece_long.gds` of the design before the wiring allowance of the chains (fixed pieces of 8.2 um), it failed `tia_fb` with `XR13a_1 is rppd W=1 L=16.4 in the schematic and W=1 L=16.81 in the layout`.
 
 `centroid_mn2_end.py` keeps every net whole, as a real misplaced finger would. Taking a gate out of a row would join its source and drain through the diffusion, so the finger of MN2 nearest the middle of the upper row's left segment is taken out with the Activ under it, which leaves two pieces of Activ that each end on MN2 at the cut. The dummy at the left end of that row then becomes a finger of MN2: its gate is tied to the GatPoly bar on `gn` and its head contacts are removed, and the strap of its outer diffusion lands on the `vcp` track instead of the `rs` track. MN2 keeps its 64 fingers and its gate area, its centroid moves 297.5 nm to the left, and the check reports three row ends on MN2 as well. When we ran signoff's LVS once on `centroid_mn2_end.gds`, it passed all three drawn cells, so this fault is one that only our own check sees.
 
