@@ -3,7 +3,7 @@ Design review
 
 The table holds the findings of the design review of the ``tia`` front end, each with the case that fails, the fix and the test or run that must show it. A fix counts only once the test or run of its row has passed, and until then the row names its keys in ``signoff/pending``.
 
-The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 to L5 limits, errors and mode changes. S1 and S2 are the two cases of the second review, F1 to F4 those of the review of the feedback network, ``tia_fb``, and P1 to P5 those of the review of the layout plan. The amplifier and its reference are sized (``tilesizer size tia``, with the netlist at ``netlist/tia.spice`` and the feedback network alone at ``netlist/tia_fb.spice``), and the input pair ``tia_input``, the feedback network ``tia_fb``, the reference ``iref`` and the amplifier ``tia_core`` are drawn. The loop bench runs in ``signoff run signoff/tia.toml`` on the extracted ``tia_core`` and ``iref``, and the ac, dc, tran, startup, startup_zero and noise benches on the schematic at the six corners, since ``tia`` is not drawn yet, so a row whose proof is one of those benches is shown on the schematic and stays open for the extracted layout. The rows whose test is the operating-point check, the model's unit tests or the command cases are shown. Where only the sizing's part of a fix is in place, the status says so, and the row stays open until its bench has run.
+The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 to L5 limits, errors and mode changes. S1 and S2 are the two cases of the second review, F1 to F4 those of the review of the feedback network, ``tia_fb``, and P1 to P5 those of the review of the layout plan. The amplifier and its reference are sized (``tilesizer size tia``, with the netlist at ``netlist/tia.spice`` and the feedback network alone at ``netlist/tia_fb.spice``), and every cell is drawn: the input pair ``tia_input``, the feedback network ``tia_fb``, the reference ``iref``, the amplifier ``tia_core`` and the front end ``tia``. ``signoff run signoff/tia.toml`` runs the loop bench on the extracted ``tia_core`` and ``iref``, and the ac, dc, tran, startup, startup_zero and noise benches on the extracted ``tia`` at the six corners. The figures named "the final run" below come from its whole run ``taskset -c 0,1 signoff run signoff/tia.toml -j 2`` of 2026-12-24 from 00:40Z at commit 090a25b (``doc/tia.md``, "Measured after extraction"). The rows whose test is the operating-point check, the model's unit tests or the command cases are shown. Where only the sizing's part of a fix is in place, the status says so, and the row stays open until its bench has run.
 
 .. list-table::
    :header-rows: 1
@@ -20,19 +20,19 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - high
      - ``tia_core`` brings the ends of Rf out as ``fbp`` and ``fbn``, ``tia`` joins them to the outputs, and the loop bench drives a Tian probe at each pin in antiphase.
      - The loop bench on the extracted ``tia_core`` at the six corners, and LVS of ``tia`` for the joins.
-     - shown on the schematic: the loop bench holds ``tia_core`` and ``iref`` with a probe at each feedback pin, and in the sign-off run of 2026-12-23 that ended at 09:44:20Z its margin is 72.4 to 74.7 degrees with the loads and 75.1 to 77.2 without them over the six corners. Open for the extracted ``tia_core`` and the LVS of ``tia``, ``tia:spec:phase_margin``.
+     - shown: the loop bench holds the extracted ``tia_core`` and ``iref`` with a probe at each feedback pin, and in the final run its margin is 72.2 to 73.9 degrees with the loads and 74.4 to 76.2 without them over the six corners. ``tia`` joins fbp and fbn to the outputs on Metal4, and its LVS in the same run matches 75 devices and 9 ports.
    * - O2
      - Sizing the second pole at twice the loop's unity-gain frequency gives 48 to 54 degrees of phase margin against the 55 required, with Q from 1.1 to 1.45.
      - high
      - The sizing places ω_o at three times the unity-gain frequency or more, with Q at most 0.7 at every corner and G_m = g_m7.
      - The stability model check at tt within 5 degrees of the loop bench on the schematic, then the phase margin row at the six corners.
-     - shown on the schematic. ``tilesizer check stability`` in ``make test`` gives 72.9 degrees on the loop bench at tt against 72.3 degrees expected, and not below the 67.4 degrees of the sizing's targets, which take G_m = g_m7 (``build/tia/report.md`` gives ω_o/ω_t of 3.31 to 3.66 and Q of 0.65 to 0.69). The phase margin row is met on the schematic at the six corners. Open for the extracted layout, ``tia:spec:phase_margin``.
+     - shown on the schematic. ``tilesizer check stability`` in ``make test`` gives 72.9 degrees on the loop bench at tt against 72.3 degrees expected, and not below the 67.4 degrees of the sizing's targets, which take G_m = g_m7 (``build/tia/report.md`` gives ω_o/ω_t of 3.31 to 3.66 and Q of 0.65 to 0.69). The phase margin row is met on the extracted ``tia_core`` at the six corners, 72.2 degrees at ff_cold the least, in the final run.
    * - O3
      - A reference in strong inversion draws 1.6 to 1.7 times the typical supply current at sf_hot, and at ss_cold the pair steers at most about 200 uA into each side against a 300 uA pulse.
      - high
      - The reference pair runs in weak inversion (about 1.3 times typical at sf_hot and 0.7 times at ss_cold), and the sizing prints the supply current of every corner.
      - The supply budget check at the six corners, the supply_current and recovery rows, and schematic recovery runs at tt and ss_cold.
-     - shown on the schematic. ``tilesizer check supply`` holds the dc bench within 2.9% of the prediction at every corner (0.674 to 1.279 mA), and the recovery bench gives 13.7 to 21.9 ns at the six corners, 21.2 ns at ss_cold. Open for the extracted layout, ``tia:spec:supply_current``, ``tia:spec:recovery``.
+     - shown: ``tilesizer check supply`` holds the dc bench on the schematic within 10% of the prediction at every corner, and in the final run the extracted ``tia`` draws 0.673 to 1.275 mA and recovers in 13.7 to 20.8 ns over the six corners, 19.6 ns at ss_cold.
    * - O4
      - The drain voltages of M10 (about 2.4 V) and M8 (about 1.1 V) raise K by about 7%, which the factor 1/(1 - XK) of about 3.3 turns into a shift of 17 to 48% in I_D7 over the corners.
      - high
@@ -50,7 +50,7 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - high
      - As O3, with a tt budget of at most 1.15 mA and mirror devices that are long or cascoded.
      - The supply budget check and the supply_current row at sf_hot.
-     - shown on the schematic: the dc bench gives 1.279 mA at sf_hot and 0.955 mA at tt, and ``tilesizer check supply`` holds every corner within 10% of the prediction. Open for the extracted layout, ``tia:spec:supply_current``. The samples at sf_hot stand under S1.
+     - shown: in the final run the dc bench on the extracted ``tia`` gives 1.275 mA at sf_hot and 0.954 mA at tt, and ``tilesizer check supply`` holds every corner of the schematic within 10% of the prediction. The samples at sf_hot stand under S1.
    * - B2
      - A difference δ of 5% of 300 uA between the tail half-current and M3 raises I_D7 = (I_B + δ)/(1 - XK) by about 40%.
      - high
@@ -68,25 +68,25 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - medium
      - The start-up bench limits its step to tramp/200 during the ramp, against a budget of 60 minutes on 2 cores and a hard limit of 120.
      - The wall time of a whole signoff run, recorded with the first whole run and with every run that adds a bench.
-     - shown on the schematic: a whole ``taskset -c 0,1 signoff run signoff/tia.toml -j 2`` of 2026-12-23 with every bench of the specification (the startup bench after four ramps of up to 1 ms, startup_zero, noise, the 40 offset samples and the 40 supply samples) and the four planted faults took 4 min 22 s on two cores (``doc/benchmarks.md``), against 60 minutes. Open until the extracted netlists are timed, ``tilesizer:review:ci_time``.
+     - shown, with a small margin: a whole ``taskset -c 0,1 signoff run signoff/tia.toml -j 2`` of 2026-12-23 on the schematic with every bench of the specification (the startup bench after four ramps of up to 1 ms, startup_zero, noise, the 40 offset samples and the 40 supply samples) and the four planted faults took 4 min 22 s on two cores (``doc/benchmarks.md``), against 60 minutes. With every bench on the extracted netlists the final run took 48 min 26 s on two cores (spec 1902 s, faults 1004 s), and ``make test`` 5 min 36 s more with the build in place, so a CI run on two cores comes to about 57 minutes. The margin is small, and the dc bench with its mismatch samples is the largest share.
    * - L1
      - With the start-up device removed, the zero-state bench on the extracted netlist can still report a started reference, because ``.ic`` with ``uic`` leaves the other pieces of the PMOS gate line at 0 V.
      - high
      - The fault is planted in the generator, the benches set ``.ic`` on both gate lines without ``uic``, and the current is read across R_s.
      - The start-up fault entry prints ``startup_zero.iref_ratio`` below 0.95, and a healthy zero-state run starts below 1% of its final current.
-     - shown on the schematic by the sign-off run of 2026-12-23: with ``tests/faults/startup_removed.patch`` the zero-state bench reads 1.6e-5 of the DC current or less at all six corners, so the fault entry ``startup_removed_zero`` is caught, and in the healthy run the current at t = 0 is at most 1.6e-5 of its final value (sf_hot). The benches set ``.ic`` on the NMOS, PMOS and cascode gate lines without ``uic``. Open for the extracted ``iref``, ``tia:spec:startup_zero_state``. The ramp bench misses the fault in five of its 24 runs, ``tilesizer:miss:startup_ramp_fault``.
+     - shown on the schematic by the sign-off run of 2026-12-23: with ``tests/faults/startup_removed.patch`` the zero-state bench reads 1.6e-5 of the DC current or less at all six corners, so the fault entry ``startup_removed_zero`` is caught, and in the healthy run the current at t = 0 is at most 1.6e-5 of its final value (sf_hot). The benches set ``.ic`` on the NMOS, PMOS and cascode gate lines without ``uic``. On the extracted ``tia`` in the final run the healthy zero-state runs start at 2.8e-5 of the final current or less, and the fault entries are caught there too (see P5). The ramp bench misses the fault in six of its 24 extracted runs, ``tilesizer:miss:startup_ramp_fault``.
    * - L2
      - With the pole at the gates of M8 and M10 at 20 MHz, the current loop settles in 27 to 53 ns after a 300 uA pulse, so the outputs need about 60 ns to come within 10% against 40 ns.
      - medium
      - The sizing places that pole at 60 MHz or more and bounds X'K' by 0.8 at every corner.
      - The schematic tran runs at the six corners, then the recovery row after extraction.
-     - shown on the schematic: the tran bench gives 13.7 to 21.9 ns at the six corners against 40 ns, with the pole at 277 to 333 MHz and X'K' at 3 sigma at 0.760 to 0.796 in the sizing. The datasheet gives recovery against pulses of 100 to 600 uA, and at 600 uA the slow and fs corners exceed 40 ns. Open for the recovery row after extraction, ``tia:spec:recovery``.
+     - shown on the schematic: the tran bench gives 13.7 to 21.9 ns at the six corners against 40 ns, with the pole at 277 to 333 MHz and X'K' at 3 sigma at 0.760 to 0.796 in the sizing. The datasheet gives recovery against pulses of 100 to 600 uA, and at 600 uA the slow and fs corners exceed 40 ns. In the final run the recovery row is met on the extracted ``tia`` at the six corners, 20.8 ns at ss_hot the most.
    * - L3
      - M10 widened after the guard leaves saturation at about 2.3 times its quiescent current, which may give only 1.35 to 1.45 mA at tt and so go uncaught.
      - medium
      - The fault patches the netlist and layout writers after the guard for an X'K' of about 1.3, and the dc bench reads the supply at the end of a short ``.tran`` after a supply ramp.
      - The fault entry prints ``dc.idd_ma`` at the six corners, above 1.6 mA where the hand prediction says, and any other corner is listed as a miss.
-     - shown on the schematic: ``tests/faults/xk_runaway.patch`` widens M10 to 26 fingers in the circuit's device list after the guard (K' of 13, X'K' of 1.3), which both the netlist writer and the layout of ``tia_core`` read, and LVS of the four drawn cells still matches on a copy with the patch. The faults check catches it by ``supply_current/schematic``. The dc bench gives 2.38 to 2.96 mA at the six corners in the whole run of 2026-12-23 from 19:06Z, against 2.34 to 2.88 mA by hand for the present design, so every corner is above 1.6 mA. M10 leaves saturation at 3 to 7 times its quiescent current, which is more than the case assumed. Open for the supply row on the extracted ``tia``.
+     - shown on the schematic: ``tests/faults/xk_runaway.patch`` widens M10 to 26 fingers in the circuit's device list after the guard (K' of 13, X'K' of 1.3), which both the netlist writer and the layout of ``tia_core`` read, and LVS of the four drawn cells still matches on a copy with the patch. The faults check catches it by ``supply_current/schematic``. The dc bench gives 2.38 to 2.96 mA at the six corners in the whole run of 2026-12-23 from 19:06Z, against 2.34 to 2.88 mA by hand for the present design, so every corner is above 1.6 mA. M10 leaves saturation at 3 to 7 times its quiescent current, which is more than the case assumed. In the final run the fault is caught on the extracted ``tia`` at all six corners, 2.29 to 2.78 mA, with the dc bench read at 5 us, and LVS of all five drawn cells matches on a copy with the patch and ``make layout`` (a ``signoff run --only lvs`` of 2026-12-24).
    * - L4
      - The request's form I_B/(1 - XK) fails a healthy design, because 2% errors in M5 and M3 put I_D7 20 to 25% high.
      - medium
@@ -104,13 +104,13 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - high
      - The sizing applies its X'K' and supply guards at 3-sigma values of X', K' and δ rather than nominal ones.
      - A project check of the supply current over mismatch samples at sf_hot, held to 1.6 mA.
-     - shown on the schematic: the row ``supply_mismatch`` of ``signoff/tia.toml`` holds ``dc.idd_ma`` over 40 samples at sf_hot to 1.6 mA, and in the sign-off run of 2026-12-23 that ended at 09:44:20Z the samples lie from 1.188 to 1.400 mA (mean 1.280 mA, sigma 0.047 mA). Both guards of the sizing are applied at 3 sigma (its supply at 3 sigma is 1.47 mA at sf_hot). Open for the extracted ``tia``, ``tia:spec:supply_mismatch``.
+     - shown on the schematic: the row ``supply_mismatch`` of ``signoff/tia.toml`` holds ``dc.idd_ma`` over 40 samples at sf_hot to 1.6 mA, and in the sign-off run of 2026-12-23 that ended at 09:44:20Z the samples lie from 1.188 to 1.400 mA (mean 1.280 mA, sigma 0.047 mA). Both guards of the sizing are applied at 3 sigma (its supply at 3 sigma is 1.47 mA at sf_hot). In the final run the extracted samples lie from 1.196 to 1.397 mA (mean 1.269 mA, sigma 0.048 mA), and the row is met.
    * - S2
      - A load of 0.5 pF on each output with the sizing unchanged drops the phase margin from 64 to 46 degrees, with Q from 0.70 to 1.08.
      - high
      - The ports table states a maximum load of 0.5 pF per output, the sizing places the second pole with it, and every amplifier bench connects it.
      - The loop bench with the load and without it, and the phase margin row at the six corners.
-     - shown on the schematic: the ac, loop, dc, tran and noise benches all connect 0.5 pF to each output. The loop bench gives 72.4 to 74.7 degrees with the loads and 75.1 to 77.2 without them over the six corners. Open for the extracted ``tia_core``, ``tia:spec:phase_margin``.
+     - shown on the schematic: the ac, loop, dc, tran and noise benches all connect 0.5 pF to each output. On the extracted ``tia_core`` in the final run the loop bench gives 72.2 to 73.9 degrees with the loads and 74.4 to 76.2 without them over the six corners.
    * - F1
      - LVS merges a string of equal-width rppd pieces between two taps and compares only the summed length, so it cannot see how many heads a chain has. Each extra piece adds 70 ohm at w = 1 um, and the 16.96 um base segment cut into 17 pieces passes LVS and gives Z_T = 5.99 kOhm at ss_hot on the last trim code.
      - high
@@ -122,7 +122,7 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - medium
      - The trim levels are referred to VDD in the port table and every bench drives them from the supply. The switches are sized at ss_hot and 3.0 V, Rf's trim segments sit at the input end and R1's at the output end, off node x.
      - The chosen code at ss_hot is not the last one, or the row lists the miss with its Z_T. The report gives each corner's code and switch share.
-     - shown on the schematic. Each switch has 25% of its segment at ss_hot and 12.0 to 22.6% at the other corners (``build/tia/report.md``), the drawn value lies halfway between codes 3 and 4, and every bench drives the trim pins from ``{vdd}``. In the sign-off run of 2026-12-23 that ended at 09:44:20Z the benches' own search chose code 6 at ss_hot (4.94 kOhm) and codes 1 to 6 over the six corners, the codes that the sizing predicts, and ``tests/fb_network.rs`` holds the predicted code at ss_hot off both ends. Open for the extracted ``tia``, ``tia:spec:transimpedance``.
+     - shown. Each switch has 25% of its segment at ss_hot and 12.0 to 22.6% at the other corners (``build/tia/report.md``), the drawn value lies halfway between codes 3 and 4, and every bench drives the trim pins from ``{vdd}``. In the sign-off run of 2026-12-23 that ended at 09:44:20Z the benches' own search chose code 6 at ss_hot (4.94 kOhm) and codes 1 to 6 over the six corners, the codes that the sizing predicts, and ``tests/fb_network.rs`` holds the predicted code at ss_hot off both ends. The first whole run on the drawn ``tia`` (2026-12-23 from 23:55Z) ended on code 7 at ss_hot, because each chain carries about 300 ohm of wiring that the sizing did not count. The sizing now carries that wiring as an allowance (``doc/tia.md``, "Wiring in series with the feedback chains"), and in the final run the extracted ``tia`` takes code 6 at ss_hot (4.94 kOhm) and codes 1 to 6 over the six corners, the codes that the sizing predicts.
    * - F3
      - ``tia_fb`` cannot be checked alone: its segments and switches are flat inside ``tia_core`` in the schematic, and signoff compares each listed cell whole, so the array would first be compared after placement.
      - low
@@ -134,19 +134,19 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - medium
      - The sizing counts the capacitance of every switch at the output node, on or off as the chosen code sets it, with the 0.5 pF load, and refuses a request whose switches exceed a stated share of that load.
      - The predicted output capacitance compared once with an ngspice measurement, and the phase margin of a low-Rf request on the loop bench.
-     - shown at tt by ``tests/fb_network.rs``: an ngspice ``.ac`` of ``tia_fb`` alone gives 73.9 fF for R1a with its switches at code 0 against 83.7 fF predicted, and 216.1 fF at code 7 against 207.2 fF, within the 20% allowed. The default design puts 127 to 186 fF of switches on each output at the codes of the six corners, and a request above 250 fF, half of the load, is refused (``tests/cases/size``: ``--rf 1k``, ``--rf 2k`` and the low-Rf request of issue 15). On the request ``--rf 3.1k``, the lowest of those tried that is sized, the loop bench gives 81.3 to 84.6 degrees with the loads at the six corners against 77.1 to 80.6 predicted (``signoff sim`` of 2026-12-23, named in ``doc/tia.md``). Open for the extracted ``tia_core``, ``tia:spec:phase_margin``.
+     - shown at code 7, with a miss at code 0. ``tests/fb_network.rs`` runs an ngspice ``.ac`` of ``tia_fb`` alone at tt: on the present design it gives 222.4 fF for R1a with its switches at code 7 against 219.9 fF predicted, within the 20% allowed, and 72.3 fF at code 0 against 89.4 fF (+23.6%), outside it. The switches grew to 5, 3 and 2 fingers with the wiring allowance of the chains, and the off capacitance of a switch of several fingers is lower in ngspice than the sizing takes from the single-finger tables, ``tilesizer:miss:switch_capacitance``. On the design before (4, 2 and 1 fingers) the two codes gave 73.9 against 83.7 fF and 216.1 against 207.2 fF. The default design puts 127 to 186 fF of switches on each output at the codes of the six corners, and a request above 250 fF, half of the load, is refused (``tests/cases/size``: ``--rf 1k``, ``--rf 2k`` and the low-Rf request of issue 15). On the request ``--rf 3.1k``, the lowest of those tried that was sized before the wiring allowance of the chains (it is refused for its switch load since, and ``--rf 3.5k`` is the lowest sized), the loop bench gave 81.3 to 84.6 degrees with the loads at the six corners against 77.1 to 80.6 predicted (``signoff sim`` of 2026-12-23, named in ``doc/tia.md``). The default design's phase margin row is met on the extracted ``tia_core`` in the final run.
    * - P1
      - No single open clamp fails the recovery row. With each clamp taken out in turn at the six corners, recovery stays at or below 34.6 ns against 40 ns (28.2 to 34.6 ns without Dfa, 24.1 to 31.4 ns without Dfb, at most 19.6 ns without D1a and 8.2 to 17.9 ns without D1b), so a fault entry on ``spec:recovery`` changes no verdict. At tt with a 1 mA pulse the outputs even recover sooner without D1a, in 24.6 ns against 51.3 ns.
      - high
      - The clamp fault opens Dfa, whose loss slows recovery most, and has one entry on LVS and one on recovery. The recovery entry is expected to stay uncaught and stands as a listed miss with its figure, as r1_half does, and the design is not weakened to catch it. Should the block need a larger input current, the clamps are the first thing to change.
      - Both entries of the clamp fault in ``signoff run`` once ``tia_core`` is drawn, and the recovery entry on the extracted ``tia``.
-     - open: ``tests/faults/clamp_open.patch`` leaves Dfa out of the layout of ``tia_core``, and its ``lvs`` entry is caught in the whole run of 2026-12-23 from 19:06Z (23 NMOS devices in the layout against 24 in the schematic). Its recovery entry waits for the extracted ``tia``, ``tia:faults:clamp_open_recovery``.
+     - shown, with the listed miss that the fix expects: ``tests/faults/clamp_open.patch`` leaves Dfa out of the layout of ``tia_core``, and in the final run its ``lvs`` entry is caught on ``tia`` (30 NMOS devices in the layout against 31 in the schematic, parallel ones as one). Its recovery entry runs on the extracted ``tia`` and is not caught: recovery stays at 28.0 to 33.3 ns over the six corners (fs_cold the slowest) against 13.7 to 20.8 ns healthy, below the 40 ns of the row, ``tia:faults:clamp_open_recovery``.
    * - P2
      - M3a and M3b drawn as one interleaved row take about 84 fingers over about 200 um, so the ``x`` tracks run about 195 um. Magic's extraction of test tracks gives 12.7 fF for such a track alone and 43 fF between two at the least spacing, which counts twice because ``xa`` and ``xb`` move in antiphase, so each ``x`` carries about 90 fF against the 30 fF allowed. The row also makes ``tia_core`` about 20,000 um² against a budget of 15,000 um². With that wiring added to the schematic the rows still hold (71.0 degrees at ff_cold, 51.2 MHz at ss_hot).
      - medium
      - M3a and M3b are drawn as two common-centroid rows of about 100 um, and the ``x`` tracks of the two halves never run side by side. The allowances are 60 fF on ``x`` and 20 fF on the gate lines, and the area budgets 20,000 um² for ``tia_core`` and less than 35,000 um² for ``tia``.
      - The extracted capacitance of every sensitive net of ``tia_core`` against its allowance, and the figure ``tia_core.area_um2``.
-     - open, with misses: ``tia_core`` is drawn with M3a and M3b in two rows of 97 um (ABAB over BABA), the tracks of xa and xb never in neighbouring rows, and an empty row beside every sensitive track. In ``tilesizer check wiring`` on ``signoff extract`` of commit d35da12, inp, inn, g8a and g8b stay within their allowances (96.4, 88.4, 13.0 and 12.5 fF), but xa and xb carry 131.2 and 142.6 fF against 60 fF and the outputs 68.2 and 68.8 fF against 60 fF. ``tia_core.area_um2`` is 22,649 um² against 20,000 um². The phase margin on the extracted ``tia_core`` is still 71.9 to 73.6 degrees in the run of 2026-12-23 from 19:06Z. ``tilesizer:miss:wiring_x``, ``tilesizer:miss:wiring_out``, ``tilesizer:miss:core_area``.
+     - open, with misses: ``tia_core`` is drawn with M3a and M3b in two rows of 97 um (ABAB over BABA), the tracks of xa and xb never in neighbouring rows, and an empty row beside every sensitive track. In ``tilesizer check wiring`` on ``signoff extract`` of commit 090a25b, inp, inn, g8a and g8b stay within their allowances (98.7, 89.3, 13.0 and 12.5 fF), but xa and xb carry 131.2 and 142.4 fF against 60 fF and the outputs 69.3 and 68.2 fF against 60 fF. ``tia_core.area_um2`` is 22,359 um² against 20,000 um², and ``tia.area_um2`` 30,764 um² against less than 35,000 um². The phase margin on the extracted ``tia_core`` is still 72.2 to 73.9 degrees in the final run. ``tilesizer:miss:wiring_x``, ``tilesizer:miss:wiring_out``, ``tilesizer:miss:core_area``.
    * - P3
      - In a row of shared diffusion that ends on sources, each device needs an even number of fingers, because each of its drains is shared by two of its own fingers. The sizing gives M3 41 fingers, M8 and M10 1 and 7, and M9 and M7 1 and 10, so those rows end on a drain. A dummy there is an off transistor between a signal net and a supply, which LVS does not drop.
      - medium
@@ -158,13 +158,13 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - low
      - Our own check compares each drawn piece of every chain with the design file, in count and in length, and a planted case with one piece 5% long records what LVS makes of it. The transimpedance row is no longer counted on to catch a chain fault.
      - The piece check with a planted case of one piece 5% long, and the LVS verdict on the same case.
-     - shown: ``tilesizer check tia`` compares every drawn piece of each chain of ``tia_fb``, and R_s of ``iref``, with the design file in count and in length within one 5 nm grid step. The planted case ``piece_long`` (``tests/cases``) draws one fixed piece of r1a 5% long, 8.61 um against 8.2 um, and the check fails it by name, while signoff's LVS on the same case fails ``tia_fb`` because the merged fixed part of r1a reads L = 16.81 um against 16.4 um in the schematic, without naming the piece. Both were run on 2026-12-23, the check by ``cargo test --release --test check_cases`` and LVS by ``signoff run --only lvs`` on a scratch configuration that points at the case.
+     - shown: ``tilesizer check tia`` compares every drawn piece of each chain of ``tia_fb``, and R_s of ``iref``, with the design file in count and in length within one 5 nm grid step. The planted case ``piece_long`` (``tests/cases``) draws one fixed piece of r1a 5% long, now 8.115 um against 7.73 um, and the check fails it by name. On the design before the wiring allowance of the chains, with 8.61 um against 8.2 um, signoff's LVS on the same case failed ``tia_fb`` because the merged fixed part of r1a reads L = 16.81 um against 16.4 um in the schematic, without naming the piece. Both were run on 2026-12-23, the check by ``cargo test --release --test check_cases`` and LVS by ``signoff run --only lvs`` on a scratch configuration that points at the case.
    * - P5
      - Labels ``rs`` and ``gn`` in the top cell do not serve the start-up fault. The fault is planted in the device list, so both views lose MS and LVS still matches, and a plain label does not give the names ``xiref.rs`` and ``xiref.gn`` that the benches read.
      - low
      - Labels are added only if ``signoff extract`` under the fault shows that the benches cannot read those nets, and then with the names that the benches use.
      - ``signoff extract`` of ``tia`` under the start-up fault, and both start-up fault entries on the drawn block.
-     - open: ``tia`` is not drawn. ``iref`` as drawn carries text labels ``gn`` and ``rs`` on their Metal3 tracks for our own checks (``src/layout/iref.rs``), and no extraction under the fault has been run, ``tilesizer:review:startup_labels``.
+     - shown, with no label added: under ``tests/faults/startup_removed.patch`` the extraction of the drawn ``tia`` keeps the nets ``xiref_rs`` and ``xiref_gn``, which signoff maps to ``xiref.rs`` and ``xiref.gn``, and both start-up fault entries are caught on it in the final run. ``startup_removed_zero`` reads at most 1.1e-5 of the DC current at the six corners, and ``startup_removed`` 4.6e-6 to 3.4e-3 in 18 of its 24 runs (the other six stand in ``tilesizer:miss:startup_ramp_fault``). LVS on a copy with the patch and ``make layout`` matches 74 devices in ``tia`` and 15 in ``iref``. The labels ``gn`` and ``rs`` of ``iref`` stay for our own checks only.
 
 The figures in the status column come from ``make test`` and ``signoff run signoff/tia.toml`` on the default request, with the tables of ``make lut``.
 

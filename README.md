@@ -35,7 +35,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 `tilesizer charac` runs one ngspice a job, with one thread each, on as many jobs as there are cores (`--jobs N` for fewer), and shows a progress bar. `--corners` takes a list of corners instead of all six, and `--l`, `--vsb`, `--vgs-step` and `--vds-step` make a reduced grid for tests. ngspice is the one on PATH unless `NGSPICE` names another. `make lut` runs the default sweep when it is out of date, and `make test` runs it before `tilesizer check lut`. The sweep, the table format, the lookup and the checks are described in `doc/characterisation.md`, and the sweep's time and memory in `doc/benchmarks.md`.
 
-`tilesizer size tia` takes the transimpedance that the trim aims at (`--rf`), the photodiode capacitance (`--cpd`), the fixed bias (`--ib`) and the ratios X and K, all with the thesis's values as defaults. A value outside the range that the sizing covers, an X or K of zero or less, an X of 1 or more and an XK of 1 or more are refused with one line on stderr, and so are tables that are missing or swept on a reduced grid. A request inside the ranges is sized, or refused with the targets that its closest candidate misses, each with its corner and value; below about 3.1 kOhm of Rf that is the capacitance of the trim switches on the outputs. On the 8 cores of the development machine a run of `tilesizer size tia` took 0.6 to 1.0 s, loading the tables included. How the design is made, how the benches measure it and what it gives at the six corners is in `doc/tia.md`.
+`tilesizer size tia` takes the transimpedance that the trim aims at (`--rf`), the photodiode capacitance (`--cpd`), the fixed bias (`--ib`) and the ratios X and K, all with the thesis's values as defaults. A value outside the range that the sizing covers, an X or K of zero or less, an X of 1 or more and an XK of 1 or more are refused with one line on stderr, and so are tables that are missing or swept on a reduced grid. A request inside the ranges is sized, or refused with the targets that its closest candidate misses, each with its corner and value; below about 3.5 kOhm of Rf that is the capacitance of the trim switches on the outputs (3.4 kOhm is refused and 3.5 kOhm sized, at commit 090a25b). On the 8 cores of the development machine a run of `tilesizer size tia` took 0.6 to 1.0 s, loading the tables included. How the design is made, how the benches measure it and what it gives at the six corners is in `doc/tia.md`.
 
 The schematics at `netlist/tia_input.spice`, `netlist/tia.spice` and `netlist/tia_fb.spice` are committed, and signoff holds them equal to the ones that `tilesizer layout tia` and `tilesizer size tia` write. `tia_fb` is the feedback network, Rf and R1 of both halves with their trim switches, sized for the way it will be drawn: one rppd width, every piece with its own heads, and the switches sized at ss_hot and counted on the outputs (`doc/tia.md`, "The feedback network"). Nothing under `build/` is committed.
 

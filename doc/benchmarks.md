@@ -20,15 +20,18 @@ The script prints every figure of the table. Wall time comes from `date` around 
 
 ## Sign-off run
 
-A whole `signoff run signoff/tia.toml` runs every bench of the specification at the six corners: ac, loop, dc and tran, the startup bench after each of its four supply ramps (1 us to 1 ms, with a time step of at most tramp/200), startup_zero and noise, the 40 mismatch samples of the dc bench at tt for the offset row and the 40 at sf_hot for our own row `supply_mismatch`. The loop bench runs on the extracted `tia_core` and `iref`, and the others on the schematic, since `tia` is not drawn yet, so the run with every bench extracted is still to be timed. It also runs the six planted fault entries, each of which simulates its row again at the six corners in a copy of the project after its build, or runs LVS there. DRC, LVS and extraction run on the drawn cells.
+A whole `signoff run signoff/tia.toml` runs every bench of the specification at the six corners: ac, loop, dc and tran, the startup bench after each of its four supply ramps (1 us to 1 ms, with a time step of at most tramp/200), startup_zero and noise, the 40 mismatch samples of the dc bench at tt for the offset row and the 40 at sf_hot for our own row `supply_mismatch`. Since commit 090a25b every bench runs on extracted netlists: the loop bench on `tia_core` and `iref`, the others on `tia`, and every bench but noise with KLU. It also runs the six planted fault entries, each of which simulates its row again at the six corners in a copy of the project after its build, or runs LVS there. DRC, LVS and extraction run on the drawn cells.
 
 | run | spec | faults | whole run |
 |---|---|---|---|
+| `taskset -c 0,1 signoff run signoff/tia.toml -j 2`, with `tia` drawn and every bench extracted, 2026-12-24 from 00:40Z (commit 090a25b) | 1902 s | 1004 s | 48 min 26 s |
 | `taskset -c 0,1 signoff run signoff/tia.toml -j 2`, with `tia_core` drawn as well and the loop bench extracted, 2026-12-23 from 19:35Z | 411 s | 554 s | 16 min 7 s |
 | the same, with `tia_input`, `tia_fb` and `iref` drawn, 2026-12-23 from 17:03:33Z | 211 s | 145 s | 5 min 57 s |
 | the same, with `tia_input` alone drawn, 2026-12-23 from 09:08:27Z | 170 s | 92 s | 4 min 22 s |
 | the same, before the start-up and noise benches and the supply samples, with two faults | 93 s | 124 s | 3 min 38 s |
 
-In the newest run DRC took 26 s, LVS 12 s and extraction 20 s for the four drawn cells. A `signoff sim` of the loop bench on the extracted netlists took 75 s at tt on one core, with its trim search, and the faults took longer mostly because the entry r1_half now runs it at all six corners, one after the other, where it did not run before. The clean clone's `.ci/run` of the same commit, with six cores while the two-core run held the other two, took 14 min 43 s from the clone to its end, `make test` included.
+In the newest run DRC took 12 s, LVS 14 s and extraction 25 s for the five drawn cells, and the spec check, 140 extracted runs of the benches with the mismatch samples, took 32 minutes on the two cores. Before it, with four cells drawn, DRC took 26 s, LVS 12 s and extraction 20 s. A `signoff sim` of the loop bench on the extracted netlists took 75 s at tt on one core, with its trim search, and the faults took longer mostly because the entry r1_half now runs it at all six corners, one after the other, where it did not run before. The clean clone's `.ci/run` of the same commit, with six cores while the two-core run held the other two, took 14 min 43 s from the clone to its end, `make test` included.
 
-All four were made on the same 8-core AMD EPYC with the release build. The newest ran in the working tree on cores 0 and 1 while the clean clone's `.ci/run` used the other six, the next two in the working tree after `make test` or `make layout` with nothing else of ours running, and the oldest on a clean clone after `make test`. Wall time is from the shell's `time`, and the check times are those that signoff prints. On two cores the whole run now takes 16 minutes against the budget of 60, with one bench extracted. With the step limited to tramp/200, the startup bench stores 582 time points after its 1 ms ramp at tt and 4,674 after its 1 us ramp, where the reference's turn-on forces smaller steps. signoff does not print the time of each bench, so the share of each is not measured.
+The run of 2026-12-24 ran in the working tree on cores 0 and 1 while the crossings of `tests/crossings.rs` on the extracted netlists used five of the other six (`taskset -c 2-7`). `make test` then took 5 min 36 s on cores 0 and 1 with the build, the tables and the sized design in place, and a build of the crate and its tests from nothing took 2 min 13 s more on the same two cores, so a CI run on two cores comes to about 57 minutes against the budget of 60, with the sweep of the tables (about half a minute on two cores) on top. The dc bench, which runs 80 mismatch samples and the six corners of the supply fault besides its own six, is the largest share, since each of its runs holds a trim search of sixteen operating points. Its transient was cut from 20 to 5 us for this run, with the same figures, and KLU ran it 2.4 times faster on the extracted `tia` at tt.
+
+All runs were made on the same 8-core AMD EPYC with the release build. The run of 2026-12-23 from 19:35Z ran in the working tree on cores 0 and 1 while the clean clone's `.ci/run` used the other six, the next two in the working tree after `make test` or `make layout` with nothing else of ours running, and the oldest on a clean clone after `make test`. Wall time is from the shell's `time`, and the check times are those that signoff prints. On two cores the whole run took 16 minutes with one bench extracted, and takes 48 minutes with every bench extracted. With the step limited to tramp/200, the startup bench stores 582 time points after its 1 ms ramp at tt and 4,674 after its 1 us ramp, where the reference's turn-on forces smaller steps. signoff does not print the time of each bench, so the share of each is not measured.

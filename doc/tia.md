@@ -1,6 +1,6 @@
 # tia front end
 
-`tia` is a photodiode preamplifier for a wide range of input currents on ihp-sg13g2. It is the fully differential transimpedance amplifier with output-stage dynamic biasing from the thesis "Wide Dynamic Range, Low Power Dissipation Optical Preamplifier for Wireless Infrared and LAN Communications" (section 5.3), together with the beta-multiplier reference that biases it. Every device is a thick-oxide sg13_hv_nmos or sg13_hv_pmos for the 3.0 to 3.6 V supply. The photodiode sits across the two inputs (thesis section 1.2.1), and each output moves by Rf times the photocurrent for a large loop gain. The specification is kept in `signoff/tia.limits.toml`. This datasheet is in progress. The whole front end is sized and its schematic is `netlist/tia.spice`. Every row of the specification but the area now has a bench, and all of them are met on that schematic at the six corners: the amplifier's five binding rows, the reference's two start-up rows, the stretch rows noise and offset, and our own row of the supply current over mismatch. The layout of everything but the input pair, the feedback network and the reference, and with it the area row and every figure after extraction, is still to come. The findings of the design review and their status are kept in `doc/design_review.rst`.
+`tia` is a photodiode preamplifier for a wide range of input currents on ihp-sg13g2. It is the fully differential transimpedance amplifier with output-stage dynamic biasing from the thesis "Wide Dynamic Range, Low Power Dissipation Optical Preamplifier for Wireless Infrared and LAN Communications" (section 5.3), together with the beta-multiplier reference that biases it. Every device is a thick-oxide sg13_hv_nmos or sg13_hv_pmos for the 3.0 to 3.6 V supply. The photodiode sits across the two inputs (thesis section 1.2.1), and each output moves by Rf times the photocurrent for a large loop gain. The specification is kept in `signoff/tia.limits.toml`. This datasheet is in progress. The whole front end is sized and drawn, its schematic is `netlist/tia.spice`, and signoff runs every bench of the specification on the extracted layout: the amplifier's five binding rows, the reference's two start-up rows, the stretch rows noise, area and offset, and our own row of the supply current over mismatch are all met there at the six corners. The findings of the design review and their status are kept in `doc/design_review.rst`.
 
 ## The circuit
 
@@ -47,36 +47,44 @@ The boost of the stage's transconductance to G_m = g_m7 + g_m10 g_m9/g_m8 (thesi
 | `iref` | beta multiplier, start-up, mirror masters and cascode bias, with the ports vdd, vss, gp, vcp, gn3 and vb11 | drawn from the design file, passes DRC and LVS in signoff |
 | `tia_fb` | Rf and R1 of both halves and their trim switches, with the ports outp, outn, fbp, fbn, xa, xb, inp, inn, trim0 to trim2 and vss | drawn from the design file, passes DRC and LVS in signoff, its pieces counted and measured by `tilesizer check tia` |
 | `tia_core` | the amplifier around instances of `tia_input` and `tia_fb`, with the feedback pins `fbp` and `fbn` open | drawn from the design file, passes DRC and LVS in signoff, the phase margin row met on its extracted netlist |
-| `tia` | `tia_core` and `iref` side by side, with the feedback pins joined to the outputs | sized, met on the schematic, not drawn yet |
+| `tia` | `iref` turned over on top of `tia_core`, with the feedback pins joined to the outputs | drawn from the design file, passes DRC and LVS in signoff, every row but the phase margin held on its extracted netlist |
 
-## Measured on the schematic
+## Measured after extraction
 
-The figures below come from one whole `taskset -c 0,1 signoff run signoff/tia.toml -j 2` on the default design (signoff 1.6c, commit 7e86d98), the run of 2026-12-23 from 19:35Z. `tia` is not drawn yet, so signoff ran every bench but the loop bench on the schematic `build/tia.spice`, and those figures include no wiring. The loop bench ran on the extracted `tia_core` with the extracted `iref`, so the two phase-margin rows are after extraction ("The amplifier as drawn" sets them beside the schematic's). Each row holds at every one of the six corners, and the trim code is the one that each bench's own search chose.
+The figures below come from one whole `taskset -c 0,1 signoff run signoff/tia.toml -j 2` on the default design (signoff 1.6c, commit 090a25b), the run of 2026-12-24 from 00:40Z. signoff ran every bench on the extracted `tia`, with wire resistance and capacitance, and the loop bench on the extracted `tia_core` with the extracted `iref`. The schematic figures of the same design come from `signoff sim signoff/tia.toml ac loop dc tran startup startup_zero noise --schematic -j 3` on the same commit, with its output in a scratch folder. Each row holds at every one of the six corners in both views, and the trim code is the one that each bench's own search chose.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | sf_hot | fs_cold |
-|---|---|---|---|---|---|---|---|
-| transimpedance, each output | 4.5 to 5.5 kOhm | 5.08 | 4.94 | 5.01 | 4.97 | 5.04 | 4.99 |
-| trim code | | 3 | 6 | 5 | 1 | 1 | 5 |
-| bandwidth | at least 25 MHz | 55.5 | 48.5 | 49.3 | 63.2 | 60.7 | 49.9 |
-| phase margin, 0.5 pF loads, extracted | at least 55 deg | 73.0 | 73.6 | 73.6 | 71.9 | 72.5 | 73.5 |
-| phase margin, no load, extracted | at least 55 deg | 75.2 | 75.8 | 75.7 | 74.2 | 74.9 | 75.6 |
-| supply current | at most 1.6 mA | 0.957 | 0.971 | 0.676 | 0.931 | 1.282 | 0.681 |
-| recovery after 300 uA, 50 ns | at most 40 ns | 15.0 | 19.7 | 18.8 | 12.7 | 14.1 | 19.1 |
-| reference current after each of the four supply ramps, over its DC value | 0.95 to 1.05 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
-| reference current from the zero-current state, over its DC value | 0.95 to 1.05 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
-| input noise, rms average from 1 to 25 MHz (stretch) | at most 5 pA/rtHz | 3.20 | 3.70 | 2.89 | 2.65 | 3.43 | 2.88 |
+| row | limit | view | tt | ss_hot | ss_cold | ff_cold | sf_hot | fs_cold |
+|---|---|---|---|---|---|---|---|---|
+| transimpedance, each output (kOhm) | 4.5 to 5.5 | extracted | 5.07, 5.08 | 4.94, 4.96 | 5.01, 5.02 | 4.99, 5.00 | 5.05, 5.06 | 5.00, 5.01 |
+| | | schematic | 4.99 | 5.07 | 4.94 | 4.89 | 4.93 | 4.93 |
+| trim code | | extracted | 3 | 6 | 5 | 1 | 1 | 5 |
+| | | schematic | 2 | 4 | 4 | 0 | 0 | 4 |
+| bandwidth (MHz) | at least 25 | extracted | 54.8 | 47.9 | 48.6 | 62.1 | 59.8 | 49.2 |
+| | | schematic | 55.2 | 48.7 | 49.0 | 62.6 | 60.0 | 49.7 |
+| phase margin, 0.5 pF loads (deg) | at least 55 | extracted | 72.5 | 73.9 | 73.7 | 72.2 | 72.2 | 73.6 |
+| | | schematic | 72.4 | 73.1 | 73.7 | 72.8 | 72.3 | 73.5 |
+| phase margin, no load (deg) | at least 55 | extracted | 74.8 | 76.2 | 75.8 | 74.4 | 74.6 | 75.7 |
+| | | schematic | 75.0 | 75.6 | 76.1 | 75.1 | 75.0 | 75.9 |
+| supply current (mA) | at most 1.6 | extracted | 0.954 | 0.967 | 0.673 | 0.927 | 1.275 | 0.678 |
+| | | schematic | 0.957 | 0.971 | 0.676 | 0.931 | 1.282 | 0.681 |
+| recovery after 300 uA, 50 ns (ns) | at most 40 | extracted | 16.0 | 20.8 | 19.6 | 13.7 | 15.2 | 19.8 |
+| | | schematic | 14.9 | 19.5 | 18.7 | 12.7 | 14.1 | 18.9 |
+| input noise, rms average from 1 to 25 MHz (pA/rtHz, stretch) | at most 5 | extracted | 3.00 | 3.47 | 2.74 | 2.49 | 3.19 | 2.73 |
+| | | schematic | 3.19 | 3.68 | 2.88 | 2.64 | 3.41 | 2.87 |
 
-The transimpedance lies from 4.94 kOhm (ss_hot) to 5.08 kOhm (tt), within the half step of 2.5% that the trim leaves, and the trim codes are those that the sizing predicts at every corner. The worst corners are ss_hot for the recovery (19.7 ns), the bandwidth (48.5 MHz) and the noise (3.70 pA/rtHz), ff_cold for the phase margin (71.9 degrees) and sf_hot for the supply current (1.28 mA). Against the run that ended at 09:44:20Z, with the sizing of before (odd finger counts, no wiring allowances and C_f of 200 fF), the bandwidth and the supply moved by less than 1%, and recovery became 0.3 to 2.8 ns faster at every corner. The offset row gives 3.49 mV at 3 sigma over its 40 samples at tt, and the 40 supply samples at sf_hot give at most 1.40 mA (sample 20). Both start-up rows read between 0.9999989 (fs_cold) and 1.0000008 (ff_cold), and at each corner the four ramps and the zero state end at the same reading to eleven digits, because every run settles into the same operating point by the time it is read.
+Both start-up rows read 1.0000 of the DC value in both views at every corner, after each of the four ramps and from the zero-current state. On the extracted `tia` they lie between 0.9999990 (ff_cold) and 1.0000011 (tt), and at each corner the four ramps and the zero state end at the same reading to eleven digits, because every run settles into the same operating point by the time it is read. The start-up benches' numerical options, which were chosen on the schematic, ran every one of the 30 extracted runs to its end. From the zero-current state the current at t = 0 is at most 2.8e-5 of its DC value (sf_hot), so every zero-state run starts from the zero state. The area row gives 30,764 um² for `tia` against 50,000 um².
 
-Two rows draw 40 mismatch samples with fixed seeds. The offset of the stretch row, the differential output with no photocurrent at tt, has a mean of 0.274 mV and a sigma of 1.015 mV over its samples, which puts 3 sigma at -2.77 and +3.32 mV against 15 mV (the samples themselves lie from -1.75 to +3.03 mV). The supply current at sf_hot, our own row `supply_mismatch` in `signoff/tia.toml` (design review S1), lies from 1.188 to 1.400 mA over its samples (sample 4 the most) against 1.6 mA, with a mean of 1.280 mA and a sigma of 0.047 mA. That row is held at sf_hot alone, because sf_hot draws the most supply current of the six corners. The sizing's estimate at 3 sigma is 1.47 mA, and the samples give 1.42 mA at their mean plus 3 sigma.
+The extraction costs 3 to 7% of recovery (1.0 to 1.3 ns) and about 1% of bandwidth, and the worst corners stay those of the schematic: ss_hot for the recovery (20.8 ns), the bandwidth (47.9 MHz) and the noise (3.47 pA/rtHz), ff_cold for the phase margin (72.2 degrees) and sf_hot for the supply current (1.28 mA). The extracted transimpedance lies from 4.94 kOhm (ss_hot) to 5.08 kOhm (tt), within the half step of 2.5% that the trim leaves, and the benches' search chose the code that the sizing predicts with its wiring allowance at every corner, with codes 0 and 7 to spare. The schematic has none of that wiring, so its search ends one or two codes lower, on code 0 at ff_cold and sf_hot ("Wiring in series with the feedback chains" below). The extracted noise is 4 to 6% below the schematic's, and why was not looked into. The extracted supply current is 0.3 to 0.6% below the schematic's, which fits the wiring in series with R_s and the pair that `tests/iref_extracted.rs` finds in `iref` alone ("The reference as drawn").
 
-The figure shows both outputs at tt. During the pulse outp sits at 0.14 V and outn at 1.54 V. After the falling edge at 100.5 ns they come back into the band of 10% around their quiescent 0.761 V at 116.6 ns, 16.1 ns later. outn then undershoots by 12 mV at 126 ns, and from 150 ns on both outputs stay within 7.3 mV of the quiescent voltage (2.5 mV at 200 ns, 0.35 mV at 300 ns) with no ringing of the current loop. This is the waveform that the design review asks for under O5.
+Two rows draw 40 mismatch samples with fixed seeds. The offset of the stretch row, the differential output with no photocurrent at tt, lies at -2.28 and +1.69 mV at 3 sigma about its mean on the extracted `tia` (-3.03 and +3.49 mV on the schematic), against 15 mV. The supply current at sf_hot, our own row `supply_mismatch` in `signoff/tia.toml` (design review S1), lies from 1.196 to 1.397 mA over the extracted samples (sample 34 the most) against 1.6 mA, with a mean of 1.269 mA and a sigma of 0.048 mA (1.217 to 1.400 mA, mean 1.287 mA, on the schematic). That row is held at sf_hot alone, because sf_hot draws the most supply current of the six corners. The sizing's estimate at 3 sigma is 1.47 mA, and the extracted samples give 1.41 mA at their mean plus 3 sigma.
+
+The figure shows both outputs at tt on the extracted `tia`. During the pulse outp sits at 0.15 V and outn at 1.58 V. After the falling edge at 100.5 ns they come back into the band of 10% around their quiescent 0.740 V at 116.5 ns, 16.0 ns later. outn then undershoots by 21 mV at 124 ns, and from 150 ns on both outputs stay within 10.7 mV of the quiescent voltage (3.7 mV at 200 ns, 0.3 mV at 300 ns). outp crosses its quiescent voltage once after the edge and outn twice, so the current loop does not ring. This is the waveform that the design review asks for under O5.
 
 ![outputs at tt after a 300 uA, 50 ns pulse](img/recovery.png)
 
-*The outputs at tt after the 300 uA, 50 ns pulse on the schematic, with the 10% band of the recovery row in grey (right). Drawn by `make plots` from the tran bench of `signoff run signoff/tia.toml` (signoff 1.6c, netlist/tia.spice 6b6afef8f287).*
+*The outputs at tt after the 300 uA, 50 ns pulse on the extracted `tia`, with the 10% band of the recovery row in grey (right). Drawn by `make plots` from the tran bench of the sign-off run of 2026-12-24 from 00:40Z (signoff 1.6c, netlist/tia.spice 62a9023775ae).*
 
-Recovery grows with the pulse, because a larger pulse drives the stage further into the clamped region and the M10 currents grow further (thesis section 5.3). The specification holds it at 300 uA only. From `signoff sim signoff/tia.toml tran --samples 0 --at ipulse=100u,200u,300u,400u,500u,600u` on the present design, in ns:
+Recovery grows with the pulse, because a larger pulse drives the stage further into the clamped region and the M10 currents grow further (thesis section 5.3). The specification holds it at 300 uA only. From `signoff sim signoff/tia.toml tran --samples 0 --at ipulse=100u,200u,300u,400u,500u,600u` on the schematic of the design before the wiring allowance of the chains (the run of 2026-12-23 named below the table, not repeated on the present design), in ns:
 
 | pulse | tt | ss_hot | ss_cold | ff_cold | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|
@@ -89,7 +97,9 @@ Recovery grows with the pulse, because a larger pulse drives the stage further i
 
 At 600 uA the slow and the fs corners pass 40 ns (42.9 to 45.4 ns), while at 500 uA every corner stays below it, with 39.3 ns at fs_cold, so a link that expects larger pulses than the specification needs more clamp current. The table comes from the run of 2026-12-23 at about 09:53Z, with `--out` in a scratch folder and `-j 8`, which took 26 s.
 
-The six corners of CI do not cover every combination, so the benches of the binding rows were also run once at 72 crossings by `cargo test --release --test crossings -- --ignored`: ff at 85 C and 3.0 V, ss at -40 C and 3.6 V, and each of those and of the six corners with every pair of resistor and capacitor corners (typ, bcs and wcs). These are the ac, loop, dc and tran benches, and the startup bench after each of its four ramps and the startup_zero bench, 648 ngspice runs in all. The run of 2026-12-23 that ended at 09:51Z, on the present design, took 357 s with four ngspice runs at a time on four cores, while `make test` used the other four. Every crossing meets every binding row. The worst cases are 5.08 kOhm at tt with typ resistors and wcs capacitors, 47.0 MHz at ss_hot with wcs resistors and bcs capacitors, 70.1 degrees at ff_cold with bcs resistors and wcs capacitors, 1.28 mA at sf_hot with bcs resistors, and 22.7 ns at ff, 85 C and 3.0 V with wcs resistors and bcs capacitors. The trim search chose codes 1 to 6 in every crossing, so neither end of the range was used. The 288 ramp runs and 72 zero-state runs read the reference current between 0.9999986 and 1.000001 of its DC value. The resistor corner moves the supply current by about +13% (bcs) and -10% (wcs) from typ at tt, through the reference's R_s, while the capacitor corner moves only the phase margin, by about a degree.
+The six corners of CI do not cover every combination, so the benches of the binding rows were also run once at 72 crossings by `cargo test --release --test crossings -- --ignored`: ff at 85 C and 3.0 V, ss at -40 C and 3.6 V, and each of those and of the six corners with every pair of resistor and capacitor corners (typ, bcs and wcs). These are the ac, loop, dc and tran benches, and the startup bench after each of its four ramps and the startup_zero bench, 648 ngspice runs in all. The run of 2026-12-23 that ended at 09:51Z, on the schematic of the design of that time, took 357 s with four ngspice runs at a time on four cores, while `make test` used the other four. Every crossing meets every binding row. The worst cases are 5.08 kOhm at tt with typ resistors and wcs capacitors, 47.0 MHz at ss_hot with wcs resistors and bcs capacitors, 70.1 degrees at ff_cold with bcs resistors and wcs capacitors, 1.28 mA at sf_hot with bcs resistors, and 22.7 ns at ff, 85 C and 3.0 V with wcs resistors and bcs capacitors. The trim search chose codes 1 to 6 in every crossing, so neither end of the range was used. The 288 ramp runs and 72 zero-state runs read the reference current between 0.9999986 and 1.000001 of its DC value. The resistor corner moves the supply current by about +13% (bcs) and -10% (wcs) from typ at tt, through the reference's R_s, while the capacitor corner moves only the phase margin, by about a degree.
+
+The same 72 crossings were run again on the extracted netlists of commit 090a25b by `CROSSINGS_EXTRACTED=FOLDER cargo test --release --test crossings -- --ignored`, with FOLDER holding `signoff extract signoff/tia.toml tia tia_core iref`: the loop bench on the extracted `tia_core` with `iref`, every other bench on the extracted `tia`, with the start-up benches reading `xiref_rs` as signoff names it on the flat extraction. The run of 2026-12-24 from 00:40Z took 3,819 s with five ngspice runs at a time on cores 2 to 7. Every crossing meets every binding row. The worst cases are 5.085 kOhm at tt with typ resistors and wcs capacitors, 47.1 MHz at ss_hot with wcs resistors and bcs capacitors, 69.8 degrees at ff_cold with bcs resistors and wcs capacitors, 1.275 mA at sf_hot with bcs resistors, and 22.6 ns at ff, 85 C and 3.0 V with wcs resistors and wcs capacitors. The trim search chose codes 1 to 6 in every crossing, so neither end of the range was used, and the 360 start-up runs read the reference current between 0.999999 and 1.000001 of its DC value.
 
 ### Start-up of the reference
 
@@ -99,18 +109,18 @@ Both benches integrate with gear, with tolerances scaled to nanoampere currents 
 
 ![start-up of the reference at tt and ss_cold](img/startup.png)
 
-*Start-up of the reference at tt and ss_cold on the schematic, after a supply ramp (left) and from the zero-current state (right), with the limit of 0.95 to 1.05 in green. Drawn by `make plots` from `signoff run signoff/tia.toml` (signoff 1.6c, netlist/tia.spice 6b6afef8f287).*
+*Start-up of the reference at tt and ss_cold on the extracted `tia`, after a supply ramp (left) and from the zero-current state (right), with the limit of 0.95 to 1.05 in green. Drawn by `make plots` from `signoff run signoff/tia.toml` of 2026-12-24 from 00:40Z (signoff 1.6c, netlist/tia.spice 62a9023775ae).*
 
-On a supply ramp the reference stays off, below 5% of its current, until the supply reaches 1.4 V (sf_hot, 1 ms ramp) to 2.7 V (ss_cold, 1 us ramp). It then catches up with the supply quickly. After a ramp of 10 us or more it passes 95% while the supply is still rising, at 2.4 V at tt and 2.5 to 2.8 V at ss_cold. After the 1 us ramp it passes 95% at 0.97 us at tt, and 0.27 us after the end of the ramp at ss_cold, where it comes within 1% at 1.67 us. The largest overshoot over the six corners is 11.1% at ff_cold after the 1 us ramp, at the end of the ramp, and the current is back within 5% 0.05 us later. Every other overshoot is below 5% (4.7% at sf_hot after 1 us), and below 2% after the longer ramps. The time from the start of the ramp until the current reaches 95% is
+On the extracted `tia`, after the 1 us ramp, the reference passes 95% of its current at 0.95 us at tt and 0.30 us after the end of the ramp at ss_cold, and after the longer ramps it passes 95% while the supply is still rising, at 2.4 V at tt and 2.5 to 2.8 V at ss_cold. The largest overshoot at these two corners is 2.6% (tt, 1 us ramp). These figures come from `make plots` on the run of 2026-12-24 from 00:40Z. On the schematic, in the run of 2026-12-23 from 19:35Z, the reference stayed off, below 5% of its current, until the supply reached 1.4 V (sf_hot, 1 ms ramp) to 2.7 V (ss_cold, 1 us ramp), and the largest overshoot over the six corners was 11.1% at ff_cold after the 1 us ramp, back within 5% 0.05 us later; those figures were not taken again from the extracted runs. The time from the start of the ramp until the current reaches 95% on the extracted `tia` is
 
 | ramp | tt | ss_cold |
 |---|---|---|
-| 1 us | 0.97 us | 1.27 us |
-| 10 us | 7.38 us | 9.21 us |
-| 100 us | 73.4 us | 81.9 us |
-| 1 ms | 739 us | 822 us |
+| 1 us | 0.95 us | 1.30 us |
+| 10 us | 7.35 us | 9.20 us |
+| 100 us | 73.4 us | 81.8 us |
+| 1 ms | 739 us | 821 us |
 
-From the zero-current state the start-up branch drives the current past 95% within 0.25 ns at tt and 0.15 ns at ss_cold. At t = 0 the current is 4.7e-7 of its DC value at tt, 1.3e-5 at ss_hot, 5.5e-10 at ss_cold, 2.3e-9 at ff_cold, 1.6e-5 at sf_hot and 1.6e-9 at fs_cold, far below the 1% at which the bench would refuse to print, so every run starts from the zero state. The current overshoots at about 2 ns, to 1.76 times its DC value at tt, 2.28 times at ss_cold and 3.09 times at ff_cold, rings once more, and stays within 5% from 34 ns at tt and 287 ns at ss_cold, and within 1% from 0.44 us and 0.71 us. Over the six corners it stays within 1% from 0.72 us at the latest. These times hold for the schematic, which has no wiring capacitance.
+From the zero-current state the start-up branch drives the current past 95% within 7.1 ns at tt and 21.4 ns at ss_cold on the extracted `tia`, against 0.25 and 0.15 ns on the schematic, whose gate lines carry no wiring capacitance. At t = 0 the current is 1.1e-6 of its DC value at tt, 1.9e-5 at ss_hot, 8.6e-8 at ss_cold, 3.4e-7 at ff_cold, 2.8e-5 at sf_hot and 6.4e-8 at fs_cold, far below the 1% at which the bench would refuse to print, so every run starts from the zero state. The current overshoots to 1.56 times its DC value at tt and 1.05 times at ss_cold (1.76 and 2.28 times on the schematic), and stays within 5% from 201 ns at tt and 161 ns at ss_cold (34 and 287 ns on the schematic).
 
 ### Noise
 
@@ -118,17 +128,17 @@ The noise bench runs an ngspice `.noise` from v(outp, outn) back to the photocur
 
 ![input-referred noise density at the six corners](img/noise.png)
 
-*Input-referred current noise density of the six corners on the schematic, with the limit on the average as a dotted line. Drawn by `make plots` from `signoff run signoff/tia.toml` (signoff 1.6c, netlist/tia.spice 6b6afef8f287).*
+*Input-referred current noise density of the six corners on the extracted `tia`, with the limit on the average as a dotted line. Drawn by `make plots` from `signoff run signoff/tia.toml` of 2026-12-24 from 00:40Z (signoff 1.6c, netlist/tia.spice 62a9023775ae).*
 
-The density is nearly flat up to 2 MHz and then rises, by a factor of 3.5 to 3.9 up to the top of the band, as the noise voltage of the amplifier sees the photodiode's 5 pF. The worst corner is ss_hot, with an average of 3.70 pA/rtHz.
+The density is nearly flat up to 2 MHz and then rises, by a factor of 3.3 to 3.7 up to the top of the band, as the noise voltage of the amplifier sees the photodiode's 5 pF. The worst corner is ss_hot, with an average of 3.47 pA/rtHz on the extracted `tia`.
 
-| pA/rtHz | tt | ss_hot | ss_cold | ff_cold | sf_hot | fs_cold |
+| pA/rtHz, extracted | tt | ss_hot | ss_cold | ff_cold | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|
-| density at 1 MHz | 1.37 | 1.54 | 1.22 | 1.21 | 1.50 | 1.22 |
-| density at 25 MHz | 5.12 | 5.94 | 4.64 | 4.20 | 5.45 | 4.62 |
-| average, 1 to 25 MHz | 3.21 | 3.70 | 2.90 | 2.66 | 3.43 | 2.89 |
+| density at 1 MHz | 1.36 | 1.51 | 1.20 | 1.20 | 1.48 | 1.21 |
+| density at 25 MHz | 4.76 | 5.52 | 4.35 | 3.91 | 5.03 | 4.33 |
+| average, 1 to 25 MHz | 3.00 | 3.47 | 2.74 | 2.49 | 3.19 | 2.73 |
 
-Near the top of the band the density itself passes 5 pA/rtHz at ss_hot (from 20.8 MHz), sf_hot (from 22.8 MHz) and tt (from 24.4 MHz), which the row allows because it limits the average.
+Near the top of the band the density itself passes 5 pA/rtHz at ss_hot and sf_hot on the extracted `tia` (5.52 and 5.03 pA/rtHz at 25 MHz), which the row allows because it limits the average.
 
 `tests/noise.rs` compares the density at 1 MHz and tt with a hand calculation. Each half contributes the thermal noise of its Rf, 4kT/R_f, and of its input device and M3 referred to the input, with γ = 2/3 and the gate capacitance of M1 at that frequency. The photodiode current flows through both halves in series, so the two halves' noise adds in power and the differential density over the differential transimpedance of 2 Z_T gives half the power of one half. With R_f of 5410.0 Ohm at code 3, its pieces that the code leaves in, and g_m1, g_m3 and C_gg1 from the operating point, the hand figure is 1.314 pA/rtHz, against 1.371 pA/rtHz from the bench (4.4% higher, within the 15% that the test allows, while a factor of 2 in the differential definition would be 41% off). Rf alone gives 1.238 pA/rtHz. On the design before the feedback network was sized for its layout, with one switch on at code 4, a one-off run of the tt deck of the sign-off run of 09:08:27Z, with ngspice's noise contribution of each device printed at 1 MHz, put 78% of the output noise power in the segments of Rf, 19% in M1 and M3, 2.5% in the trim switch that was on and 0.6% in R1, so Rf sets the floor, as the hand figure says. That split was not run again on the present design, which has two switches on at tt.
 
@@ -136,13 +146,15 @@ Near the top of the band the density itself passes 5 pA/rtHz at ss_hot (from 20.
 
 Each bench is a plain ngspice deck in `benches/`. `tilesizer size tia` writes a copy of each into `build/tia/benches/` with the design's photodiode capacitance, output load and transimpedance target, and with the trim search of `benches/trim_search.ctl` in place of its marker line. The two start-up benches have no search and hold code 4, the code just below the drawn value, with trim2 on the supply, because the reference does not depend on the code, and signoff sets tramp of the startup bench from the `at` of its row. signoff adds the models, the temperature and the supply `{vdd}` of each corner, as it does for every deck. Every amplifier bench puts the photodiode across the inputs as a current source with C_PD in parallel, with the current leaving `inp` and entering `inn`, and a 0.5 pF load from each output to vss. The trim pins are driven from the supply.
 
+Every bench but noise sets `.option klu`. On the extracted `tia` at tt the dc bench took 36.6 s with KLU against 86.5 s with ngspice's default solver, with the same figures to seven digits (a one-off run of its deck from `signoff sim`). ngspice refuses a `.noise` analysis with KLU, so the noise bench keeps the default solver.
+
 The trim search is the first step of every bench. For each of the eight codes it takes two operating points with 0 and 1 uA of photocurrent, computes Z_T of each output from their difference, and keeps the code whose mean Z_T lies closest to 5 kOhm. Then the bench runs its own analysis at that code. This is what a production test does once for each part.
 
 | bench | holds | measures |
 |---|---|---|
 | `ac` | `tia` | Z_T of each output at 100 kHz (`zt_kohm`, printed twice) and the -3 dB frequency of v(outp) - v(outn) over i_PD (`bw_mhz`). It saves the differential response as `ac_response` in its run folder. |
 | `loop` | `tia_core` and `iref` | the phase margin of the differential loop (`pm_deg`), with the loads and without them. A voltage source in series between each output and its feedback pin and a current source into each output, driven in antiphase in two `.ac` runs, give T_v and T_i, and the loop gain is (T_v T_i - 1)/(T_v + T_i + 2) (Middlebrook's double injection, in the form of Tian's probe). Both margins are judged, and each is also printed under the name of its load. |
-| `dc` | `tia` | the supply current from VDD at the end of 20 us after a supply ramp of 1 us (`idd_ma`), averaged over the last microsecond, and the differential output there (`vod_mv`). A design with no finite operating point still converges this way and prints a current. |
+| `dc` | `tia` | the supply current from VDD at the end of 5 us after a supply ramp of 1 us (`idd_ma`), averaged over the last microsecond, and the differential output there (`vod_mv`). A design with no finite operating point still converges this way and prints a current. Until commit 090a25b the run lasted 20 us, and at tt, ss_cold, fs_cold and sf_hot both figures read the same from 4 to 5 us as from 19 to 20 us, to seven digits of the supply current. |
 | `tran` | `tia` | the time from the 50% point of the falling edge of a 300 uA, 50 ns pulse (1 ns edges) until both outputs stay within 10% of their quiescent voltages, read just before the pulse (`recovery_ns`). An output that is still outside its band when the run ends at 500 ns gives the whole time to the end, so it fails. It saves both outputs as `tran_outputs`. |
 | `startup` | `tia`, at trim code 4 | the reference current 20 us after a supply ramp of tramp from 0 V, read as the voltage across R_s, over its value in an `.op` at the full supply (`iref_ratio`). signoff runs it once for each ramp of the specification. It saves the supply and the normalised current as `startup_wave`. |
 | `startup_zero` | `tia`, at trim code 4 | the reference current 20 us after a start from the zero-current state with the supply up, over its DC value (`iref_ratio`), and the current at t = 0 (`iref_start`). A run whose current at t = 0 is 1% of its DC value or more did not start from the zero state and prints no `iref_ratio`. It saves `startup_zero_wave`. |
@@ -154,13 +166,13 @@ Two figures were compared once with a second method at tt, each by a test that r
 
 Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, followed by the build of its entry (`make size`, or `make layout` where the layout must carry the fault), and the row that it names must go from pass to fail. No patch is ever part of the tree.
 
-`xk_runaway.patch` widens M10a and M10b in the circuit's device list to 26 fingers, 13 times the 2 of M8, after the sizing's guard has passed, so that X'K' is about 1.3 and the current loop has no quiescent point. The netlist writer and the layout of `tia_core` both draw from that list, so both views carry the fault, and `signoff run signoff/tia.toml --only lvs` on a copy with the patch and `make layout` matches all four drawn cells. The currents grow until M10 falls out of saturation under its cascode, at 3 to 7 times its quiescent current, and M10 then gives just I_D7 - I_B in triode. A hand solution of that state from the tables, made again for the present design, predicts 2.34 to 2.88 mA of supply current over the corners, and the dc bench gives 2.38 to 2.96 mA in the whole run of 2026-12-23 from 19:06Z, so the supply row fails at all six corners and the fault is caught.
+`xk_runaway.patch` widens M10a and M10b in the circuit's device list to 26 fingers, 13 times the 2 of M8, after the sizing's guard has passed, so that X'K' is about 1.3 and the current loop has no quiescent point. The netlist writer and the layout of `tia_core` both draw from that list, so both views carry the fault, and `signoff run signoff/tia.toml --only lvs` on a copy with the patch and `make layout` matches all four drawn cells. The currents grow until M10 falls out of saturation under its cascode, at 3 to 7 times its quiescent current, and M10 then gives just I_D7 - I_B in triode. A hand solution of that state from the tables, made for the design of commit 822adba, predicts 2.34 to 2.88 mA of supply current over the corners. On the extracted `tia` of the present design, in the run of 2026-12-24 from 00:40Z, the dc bench gives 2.29 mA (ss_hot) to 2.78 mA (ff_cold), so the supply row fails at all six corners and the fault is caught. That run reads the supply at 5 us, where the run of 2026-12-23 from 19:06Z, on the schematic at 20 us, gave 2.38 to 2.96 mA.
 
-`clamp_open.patch` leaves the clamp Dfa out of the layout of `tia_core` alone, so the clamp across Rf of half a is open in the layout while the schematic keeps it. Its entry for LVS is caught in the same run, with 23 NMOS devices in the layout against 24 in the schematic and inn and fbp each short of one clamp terminal. Its entry for the recovery row cannot catch anything yet, because `tia` is not drawn and the row still runs on the schematic. Once it runs on the extracted `tia`, it is expected to stand as a listed miss, since on the schematic recovery with Dfa open stays at 28.2 to 34.6 ns over the six corners, below the 40 ns of the row (design review P1).
+`clamp_open.patch` leaves the clamp Dfa out of the layout of `tia_core` alone, so the clamp across Rf of half a is open in the layout while the schematic keeps it. Without Dfa the fbp track of `tia_core` lies in the channel above `tia_fb`, and `tia` joins it to outp on Metal4 with one turn. Its entry for LVS is caught in the run of 2026-12-24 from 00:40Z, with 30 NMOS devices in `tia` against 31 in the schematic (parallel ones as one) and inn and outp each short of one clamp terminal. Its entry for the recovery row runs on the extracted `tia` and is not caught, as the schematic runs of design review P1 expected: with Dfa open the outputs recover in 28.0 to 33.3 ns (fs_cold the slowest) against 13.7 to 20.8 ns healthy, below the 40 ns of the row. It stands in `signoff/pending` as a miss with those figures.
 
-`r1_half.patch` gives every piece of R1 twice the width of its piece of Rf in the circuit's list of pieces, from which both netlist writers and the layout of `tia_fb` draw, so both views carry the fault and LVS of `tia_fb` still matches (a `signoff run --only lvs` on a copy with the patch and `make layout`). Twice the width halves both the body and the heads of each piece, so R1 is 50.3% of Rf at tt with every trim segment in. Halving the length instead, as the patch did before `tia_fb` was drawn, left the heads whole (53% of Rf) and put the shortest piece at 0.375 um, below the 0.5 um of Rppd.e, which the layout generator refuses. By thesis equations 2.2 and 2.4 the fault lowers the loop's unity-gain frequency and raises the second pole, so the phase margin rises. On the same copy, `signoff sim signoff/tia.toml loop --samples 0` gave 91.7 to 94.2 degrees on the schematic (72.4 to 77.2 degrees healthy), and `signoff sim signoff/tia.toml ac --samples 0` gave 17.9 to 22.3 MHz of bandwidth, so the bandwidth row would catch it, but the fault entry names the row of the plan. On the extracted `tia_core`, in the whole run of 2026-12-23 from 19:06Z, the fault gives 90.1 to 91.9 degrees against 71.9 to 73.6 degrees healthy, so the entry is not caught and stands in `signoff/pending` as a miss.
+`r1_half.patch` gives every piece of R1 twice the width of its piece of Rf in the circuit's list of pieces, from which both netlist writers and the layout of `tia_fb` draw, so both views carry the fault and LVS of `tia_fb` still matches (a `signoff run --only lvs` on a copy with the patch and `make layout`). Twice the width halves both the body and the heads of each piece, so R1 is 50.3% of Rf at tt with every trim segment in. Halving the length instead, as the patch did before `tia_fb` was drawn, left the heads whole (53% of Rf) and put the shortest piece at 0.375 um, below the 0.5 um of Rppd.e, which the layout generator refuses. By thesis equations 2.2 and 2.4 the fault lowers the loop's unity-gain frequency and raises the second pole, so the phase margin rises. On the same copy, `signoff sim signoff/tia.toml loop --samples 0` gave 91.7 to 94.2 degrees on the schematic (72.4 to 77.2 degrees healthy), and `signoff sim signoff/tia.toml ac --samples 0` gave 17.9 to 22.3 MHz of bandwidth, so the bandwidth row would catch it, but the fault entry names the row of the plan. On the extracted `tia_core`, in the run of 2026-12-24 from 00:40Z, the fault gives 90.5 to 91.9 degrees against 72.2 to 73.9 degrees healthy, with the loop's unity gain at 13.5 to 17.4 MHz against 25.7 to 33.2 MHz, so the entry is not caught and stands in `signoff/pending` as a miss. LVS of all five cells still matches on a copy with the patch and `make layout`.
 
-`startup_removed.patch` leaves the start-up device MS out of the device list of `iref` in the generator, so that the netlist loses it, and so does the layout of `iref`, which is drawn from the same list (both entries build with `make layout`). The nets ns, vcp and gn keep their names. Two entries apply it, one for each start-up row, and both are caught in the run of 2026-12-23. From the zero-current state the reference stays off at all six corners, with a reading at 20 us of 1.6e-5 or less of its DC value (the zero-state bench prints its ratio, because the current at t = 0 is as small as in a healthy run). After a supply ramp it stays off in 19 of the 24 runs, with readings from 4.7e-7 (ss_cold, 1 ms) to 1.3e-3 (ss_hot, 100 us). In the other five it starts without MS and reads 1.0000: after all four ramps at sf_hot, and after the 1 ms ramp at ss_hot. Both are hot corners. At sf_hot even the 1 us ramp starts it, while the faulty reference held in its zero state at sf_hot stays off, at 7.2e-5 of its DC current after 2 ms in a one-off run of the zero-state deck lengthened to 2 ms, so it is the ramp that starts it there, by coupling into the gate lines and the leakage of the hot devices while the supply rises. Which of the two it is was not simulated further. The ramp row is caught by its other corners, so the entry passes, but these five runs of it would not show a missing start-up device, and they stand as a miss of the startup bench in `signoff/pending`. The design is not changed to catch them.
+`startup_removed.patch` leaves the start-up device MS out of the device list of `iref` in the generator, so that the netlist loses it, and so does the layout of `iref`, which is drawn from the same list (both entries build with `make layout`). The nets ns, vcp and gn keep their names, and LVS on a copy with the patch matches 74 devices in `tia` and 15 in `iref`. signoff reads `xiref.rs` and `xiref.gn` on the extraction of that layout as it does on the healthy one, so no label was added to `tia` for them (design review P5). Two entries apply it, one for each start-up row, and both are caught on the extracted `tia` in the run of 2026-12-24 from 00:40Z. From the zero-current state the reference stays off at all six corners, with a reading at 20 us of 1.1e-5 or less of its DC value. After a supply ramp it stays off in 18 of the 24 runs, with readings from 4.6e-6 (ss_cold, 1 ms) to 3.4e-3 (ss_hot, 100 us). In the other six it starts without MS and reads 1.0000: after all four ramps at sf_hot, and after the 1 ms ramp at ss_hot and at tt. On the schematic the same fault started in five runs, all but the tt one. At sf_hot even the 1 us ramp starts it, while the faulty reference held in its zero state at sf_hot stays off, at 7.2e-5 of its DC current after 2 ms in a one-off run of the zero-state deck on the schematic lengthened to 2 ms, so it is the ramp that starts it there, by coupling into the gate lines and the leakage of the devices while the supply rises. Which of the two it is was not simulated further. The ramp row is caught by its other runs, so the entry passes, but these six runs of it would not show a missing start-up device, and they stand as a miss of the startup bench in `signoff/pending`. The design is not changed to catch them.
 
 ## The input pair
 
@@ -180,7 +192,7 @@ draws 24 fingers of 4 um by 0.6 um for each device.
 
 ## The feedback network as drawn
 
-`tia_fb` holds R1 and Rf of both halves and their twelve trim switches. `tilesizer layout tia` draws it from `build/tia/design.json` into the same GDS as `tia_input`, from the pieces and switches that the sizing lists, so every length, width and finger count comes from the design file. For the default request the cell measures 94.2 um by 24.0 um, and `signoff run signoff/tia.toml` gives 2262.1 um² as its figure `tia_fb.area_um2`.
+`tia_fb` holds R1 and Rf of both halves and their twelve trim switches. `tilesizer layout tia` draws it from `build/tia/design.json` into the same GDS as `tia_input`, from the pieces and switches that the sizing lists, so every length, width and finger count comes from the design file. For the default request the cell measures 104.2 um by 22.5 um, and `signoff run signoff/tia.toml` gives 2338.8 um² as its figure `tia_fb.area_um2` (commit 090a25b).
 
 The pieces stand side by side in one row, every one 1 um wide and 1.1 um from the next. From left to right the row holds
 
@@ -196,24 +208,24 @@ The fixed parts are interleaved as A B C D D C B A, so each chain has its centro
 
 ![layout of tia_fb](img/tia_fb_layout.png)
 
-*`tia_fb` for the default request, with the switches of half a on the left, the row of pieces in the middle between the Metal3 channels of half a (above) and half b (below), the switches of half b on the right, and the p+ ring with its bars. Drawn by `make pictures` at commit 6da994b (`tilesizer layout tia`, rendered by `doc/plots/cell_picture.py` in the kit's layer colours).*
+*`tia_fb` for the default request, with the switches of half a on the left, the row of pieces in the middle between the Metal3 channels of half a (above) and half b (below), the switches of half b on the right, and the p+ ring with its bars. Drawn by `make pictures` at commit 090a25b (`tilesizer layout tia`, rendered by `doc/plots/cell_picture.py` in the kit's layer colours).*
 
 Half a's nets run on Metal3 tracks in a channel above the row and half b's in a channel below it, each net on one track, and nets whose tracks do not overlap share a row of the channel. Every terminal rises or falls to its track on a Metal2 strap. A trim piece sits against its half's channel, and its far head reaches the channel on a strap in the gap to its right. Each piece of a fixed part turns its head towards the channel of the net that its neighbour along the chain already uses, so the joints between the two fixed pieces of half a's chains (r1a_4 and rfa_1) fall in the channel below and those of half b in the one above. The gate nets trim0 to trim2 reach both channels on Metal2 columns at the left edge, which carry their pins. A folded piece, which the sizing draws where a fixed piece would be longer than 20 um, turns both heads to one channel. The ports outp, outn, fbp, fbn, xa, xb, inp and inn are pins on their tracks and vss is a pin on the ring.
 
 Every head reaches its track through a 2 by 2 array of Via1 cuts and two Via2 cuts, and every switch terminal through up to three Via1 cuts and two Via2 cuts. With one cut of each, the wiring of Magic's extraction added 3.3 to 3.4% to each chain, mostly 9 ohm for each Via1 and Via2 at the ten heads of a chain, against the 2% that the comparison below allows. Two cuts at the heads brought code 0 to +1.47% and code 7 to +2.01%, and two cuts at the switch terminals too brought code 7 to +1.62%.
 
-signoff runs DRC, LVS and extraction with resistance on the cell alone. LVS compares it with `build/netlist/tia_fb.spice`, which `[[rebuilt]]` holds equal to the committed schematic, and drops the two dummies as shorted devices. It adds up the pieces of a fixed part between their joint and cannot see the heads, so `tilesizer check tia` counts the pieces of every chain in the drawn cell against the design file, walking each chain through its pieces from the label of its top net to the label of its far end. On the default design it finds five pieces in each of r1a, r1b, rfa and rfb and two dummies. It also compares the length of every piece with the design file within one 5 nm grid step. The planted cases `piece_fewer` and `piece_more` of `tests/cases` draw r1a with four and with six pieces, and `piece_long` draws one fixed piece of r1a 5% long (8.61 um against 8.2 um), and the check fails each. signoff's LVS fails `piece_long` too, since the two fixed pieces of r1a add up to 16.81 um against 16.4 um, more than its 1%, but it names the merged pair rather than the long piece.
+signoff runs DRC, LVS and extraction with resistance on the cell alone. LVS compares it with `build/netlist/tia_fb.spice`, which `[[rebuilt]]` holds equal to the committed schematic, and drops the two dummies as shorted devices. It adds up the pieces of a fixed part between their joint and cannot see the heads, so `tilesizer check tia` counts the pieces of every chain in the drawn cell against the design file, walking each chain through its pieces from the label of its top net to the label of its far end. On the default design it finds five pieces in each of r1a, r1b, rfa and rfb and two dummies. It also compares the length of every piece with the design file within one 5 nm grid step. The planted cases `piece_fewer` and `piece_more` of `tests/cases` draw r1a with four and with six pieces, and `piece_long` draws one fixed piece of r1a 5% long (8.115 um against 7.73 um at commit 090a25b), and the check fails each. On the design before the wiring allowance of the chains signoff's LVS failed `piece_long` too, since the two fixed pieces of r1a added up to 16.81 um against 16.4 um, more than its 1%, but it named the merged pair rather than the long piece. That LVS run was not repeated on the present pieces.
 
 `tests/fb_extracted.rs` runs `signoff extract` on the cell and an ngspice `.op` of the extraction at tt, with 1 uA pushed through each chain and every port at the output's DC voltage of 0.762 V, and compares the resistance with the sizing's at codes 0 and 7. The kit's rppd takes 4.5 ohm um over the width off each head in an extracted netlist, and the contacts, cuts and metal that the extraction adds make up for it and a little more.
 
 | chain | code | extracted | sizing | difference |
 |---|---|---|---|---|
-| fbp to inn | 0 | 6291.1 ohm | 6200.0 ohm | +1.47% |
-| fbp to inn | 7 | 4704.4 ohm | 4629.4 ohm | +1.62% |
-| outp to xa | 0 | 6291.4 ohm | 6200.0 ohm | +1.47% |
-| outp to xa | 7 | 4704.5 ohm | 4629.4 ohm | +1.62% |
+| fbp to inn | 0 | 5948.8 ohm | 5858.3 ohm | +1.55% |
+| fbp to inn | 7 | 4442.2 ohm | 4372.7 ohm | +1.59% |
+| outp to xa | 0 | 5949.8 ohm | 5858.3 ohm | +1.56% |
+| outp to xa | 7 | 4442.7 ohm | 4372.7 ohm | +1.60% |
 
-The figures come from `cargo test --release --test fb_extracted -- --nocapture` on the present layout, and the test fails outside 2%. The same cell at `--rf 20k`, whose fixed pieces are folded, passed DRC and LVS in a run of a scratch configuration, which is not part of CI.
+The figures come from `cargo test --release --test fb_extracted -- --nocapture` on the layout of commit 090a25b, and the test fails outside 2%. The same cell at `--rf 20k`, whose fixed pieces are folded, passed DRC and LVS in a run of a scratch configuration, which is not part of CI.
 
 ## The reference as drawn
 
@@ -265,37 +277,63 @@ The rows of shared diffusion begin and end on the source with a shorted dummy at
 
 The MIM capacitors come from our own generator (`src/layout/mim.rs`), with the bottom plate on Metal5 0.6 um beyond the Cmim layer, Vmim cuts under a TopMetal1 top plate, and each plate brought down to a Metal2 landing at the capacitor's lower edge. The top plate is on x and the bottom plate on the output, so that the bottom plate's capacitance to the substrate loads the output. `tia_input` and `tia_fb` stand as GDS instances. Their nets leave them on short Metal3 or Metal4 exits drawn in `tia_core`, and their vss rings are tied to the cell's ring with Metal1. A net that the bands on both sides of a channel reach gets one track between the two groups of tracks, and a net with tracks in more than one channel joins them on a Metal2 column, at the left for half a and at the right for half b. The tracks and columns of inp, inn, xa, xb, outp, outn, g8a and g8b keep an empty row or column from their neighbours, and xa and xb never lie in neighbouring rows. fbp and fbn are pins on tracks of their own, and trim0 to trim2 are pinned again on the Metal2 columns of `tia_fb`.
 
-For the default request the cell measures 185.05 um by 122.395 um, as `tilesizer layout tia` printed it, and signoff gives 22,649 um² as its figure `tia_core.area_um2`, above the 20,000 um² of the budget. Most of the excess is the middle band, as tall as `tia_input`, which stands empty beside the two capacitors. In `signoff run signoff/tia.toml` of 2026-12-23 from 19:06Z (signoff 1.6c), DRC of `tia_core` finds no violation and LVS against `build/tia.spice` matches, with the instances flattened.
+For the default request the cell measures 185.05 um by 120.825 um, as `tilesizer layout tia` printed it, and signoff gives 22,359 um² as its figure `tia_core.area_um2`, above the 20,000 um² of the budget. Most of the excess is the middle band, as tall as `tia_input`, which stands empty beside the two capacitors. In `signoff run signoff/tia.toml` of 2026-12-24 from 00:40Z (signoff 1.6c), DRC of `tia_core` finds no violation and LVS against `build/tia.spice` matches 59 devices and 15 ports, with the instances flattened.
 
 The wiring capacitance of each sensitive net, from `signoff extract signoff/tia.toml tia_core` and `tilesizer check wiring`, counts every extracted capacitance from the net to another net or to ground, and a capacitance to the other net of the pair twice, since the two move in antiphase. The instances' own wiring is included: `tia_input` alone carries 37.1 fF on each x and 47.6 fF on each input.
 
 | net | extracted | allowance | to ground | to the other half |
 |---|---|---|---|---|
-| inp | 96.4 fF | 100 fF | 12.5 fF | 8.9 fF, counted twice |
-| inn | 88.4 fF | 100 fF | 8.3 fF | 8.9 fF, counted twice |
+| inp | 98.7 fF | 100 fF | 12.7 fF | 8.9 fF, counted twice |
+| inn | 89.3 fF | 100 fF | 9.0 fF | 8.9 fF, counted twice |
 | xa | 131.2 fF | 60 fF | 35.9 fF | 16.1 fF, counted twice |
-| xb | 142.6 fF | 60 fF | 40.2 fF | 16.1 fF, counted twice |
-| outp | 68.2 fF | 60 fF | 22.5 fF | 0 |
-| outn | 68.8 fF | 60 fF | 21.4 fF | 0 |
+| xb | 142.4 fF | 60 fF | 40.1 fF | 16.1 fF, counted twice |
+| outp | 69.3 fF | 60 fF | 22.1 fF | 0 |
+| outn | 68.2 fF | 60 fF | 20.7 fF | 0 |
 | g8a | 13.0 fF | 20 fF | 4.5 fF | 0 |
 | g8b | 12.5 fF | 20 fF | 4.6 fF | 0 |
 
-The inputs and the gate lines stay within their allowances, and `make test` holds them there. Each x carries more than twice its allowance, and each output about 14% more, which stand in `signoff/pending` as misses. Much of the x wiring lies in tia_input itself and next to the sinks' gates, and part of it lies between x and the output of the same half, where it adds to C_f rather than loading x. The loop bench on the extracted netlists still gives more margin than on the schematic.
+The figures come from `make test` at commit 090a25b, whose extraction of `tia_core` `tilesizer check wiring` then read for all eight nets. In the extracted `tia` the outputs also carry fbp and fbn and the joins, 92.2 fF on outp and 84.7 fF on outn (`tilesizer check wiring --extraction` on `signoff extract` of `tia`), while the inputs stay at 98.7 and 89.4 fF. The inputs and the gate lines stay within their allowances, and `make test` holds them there. Each x carries more than twice its allowance, and each output about 14% more, which stand in `signoff/pending` as misses. Much of the x wiring lies in tia_input itself and next to the sinks' gates, and part of it lies between x and the output of the same half, where it adds to C_f rather than loading x. The loop bench on the extracted netlists still gives more margin than on the schematic.
 
 | corner | phase margin, extracted | schematic | unity gain, extracted | schematic |
 |---|---|---|---|---|
-| tt | 72.96 deg | 71.87 deg | 29.10 MHz | 30.02 MHz |
-| ss_hot | 73.56 deg | 73.53 deg | 25.52 MHz | 26.43 MHz |
-| ss_cold | 73.59 deg | 73.28 deg | 26.26 MHz | 26.97 MHz |
-| ff_cold | 71.91 deg | 71.48 deg | 33.33 MHz | 34.46 MHz |
-| sf_hot | 72.48 deg | 71.59 deg | 31.41 MHz | 32.69 MHz |
-| fs_cold | 73.49 deg | 73.12 deg | 26.62 MHz | 27.34 MHz |
+| tt | 72.51 deg | 72.43 deg | 29.04 MHz | 30.21 MHz |
+| ss_hot | 73.93 deg | 73.11 deg | 25.65 MHz | 26.57 MHz |
+| ss_cold | 73.72 deg | 73.74 deg | 26.15 MHz | 27.12 MHz |
+| ff_cold | 72.15 deg | 72.77 deg | 33.18 MHz | 34.19 MHz |
+| sf_hot | 72.19 deg | 72.29 deg | 31.51 MHz | 32.84 MHz |
+| fs_cold | 73.59 deg | 73.52 deg | 26.50 MHz | 27.55 MHz |
 
-Both columns are with the 0.5 pF loads. The extracted figures come from the whole `signoff run` of 2026-12-23 from 19:06Z, on the extracted `tia_core` with the extracted `iref`, and the schematic ones from `signoff sim signoff/tia.toml loop --schematic` on the same commit. Without the loads the margin is 2.1 to 2.4 degrees higher in both. `tilesizer check stability --extracted` on the two extracted netlists measures 72.9 degrees at tt against the 70.1 degrees that the sizing expects with the wiring allowances.
+Both columns are with the 0.5 pF loads. The extracted figures come from the whole `signoff run` of 2026-12-24 from 00:40Z, on the extracted `tia_core` with the extracted `iref`, and the schematic ones from `signoff sim signoff/tia.toml loop --schematic` on the same commit. Without the loads the margin is 2.2 to 2.8 degrees higher in both. `tilesizer check stability --extracted` on the two extracted netlists measures 72.5 degrees at tt against the 70.1 degrees that the sizing expects with the wiring allowances (`make test` at commit 090a25b).
 
 ![layout of tia_core](img/tia_core_layout.png)
 
-*`tia_core` for the default request: the PMOS band with M5 in the middle at the top, C_fa, `tia_input` and C_fb below it, the two NMOS bands with the sink rows in the middle, and `tia_fb` at the bottom. Drawn by `make pictures` at commit d35da12.*
+*`tia_core` for the default request: the PMOS band with M5 in the middle at the top, C_fa, `tia_input` and C_fb below it, the two NMOS bands with the sink rows in the middle, and `tia_fb` at the bottom. Drawn by `make pictures` at commit 090a25b.*
+
+## The front end as drawn
+
+`tia` places `iref` turned over on top of `tia_core`, flush with its right side, so that the PMOS bands of the two cells face each other across a gap of 2.29 um and the reference's pair and R_s sit at the far top, away from the amplifier (`src/layout/tia.rs`). Placing `iref` beside `tia_core` would have given 327.85 um by 122.395 um (40,128 um²), above the budget of 35,000 um², because `iref` is a third as tall as `tia_core`. For the default request the cell measures 185.05 um by 166.245 um, as `tilesizer layout tia` prints it, and signoff gives 30,764 um² as its figure `tia.area_um2`, within the budget and the stretch limit of 50,000 um².
+
+| cell | size | area in signoff |
+|---|---|---|
+| `tia_input` | 35.16 um by 34.36 um | 1,208.1 um² |
+| `tia_fb` | 104.155 um by 22.455 um | 2,338.8 um² |
+| `iref` | 138.89 um by 43.13 um | 5,990.3 um² |
+| `tia_core` | 185.05 um by 120.825 um | 22,359 um² |
+| `tia` | 185.05 um by 166.245 um | 30,764 um² |
+
+The bias lines gp, vcp, gn3 and vb11 leave their Metal3 tracks in the channel of `iref` and in the channels of `tia_core` through via stacks, and drop on Metal5, which neither cell uses outside the MIM capacitors. gp, vcp and vb11 drop straight down, where the track in `iref` and the one in `tia_core` share an x. gn3 reaches `tia_core` on its track at the left of the channel above the NMOS bands, which shares no x with its track in `iref`, so it drops into the gap, runs along it on Metal3 and drops again left of C_fa. The drops are placed by a search along each track that keeps every new shape the least space from the shapes of both cells and from the other lines, and keeps them off `tia_input`, so that no bias line runs over the input pair. vb11 and gn3 pass the middle band of `tia_core` beside C_fa, where it stands empty. fbp and fbn are joined to outp and outn by Metal4 from their tracks in the channel above the NMOS bands up to the outputs' tracks below the PMOS band, vdd by a Metal4 bar across the gap between the two vdd straps, and vss by two Metal1 bars between the two rings. Every port of the ports table but fbp and fbn is pinned again in `tia` on the metal of `tia_core`.
+
+![layout of tia](img/tia_layout.png)
+
+*`tia` for the default request: `iref` turned over at the top right, with its reference pair and R_s uppermost, and `tia_core` below it. Drawn by `make pictures` at commit 090a25b.*
+
+In `signoff run signoff/tia.toml` DRC finds no violation in `tia`, and LVS against `build/tia.spice` matches 75 devices and 9 ports, with the instances flattened, so the joins of the feedback pins and the four bias lines are those of the schematic.
+
+### Wiring in series with the feedback chains
+
+In the first whole run on the drawn `tia` (signoff 1.6c, 2026-12-23 from 23:55Z, with the sizing of before), the benches' trim search ended one or two codes higher than the sizing predicted at every corner, and at ss_hot on code 7, the last one, while every row was met. Each chain of R1 and Rf carries about 300 ohm of wiring that the schematic does not have: an `.op` of the extracted `tia_core` of that layout with 1 uA pushed along each chain and every device off gave fbp to inn 286, 273 and 273 ohm above the schematic at codes 0, 3 and 7, and outp to xa 310, 300 and 299 ohm. About 75 to 91 ohm of that lies inside `tia_fb` (its extraction alone, above), and the rest on the way from `tia_fb` to the ports of `tia_core`, mostly in single via cuts of 9 ohm each in the kit's extraction rules. The joins in `tia` add about 30 ohm more to Rf. The wiring moves Z_T by 5.5 to 7.2% at every code.
+
+The sizing therefore carries a wiring allowance of 300 ohm in series with each chain, as it carries capacitance allowances on the nodes. It shortens the pieces so that the mean of codes 3 and 4 with the allowance gives the request at tt (the fixed pieces went from 8.2 to 7.73 um, the trim pieces from 0.75, 1.78 and 3.84 um to 0.7, 1.67 and 3.61 um), and it chooses the trim code, the transimpedance, A and every pole of the targets with it. The schematic has no such wiring, so its own trim search ends one or two codes lower than the extracted block's, and the sizing gives the schematic's code and transimpedance beside the drawn block's. `tests/transimpedance.rs` takes Z_T from two operating points at tt on both views at their own codes: on the schematic 4987.2 and 4986.1 ohm at code 2 against 5014.9 ohm predicted, and on `signoff extract` of `tia` 5070.1 and 5084.9 ohm at code 3 against 5101.5 ohm predicted with the allowance, within the 2% that the test allows (with `--nocapture` at commit 090a25b). The shorter pieces need wider trim switches for 25% of their segments at ss_hot, so `tia_fb` grew from 94.2 to 104.2 um, and R1's switches put 136 to 198 fF on each output over the corners, against 127 to 186 fF before.
 
 ## Sizing
 
@@ -323,22 +361,22 @@ Rf and R1 of both halves and their six pairs of trim switches are the cell `tia_
 - **Output load.** R1's switches hang on the output through its short trim segments, so the sizing counts both junctions of every one of them and, by the code that each corner chooses, the gate overlaps of a switch that is off or the whole gate capacitance of a switch that is on, on the output node together with the 0.5 pF load when it places the second pole (design review F4). Rf's equal switches count on the input. A request whose switches put more than 50% of the load, 250 fF, on an output at any corner's code is refused with that figure.
 - **Dummies.** The array will have one dummy piece at each end, of the width and length of the fixed part's pieces, with both heads tied to vss and its body over the same substrate. A dummy then carries no current and is a shorted device, which LVS drops, so the schematic holds no dummy.
 
-For the default request the width is 1 um. The trim segments are single pieces of 0.75, 1.78 and 3.84 um (263, 527 and 1055 ohm at tt) and the fixed part two pieces of 8.2 um (4.35 kOhm at tt together), with no fold, so each chain has five pieces and ten heads. The switches are 39.96 um in 4 fingers, 19.5 um in 2 and 9.64 um in 1, all at L = 0.45 um. From `make size`:
+For the default request the width is 1 um. The trim segments are single pieces of 0.7, 1.67 and 3.61 um (250, 499 and 997 ohm at tt) and the fixed part two pieces of 7.73 um (4.11 kOhm at tt together), with no fold, so each chain has five pieces and ten heads, and the wiring allowance of 300 ohm comes on top of them ("Wiring in series with the feedback chains"). The switches are 42.15 um in 5 fingers, 20.64 um in 3 and 10.22 um in 2, all at L = 0.45 um. From `make size` at commit 090a25b, with the transimpedance of the drawn block:
 
 | corner | code | Z_T | switch share, bit 0, 1 and 2 | R1's switches on each output | output node, load included |
 |---|---|---|---|---|---|
-| tt | 3 | 5.11 kOhm | 17.2, 17.5 and 17.7% | 186 fF | 736 fF |
-| ss_hot | 6 | 4.98 kOhm | 25.1, 25.1 and 25.1% | 127 fF | 677 fF |
-| ss_cold | 5 | 5.04 kOhm | 15.6, 15.9 and 16.0% | 163 fF | 713 fF |
-| ff_cold | 1 | 4.99 kOhm | 12.0, 12.5 and 12.8% | 157 fF | 707 fF |
-| sf_hot | 1 | 5.07 kOhm | 21.8, 22.3 and 22.6% | 149 fF | 698 fF |
-| fs_cold | 5 | 5.02 kOhm | 13.1, 13.3 and 13.4% | 171 fF | 721 fF |
+| tt | 3 | 5.10 kOhm | 17.1, 17.5 and 17.7% | 198 fF | 807 fF |
+| ss_hot | 6 | 4.98 kOhm | 25.1, 25.1 and 25.1% | 136 fF | 746 fF |
+| ss_cold | 5 | 5.04 kOhm | 15.6, 15.9 and 16.0% | 174 fF | 784 fF |
+| ff_cold | 1 | 5.00 kOhm | 11.9, 12.5 and 12.8% | 167 fF | 777 fF |
+| sf_hot | 1 | 5.07 kOhm | 21.7, 22.3 and 22.6% | 158 fF | 768 fF |
+| fs_cold | 5 | 5.02 kOhm | 13.0, 13.3 and 13.4% | 182 fF | 792 fF |
 
-The benches' own trim search in the sign-off run below chose the same code at every corner, so ss_hot ends on code 6 with code 7 still to spare, and ff_cold and sf_hot on code 1 with code 0 to spare.
+The benches' own trim search on the extracted `tia`, in the run of 2026-12-24 from 00:40Z, chose the same code at every corner, so ss_hot ends on code 6 with code 7 still to spare, and ff_cold and sf_hot on code 1 with code 0 to spare.
 
 `tests/fb_network.rs` measures what R1a and its switches put on ground in an ngspice `.ac` of `tia_fb` alone at tt and 10 MHz, with outp and xa driven together at the output's predicted 0.762 V so that no current flows along the chain, and every other port held at that voltage. Against the sizing's switches and rppd bodies it gives 73.9 fF against 83.7 fF predicted at code 0 (+13%) and 216.1 fF against 207.2 fF at code 7 (-4%), within the 20% that the test allows. Before this, the sizing counted only the two least switches, off, at each output, about 27 fF on the design of that time (design review F4).
 
-Below about 3.1 kOhm the switches grow with 1/Rf and pass the limit on the output load, so the sizing refuses these requests for that target rather than for a resistor length shorter than its heads, as before. The closest candidates give `--rf 3k` 261 fF at fs_cold, `--rf 2k` 266 to 358 fF at three corners (width 1.6 um), `--rf 1k` 432 to 695 fF at all six (width 2.2 um), and the request `--rf 1.1k --cpd 6.54p --ib 76.7u --x 0.075 --k 7.7` 338 to 601 fF at all six (width 2.6 um). The last three stand in `tests/cases/size`. `--rf 3.1k` is sized, with a width of 1.1 um and 139 to 247 fF of switches on each output. On that design a `signoff sim signoff/tia.toml loop ac --samples 0` of 2026-12-23 (output in a scratch folder) gave 81.3 to 84.6 degrees of phase margin with the loads at the six corners, against 77.1 to 80.6 degrees predicted, and 29.0 to 37.2 MHz of bandwidth. The transimpedance row of the specification holds at 5 kOhm only, so that run judges nothing else.
+Below about 3.5 kOhm the switches grow with 1/Rf and pass the limit on the output load, so the sizing refuses these requests for that target rather than for a resistor length shorter than its heads. The wiring allowance of the chains raised that edge from about 3.1 kOhm, because the pieces are now shorter for the same request and their switches wider. At commit 090a25b `--rf 3.4k` is refused with 261 fF at fs_cold and `--rf 3.5k` is sized, and the refused cases of `tests/cases/size` (`--rf 1k`, `--rf 2k` and `--rf 1.1k --cpd 6.54p --ib 76.7u --x 0.075 --k 7.7`) are still refused for the switch load. Before the allowance `--rf 3.1k` was sized, with a width of 1.1 um and 139 to 247 fF of switches on each output, and on that design a `signoff sim signoff/tia.toml loop ac --samples 0` of 2026-12-23 (output in a scratch folder) gave 81.3 to 84.6 degrees of phase margin with the loads at the six corners, against 77.1 to 80.6 degrees predicted, and 29.0 to 37.2 MHz of bandwidth. The transimpedance row of the specification holds at 5 kOhm only, so that run judged nothing else.
 
 ### How the sizing solves and searches
 
@@ -356,20 +394,20 @@ The table comes from `make size` with the tables of `make lut`. Every figure is 
 
 | corner | supply | supply at 3σ | X'K' | X'K' at 3σ | trim code | Z_T | phase margin | bandwidth | M8/M10 pole |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 949 uA | 1.14 mA | 0.702 | 0.775 | 3 | 5.11 kOhm | 64.9 deg | 67.7 MHz | 211 MHz |
+| tt | 949 uA | 1.14 mA | 0.702 | 0.775 | 3 | 5.10 kOhm | 64.8 deg | 67.8 MHz | 211 MHz |
 | ss_hot | 968 uA | 1.13 mA | 0.699 | 0.763 | 6 | 4.98 kOhm | 67.0 deg | 60.0 MHz | 196 MHz |
-| ss_cold | 665 uA | 831 uA | 0.701 | 0.792 | 5 | 5.04 kOhm | 66.4 deg | 60.5 MHz | 187 MHz |
-| ff_cold | 900 uA | 1.11 mA | 0.705 | 0.791 | 1 | 4.99 kOhm | 64.5 deg | 76.3 MHz | 224 MHz |
+| ss_cold | 665 uA | 831 uA | 0.701 | 0.792 | 5 | 5.04 kOhm | 66.3 deg | 60.6 MHz | 187 MHz |
+| ff_cold | 900 uA | 1.11 mA | 0.705 | 0.791 | 1 | 5.00 kOhm | 64.4 deg | 76.4 MHz | 224 MHz |
 | sf_hot | 1.27 mA | 1.47 mA | 0.702 | 0.761 | 1 | 5.07 kOhm | 64.8 deg | 73.9 MHz | 229 MHz |
-| fs_cold | 671 uA | 842 uA | 0.702 | 0.796 | 5 | 5.02 kOhm | 66.1 deg | 61.3 MHz | 189 MHz |
+| fs_cold | 671 uA | 842 uA | 0.702 | 0.796 | 5 | 5.02 kOhm | 66.1 deg | 61.4 MHz | 189 MHz |
 
-The phase margin, the bandwidth and the pole at the gates of M8 and M10 are taken with the wiring allowances of the drawn `tia_core`: 100 fF on each input, 60 fF on each x, 60 fF on each output and 20 fF on each M8/M10 gate line. Without them the same design gives 66.0 degrees at tt. The loop gain A is 10.7 to 13.3, lower than the 16 of the plan, because the search trades it for bandwidth and the second pole. The search keeps input g_m/I_D 8, M7 at g_m/I_D 12 and L = 0.6 um (20 fingers), M8 at g_m/I_D 6 and C_f of 225 fF. X'K' at 3 sigma comes to 0.796 at fs_cold, close to its guard of 0.8. The trim codes run from 1 to 6, so each end of the range has a code to spare.
+The trim code, the transimpedance, the phase margin, the bandwidth and the pole at the gates of M8 and M10 are taken with the wiring allowances of the drawn block: 100 fF on each input, 60 fF on each x, 60 fF on each output, 20 fF on each M8/M10 gate line and 300 ohm in series with each chain of R1 and Rf. The table comes from `make size` at commit 090a25b. Without them, on the schematic at its own trim code, the same design gives 66.3 degrees at tt. The loop gain A is 10.6 to 13.3, lower than the 16 of the plan, because the search trades it for bandwidth and the second pole. The search keeps input g_m/I_D 8, M7 at g_m/I_D 12 and L = 0.6 um (20 fingers), M8 at g_m/I_D 6 and C_f of 225 fF. X'K' at 3 sigma comes to 0.796 at fs_cold, close to its guard of 0.8. The trim codes run from 1 to 6, so each end of the range has a code to spare.
 
 ### How the prediction is checked
 
-`tilesizer check op` runs an ngspice `.op` of `tia` at tt with the trim code of tt and compares every device in saturation and every diode with `design.json`. In `make test` on the default design all 34 lie within 15% in I_D and g_m, and the largest error is +13.3% in I_D of the start-up pull-up MSP (+8.1% in its g_m). X' is 0.1005 against 0.1003 predicted, K' 7.0040 against 6.9987, and δ -0.35 uA against +0.01 uA (the `make test` of a clean clone at commit 7e86d98). The clamps and the start-up device must carry less than 100 nA, and the trim switches and the start-up sink, which sit in deep triode below the tables' least V_DS of 50 mV, are not compared. `tests/gain.rs` runs an `.ac` of `tia_core` with its feedback pins open at tt, which gives a differential gain of 12.29 against the 12.20 that the model predicts. `tests/transimpedance.rs` takes the transimpedance at tt and code 3 from two operating points 1 uA apart, 5.08 kOhm on each output against 5.11 kOhm predicted, and `tests/gate_pole.rs` runs an `.ac` of the gate line of M8a and M10b alone, whose pole lies at 363 MHz against the 313 MHz that the sizing predicts for the schematic, without the wiring allowance (these three with `--nocapture` at commit 7e86d98). `tests/thesis.rs` builds a fixture of the dynamic-biasing stage alone from the sized devices, with an ideal I_B and no tail, so that δ is zero. Over 13 values of X and K it holds I_D7 to I_B/(1 - X'K') and to I_B/(1 - XK) within the ratio error over 1 - XK plus 1%, and with M10 2% wide the fixture is 7.4% off against 4.1% allowed and fails. It also gives G_m 1.5% below equation 5.15 in differential mode and 8.6% above g_m7 - g_m10 g_m9/g_m8 in common mode, and the cut-off of the starved M7 of the traditional stage at 19.8 uA against I_B/2. That last figure follows from the fixture's KCL, because the fixture copies i_PD into i_o with an ideal source, so it shows which currents M7b carries rather than how closely i_o follows i_PD. The settling of the current loop and the guards at 3 sigma have no simulation to meet yet, and stand in `signoff/pending`.
+`tilesizer check op` runs an ngspice `.op` of `tia` at tt with the trim code of tt and compares every device in saturation and every diode with `design.json`. In `make test` on the default design all 34 lie within 15% in I_D and g_m, and the largest error is +13.3% in I_D of the start-up pull-up MSP (+8.1% in its g_m). X' is 0.1005 against 0.1003 predicted, K' 7.0040 against 6.9987, and δ -0.35 uA against +0.01 uA (`make test` at commit 090a25b). The clamps and the start-up device must carry less than 100 nA, and the trim switches and the start-up sink, which sit in deep triode below the tables' least V_DS of 50 mV, are not compared. `tests/gain.rs` runs an `.ac` of `tia_core` with its feedback pins open at tt and the schematic's own code 2, which gives a differential gain of 12.07 against the 11.98 that the model predicts without the wiring of the chains. `tests/transimpedance.rs` takes the transimpedance at tt from two operating points 1 uA apart, on the schematic and on the extracted `tia` ("Wiring in series with the feedback chains"), and `tests/gate_pole.rs` runs an `.ac` of the gate line of M8a and M10b alone, whose pole lies at 363 MHz against the 313 MHz that the sizing predicts for the schematic, without the wiring allowance (these three with `--nocapture` at commit 090a25b). `tests/thesis.rs` builds a fixture of the dynamic-biasing stage alone from the sized devices, with an ideal I_B and no tail, so that δ is zero. Over 13 values of X and K it holds I_D7 to I_B/(1 - X'K') and to I_B/(1 - XK) within the ratio error over 1 - XK plus 1%, and with M10 2% wide the fixture is 7.4% off against 4.1% allowed and fails. It also gives G_m 1.5% below equation 5.15 in differential mode and 8.6% above g_m7 - g_m10 g_m9/g_m8 in common mode, and the cut-off of the starved M7 of the traditional stage at 19.8 uA against I_B/2. That last figure follows from the fixture's KCL, because the fixture copies i_PD into i_o with an ideal source, so it shows which currents M7b carries rather than how closely i_o follows i_PD. The settling of the current loop and the guards at 3 sigma have no simulation to meet yet, and stand in `signoff/pending`.
 
-Two more checks hold the sizing to the benches on the schematic, and both run in `make test`. `tilesizer check stability` runs the loop bench at tt and compares its margin with the loaded outputs with the sizing's. The sizing gives two margins. The one of its targets takes G_m = g_m7 for the second pole, as a bound, while the expected one solves the two nodal equations of the stage with G_m = g_m7 + g_m10 g_m9/g_m8 rolling off at the gate pole of M8 and M10. The bench must lie within 5 degrees of the expected margin and not below the bound. The first version of the check compared the bench with the bound alone, 71.4 against 66.2 degrees, and failed by 0.2 degrees. With the expected margin it gives 72.9 against 72.3 degrees at tt on the present design. The design did not change for the check, because the targets still use the bound. `tilesizer check supply` runs the dc bench at the six corners and holds each supply current within 10% of the prediction. The largest difference is +2.9% at ff_cold (0.927 mA against 0.901 mA), and tt gives 0.955 mA against 0.949 mA.
+Two more checks hold the sizing to the benches on the schematic, and both run in `make test`. `tilesizer check stability` runs the loop bench at tt and compares its margin with the loaded outputs with the sizing's. The sizing gives two margins. The one of its targets takes G_m = g_m7 for the second pole, as a bound, while the expected one solves the two nodal equations of the stage with G_m = g_m7 + g_m10 g_m9/g_m8 rolling off at the gate pole of M8 and M10. The bench must lie within 5 degrees of the expected margin and not below the bound. The first version of the check compared the bench with the bound alone, 71.4 against 66.2 degrees, and failed by 0.2 degrees. With the expected margin it gives 72.4 against 71.2 degrees at tt on the present design, both at the schematic's own trim code (`make test` at commit 090a25b). The design did not change for the check, because the targets still use the bound. `tilesizer check supply` runs the dc bench at the six corners and holds each supply current within 10% of the prediction. The largest difference is +3.4% at ff_cold (0.931 mA against 0.900 mA), and tt gives 0.957 mA against 0.949 mA.
 
 ## Design rules for the sizing and the benches
 
