@@ -116,7 +116,7 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - high
      - The sizing decides how each segment is cut and computes every piece with its own two heads. The netlist writes every drawn piece as its own rppd with its own joint net, or one folded device where the kit's bend count serves. Our own check counts the pieces of each chain in the extracted ``tia_fb`` against the design file.
      - The piece-count check with a planted case (one piece merged), and the extracted resistance of each chain against the sizing within 2%.
-     - shown on the drawn ``tia_fb``. The sizing's part by ``tests/fb_network.rs``: for the default design, and with its fixed part cut into one and into three pieces, the predicted resistance of every segment equals its pieces with two heads each by hand, and the netlist holds one device for each piece. ``tilesizer check tia`` in ``make test`` counts five pieces in each of r1a, r1b, rfa and rfb against the design file, and fails the planted cases ``piece_fewer`` (r1a with four pieces) and ``piece_more`` (six) of ``tests/cases``. ``tests/fb_extracted.rs`` gives the resistance of Magic's extraction of ``tia_fb`` from fbp to inn and from outp to xa at tt within +1.47% of the sizing at code 0 and +1.62% at code 7, against 2% (``doc/tia.md``).
+     - shown on the drawn ``tia_fb``. The sizing's part by ``tests/fb_network.rs``: for the default design, and with its fixed part cut into one and into three pieces, the predicted resistance of every segment equals its pieces with two heads each by hand, and the netlist holds one device for each piece. ``tilesizer check tia`` in ``make test`` counts five pieces in each of r1a, r1b, rfa and rfb against the design file, and fails the planted cases ``piece_fewer`` (r1a with four pieces) and ``piece_more`` (six) of ``tests/cases``. ``tests/fb_extracted.rs`` gives the resistance of Magic's extraction of ``tia_fb`` from fbp to inn and from outp to xa at tt within +1.55% of the sizing at code 0 and +1.60% at code 7 at commit 090a25b, against 2% (``doc/tia.md``).
    * - F2
      - The NMOS trim switches need their gate at the supply: from 1.8 V logic the steps shrink to 40%, and from 1.2 V every code acts as code 0 (Z_T 5.81 kOhm at tt). With the gate at the supply the search still ends on the last code at ss_hot, because the switches were sized at tt, and Rf's switches sat at the output end, which rises to 1.6 V in a pulse.
      - medium

@@ -140,7 +140,7 @@ The density is nearly flat up to 2 MHz and then rises, by a factor of 3.3 to 3.7
 
 Near the top of the band the density itself passes 5 pA/rtHz at ss_hot and sf_hot on the extracted `tia` (5.52 and 5.03 pA/rtHz at 25 MHz), which the row allows because it limits the average.
 
-`tests/noise.rs` compares the density at 1 MHz and tt with a hand calculation. Each half contributes the thermal noise of its Rf, 4kT/R_f, and of its input device and M3 referred to the input, with γ = 2/3 and the gate capacitance of M1 at that frequency. The photodiode current flows through both halves in series, so the two halves' noise adds in power and the differential density over the differential transimpedance of 2 Z_T gives half the power of one half. With R_f of 5410.0 Ohm at code 3, its pieces that the code leaves in, and g_m1, g_m3 and C_gg1 from the operating point, the hand figure is 1.314 pA/rtHz, against 1.371 pA/rtHz from the bench (4.4% higher, within the 15% that the test allows, while a factor of 2 in the differential definition would be 41% off). Rf alone gives 1.238 pA/rtHz. On the design before the feedback network was sized for its layout, with one switch on at code 4, a one-off run of the tt deck of the sign-off run of 09:08:27Z, with ngspice's noise contribution of each device printed at 1 MHz, put 78% of the output noise power in the segments of Rf, 19% in M1 and M3, 2.5% in the trim switch that was on and 0.6% in R1, so Rf sets the floor, as the hand figure says. That split was not run again on the present design, which has two switches on at tt.
+`tests/noise.rs` compares the density at 1 MHz and tt with a hand calculation. Each half contributes the thermal noise of its Rf, 4kT/R_f, and of its input device and M3 referred to the input, with γ = 2/3 and the gate capacitance of M1 at that frequency. The photodiode current flows through both halves in series, so the two halves' noise adds in power and the differential density over the differential transimpedance of 2 Z_T gives half the power of one half. The test runs the schematic at its own trim code. With R_f of 5359.2 Ohm at code 2, its pieces that the code leaves in, and g_m1, g_m3 and C_gg1 from the operating point, the hand figure is 1.321 pA/rtHz, against 1.384 pA/rtHz from the bench (4.8% higher, within the 15% that the test allows, while a factor of 2 in the differential definition would be 41% off). Rf alone gives 1.244 pA/rtHz (with `--nocapture` at commit 090a25b). On the design before the feedback network was sized for its layout, with one switch on at code 4, a one-off run of the tt deck of the sign-off run of 09:08:27Z, with ngspice's noise contribution of each device printed at 1 MHz, put 78% of the output noise power in the segments of Rf, 19% in M1 and M3, 2.5% in the trim switch that was on and 0.6% in R1, so Rf sets the floor, as the hand figure says. That split was not run again on the present design, which has two switches on at tt.
 
 ## Benches
 
