@@ -1,8 +1,9 @@
 //! The drawn amplifier `tia_core` of the default design and of other requests, the device
 //! lists that it must refuse, and the planted fault patches that signoff applies to it.
 
+mod common;
+
 use std::collections::BTreeMap;
-use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::OnceLock;
@@ -17,22 +18,14 @@ fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
-/// One search thread, so that two tests sizing at once keep to two cores
-fn sized(name: &str, args: &[&str]) -> Circuit {
-    let out = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("tia_core_layout").join(name);
-    let _ = fs::remove_dir_all(&out);
-    let output = Command::new(env!("CARGO_BIN_EXE_tilesizer")).args(["size", "tia", "--jobs", "1", "--lut"]).arg(root().join("build/lut")).arg("--out").arg(&out).args(args).output().unwrap();
-    assert!(output.status.success(), "{name}: size failed: {}", String::from_utf8_lossy(&output.stderr));
-    Circuit::read(&out.join("tia/design.json")).unwrap()
-}
 
-const REQUESTS: [(&str, &[&str]); 4] = [("default", &[]), ("rf20k", &["--rf", "20k"]), ("ib60u", &["--ib", "60u"]), ("x005", &["--x", "0.05", "--k", "12"])];
+use common::REQUESTS;
 
 /// Each request sized once for every test of the run
 fn design(name: &str) -> &'static Circuit {
     static DESIGNS: [OnceLock<Circuit>; 4] = [const { OnceLock::new() }; 4];
     let k = REQUESTS.iter().position(|(n, _)| *n == name).unwrap_or_else(|| panic!("no request {name}"));
-    DESIGNS[k].get_or_init(|| sized(name, REQUESTS[k].1))
+    DESIGNS[k].get_or_init(|| common::size_request("tia_core_layout", name, REQUESTS[k].1))
 }
 
 fn drawn(name: &str) -> Cell {

@@ -1,31 +1,17 @@
 //! The drawn front end `tia` of the default design and of other requests, and the cells
 //! around which it cannot be drawn.
 
-use std::fs;
-use std::path::PathBuf;
-use std::process::Command;
+mod common;
+
 use std::sync::OnceLock;
 
 use tilesizer::geom::{Layer, Rect};
 use tilesizer::layout::tia_input::PairSize;
 use tilesizer::layout::{iref, tia, tia_core, tia_fb, tia_input, Cell, Label};
 use tilesizer::pdk::{self, METAL1, METAL2, METAL3, METAL4, METAL5};
-use tilesizer::size::circuit::Circuit;
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
+use common::REQUESTS;
 
-const REQUESTS: [(&str, &[&str]); 4] = [("default", &[]), ("rf20k", &["--rf", "20k"]), ("ib60u", &["--ib", "60u"]), ("x005", &["--x", "0.05", "--k", "12"])];
-
-/// One search thread, so that two tests sizing at once keep to two cores
-fn sized(name: &str, args: &[&str]) -> Circuit {
-    let out = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("tia_layout").join(name);
-    let _ = fs::remove_dir_all(&out);
-    let output = Command::new(env!("CARGO_BIN_EXE_tilesizer")).args(["size", "tia", "--jobs", "1", "--lut"]).arg(root().join("build/lut")).arg("--out").arg(&out).args(args).output().unwrap();
-    assert!(output.status.success(), "{name}: size failed: {}", String::from_utf8_lossy(&output.stderr));
-    Circuit::read(&out.join("tia/design.json")).unwrap()
-}
 
 /// The drawn cells of a request: tia_input, tia_fb, iref and tia_core
 struct Drawn {
@@ -39,7 +25,7 @@ fn cells(name: &str) -> &'static Drawn {
     static DRAWN: [OnceLock<Drawn>; 4] = [const { OnceLock::new() }; 4];
     let k = REQUESTS.iter().position(|(n, _)| *n == name).unwrap_or_else(|| panic!("no request {name}"));
     DRAWN[k].get_or_init(|| {
-        let circuit = sized(name, REQUESTS[k].1);
+        let circuit = common::size_request("tia_layout", name, REQUESTS[k].1);
         let input = tia_input::draw(&PairSize::of(&circuit.input)).unwrap();
         let feedback = tia_fb::draw(&circuit).unwrap();
         let reference = iref::draw(&circuit).unwrap();
@@ -65,7 +51,7 @@ fn assert_drawn(cell: &Cell, drawn: &Drawn, name: &str) {
     assert_eq!(cell.name, tia::CELL);
 
     // Every port pinned in this cell on the metal where tia_core has it
-    let core_pins = tia_core::pins(&drawn.core);
+    let core_pins = drawn.core.pins();
     for port in tia::PORTS {
         let metal = metal_of(port);
         let label = cell.labels.iter().find(|l| l.text == port && l.layer == pdk::text_layer(metal));
@@ -154,7 +140,7 @@ fn cells_that_cannot_be_joined_are_refused_by_name() {
     for label in moved.labels.iter_mut().filter(|l| l.text == "vcp") {
         label.layer = pdk::text_layer(METAL2);
     }
-    let r = tia_core::pins(&drawn.reference).into_iter().find(|(n, _, _)| n == "vcp").unwrap().2;
+    let r = drawn.reference.pins().into_iter().find(|(n, _, _)| n == "vcp").unwrap().2;
     moved.add(pdk::pin_layer(METAL2), r);
     let err = refused(&drawn.core, &moved);
     assert!(err.contains("vcp of iref is not on a Metal3 track"), "{err}");

@@ -929,7 +929,7 @@ pub fn draw(plan: &Plan) -> Result<Cell> {
 
     // Thick oxide over it all
     let outer = inner.grown(ring::WIDTH);
-    cell.add(THICKGATEOX, outer.grown(pdk::TGO_ENCLOSES_ACTIV + 30));
+    cell.add(THICKGATEOX, outer.grown(crate::layout::OXIDE_MARGIN));
 
     // Pins and labels
     for port in plan.ports {

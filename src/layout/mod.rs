@@ -13,8 +13,13 @@ pub mod tia_core;
 pub mod tia_fb;
 pub mod tia_input;
 
+use anyhow::{anyhow, Result};
+
 use crate::geom::{Layer, Rect};
 use crate::pdk;
+
+/// Thick oxide reaches this far past a cell's outer ring
+pub const OXIDE_MARGIN: i64 = pdk::TGO_ENCLOSES_ACTIV + 30;
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct Label {
@@ -104,6 +109,26 @@ impl Cell {
 
     pub fn on(&self, layer: Layer) -> impl Iterator<Item = &Rect> {
         self.shapes.iter().filter(move |(l, _)| *l == layer).map(|(_, r)| r)
+    }
+
+    /// The pins of the cell: the name of each port, its metal and its pin shape
+    pub fn pins(&self) -> Vec<(String, Layer, Rect)> {
+        let mut found = Vec::new();
+        for label in &self.labels {
+            if label.layer.datatype != pdk::TEXT_DATATYPE {
+                continue;
+            }
+            let pin = Layer::new(label.layer.number, pdk::PIN_DATATYPE);
+            if let Some(r) = self.on(pin).find(|r| r.x0 <= label.x && label.x <= r.x1 && r.y0 <= label.y && label.y <= r.y1) {
+                found.push((label.text.clone(), Layer::new(label.layer.number, 0), *r));
+            }
+        }
+        found
+    }
+
+    /// The metal and the pin shape of one port
+    pub fn port(&self, net: &str) -> Result<(Layer, Rect)> {
+        self.pins().into_iter().find(|(n, _, _)| n == net).map(|(_, layer, r)| (layer, r)).ok_or_else(|| anyhow!("{} has no pin {net}", self.name))
     }
 }
 

@@ -11,8 +11,7 @@ use anyhow::{anyhow, bail, Result};
 
 use crate::geom::{um, Layer, Rect};
 use crate::layout::mos::STRAP_WIDTH;
-use crate::layout::tia_core::pins;
-use crate::layout::{ring, via, Cell};
+use crate::layout::{ring, via, Cell, OXIDE_MARGIN};
 use crate::pdk::{self, METAL1, METAL3, METAL4, METAL5, VIA3, VIA4};
 
 pub const CELL: &str = "tia";
@@ -37,8 +36,9 @@ const VDD_BAR_MIN: i64 = 2000;
 /// Metal1 bars that join the two vss rings, and how many
 const RING_BAR: i64 = 1000;
 const RING_BARS: i64 = 2;
-/// Thick oxide reaches this far past a cell's outer ring
-const OXIDE_MARGIN: i64 = pdk::TGO_ENCLOSES_ACTIV + 30;
+
+/// The shapes of one route: its wires, and its via cuts, which carry no net
+type Route = (Vec<Wire>, Vec<(Layer, Rect)>);
 
 /// A shape of this cell's own wiring with the net that it carries
 #[derive(Clone)]
@@ -58,7 +58,7 @@ struct Router {
 
 impl Router {
     /// Vias from metal `from` to metal `to` at one point, with their pads
-    fn stack(net: &str, from: Layer, to: Layer, x: i64, y: i64) -> (Vec<Wire>, Vec<(Layer, Rect)>) {
+    fn stack(net: &str, from: Layer, to: Layer, x: i64, y: i64) -> Route {
         let metals = [METAL3, METAL4, METAL5];
         let index = |m: Layer| metals.iter().position(|n| *n == m).expect("a routed metal");
         let (a, b) = (index(from), index(to));
@@ -91,9 +91,9 @@ impl Router {
 
     /// A path of straight segments, each on its own metal, with via stacks at its ends and
     /// wherever the metal changes. Both ends land on Metal3 tracks.
-    fn path(net: &str, points: &[(i64, i64)], metals: &[Layer]) -> (Vec<Wire>, Vec<(Layer, Rect)>) {
+    fn path(net: &str, points: &[(i64, i64)], metals: &[Layer]) -> Route {
         let (mut wires, mut cuts) = (Vec::new(), Vec::new());
-        let mut add = |(w, c): (Vec<Wire>, Vec<(Layer, Rect)>)| {
+        let mut add = |(w, c): Route| {
             wires.extend(w);
             cuts.extend(c);
         };
@@ -130,7 +130,20 @@ impl Router {
         None
     }
 
-    fn commit(&mut self, (wires, cuts): (Vec<Wire>, Vec<(Layer, Rect)>)) {
+    /// The first route that keeps clear of everything drawn so far, or the reason why the
+    /// last one tried does not
+    fn first_clear(&self, routes: impl IntoIterator<Item = Route>) -> std::result::Result<Route, String> {
+        let mut last = None;
+        for route in routes {
+            match self.conflict(&route.0, &[]) {
+                None => return Ok(route),
+                why => last = why,
+            }
+        }
+        Err(last.unwrap_or_else(|| "its tracks are too short".into()))
+    }
+
+    fn commit(&mut self, (wires, cuts): Route) {
         self.wires.extend(wires);
         self.cuts.extend(cuts);
     }
@@ -149,23 +162,26 @@ fn flat(cell: &Cell, library: &BTreeMap<&str, &Cell>) -> Result<Vec<(Layer, Rect
     Ok(shapes)
 }
 
-/// A placed cell's pin, in this cell's coordinates
-fn pin_of(cell: &Cell, net: &str, place: impl Fn(Rect) -> Rect) -> Result<(Layer, Rect)> {
-    pins(cell).into_iter().find(|(n, _, _)| n == net).map(|(_, layer, r)| (layer, place(r))).ok_or_else(|| anyhow!("{} has no pin {net}", cell.name))
-}
-
+/// A placed cell's pin on its Metal3 track, in this cell's coordinates
 fn track(cell: &Cell, net: &str, place: impl Fn(Rect) -> Rect) -> Result<Rect> {
-    let (layer, r) = pin_of(cell, net, place)?;
+    let (layer, r) = cell.port(net)?;
     if layer != METAL3 {
         bail!("{net} of {} is not on a Metal3 track", cell.name);
     }
-    Ok(r)
+    Ok(place(r))
 }
 
 /// Places for a drop along a track's span, on the grid, from its left end
 fn candidates(x0: i64, x1: i64) -> Vec<i64> {
     let (first, last) = (pdk::on_grid(x0 + HALF + pdk::GRID - 1), pdk::on_grid(x1 - HALF));
     (0..).map(|k| first + k * STEP).take_while(|x| *x <= last).collect()
+}
+
+/// Every pair of places along two spans, the nearest in x first
+fn pairs(a: Rect, b: Rect) -> Vec<(i64, i64)> {
+    let mut pairs: Vec<(i64, i64)> = candidates(a.x0, a.x1).into_iter().flat_map(|xa| candidates(b.x0, b.x1).into_iter().map(move |xb| (xa, xb))).collect();
+    pairs.sort_by_key(|(xa, xb)| ((xa - xb).abs(), *xa, *xb));
+    pairs
 }
 
 /// `core` and `reference` are the drawn tia_core and iref, `library` every cell that they place
@@ -201,23 +217,14 @@ pub fn draw(core: &Cell, reference: &Cell, library: &[&Cell]) -> Result<Cell> {
     for (feedback, output) in JOINS {
         let (from, to) = (track(core, feedback, |r| r)?, track(core, output, |r| r)?);
         let (y0, y1) = (pdk::on_grid(from.centre().1), pdk::on_grid(to.centre().1));
-        let mut pairs: Vec<(i64, i64)> = candidates(from.x0, from.x1).into_iter().flat_map(|xf| candidates(to.x0, to.x1).into_iter().map(move |xo| (xf, xo))).collect();
-        pairs.sort_by_key(|(xf, xo)| ((xf - xo).abs(), *xf, *xo));
-        let mut last = None;
-        let found = pairs
-            .into_iter()
-            .flat_map(|(xf, xo)| {
-                if xf == xo {
-                    vec![Router::path(output, &[(xf, y0), (xf, y1)], &[METAL4])]
-                } else {
-                    vec![Router::path(output, &[(xf, y0), (xf, y1), (xo, y1)], &[METAL4, METAL4]), Router::path(output, &[(xf, y0), (xo, y0), (xo, y1)], &[METAL4, METAL4])]
-                }
-            })
-            .find(|p| {
-                last = router.conflict(&p.0, &[]);
-                last.is_none()
-            });
-        let found = found.ok_or_else(|| anyhow!("no clear way on Metal4 from {feedback} to {output} in {}: {}", core.name, last.unwrap_or_else(|| "its tracks are too short".into())))?;
+        let routes = pairs(from, to).into_iter().flat_map(|(xf, xo)| {
+            if xf == xo {
+                vec![Router::path(output, &[(xf, y0), (xf, y1)], &[METAL4])]
+            } else {
+                vec![Router::path(output, &[(xf, y0), (xf, y1), (xo, y1)], &[METAL4, METAL4]), Router::path(output, &[(xf, y0), (xo, y0), (xo, y1)], &[METAL4, METAL4])]
+            }
+        });
+        let found = router.first_clear(routes).map_err(|why| anyhow!("no clear way on Metal4 from {feedback} to {output} in {}: {why}", core.name))?;
         router.commit(found);
     }
 
@@ -228,31 +235,21 @@ pub fn draw(core: &Cell, reference: &Cell, library: &[&Cell]) -> Result<Cell> {
         let (c, r) = (track(core, net, |r| r)?, track(reference, net, place)?);
         let (yc, yr) = (pdk::on_grid(c.centre().1), pdk::on_grid(r.centre().1));
         let (x0, x1) = (c.x0.max(r.x0), c.x1.min(r.x1));
-        let mut last = None;
         let found = if x0 + STRAP_WIDTH <= x1 {
-            candidates(x0, x1).into_iter().map(|x| Router::path(net, &[(x, yr), (x, yc)], &[METAL5])).find(|p| {
-                last = router.conflict(&p.0, &[]);
-                last.is_none()
-            })
+            router.first_clear(candidates(x0, x1).into_iter().map(|x| Router::path(net, &[(x, yr), (x, yc)], &[METAL5])))
         } else {
             let y = pdk::on_grid(core_box.y1 + GAP_CLEAR + HALF + row * ROW_PITCH);
             row += 1;
-            // the shortest jog first
-            let mut pairs: Vec<(i64, i64)> = candidates(r.x0, r.x1).into_iter().flat_map(|xr| candidates(c.x0, c.x1).into_iter().map(move |xc| (xr, xc))).collect();
-            pairs.sort_by_key(|(xr, xc)| ((xr - xc).abs(), *xr, *xc));
-            pairs.into_iter().map(|(xr, xc)| Router::path(net, &[(xr, yr), (xr, y), (xc, y), (xc, yc)], &[METAL5, METAL3, METAL5])).find(|p| {
-                last = router.conflict(&p.0, &[]);
-                last.is_none()
-            })
+            router.first_clear(pairs(r, c).into_iter().map(|(xr, xc)| Router::path(net, &[(xr, yr), (xr, y), (xc, y), (xc, yc)], &[METAL5, METAL3, METAL5])))
         };
-        let found = found.ok_or_else(|| anyhow!("no clear way for {net} from {} to {}: {}", reference.name, core.name, last.unwrap_or_else(|| "its tracks are too short".into())))?;
+        let found = found.map_err(|why| anyhow!("no clear way for {net} from {} to {}: {why}", reference.name, core.name))?;
         router.commit(found);
     }
 
     // vdd: one Metal4 bar across the gap, over the widest part of the x that the two straps
     // share which the pads of the bias lines leave free
-    let (_, vdd_c) = pin_of(core, "vdd", |r| r)?;
-    let (_, vdd_r) = pin_of(reference, "vdd", place)?;
+    let (_, vdd_c) = core.port("vdd")?;
+    let vdd_r = place(reference.port("vdd")?.1);
     let (y0, y1) = (vdd_c.y1, vdd_r.y0);
     let mut free = vec![(vdd_c.x0.max(vdd_r.x0), vdd_c.x1.min(vdd_r.x1))];
     for wire in router.wires.iter().filter(|w| w.layer == METAL4 && w.rect.y0 < y1 + pdk::METALN_SPACE_WIDE && y0 - pdk::METALN_SPACE_WIDE < w.rect.y1) {
@@ -290,7 +287,7 @@ pub fn draw(core: &Cell, reference: &Cell, library: &[&Cell]) -> Result<Cell> {
 
     // Ports pinned again on the metal of tia_core
     for port in PORTS {
-        let (layer, rect) = pin_of(core, port, |r| r)?;
+        let (layer, rect) = core.port(port)?;
         cell.add(layer, rect);
         cell.pin(layer, rect, port);
     }

@@ -10,10 +10,10 @@ use std::collections::BTreeSet;
 
 use anyhow::{anyhow, bail, Result};
 
-use crate::geom::{um, Layer, Rect};
+use crate::geom::{um, Rect};
 use crate::layout::band::{self, Band, Block, Face, Part, Plan};
 use crate::layout::mos::STRAP_WIDTH;
-use crate::layout::{mim, ring, via, Cell};
+use crate::layout::{mim, ring, via, Cell, OXIDE_MARGIN};
 use crate::pdk::{self, METAL2, METAL3, METAL4, VIA2, VIA3};
 use crate::size::circuit::{Capacitor, Cell as Owner, Circuit, Mosfet};
 
@@ -35,8 +35,6 @@ const PMOS_OUTWARD: [&str; 3] = ["M6", "M6c", "M12"];
 const NMOS_OUTWARD: [&str; 3] = ["M11", "D1", "Df"];
 
 const HALF: i64 = STRAP_WIDTH / 2;
-/// Thick oxide reaches this far past a cell's outer ring
-const OXIDE_MARGIN: i64 = pdk::TGO_ENCLOSES_ACTIV + 30;
 /// Metal2 and Metal3 landings of a via stack, tall enough for the least area of M2.d and M3.d
 const LANDING: i64 = 500;
 
@@ -158,25 +156,6 @@ fn sinks<'a>(a: &'a Mosfet, b: &'a Mosfet, upper: bool) -> Result<Part<'a>> {
     Ok(Part::Shared { segments, dummies: true })
 }
 
-/// Pins of a drawn cell: the name of each port, its metal and its pin shape
-pub fn pins(cell: &Cell) -> Vec<(String, Layer, Rect)> {
-    let mut found = Vec::new();
-    for label in &cell.labels {
-        if label.layer.datatype != pdk::TEXT_DATATYPE {
-            continue;
-        }
-        let pin = Layer::new(label.layer.number, pdk::PIN_DATATYPE);
-        if let Some(r) = cell.on(pin).find(|r| r.x0 <= label.x && label.x <= r.x1 && r.y0 <= label.y && label.y <= r.y1) {
-            found.push((label.text.clone(), Layer::new(label.layer.number, 0), *r));
-        }
-    }
-    found
-}
-
-fn pin(cell: &Cell, net: &str) -> Result<(Layer, Rect)> {
-    pins(cell).into_iter().find(|(n, _, _)| n == net).map(|(_, layer, r)| (layer, r)).ok_or_else(|| anyhow!("{} has no pin {net}", cell.name))
-}
-
 /// Metal1 pieces of a cell's outer ring at its left and right sides, halfway up
 fn ring_ties(cell: &Cell) -> Result<Vec<Rect>> {
     let outer = cell.bbox().ok_or_else(|| anyhow!("{} is empty", cell.name))?.grown(-OXIDE_MARGIN);
@@ -187,7 +166,7 @@ fn ring_ties(cell: &Cell) -> Result<Vec<Rect>> {
 /// A straight Metal3 exit from a pin to just past the cell's edge, with a Via2 onto the pin
 /// where it is on Metal2 and a Via2 down to the landing at the end
 fn exit_on_metal3(cell: &Cell, net: &str, up: bool, block: &mut Block) -> Result<()> {
-    let (layer, r) = pin(cell, net)?;
+    let (layer, r) = cell.port(net)?;
     let bbox = cell.bbox().expect("a cell with pins has shapes");
     let x = pdk::on_grid(r.centre().0);
     let start = if layer == METAL2 {
@@ -218,7 +197,7 @@ fn exit_on_metal3(cell: &Cell, net: &str, up: bool, block: &mut Block) -> Result
 /// the cell's edge, and down again to a Metal2 landing. The cell holds no Metal4, so the
 /// way is free wherever its tracks lie.
 fn exit_on_metal4(cell: &Cell, net: &str, up: bool, block: &mut Block) -> Result<()> {
-    let (layer, track) = pin(cell, net)?;
+    let (layer, track) = cell.port(net)?;
     if layer != METAL3 {
         bail!("{}: {net} is not on a Metal3 track", cell.name);
     }
@@ -266,7 +245,7 @@ fn feedback_block(feedback: &Cell) -> Result<Block<'_>> {
         exit_on_metal4(feedback, net, false, &mut block)?;
     }
     for net in ["trim0", "trim1", "trim2"] {
-        let (layer, r) = pin(feedback, net)?;
+        let (layer, r) = feedback.port(net)?;
         block.pins.push((net.to_string(), layer, r));
     }
     Ok(block)

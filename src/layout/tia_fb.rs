@@ -492,7 +492,7 @@ pub fn draw(circuit: &Circuit) -> Result<Cell> {
         }
     }
     let outer = inner.grown(ring::WIDTH);
-    cell.add(THICKGATEOX, outer.grown(pdk::TGO_ENCLOSES_ACTIV + 30));
+    cell.add(THICKGATEOX, outer.grown(crate::layout::OXIDE_MARGIN));
 
     // Ports
     for ((side, net), track) in &tracks {

@@ -254,7 +254,7 @@ pub fn draw(size: &PairSize) -> Result<Cell> {
     let guard = well.grown(pdk::NWELL_TO_SUBSTRATE_TIE_TGO);
     cell.extend(ring::tie_ring(guard, Tie::Substrate));
     let guard_outer = guard.grown(ring::WIDTH);
-    cell.add(THICKGATEOX, guard_outer.grown(pdk::TGO_ENCLOSES_ACTIV + 30));
+    cell.add(THICKGATEOX, guard_outer.grown(crate::layout::OXIDE_MARGIN));
 
     // Ports
     for (net, column) in columns {

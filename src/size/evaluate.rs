@@ -455,13 +455,13 @@ fn figures_with(circuit: &Circuit, saturated: &[String], request: &Request, kit:
 
     // The targets hold for the drawn block, with the wiring allowances; the schematic's
     // margins, without them, are kept for the loop bench on the schematic.
-    let poles = |wiring: Wiring| -> Result<Poles> {
+    // Each view at its own trim code, whose chain carries that view's wiring
+    let poles = |wiring: Wiring, chain: f64| -> Result<Poles> {
         let nodes = Nodes { input: devices_input + wiring.input, internal: devices_internal + wiring.x, output: devices_output + wiring.output, feedback: c_feedback, gate: devices_gate + wiring.gate };
-        let chain = if wiring == Wiring::NONE { r_schematic } else { r };
         Poles::new(nodes, gain_of(chain), chain, ro1, ro2, gm.0, m7.gm, m8.gm + m8.gds)
     };
-    let schematic = poles(Wiring::NONE)?;
-    let drawn = poles(Wiring::DRAWN)?;
+    let schematic = poles(Wiring::NONE, r_schematic)?;
+    let drawn = poles(Wiring::DRAWN, r)?;
     let Poles { nodes, unity_gain, second_pole, q, second_pole_2_4: pole_2_4, q_2_4, zero, phase_margin, phase_margin_expected, bandwidth, peaking_db, gate_pole } = drawn;
     let Nodes { input: c_input, internal: c_internal, output: c_output, gate: c_gate, .. } = nodes;
     let gate_pole = Frequency(gate_pole);
