@@ -10,9 +10,10 @@ LUT_SOURCES := src/spice.rs src/pdk.rs src/lut/mod.rs src/lut/sweep.rs src/lut/t
 build:
 	$(CARGO) build --release --locked
 
-# Every drawn cell from the design file
+# Every drawn cell from the design file, and the abstract of the top cell
 layout: size
 	$(TILESIZER) layout tia
+	$(TILESIZER) lef tia
 
 # The gm/ID tables of both hv devices at the six corners, on all cores
 lut: build/lut/manifest.json

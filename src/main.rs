@@ -114,6 +114,14 @@ enum Command {
         #[arg(long = "design", default_value = "build/tia/design.json")]
         design_file: PathBuf,
     },
+    /// Write the LEF abstract of the drawn top cell, with a pin for each port of the port table
+    Lef {
+        design: Design,
+        #[arg(long, default_value = "build/gds/tia.gds")]
+        gds: PathBuf,
+        #[arg(long, default_value = "build/lef/tia.lef")]
+        out: PathBuf,
+    },
     /// Check the written layout (guard ring, common centroid of both pairs, and the pieces of
     /// the feedback network and of R_s against the design), the tables against ngspice, or
     /// the sized netlist's operating points, phase margin or supply current against the design
@@ -177,6 +185,12 @@ fn run(cli: Cli) -> Result<()> {
                 })
                 .collect();
             println!("tilesizer: wrote {} ({}) and {}", gds.display(), extents.join(", "), schematic.display());
+            Ok(())
+        }
+        Command::Lef { design: Design::Tia, gds, out } => {
+            let view = tilesizer::lef::read(&gds, layout::tia::CELL, &netlist::TIA_PORT_TABLE)?;
+            tilesizer::lef::write(&out, &view)?;
+            println!("tilesizer: wrote {} ({})", out.display(), tilesizer::lef::summary(&view));
             Ok(())
         }
         Command::Check { what: Checked::Op, netlist, design, .. } => {
@@ -260,6 +274,8 @@ fn run(cli: Cli) -> Result<()> {
             netlist::write(&fb_path, &netlist::tia_fb(&design.circuit, &source))?;
             netlist::write(&design_path, &size::report::design_json(&design, &source, &tables_text))?;
             netlist::write(&report_path, &size::report::report_md(&design, &source, &tables_text))?;
+            let symbol_path = out.join("xschem").join("tia.sym");
+            netlist::write(&symbol_path, &tilesizer::symbol::tia(&source))?;
             let values = netlist::bench_values(cpd.0, design.targets.load, rf.0);
             netlist::write_benches(&folder.join("benches"), &values, &source)?;
             println!("{}", size::report::network_line(&design.circuit));
@@ -281,11 +297,12 @@ fn run(cli: Cli) -> Result<()> {
                 );
             }
             println!(
-                "tilesizer: wrote {}, {}, {}, {} and the benches in {} ({} candidates at 6 corners, {:.2} s)",
+                "tilesizer: wrote {}, {}, {}, {}, {} and the benches in {} ({} candidates at 6 corners, {:.2} s)",
                 netlist_path.display(),
                 fb_path.display(),
                 design_path.display(),
                 report_path.display(),
+                symbol_path.display(),
                 folder.join("benches").display(),
                 design.candidates,
                 started.elapsed().as_secs_f64()

@@ -42,7 +42,59 @@ pub fn tia_input_subcircuit(size: &PairSize) -> String {
 pub const IREF_PORTS: [&str; 6] = ["vdd", "vss", "gp", "vcp", "gn3", "vb11"];
 pub const CORE_PORTS: [&str; 15] = ["vdd", "vss", "inp", "inn", "outp", "outn", "fbp", "fbn", "trim0", "trim1", "trim2", "gp", "vcp", "gn3", "vb11"];
 pub const FB_PORTS: [&str; 12] = ["outp", "outn", "fbp", "fbn", "xa", "xb", "inp", "inn", "trim0", "trim1", "trim2", "vss"];
-pub const TIA_PORTS: [&str; 9] = ["vdd", "vss", "inp", "inn", "outp", "outn", "trim0", "trim1", "trim2"];
+
+/// Which way a port of `tia` carries its signal, as the LEF and the symbol give it
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Direction {
+    Input,
+    Output,
+    Inout,
+}
+
+/// What a port of `tia` carries: a supply, an analog signal or a static logic level
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Role {
+    Power,
+    Ground,
+    Analog,
+    Signal,
+}
+
+/// A port of `tia` in the order of its subcircuit
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Port {
+    pub name: &'static str,
+    pub direction: Direction,
+    pub role: Role,
+}
+
+const fn port(name: &'static str, direction: Direction, role: Role) -> Port {
+    Port { name, direction, role }
+}
+
+/// The port table of `tia` (doc/tia.md, "Ports of `tia`"): the subcircuit, the layout's
+/// pins, the LEF and the xschem symbol all follow it
+pub const TIA_PORT_TABLE: [Port; 9] = [
+    port("vdd", Direction::Inout, Role::Power),
+    port("vss", Direction::Inout, Role::Ground),
+    port("inp", Direction::Input, Role::Analog),
+    port("inn", Direction::Input, Role::Analog),
+    port("outp", Direction::Output, Role::Analog),
+    port("outn", Direction::Output, Role::Analog),
+    port("trim0", Direction::Input, Role::Signal),
+    port("trim1", Direction::Input, Role::Signal),
+    port("trim2", Direction::Input, Role::Signal),
+];
+
+pub const TIA_PORTS: [&str; 9] = {
+    let mut names = [""; 9];
+    let mut k = 0;
+    while k < names.len() {
+        names[k] = TIA_PORT_TABLE[k].name;
+        k += 1;
+    }
+    names
+};
 
 /// The input pair as `tilesizer layout tia` draws it
 pub fn pair_size(geometry: &Geometry) -> PairSize {

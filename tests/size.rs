@@ -152,7 +152,8 @@ fn default_request_writes_its_files_and_six_corners() {
             "tia/benches/startup_zero.sp",
             "tia/benches/tran.sp",
             "tia/design.json",
-            "tia/report.md"
+            "tia/report.md",
+            "xschem/tia.sym"
         ]
     );
 

@@ -50,8 +50,13 @@ fn metal_of(port: &str) -> Layer {
 fn assert_drawn(cell: &Cell, drawn: &Drawn, name: &str) {
     assert_eq!(cell.name, tia::CELL);
 
+    // The box starts at the origin, as the LEF abstract gives it
+    let bbox = cell.bbox().unwrap();
+    assert_eq!((bbox.x0, bbox.y0), (0, 0), "{name}: the box starts at ({}, {}) um", bbox.x0, bbox.y0);
+    let core = cell.instances.iter().find(|i| i.cell == tia_core::CELL).unwrap_or_else(|| panic!("{name}: no tia_core"));
+
     // Every port pinned in this cell on the metal where tia_core has it
-    let core_pins = drawn.core.pins();
+    let core_pins: Vec<(String, Layer, Rect)> = drawn.core.pins().into_iter().map(|(n, layer, r)| (n, layer, r.shifted(core.x, core.y))).collect();
     for port in tia::PORTS {
         let metal = metal_of(port);
         let label = cell.labels.iter().find(|l| l.text == port && l.layer == pdk::text_layer(metal));
@@ -64,11 +69,11 @@ fn assert_drawn(cell: &Cell, drawn: &Drawn, name: &str) {
     let texts: Vec<&str> = cell.labels.iter().map(|l| l.text.as_str()).collect();
     assert_eq!(texts.len(), tia::PORTS.len(), "{name}: labels {texts:?}");
 
-    // tia_core upright at the origin, iref turned over on top of it and clear of it
+    // tia_core upright at the bottom left, iref turned over on top of it and clear of it
     assert_eq!(cell.instances.len(), 2, "{name}");
-    let core = cell.instances.iter().find(|i| i.cell == tia_core::CELL).unwrap_or_else(|| panic!("{name}: no tia_core"));
     let reference = cell.instances.iter().find(|i| i.cell == iref::CELL).unwrap_or_else(|| panic!("{name}: no iref"));
-    assert_eq!((core.x, core.y, core.reflected), (0, 0, false), "{name}");
+    assert!(!core.reflected, "{name}: tia_core is turned over");
+    assert_eq!((core.bbox.x0, core.bbox.y0), (0, 0), "{name}: tia_core is not at the bottom left");
     assert!(reference.reflected, "{name}: iref is upright");
     assert!(reference.bbox.y0 >= core.bbox.y1 + 2000, "{name}: iref at {} um over tia_core's top at {} um", reference.bbox.y0, core.bbox.y1);
     assert_eq!(reference.bbox.x1, core.bbox.x1, "{name}: iref is not flush with tia_core's right side");
@@ -78,7 +83,7 @@ fn assert_drawn(cell: &Cell, drawn: &Drawn, name: &str) {
     assert!(cell.instances.iter().all(|i| i.x % pdk::GRID == 0 && i.y % pdk::GRID == 0), "{name}: an instance off the grid");
 
     // The bias lines drop on Metal5 and stay off the input pair
-    let input = drawn.core.instances.iter().find(|i| i.cell == tia_input::CELL).expect("tia_core places tia_input").bbox;
+    let input = drawn.core.instances.iter().find(|i| i.cell == tia_input::CELL).expect("tia_core places tia_input").bbox.shifted(core.x, core.y);
     let drops: Vec<&Rect> = cell.on(METAL5).filter(|r| r.height() > r.width()).collect();
     assert!(drops.len() >= 4, "{name}: {} drops on Metal5", drops.len());
     assert!(drops.iter().all(|r| r.intersection(&input).is_none()), "{name}: a bias line crosses tia_input");

@@ -3,7 +3,8 @@
 //! Each bias line drops on Metal5 from its track in iref to its track in tia_core, with a
 //! jog on Metal3 in the gap where the two tracks share no x. The feedback pins are joined
 //! to the outputs on Metal4, vdd by a Metal4 bar and vss by Metal1 bars between the two
-//! rings, and every port is pinned again in this cell.
+//! rings, and every port is pinned again in this cell. The cell is then moved so that its
+//! box starts at the origin, as a LEF macro with ORIGIN 0 0 and FOREIGN tia 0 0 expects.
 
 use std::collections::BTreeMap;
 
@@ -15,7 +16,7 @@ use crate::layout::{ring, via, Cell, OXIDE_MARGIN};
 use crate::pdk::{self, METAL1, METAL3, METAL4, METAL5, VIA3, VIA4};
 
 pub const CELL: &str = "tia";
-pub const PORTS: [&str; 9] = ["vdd", "vss", "inp", "inn", "outp", "outn", "trim0", "trim1", "trim2"];
+pub const PORTS: [&str; 9] = crate::netlist::TIA_PORTS;
 /// The bias lines from iref to tia_core, routed in this order
 const BIAS: [&str; 4] = ["vb11", "vcp", "gp", "gn3"];
 /// Feedback pins of tia_core and the outputs that they are joined to
@@ -291,5 +292,8 @@ pub fn draw(core: &Cell, reference: &Cell, library: &[&Cell]) -> Result<Cell> {
         cell.add(layer, rect);
         cell.pin(layer, rect, port);
     }
-    Ok(cell)
+
+    // The box's lower left corner at the origin, where the LEF abstract and a placer put it
+    let bbox = cell.bbox().expect("tia holds its two cells");
+    Ok(cell.transformed(|r| r.shifted(-bbox.x0, -bbox.y0)))
 }

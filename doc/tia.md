@@ -47,7 +47,7 @@ The boost of the stage's transconductance to G_m = g_m7 + g_m10 g_m9/g_m8 (thesi
 | `iref` | beta multiplier, start-up, mirror masters and cascode bias, with the ports vdd, vss, gp, vcp, gn3 and vb11 | drawn from the design file, passes DRC and LVS in signoff |
 | `tia_fb` | Rf and R1 of both halves and their trim switches, with the ports outp, outn, fbp, fbn, xa, xb, inp, inn, trim0 to trim2 and vss | drawn from the design file, passes DRC and LVS in signoff, its pieces counted and measured by `tilesizer check tia` |
 | `tia_core` | the amplifier around instances of `tia_input` and `tia_fb`, with the feedback pins `fbp` and `fbn` open | drawn from the design file, passes DRC and LVS in signoff, the phase margin row met on its extracted netlist |
-| `tia` | `iref` turned over on top of `tia_core`, with the feedback pins joined to the outputs | drawn from the design file, passes DRC and LVS in signoff, every row but the phase margin held on its extracted netlist |
+| `tia` | `iref` turned over on top of `tia_core`, with the feedback pins joined to the outputs | drawn from the design file, passes DRC and LVS in signoff, every row but the phase margin held on its extracted netlist, its LEF abstract passes signoff's lef check |
 
 ## Measured after extraction
 
@@ -77,6 +77,8 @@ Both start-up rows read 1.0000 of the DC value in both views at every corner, af
 The extraction costs 3 to 7% of recovery (1.0 to 1.3 ns) and about 1% of bandwidth, and the worst corners stay those of the schematic: ss_hot for the recovery (20.8 ns), the bandwidth (47.9 MHz) and the noise (3.47 pA/rtHz), ff_cold for the phase margin (72.2 degrees) and sf_hot for the supply current (1.28 mA). The extracted transimpedance lies from 4.94 kOhm (ss_hot) to 5.08 kOhm (tt), within the half step of 2.5% that the trim leaves, and the benches' search chose the code that the sizing predicts with its wiring allowance at every corner, with codes 0 and 7 to spare. The schematic has none of that wiring, so its search ends one or two codes lower, on code 0 at ff_cold and sf_hot ("Wiring in series with the feedback chains" below). The extracted noise is 4 to 6% below the schematic's, and why was not looked into. The extracted supply current is 0.3 to 0.6% below the schematic's, which fits the wiring in series with R_s and the pair that `tests/iref_extracted.rs` finds in `iref` alone ("The reference as drawn").
 
 Two rows draw 40 mismatch samples with fixed seeds. The offset of the stretch row, the differential output with no photocurrent at tt, lies at -2.28 and +1.69 mV at 3 sigma about its mean on the extracted `tia` (-3.03 and +3.49 mV on the schematic), against 15 mV. The supply current at sf_hot, our own row `supply_mismatch` in `signoff/tia.toml` (design review S1), lies from 1.196 to 1.397 mA over the extracted samples (sample 34 the most) against 1.6 mA, with a mean of 1.269 mA and a sigma of 0.048 mA (1.217 to 1.400 mA, mean 1.287 mA, on the schematic). That row is held at sf_hot alone, because sf_hot draws the most supply current of the six corners. The sizing's estimate at 3 sigma is 1.47 mA, and the extracted samples give 1.41 mA at their mean plus 3 sigma.
+
+Since `tilesizer layout tia` moves `tia` so that its box starts at the origin ("Views for a chip" below), Magic lists the devices of the extracted `tia` in another order. A `signoff extract` of `tia` at commit fa799d6 and the one of the run of 2026-12-24 from 04:08Z (`signoff run signoff/tia.toml` on 8 cores, 20 minutes, with the move) hold the same 512 devices, 1,633 capacitors of 1.730 pF in all and 3,494 resistors, and every row without mismatch gave the extracted figures of the table above to the printed digits, but for the bandwidth at tt, 54.7 MHz (54.741) against 54.8. The mismatch samples fall on other devices, though. In that run the offset lay at -2.10 and +2.03 mV at 3 sigma, and `supply_mismatch` from 1.201 to 1.386 mA (sample 18), with a mean of 1.274 mA and 1.41 mA at the mean plus 3 sigma.
 
 The figure shows both outputs at tt on the extracted `tia`. During the pulse outp sits at 0.15 V and outn at 1.58 V. After the falling edge at 100.5 ns they come back into the band of 10% around their quiescent 0.740 V at 116.5 ns, 16.0 ns later. outn then undershoots by 21 mV at 124 ns, and from 150 ns on both outputs stay within 10.7 mV of the quiescent voltage (3.7 mV at 200 ns, 0.3 mV at 300 ns). outp crosses its quiescent voltage once after the edge and outn twice, so the current loop does not ring. This is the waveform that the design review asks for under O5.
 
@@ -334,6 +336,26 @@ In `signoff run signoff/tia.toml` DRC finds no violation in `tia`, and LVS again
 In the first whole run on the drawn `tia` (signoff 1.6c, 2026-12-23 from 23:55Z, with the sizing of before), the benches' trim search ended one or two codes higher than the sizing predicted at every corner, and at ss_hot on code 7, the last one, while every row was met. Each chain of R1 and Rf carries about 300 ohm of wiring that the schematic does not have: an `.op` of the extracted `tia_core` of that layout with 1 uA pushed along each chain and every device off gave fbp to inn 286, 273 and 273 ohm above the schematic at codes 0, 3 and 7, and outp to xa 310, 300 and 299 ohm. About 75 to 91 ohm of that lies inside `tia_fb` (its extraction alone, above), and the rest on the way from `tia_fb` to the ports of `tia_core`, mostly in single via cuts of 9 ohm each in the kit's extraction rules. The joins in `tia` add about 30 ohm more to Rf. The wiring moves Z_T by 5.5 to 7.2% at every code.
 
 The sizing therefore carries a wiring allowance of 300 ohm in series with each chain, as it carries capacitance allowances on the nodes. It shortens the pieces so that the mean of codes 3 and 4 with the allowance gives the request at tt (the fixed pieces went from 8.2 to 7.73 um, the trim pieces from 0.75, 1.78 and 3.84 um to 0.7, 1.67 and 3.61 um), and it chooses the trim code, the transimpedance, A and every pole of the targets with it. The schematic has no such wiring, so its own trim search ends one or two codes lower than the extracted block's, and the sizing gives the schematic's code and transimpedance beside the drawn block's. `tests/transimpedance.rs` takes Z_T from two operating points at tt on both views at their own codes: on the schematic 4987.2 and 4986.1 ohm at code 2 against 5014.9 ohm predicted, and on `signoff extract` of `tia` 5070.1 and 5084.9 ohm at code 3 against 5101.5 ohm predicted with the allowance, within the 2% that the test allows (with `--nocapture` at commit 090a25b). The shorter pieces need wider trim switches for 25% of their segments at ss_hot, so `tia_fb` grew from 94.2 to 104.2 um, and R1's switches put 136 to 198 fF on each output over the corners, against 127 to 186 fF before.
+
+## Views for a chip
+
+The optical-link group places `tia` with its LEF abstract in OpenROAD and draws it into schematics with an xschem symbol. Both views follow the port table above. `tilesizer layout tia` moves the top cell so that its box starts at the origin, and `tilesizer lef tia` writes `build/lef/tia.lef` from the top cell of `build/gds/tia.gds`: a MACRO `tia` of CLASS BLOCK with ORIGIN and FOREIGN at 0 0, SIZE 185.05 BY 166.245 and SYMMETRY X Y. Each port is a pin at the place where `tia` labels it, with the pin shape under the label, and every other piece of metal on the six metals that the cell uses (Metal1 to Metal5 and TopMetal1) lies under an obstruction. The obstructions are the union of the metal shapes of each layer with the pins cut out, merged into 1,997 rectangles (763, 796, 388, 33, 11 and 6 from Metal1 up), so a router may still cross the block where a layer is free. For the default design the pins are
+
+| pin | direction | use | metal | from (um) | to (um) |
+|---|---|---|---|---|---|
+| vdd | INOUT | POWER | Metal4 | 16.96, 109.175 | 169.26, 118.805 |
+| vss | INOUT | GROUND | Metal1 | 91.525, 0.3 | 93.525, 0.7 |
+| inp | INPUT | ANALOG | Metal3 | 78.16, 65.715 | 181.49, 66.005 |
+| inn | INPUT | ANALOG | Metal3 | 3.56, 64.635 | 107.43, 64.925 |
+| outp | OUTPUT | ANALOG | Metal3 | 2.48, 106.565 | 40.975, 106.855 |
+| outn | OUTPUT | ANALOG | Metal3 | 145.245, 102.785 | 182.57, 103.075 |
+| trim0 | INPUT | SIGNAL | Metal2 | 42.12, 13.42 | 42.41, 22.515 |
+| trim1 | INPUT | SIGNAL | Metal2 | 42.66, 13.42 | 42.95, 22.515 |
+| trim2 | INPUT | SIGNAL | Metal2 | 43.2, 13.42 | 43.49, 22.515 |
+
+as the committed `lef/tia.lef` gives them. The pins lie inside the block, on the tracks of `tia_core`, so each is reached by a via from the metal above, and `tests/lef.rs` holds every pin to at least 1 um of its length with no obstruction on that metal. The vss pin is the 2 um piece of the ring that the top cell labels, and a chip will want to strap vss over more of the ring than that. `signoff run signoff/tia.toml --only lef,rebuilt -v` passes the abstract with 9 pins, its size and no piece of metal outside a pin or obstruction, and holds `lef/tia.lef` equal to the built one. `tests/lef.rs` holds the same coverage against the GDS, reads the file back through lef21 and through OpenROAD's `read_lef` after the kit's technology LEF, and stops the command on the bad inputs that the README lists.
+
+`tilesizer size tia` writes the symbol `build/xschem/tia.sym` from the same table, committed as `xschem/tia.sym`. The inputs and trim bits stand on the left, the outputs on the right, vdd on top and vss below. Its pins are listed in the subcircuit's order, its format line is `@name @pinlist tia`, and `spice_sym_def` keeps xschem from looking for a schematic of its own, so that the only subcircuit `tia` is the one in `netlist/tia.spice`. `tests/symbol.rs` netlists a small bench around one instance with xschem and runs it in ngspice at tt with `netlist/tia.spice`. At trim code 5 with 10 uA into `inp`, both the netlisted bench and the same bench written by hand in the port order gave 0.7943 V on outp, 0.7074 V on outn and 0.958 mA from the supply, equal to every printed digit.
 
 ## Sizing
 

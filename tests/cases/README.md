@@ -89,3 +89,7 @@ The same test file sizes the default request (Rf 5 kohm, C_PD 5 pF, I_B 40 uA, X
 # Bench fixtures
 
 The netlists in `bench/` stand in for `tia`, `tia_core` and `iref` with ideal elements (E, G, H and B sources, resistors and capacitors), so that every figure that `benches/*.sp` prints can be worked out by hand. `tests/bench_fixtures.rs` renders each bench with the default design values, writes a netlist that sets the fixture's parameters and includes it, runs the bench at tt in a folder of the case's own under `target/`, and compares the printed figures with the hand values that it computes from the same parameters. `stop.spice` sits next to a fixture, outside it, and makes a transient run abort at `t_stop`, which is how the tests see what a bench prints after a run that stopped early.
+
+## The xschem bench of the symbol
+
+`xschem/tia_instance.sch` is a small bench around one instance of `tia.sym`: the supply, the three trim bits (code 5), 10 uA into `inp` and 0.5 pF on each output, with `vss` on ground. `xschem/xschemrc` gives xschem a library path of its own folder and xschem's devices. `tests/symbol.rs` copies both beside the symbol that tilesizer writes, netlists the bench with xschem, and runs it in ngspice at tt with `netlist/tia.spice`, against the same bench written by hand in the subcircuit's port order.
