@@ -274,6 +274,22 @@ fn ports_that_differ_from_the_table_are_refused() {
     });
     assert_refused(&gds, "the label vdd at");
 
+    // a pin shape one grid step wider than the metal under it
+    let gds = edited("pin_off_metal", |elems| {
+        let k = label_of(elems, "trim0");
+        let GdsElement::GdsTextElem(label) = elems[k].clone() else { unreachable!() };
+        let pin = elems.iter_mut().find_map(|e| match e {
+            GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == (label.layer, 2) && b.xy.iter().any(|p| p.x < label.xy.x) && b.xy.iter().any(|p| p.x > label.xy.x) && b.xy.iter().any(|p| p.y < label.xy.y) && b.xy.iter().any(|p| p.y > label.xy.y) => Some(b),
+            _ => None,
+        });
+        let pin = pin.expect("a pin shape under trim0");
+        let left = pin.xy.iter().map(|p| p.x).min().unwrap();
+        for point in pin.xy.iter_mut().filter(|p| p.x == left) {
+            point.x -= 5;
+        }
+    });
+    assert_refused(&gds, "the pin of trim0 at");
+
     // a shape one grid step left of the origin
     let gds = edited("moved_cell", |elems| {
         elems.push(GdsElement::GdsBoundary(gds21::GdsBoundary {

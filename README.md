@@ -60,7 +60,7 @@ To place the front end on a chip, read `lef/tia.lef` after the kit's technology 
 
 `tilesizer size tia` takes the transimpedance that the trim aims at (`--rf`), the photodiode capacitance (`--cpd`), the fixed bias (`--ib`) and the ratios X and K, all with the thesis's values as defaults. A value outside the range that the sizing covers, an X or K of zero or less, an X of 1 or more and an XK of 1 or more are refused with one line on stderr, and so are tables that are missing or swept on a reduced grid. A request inside the ranges is sized, or refused with the targets that its closest candidate misses, each with its corner and value; below about 3.5 kOhm of Rf that is the capacitance of the trim switches on the outputs (3.4 kOhm is refused and 3.5 kOhm sized, at commit 090a25b). On the 8 cores of the development machine a run of `tilesizer size tia` took 0.6 to 1.0 s, loading the tables included. How the design is made, how the benches measure it and what it gives at the six corners is in `doc/tia.md`.
 
-`tilesizer lef tia` reads the top cell's own labels and pin shapes and holds them against the port table of `tia` (`doc/tia.md`, "Ports of `tia`"). A missing or unreadable GDS, a GDS without the cell `tia`, a port of the table without a pin, a label that the table does not hold, a label with no pin shape under it and a cell whose box does not start at the origin each stop it with one line on stderr, and the LEF already at `--out` is left as it was. The abstract is written through the lef21 crate, version 0.2.0. lef21 writes the macro line as `MACRO tia ;`, which OpenROAD's LEF reader refuses (LEFPARS-1 at that line), and its 3.0.0 pre-release writes it the same way. The only other LEF crates on crates.io are `lefdef` 0.1.0, which holds no code, and `libreda-lefdef`, whose AGPL licence an Apache-2.0 tool cannot link. So tilesizer keeps lef21 and writes that one line as `MACRO tia`, which lef21's own reader and OpenROAD both read (`tests/lef.rs`).
+`tilesizer lef tia` reads the top cell's own labels and pin shapes and holds them against the port table of `tia` (`doc/tia.md`, "Ports of `tia`"). A missing or unreadable GDS, a GDS without the cell `tia`, a port of the table without a pin, a label that the table does not hold, a label with no pin shape under it, a pin shape that reaches past its metal and a cell whose box does not start at the origin each stop it with one line on stderr, and the LEF already at `--out` is left as it was. The abstract is written through the lef21 crate, version 0.2.0. lef21 writes the macro line as `MACRO tia ;`, which OpenROAD's LEF reader refuses (LEFPARS-1 at that line), and its 3.0.0 pre-release writes it the same way. The only other LEF crates on crates.io are `lefdef` 0.1.0, which holds no code, and `libreda-lefdef`, whose AGPL licence an Apache-2.0 tool cannot link. So tilesizer keeps lef21 and writes that one line as `MACRO tia`, which lef21's own reader and OpenROAD both read (`tests/lef.rs`).
 
 The schematics at `netlist/tia_input.spice`, `netlist/tia.spice` and `netlist/tia_fb.spice`, the abstract `lef/tia.lef` and the symbol `xschem/tia.sym` are committed, and signoff holds them equal to the ones that `tilesizer layout tia`, `tilesizer size tia` and `tilesizer lef tia` write. `tia_fb` is the feedback network, Rf and R1 of both halves with their trim switches, sized for the way it will be drawn: one rppd width, every piece with its own heads, and the switches sized at ss_hot and counted on the outputs (`doc/tia.md`, "The feedback network"). Nothing under `build/` is committed.
 
