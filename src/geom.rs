@@ -63,6 +63,11 @@ impl Rect {
         Rect::new(self.x0.min(other.x0), self.y0.min(other.y0), self.x1.max(other.x1), self.y1.max(other.y1))
     }
 
+    /// Whether the point lies inside or on the edge, as a label on its pin shape does
+    pub fn contains(&self, x: i64, y: i64) -> bool {
+        self.x0 <= x && x <= self.x1 && self.y0 <= y && y <= self.y1
+    }
+
     /// Shared area, including a shared edge of zero width.
     pub fn touches(&self, other: &Rect) -> bool {
         self.x0 <= other.x1 && other.x0 <= self.x1 && self.y0 <= other.y1 && other.y0 <= self.y1

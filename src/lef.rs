@@ -7,7 +7,6 @@
 //! OpenROAD's LEF reader refuses, so that one line is written as `MACRO tia` instead.
 
 use std::collections::{BTreeMap, BTreeSet};
-use std::fs;
 use std::path::Path;
 
 use anyhow::{anyhow, bail, Result};
@@ -31,7 +30,7 @@ pub const METALS: [(Layer, &str); 7] = [
     (METAL4, "Metal4"),
     (pdk::METAL5, "Metal5"),
     (pdk::TOPMETAL1, "TopMetal1"),
-    (Layer::new(134, 0), "TopMetal2"),
+    (pdk::TOPMETAL2, "TopMetal2"),
 ];
 
 /// One pin of the abstract, at the place of its label
@@ -58,8 +57,7 @@ pub fn metal_name(metal: Layer) -> Option<&'static str> {
 
 /// The abstract of `cell` in the GDS file at `path`
 pub fn read(path: &Path, cell: &str, table: &[Port]) -> Result<Abstract> {
-    let bytes = fs::read(path).map_err(|e| anyhow!("{}: cannot read the file ({e})", path.display()))?;
-    let library = gds::parse(bytes).map_err(|e| anyhow!("{}: {e}", path.display()))?;
+    let library = gds::read_library(path)?;
     from_library(&library, cell, table).map_err(|e| anyhow!("{}: {e}", path.display()))
 }
 
@@ -133,7 +131,7 @@ fn pins(library: &GdsLibrary, cell: &str, table: &[Port]) -> Result<Vec<Pin>> {
         let Some(port) = table.iter().find(|p| p.name == text) else {
             bail!("{cell} pins {text} at {}, which the port table does not hold", point_um((*x, *y)));
         };
-        let under = shapes.iter().find(|(l, r)| *l == pdk::pin_layer(*metal) && r.x0 <= *x && *x <= r.x1 && r.y0 <= *y && *y <= r.y1);
+        let under = shapes.iter().find(|(l, r)| *l == pdk::pin_layer(*metal) && r.contains(*x, *y));
         let Some((_, rect)) = under else {
             bail!("the label {text} on {} at {} has no pin shape under it", metal_name(*metal).unwrap_or("?"), point_um((*x, *y)));
         };

@@ -7,7 +7,7 @@ use clap::{Parser, Subcommand, ValueEnum};
 use tilesizer::layout::{self, tia_input::PairSize};
 use tilesizer::lut::{self, sweep, Axis, Grid};
 use tilesizer::units::{self, Capacitance, Current, Length, Quantity, Resistance};
-use tilesizer::{check, netlist, pdk, size};
+use tilesizer::{check, lef, netlist, pdk, size, symbol};
 
 /// The least voltage step of a reduced grid
 const MIN_STEP: f64 = 0.01;
@@ -188,9 +188,9 @@ fn run(cli: Cli) -> Result<()> {
             Ok(())
         }
         Command::Lef { design: Design::Tia, gds, out } => {
-            let view = tilesizer::lef::read(&gds, layout::tia::CELL, &netlist::TIA_PORT_TABLE)?;
-            tilesizer::lef::write(&out, &view)?;
-            println!("tilesizer: wrote {} ({})", out.display(), tilesizer::lef::summary(&view));
+            let view = lef::read(&gds, layout::tia::CELL, &netlist::TIA_PORT_TABLE)?;
+            lef::write(&out, &view)?;
+            println!("tilesizer: wrote {} ({})", out.display(), lef::summary(&view));
             Ok(())
         }
         Command::Check { what: Checked::Op, netlist, design, .. } => {
@@ -275,7 +275,7 @@ fn run(cli: Cli) -> Result<()> {
             netlist::write(&design_path, &size::report::design_json(&design, &source, &tables_text))?;
             netlist::write(&report_path, &size::report::report_md(&design, &source, &tables_text))?;
             let symbol_path = out.join("xschem").join("tia.sym");
-            netlist::write(&symbol_path, &tilesizer::symbol::tia(&source))?;
+            netlist::write(&symbol_path, &symbol::tia(&source))?;
             let values = netlist::bench_values(cpd.0, design.targets.load, rf.0);
             netlist::write_benches(&folder.join("benches"), &values, &source)?;
             println!("{}", size::report::network_line(&design.circuit));

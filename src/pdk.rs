@@ -611,6 +611,7 @@ pub const VIA4: Layer = Layer::new(66, 0);
 pub const METAL5: Layer = Layer::new(67, 0);
 pub const TOPVIA1: Layer = Layer::new(125, 0);
 pub const TOPMETAL1: Layer = Layer::new(126, 0);
+pub const TOPMETAL2: Layer = Layer::new(134, 0);
 pub const MIM: Layer = Layer::new(36, 0);
 pub const VMIM: Layer = Layer::new(129, 0);
 

@@ -23,19 +23,42 @@ enum Side {
     Bottom,
 }
 
-/// Where a port sits on the body, and the end of its stub
-fn place(port: &Port) -> (Side, i32, i32) {
+impl Side {
+    /// The unit step into the body, then the name's offset from the body's edge, whether
+    /// it is flipped to end there, and its centring
+    fn drawing(self) -> ((i32, i32), (i32, i32), u8, &'static str) {
+        match self {
+            Side::Left => ((1, 0), (5, -6), 0, "{}"),
+            Side::Right => ((-1, 0), (-5, -6), 1, "{}"),
+            Side::Top => ((0, 1), (0, 4), 0, "{hcenter=true}"),
+            Side::Bottom => ((0, -1), (0, -16), 0, "{hcenter=true}"),
+        }
+    }
+}
+
+/// Where a port sits on the body: its side and its place along that side
+fn place(port: &Port) -> (Side, i32) {
     match port.name {
-        "vdd" => (Side::Top, 0, -HALF_HEIGHT - STUB),
-        "vss" => (Side::Bottom, 0, HALF_HEIGHT + STUB),
-        "inp" => (Side::Left, -HALF_WIDTH - STUB, -60),
-        "inn" => (Side::Left, -HALF_WIDTH - STUB, -20),
-        "trim0" => (Side::Left, -HALF_WIDTH - STUB, 20),
-        "trim1" => (Side::Left, -HALF_WIDTH - STUB, 40),
-        "trim2" => (Side::Left, -HALF_WIDTH - STUB, 60),
-        "outp" => (Side::Right, HALF_WIDTH + STUB, -60),
-        "outn" => (Side::Right, HALF_WIDTH + STUB, -20),
+        "vdd" => (Side::Top, 0),
+        "vss" => (Side::Bottom, 0),
+        "inp" => (Side::Left, -60),
+        "inn" => (Side::Left, -20),
+        "trim0" => (Side::Left, 20),
+        "trim1" => (Side::Left, 40),
+        "trim2" => (Side::Left, 60),
+        "outp" => (Side::Right, -60),
+        "outn" => (Side::Right, -20),
         other => unreachable!("the port table holds no {other}"),
+    }
+}
+
+/// The outer end of a port's stub, where its pin is
+fn end(port: &Port) -> (i32, i32) {
+    match place(port) {
+        (Side::Left, y) => (-HALF_WIDTH - STUB, y),
+        (Side::Right, y) => (HALF_WIDTH + STUB, y),
+        (Side::Top, x) => (x, -HALF_HEIGHT - STUB),
+        (Side::Bottom, x) => (x, HALF_HEIGHT + STUB),
     }
 }
 
@@ -50,7 +73,7 @@ fn dir(direction: Direction) -> &'static str {
 /// The end point of every pin, in the order of the subcircuit
 pub fn pin_points() -> Vec<(&'static str, i32, i32)> {
     TIA_PORT_TABLE.iter().map(|p| {
-        let (_, x, y) = place(p);
+        let (x, y) = end(p);
         (p.name, x, y)
     }).collect()
 }
@@ -79,33 +102,23 @@ pub fn tia(source: &str) -> String {
         writeln!(text, "L 4 {x0} {y0} {x1} {y1} {{}}").unwrap();
     }
 
-    // Stubs, then the pins in the subcircuit's order
+    // Stubs, then the pins in the subcircuit's order, then their names inside the body
     for port in &TIA_PORT_TABLE {
-        let (side, x, y) = place(port);
-        let (bx, by) = match side {
-            Side::Left => (x + STUB, y),
-            Side::Right => (x - STUB, y),
-            Side::Top => (x, y + STUB),
-            Side::Bottom => (x, y - STUB),
-        };
-        writeln!(text, "L 4 {x} {y} {bx} {by} {{}}").unwrap();
+        let (x, y) = end(port);
+        let ((dx, dy), _, _, _) = place(port).0.drawing();
+        writeln!(text, "L 4 {x} {y} {} {} {{}}", x + STUB * dx, y + STUB * dy).unwrap();
     }
     for (k, port) in TIA_PORT_TABLE.iter().enumerate() {
-        let (_, x, y) = place(port);
+        let (x, y) = end(port);
         writeln!(text, "B 5 {} {} {} {} {{name={} dir={} sim_pinnumber={}}}", f64::from(x) - 2.5, f64::from(y) - 2.5, f64::from(x) + 2.5, f64::from(y) + 2.5, port.name, dir(port.direction), k + 1).unwrap();
     }
-
-    // Pin names inside the body, then the cell and instance names
     for port in &TIA_PORT_TABLE {
-        let (side, x, y) = place(port);
-        let (tx, ty, flip, centring) = match side {
-            Side::Left => (x + STUB + 5, y - 6, 0, "{}"),
-            Side::Right => (x - STUB - 5, y - 6, 1, "{}"),
-            Side::Top => (x, y + STUB + 4, 0, "{hcenter=true}"),
-            Side::Bottom => (x, y - STUB - 16, 0, "{hcenter=true}"),
-        };
-        writeln!(text, "T {{{}}} {tx} {ty} 0 {flip} 0.2 0.2 {centring}", port.name).unwrap();
+        let (x, y) = end(port);
+        let ((dx, dy), (ox, oy), flip, centring) = place(port).0.drawing();
+        writeln!(text, "T {{{}}} {} {} 0 {flip} 0.2 0.2 {centring}", port.name, x + STUB * dx + ox, y + STUB * dy + oy).unwrap();
     }
+
+    // Cell and instance names
     writeln!(text, "T {{@symname}} 0 -12 0 0 0.3 0.3 {{hcenter=true}}").unwrap();
     writeln!(text, "T {{@name}} {} {} 0 0 0.2 0.2 {{}}", w + 5, -h - 20).unwrap();
     text

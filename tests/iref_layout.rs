@@ -36,7 +36,7 @@ fn assert_drawn(cell: &Cell, name: &str) {
         assert_eq!(labels.get(port), Some(&metal.number), "{name}: {port} is not labelled on layer {}", metal.number);
     }
     for port in iref::PORTS {
-        assert!(cell.shapes.iter().any(|(layer, r)| layer.datatype == pdk::PIN_DATATYPE && cell.labels.iter().any(|l| l.text == port && r.x0 <= l.x && l.x <= r.x1 && r.y0 <= l.y && l.y <= r.y1)), "{name}: {port} has no pin shape under its label");
+        assert!(cell.shapes.iter().any(|(layer, r)| layer.datatype == pdk::PIN_DATATYPE && cell.labels.iter().any(|l| l.text == port && r.contains(l.x, l.y))), "{name}: {port} has no pin shape under its label");
     }
     let off: Vec<_> = cell.shapes.iter().filter(|(_, r)| [r.x0, r.y0, r.x1, r.y1].iter().any(|v| v % pdk::GRID != 0)).take(3).collect();
     assert!(off.is_empty(), "{name}: shapes off the grid: {off:?}");

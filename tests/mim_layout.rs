@@ -25,7 +25,7 @@ fn groups(cell: &Cell, layer: Layer) -> Vec<Vec<Rect>> {
 }
 
 fn holds(group: &[Rect], x: i64, y: i64) -> bool {
-    group.iter().any(|r| r.x0 <= x && x <= r.x1 && r.y0 <= y && y <= r.y1)
+    group.iter().any(|r| r.contains(x, y))
 }
 
 fn cuts_on(cell: &Cell, cut: Layer, region: &[Rect]) -> usize {

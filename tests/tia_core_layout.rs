@@ -66,7 +66,7 @@ fn pin_shapes(cell: &Cell, name: &str) -> BTreeMap<&'static str, Rect> {
         let metal = metal_of(port);
         let label = cell.labels.iter().find(|l| l.text == port && l.layer.number == metal.number && (l.layer.datatype == pdk::TEXT_DATATYPE || l.layer.datatype == pdk::PIN_DATATYPE));
         let label = label.unwrap_or_else(|| panic!("{name}: {port} is not labelled on layer {}", metal.number));
-        let shape = cell.on(pdk::pin_layer(metal)).find(|r| r.x0 <= label.x && label.x <= r.x1 && r.y0 <= label.y && label.y <= r.y1);
+        let shape = cell.on(pdk::pin_layer(metal)).find(|r| r.contains(label.x, label.y));
         let shape = shape.unwrap_or_else(|| panic!("{name}: {port} has no pin shape under its label at ({}, {})", label.x, label.y));
         found.insert(port, *shape);
     }

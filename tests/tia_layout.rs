@@ -61,7 +61,7 @@ fn assert_drawn(cell: &Cell, drawn: &Drawn, name: &str) {
         let metal = metal_of(port);
         let label = cell.labels.iter().find(|l| l.text == port && l.layer == pdk::text_layer(metal));
         let label = label.unwrap_or_else(|| panic!("{name}: {port} is not labelled on {metal}"));
-        let shape = cell.on(pdk::pin_layer(metal)).find(|r| r.x0 <= label.x && label.x <= r.x1 && r.y0 <= label.y && label.y <= r.y1);
+        let shape = cell.on(pdk::pin_layer(metal)).find(|r| r.contains(label.x, label.y));
         let shape = shape.unwrap_or_else(|| panic!("{name}: {port} has no pin shape under its label"));
         assert!(cell.on(metal).any(|r| r == shape), "{name}: the pin of {port} has no {metal} of this cell under it");
         assert!(core_pins.iter().any(|(n, layer, r)| n == port && *layer == metal && r == shape), "{name}: {port} is pinned off tia_core's pin");

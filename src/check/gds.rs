@@ -49,9 +49,14 @@ impl FlatCell {
 
 /// Read `path` and flatten `cell`, keeping shapes and texts on `layers` only.
 pub fn load(path: &Path, cell: &str, layers: &[Layer]) -> Result<FlatCell> {
-    let bytes = fs::read(path).map_err(|e| anyhow!("{}: cannot read the file ({e})", path.display()))?;
-    let library = parse(bytes).map_err(|e| anyhow!("{}: {e}", path.display()))?;
+    let library = read_library(path)?;
     flatten(&library, cell, layers).map_err(|e| anyhow!("{}: {e}", path.display()))
+}
+
+/// Read and parse the GDS file at `path`, with the path in every error
+pub fn read_library(path: &Path) -> Result<GdsLibrary> {
+    let bytes = fs::read(path).map_err(|e| anyhow!("{}: cannot read the file ({e})", path.display()))?;
+    parse(bytes).map_err(|e| anyhow!("{}: {e}", path.display()))
 }
 
 /// Parse the bytes of a GDS file. The record stream is walked first, so that a truncated

@@ -119,7 +119,7 @@ impl Cell {
                 continue;
             }
             let pin = Layer::new(label.layer.number, pdk::PIN_DATATYPE);
-            if let Some(r) = self.on(pin).find(|r| r.x0 <= label.x && label.x <= r.x1 && r.y0 <= label.y && label.y <= r.y1) {
+            if let Some(r) = self.on(pin).find(|r| r.contains(label.x, label.y)) {
                 found.push((label.text.clone(), Layer::new(label.layer.number, 0), *r));
             }
         }
