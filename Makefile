@@ -37,6 +37,8 @@ test: layout lut size
 	$(TILESIZER) check stability --extracted --netlist build/extracted/loop.spice
 	$(TILESIZER) check wiring --nets inp,inn,g8a,g8b
 	$(PYTHON3) -m docutils --halt=warning doc/design_review.rst /dev/null
+	$(PYTHON3) doc/plots/test_datasheet.py
+	$(PYTHON3) -m unittest doc/plots/test_recovery_sweep.py
 
 signoff: layout size
 	signoff run signoff/tia.toml
@@ -45,11 +47,15 @@ signoff: layout size
 cases: layout
 	klayout -b -r tests/cases/make_cases.py -rd src=build/gds/tia.gds -rd out=build/cases
 
-# The datasheet figures in doc/img from the last sign-off run, with matplotlib in a venv of its own
-plots:
+# The datasheet figures in doc/img from the last sign-off run, with matplotlib in a venv of its
+# own, and the recovery against pulse height at tt and ss_cold on the schematic of the sized
+# design, with and without dynamic biasing (84 tran runs, four at a time)
+plots: size
 	test -x build/plotenv/bin/python || $(PYTHON3) -m venv build/plotenv
 	build/plotenv/bin/python -m pip install --quiet matplotlib==3.10.8
 	build/plotenv/bin/python doc/plots/datasheet.py build/signoff/tia --out doc/img
+	build/plotenv/bin/python doc/plots/recovery_sweep.py --jobs 4 --out doc/img/recovery_pulse.png \
+		--label "schematic build/tia.spice of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- src benches || echo -dirty)"
 
 # A picture of each drawn cell in doc/img, which names the commit that drew it. A tree whose
 # sources differ from that commit marks it -dirty, since the picture would not match it.

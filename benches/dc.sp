@@ -32,8 +32,13 @@ set num_threads=1
 alterparam ramp = 1
 reset
 * Trapezoidal integration stops with a time step too small during the ramp at ff, 85 C
-* and 3.0 V, while gear reaches the same end state as a ramp ten times slower.
+* and 3.0 V, while gear reaches the same end state as a ramp ten times slower. With the
+* default reltol of 1e-3, gear too stopped so at 0.60 us, where the reference turns on, in
+* one mismatch sample at sf_hot (sample 38 of the run of 2026-12-24 from 06:42Z); with
+* 1e-4 it ends at the same 1.328 mA as trapezoidal integration, a step limit of 20 ns or a
+* ramp of 1.1 us.
 option method=gear
+option reltol=1e-4
 * The reading ends at 5 us. At ss_cold, fs_cold, sf_hot and tt both figures read the same
 * from 4 to 5 us as from 19 to 20 us, to seven digits of the supply current.
 tran 10n 5u

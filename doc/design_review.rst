@@ -3,7 +3,7 @@ Design review
 
 The table holds the findings of the design review of the ``tia`` front end, each with the case that fails, the fix and the test or run that must show it. A fix counts only once the test or run of its row has passed, and until then the row names its keys in ``signoff/pending``.
 
-The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 to L5 limits, errors and mode changes. S1 and S2 are the two cases of the second review, F1 to F4 those of the review of the feedback network, ``tia_fb``, and P1 to P5 those of the review of the layout plan. The amplifier and its reference are sized (``tilesizer size tia``, with the netlist at ``netlist/tia.spice`` and the feedback network alone at ``netlist/tia_fb.spice``), and every cell is drawn: the input pair ``tia_input``, the feedback network ``tia_fb``, the reference ``iref``, the amplifier ``tia_core`` and the front end ``tia``. ``signoff run signoff/tia.toml`` runs the loop bench on the extracted ``tia_core`` and ``iref``, and the ac, dc, tran, startup, startup_zero and noise benches on the extracted ``tia`` at the six corners. The figures named "the final run" below come from its whole run ``taskset -c 0,1 signoff run signoff/tia.toml -j 2`` of 2026-12-24 from 00:40Z at commit 090a25b (``doc/tia.md``, "Measured after extraction"). The rows whose test is the operating-point check, the model's unit tests or the command cases are shown. Where only the sizing's part of a fix is in place, the status says so, and the row stays open until its bench has run.
+The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 to L5 limits, errors and mode changes. S1 and S2 are the two cases of the second review, F1 to F4 those of the review of the feedback network, ``tia_fb``, P1 to P5 those of the review of the layout plan, and V1 to V5 those of the review of the variants (issue 29 built the first step of them, the proof of recovery and bandwidth in the sizing). The amplifier and its reference are sized (``tilesizer size tia``, with the netlist at ``netlist/tia.spice`` and the feedback network alone at ``netlist/tia_fb.spice``), and every cell is drawn: the input pair ``tia_input``, the feedback network ``tia_fb``, the reference ``iref``, the amplifier ``tia_core`` and the front end ``tia``. ``signoff run signoff/tia.toml`` runs the loop bench on the extracted ``tia_core`` and ``iref``, and the ac, dc, tran, startup, startup_zero and noise benches on the extracted ``tia`` at the six corners. The figures named "the final run" below come from its whole run ``taskset -c 0,1 signoff run signoff/tia.toml -j 2`` of 2026-12-24 from 00:40Z at commit 090a25b (``doc/tia.md``, "Measured after extraction"). The rows whose test is the operating-point check, the model's unit tests or the command cases are shown. Where only the sizing's part of a fix is in place, the status says so, and the row stays open until its bench has run.
 
 .. list-table::
    :header-rows: 1
@@ -165,6 +165,36 @@ The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 t
      - Labels are added only if ``signoff extract`` under the fault shows that the benches cannot read those nets, and then with the names that the benches use.
      - ``signoff extract`` of ``tia`` under the start-up fault, and both start-up fault entries on the drawn block.
      - shown, with no label added: under ``tests/faults/startup_removed.patch`` the extraction of the drawn ``tia`` keeps the nets ``xiref_rs`` and ``xiref_gn``, which signoff maps to ``xiref.rs`` and ``xiref.gn``, and both start-up fault entries are caught on it in the final run. ``startup_removed_zero`` reads at most 1.1e-5 of the DC current at the six corners, and ``startup_removed`` 4.6e-6 to 3.4e-3 in 18 of its 24 runs (the other six stand in ``tilesizer:miss:startup_ramp_fault``). LVS on a copy with the patch and ``make layout`` matches 74 devices in ``tia`` and 15 in ``iref``. The labels ``gn`` and ``rs`` of ``iref`` stay for our own checks only.
+   * - V1
+     - Twelve minutes a variant cannot hold: at six extracted corners the tran, start-up and loop benches alone take 16.1 minutes on 2 cores, and the 80 mismatch samples of the default design 52 minutes.
+     - high
+     - CI time is planned as a run list times measured seconds, every bench sets ``.option klu``, a variant runs at tt and at least two extreme corners in CI and at six once outside it, and the mismatch rows and faults stay on the default design.
+     - The whole extracted run of the default design timed on 2 cores, and again with each variant.
+     - open: every bench but noise sets ``.option klu`` and the whole run of the default design on two cores is timed in ``doc/benchmarks.md`` (48 min 26 s, run of 2026-12-24 from 00:40Z), but no variant is signed off yet. The variants' own sign-off, the third step of architecture.md "Variants", will time each variant. The proof that ``tilesizer size tia`` runs now adds about 8 s a request on 8 cores (``doc/benchmarks.md``, "Sizing with the proof").
+   * - V2
+     - Recovery checked only at the slow corners misses the worst corner above about 10 kOhm: at 12 kOhm with 3 pF sf_hot recovers last, where the estimate sees the most current and the fastest gate pole.
+     - high
+     - The proof runs the tran bench at all six corners, about half a minute a candidate.
+     - A request whose worst corner is sf_hot, proved or refused there.
+     - shown on the schematic: ``tilesizer size tia`` proves every candidate with the tran and ac benches at the six corners (``src/size/proof.rs``), and ``tests/proof.rs`` sizes ``--rf 12k --cpd 3p``, which is proved with its longest recovery, 20.9 ns, at sf_hot (the other corners 10.8 to 20.0 ns).
+   * - V3
+     - A 10% time margin does not cover an output that sags and just touches the band edge: at 20 kOhm and 5 pF with 70 um clamps recovery at sf_hot is 42.06 ns on the schematic and 33.05 ns with the drawn default's wiring lumped on.
+     - high
+     - At 36 ns both outputs must sit inside 8% of quiescent, and the proof carries the request's own wiring estimate.
+     - A case just past the voltage band refused, and the 20 kOhm, 5 pF request proved or refused with both figures in the report.
+     - shown for the band, open for the wiring estimate: the proof passes a candidate only when both outputs recover within 36 ns and stay inside 8% of quiescent from 36 ns on, with the sizing's wiring allowances lumped onto inp, inn, x, the outputs and the gate lines of M8 and M10. ``tests/proof.rs`` refuses outputs that rest 8.05% off from 36 ns on and writes the design at 7.95% (through a stand-in for ngspice), and the unit tests of ``proof.rs`` hold 8.01% and 7.99%. ``--rf 20k`` (5 pF) is refused, its closest candidate 14 to 18% off quiescent from 36 ns on at every corner. The allowances are the fixed ones of the default design, not an estimate of the request's own wiring, which issue 30 builds from the floorplan.
+   * - V4
+     - The bandwidth model is 18 to 27% high on the schematic: Rf 20 kOhm with C_PD 10 pF is sized for 30.1 MHz at ss_hot and gives 24.0 MHz.
+     - high
+     - The proof runs the ac bench and requires 30 MHz on the bench figure, and the model's error is found and fixed, then held within 10% of the bench.
+     - The 20 kOhm, 10 pF request refused for bandwidth or sized with the bench figure, and the model against the bench at the six corners of two requests.
+     - shown for the bench figure, open for the model: the proof requires 30 MHz on the ac bench at every corner, and ``tests/proof.rs`` refuses ``--rf 20k --cpd 10p`` naming the bandwidth row. On the default request the model still lies 14 to 16% above the bench with the allowances lumped on (68.1 against 59.3 MHz at tt, 60.2 against 52.0 at ss_hot). Finding and fixing that error is issue 30.
+   * - V5
+     - The trim switches' load refuses Rf below about 3.3 kOhm at large C_PD, and the planned large variant was accepted 3 fF inside that limit.
+     - medium
+     - The sizing states the Rf range that it covers, the report prints the switch-load margin, and the large variant takes an Rf well clear of the limit.
+     - The report's margin at the large variant, and a request just past the limit refused with the target named.
+     - open: issue 30 states the Rf range and prints the margin. The refusal of a request past the limit names the switch load already (``tests/cases/size``, ``--rf 1k`` and ``--rf 2k``).
 
 The figures in the status column come from ``make test`` and ``signoff run signoff/tia.toml`` on the default request, with the tables of ``make lut``.
 

@@ -70,10 +70,10 @@ XM6a m6a gp vdd vdd sg13_hv_pmos w=38.16u l=1u ng=4 m=1
 XM6ca outp vcp m6a vdd sg13_hv_pmos w=38.16u l=1u ng=4 m=1
 XM9a d9a xa vss vss sg13_hv_nmos w=7.26u l=0.6u ng=2 m=1
 XM11a g8a vb11 d9a vss sg13_hv_nmos w=2.85u l=0.45u ng=1 m=1
-XM8a g8a g8a vdd vdd sg13_hv_pmos w=3.24u l=0.4u ng=2 m=1
-XM10a m10a g8b vdd vdd sg13_hv_pmos w=22.68u l=0.4u ng=14 m=1
-XM12a outp vcp m10a vdd sg13_hv_pmos w=19.04u l=0.4u ng=2 m=1
-XD1a xa xa outp vss sg13_hv_nmos w=20u l=0.45u ng=2 m=1
+XM8a g8a g8a vdd vdd sg13_hv_pmos w=11.48u l=0.4u ng=2 m=1
+XM10a m10a g8b vdd vdd sg13_hv_pmos w=80.36u l=0.4u ng=14 m=1
+XM12a outp vcp m10a vdd sg13_hv_pmos w=7.24u l=0.4u ng=1 m=1
+XD1a xa xa outp vss sg13_hv_nmos w=5u l=0.45u ng=1 m=1
 XDfa inn inn fbp vss sg13_hv_nmos w=20u l=0.45u ng=2 m=1
 XM3b xb gn3 vss vss sg13_hv_nmos w=399.6u l=2u ng=40 m=1
 XM7b outn xb vss vss sg13_hv_nmos w=72.6u l=0.6u ng=20 m=1
@@ -81,10 +81,10 @@ XM6b m6b gp vdd vdd sg13_hv_pmos w=38.16u l=1u ng=4 m=1
 XM6cb outn vcp m6b vdd sg13_hv_pmos w=38.16u l=1u ng=4 m=1
 XM9b d9b xb vss vss sg13_hv_nmos w=7.26u l=0.6u ng=2 m=1
 XM11b g8b vb11 d9b vss sg13_hv_nmos w=2.85u l=0.45u ng=1 m=1
-XM8b g8b g8b vdd vdd sg13_hv_pmos w=3.24u l=0.4u ng=2 m=1
-XM10b m10b g8a vdd vdd sg13_hv_pmos w=22.68u l=0.4u ng=14 m=1
-XM12b outn vcp m10b vdd sg13_hv_pmos w=19.04u l=0.4u ng=2 m=1
-XD1b outn outn xb vss sg13_hv_nmos w=20u l=0.45u ng=2 m=1
+XM8b g8b g8b vdd vdd sg13_hv_pmos w=11.48u l=0.4u ng=2 m=1
+XM10b m10b g8a vdd vdd sg13_hv_pmos w=80.36u l=0.4u ng=14 m=1
+XM12b outn vcp m10b vdd sg13_hv_pmos w=7.24u l=0.4u ng=1 m=1
+XD1b outn outn xb vss sg13_hv_nmos w=5u l=0.45u ng=1 m=1
 XDfb fbn fbn inp vss sg13_hv_nmos w=20u l=0.45u ng=2 m=1
 XCfa xa outp cap_cmim w=12.25u l=12.25u
 XCfb xb outn cap_cmim w=12.25u l=12.25u

@@ -64,8 +64,9 @@ enum Command {
         #[arg(long, allow_hyphen_values = true)]
         vds_step: Option<String>,
     },
-    /// Size the amplifier and its reference from the tables, and write the netlist, the
-    /// design file and the report
+    /// Size the amplifier and its reference from the tables, prove the design on the tran and
+    /// ac benches of its schematic at six corners, and write the netlist, the design file and
+    /// the report
     Size {
         design: Design,
         /// Transimpedance of each output that the trim aims at
@@ -89,7 +90,7 @@ enum Command {
         /// Folder that receives tia.spice, netlist/tia_fb.spice and tia/
         #[arg(long, default_value = "build")]
         out: PathBuf,
-        /// Search threads; the number of cores by default
+        /// Search threads, and ngspice runs of the proof at once; the number of cores by default
         #[arg(long)]
         jobs: Option<usize>,
     },
@@ -262,8 +263,48 @@ fn run(cli: Cli) -> Result<()> {
                 None => std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
             };
             let tables = size::Tables::load(&dir)?;
-            let design = size::size(&request, &tables, &size::evaluate::Targets::default(), jobs)?;
+            let targets = size::evaluate::Targets::default();
+            let (ranked, searched) = size::candidates(&request, &tables, &targets, jobs)?;
             let source = format!("Rf {rf}, C_PD {cpd}, I_B {ib}, X {x}, K {k}");
+            let values = netlist::bench_values(cpd.0, targets.load, rf.0);
+            // the proof runs outside the output folder, so that a refused request writes
+            // nothing there; its folder stays only when a run fails, for its log
+            let scratch = std::env::temp_dir().join(format!("tilesizer-proof-{}", std::process::id()));
+            let mut run_failed = false;
+            let proved = size::prove(&request, &targets, ranked, searched, |candidate, index| {
+                let proof = size::proof::run(&candidate.circuit, &values, &source, &scratch.join(format!("try{}", index + 1)), jobs);
+                run_failed |= proof.is_err();
+                if let Ok(proof) = &proof {
+                    let c = &candidate.choice;
+                    println!(
+                        "proof of candidate {}: input g_m/I_D {}, drive g_m/I_D {} at L = {} um, sensing g_m/I_D {}, C_f {} fF; {}",
+                        index + 1,
+                        c.input_gm_id,
+                        c.drive_gm_id,
+                        c.drive_l * 1e6,
+                        c.sense_gm_id,
+                        (c.cf * 1e15).round(),
+                        size::report::clamp_line(&candidate.circuit)
+                    );
+                    for (f, bench) in candidate.corners.iter().zip(&proof.corners) {
+                        println!(
+                            "  {:<8} recovery estimate {:>5.1} ns, bench {:>6.1} ns, {:>5.1}% off from 36 ns; bandwidth model {:>5.1} MHz, bench {:>5.1} MHz",
+                            f.corner,
+                            f.recovery.total / 1e-9,
+                            bench.recovery,
+                            bench.deviation * 100.0,
+                            f.bandwidth / 1e6,
+                            bench.bandwidth
+                        );
+                    }
+                    println!("  {}", if proof.passed() { "passed".to_string() } else { format!("refused: {}", proof.summary()) });
+                }
+                proof
+            });
+            if !run_failed {
+                let _ = std::fs::remove_dir_all(&scratch);
+            }
+            let design = proved?;
             let netlist_path = out.join("tia.spice");
             let fb_path = out.join("netlist").join("tia_fb.spice");
             let folder = out.join("tia");
@@ -276,13 +317,13 @@ fn run(cli: Cli) -> Result<()> {
             netlist::write(&report_path, &size::report::report_md(&design, &source, &tables_text))?;
             let symbol_path = out.join("xschem").join("tia.sym");
             netlist::write(&symbol_path, &symbol::tia(&source))?;
-            let values = netlist::bench_values(cpd.0, design.targets.load, rf.0);
             netlist::write_benches(&folder.join("benches"), &values, &source)?;
             println!("{}", size::report::network_line(&design.circuit));
-            println!("corner    supply   at 3σ    X'K'   at 3σ  trim  switches  Z_T      phase    bandwidth  M8/M10 pole");
-            for f in &design.corners {
+            println!("{}", size::report::clamp_line(&design.circuit));
+            println!("corner    supply   at 3σ    X'K'   at 3σ  trim  switches  Z_T      phase    bandwidth  M8/M10 pole  bench BW   recovery est  bench  off at 36 ns");
+            for (f, bench) in design.corners.iter().zip(&design.proof.corners) {
                 println!(
-                    "{:<8} {:>6.3} mA {:>5.3} mA {:>6.3} {:>6.3} {:>4}  {:>5.0} fF  {:>5.0} ohm {:>5.1} deg {:>5.1} MHz {:>7.1} MHz",
+                    "{:<8} {:>6.3} mA {:>5.3} mA {:>6.3} {:>6.3} {:>4}  {:>5.0} fF  {:>5.0} ohm {:>5.1} deg {:>5.1} MHz {:>7.1} MHz {:>5.1} MHz {:>8.1} ns {:>5.1} ns {:>5.1}%",
                     f.corner,
                     f.solution.supply * 1e3,
                     f.supply_guard * 1e3,
@@ -293,11 +334,15 @@ fn run(cli: Cli) -> Result<()> {
                     f.transimpedance,
                     f.phase_margin,
                     f.bandwidth / 1e6,
-                    f.gate_pole / 1e6
+                    f.gate_pole / 1e6,
+                    bench.bandwidth,
+                    f.recovery.total / 1e-9,
+                    bench.recovery,
+                    bench.deviation * 100.0
                 );
             }
             println!(
-                "tilesizer: wrote {}, {}, {}, {}, {} and the benches in {} ({} candidates at 6 corners, {:.2} s)",
+                "tilesizer: wrote {}, {}, {}, {}, {} and the benches in {} ({} candidates at 6 corners, {} proved on the benches, {:.2} s)",
                 netlist_path.display(),
                 fb_path.display(),
                 design_path.display(),
@@ -305,6 +350,7 @@ fn run(cli: Cli) -> Result<()> {
                 symbol_path.display(),
                 folder.join("benches").display(),
                 design.candidates,
+                design.refused.len() + 1,
                 started.elapsed().as_secs_f64()
             );
             Ok(())

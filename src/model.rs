@@ -246,6 +246,97 @@ pub fn current_loop_settling(pole: Frequency, xk: f64, fraction: f64) -> Result<
     Ok(current_loop_time_constant(pole, xk)? * (1.0 / fraction).ln())
 }
 
+// Recovery after a large pulse
+
+/// What the recovery estimate of one corner starts from, in SI units. The pulse drives
+/// the stage past the linear region of thesis section 5.3: the starved output bottoms
+/// near V_low, the clamps across Rf and R1 take what Rf and R1 cannot carry there, and
+/// the charge that the pulse leaves on the inputs, on `x` and on the outputs must be
+/// carried away before the loops settle.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct RecoveryStart {
+    pub pulse: f64,
+    /// I_B at the corner, the current that lifts the starved output back
+    pub ib: f64,
+    /// X'K' at the corner
+    pub xk: f64,
+    /// the tail current at the corner
+    pub tail: f64,
+    pub rf: f64,
+    pub r1: f64,
+    /// the output (and input) at rest, and the floor of the starved output, M7's V_dsat
+    pub v_rest: f64,
+    pub v_low: f64,
+    /// one half's capacitances in differential mode: the input with 2 C_PD, x and the output
+    pub c_input: f64,
+    pub c_internal: f64,
+    pub c_output: f64,
+    pub gate_pole: f64,
+    pub bandwidth: f64,
+}
+
+/// The currents that the clamps take during the pulse: across Rf the part of the pulse
+/// that Rf cannot carry with the output at its floor, across R1 the part of half the tail,
+/// which the pair steers into x, that R1 cannot carry over the same swing
+pub fn clamp_currents(start: &RecoveryStart) -> (f64, f64) {
+    let swing = (start.v_rest - start.v_low).max(0.0);
+    ((start.pulse - swing / start.rf).max(0.0), (start.tail / 2.0 - swing / start.r1).max(0.0))
+}
+
+/// The terms of the recovery estimate of one corner, in seconds, and the steps that they come from
+#[derive(Clone, Copy, Debug, PartialEq, serde::Serialize)]
+pub struct RecoveryTerms {
+    /// equation 5.18 at the corner: past it M7 of the starved half is off
+    pub cutoff: f64,
+    pub clamp_rf_current: f64,
+    pub clamp_r1_current: f64,
+    /// how far the inputs and x stand from rest when the pulse ends, and the output's swing
+    pub input_step: f64,
+    pub x_step: f64,
+    pub output_step: f64,
+    /// the starved output lifted back by I_B alone, C_out ΔV_out/I_B (zero when the pulse
+    /// stays below the cut-off)
+    pub starved: f64,
+    /// the inputs' charge, C_in ΔV_in, carried away at the cut-off current and the current
+    /// that Rf carries across the output's swing, ΔV_out/Rf
+    pub inputs: f64,
+    /// x's charge, C_x ΔV_x, carried away by the sink M3 at half the tail
+    pub internal: f64,
+    /// the current loop to 10%, ln(10)/(2π f_p (1 - X'K')), and the closed loop to 10%,
+    /// ln(10)/(2π f_-3dB)
+    pub current_loop: f64,
+    pub closed_loop: f64,
+    /// the slowest of the five, since they run at once
+    pub total: f64,
+}
+
+/// The recovery estimate of one corner from the voltages that the clamps across Rf and R1
+/// hold at their currents (`clamp_rf` and `clamp_r1`, in volts). Each term is a time that
+/// runs from the end of the pulse at once with the others, so the slowest one is the
+/// estimate. It only ranks candidates: the tran bench decides.
+pub fn recovery_estimate(start: &RecoveryStart, clamp_rf: f64, clamp_r1: f64) -> Result<RecoveryTerms> {
+    let finite = [start.pulse, start.ib, start.tail, start.rf, start.r1, start.c_input, start.c_internal, start.c_output, start.bandwidth, clamp_rf, clamp_r1];
+    if finite.iter().any(|v| !v.is_finite()) || [start.ib, start.tail, start.rf, start.r1, start.bandwidth].iter().any(|v| *v <= 0.0) {
+        bail!("the recovery estimate needs finite, positive currents, resistances and bandwidth");
+    }
+    let xk = start.xk;
+    if !(xk.is_finite() && (0.0..1.0).contains(&xk)) {
+        bail!("X'K' = {} must lie from 0 to below 1 for a recovery estimate", shown(xk));
+    }
+    let cutoff = start.ib * (1.0 + xk) / (2.0 * (1.0 - xk));
+    let (clamp_rf_current, clamp_r1_current) = clamp_currents(start);
+    let output_step = (start.v_rest - start.v_low).max(0.0);
+    let input_step = if clamp_rf_current > 0.0 { (start.v_low + clamp_rf - start.v_rest).max(0.0) } else { 0.0 };
+    let x_step = if clamp_r1_current > 0.0 { (start.v_low + clamp_r1 - start.v_rest).max(0.0) } else { 0.0 };
+    let starved = if start.pulse > cutoff { start.c_output * output_step / start.ib } else { 0.0 };
+    let inputs = start.c_input * input_step / (cutoff + output_step / start.rf);
+    let internal = start.c_internal * x_step / (start.tail / 2.0);
+    let current_loop = current_loop_settling(Frequency(start.gate_pole), xk, 0.1)?;
+    let closed_loop = 10f64.ln() / (2.0 * PI * start.bandwidth);
+    let total = [starved, inputs, internal, current_loop, closed_loop].into_iter().fold(0.0, f64::max);
+    Ok(RecoveryTerms { cutoff, clamp_rf_current, clamp_r1_current, input_step, x_step, output_step, starved, inputs, internal, current_loop, closed_loop, total })
+}
+
 /// Points of the log grid of every sweep here.
 const POINTS_PER_DECADE: f64 = 200.0;
 const SWEEP_TOP: f64 = 100e9;
@@ -460,6 +551,68 @@ impl StageLoop {
 
 #[cfg(test)]
 mod tests {
+
+    fn recovery_start() -> RecoveryStart {
+        RecoveryStart {
+            pulse: 300e-6,
+            ib: 40e-6,
+            xk: 0.7,
+            tail: 600e-6,
+            rf: 5e3,
+            r1: 5e3,
+            v_rest: 0.75,
+            v_low: 0.15,
+            c_input: 10.5e-12,
+            c_internal: 1e-12,
+            c_output: 1e-12,
+            gate_pole: 100e6,
+            bandwidth: 50e6,
+        }
+    }
+
+    // By hand: cut-off 40 u 1.7/0.6 = 113.3 uA; Rf and R1 carry 0.6 V/5 k = 120 uA, so each
+    // clamp takes 180 uA; at 0.9 V and 1.2 V the inputs stand 0.30 V and x 0.60 V off rest
+    #[test]
+    fn recovery_terms_at_a_hand_point() {
+        let t = recovery_estimate(&recovery_start(), 0.9, 1.2).unwrap();
+        let close = |a: f64, b: f64| (a / b - 1.0).abs() < 1e-3;
+        assert!(close(t.cutoff, 113.33e-6) && close(t.clamp_rf_current, 180e-6) && close(t.clamp_r1_current, 180e-6), "{t:?}");
+        assert!(close(t.input_step, 0.30) && close(t.x_step, 0.60) && close(t.output_step, 0.60), "{t:?}");
+        assert!(close(t.starved, 15e-9), "{t:?}");
+        assert!(close(t.inputs, 10.5e-12 * 0.30 / 233.33e-6), "{t:?}");
+        assert!(close(t.internal, 2e-9), "{t:?}");
+        assert!(close(t.current_loop, 10f64.ln() / (2.0 * PI * 100e6 * 0.3)), "{t:?}");
+        assert!(close(t.closed_loop, 10f64.ln() / (2.0 * PI * 50e6)), "{t:?}");
+        assert_eq!(t.total, t.starved);
+    }
+
+    #[test]
+    fn the_slowest_term_is_the_estimate_in_either_order() {
+        // the inputs' term past the starved output's, then the other way round
+        let slow_inputs = recovery_estimate(&RecoveryStart { c_input: 30e-12, ..recovery_start() }, 0.9, 1.2).unwrap();
+        assert!(slow_inputs.inputs > slow_inputs.starved && slow_inputs.total == slow_inputs.inputs, "{slow_inputs:?}");
+        let slow_output = recovery_estimate(&RecoveryStart { c_input: 3e-12, c_output: 2e-12, ..recovery_start() }, 0.9, 1.2).unwrap();
+        assert!(slow_output.starved > slow_output.inputs && slow_output.total == slow_output.starved, "{slow_output:?}");
+    }
+
+    #[test]
+    fn small_pulses_leave_the_clamps_and_the_starved_output_out() {
+        // 100 uA stays below the cut-off, and Rf carries all of it
+        let t = recovery_estimate(&RecoveryStart { pulse: 100e-6, ..recovery_start() }, 0.9, 1.2).unwrap();
+        assert_eq!((t.clamp_rf_current, t.input_step, t.starved, t.inputs), (0.0, 0.0, 0.0, 0.0), "{t:?}");
+        // just past the cut-off the starved output counts
+        let past = recovery_estimate(&RecoveryStart { pulse: 113.4e-6, ..recovery_start() }, 0.9, 1.2).unwrap();
+        assert!(past.starved > 0.0, "{past:?}");
+    }
+
+    #[test]
+    fn recovery_estimate_refuses_bad_inputs() {
+        for bad in [RecoveryStart { bandwidth: 0.0, ..recovery_start() }, RecoveryStart { xk: 1.0, ..recovery_start() }, RecoveryStart { c_input: f64::NAN, ..recovery_start() }, RecoveryStart { ib: -1e-6, ..recovery_start() }] {
+            assert!(recovery_estimate(&bad, 0.9, 1.2).is_err(), "{bad:?}");
+        }
+        assert!(recovery_estimate(&recovery_start(), f64::NAN, 1.2).is_err());
+    }
+
     use super::*;
 
     fn near(value: f64, reference: f64, tolerance: f64) -> bool {

@@ -66,7 +66,7 @@ fn default_network_holds_every_piece() {
 
 #[test]
 fn folded_network_holds_every_piece() {
-    let circuit = sized("rf20k", &["--rf", "20k"]);
+    let circuit = common::first_candidate("rf20k");
     assert!(circuit.segments.iter().any(|s| s.bends == 1), "{:?}", circuit.segments);
     holds_every_piece(&circuit);
 }

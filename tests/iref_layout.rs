@@ -2,6 +2,8 @@
 //! metal, the inner nets of our checks labelled, every shape on the grid, the pair in two
 //! rows of three segments, and the device lists that it must refuse or draw without MS.
 
+mod common;
+
 use std::collections::BTreeMap;
 use std::fs;
 use std::path::PathBuf;
@@ -61,8 +63,8 @@ fn default_reference_has_its_ports_on_metal_and_the_pair_in_six_segments() {
 
 #[test]
 fn other_requests_are_drawn() {
-    for (name, args) in [("rf20k", vec!["--rf", "20k"]), ("ib60u", vec!["--ib", "60u"]), ("x005", vec!["--x", "0.05", "--k", "12"])] {
-        let circuit = sized(name, &args);
+    let circuits = [("ib60u", sized("ib60u", &["--ib", "60u"])), ("rf20k", common::first_candidate("rf20k")), ("x005", common::first_candidate("x005"))];
+    for (name, circuit) in circuits {
         let cell = iref::draw(&circuit).unwrap_or_else(|e| panic!("{name}: {e}"));
         assert_drawn(&cell, name);
         assert_eq!(pair_segments(&cell, &circuit), 6, "{name}");

@@ -213,7 +213,7 @@ fn default_command_writes_the_abstract() {
     let output = lef_of(drawn(), &out);
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     let stdout = String::from_utf8_lossy(&output.stdout);
-    assert!(stdout.contains("185.05 um x 166.245 um") && stdout.contains("inp on Metal3"), "{stdout}");
+    assert!(stdout.contains("183.39 um x 166.245 um") && stdout.contains("inp on Metal3"), "{stdout}");
     assert_eq!(fs::read_to_string(&out).unwrap(), lef::text(&abstract_of_default()).unwrap());
 }
 

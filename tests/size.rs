@@ -1,5 +1,7 @@
 //! `tilesizer size tia` and `tilesizer check op` as a user runs them, on the full tables of build/lut.
 
+mod common;
+
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
@@ -157,9 +159,14 @@ fn default_request_writes_its_files_and_six_corners() {
         ]
     );
 
+    // one row of the table for each corner, and the proof's own table of its candidate,
+    // indented, with the estimate and the bench at each corner
     let stdout = text(&output.stdout);
-    let rows: Vec<&str> = stdout.lines().filter_map(|line| line.split_whitespace().next()).filter(|word| CORNERS.contains(word)).collect();
+    let rows: Vec<&str> = stdout.lines().filter(|line| !line.starts_with(' ')).filter_map(|line| line.split_whitespace().next()).filter(|word| CORNERS.contains(word)).collect();
     assert_eq!(rows, CORNERS, "{stdout}");
+    let proved: Vec<&str> = stdout.lines().filter(|line| line.starts_with("  ") && line.contains("recovery estimate")).filter_map(|line| line.split_whitespace().next()).collect();
+    assert_eq!(proved, CORNERS, "{stdout}");
+    assert!(stdout.contains("proof of candidate 1: ") && stdout.contains("\n  passed\n"), "{stdout}");
 }
 
 #[test]
@@ -317,17 +324,22 @@ fn shared_rows_hold_even_fingers_at_the_designed_ratio() {
 
 #[test]
 fn shared_rows_at_other_ratios() {
-    let out = scratch("shared_low_x");
-    let netlist = size_request(&out, &["--x", "0.05", "--k", "12"]);
+    // X = 0.05 with K = 12 is refused by the proof (size_refusals below), so its shared
+    // rows are read from the first candidate of the search
+    let netlist = tilesizer::netlist::tia(&common::first_candidate("x005"), "x005");
     assert_eq!(shared_pair(&netlist, "M7", "M9"), (40, 2));
     assert_eq!(shared_pair(&netlist, "M8", "M10"), (2, 24));
 
-    // 0.09 has no pair of at most 64 fingers; 2 of 22 (0.0909) is the nearest, and the
-    // report states it
-    let out = scratch("shared_awkward");
-    let netlist = size_request(&out, &["--x", "0.09", "--k", "6.5"]);
+    // 0.09 has no pair of at most 64 fingers; 2 of 22 (0.0909) is the nearest. K = 6.5 is
+    // refused by the proof, so its rows come from the first candidate, and the report that
+    // states the drawn ratios comes from K = 7.5, which is proved
+    let netlist = tilesizer::netlist::tia(&common::first_candidate("x009"), "x009");
     assert_eq!(shared_pair(&netlist, "M7", "M9"), (22, 2));
     assert_eq!(shared_pair(&netlist, "M8", "M10"), (4, 26));
+    let out = scratch("shared_awkward");
+    let netlist = size_request(&out, &["--x", "0.09", "--k", "7.5"]);
+    assert_eq!(shared_pair(&netlist, "M7", "M9"), (22, 2));
+    assert_eq!(shared_pair(&netlist, "M8", "M10"), (4, 30));
     let report = fs::read_to_string(out.join("tia/report.md")).unwrap();
-    assert!(report.contains("| drawn M9/M7 and M10/M8, even fingers of one width in each shared row | 2/22 = 0.0909, 26/4 = 6.5000 |"), "{report}");
+    assert!(report.contains("| drawn M9/M7 and M10/M8, even fingers of one width in each shared row | 2/22 = 0.0909, 30/4 = 7.5000 |"), "{report}");
 }

@@ -53,13 +53,28 @@ pub fn draw_parts(devices: &[Mosfet], capacitors: &[Capacitor], input: &Cell, fe
             known.insert(format!("{stem}{half}"));
         }
     }
-    if let Some(d) = devices.iter().find(|d| !known.contains(&d.name)) {
+    // a clamp stack of more than one device adds D1a_2 and on beside D1a
+    let stacked = |name: &str| {
+        NMOS_OUTWARD.iter().any(|stem| ["a", "b"].iter().any(|half| name.strip_prefix(&format!("{stem}{half}_")).is_some_and(|k| k.parse::<u32>().is_ok_and(|k| k >= 2))))
+    };
+    if let Some(d) = devices.iter().find(|d| !known.contains(&d.name) && !stacked(&d.name)) {
         bail!("{} of the design has no place in {CELL}", d.name);
     }
     let find = |name: &str| devices.iter().find(|d| d.name == name).ok_or_else(|| anyhow!("the design holds no {name} of {CELL}"));
     let single = |name: &str| -> Result<Part> {
         let d = find(name)?;
         Ok(Part::Mos { device: d, fingers: d.geometry.fingers, dummies: false })
+    };
+    // a device and the rest of its stack, D1a then D1a_2 and on, each a part of its own
+    let stack = |name: &str| -> Result<Vec<Part>> {
+        let mut parts = vec![single(name)?];
+        for k in 2.. {
+            match devices.iter().find(|d| d.name == format!("{name}_{k}")) {
+                Some(d) => parts.push(Part::Mos { device: d, fingers: d.geometry.fingers, dummies: false }),
+                None => break,
+            }
+        }
+        Ok(parts)
     };
 
     // PMOS band: sense and return rows outermost, the diode's fingers in the middle
@@ -86,14 +101,15 @@ pub fn draw_parts(devices: &[Mosfet], capacitors: &[Capacitor], input: &Cell, fe
     // outward in the upper one
     let (sink_a, sink_b) = (find("M3a")?, find("M3b")?);
     let mut upper = Vec::new();
+    // half a's stacks run from the edge inward, half b's mirror them
     for stem in NMOS_OUTWARD.iter().rev() {
-        upper.push(single(&format!("{stem}a"))?);
+        upper.extend(stack(&format!("{stem}a"))?.into_iter().rev());
     }
     upper.push(shared_around(find("M7a")?, find("M9a")?)?);
     upper.push(sinks(sink_a, sink_b, true)?);
     upper.push(shared_around(find("M7b")?, find("M9b")?)?);
     for stem in NMOS_OUTWARD {
-        upper.push(single(&format!("{stem}b"))?);
+        upper.extend(stack(&format!("{stem}b"))?);
     }
     let lower = vec![sinks(sink_a, sink_b, false)?];
 

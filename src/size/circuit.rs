@@ -85,6 +85,23 @@ impl Geometry {
     }
 }
 
+/// A clamp of thesis section 3.2: `series` diode-connected NMOS of one geometry stacked
+/// from its anode to its cathode, each with its body on vss
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Clamp {
+    pub geometry: Geometry,
+    pub series: u32,
+}
+
+impl Clamp {
+    /// The devices of a stack from the anode, as (name, drain and gate, source): `stem` for
+    /// the first, then `stem_2` and on, joined by the nets `net_1` and on
+    pub fn stack(&self, stem: &str, net: &str, anode: &str, cathode: &str) -> Vec<(String, String, String)> {
+        let node = |k: u32| if k == 0 { anode.to_string() } else if k == self.series { cathode.to_string() } else { format!("{net}_{k}") };
+        (1..=self.series).map(|k| (if k == 1 { stem.to_string() } else { format!("{stem}_{k}") }, node(k - 1), node(k))).collect()
+    }
+}
+
 /// Finger widths are drawn on a 10 nm step
 pub fn round_width(w: f64) -> f64 {
     let min = WIDTH_MIN;
@@ -198,7 +215,9 @@ pub struct Circuit {
     pub feed_cascode: Geometry,
     pub bias: Geometry,
     pub bias_cascode: Geometry,
-    pub clamp: Geometry,
+    /// the clamps across R1 and across Rf, sized apart
+    pub clamp_r1: Clamp,
+    pub clamp_rf: Clamp,
     /// the one rppd width of the feedback network
     pub resistor_width: f64,
     /// R1 and Rf alike: the trim segments by bit, then the fixed part. R1 runs from the
@@ -298,9 +317,13 @@ impl Circuit {
 
             // clamps conduct only for the photocurrent that leaves inp and enters inn
             let (anode, cathode) = if s == "a" { (x.clone(), half.out.to_string()) } else { (half.out.to_string(), x.clone()) };
-            add(n("D1"), Cell::TiaCore, Role::Off, self.clamp, [&anode, &anode, &cathode, "vss"]);
+            for (name, top, bottom) in self.clamp_r1.stack(&n("D1"), &n("d1"), &anode, &cathode) {
+                add(name, Cell::TiaCore, Role::Off, self.clamp_r1.geometry, [&top, &top, &bottom, "vss"]);
+            }
             let (anode, cathode) = if s == "a" { (half.fed.to_string(), half.fb.to_string()) } else { (half.fb.to_string(), half.fed.to_string()) };
-            add(n("Df"), Cell::TiaCore, Role::Off, self.clamp, [&anode, &anode, &cathode, "vss"]);
+            for (name, top, bottom) in self.clamp_rf.stack(&n("Df"), &n("df"), &anode, &cathode) {
+                add(name, Cell::TiaCore, Role::Off, self.clamp_rf.geometry, [&top, &top, &bottom, "vss"]);
+            }
 
             for chain in Chain::BOTH {
                 for run in self.chain_runs(chain, half) {
@@ -459,5 +482,21 @@ mod tests {
         assert_eq!(Chain::R1.order(4), [0, 1, 2, 3]);
         assert_eq!(Chain::Rf.order(4), [3, 2, 1, 0]);
         assert_eq!(Chain::Rf.name("b"), "rfb");
+    }
+}
+
+#[cfg(test)]
+mod clamp_tests {
+    use super::*;
+
+    #[test]
+    fn stacks_name_their_devices_and_inner_nets() {
+        let geometry = Geometry::new(false, 1, 5e-6, 0.45e-6);
+        let one = Clamp { geometry, series: 1 };
+        assert_eq!(one.stack("D1a", "d1a", "xa", "outp"), [("D1a".to_string(), "xa".to_string(), "outp".to_string())]);
+        let three = Clamp { geometry, series: 3 };
+        let names: Vec<(String, String, String)> = three.stack("Dfb", "dfb", "fbn", "inp");
+        let expected = [("Dfb", "fbn", "dfb_1"), ("Dfb_2", "dfb_1", "dfb_2"), ("Dfb_3", "dfb_2", "inp")];
+        assert_eq!(names, expected.map(|(a, b, c)| (a.to_string(), b.to_string(), c.to_string())));
     }
 }

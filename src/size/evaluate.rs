@@ -5,9 +5,9 @@
 use anyhow::{bail, Result};
 use serde::Serialize;
 
-use super::circuit::{Circuit, Geometry, Role};
+use super::circuit::{Circuit, Clamp, Geometry, Role};
 use super::solve::{self, Corners, Op, Solution};
-use super::{draw, mim, Choice, Request, Tables, SWITCH_L, TRIM_CORNER, TRIM_MIDDLE, WIRING_CHAIN, WIRING_GATE, WIRING_INPUT, WIRING_OUTPUT, WIRING_X};
+use super::{draw, mim, Choice, Request, Tables, RECOVERY_PULSE, SWITCH_L, TRIM_CORNER, TRIM_MIDDLE, WIRING_CHAIN, WIRING_GATE, WIRING_INPUT, WIRING_OUTPUT, WIRING_X};
 use crate::lut::{table::Bias, Quantity, WIDTH};
 use crate::model::{self, Loop};
 use crate::pdk::{self, Corner};
@@ -109,6 +109,11 @@ pub struct Figures {
     pub id7_guard: f64,
     pub starved_cutoff: f64,
     pub traditional_limit: f64,
+    /// the recovery estimate after the tran bench's pulse, and the voltages that the clamps
+    /// across Rf and R1 hold at the currents that it gives them
+    pub recovery: model::RecoveryTerms,
+    pub clamp_rf_voltage: f64,
+    pub clamp_r1_voltage: f64,
     pub saturation: Vec<(String, f64)>,
 }
 
@@ -233,13 +238,26 @@ fn cascoded_conductance(source: &Op, cascode: &Op) -> f64 {
     source.gds * cascode.gds / (cascode.gm + cascode.gds + source.gds)
 }
 
-/// Capacitance across an off clamp from its gate-drain node to its source, and the
-/// junction at each of its two nodes
-fn clamp_capacitance(circuit: &Circuit, kit: &Corners, node: f64) -> Result<(f64, f64)> {
-    let clamp = &circuit.clamp;
-    let op = kit.op(clamp, 0.05, 0.05, node)?;
-    let junction = pdk::drain_junction(false, clamp.width(), clamp.fingers, node);
-    Ok((op.cgd, junction))
+/// Capacitance across an off clamp from its anode to its cathode, the stack's devices in
+/// series, and the junction of its end device at each of its two nodes
+fn clamp_capacitance(clamp: &Clamp, kit: &Corners, node: f64) -> Result<(f64, f64)> {
+    let device = &clamp.geometry;
+    let op = kit.op(device, 0.05, 0.05, node)?;
+    let junction = pdk::drain_junction(false, device.width(), device.fingers, node);
+    Ok((op.cgd / clamp.series as f64, junction))
+}
+
+/// The voltage across a clamp stack that carries `current`, its cathode at `cathode`: each
+/// diode at the V_GS that carries the current with its source where the one below leaves it
+pub fn clamp_voltage(clamp: &Clamp, kit: &Corners, current: f64, cathode: f64) -> Result<f64> {
+    if current <= 0.0 {
+        return Ok(0.0);
+    }
+    let mut across = 0.0;
+    for _ in 0..clamp.series {
+        across += kit.vgs_for(&clamp.geometry, current, None, cathode + across)?;
+    }
+    Ok(across)
 }
 
 /// G_m and the output resistances of one half at rest
@@ -266,8 +284,15 @@ fn idle_devices(circuit: &Circuit, s: &Solution, code: u32) -> Vec<(String, Op)>
     for half in ["a", "b"] {
         // D1a conducts from x to the output, D1b from the output to x
         let across = if half == "a" { x - out } else { out - x };
-        list.push((format!("D1{half}"), idle(across, across, if half == "a" { out } else { x })));
-        list.push((format!("Df{half}"), idle(0.0, 0.0, out)));
+        let share = across / circuit.clamp_r1.series as f64;
+        let cathode = if half == "a" { out } else { x };
+        for (k, (name, _, _)) in circuit.clamp_r1.stack(&format!("D1{half}"), "", "", "").into_iter().enumerate() {
+            let below = circuit.clamp_r1.series as f64 - 1.0 - k as f64;
+            list.push((name, idle(share, share, cathode + below * share)));
+        }
+        for (name, _, _) in circuit.clamp_rf.stack(&format!("Df{half}"), "", "", "") {
+            list.push((name, idle(0.0, 0.0, out)));
+        }
         for chain in ["1", "f"] {
             for (bit, segment) in circuit.segments.iter().enumerate() {
                 if segment.switch.is_some() {
@@ -423,7 +448,8 @@ fn figures_with(circuit: &Circuit, saturated: &[String], request: &Request, kit:
     let gain_schematic = gain_of(r_schematic);
 
     // capacitances of one half in differential mode
-    let (clamp_across, clamp_junction) = clamp_capacitance(circuit, kit, out)?;
+    let (r1_clamp_across, r1_clamp_junction) = clamp_capacitance(&circuit.clamp_r1, kit, out)?;
+    let (rf_clamp_across, rf_clamp_junction) = clamp_capacitance(&circuit.clamp_rf, kit, out)?;
     // each chain's rppd body, and the trim switches: R1's hang on the output through its
     // short trim segments, Rf's on the input, and both chains sit at the output's voltage
     let resistor: f64 = circuit.segments.iter().map(|segment| segment.capacitance(circuit.resistor_width)).sum();
@@ -437,7 +463,7 @@ fn figures_with(circuit: &Circuit, saturated: &[String], request: &Request, kit:
         + pdk::drain_junction(true, circuit.input.width(), circuit.input.fingers, m1.vds)
         + m3.cgd
         + pdk::drain_junction(false, circuit.sink.width(), circuit.sink.fingers, s.node("x"))
-        + clamp_junction
+        + r1_clamp_junction
         + resistor / 2.0;
     let devices_output = targets.load
         + pdk::drain_junction(false, circuit.drive.width(), circuit.drive.fingers, out)
@@ -445,12 +471,13 @@ fn figures_with(circuit: &Circuit, saturated: &[String], request: &Request, kit:
         + pdk::drain_junction(true, circuit.bias_cascode.width(), circuit.bias_cascode.fingers, m6c.vds)
         + m12.cgd
         + pdk::drain_junction(true, circuit.feed_cascode.width(), circuit.feed_cascode.fingers, m12.vds)
-        + 2.0 * clamp_junction
-        + clamp_across
+        + r1_clamp_junction
+        + rf_clamp_junction
+        + rf_clamp_across
         + c_switches
         + resistor;
     let cf_drawn = circuit.cf.map_or(0.0, |(w, l)| mim(w, l, corner.cap));
-    let c_feedback = m7.cgd + cf_drawn + clamp_across;
+    let c_feedback = m7.cgd + cf_drawn + r1_clamp_across;
     let devices_gate = m8.cgg + m10.cgg + pdk::drain_junction(true, circuit.sense.width(), circuit.sense.fingers, m8.vds) + m11.cgd + pdk::drain_junction(false, circuit.shifter.width(), circuit.shifter.fingers, m11.vds);
 
     // The targets hold for the drawn block, with the wiring allowances; the schematic's
@@ -495,6 +522,28 @@ fn figures_with(circuit: &Circuit, saturated: &[String], request: &Request, kit:
     let supply_guard = s.supply + targets.sigmas * supply_sigma;
     let starved = model::starved_cutoff(Current(request.ib.0), request.x, request.k)?.0;
     let traditional = model::traditional_limit(request.ib).0;
+
+    // recovery after the pulse of the tran bench: both clamps have their cathode on the
+    // output of the starved half, at its floor
+    let start = model::RecoveryStart {
+        pulse: RECOVERY_PULSE,
+        ib: m6.id,
+        xk,
+        tail: s.tail,
+        rf: r,
+        r1: r,
+        v_rest: out,
+        v_low: m7.vdsat,
+        c_input,
+        c_internal,
+        c_output,
+        gate_pole: gate_pole.0,
+        bandwidth,
+    };
+    let (rf_clamp_current, r1_clamp_current) = model::clamp_currents(&start);
+    let clamp_rf_voltage = clamp_voltage(&circuit.clamp_rf, kit, rf_clamp_current, m7.vdsat)?;
+    let clamp_r1_voltage = clamp_voltage(&circuit.clamp_r1, kit, r1_clamp_current, m7.vdsat)?;
+    let recovery = model::recovery_estimate(&start, clamp_rf_voltage, clamp_r1_voltage)?;
 
     // headroom of every device in saturation
     let saturation = saturated.iter().filter_map(|name| s.ops.get(name).map(|op| (name.clone(), op.vds - op.vdsat))).collect();
@@ -546,6 +595,9 @@ fn figures_with(circuit: &Circuit, saturated: &[String], request: &Request, kit:
         id7_guard,
         starved_cutoff: starved,
         traditional_limit: traditional,
+        recovery,
+        clamp_rf_voltage,
+        clamp_r1_voltage,
         saturation,
         solution,
     };

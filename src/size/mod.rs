@@ -2,11 +2,14 @@
 //! and the characterisation tables become every device of the amplifier and its reference.
 //! The reference, the mirrors and the bias lines follow from fixed design rules below. The
 //! input pair, the drive transistor, the sensing diode and the compensation capacitor are
-//! searched, each candidate solved at all six corners, and the one that meets every target
-//! with the widest phase margin is kept.
+//! searched, each candidate solved at all six corners. The clamps across R1 and Rf are then
+//! searched for the cores of widest bandwidth, the candidates that meet every target are
+//! ranked by their recovery estimate, and the first that passes the proof on the tran and
+//! ac benches (`proof`) is the design.
 
 pub mod circuit;
 pub mod evaluate;
+pub mod proof;
 pub mod report;
 pub mod solve;
 
@@ -19,7 +22,7 @@ use crate::lut::{Manifest, Table};
 use crate::model;
 use crate::pdk::{self, Corner};
 use crate::units::{Capacitance, Current, Resistance};
-use circuit::{Cell, Circuit, Geometry, Segment, FINGER_MAX};
+use circuit::{Cell, Circuit, Clamp, Geometry, Segment, FINGER_MAX};
 use evaluate::{Figures, Targets};
 use solve::Corners;
 
@@ -77,7 +80,13 @@ pub const SENSE_L: f64 = 0.4e-6;
 pub const SHIFTER_L: f64 = 0.45e-6;
 pub const SHIFTER_GM_ID: f64 = 10.0;
 pub const FEED_CASCODE_L: f64 = 0.4e-6;
-pub const CLAMP: (u32, f64, f64) = (2, 10e-6, 0.45e-6);
+/// The clamp of the first designs, two fingers of 10 um at 0.45 um, alone in its stack
+pub const CLAMP: Clamp = Clamp { geometry: Geometry { pmos: false, fingers: 2, finger_width: 10e-6, l: 0.45e-6 }, series: 1 };
+/// What the search tries for the clamps across R1 and across Rf, each pair on its own: the
+/// width of each device, its length and how many stand in series
+pub const CLAMP_WIDTHS: [f64; 5] = [5e-6, 10e-6, 20e-6, 40e-6, 80e-6];
+pub const CLAMP_LENGTHS: [f64; 2] = [0.45e-6, 1e-6];
+pub const CLAMP_SERIES: [u32; 2] = [1, 2];
 pub const SWITCH_L: f64 = 0.45e-6;
 /// Each trim switch, on at the trim corner with its gate at that corner's supply, has this
 /// share of its segment's resistance
@@ -168,6 +177,8 @@ pub struct Choice {
     pub drive_l: f64,
     pub sense_gm_id: f64,
     pub cf: f64,
+    pub clamp_r1: Clamp,
+    pub clamp_rf: Clamp,
 }
 
 /// A finished design
@@ -179,6 +190,10 @@ pub struct Design {
     pub circuit: Circuit,
     pub corners: Vec<Figures>,
     pub candidates: usize,
+    /// the benches' figures of this design on its schematic with the wiring allowances
+    pub proof: proof::Proof,
+    /// the candidates ranked above it that the benches refused
+    pub refused: Vec<Refused>,
 }
 
 /// The larger device of a shared row has at most this many fingers
@@ -460,7 +475,8 @@ pub fn draw(request: &Request, choice: &Choice, tt: &Corners, trim: &Corners, r_
         feed_cascode,
         bias,
         bias_cascode,
-        clamp: Geometry::new(false, CLAMP.0, CLAMP.1, CLAMP.2),
+        clamp_r1: choice.clamp_r1,
+        clamp_rf: choice.clamp_rf,
         resistor_width,
         segments,
         cf,
@@ -509,27 +525,79 @@ pub const CF: [f64; 12] = [0.0, 0.05e-12, 0.1e-12, 0.15e-12, 0.175e-12, 0.2e-12,
 
 /// One searched point's outcome: a design that meets every target, or what it missed
 enum Outcome {
-    Met(f64, Choice, Circuit, Vec<Figures>),
+    Met(Met),
     Missed(usize, String),
+}
+
+/// A design that meets every target, with the quiescent points that it was solved at
+struct Met {
+    bandwidth: f64,
+    choice: Choice,
+    circuit: Circuit,
+    solutions: Vec<solve::Solution>,
 }
 
 /// Tails below the recovery pulse's 600 uA that the search falls back to, largest first
 pub const TAIL_FALLBACK: [f64; 3] = [500e-6, 400e-6, 300e-6];
+/// The cores (every choice but the clamps, each with its best C_f) of the widest bandwidth
+/// that the clamp search starts from
+pub const CORES: usize = 6;
+/// Candidates proved on the benches, in the order of the recovery estimate, before the
+/// request is refused
+pub const TRIES: usize = 4;
+/// Candidates whose estimates lie closer than this are one to the estimate, and only the
+/// one of wider bandwidth is kept
+pub const ESTIMATE_STEP: f64 = 0.1e-9;
 
-/// The search: every choice on the grid, drawn from tt and solved at six corners, on all
-/// cores. The targets already hold the phase margin, so of the designs that meet them the
-/// one with the widest bandwidth at its worst corner is kept, which also helps recovery.
-/// The tail is first set so that at tt the pair can steer the whole recovery pulse into
-/// one side, and lowered step by step only when no design meets the targets with it.
-pub fn size(request: &Request, tables: &Tables, targets: &Targets, jobs: usize) -> Result<Design> {
+/// A design that meets every target, ranked for the proof
+#[derive(Clone, Debug)]
+pub struct Candidate {
+    pub choice: Choice,
+    pub circuit: Circuit,
+    pub corners: Vec<Figures>,
+    /// the least bandwidth and the longest recovery estimate of the six corners
+    pub bandwidth: f64,
+    pub recovery: f64,
+}
+
+impl Candidate {
+    fn new(choice: Choice, circuit: Circuit, corners: Vec<Figures>) -> Candidate {
+        let bandwidth = corners.iter().map(|f| f.bandwidth).fold(f64::INFINITY, f64::min);
+        let recovery = corners.iter().map(|f| f.recovery.total).fold(0.0, f64::max);
+        Candidate { choice, circuit, corners, bandwidth, recovery }
+    }
+}
+
+/// Every clamp that the search tries for one pair
+pub fn clamp_options() -> Vec<Clamp> {
+    let mut options = Vec::new();
+    for series in CLAMP_SERIES {
+        for l in CLAMP_LENGTHS {
+            for w in CLAMP_WIDTHS {
+                options.push(Clamp { geometry: Geometry::split(false, w, l, FINGER_MAX), series });
+            }
+        }
+    }
+    options
+}
+
+/// The candidates of a request that meet every target, best recovery estimate first, and
+/// the number of designs searched. The tail is first set so that at tt the pair can steer
+/// the whole recovery pulse into one side, and lowered step by step only when no design
+/// meets the targets with it.
+pub fn candidates(request: &Request, tables: &Tables, targets: &Targets, jobs: usize) -> Result<(Vec<Candidate>, usize)> {
     request.check()?;
-    let mut candidates = 0;
+    let mut searched = 0;
     let mut closest: Option<(usize, String)> = None;
     for tail in std::iter::once(2.0 * RECOVERY_PULSE).chain(TAIL_FALLBACK) {
-        let (best, missed, tried) = search(request, tables, targets, jobs, tail);
-        candidates += tried;
-        if let Some((_, choice, circuit, corners)) = best {
-            return Ok(Design { request: *request, targets: *targets, choice, circuit, corners, candidates });
+        let (met, missed, tried) = search(request, tables, targets, jobs, tail);
+        searched += tried;
+        if !met.is_empty() {
+            let (ranked, clamped) = rank(request, tables, targets, jobs, met)?;
+            searched += clamped;
+            if !ranked.is_empty() {
+                return Ok((ranked, searched));
+            }
         }
         if let Some((count, text)) = missed {
             if closest.as_ref().is_none_or(|(c, _)| count < *c) {
@@ -537,35 +605,131 @@ pub fn size(request: &Request, tables: &Tables, targets: &Targets, jobs: usize) 
             }
         }
     }
-    bail!("no design meets the targets; the closest of {candidates} candidates misses, {}", closest.map(|c| c.1).unwrap_or_default())
+    bail!("no design meets the targets; the closest of {searched} candidates misses, {}", closest.map(|c| c.1).unwrap_or_default())
 }
 
-type Best = Option<(f64, Choice, Circuit, Vec<Figures>)>;
+/// The clamp search: the CORES cores of the widest bandwidth, each with every pair of
+/// clamps across R1 and Rf, kept where the targets still hold, in the order of the longest
+/// recovery estimate of the six corners and then of the widest bandwidth. Of candidates
+/// that the estimate cannot tell apart only the first stays.
+fn rank(request: &Request, tables: &Tables, targets: &Targets, jobs: usize, met: Vec<Met>) -> Result<(Vec<Candidate>, usize)> {
+    let mut cores: Vec<Met> = Vec::new();
+    for m in met {
+        let core = Choice { cf: 0.0, ..m.choice };
+        match cores.iter_mut().find(|c| Choice { cf: 0.0, ..c.choice } == core) {
+            Some(kept) if kept.bandwidth >= m.bandwidth => {}
+            Some(kept) => *kept = m,
+            None => cores.push(m),
+        }
+    }
+    cores.sort_by(|a, b| b.bandwidth.total_cmp(&a.bandwidth));
+    cores.truncate(CORES);
+    let options = clamp_options();
+    let mut points = Vec::new();
+    for (index, _) in cores.iter().enumerate() {
+        for clamp_r1 in &options {
+            for clamp_rf in &options {
+                points.push((index, *clamp_r1, *clamp_rf));
+            }
+        }
+    }
+    let outcomes = crate::jobs::in_order(&points, jobs, |(index, clamp_r1, clamp_rf)| -> Option<Candidate> {
+        let core = &cores[*index];
+        let circuit = Circuit { clamp_r1: *clamp_r1, clamp_rf: *clamp_rf, ..core.circuit.clone() };
+        let (drawn, figures) = evaluate::with_cf(request, &circuit, &core.solutions, core.choice.cf, tables, targets).ok()?;
+        figures.iter().all(|f| f.failures(targets).is_empty()).then(|| Candidate::new(Choice { clamp_r1: *clamp_r1, clamp_rf: *clamp_rf, ..core.choice }, drawn, figures))
+    });
+    let mut ranked: Vec<Candidate> = outcomes.into_iter().flatten().collect();
+    ranked.sort_by(|a, b| a.recovery.total_cmp(&b.recovery).then(b.bandwidth.total_cmp(&a.bandwidth)));
+    let mut kept: Vec<Candidate> = Vec::new();
+    for candidate in ranked {
+        if kept.last().is_none_or(|last| candidate.recovery - last.recovery >= ESTIMATE_STEP) {
+            kept.push(candidate);
+        }
+    }
+    Ok((kept, points.len()))
+}
 
-/// Every point of the grid at one tail: the design with the widest worst-corner bandwidth,
-/// the failures of the closest miss, and the number of candidates
-fn search(request: &Request, tables: &Tables, targets: &Targets, jobs: usize, tail: f64) -> (Best, Option<(usize, String)>, usize) {
+/// A candidate that the benches refused, with its estimate and what it missed
+#[derive(Clone, Debug, Serialize)]
+pub struct Refused {
+    pub choice: Choice,
+    pub recovery_estimate: f64,
+    pub bandwidth_model: f64,
+    pub proof: proof::Proof,
+    pub misses: String,
+}
+
+/// What the proof of the ranked items came to: the first that passed with its proof, or
+/// none, with every item tried and its proof in the order tried
+pub struct Proved<T> {
+    pub passed: Option<(T, proof::Proof)>,
+    pub refused: Vec<(T, proof::Proof)>,
+}
+
+/// Proves `items` in order, at most `tries` of them, and stops at the first that passes.
+/// An error of the prover stops at once, and so does a proof that lacks a corner.
+pub fn first_passing<T>(items: Vec<T>, tries: usize, mut prover: impl FnMut(&T, usize) -> Result<proof::Proof>) -> Result<Proved<T>> {
+    let mut refused = Vec::new();
+    for (index, item) in items.into_iter().take(tries).enumerate() {
+        let proof = prover(&item, index)?;
+        if proof.corners.len() != pdk::CORNERS.len() || pdk::CORNERS.iter().zip(&proof.corners).any(|(c, p)| c.name != p.corner) {
+            bail!("the proof of candidate {} does not hold the six corners in order", index + 1);
+        }
+        if proof.passed() {
+            return Ok(Proved { passed: Some((item, proof)), refused });
+        }
+        refused.push((item, proof));
+    }
+    Ok(Proved { passed: None, refused })
+}
+
+/// The refused item that came closest, the least sum of shortfalls, the first of equal ones
+pub fn closest<T>(refused: &[(T, proof::Proof)]) -> Option<&(T, proof::Proof)> {
+    refused.iter().fold(None, |best: Option<&(T, proof::Proof)>, r| if best.is_none_or(|b| r.1.shortfall() < b.1.shortfall()) { Some(r) } else { best })
+}
+
+/// The first of `ranked`, at most TRIES of them, that `prover` passes on the benches.
+/// An error of the prover stops the sizing. When none passes, the request is refused with
+/// what the closest candidate reached.
+pub fn prove(request: &Request, targets: &Targets, ranked: Vec<Candidate>, searched: usize, prover: impl FnMut(&Candidate, usize) -> Result<proof::Proof>) -> Result<Design> {
+    let proved = first_passing(ranked, TRIES, prover)?;
+    let refused: Vec<Refused> = proved
+        .refused
+        .iter()
+        .map(|(candidate, proof)| Refused { choice: candidate.choice, recovery_estimate: candidate.recovery, bandwidth_model: candidate.bandwidth, misses: proof.summary(), proof: proof.clone() })
+        .collect();
+    if let Some((candidate, proof)) = proved.passed {
+        return Ok(Design { request: *request, targets: *targets, choice: candidate.choice, circuit: candidate.circuit, corners: candidate.corners, candidates: searched, proof, refused });
+    }
+    match closest(&proved.refused) {
+        Some((_, proof)) => bail!("no candidate passes the proof on the schematic benches; the closest of the {} tried misses: {}", proved.refused.len(), proof.summary()),
+        None => bail!("no candidate to prove"),
+    }
+}
+
+type Search = (Vec<Met>, Option<(usize, String)>, usize);
+
+/// Every point of the grid at one tail: the designs that meet every target, the failures
+/// of the closest miss, and the number of candidates
+fn search(request: &Request, tables: &Tables, targets: &Targets, jobs: usize, tail: f64) -> Search {
     let mut points = Vec::new();
     for input_gm_id in INPUT_GM_ID {
         for drive_gm_id in DRIVE_GM_ID {
             for drive_l in DRIVE_L {
                 for sense_gm_id in SENSE_GM_ID {
-                    points.push(Choice { tail, input_gm_id, drive_gm_id, drive_l, sense_gm_id, cf: 0.0 });
+                    points.push(Choice { tail, input_gm_id, drive_gm_id, drive_l, sense_gm_id, cf: 0.0, clamp_r1: CLAMP, clamp_rf: CLAMP });
                 }
             }
         }
     }
     let candidates = points.len() * CF.len();
     let outcomes = crate::jobs::in_order(&points, jobs, |choice| search_point(request, choice, tables, targets));
-    let mut best: Best = None;
+    let mut met = Vec::new();
     let mut closest: Option<(usize, String)> = None;
     for outcome in outcomes.into_iter().flatten() {
         match outcome {
-            Outcome::Met(bandwidth, choice, circuit, figures) => {
-                if best.as_ref().is_none_or(|(b, ..)| bandwidth > *b) {
-                    best = Some((bandwidth, choice, circuit, figures));
-                }
-            }
+            Outcome::Met(m) => met.push(m),
             Outcome::Missed(count, text) => {
                 if closest.as_ref().is_none_or(|(c, _)| count < *c) {
                     closest = Some((count, text));
@@ -573,7 +737,7 @@ fn search(request: &Request, tables: &Tables, targets: &Targets, jobs: usize, ta
             }
         }
     }
-    (best, closest, candidates)
+    (met, closest, candidates)
 }
 
 fn search_point(request: &Request, choice: &Choice, tables: &Tables, targets: &Targets) -> Vec<Outcome> {
@@ -597,7 +761,7 @@ fn search_point(request: &Request, choice: &Choice, tables: &Tables, targets: &T
                 let failures: Vec<String> = figures.iter().flat_map(|f| f.failures(targets)).collect();
                 if failures.is_empty() {
                     let bandwidth = figures.iter().map(|f| f.bandwidth).fold(f64::INFINITY, f64::min);
-                    Outcome::Met(bandwidth, Choice { cf, ..*choice }, drawn, figures)
+                    Outcome::Met(Met { bandwidth, choice: Choice { cf, ..*choice }, circuit: drawn, solutions: solutions.clone() })
                 } else {
                     Outcome::Missed(failures.len(), failures.join("; "))
                 }
@@ -605,6 +769,61 @@ fn search_point(request: &Request, choice: &Choice, tables: &Tables, targets: &T
             Err(e) => Outcome::Missed(usize::MAX, format!("{e:#}")),
         })
         .collect()
+}
+
+#[cfg(test)]
+mod proof_order_tests {
+    use super::proof::{CornerProof, Proof};
+    use super::*;
+
+    fn proof(recovery: f64, bandwidth: f64) -> Proof {
+        Proof { corners: pdk::CORNERS.iter().map(|c| CornerProof { corner: c.name, recovery, deviation: 0.01, bandwidth, unconverged: Vec::new() }).collect() }
+    }
+
+    #[test]
+    fn the_first_that_passes_is_kept_and_the_tries_are_counted() {
+        // the third passes: two refused before it, and no further item is proved
+        let figures = [(40.0, 50.0), (30.0, 29.0), (20.0, 50.0), (10.0, 50.0)];
+        let mut proved = Vec::new();
+        let outcome = first_passing(vec![0usize, 1, 2, 3], TRIES, |&k, _| {
+            proved.push(k);
+            Ok(proof(figures[k].0, figures[k].1))
+        })
+        .unwrap();
+        assert_eq!(proved, [0, 1, 2]);
+        assert_eq!(outcome.passed.unwrap().0, 2);
+        assert_eq!(outcome.refused.iter().map(|r| r.0).collect::<Vec<_>>(), [0, 1]);
+    }
+
+    #[test]
+    fn none_passes_within_the_tries_and_the_closest_is_named_in_either_order() {
+        let mut count = 0;
+        let outcome = first_passing((0..10).collect(), TRIES, |_, _| {
+            count += 1;
+            Ok(proof(50.0, 50.0))
+        })
+        .unwrap();
+        assert_eq!(count, TRIES);
+        assert!(outcome.passed.is_none());
+        for order in [[(0, 50.0), (1, 37.0)], [(1, 37.0), (0, 50.0)]] {
+            let refused: Vec<(u32, Proof)> = order.iter().map(|&(k, r)| (k, proof(r, 50.0))).collect();
+            assert_eq!(closest(&refused).unwrap().0, 1);
+        }
+    }
+
+    #[test]
+    fn an_error_or_a_short_proof_stops_at_once() {
+        let mut count = 0;
+        let err = first_passing(vec![0, 1], TRIES, |_, _| -> Result<Proof> {
+            count += 1;
+            bail!("tran_outputs: line 3: 'x' is not a number")
+        })
+        .err()
+        .unwrap();
+        assert_eq!((count, err.to_string().as_str()), (1, "tran_outputs: line 3: 'x' is not a number"));
+        let err = first_passing(vec![0], TRIES, |_, _| Ok(Proof { corners: proof(10.0, 50.0).corners[..5].to_vec() })).err().unwrap();
+        assert!(err.to_string().contains("does not hold the six corners"), "{err}");
+    }
 }
 
 #[cfg(test)]

@@ -57,6 +57,8 @@ struct DesignFile<'a> {
     targets: &'a super::evaluate::Targets,
     choice: &'a super::Choice,
     candidates: usize,
+    proof: &'a super::proof::Proof,
+    refused: &'a [super::Refused],
     circuit: &'a super::circuit::Circuit,
     devices: Vec<DeviceEntry<'a>>,
     resistors: Vec<ResistorEntry<'a>>,
@@ -76,6 +78,8 @@ pub fn design_json(design: &Design, command: &str, tables: &str) -> String {
         targets: &design.targets,
         choice: &design.choice,
         candidates: design.candidates,
+        proof: &design.proof,
+        refused: &design.refused,
         circuit: &design.circuit,
         devices: devices
             .iter()
@@ -129,6 +133,86 @@ pub fn network_line(circuit: &super::circuit::Circuit) -> String {
     format!("R1 and Rf: rppd {} um wide; {}", um(circuit.resistor_width), segments.join(", "))
 }
 
+/// One line on the clamps across R1 and Rf: each pair's devices and how many in series
+pub fn clamp_line(circuit: &super::circuit::Circuit) -> String {
+    let one = |clamp: &super::circuit::Clamp| {
+        let g = clamp.geometry;
+        let stack = if clamp.series == 1 { "one diode".to_string() } else { format!("{} diodes in series", clamp.series) };
+        format!("{stack} of {} um ({} x {} um) by {} um", um(g.width()), g.fingers, um(g.finger_width), um(g.l))
+    };
+    format!("clamps: across R1 {}; across Rf {}", one(&circuit.clamp_r1), one(&circuit.clamp_rf))
+}
+
+/// The recovery section of report.md: the estimate's terms at each corner beside the
+/// bench figures of the proof, and the candidates that the benches refused
+fn recovery_section(design: &Design, line: &mut impl FnMut(String)) {
+    let ns = |t: f64| format!("{:.1}", t / 1e-9);
+    line("## Recovery and bandwidth, estimate and bench".into());
+    line(String::new());
+    line(format!(
+        "The estimate follows the large-signal regions of thesis section 5.3 after the tran bench's pulse of {}: the cut-off of the starved M7 (equation 5.18), the currents that the clamps across Rf and R1 take with the starved output at its floor, the charge that the pulse leaves on the inputs, on x and on the outputs, and the settling of the current loop and of the closed loop. Each term is a time from the end of the pulse, they run at once, and the estimate is the slowest. It only ranks the candidates. The proof ran the tran and ac benches on this design's schematic at the six corners with the wiring allowances lumped onto inp, inn, x, the outputs and the gate lines of M8 and M10, and the bench decides: recovery at most {:.0} ns, both outputs inside {:.0}% of quiescent from {:.0} ns on, and at least {:.0} MHz.",
+        si(super::RECOVERY_PULSE, "A"),
+        super::proof::RECOVERY_MAX_NS,
+        super::proof::BAND_AT_MAX * 100.0,
+        super::proof::RECOVERY_MAX_NS,
+        super::proof::BANDWIDTH_MIN / 1e6
+    ));
+    line(String::new());
+    line(clamp_line(&design.circuit));
+    line(String::new());
+    line("| corner | cut-off | Rf clamp | its voltage | R1 clamp | its voltage | ΔV_in | ΔV_x | ΔV_out | starved output (ns) | inputs (ns) | x (ns) | current loop (ns) | closed loop (ns) | estimate (ns) | bench recovery (ns) | off quiescent from 36 ns | bandwidth, model | bandwidth, bench |".into());
+    line("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|".into());
+    for (f, bench) in design.corners.iter().zip(&design.proof.corners) {
+        let r = &f.recovery;
+        line(format!(
+            "| {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {:.1} | {:.1}% | {} | {:.1} MHz |",
+            f.corner,
+            si(r.cutoff, "A"),
+            si(r.clamp_rf_current, "A"),
+            si(f.clamp_rf_voltage, "V"),
+            si(r.clamp_r1_current, "A"),
+            si(f.clamp_r1_voltage, "V"),
+            si(r.input_step, "V"),
+            si(r.x_step, "V"),
+            si(r.output_step, "V"),
+            ns(r.starved),
+            ns(r.inputs),
+            ns(r.internal),
+            ns(r.current_loop),
+            ns(r.closed_loop),
+            ns(r.total),
+            bench.recovery,
+            bench.deviation * 100.0,
+            Frequency(f.bandwidth),
+            bench.bandwidth
+        ));
+    }
+    line(String::new());
+    if design.refused.is_empty() {
+        line("The first candidate of the estimate's order passed the proof.".into());
+    } else {
+        line(format!("The benches refused {} candidate(s) ranked above this one:", design.refused.len()));
+        line(String::new());
+        for (index, refused) in design.refused.iter().enumerate() {
+            let c = &refused.choice;
+            let clamps = clamp_line(&super::circuit::Circuit { clamp_r1: c.clamp_r1, clamp_rf: c.clamp_rf, ..design.circuit.clone() });
+            line(format!(
+                "{}. input g_m/I_D {}, drive g_m/I_D {} at L = {} um, sensing g_m/I_D {}, C_f {}, {clamps}; estimate {} ns, model bandwidth {}: {}",
+                index + 1,
+                c.input_gm_id,
+                c.drive_gm_id,
+                um(c.drive_l),
+                c.sense_gm_id,
+                si(c.cf, "F"),
+                ns(refused.recovery_estimate),
+                Frequency(refused.bandwidth_model),
+                refused.misses
+            ));
+        }
+    }
+    line(String::new());
+}
+
 /// report.md: the request, the equations at tt with their inputs, the six corners and
 /// every device
 pub fn report_md(design: &Design, command: &str, tables: &str) -> String {
@@ -176,8 +260,9 @@ pub fn report_md(design: &Design, command: &str, tables: &str) -> String {
     line(format!("| V_DS above V_dsat of every device in saturation | at least {} |", si(targets.headroom, "V")));
     line(String::new());
     line(format!(
-        "The search solved {} candidates (input g_m/I_D, drive g_m/I_D and length, sensing g_m/I_D and C_f) at six corners and kept the one with the widest bandwidth at its worst corner: input g_m/I_D {}, drive g_m/I_D {} at L = {} um, sensing g_m/I_D {}, C_f {}.",
+        "The search solved {} candidates (input g_m/I_D, drive g_m/I_D and length, sensing g_m/I_D and C_f, then the clamps across R1 and Rf of the {} cores of widest bandwidth) at six corners and ranked those that meet every target by their recovery estimate at the worst corner. The one proved on the benches has input g_m/I_D {}, drive g_m/I_D {} at L = {} um, sensing g_m/I_D {}, C_f {}.",
         design.candidates,
+        super::CORES,
         design.choice.input_gm_id,
         design.choice.drive_gm_id,
         um(design.choice.drive_l),
@@ -308,6 +393,8 @@ pub fn report_md(design: &Design, command: &str, tables: &str) -> String {
     line(String::new());
     line(format!("The trim code is the one whose predicted transimpedance lies closest to {}; the drawn value lies halfway between codes {} and {}.", request.rf, TRIM_MIDDLE.0, TRIM_MIDDLE.1));
     line(String::new());
+
+    recovery_section(design, &mut line);
 
     line("## Feedback network".into());
     line(String::new());

@@ -13,7 +13,7 @@ make signoff    # builds tilesizer, sizes and draws the default design and runs 
 make test       # builds tilesizer, sweeps the tables, sizes the default design, runs the tests and our layout, table, operating-point, stability and supply checks, and reads doc/design_review.rst
 ```
 
-After a sign-off run, `make plots` draws the datasheet figures in `doc/img` from what signoff saved in `build/signoff/tia`, with matplotlib from the Python package index in a virtual environment of its own (`build/plotenv`), and `build/plotenv/bin/python doc/plots/test_datasheet.py` runs its tests. CI does not draw them. `make pictures` draws the layout and renders each drawn cell to `doc/img/CELL_layout.png` with KLayout and the kit's layer colours (`doc/plots/cell_picture.py`), and each picture holds the GDS, the cell and the commit that drew it in its PNG text field `Source`.
+After a sign-off run, `make plots` draws the datasheet figures in `doc/img` from what signoff saved in `build/signoff/tia`, with matplotlib from the Python package index in a virtual environment of its own (`build/plotenv`), and the recovery against pulse height at tt and ss_cold from 100 uA to 2 mA on the schematic of the sized design, with and without dynamic biasing (`doc/plots/recovery_sweep.py`, 84 tran runs, four at a time). CI does not draw them, but `make test` runs the tests of both scripts, which need no matplotlib (`doc/plots/test_datasheet.py` and `doc/plots/test_recovery_sweep.py`). `make pictures` draws the layout and renders each drawn cell to `doc/img/CELL_layout.png` with KLayout and the kit's layer colours (`doc/plots/cell_picture.py`), and each picture holds the GDS, the cell and the commit that drew it in its PNG text field `Source`.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, and that is where the project stands until every cell and bench is built.
 
@@ -58,7 +58,7 @@ To place the front end on a chip, read `lef/tia.lef` after the kit's technology 
 
 `tilesizer charac` runs one ngspice a job, with one thread each, on as many jobs as there are cores (`--jobs N` for fewer), and shows a progress bar. `--corners` takes a list of corners instead of all six, and `--l`, `--vsb`, `--vgs-step` and `--vds-step` make a reduced grid for tests. ngspice is the one on PATH unless `NGSPICE` names another. `make lut` runs the default sweep when it is out of date, and `make test` runs it before `tilesizer check lut`. The sweep, the table format, the lookup and the checks are described in `doc/characterisation.md`, and the sweep's time and memory in `doc/benchmarks.md`.
 
-`tilesizer size tia` takes the transimpedance that the trim aims at (`--rf`), the photodiode capacitance (`--cpd`), the fixed bias (`--ib`) and the ratios X and K, all with the thesis's values as defaults. A value outside the range that the sizing covers, an X or K of zero or less, an X of 1 or more and an XK of 1 or more are refused with one line on stderr, and so are tables that are missing or swept on a reduced grid. A request inside the ranges is sized, or refused with the targets that its closest candidate misses, each with its corner and value; below about 3.5 kOhm of Rf that is the capacitance of the trim switches on the outputs (3.4 kOhm is refused and 3.5 kOhm sized, at commit 090a25b). On the 8 cores of the development machine a run of `tilesizer size tia` took 0.6 to 1.0 s, loading the tables included. How the design is made, how the benches measure it and what it gives at the six corners is in `doc/tia.md`.
+`tilesizer size tia` takes the transimpedance that the trim aims at (`--rf`), the photodiode capacitance (`--cpd`), the fixed bias (`--ib`) and the ratios X and K, all with the thesis's values as defaults. A value outside the range that the sizing covers, an X or K of zero or less, an X of 1 or more and an XK of 1 or more are refused with one line on stderr, and so are tables that are missing or swept on a reduced grid. A request inside the ranges is sized, or refused with the targets that its closest candidate misses, each with its corner and value; below about 3.5 kOhm of Rf that is the capacitance of the trim switches on the outputs (3.4 kOhm is refused and 3.5 kOhm sized, at commit 090a25b). The candidates that meet the sizing's targets are ranked by an estimate of their recovery after the 300 uA pulse, and before anything is written the first of them is proved on its own schematic with the sizing's wiring allowances: the tran and ac benches run at the six corners, one ngspice run a core, and the candidate passes when both outputs are back inside 10% of rest within 36 ns, stay inside 8% from 36 ns on, and the bandwidth is at least 30 MHz at every corner. Otherwise the next is proved, up to four, and then the request is refused with the figures that the closest of them reached on the benches, each with its row and corner. The report puts the estimate and the bench side by side. On the 8 cores of the development machine `tilesizer size tia` takes about 8 s for a request proved at the first candidate and about 35 s for one refused after four (`doc/benchmarks.md`). How the design is made, how the benches measure it and what it gives at the six corners is in `doc/tia.md`.
 
 `tilesizer lef tia` reads the top cell's own labels and pin shapes and holds them against the port table of `tia` (`doc/tia.md`, "Ports of `tia`"). A missing or unreadable GDS, a GDS without the cell `tia`, a port of the table without a pin, a label that the table does not hold, a label with no pin shape under it, a pin shape that reaches past its metal and a cell whose box does not start at the origin each stop it with one line on stderr, and the LEF already at `--out` is left as it was. The abstract is written through the lef21 crate, version 0.2.0. lef21 writes the macro line as `MACRO tia ;`, which OpenROAD's LEF reader refuses (LEFPARS-1 at that line), and its 3.0.0 pre-release writes it the same way. The only other LEF crates on crates.io are `lefdef` 0.1.0, which holds no code, and `libreda-lefdef`, whose AGPL licence an Apache-2.0 tool cannot link. So tilesizer keeps lef21 and writes that one line as `MACRO tia`, which lef21's own reader and OpenROAD both read (`tests/lef.rs`).
 

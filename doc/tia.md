@@ -369,7 +369,7 @@ The start-up branch is the pull-up MSP, whose gate sits on vb11, against the sin
 
 M3 takes its gate from the diode M3r, fed through the replica M1r of the input device by M5r. The replica carries the same current density as the pair, so the replica's tail node sits at the tail's voltage within the difference between V_GS of M3 and M7, and M3 is sized so that this difference is zero at tt. The level-shift bias vb11 is the stack of the diodes M7r and M11r, each at the current density of M7 and M11, so M9's drain sits at M7's drain voltage. M12 is sized so that M10 sees the source-drain voltage of M8.
 
-M7 and M9 share their finger width, with X as the ratio of finger counts (20 and 2), and M8 and M10 likewise with K (2 and 14). Each pair shares one row of diffusion in `tia_core`, which begins and ends on the source, so both counts are even, and M3a and M3b take 40 fingers each for their two rows. A ratio that no even pair of at most 64 fingers meets within 2% is refused with the nearest pair named, and the report states the drawn ratio. R1 and Rf are the same four segments of rppd, the trim segments of 5%, 10% and 20% of the drawn value, each shorted by an NMOS switch on trim0, trim1 or trim2, and the fixed part, drawn as the cell `tia_fb` that the next section describes. The clamps are NMOS diodes of 20 um by 0.45 um across R1 and Rf, placed for the photocurrent that leaves inp and enters inn, as in thesis section 3.2. C_f is a MIM capacitor from x to the output of each half.
+M7 and M9 share their finger width, with X as the ratio of finger counts (20 and 2), and M8 and M10 likewise with K (2 and 14). Each pair shares one row of diffusion in `tia_core`, which begins and ends on the source, so both counts are even, and M3a and M3b take 40 fingers each for their two rows. A ratio that no even pair of at most 64 fingers meets within 2% is refused with the nearest pair named, and the report states the drawn ratio. R1 and Rf are the same four segments of rppd, the trim segments of 5%, 10% and 20% of the drawn value, each shorted by an NMOS switch on trim0, trim1 or trim2, and the fixed part, drawn as the cell `tia_fb` that the next section describes. The clamps are NMOS diodes across R1 and across Rf, placed for the photocurrent that leaves inp and enters inn, as in thesis section 3.2. Since issue 29 the search sizes the two pairs apart, each a stack of one or two diodes in series ("Recovery and bandwidth proven on the benches" below); the default design takes one diode of 5 um by 0.45 um across R1 and one of 20 um by 0.45 um across Rf. A stack of two stands in `tia_core` as two devices side by side, `D1a` and `D1a_2`, joined by the net `d1a_1`. C_f is a MIM capacitor from x to the output of each half.
 
 ### The feedback network
 
@@ -409,6 +409,47 @@ The search then tries every combination of the input pair's g_m/I_D (6 to 16), M
 The second pole is taken from the two nodal equations of the internal stage rather than from equation 2.4, because C_f comes out at about 40% of C_i and C_o, where 2.4 no longer holds. The report gives both. The mismatch guards use the kit's mismatch coefficients for V_th and mobility, so X' and K' at 3 sigma, and the supply current with δ, I_B and the reference at 3 sigma, are linear estimates.
 
 Requests outside the ranges that the sizing covers are refused: Rf from 1 to 20 kOhm, C_PD from 0.5 to 10 pF, I_B from 10 to 100 uA, X and K above zero, X below 1 and XK below 1.
+
+### Recovery and bandwidth proven on the benches
+
+Since issue 29 the search does not stop at the targets. The six cores of the widest bandwidth (every choice but the clamps, each with its best C_f) are tried with every pair of clamps: the clamps across R1 and those across Rf are sized apart, each from 5, 10, 20, 40 or 80 um wide, 0.45 or 1 um long and one or two diodes in series, 400 pairs a core. Both pairs stay in the circuit, and I_B, X and K stay the request's. Those that still meet every target are ranked by a recovery estimate at their worst corner, and of candidates that the estimate cannot tell apart (within 0.1 ns) only the one of wider bandwidth stays.
+
+The estimate follows the large-signal regions of thesis section 5.3 after the tran bench's pulse of 300 uA, at each corner from that corner's solution:
+
+- **Cut-off.** Past i_PD = I_B (1 + X'K')/(2 (1 - X'K')) (equation 5.18 with the corner's I_B and X'K') M7 of the starved half is off. The starved output then bottoms near M7's V_dsat, and once the pulse ends I_B alone lifts it back, C_out ΔV_out/I_B.
+- **Clamps.** With the output at its floor Rf carries ΔV_out/Rf, and the clamp across Rf takes the rest of the pulse. The voltage of the clamp's stack at that current (from the tables, each diode with its source where the one below leaves it) sets how far the input stands from rest, ΔV_in = V_low + V_clamp - V_rest. The clamp across R1 takes the part of half the tail, which the pair steers into x, that R1 cannot carry over the same swing, and its voltage sets ΔV_x in the same way (thesis section 3.2).
+- **Charge.** The inputs' charge C_in ΔV_in (C_in with 2 C_PD and the wiring allowance) is carried away at the cut-off current plus ΔV_out/Rf, and x's charge C_x ΔV_x by the sink M3 at half the tail.
+- **Settling.** The current loop settles to 10% in ln(10)/(2π f_p (1 - X'K')), with f_p the pole at the gates of M8 and M10, and the closed loop in ln(10)/(2π f_-3dB).
+
+The terms run at once from the end of the pulse, so the estimate is the slowest of the five. The report prints every term at each corner beside the bench's figures (`build/tia/report.md`, "Recovery and bandwidth, estimate and bench"). The estimate only ranks the candidates.
+
+The bench decides. Before anything is written, `tilesizer size tia` proves the first candidate on its own schematic with the sizing's wiring allowances lumped on as capacitors to vss (100 fF on each input, 60 fF on each x and each output, 20 fF on each gate line of M8 and M10): the tran and ac benches run at the six corners, twelve ngspice runs of one thread each, as many at once as `--jobs` allows, in a scratch folder outside `--out`. The candidate passes when at every corner both outputs are back inside 10% of their quiescent voltages within 36 ns of the falling edge, stay inside 8% from 36 ns to the end of the run (design review V3), and the ac bench gives at least 30 MHz (V4). The recovery is read from the saved outputs in the same way as the bench reads it. Otherwise the next candidate is proved, up to four, and then the request is refused with what the closest of them reached, each figure with its row and corner. A tran or ac output that is missing, garbled or holds no pulse stops the sizing with one line and writes nothing, and so does any failed run, except one whose operating point ngspice finds only by its transient op after gmin and source stepping fail: that candidate is refused for it at that corner, and the next is proved. Each proof prints its table on stdout.
+
+The default request is proved at its first candidate. The proof changed the default design: the search now keeps M8 at g_m/I_D 10 (M8 11.48 um and M10 80.36 um, still 2 and 14 fingers), the clamps across R1 at one diode of 5 um by 0.45 um and those across Rf at 20 um by 0.45 um, as before. The core with M8 at g_m/I_D 6 and clamps of 20 um across R1, the design before, is not among the candidates ranked first, since the smaller clamp across R1 takes less capacitance off x and so gives the wider bandwidth where the estimates tie. From `make layout` of 2026-12-24 06:42Z in the working tree of issue 29, on the schematic with the allowances (model and bench bandwidth side by side):
+
+| corner | cut-off | Rf clamp | ΔV_in | starved output | inputs | x | current loop | closed loop | estimate | tran bench | off rest from 36 ns | bandwidth, model | ac bench |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 115 uA | 191 uA at 0.91 V | 310 mV | 12.0 ns | 14.9 ns | 1.0 ns | 8.8 ns | 5.4 ns | 14.9 ns | 14.0 ns | 0.4% | 68.1 MHz | 59.3 MHz |
+| ss_hot | 117 uA | 189 uA at 0.98 V | 375 mV | 10.8 ns | 17.6 ns | 1.1 ns | 9.3 ns | 6.1 ns | 17.6 ns | 26.5 ns | 4.2% | 60.2 MHz | 52.0 MHz |
+| ss_cold | 81 uA | 174 uA at 0.97 V | 280 mV | 19.0 ns | 14.5 ns | 0.9 ns | 9.8 ns | 6.0 ns | 19.0 ns | 15.0 ns | 0.8% | 60.7 MHz | 52.3 MHz |
+| ff_cold | 109 uA | 190 uA at 0.84 V | 245 mV | 12.2 ns | 12.0 ns | 0.8 ns | 8.5 ns | 4.8 ns | 12.2 ns | 9.0 ns | 2.8% | 76.8 MHz | 67.3 MHz |
+| sf_hot | 153 uA | 191 uA at 0.95 V | 356 mV | 8.4 ns | 14.6 ns | 1.0 ns | 8.1 ns | 4.9 ns | 14.6 ns | 18.3 ns | 2.5% | 74.3 MHz | 64.7 MHz |
+| fs_cold | 81 uA | 188 uA at 0.87 V | 260 mV | 16.9 ns | 14.5 ns | 0.9 ns | 9.8 ns | 6.0 ns | 16.9 ns | 13.4 ns | 1.3% | 61.5 MHz | 53.0 MHz |
+
+The estimate is compared with the tran bench at one point, the default request at tt and ss_hot, by `tests/proof.rs`, which holds their ratio between 0.5 and 2 so that a factor of 2 fails it. At tt it is 6% above the bench (14.9 against 14.0 ns). At ss_hot it is 34% below (17.6 against 26.5 ns): the bench's slowest corner is ss_hot, where an output sags back 4% off rest after it first returns, which no term of the estimate holds. The estimate also ranks poorly across the cores of one request. For the default request, before the last term (the Rf current in the inputs' term) was added, the three candidates ranked first recovered in 43.5 to 54.6 ns at ss_hot on the bench, all with M7 at g_m/I_D 6 and L = 0.8 um, while their estimates lay within 5 ns of the one that passed. So the estimate orders the tries and the bench decides, and a request whose good candidates the estimate ranks below the fourth is refused that a wider search would size.
+
+The requests of the issue, and the two of design review V2 and V4, on the same build (the figures of every corner of each proved candidate are in the closing note of issue 29 and in the report of each request):
+
+| request | outcome | proved or closest candidate |
+|---|---|---|
+| default, Rf 5 kOhm, C_PD 5 pF | proved at the first candidate | recovery 9.0 to 26.5 ns (ss_hot), 52.0 MHz least bandwidth |
+| `--rf 14.44k --cpd 8.16p --ib 99.6u --x 0.162 --k 2.64` | refused after four | recovery 69.9 ns at ff_cold and 39.8 to 43.3 ns elsewhere, outputs 12.8 to 15.9% off rest from 36 ns on, bandwidth 29.8 MHz at ss_cold |
+| `--rf 13.50k --cpd 8.13p --ib 59.0u --x 0.094 --k 7.66` | proved at the second candidate | recovery 17.1 to 32.8 ns (ss_cold), bandwidth 30.1 MHz at ss_hot; the clamps across R1 two diodes of 80 um in series, across Rf one of 40 um |
+| `--rf 3.53k --cpd 5.33p --ib 93.9u --x 0.086 --k 7.88` | refused after four | recovery 44.3 ns at ss_cold and 40.8 ns at fs_cold, bandwidth 29.0 to 29.3 MHz at the slow corners; the tail falls back to 300 uA for the supply, so the pair cannot steer the pulse at ss_cold |
+| `--rf 12k --cpd 3p` (V2) | proved at the first candidate | recovery 10.8 to 20.9 ns, longest at sf_hot |
+| `--rf 20k --cpd 10p` (V4) | refused after four | bandwidth below 30 MHz at the slow corners, recovery above 100 ns |
+
+The datasheet figure of recovery against pulse height is in "Recovery against pulse height" under "Measured after extraction".
 
 ### The default design at the six corners
 

@@ -92,4 +92,6 @@ The netlists in `bench/` stand in for `tia`, `tia_core` and `iref` with ideal el
 
 ## The xschem bench of the symbol
 
+`proof/fake_ngspice.sh` is a second test stand-in for ngspice, for the proof of `tilesizer size tia`. For a tran deck it copies the file named by `FAKE_TRAN` to `tran_outputs` (none when `FAKE_TRAN` is empty), and for an ac deck it prints `FAKE_AC`. `tests/proof.rs` writes the outputs that it wants into its scratch folder: none, a garbled line, outputs that hold no pulse, and outputs that come back within 20 ns and then rest 8.05% or 7.95% off quiescent, and an ac log with no `bw_mhz` or with 29.9 MHz. The sizing must stop with one line and write nothing for the first four, refuse 8.05% and 29.9 MHz naming the figure and corner, and write the design at 7.95%.
+
 `xschem/tia_instance.sch` is a small bench around one instance of `tia.sym`: the supply, the three trim bits (code 5), 10 uA into `inp` and 0.5 pF on each output, with `vss` on ground. `xschem/xschemrc` gives xschem a library path of its own folder and xschem's devices. `tests/symbol.rs` copies both beside the symbol that tilesizer writes, netlists the bench with xschem, and runs it in ngspice at tt with `netlist/tia.spice`, against the same bench written by hand in the subcircuit's port order.
