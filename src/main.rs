@@ -281,7 +281,7 @@ fn run(cli: Cli) -> Result<()> {
                         index + 1,
                         c.input_gm_id,
                         c.drive_gm_id,
-                        c.drive_l * 1e6,
+                        lut::microns(c.drive_l),
                         c.sense_gm_id,
                         (c.cf * 1e15).round(),
                         size::report::clamp_line(&candidate.circuit)

@@ -18,6 +18,23 @@ The speed-up on 8 cores is 7.2 times. Each run costs about 0.16 s of one core, s
 
 The script prints every figure of the table. Wall time comes from `date` around each run, user time and the largest single process (the maximum resident set of tilesizer or any one of its children) from `/usr/bin/time -v`, the peak of the whole tree from the resident sets of tilesizer and its children summed every 0.1 s by `ps`, and the folder size from `du -sk`. A sample every 0.1 s can miss a short peak, so the tree figure is a lower bound. The twelve tables hold 167,040 rows each, about 16.8 MiB of CSV a table.
 
+## Sizing with the proof
+
+Since issue 29 `tilesizer size tia` proves its design on the tran and ac benches of the schematic at the six corners before it writes anything, twelve ngspice runs a candidate, `--jobs` of them at once. It was timed with `date` around each run on 2026-12-24 from 08:21Z, on the 8-core AMD EPYC with nothing else of ours running, the tables loaded from `build/lut` and the release build of the tree after commit a7ce806:
+
+| request | jobs | candidates proved | outcome | wall time |
+|---|---|---|---|---|
+| default (Rf 5 kOhm, C_PD 5 pF) | 8 | 1 | sized | 6.6 s |
+| default | 2 | 1 | sized | 19.6 s |
+| default | 1 | 1 | sized | 38.2 s |
+| `--rf 12k --cpd 3p` | 8 | 1 | sized | 7.5 s |
+| `--rf 13.50k --cpd 8.13p --ib 59.0u --x 0.094 --k 7.66` | 8 | 2 | sized | 13.2 s |
+| `--rf 3.53k --cpd 5.33p --ib 93.9u --x 0.086 --k 7.88` | 8 | 4 | refused | 19.5 s |
+| `--rf 20k --cpd 10p` | 8 | 4 | refused | 20.8 s |
+| `--rf 14.44k --cpd 8.16p --ib 99.6u --x 0.162 --k 2.64` | 8 | 4 | refused | 23.3 s |
+
+The search itself, tables included, takes about 1 to 2 s of that. One proof costs about 38 s of one core (the default at one job), mostly the six tran runs, whose trim search and 500 ns transient take about 4 s each, so on two cores a request refused after four candidates takes about 80 s. Before the proof a run took 0.6 to 1.0 s. The test suite sizes many requests, and `cargo test --release` took 15 min 36 s on the 8 cores in this issue's first full run (the layout tests then sized their requests with one job; with four jobs each the two slowest test files fell from 238 and 212 s to 64 and 57 s).
+
 ## Sign-off run
 
 A whole `signoff run signoff/tia.toml` runs every bench of the specification at the six corners: ac, loop, dc and tran, the startup bench after each of its four supply ramps (1 us to 1 ms, with a time step of at most tramp/200), startup_zero and noise, the 40 mismatch samples of the dc bench at tt for the offset row and the 40 at sf_hot for our own row `supply_mismatch`. Since commit 090a25b every bench runs on extracted netlists: the loop bench on `tia_core` and `iref`, the others on `tia`, and every bench but noise with KLU. It also runs the six planted fault entries, each of which simulates its row again at the six corners in a copy of the project after its build, or runs LVS there. DRC, LVS and extraction run on the drawn cells.

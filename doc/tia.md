@@ -51,26 +51,31 @@ The boost of the stage's transconductance to G_m = g_m7 + g_m10 g_m9/g_m8 (thesi
 
 ## Measured after extraction
 
-The figures below come from one whole `taskset -c 0,1 signoff run signoff/tia.toml -j 2` on the default design (signoff 1.6c, commit 090a25b), the run of 2026-12-24 from 00:40Z. signoff ran every bench on the extracted `tia`, with wire resistance and capacitance, and the loop bench on the extracted `tia_core` with the extracted `iref`. The schematic figures of the same design come from `signoff sim signoff/tia.toml ac loop dc tran startup startup_zero noise --schematic -j 3` on the same commit, with its output in a scratch folder. Each row holds at every one of the six corners in both views, and the trim code is the one that each bench's own search chose.
+Issue 29 changed the default design (M8 and M10 at g_m/I_D 10, the clamps across R1 at 5 um; "Recovery and bandwidth proven on the benches" below). The figures of the table come from one whole `signoff run signoff/tia.toml` on 8 cores on the present design (signoff 1.6c, commit a7ce806), the run of 2026-12-24 from 07:25Z. signoff ran every bench on the extracted `tia`, with wire resistance and capacitance, and the loop bench on the extracted `tia_core` with the extracted `iref`. The schematic figures of the same design come from `signoff sim signoff/tia.toml ac loop dc tran startup startup_zero noise --schematic --samples 0 -j 8` on the same tree, with its output in a scratch folder. Each row holds at every one of the six corners in both views, and the trim code of the schematic is the one that each bench's own search chose. The paragraphs after the table, up to the crossings, are of the design before issue 29 unless they name a run of 2026-12-24 from 07:25Z.
 
 | row | limit | view | tt | ss_hot | ss_cold | ff_cold | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|---|
-| transimpedance, each output (kOhm) | 4.5 to 5.5 | extracted | 5.07, 5.08 | 4.94, 4.96 | 5.01, 5.02 | 4.99, 5.00 | 5.05, 5.06 | 5.00, 5.01 |
+| transimpedance, each output (kOhm) | 4.5 to 5.5 | extracted | 5.07, 5.08 | 4.94, 4.95 | 5.01, 5.02 | 4.99, 5.00 | 5.05, 5.06 | 5.00, 5.01 |
 | | | schematic | 4.99 | 5.07 | 4.94 | 4.89 | 4.93 | 4.93 |
-| trim code | | extracted | 3 | 6 | 5 | 1 | 1 | 5 |
-| | | schematic | 2 | 4 | 4 | 0 | 0 | 4 |
-| bandwidth (MHz) | at least 25 | extracted | 54.8 | 47.9 | 48.6 | 62.1 | 59.8 | 49.2 |
-| | | schematic | 55.2 | 48.7 | 49.0 | 62.6 | 60.0 | 49.7 |
-| phase margin, 0.5 pF loads (deg) | at least 55 | extracted | 72.5 | 73.9 | 73.7 | 72.2 | 72.2 | 73.6 |
-| | | schematic | 72.4 | 73.1 | 73.7 | 72.8 | 72.3 | 73.5 |
-| phase margin, no load (deg) | at least 55 | extracted | 74.8 | 76.2 | 75.8 | 74.4 | 74.6 | 75.7 |
-| | | schematic | 75.0 | 75.6 | 76.1 | 75.1 | 75.0 | 75.9 |
-| supply current (mA) | at most 1.6 | extracted | 0.954 | 0.967 | 0.673 | 0.927 | 1.275 | 0.678 |
-| | | schematic | 0.957 | 0.971 | 0.676 | 0.931 | 1.282 | 0.681 |
-| recovery after 300 uA, 50 ns (ns) | at most 40 | extracted | 16.0 | 20.8 | 19.6 | 13.7 | 15.2 | 19.8 |
-| | | schematic | 14.9 | 19.5 | 18.7 | 12.7 | 14.1 | 18.9 |
-| input noise, rms average from 1 to 25 MHz (pA/rtHz, stretch) | at most 5 | extracted | 3.00 | 3.47 | 2.74 | 2.49 | 3.19 | 2.73 |
-| | | schematic | 3.19 | 3.68 | 2.88 | 2.64 | 3.41 | 2.87 |
+| trim code | | schematic | 2 | 4 | 4 | 0 | 0 | 4 |
+| bandwidth (MHz) | at least 25 | extracted | 56.3 | 49.1 | 49.9 | 63.8 | 61.5 | 50.4 |
+| | | schematic | 57.3 | 50.4 | 50.7 | 64.9 | 62.3 | 51.4 |
+| phase margin, 0.5 pF loads (deg) | at least 55 | extracted | 72.4 | 73.8 | 73.6 | 72.1 | 72.1 | 73.5 |
+| | | schematic | 72.1 | 72.7 | 73.4 (without KLU) | 71.8 | 72.0 | 73.1 |
+| phase margin, no load (deg) | at least 55 | extracted | 74.7 | 76.1 | 75.7 | 74.4 | 74.6 | 75.6 |
+| | | schematic | 74.7 | 75.3 | 75.7 (without KLU) | 74.4 | 74.8 | 75.5 |
+| supply current (mA) | at most 1.6 | extracted | 0.953 | 0.967 | 0.673 | 0.926 | 1.275 | 0.678 |
+| | | schematic | 0.957 | 0.970 | 0.676 | 0.931 | 1.281 | 0.681 |
+| recovery after 300 uA, 50 ns (ns) | at most 40 | extracted | 17.7 | 29.0 | 16.8 | 10.1 | 22.1 | 15.1 |
+| | | schematic | 14.0 | 26.5 | 14.8 | 9.3 | 18.5 | 13.3 |
+| input noise, rms average from 1 to 25 MHz (pA/rtHz, stretch) | at most 5 | extracted | 3.01 | 3.47 | 2.74 | 2.49 | 3.20 | 2.73 |
+| | | schematic | 3.19 | 3.68 | 2.88 | 2.64 | 3.42 | 2.87 |
+
+On the schematic the loop bench at ss_cold found no operating point with `.option klu`: at one code of its trim search gmin and source stepping and the transient op all failed. The same deck without KLU gave 73.4 and 75.7 degrees, and the extracted `tia_core` met the row there with KLU. It stands in `signoff/pending` as `tilesizer:miss:loop_klu_schematic`.
+
+In the run of 2026-12-24 from 07:25Z both start-up rows read 1.0000 of the DC value at every corner, the area row gives 30,488 um² for `tia`, the offset lies at -2.22 and +2.47 mV at 3 sigma over the 40 samples at tt, and `supply_mismatch` from 1.197 to 1.379 mA (sample 9 the most) at sf_hot. The extraction costs 1.1 to 3.7 ns of recovery, and its worst corner is ss_hot, 29.0 ns, as on the schematic (26.5 ns). The proof of the sizing, on the schematic with the wiring allowances, gave 26.5 ns there too ("Recovery and bandwidth proven on the benches"), so the allowances of 60 fF on x and the outputs stand for less than the drawn wiring (design review V3 and `tilesizer:miss:wiring_x`). An earlier whole run of the same design (from 06:42Z, before the dc bench's reltol of 1e-4) met every row but `supply_mismatch`, whose sample 38 at sf_hot stopped with a time step too small at 0.60 us of the supply ramp, where the reference turns on; with the tighter reltol all 40 samples end at 1.197 to 1.379 mA (`signoff sim signoff/tia.toml dc --corner sf_hot -j 8`), and the whole run of 07:25Z met the row.
+
+What follows, to the figure of the outputs, is of the design before issue 29 (commit 090a25b, run of 2026-12-24 from 00:40Z).
 
 Both start-up rows read 1.0000 of the DC value in both views at every corner, after each of the four ramps and from the zero-current state. On the extracted `tia` they lie between 0.9999990 (ff_cold) and 1.0000011 (tt), and at each corner the four ramps and the zero state end at the same reading to eleven digits, because every run settles into the same operating point by the time it is read. The start-up benches' numerical options, which were chosen on the schematic, ran every one of the 30 extracted runs to its end. From the zero-current state the current at t = 0 is at most 2.8e-5 of its DC value (sf_hot), so every zero-state run starts from the zero state. The area row gives 30,764 um² for `tia` against 50,000 um².
 
@@ -86,7 +91,17 @@ The figure shows both outputs at tt on the extracted `tia`. During the pulse out
 
 *The outputs at tt after the 300 uA, 50 ns pulse on the extracted `tia`, with the 10% band of the recovery row in grey (right). Drawn by `make plots` from the tran bench of the sign-off run of 2026-12-24 from 00:40Z (signoff 1.6c, netlist/tia.spice 62a9023775ae).*
 
-Recovery grows with the pulse, because a larger pulse drives the stage further into the clamped region and the M10 currents grow further (thesis section 5.3). The specification holds it at 300 uA only. From `signoff sim signoff/tia.toml tran --samples 0 --at ipulse=100u,200u,300u,400u,500u,600u` on the schematic of the design before the wiring allowance of the chains (the run of 2026-12-23 named below the table, not repeated on the present design), in ns:
+### Recovery against pulse height
+
+Recovery grows with the pulse, because a larger pulse drives the stage further into the clamped region and the M10 currents grow further (thesis section 5.3). The specification holds it at 300 uA only. `doc/plots/recovery_sweep.py` (in `make plots`) runs the tran bench on the schematic of the sized design at tt and ss_cold for 21 pulses from 100 uA to 2 mA (a log sweep and 300 uA), once as it is and once with M10a, M10b and their cascodes M12a and M12b taken out of `tia_core`, which turns the dynamic biasing off (K = 0) and leaves each output with I_B alone, the traditional stage of thesis section 2.4.2. It reads each recovery from the saved outputs and holds it to the figure that the bench prints within 1 ns.
+
+![recovery against pulse height](img/recovery_pulse.png)
+
+*Recovery after a 50 ns pulse against its height at tt and ss_cold, with and without dynamic biasing, on the schematic. Drawn by `make plots`, which names the commit on the figure.*
+
+With the dynamic biasing the design recovers within 40 ns up to at least 484 uA and not at 567 uA, at tt and at ss_cold alike, and above about 1 mA recovery levels off near 55 to 61 ns. At 300 uA it takes 14.0 ns at tt and 14.8 ns at ss_cold on the schematic without wiring. With K = 0 no pulse of the sweep recovers within 40 ns: from 117 uA up both outputs are still outside their band at the end of the run, 399.5 ns after the edge, and at 100 uA tt takes 391 ns. The output stage then sources only I_B, 40 uA, and the traditional limit I_B/2 = 20 uA lies below the whole sweep, so the dynamic biasing is what carries the stage through pulses 5 to 25 times I_B/2. These figures come from a run of the script on the schematic of commit a7ce806 (the trial run of issue 29, 84 runs at three at a time in 126 to 155 s); the figure in `doc/img` names its own run.
+
+The table below is of an older design. From `signoff sim signoff/tia.toml tran --samples 0 --at ipulse=100u,200u,300u,400u,500u,600u` on the schematic of the design before the wiring allowance of the chains (the run of 2026-12-23 named below the table, not repeated on the present design), in ns:
 
 | pulse | tt | ss_hot | ss_cold | ff_cold | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|
@@ -168,11 +183,11 @@ Two figures were compared once with a second method at tt, each by a test that r
 
 Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, followed by the build of its entry (`make size`, or `make layout` where the layout must carry the fault), and the row that it names must go from pass to fail. No patch is ever part of the tree.
 
-`xk_runaway.patch` widens M10a and M10b in the circuit's device list to 26 fingers, 13 times the 2 of M8, after the sizing's guard has passed, so that X'K' is about 1.3 and the current loop has no quiescent point. The netlist writer and the layout of `tia_core` both draw from that list, so both views carry the fault, and `signoff run signoff/tia.toml --only lvs` on a copy with the patch and `make layout` matches all four drawn cells. The currents grow until M10 falls out of saturation under its cascode, at 3 to 7 times its quiescent current, and M10 then gives just I_D7 - I_B in triode. A hand solution of that state from the tables, made for the design of commit 822adba, predicts 2.34 to 2.88 mA of supply current over the corners. On the extracted `tia` of the present design, in the run of 2026-12-24 from 00:40Z, the dc bench gives 2.29 mA (ss_hot) to 2.78 mA (ff_cold), so the supply row fails at all six corners and the fault is caught. That run reads the supply at 5 us, where the run of 2026-12-23 from 19:06Z, on the schematic at 20 us, gave 2.38 to 2.96 mA.
+`xk_runaway.patch` widens M10a and M10b in the circuit's device list to 26 fingers, 13 times the 2 of M8, after the sizing's guard has passed, so that X'K' is about 1.3 and the current loop has no quiescent point. The netlist writer and the layout of `tia_core` both draw from that list, so both views carry the fault, and `signoff run signoff/tia.toml --only lvs` on a copy with the patch and `make layout` matches all four drawn cells. The currents grow until M10 falls out of saturation under its cascode, at 3 to 7 times its quiescent current, and M10 then gives just I_D7 - I_B in triode. A hand solution of that state from the tables, made for the design of commit 822adba, predicts 2.34 to 2.88 mA of supply current over the corners. On the extracted `tia` of the design before issue 29, in the run of 2026-12-24 from 00:40Z, the dc bench gave 2.29 mA (ss_hot) to 2.78 mA (ff_cold), and on the present design, in the run of 2026-12-24 from 07:25Z, 2.29 to 2.78 mA (ff_cold) again, so the supply row fails at all six corners and the fault is caught. That run reads the supply at 5 us, where the run of 2026-12-23 from 19:06Z, on the schematic at 20 us, gave 2.38 to 2.96 mA.
 
-`clamp_open.patch` leaves the clamp Dfa out of the layout of `tia_core` alone, so the clamp across Rf of half a is open in the layout while the schematic keeps it. Without Dfa the fbp track of `tia_core` lies in the channel above `tia_fb`, and `tia` joins it to outp on Metal4 with one turn. Its entry for LVS is caught in the run of 2026-12-24 from 00:40Z, with 30 NMOS devices in `tia` against 31 in the schematic (parallel ones as one) and inn and outp each short of one clamp terminal. Its entry for the recovery row runs on the extracted `tia` and is not caught, as the schematic runs of design review P1 expected: with Dfa open the outputs recover in 28.0 to 33.3 ns (fs_cold the slowest) against 13.7 to 20.8 ns healthy, below the 40 ns of the row. It stands in `signoff/pending` as a miss with those figures.
+`clamp_open.patch` leaves the clamp Dfa out of the layout of `tia_core` alone, so the clamp across Rf of half a is open in the layout while the schematic keeps it. Without Dfa the fbp track of `tia_core` lies in the channel above `tia_fb`, and `tia` joins it to outp on Metal4 with one turn. Its entry for LVS is caught in the run of 2026-12-24 from 00:40Z, with 30 NMOS devices in `tia` against 31 in the schematic (parallel ones as one) and inn and outp each short of one clamp terminal. Its entry for the recovery row runs on the extracted `tia` and is not caught, as the schematic runs of design review P1 expected: with Dfa open the outputs recovered in 28.0 to 33.3 ns (fs_cold the slowest) against 13.7 to 20.8 ns healthy on the design before issue 29, and on the present design, in the run of 2026-12-24 from 07:25Z, in 25.9 to 37.2 ns (ss_hot the slowest) against 10.1 to 29.0 ns healthy, below the 40 ns of the row. It stands in `signoff/pending` as a miss with those figures. The patch leaves out the whole stack of Dfa, one device on the present design. Its LVS entry is caught in the same run, with 30 NMOS devices in `tia` against 31 in the schematic.
 
-`r1_half.patch` gives every piece of R1 twice the width of its piece of Rf in the circuit's list of pieces, from which both netlist writers and the layout of `tia_fb` draw, so both views carry the fault and LVS of `tia_fb` still matches (a `signoff run --only lvs` on a copy with the patch and `make layout`). Twice the width halves both the body and the heads of each piece, so R1 is 50.3% of Rf at tt with every trim segment in. Halving the length instead, as the patch did before `tia_fb` was drawn, left the heads whole (53% of Rf) and put the shortest piece at 0.375 um, below the 0.5 um of Rppd.e, which the layout generator refuses. By thesis equations 2.2 and 2.4 the fault lowers the loop's unity-gain frequency and raises the second pole, so the phase margin rises. On the same copy, `signoff sim signoff/tia.toml loop --samples 0` gave 91.7 to 94.2 degrees on the schematic (72.4 to 77.2 degrees healthy), and `signoff sim signoff/tia.toml ac --samples 0` gave 17.9 to 22.3 MHz of bandwidth, so the bandwidth row would catch it, but the fault entry names the row of the plan. On the extracted `tia_core`, in the run of 2026-12-24 from 00:40Z, the fault gives 90.5 to 91.9 degrees against 72.2 to 73.9 degrees healthy, with the loop's unity gain at 13.5 to 17.4 MHz against 25.7 to 33.2 MHz, so the entry is not caught and stands in `signoff/pending` as a miss. LVS of all five cells still matches on a copy with the patch and `make layout`.
+`r1_half.patch` gives every piece of R1 twice the width of its piece of Rf in the circuit's list of pieces, from which both netlist writers and the layout of `tia_fb` draw, so both views carry the fault and LVS of `tia_fb` still matches (a `signoff run --only lvs` on a copy with the patch and `make layout`). Twice the width halves both the body and the heads of each piece, so R1 is 50.3% of Rf at tt with every trim segment in. Halving the length instead, as the patch did before `tia_fb` was drawn, left the heads whole (53% of Rf) and put the shortest piece at 0.375 um, below the 0.5 um of Rppd.e, which the layout generator refuses. By thesis equations 2.2 and 2.4 the fault lowers the loop's unity-gain frequency and raises the second pole, so the phase margin rises. On the same copy, `signoff sim signoff/tia.toml loop --samples 0` gave 91.7 to 94.2 degrees on the schematic (72.4 to 77.2 degrees healthy), and `signoff sim signoff/tia.toml ac --samples 0` gave 17.9 to 22.3 MHz of bandwidth, so the bandwidth row would catch it, but the fault entry names the row of the plan. On the extracted `tia_core` of the design before issue 29, in the run of 2026-12-24 from 00:40Z, the fault gave 90.5 to 91.9 degrees against 72.2 to 73.9 degrees healthy, with the loop's unity gain at 13.5 to 17.4 MHz against 25.7 to 33.2 MHz, so the entry was not caught. LVS of all five cells still matched on a copy with the patch and `make layout`. Since issue 29 `tilesizer size tia` proves its design on the tran and ac benches of the schematic that the faulty writers write, so the fault no longer reaches a layout: in the run of 2026-12-24 from 07:25Z the build of the entry, `make layout`, stopped in `make size`, whose proof refused all four candidates with bench bandwidths of 17.8 to 22.5 MHz and recoveries up to 71.3 ns at ss_cold. The entry `r1_half` stays in `signoff/pending` with that reason, and the entry `r1_half_proof` applies the same patch and expects `make size` to fail with the proof's refusal.
 
 `startup_removed.patch` leaves the start-up device MS out of the device list of `iref` in the generator, so that the netlist loses it, and so does the layout of `iref`, which is drawn from the same list (both entries build with `make layout`). The nets ns, vcp and gn keep their names, and LVS on a copy with the patch matches 74 devices in `tia` and 15 in `iref`. signoff reads `xiref.rs` and `xiref.gn` on the extraction of that layout as it does on the healthy one, so no label was added to `tia` for them (design review P5). Two entries apply it, one for each start-up row, and both are caught on the extracted `tia` in the run of 2026-12-24 from 00:40Z. From the zero-current state the reference stays off at all six corners, with a reading at 20 us of 1.1e-5 or less of its DC value. After a supply ramp it stays off in 18 of the 24 runs, with readings from 4.6e-6 (ss_cold, 1 ms) to 3.4e-3 (ss_hot, 100 us). In the other six it starts without MS and reads 1.0000: after all four ramps at sf_hot, and after the 1 ms ramp at ss_hot and at tt. On the schematic the same fault started in five runs, all but the tt one. At sf_hot even the 1 us ramp starts it, while the faulty reference held in its zero state at sf_hot stays off, at 7.2e-5 of its DC current after 2 ms in a one-off run of the zero-state deck on the schematic lengthened to 2 ms, so it is the ramp that starts it there, by coupling into the gate lines and the leakage of the devices while the supply rises. Which of the two it is was not simulated further. The ramp row is caught by its other runs, so the entry passes, but these six runs of it would not show a missing start-up device, and they stand as a miss of the startup bench in `signoff/pending`. The design is not changed to catch them.
 
@@ -404,7 +419,7 @@ Below about 3.5 kOhm the switches grow with 1/Rf and pass the limit on the outpu
 
 At each corner the operating point is solved from that corner's tables. The beta multiplier comes first, then the replica and the level-shift bias, and then the amplifier, whose output voltage is the one unknown of the KCL at both outputs, I_D7 = I_B + δ + I_D10, with X', K' and δ read at the real drain voltages. Every device is looked up at its own V_GS, V_DS and V_SB, and I_D, g_m and g_ds are interpolated in their logarithm along V_GS and V_SB.
 
-The search then tries every combination of the input pair's g_m/I_D (6 to 16), M7's g_m/I_D (6, 9 and 12) and length (0.45, 0.6 and 0.8 um), M8's g_m/I_D (6, 8 and 10) and C_f (0 to 0.5 pF, in steps of 25 fF from 150 to 300 fF), 1944 in all. The tail is fixed at 600 uA at tt, so that the pair can steer the whole 300 uA of the recovery pulse into one side. A candidate must meet, at every corner, a bandwidth of 30 MHz (the specification's 25 MHz with 20% kept for the layout), a second pole at three times the loop's unity-gain frequency or more with Q at most 0.7 (with G_m = g_m7 and 0.5 pF on each output), a phase margin of 55 degrees, the pole at the gates of M8 and M10 at 60 MHz or more, X'K' at most 0.8 and the supply current at most 1.52 mA, both at 3 sigma of mismatch, 50 mV of V_DS above V_dsat for every device in saturation, and at most 250 fF of trim switches on each output at the code of each corner. Of those that do, the one with the widest bandwidth at its worst corner is kept.
+The search then tries every combination of the input pair's g_m/I_D (6 to 16), M7's g_m/I_D (6, 9 and 12) and length (0.45, 0.6 and 0.8 um), M8's g_m/I_D (6, 8 and 10) and C_f (0 to 0.5 pF, in steps of 25 fF from 150 to 300 fF), 1944 in all. The tail is fixed at 600 uA at tt, so that the pair can steer the whole 300 uA of the recovery pulse into one side. A candidate must meet, at every corner, a bandwidth of 30 MHz (the specification's 25 MHz with 20% kept for the layout), a second pole at three times the loop's unity-gain frequency or more with Q at most 0.7 (with G_m = g_m7 and 0.5 pF on each output), a phase margin of 55 degrees, the pole at the gates of M8 and M10 at 60 MHz or more, X'K' at most 0.8 and the supply current at most 1.52 mA, both at 3 sigma of mismatch, 50 mV of V_DS above V_dsat for every device in saturation, and at most 250 fF of trim switches on each output at the code of each corner. Until issue 29 the one of those with the widest bandwidth at its worst corner was kept, with clamps of 20 um by 0.45 um. Now the six of widest bandwidth go on to the clamp search, the recovery estimate and the proof on the benches ("Recovery and bandwidth proven on the benches" below).
 
 The second pole is taken from the two nodal equations of the internal stage rather than from equation 2.4, because C_f comes out at about 40% of C_i and C_o, where 2.4 no longer holds. The report gives both. The mismatch guards use the kit's mismatch coefficients for V_th and mobility, so X' and K' at 3 sigma, and the supply current with δ, I_B and the reference at 3 sigma, are linear estimates.
 
@@ -457,14 +472,14 @@ The table comes from `make size` with the tables of `make lut`. Every figure is 
 
 | corner | supply | supply at 3σ | X'K' | X'K' at 3σ | trim code | Z_T | phase margin | bandwidth | M8/M10 pole |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 949 uA | 1.14 mA | 0.702 | 0.775 | 3 | 5.10 kOhm | 64.8 deg | 67.8 MHz | 211 MHz |
-| ss_hot | 968 uA | 1.13 mA | 0.699 | 0.763 | 6 | 4.98 kOhm | 67.0 deg | 60.0 MHz | 196 MHz |
-| ss_cold | 665 uA | 831 uA | 0.701 | 0.792 | 5 | 5.04 kOhm | 66.3 deg | 60.6 MHz | 187 MHz |
-| ff_cold | 900 uA | 1.11 mA | 0.705 | 0.791 | 1 | 5.00 kOhm | 64.4 deg | 76.4 MHz | 224 MHz |
-| sf_hot | 1.27 mA | 1.47 mA | 0.702 | 0.761 | 1 | 5.07 kOhm | 64.8 deg | 73.9 MHz | 229 MHz |
-| fs_cold | 671 uA | 842 uA | 0.702 | 0.796 | 5 | 5.02 kOhm | 66.1 deg | 61.4 MHz | 189 MHz |
+| tt | 949 uA | 1.14 mA | 0.702 | 0.773 | 3 | 5.10 kOhm | 65.2 deg | 68.1 MHz | 140 MHz |
+| ss_hot | 968 uA | 1.13 mA | 0.699 | 0.761 | 6 | 4.98 kOhm | 67.3 deg | 60.2 MHz | 132 MHz |
+| ss_cold | 665 uA | 829 uA | 0.701 | 0.790 | 5 | 5.04 kOhm | 66.7 deg | 60.7 MHz | 125 MHz |
+| ff_cold | 901 uA | 1.11 mA | 0.706 | 0.790 | 1 | 5.00 kOhm | 64.9 deg | 76.8 MHz | 148 MHz |
+| sf_hot | 1.27 mA | 1.47 mA | 0.702 | 0.759 | 1 | 5.07 kOhm | 65.2 deg | 74.3 MHz | 153 MHz |
+| fs_cold | 671 uA | 841 uA | 0.703 | 0.794 | 5 | 5.02 kOhm | 66.5 deg | 61.5 MHz | 126 MHz |
 
-The trim code, the transimpedance, the phase margin, the bandwidth and the pole at the gates of M8 and M10 are taken with the wiring allowances of the drawn block: 100 fF on each input, 60 fF on each x, 60 fF on each output, 20 fF on each M8/M10 gate line and 300 ohm in series with each chain of R1 and Rf. The table comes from `make size` at commit 090a25b. Without them, on the schematic at its own trim code, the same design gives 66.3 degrees at tt. The loop gain A is 10.6 to 13.3, lower than the 16 of the plan, because the search trades it for bandwidth and the second pole. The search keeps input g_m/I_D 8, M7 at g_m/I_D 12 and L = 0.6 um (20 fingers), M8 at g_m/I_D 6 and C_f of 225 fF. X'K' at 3 sigma comes to 0.796 at fs_cold, close to its guard of 0.8. The trim codes run from 1 to 6, so each end of the range has a code to spare.
+The trim code, the transimpedance, the phase margin, the bandwidth and the pole at the gates of M8 and M10 are taken with the wiring allowances of the drawn block: 100 fF on each input, 60 fF on each x, 60 fF on each output, 20 fF on each M8/M10 gate line and 300 ohm in series with each chain of R1 and Rf. The table comes from `make size` at commit a7ce806, the design that issue 29's proof chose. The loop gain A is 10.6 to 13.3, lower than the 16 of the plan, because the search trades it for bandwidth and the second pole. The search keeps input g_m/I_D 8, M7 at g_m/I_D 12 and L = 0.6 um (20 fingers), M8 at g_m/I_D 10 and C_f of 225 fF, with one clamp of 5 um across each R1 and one of 20 um across each Rf. The design before issue 29 had M8 at g_m/I_D 6 (3.24 um, M10 22.68 um) and clamps of 20 um across R1, and its M8/M10 pole lay at 187 to 229 MHz. Now M8 and M10 are wider and the pole lies at 125 to 153 MHz, still more than twice the 60 MHz of the target. X'K' at 3 sigma comes to 0.794 at fs_cold, close to its guard of 0.8. The trim codes run from 1 to 6, so each end of the range has a code to spare.
 
 ### How the prediction is checked
 
