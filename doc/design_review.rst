@@ -3,7 +3,7 @@ Design review
 
 The table holds the findings of the design review of the ``tia`` front end, each with the case that fails, the fix and the test or run that must show it. A fix counts only once the test or run of its row has passed, and until then the row names its keys in ``signoff/pending``.
 
-The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 to L5 limits, errors and mode changes. S1 and S2 are the two cases of the second review, F1 to F4 those of the review of the feedback network, ``tia_fb``, P1 to P5 those of the review of the layout plan, and V1 to V5 those of the review of the variants (issue 29 built the first step of them, the proof of recovery and bandwidth in the sizing). The amplifier and its reference are sized (``tilesizer size tia``, with the netlist at ``netlist/tia.spice`` and the feedback network alone at ``netlist/tia_fb.spice``), and every cell is drawn: the input pair ``tia_input``, the feedback network ``tia_fb``, the reference ``iref``, the amplifier ``tia_core`` and the front end ``tia``. ``signoff run signoff/tia.toml`` runs the loop bench on the extracted ``tia_core`` and ``iref``, and the ac, dc, tran, startup, startup_zero and noise benches on the extracted ``tia`` at the six corners. The figures named "the final run" below come from its whole run ``taskset -c 0,1 signoff run signoff/tia.toml -j 2`` of 2026-12-24 from 00:40Z at commit 090a25b (``doc/tia.md``, "Measured after extraction"). The rows whose test is the operating-point check, the model's unit tests or the command cases are shown. Where only the sizing's part of a fix is in place, the status says so, and the row stays open until its bench has run.
+The findings O1 to O5 concern ordinary operation, B1 to B4 the budgets, and L1 to L5 limits, errors and mode changes. S1 and S2 are the two cases of the second review, F1 to F4 those of the review of the feedback network, ``tia_fb``, P1 to P5 those of the review of the layout plan, and V1 to V5 those of the review of the variants (issue 29 built the first step of them, the proof of recovery and bandwidth in the sizing). The amplifier and its reference are sized (``tilesizer size tia``, with the netlist at ``netlist/tia.spice`` and the feedback network alone at ``netlist/tia_fb.spice``), and every cell is drawn: the input pair ``tia_input``, the feedback network ``tia_fb``, the reference ``iref``, the amplifier ``tia_core`` and the front end ``tia``. ``signoff run signoff/tia.toml`` runs the loop bench on the extracted ``tia_core`` and ``iref``, and the ac, dc, tran, startup, startup_zero and noise benches on the extracted ``tia`` at the six corners. The figures named "the final run" below come from its whole run ``taskset -c 0,1 signoff run signoff/tia.toml -j 2`` of 2026-12-24 from 00:40Z at commit 090a25b (``doc/tia.md``, "Measured after extraction"). Issue 29 changed the default design (M8 and M10 at g_m/I_D 10, the clamps across R1 at 5 um), so "the final run" is of the design before it; the whole run of the present design, 2026-12-24 from 07:25Z at commit a7ce806, met the same rows, and its figures are in ``doc/tia.md``, "Measured after extraction". The rows whose test is the operating-point check, the model's unit tests or the command cases are shown. Where only the sizing's part of a fix is in place, the status says so, and the row stays open until its bench has run.
 
 .. list-table::
    :header-rows: 1

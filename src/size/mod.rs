@@ -545,8 +545,8 @@ pub const CORES: usize = 6;
 /// Candidates proved on the benches, in the order of the recovery estimate, before the
 /// request is refused
 pub const TRIES: usize = 4;
-/// Candidates whose estimates lie closer than this are one to the estimate, and only the
-/// one of wider bandwidth is kept
+/// A candidate whose estimate lies less than this above that of the last one kept is one
+/// with it to the estimate, and is dropped
 pub const ESTIMATE_STEP: f64 = 0.1e-9;
 
 /// A design that meets every target, ranked for the proof
@@ -611,7 +611,7 @@ pub fn candidates(request: &Request, tables: &Tables, targets: &Targets, jobs: u
 /// The clamp search: the CORES cores of the widest bandwidth, each with every pair of
 /// clamps across R1 and Rf, kept where the targets still hold, in the order of the longest
 /// recovery estimate of the six corners and then of the widest bandwidth. Of candidates
-/// that the estimate cannot tell apart only the first stays.
+/// that the estimate cannot tell apart only the first in that order stays.
 fn rank(request: &Request, tables: &Tables, targets: &Targets, jobs: usize, met: Vec<Met>) -> Result<(Vec<Candidate>, usize)> {
     let mut cores: Vec<Met> = Vec::new();
     for m in met {

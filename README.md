@@ -74,5 +74,5 @@ The schematics at `netlist/tia_input.spice`, `netlist/tia.spice` and `netlist/ti
 | `netlist/` | committed schematic views |
 | `lef/`, `xschem/` | the committed abstract and symbol of `tia` |
 | `signoff/` | `tia.toml`, the locked specification `tia.limits.toml`, and `pending` |
-| `tests/` | command and check tests, and in `tests/cases/` the patches that plant one layout fault each into a copy of a drawn cell when the tests run (no GDS is committed), a reduced table fixture, a stand-in for ngspice, the refused sizing requests and the small xschem bench of the symbol, and in `tests/faults/` the patches of the planted faults that `signoff` applies to a copy of the project |
-| `doc/` | the design description `tia.md`, `characterisation.md`, `benchmarks.md`, `design_review.rst`, the table of the design review's findings with the status of each, the datasheet figures and the cell pictures in `img/`, and their generators `plots/datasheet.py` with its tests and `plots/cell_picture.py` |
+| `tests/` | command and check tests, and in `tests/cases/` the patches that plant one layout fault each into a copy of a drawn cell when the tests run (no GDS is committed), a reduced table fixture, two stand-ins for ngspice (one for the characterisation, one for the proof of the sizing), the refused sizing requests and the small xschem bench of the symbol, and in `tests/faults/` the patches of the planted faults that `signoff` applies to a copy of the project |
+| `doc/` | the design description `tia.md`, `characterisation.md`, `benchmarks.md`, `design_review.rst`, the table of the design review's findings with the status of each, the datasheet figures and the cell pictures in `img/`, and their generators `plots/datasheet.py` and `plots/recovery_sweep.py` with their tests and `plots/cell_picture.py` |

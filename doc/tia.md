@@ -99,7 +99,7 @@ Recovery grows with the pulse, because a larger pulse drives the stage further i
 
 *Recovery after a 50 ns pulse against its height at tt and ss_cold, with and without dynamic biasing, on the schematic. Drawn by `make plots`, which names the commit on the figure.*
 
-With the dynamic biasing the design recovers within 40 ns up to at least 484 uA and not at 567 uA, at tt and at ss_cold alike, and above about 1 mA recovery levels off near 55 to 61 ns. At 300 uA it takes 14.0 ns at tt and 14.8 ns at ss_cold on the schematic without wiring. With K = 0 no pulse of the sweep recovers within 40 ns: from 117 uA up both outputs are still outside their band at the end of the run, 399.5 ns after the edge, and at 100 uA tt takes 391 ns. The output stage then sources only I_B, 40 uA, and the traditional limit I_B/2 = 20 uA lies below the whole sweep, so the dynamic biasing is what carries the stage through pulses 5 to 25 times I_B/2. These figures come from a run of the script on the schematic of commit a7ce806 (the trial run of issue 29, 84 runs at three at a time in 126 to 155 s); the figure in `doc/img` names its own run.
+With the dynamic biasing the design recovers within 40 ns up to at least 484 uA and not at 567 uA, at tt and at ss_cold alike, and above about 1 mA recovery levels off near 53 to 61 ns. At 300 uA it takes 14.0 ns at tt and 14.8 ns at ss_cold on the schematic without wiring. With K = 0 no pulse of the sweep recovers within 40 ns: from 117 uA up both outputs are still outside their band at the end of the run, 399.5 ns after the edge, and at 100 uA tt takes 391 ns. The output stage then sources only I_B, 40 uA, and the traditional limit I_B/2 = 20 uA lies below the whole sweep, so the dynamic biasing is what carries the stage through pulses 5 to 25 times I_B/2. These figures come from the run of the script that drew the figure, on the schematic of commit 7c6c151 on 2026-12-24 at 08:25Z (84 runs, two at a time, 209 s while the clean clone's CI ran on the other cores), and an earlier trial run on the same schematic gave the same figures. The script writes the recovery of every run beside the figure as `recovery_pulse.csv`, which is not committed.
 
 The table below is of an older design. From `signoff sim signoff/tia.toml tran --samples 0 --at ipulse=100u,200u,300u,400u,500u,600u` on the schematic of the design before the wiring allowance of the chains (the run of 2026-12-23 named below the table, not repeated on the present design), in ns:
 
@@ -294,7 +294,7 @@ The rows of shared diffusion begin and end on the source with a shorted dummy at
 
 The MIM capacitors come from our own generator (`src/layout/mim.rs`), with the bottom plate on Metal5 0.6 um beyond the Cmim layer, Vmim cuts under a TopMetal1 top plate, and each plate brought down to a Metal2 landing at the capacitor's lower edge. The top plate is on x and the bottom plate on the output, so that the bottom plate's capacitance to the substrate loads the output. `tia_input` and `tia_fb` stand as GDS instances. Their nets leave them on short Metal3 or Metal4 exits drawn in `tia_core`, and their vss rings are tied to the cell's ring with Metal1. A net that the bands on both sides of a channel reach gets one track between the two groups of tracks, and a net with tracks in more than one channel joins them on a Metal2 column, at the left for half a and at the right for half b. The tracks and columns of inp, inn, xa, xb, outp, outn, g8a and g8b keep an empty row or column from their neighbours, and xa and xb never lie in neighbouring rows. fbp and fbn are pins on tracks of their own, and trim0 to trim2 are pinned again on the Metal2 columns of `tia_fb`.
 
-For the default request the cell measures 185.05 um by 120.825 um, as `tilesizer layout tia` printed it, and signoff gives 22,359 um² as its figure `tia_core.area_um2`, above the 20,000 um² of the budget. Most of the excess is the middle band, as tall as `tia_input`, which stands empty beside the two capacitors. In `signoff run signoff/tia.toml` of 2026-12-24 from 00:40Z (signoff 1.6c), DRC of `tia_core` finds no violation and LVS against `build/tia.spice` matches 59 devices and 15 ports, with the instances flattened.
+For the default request the cell measures 183.39 um by 120.825 um, as `tilesizer layout tia` printed it, and signoff gives 22,158 um² as its figure `tia_core.area_um2` in the run of 2026-12-24 from 07:25Z, above the 20,000 um² of the budget (185.05 um wide and 22,359 um² before issue 29, whose design has a narrower clamp across R1 and wider M8 and M10). Most of the excess is the middle band, as tall as `tia_input`, which stands empty beside the two capacitors. In `signoff run signoff/tia.toml` of 2026-12-24 from 00:40Z (signoff 1.6c), DRC of `tia_core` finds no violation and LVS against `build/tia.spice` matches 59 devices and 15 ports, with the instances flattened.
 
 The wiring capacitance of each sensitive net, from `signoff extract signoff/tia.toml tia_core` and `tilesizer check wiring`, counts every extracted capacitance from the net to another net or to ground, and a capacitance to the other net of the pair twice, since the two move in antiphase. The instances' own wiring is included: `tia_input` alone carries 37.1 fF on each x and 47.6 fF on each input.
 
@@ -328,15 +328,15 @@ Both columns are with the 0.5 pF loads. The extracted figures come from the whol
 
 ## The front end as drawn
 
-`tia` places `iref` turned over on top of `tia_core`, flush with its right side, so that the PMOS bands of the two cells face each other across a gap of 2.29 um and the reference's pair and R_s sit at the far top, away from the amplifier (`src/layout/tia.rs`). Placing `iref` beside `tia_core` would have given 327.85 um by 122.395 um (40,128 um²), above the budget of 35,000 um², because `iref` is a third as tall as `tia_core`. For the default request the cell measures 185.05 um by 166.245 um, as `tilesizer layout tia` prints it, and signoff gives 30,764 um² as its figure `tia.area_um2`, within the budget and the stretch limit of 50,000 um².
+`tia` places `iref` turned over on top of `tia_core`, flush with its right side, so that the PMOS bands of the two cells face each other across a gap of 2.29 um and the reference's pair and R_s sit at the far top, away from the amplifier (`src/layout/tia.rs`). Placing `iref` beside `tia_core` would have given 327.85 um by 122.395 um (40,128 um²), above the budget of 35,000 um², because `iref` is a third as tall as `tia_core`. For the default request the cell measures 183.39 um by 166.245 um, as `tilesizer layout tia` prints it, and signoff gives 30,488 um² as its figure `tia.area_um2` in the run of 2026-12-24 from 07:25Z (30,764 um² before issue 29), within the budget and the stretch limit of 50,000 um².
 
 | cell | size | area in signoff |
 |---|---|---|
 | `tia_input` | 35.16 um by 34.36 um | 1,208.1 um² |
 | `tia_fb` | 104.155 um by 22.455 um | 2,338.8 um² |
 | `iref` | 138.89 um by 43.13 um | 5,990.3 um² |
-| `tia_core` | 185.05 um by 120.825 um | 22,359 um² |
-| `tia` | 185.05 um by 166.245 um | 30,764 um² |
+| `tia_core` | 183.39 um by 120.825 um | 22,158 um² |
+| `tia` | 183.39 um by 166.245 um | 30,488 um² |
 
 The bias lines gp, vcp, gn3 and vb11 leave their Metal3 tracks in the channel of `iref` and in the channels of `tia_core` through via stacks, and drop on Metal5, which neither cell uses outside the MIM capacitors. gp, vcp and vb11 drop straight down, where the track in `iref` and the one in `tia_core` share an x. gn3 reaches `tia_core` on its track at the left of the channel above the NMOS bands, which shares no x with its track in `iref`, so it drops into the gap, runs along it on Metal3 and drops again left of C_fa. The drops are placed by a search along each track that keeps every new shape the least space from the shapes of both cells and from the other lines, and keeps them off `tia_input`, so that no bias line runs over the input pair. vb11 and gn3 pass the middle band of `tia_core` beside C_fa, where it stands empty. fbp and fbn are joined to outp and outn by Metal4 from their tracks in the channel above the NMOS bands up to the outputs' tracks below the PMOS band, vdd by a Metal4 bar across the gap between the two vdd straps, and vss by two Metal1 bars between the two rings. Every port of the ports table but fbp and fbn is pinned again in `tia` on the metal of `tia_core`.
 
@@ -354,21 +354,21 @@ The sizing therefore carries a wiring allowance of 300 ohm in series with each c
 
 ## Views for a chip
 
-The optical-link group places `tia` with its LEF abstract in OpenROAD and draws it into schematics with an xschem symbol. Both views follow the port table above. `tilesizer layout tia` moves the top cell so that its box starts at the origin, and `tilesizer lef tia` writes `build/lef/tia.lef` from the top cell of `build/gds/tia.gds`: a MACRO `tia` of CLASS BLOCK with ORIGIN and FOREIGN at 0 0, SIZE 185.05 BY 166.245 and SYMMETRY X Y. Each port is a pin at the place where `tia` labels it, with the pin shape under the label, and every other piece of metal on the six metals that the cell uses (Metal1 to Metal5 and TopMetal1) lies under an obstruction. The obstructions are the union of the metal shapes of each layer with the pins cut out, merged into 1,997 rectangles (763, 796, 388, 33, 11 and 6 from Metal1 up), so a router may still cross the block where a layer is free. For the default design the pins are
+The optical-link group places `tia` with its LEF abstract in OpenROAD and draws it into schematics with an xschem symbol. Both views follow the port table above. `tilesizer layout tia` moves the top cell so that its box starts at the origin, and `tilesizer lef tia` writes `build/lef/tia.lef` from the top cell of `build/gds/tia.gds`: a MACRO `tia` of CLASS BLOCK with ORIGIN and FOREIGN at 0 0, SIZE 183.39 BY 166.245 and SYMMETRY X Y. Each port is a pin at the place where `tia` labels it, with the pin shape under the label, and every other piece of metal on the six metals that the cell uses (Metal1 to Metal5 and TopMetal1) lies under an obstruction. The obstructions are the union of the metal shapes of each layer with the pins cut out, merged into 1,989 rectangles (759, 792, 388, 33, 11 and 6 from Metal1 up, for the design that issue 29's proof chose; 1,997 before it), so a router may still cross the block where a layer is free. For the default design the pins are, as the committed `lef/tia.lef` of commit a7ce806 gives them,
 
 | pin | direction | use | metal | from (um) | to (um) |
 |---|---|---|---|---|---|
-| vdd | INOUT | POWER | Metal4 | 16.96, 109.175 | 169.26, 118.805 |
-| vss | INOUT | GROUND | Metal1 | 91.525, 0.3 | 93.525, 0.7 |
-| inp | INPUT | ANALOG | Metal3 | 78.16, 65.715 | 181.49, 66.005 |
-| inn | INPUT | ANALOG | Metal3 | 3.56, 64.635 | 107.43, 64.925 |
-| outp | OUTPUT | ANALOG | Metal3 | 2.48, 106.565 | 40.975, 106.855 |
-| outn | OUTPUT | ANALOG | Metal3 | 145.245, 102.785 | 182.57, 103.075 |
-| trim0 | INPUT | SIGNAL | Metal2 | 42.12, 13.42 | 42.41, 22.515 |
-| trim1 | INPUT | SIGNAL | Metal2 | 42.66, 13.42 | 42.95, 22.515 |
-| trim2 | INPUT | SIGNAL | Metal2 | 43.2, 13.42 | 43.49, 22.515 |
+| vdd | INOUT | POWER | Metal4 | 16.91, 113.445 | 167.65, 118.805 |
+| vss | INOUT | GROUND | Metal1 | 90.695, 0.3 | 92.695, 0.7 |
+| inp | INPUT | ANALOG | Metal3 | 77.33, 65.715 | 179.83, 66.005 |
+| inn | INPUT | ANALOG | Metal3 | 3.56, 64.635 | 106.6, 64.925 |
+| outp | OUTPUT | ANALOG | Metal3 | 2.48, 106.565 | 40.145, 106.855 |
+| outn | OUTPUT | ANALOG | Metal3 | 144.415, 102.785 | 180.91, 103.075 |
+| trim0 | INPUT | SIGNAL | Metal2 | 41.29, 13.42 | 41.58, 22.515 |
+| trim1 | INPUT | SIGNAL | Metal2 | 41.83, 13.42 | 42.12, 22.515 |
+| trim2 | INPUT | SIGNAL | Metal2 | 42.37, 13.42 | 42.66, 22.515 |
 
-as the committed `lef/tia.lef` gives them. The pins lie inside the block, on the tracks of `tia_core`, so each is reached by a via from the metal above, and `tests/lef.rs` holds every pin to at least 1 um of its length with no obstruction on that metal. The vss pin is the 2 um piece of the ring that the top cell labels, and a chip will want to strap vss over more of the ring than that. `signoff run signoff/tia.toml --only lef,rebuilt -v` passes the abstract with 9 pins, its size and no piece of metal outside a pin or obstruction, and holds `lef/tia.lef` equal to the built one. `tests/lef.rs` holds the same coverage against the GDS, reads the file back through lef21 and through OpenROAD's `read_lef` after the kit's technology LEF, and stops the command on the bad inputs that the README lists.
+The pins lie inside the block, on the tracks of `tia_core`, so each is reached by a via from the metal above, and `tests/lef.rs` holds every pin to at least 1 um of its length with no obstruction on that metal. The vss pin is the 2 um piece of the ring that the top cell labels, and a chip will want to strap vss over more of the ring than that. `signoff run signoff/tia.toml --only lef,rebuilt -v` passes the abstract with 9 pins, its size and no piece of metal outside a pin or obstruction, and holds `lef/tia.lef` equal to the built one. `tests/lef.rs` holds the same coverage against the GDS, reads the file back through lef21 and through OpenROAD's `read_lef` after the kit's technology LEF, and stops the command on the bad inputs that the README lists.
 
 `tilesizer size tia` writes the symbol `build/xschem/tia.sym` from the same table, committed as `xschem/tia.sym`. The inputs and trim bits stand on the left, the outputs on the right, vdd on top and vss below. Its pins are listed in the subcircuit's order, its format line is `@name @pinlist tia`, and `spice_sym_def` keeps xschem from looking for a schematic of its own, so that the only subcircuit `tia` is the one in `netlist/tia.spice`. `tests/symbol.rs` netlists a small bench around one instance with xschem and runs it in ngspice at tt with `netlist/tia.spice`. At trim code 5 with 10 uA into `inp`, both the netlisted bench and the same bench written by hand in the port order gave 0.7943 V on outp, 0.7074 V on outn and 0.958 mA from the supply, equal to every printed digit.
 
@@ -427,7 +427,7 @@ Requests outside the ranges that the sizing covers are refused: Rf from 1 to 20 
 
 ### Recovery and bandwidth proven on the benches
 
-Since issue 29 the search does not stop at the targets. The six cores of the widest bandwidth (every choice but the clamps, each with its best C_f) are tried with every pair of clamps: the clamps across R1 and those across Rf are sized apart, each from 5, 10, 20, 40 or 80 um wide, 0.45 or 1 um long and one or two diodes in series, 400 pairs a core. Both pairs stay in the circuit, and I_B, X and K stay the request's. Those that still meet every target are ranked by a recovery estimate at their worst corner, and of candidates that the estimate cannot tell apart (within 0.1 ns) only the one of wider bandwidth stays.
+Since issue 29 the search does not stop at the targets. The six cores of the widest bandwidth (every choice but the clamps, each with its best C_f) are tried with every pair of clamps: the clamps across R1 and those across Rf are sized apart, each from 5, 10, 20, 40 or 80 um wide, 0.45 or 1 um long and one or two diodes in series, 400 pairs a core. Both pairs stay in the circuit, and I_B, X and K stay the request's. The pole at the gates of M8 and M10 is the other knob: it follows M8's g_m/I_D (6, 8 or 10 at L = 0.4 um), which the core search already sweeps, so the six cores carry different poles into the ranking, and the estimate's current-loop term weighs them. Those that still meet every target are ranked by a recovery estimate at their worst corner, and a candidate whose estimate lies less than 0.1 ns above that of the last one kept is dropped, so that the tries go to candidates that the estimate tells apart. Where estimates tie, the wider bandwidth ranks first.
 
 The estimate follows the large-signal regions of thesis section 5.3 after the tran bench's pulse of 300 uA, at each corner from that corner's solution:
 
@@ -453,16 +453,16 @@ The default request is proved at its first candidate. The proof changed the defa
 
 The estimate is compared with the tran bench at one point, the default request at tt and ss_hot, by `tests/proof.rs`, which holds their ratio between 0.5 and 2 so that a factor of 2 fails it. At tt it is 6% above the bench (14.9 against 14.0 ns). At ss_hot it is 34% below (17.6 against 26.5 ns): the bench's slowest corner is ss_hot, where an output sags back 4% off rest after it first returns, which no term of the estimate holds. The estimate also ranks poorly across the cores of one request. For the default request, before the last term (the Rf current in the inputs' term) was added, the three candidates ranked first recovered in 43.5 to 54.6 ns at ss_hot on the bench, all with M7 at g_m/I_D 6 and L = 0.8 um, while their estimates lay within 5 ns of the one that passed. So the estimate orders the tries and the bench decides, and a request whose good candidates the estimate ranks below the fourth is refused that a wider search would size.
 
-The requests of the issue, and the two of design review V2 and V4, on the same build (the figures of every corner of each proved candidate are in the closing note of issue 29 and in the report of each request):
+The requests of issue 29, and the two of design review V2 and V4, each sized on 8 cores on 2026-12-24 from 08:21Z after commit a7ce806 (the estimate and bench figures of every corner of every candidate tried are in the closing note of issue 29; each command prints them):
 
 | request | outcome | proved or closest candidate |
 |---|---|---|
 | default, Rf 5 kOhm, C_PD 5 pF | proved at the first candidate | recovery 9.0 to 26.5 ns (ss_hot), 52.0 MHz least bandwidth |
-| `--rf 14.44k --cpd 8.16p --ib 99.6u --x 0.162 --k 2.64` | refused after four | recovery 69.9 ns at ff_cold and 39.8 to 43.3 ns elsewhere, outputs 12.8 to 15.9% off rest from 36 ns on, bandwidth 29.8 MHz at ss_cold |
+| `--rf 14.44k --cpd 8.16p --ib 99.6u --x 0.162 --k 2.64` | refused after four | recovery 69.9 ns at ff_cold, 39.8 to 43.3 ns at four other corners and 17.3 ns at ss_hot, outputs 12.7 to 15.9% off rest from 36 ns on at those five, bandwidth 29.8 and 29.9 MHz at ss_cold and ss_hot; at ss_cold two of its four candidates find their operating point only by the transient op |
 | `--rf 13.50k --cpd 8.13p --ib 59.0u --x 0.094 --k 7.66` | proved at the second candidate | recovery 17.1 to 32.8 ns (ss_cold), bandwidth 30.1 MHz at ss_hot; the clamps across R1 two diodes of 80 um in series, across Rf one of 40 um |
 | `--rf 3.53k --cpd 5.33p --ib 93.9u --x 0.086 --k 7.88` | refused after four | recovery 44.3 ns at ss_cold and 40.8 ns at fs_cold, bandwidth 29.0 to 29.3 MHz at the slow corners; the tail falls back to 300 uA for the supply, so the pair cannot steer the pulse at ss_cold |
 | `--rf 12k --cpd 3p` (V2) | proved at the first candidate | recovery 10.8 to 20.9 ns, longest at sf_hot |
-| `--rf 20k --cpd 10p` (V4) | refused after four | bandwidth below 30 MHz at the slow corners, recovery above 100 ns |
+| `--rf 20k --cpd 10p` (V4) | refused after four | bandwidth 24.1 to 27.3 MHz at tt and the slow corners and 29.96 MHz at sf_hot, recovery 55.2 to 62.9 ns at four corners, 131.8 ns at ss_cold and 171.7 ns at ff_cold |
 
 The datasheet figure of recovery against pulse height is in "Recovery against pulse height" under "Measured after extraction".
 
@@ -482,6 +482,8 @@ The table comes from `make size` with the tables of `make lut`. Every figure is 
 The trim code, the transimpedance, the phase margin, the bandwidth and the pole at the gates of M8 and M10 are taken with the wiring allowances of the drawn block: 100 fF on each input, 60 fF on each x, 60 fF on each output, 20 fF on each M8/M10 gate line and 300 ohm in series with each chain of R1 and Rf. The table comes from `make size` at commit a7ce806, the design that issue 29's proof chose. The loop gain A is 10.6 to 13.3, lower than the 16 of the plan, because the search trades it for bandwidth and the second pole. The search keeps input g_m/I_D 8, M7 at g_m/I_D 12 and L = 0.6 um (20 fingers), M8 at g_m/I_D 10 and C_f of 225 fF, with one clamp of 5 um across each R1 and one of 20 um across each Rf. The design before issue 29 had M8 at g_m/I_D 6 (3.24 um, M10 22.68 um) and clamps of 20 um across R1, and its M8/M10 pole lay at 187 to 229 MHz. Now M8 and M10 are wider and the pole lies at 125 to 153 MHz, still more than twice the 60 MHz of the target. X'K' at 3 sigma comes to 0.794 at fs_cold, close to its guard of 0.8. The trim codes run from 1 to 6, so each end of the range has a code to spare.
 
 ### How the prediction is checked
+
+The figures of this section come from runs at commit 090a25b, on the design before issue 29 (M8 at g_m/I_D 6, clamps of 20 um across R1), and were not taken again on the present design; `make test` runs the same checks on it, and they pass.
 
 `tilesizer check op` runs an ngspice `.op` of `tia` at tt with the trim code of tt and compares every device in saturation and every diode with `design.json`. In `make test` on the default design all 34 lie within 15% in I_D and g_m, and the largest error is +13.3% in I_D of the start-up pull-up MSP (+8.1% in its g_m). X' is 0.1005 against 0.1003 predicted, K' 7.0040 against 6.9987, and δ -0.35 uA against +0.01 uA (`make test` at commit 090a25b). The clamps and the start-up device must carry less than 100 nA, and the trim switches and the start-up sink, which sit in deep triode below the tables' least V_DS of 50 mV, are not compared. `tests/gain.rs` runs an `.ac` of `tia_core` with its feedback pins open at tt and the schematic's own code 2, which gives a differential gain of 12.07 against the 11.98 that the model predicts without the wiring of the chains. `tests/transimpedance.rs` takes the transimpedance at tt from two operating points 1 uA apart, on the schematic and on the extracted `tia` ("Wiring in series with the feedback chains"), and `tests/gate_pole.rs` runs an `.ac` of the gate line of M8a and M10b alone, whose pole lies at 363 MHz against the 313 MHz that the sizing predicts for the schematic, without the wiring allowance (these three with `--nocapture` at commit 090a25b). `tests/thesis.rs` builds a fixture of the dynamic-biasing stage alone from the sized devices, with an ideal I_B and no tail, so that δ is zero. Over 13 values of X and K it holds I_D7 to I_B/(1 - X'K') and to I_B/(1 - XK) within the ratio error over 1 - XK plus 1%, and with M10 2% wide the fixture is 7.4% off against 4.1% allowed and fails. It also gives G_m 1.5% below equation 5.15 in differential mode and 8.6% above g_m7 - g_m10 g_m9/g_m8 in common mode, and the cut-off of the starved M7 of the traditional stage at 19.8 uA against I_B/2. That last figure follows from the fixture's KCL, because the fixture copies i_PD into i_o with an ideal source, so it shows which currents M7b carries rather than how closely i_o follows i_PD. The settling of the current loop and the guards at 3 sigma have no simulation to meet yet, and stand in `signoff/pending`.
 
