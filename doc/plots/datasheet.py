@@ -259,12 +259,32 @@ def summary(data):
 
 # Drawing
 
+
+def write_png(figure, stamp, metadata, path):
+    """A finished figure as a PNG with the run's stamp in its corner and `metadata` in its
+    text fields; the figure is closed."""
+    import matplotlib.pyplot as plt
+    from PIL import Image
+    from PIL.PngImagePlugin import PngInfo
+
+    margin = 0.2 / figure.get_figheight()
+    figure.get_layout_engine().set(rect=(0, margin, 1, 1 - margin))
+    figure.text(0.995, 0.005, stamp, ha="right", va="bottom", fontsize=6, color="0.4")
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=100)
+    plt.close(figure)
+
+    # A palette of 256 colours cuts the file to about a third with no visible change
+    image = Image.open(buffer).convert("RGB").quantize(colors=256, method=Image.Quantize.MEDIANCUT)
+    info = PngInfo()
+    for key, value in metadata.items():
+        info.add_text(key, value)
+    image.save(path, optimize=True, pnginfo=info)
+
 def draw(data, out):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from PIL import Image
-    from PIL.PngImagePlugin import PngInfo
 
     plt.rcParams.update({"font.size": 8, "axes.titlesize": 8, "legend.fontsize": 7,
                          "lines.linewidth": 1.0, "axes.grid": True, "grid.alpha": 0.3})
@@ -275,20 +295,8 @@ def draw(data, out):
     written = []
 
     def save(figure, name):
-        margin = 0.2 / figure.get_figheight()
-        figure.get_layout_engine().set(rect=(0, margin, 1, 1 - margin))
-        figure.text(0.995, 0.005, stamp, ha="right", va="bottom", fontsize=6, color="0.4")
-        buffer = io.BytesIO()
-        figure.savefig(buffer, format="png", dpi=100)
-        plt.close(figure)
-
-        # A palette of 256 colours cuts the file to about a third with no visible change
-        image = Image.open(buffer).convert("RGB").quantize(colors=256, method=Image.Quantize.MEDIANCUT)
-        info = PngInfo()
-        for key, value in metadata.items():
-            info.add_text(key, value)
         path = out / name
-        image.save(path, optimize=True, pnginfo=info)
+        write_png(figure, stamp, metadata, path)
         written.append(path)
 
     # Start-up

@@ -51,13 +51,14 @@ The boost of the stage's transconductance to G_m = g_m7 + g_m10 g_m9/g_m8 (thesi
 
 ## Measured after extraction
 
-Issue 29 changed the default design (M8 and M10 at g_m/I_D 10, the clamps across R1 at 5 um; "Recovery and bandwidth proven on the benches" below). The figures of the table come from one whole `signoff run signoff/tia.toml` on 8 cores on the present design (signoff 1.6c, commit a7ce806), the run of 2026-12-24 from 07:25Z. signoff ran every bench on the extracted `tia`, with wire resistance and capacitance, and the loop bench on the extracted `tia_core` with the extracted `iref`. The schematic figures of the same design come from `signoff sim signoff/tia.toml ac loop dc tran startup startup_zero noise --schematic --samples 0 -j 8` on the same tree, with its output in a scratch folder. Each row holds at every one of the six corners in both views, and the trim code of the schematic is the one that each bench's own search chose. The paragraphs after the table, up to the crossings, are of the design before issue 29 unless they name a run of 2026-12-24 from 07:25Z.
+Issue 29 changed the default design (M8 and M10 at g_m/I_D 10, the clamps across R1 at 5 um; "Recovery and bandwidth proven on the benches" below). The figures of the table come from one whole `signoff run signoff/tia.toml` on 8 cores on the present design (signoff 1.6c, commit a7ce806), the run of 2026-12-24 from 07:25Z. signoff ran every bench on the extracted `tia`, with wire resistance and capacitance, and the loop bench on the extracted `tia_core` with the extracted `iref`. The schematic figures of the same design come from `signoff sim signoff/tia.toml ac loop dc tran startup startup_zero noise --schematic --samples 0 -j 8` on the same tree, with its output in a scratch folder. Each row holds at every one of the six corners in both views, and the trim code is the one that each bench's own search chose (the extracted codes from the ac bench of the clean clone's run of commit 7c6c151, which gave the same figures, since the run of 07:25Z was not kept), the codes that the sizing predicts with its wiring allowance. The paragraphs after the table, up to the crossings, are of the design before issue 29 unless they name a run of 2026-12-24 from 07:25Z.
 
 | row | limit | view | tt | ss_hot | ss_cold | ff_cold | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|---|
 | transimpedance, each output (kOhm) | 4.5 to 5.5 | extracted | 5.07, 5.08 | 4.94, 4.95 | 5.01, 5.02 | 4.99, 5.00 | 5.05, 5.06 | 5.00, 5.01 |
 | | | schematic | 4.99 | 5.07 | 4.94 | 4.89 | 4.93 | 4.93 |
-| trim code | | schematic | 2 | 4 | 4 | 0 | 0 | 4 |
+| trim code | | extracted | 3 | 6 | 5 | 1 | 1 | 5 |
+| | | schematic | 2 | 4 | 4 | 0 | 0 | 4 |
 | bandwidth (MHz) | at least 25 | extracted | 56.3 | 49.1 | 49.9 | 63.8 | 61.5 | 50.4 |
 | | | schematic | 57.3 | 50.4 | 50.7 | 64.9 | 62.3 | 51.4 |
 | phase margin, 0.5 pF loads (deg) | at least 55 | extracted | 72.4 | 73.8 | 73.6 | 72.1 | 72.1 | 73.5 |
@@ -75,7 +76,7 @@ On the schematic the loop bench at ss_cold found no operating point with `.optio
 
 In the run of 2026-12-24 from 07:25Z both start-up rows read 1.0000 of the DC value at every corner, the area row gives 30,488 um² for `tia`, the offset lies at -2.22 and +2.47 mV at 3 sigma over the 40 samples at tt, and `supply_mismatch` from 1.197 to 1.379 mA (sample 9 the most) at sf_hot. The extraction costs 1.1 to 3.7 ns of recovery, and its worst corner is ss_hot, 29.0 ns, as on the schematic (26.5 ns). The proof of the sizing, on the schematic with the wiring allowances, gave 26.5 ns there too ("Recovery and bandwidth proven on the benches"), so the allowances of 60 fF on x and the outputs stand for less than the drawn wiring (design review V3 and `tilesizer:miss:wiring_x`). An earlier whole run of the same design (from 06:42Z, before the dc bench's reltol of 1e-4) met every row but `supply_mismatch`, whose sample 38 at sf_hot stopped with a time step too small at 0.60 us of the supply ramp, where the reference turns on; with the tighter reltol all 40 samples end at 1.197 to 1.379 mA (`signoff sim signoff/tia.toml dc --corner sf_hot -j 8`), and the whole run of 07:25Z met the row.
 
-What follows, to the figure of the outputs, is of the design before issue 29 (commit 090a25b, run of 2026-12-24 from 00:40Z).
+What follows, up to the paragraph on the figure of the outputs, is of the design before issue 29 (commit 090a25b, run of 2026-12-24 from 00:40Z).
 
 Both start-up rows read 1.0000 of the DC value in both views at every corner, after each of the four ramps and from the zero-current state. On the extracted `tia` they lie between 0.9999990 (ff_cold) and 1.0000011 (tt), and at each corner the four ramps and the zero state end at the same reading to eleven digits, because every run settles into the same operating point by the time it is read. The start-up benches' numerical options, which were chosen on the schematic, ran every one of the 30 extracted runs to its end. From the zero-current state the current at t = 0 is at most 2.8e-5 of its DC value (sf_hot), so every zero-state run starts from the zero state. The area row gives 30,764 um² for `tia` against 50,000 um².
 
@@ -85,11 +86,11 @@ Two rows draw 40 mismatch samples with fixed seeds. The offset of the stretch ro
 
 Since `tilesizer layout tia` moves `tia` so that its box starts at the origin ("Views for a chip" below), Magic lists the devices of the extracted `tia` in another order. A `signoff extract` of `tia` at commit fa799d6 and the one of the run of 2026-12-24 from 04:08Z (`signoff run signoff/tia.toml` on 8 cores, 20 minutes, with the move) hold the same 512 devices, 1,633 capacitors of 1.730 pF in all and 3,494 resistors, and every row without mismatch gave the extracted figures of the table above to the printed digits, but for the bandwidth at tt, 54.7 MHz (54.741) against 54.8. The mismatch samples fall on other devices, though. In that run the offset lay at -2.10 and +2.03 mV at 3 sigma, and `supply_mismatch` from 1.201 to 1.386 mA (sample 18), with a mean of 1.274 mA and 1.41 mA at the mean plus 3 sigma.
 
-The figure shows both outputs at tt on the extracted `tia`. During the pulse outp sits at 0.15 V and outn at 1.58 V. After the falling edge at 100.5 ns they come back into the band of 10% around their quiescent 0.740 V at 116.5 ns, 16.0 ns later. outn then undershoots by 21 mV at 124 ns, and from 150 ns on both outputs stay within 10.7 mV of the quiescent voltage (3.7 mV at 200 ns, 0.3 mV at 300 ns). outp crosses its quiescent voltage once after the edge and outn twice, so the current loop does not ring. This is the waveform that the design review asks for under O5.
+The figure shows both outputs at tt on the extracted `tia` of the present design, from the clean clone's run of commit 7c6c151. During the pulse outp sits near 0.10 V, while outn rises to 1.56 V and sags to about 1.36 V by the falling edge. After the edge outn first jumps to 1.66 V, then both outputs come back into the band of 10% around their quiescent 0.739 V at 118.2 ns, 17.7 ns after the edge, and settle without ringing. On the design before issue 29 (run of 2026-12-24 from 00:40Z) the outputs sat at 0.15 and 1.58 V during the pulse and came back in 16.0 ns; that run's waveform was the one that the design review asked for under O5.
 
 ![outputs at tt after a 300 uA, 50 ns pulse](img/recovery.png)
 
-*The outputs at tt after the 300 uA, 50 ns pulse on the extracted `tia`, with the 10% band of the recovery row in grey (right). Drawn by `make plots` from the tran bench of the sign-off run of 2026-12-24 from 00:40Z (signoff 1.6c, netlist/tia.spice 62a9023775ae).*
+*The outputs at tt after the 300 uA, 50 ns pulse on the extracted `tia`, with the 10% band of the recovery row in grey (right). Drawn by `make plots` from the tran bench of the clean clone's sign-off run of commit 7c6c151, 2026-12-24 from 08:24Z (signoff 1.6c, netlist/tia.spice 752ae01a7938).*
 
 ### Recovery against pulse height
 
@@ -126,9 +127,9 @@ Both benches integrate with gear, with tolerances scaled to nanoampere currents 
 
 ![start-up of the reference at tt and ss_cold](img/startup.png)
 
-*Start-up of the reference at tt and ss_cold on the extracted `tia`, after a supply ramp (left) and from the zero-current state (right), with the limit of 0.95 to 1.05 in green. Drawn by `make plots` from `signoff run signoff/tia.toml` of 2026-12-24 from 00:40Z (signoff 1.6c, netlist/tia.spice 62a9023775ae).*
+*Start-up of the reference at tt and ss_cold on the extracted `tia`, after a supply ramp (left) and from the zero-current state (right), with the limit of 0.95 to 1.05 in green. Drawn by `make plots` from the clean clone's `signoff run signoff/tia.toml` of commit 7c6c151, 2026-12-24 from 08:24Z (signoff 1.6c, netlist/tia.spice 752ae01a7938).*
 
-On the extracted `tia`, after the 1 us ramp, the reference passes 95% of its current at 0.95 us at tt and 0.30 us after the end of the ramp at ss_cold, and after the longer ramps it passes 95% while the supply is still rising, at 2.4 V at tt and 2.5 to 2.8 V at ss_cold. The largest overshoot at these two corners is 2.6% (tt, 1 us ramp). These figures come from `make plots` on the run of 2026-12-24 from 00:40Z. On the schematic, in the run of 2026-12-23 from 19:35Z, the reference stayed off, below 5% of its current, until the supply reached 1.4 V (sf_hot, 1 ms ramp) to 2.7 V (ss_cold, 1 us ramp), and the largest overshoot over the six corners was 11.1% at ff_cold after the 1 us ramp, back within 5% 0.05 us later; those figures were not taken again from the extracted runs. The time from the start of the ramp until the current reaches 95% on the extracted `tia` is
+On the extracted `tia`, after the 1 us ramp, the reference passes 95% of its current at 0.95 us at tt and 0.30 us after the end of the ramp at ss_cold, and after the longer ramps it passes 95% while the supply is still rising, at 2.4 V at tt and 2.5 to 2.8 V at ss_cold. The largest overshoot at these two corners is 2.6% (tt, 1 us ramp). These figures come from `make plots` on the run of 2026-12-24 from 00:40Z, and the clean clone's run of commit 7c6c151, on the design that issue 29 chose, gave the same table to the printed digits. On the schematic, in the run of 2026-12-23 from 19:35Z, the reference stayed off, below 5% of its current, until the supply reached 1.4 V (sf_hot, 1 ms ramp) to 2.7 V (ss_cold, 1 us ramp), and the largest overshoot over the six corners was 11.1% at ff_cold after the 1 us ramp, back within 5% 0.05 us later; those figures were not taken again from the extracted runs. The time from the start of the ramp until the current reaches 95% on the extracted `tia` is
 
 | ramp | tt | ss_cold |
 |---|---|---|
@@ -137,7 +138,7 @@ On the extracted `tia`, after the 1 us ramp, the reference passes 95% of its cur
 | 100 us | 73.4 us | 81.8 us |
 | 1 ms | 739 us | 821 us |
 
-From the zero-current state the start-up branch drives the current past 95% within 7.1 ns at tt and 21.4 ns at ss_cold on the extracted `tia`, against 0.25 and 0.15 ns on the schematic, whose gate lines carry no wiring capacitance. At t = 0 the current is 1.1e-6 of its DC value at tt, 1.9e-5 at ss_hot, 8.6e-8 at ss_cold, 3.4e-7 at ff_cold, 2.8e-5 at sf_hot and 6.4e-8 at fs_cold, far below the 1% at which the bench would refuse to print, so every run starts from the zero state. The current overshoots to 1.56 times its DC value at tt and 1.05 times at ss_cold (1.76 and 2.28 times on the schematic), and stays within 5% from 201 ns at tt and 161 ns at ss_cold (34 and 287 ns on the schematic).
+From the zero-current state the start-up branch drives the current past 95% within 7.1 ns at tt and 21.4 ns at ss_cold on the extracted `tia` of the design before issue 29 (7.3 and 24.2 ns on the present one, clean clone's run of commit 7c6c151), against 0.25 and 0.15 ns on the schematic, whose gate lines carry no wiring capacitance. At t = 0 the current is 1.1e-6 of its DC value at tt, 1.9e-5 at ss_hot, 8.6e-8 at ss_cold, 3.4e-7 at ff_cold, 2.8e-5 at sf_hot and 6.4e-8 at fs_cold, far below the 1% at which the bench would refuse to print, so every run starts from the zero state. The current overshoots to 1.56 times its DC value at tt and 1.05 times at ss_cold (1.76 and 2.28 times on the schematic), and stays within 5% from 201 ns at tt and 161 ns at ss_cold (34 and 287 ns on the schematic).
 
 ### Noise
 
@@ -145,17 +146,17 @@ The noise bench runs an ngspice `.noise` from v(outp, outn) back to the photocur
 
 ![input-referred noise density at the six corners](img/noise.png)
 
-*Input-referred current noise density of the six corners on the extracted `tia`, with the limit on the average as a dotted line. Drawn by `make plots` from `signoff run signoff/tia.toml` of 2026-12-24 from 00:40Z (signoff 1.6c, netlist/tia.spice 62a9023775ae).*
+*Input-referred current noise density of the six corners on the extracted `tia`, with the limit on the average as a dotted line. Drawn by `make plots` from the clean clone's `signoff run signoff/tia.toml` of commit 7c6c151, 2026-12-24 from 08:24Z (signoff 1.6c, netlist/tia.spice 752ae01a7938).*
 
 The density is nearly flat up to 2 MHz and then rises, by a factor of 3.3 to 3.7 up to the top of the band, as the noise voltage of the amplifier sees the photodiode's 5 pF. The worst corner is ss_hot, with an average of 3.47 pA/rtHz on the extracted `tia`.
 
-| pA/rtHz, extracted | tt | ss_hot | ss_cold | ff_cold | sf_hot | fs_cold |
+| pA/rtHz, extracted, clean clone's run of commit 7c6c151 | tt | ss_hot | ss_cold | ff_cold | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|
 | density at 1 MHz | 1.36 | 1.51 | 1.20 | 1.20 | 1.48 | 1.21 |
-| density at 25 MHz | 4.76 | 5.52 | 4.35 | 3.91 | 5.03 | 4.33 |
-| average, 1 to 25 MHz | 3.00 | 3.47 | 2.74 | 2.49 | 3.19 | 2.73 |
+| density at 25 MHz | 4.76 | 5.53 | 4.36 | 3.91 | 5.04 | 4.34 |
+| average, 1 to 25 MHz | 3.01 | 3.47 | 2.74 | 2.49 | 3.20 | 2.73 |
 
-Near the top of the band the density itself passes 5 pA/rtHz at ss_hot and sf_hot on the extracted `tia` (5.52 and 5.03 pA/rtHz at 25 MHz), which the row allows because it limits the average.
+Near the top of the band the density itself passes 5 pA/rtHz at ss_hot and sf_hot on the extracted `tia` (5.53 and 5.04 pA/rtHz at 25 MHz), which the row allows because it limits the average.
 
 `tests/noise.rs` compares the density at 1 MHz and tt with a hand calculation. Each half contributes the thermal noise of its Rf, 4kT/R_f, and of its input device and M3 referred to the input, with γ = 2/3 and the gate capacitance of M1 at that frequency. The photodiode current flows through both halves in series, so the two halves' noise adds in power and the differential density over the differential transimpedance of 2 Z_T gives half the power of one half. The test runs the schematic at its own trim code. With R_f of 5359.2 Ohm at code 2, its pieces that the code leaves in, and g_m1, g_m3 and C_gg1 from the operating point, the hand figure is 1.321 pA/rtHz, against 1.384 pA/rtHz from the bench (4.8% higher, within the 15% that the test allows, while a factor of 2 in the differential definition would be 41% off). Rf alone gives 1.244 pA/rtHz (with `--nocapture` at commit 090a25b). On the design before the feedback network was sized for its layout, with one switch on at code 4, a one-off run of the tt deck of the sign-off run of 09:08:27Z, with ngspice's noise contribution of each device printed at 1 MHz, put 78% of the output noise power in the segments of Rf, 19% in M1 and M3, 2.5% in the trim switch that was on and 0.6% in R1, so Rf sets the floor, as the hand figure says. That split was not run again on the present design, which has two switches on at tt.
 
@@ -189,7 +190,7 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 
 `r1_half.patch` gives every piece of R1 twice the width of its piece of Rf in the circuit's list of pieces, from which both netlist writers and the layout of `tia_fb` draw, so both views carry the fault and LVS of `tia_fb` still matches (a `signoff run --only lvs` on a copy with the patch and `make layout`). Twice the width halves both the body and the heads of each piece, so R1 is 50.3% of Rf at tt with every trim segment in. Halving the length instead, as the patch did before `tia_fb` was drawn, left the heads whole (53% of Rf) and put the shortest piece at 0.375 um, below the 0.5 um of Rppd.e, which the layout generator refuses. By thesis equations 2.2 and 2.4 the fault lowers the loop's unity-gain frequency and raises the second pole, so the phase margin rises. On the same copy, `signoff sim signoff/tia.toml loop --samples 0` gave 91.7 to 94.2 degrees on the schematic (72.4 to 77.2 degrees healthy), and `signoff sim signoff/tia.toml ac --samples 0` gave 17.9 to 22.3 MHz of bandwidth, so the bandwidth row would catch it, but the fault entry names the row of the plan. On the extracted `tia_core` of the design before issue 29, in the run of 2026-12-24 from 00:40Z, the fault gave 90.5 to 91.9 degrees against 72.2 to 73.9 degrees healthy, with the loop's unity gain at 13.5 to 17.4 MHz against 25.7 to 33.2 MHz, so the entry was not caught. LVS of all five cells still matched on a copy with the patch and `make layout`. Since issue 29 `tilesizer size tia` proves its design on the tran and ac benches of the schematic that the faulty writers write, so the fault no longer reaches a layout: in the run of 2026-12-24 from 07:25Z the build of the entry, `make layout`, stopped in `make size`, whose proof refused all four candidates with bench bandwidths of 17.8 to 22.5 MHz and recoveries up to 71.3 ns at ss_cold. The entry `r1_half` stays in `signoff/pending` with that reason, and the entry `r1_half_proof` applies the same patch and expects `make size` to fail with the proof's refusal.
 
-`startup_removed.patch` leaves the start-up device MS out of the device list of `iref` in the generator, so that the netlist loses it, and so does the layout of `iref`, which is drawn from the same list (both entries build with `make layout`). The nets ns, vcp and gn keep their names, and LVS on a copy with the patch matches 74 devices in `tia` and 15 in `iref`. signoff reads `xiref.rs` and `xiref.gn` on the extraction of that layout as it does on the healthy one, so no label was added to `tia` for them (design review P5). Two entries apply it, one for each start-up row, and both are caught on the extracted `tia` in the run of 2026-12-24 from 00:40Z. From the zero-current state the reference stays off at all six corners, with a reading at 20 us of 1.1e-5 or less of its DC value. After a supply ramp it stays off in 18 of the 24 runs, with readings from 4.6e-6 (ss_cold, 1 ms) to 3.4e-3 (ss_hot, 100 us). In the other six it starts without MS and reads 1.0000: after all four ramps at sf_hot, and after the 1 ms ramp at ss_hot and at tt. On the schematic the same fault started in five runs, all but the tt one. At sf_hot even the 1 us ramp starts it, while the faulty reference held in its zero state at sf_hot stays off, at 7.2e-5 of its DC current after 2 ms in a one-off run of the zero-state deck on the schematic lengthened to 2 ms, so it is the ramp that starts it there, by coupling into the gate lines and the leakage of the devices while the supply rises. Which of the two it is was not simulated further. The ramp row is caught by its other runs, so the entry passes, but these six runs of it would not show a missing start-up device, and they stand as a miss of the startup bench in `signoff/pending`. The design is not changed to catch them.
+`startup_removed.patch` leaves the start-up device MS out of the device list of `iref` in the generator, so that the netlist loses it, and so does the layout of `iref`, which is drawn from the same list (both entries build with `make layout`). The nets ns, vcp and gn keep their names, and LVS on a copy with the patch matches 74 devices in `tia` and 15 in `iref`. signoff reads `xiref.rs` and `xiref.gn` on the extraction of that layout as it does on the healthy one, so no label was added to `tia` for them (design review P5). Two entries apply it, one for each start-up row, and both are caught on the extracted `tia` in the run of 2026-12-24 from 00:40Z. From the zero-current state the reference stays off at all six corners, with a reading at 20 us of 1.1e-5 or less of its DC value. After a supply ramp it stays off in 18 of the 24 runs, with readings from 4.6e-6 (ss_cold, 1 ms) to 3.4e-3 (ss_hot, 100 us). In the other six it starts without MS and reads 1.0000: after all four ramps at sf_hot, and after the 1 ms ramp at ss_hot and at tt. On the schematic the same fault started in five runs, all but the tt one. At sf_hot even the 1 us ramp starts it, while the faulty reference held in its zero state at sf_hot stays off, at 7.2e-5 of its DC current after 2 ms in a one-off run of the zero-state deck on the schematic lengthened to 2 ms, so it is the ramp that starts it there, by coupling into the gate lines and the leakage of the devices while the supply rises. Which of the two it is was not simulated further. On the present design, in the clean clone's run of commit 7c6c151, the same six runs start and the other 18 read 5.2e-6 to 4.0e-3, and the zero-state runs at most 1.1e-5. The ramp row is caught by its other runs, so the entry passes, but these six runs of it would not show a missing start-up device, and they stand as a miss of the startup bench in `signoff/pending`. The design is not changed to catch them.
 
 ## The input pair
 
@@ -205,7 +206,7 @@ draws 24 fingers of 4 um by 0.6 um for each device.
 
 ![layout of tia_input](img/tia_input_layout.png)
 
-*`tia_input` for the default request, with the two rows of fingers, the channel of tail straps and well ties between them, the n+ tie ring and the p+ guard ring. Drawn by `make pictures` at commit 6da994b (`tilesizer layout tia`, rendered by `doc/plots/cell_picture.py` in the kit's layer colours).*
+*`tia_input` for the default request, with the two rows of fingers, the channel of tail straps and well ties between them, the n+ tie ring and the p+ guard ring. Drawn by `make pictures` at commit 29d6b25 (`tilesizer layout tia`, rendered by `doc/plots/cell_picture.py` in the kit's layer colours).*
 
 ## The feedback network as drawn
 
@@ -225,7 +226,7 @@ The fixed parts are interleaved as A B C D D C B A, so each chain has its centro
 
 ![layout of tia_fb](img/tia_fb_layout.png)
 
-*`tia_fb` for the default request, with the switches of half a on the left, the row of pieces in the middle between the Metal3 channels of half a (above) and half b (below), the switches of half b on the right, and the p+ ring with its bars. Drawn by `make pictures` at commit 090a25b (`tilesizer layout tia`, rendered by `doc/plots/cell_picture.py` in the kit's layer colours).*
+*`tia_fb` for the default request, with the switches of half a on the left, the row of pieces in the middle between the Metal3 channels of half a (above) and half b (below), the switches of half b on the right, and the p+ ring with its bars. Drawn by `make pictures` at commit 29d6b25 (`tilesizer layout tia`, rendered by `doc/plots/cell_picture.py` in the kit's layer colours).*
 
 Half a's nets run on Metal3 tracks in a channel above the row and half b's in a channel below it, each net on one track, and nets whose tracks do not overlap share a row of the channel. Every terminal rises or falls to its track on a Metal2 strap. A trim piece sits against its half's channel, and its far head reaches the channel on a strap in the gap to its right. Each piece of a fixed part turns its head towards the channel of the net that its neighbour along the chain already uses, so the joints between the two fixed pieces of half a's chains (r1a_4 and rfa_1) fall in the channel below and those of half b in the one above. The gate nets trim0 to trim2 reach both channels on Metal2 columns at the left edge, which carry their pins. A folded piece, which the sizing draws where a fixed piece would be longer than 20 um, turns both heads to one channel. The ports outp, outn, fbp, fbn, xa, xb, inp and inn are pins on their tracks and vss is a pin on the ring.
 
@@ -276,7 +277,7 @@ Magic's extraction of `iref` with wire resistance draws 45.26 uA from vdd at tt,
 
 ![layout of iref](img/iref_layout.png)
 
-*`iref` for the default request, with the upper band of mirror, replica and start-up devices at the top, the middle channel, the two rows of the pair back to back with R_s at the lower right, and the bottom channel. Drawn by `make pictures` at commit 6da994b (`tilesizer layout tia`, rendered by `doc/plots/cell_picture.py` in the kit's layer colours).*
+*`iref` for the default request, with the upper band of mirror, replica and start-up devices at the top, the middle channel, the two rows of the pair back to back with R_s at the lower right, and the bottom channel. Drawn by `make pictures` at commit 29d6b25 (`tilesizer layout tia`, rendered by `doc/plots/cell_picture.py` in the kit's layer colours).*
 
 ## The amplifier as drawn
 
@@ -324,7 +325,7 @@ Both columns are with the 0.5 pF loads. The extracted figures come from the whol
 
 ![layout of tia_core](img/tia_core_layout.png)
 
-*`tia_core` for the default request: the PMOS band with M5 in the middle at the top, C_fa, `tia_input` and C_fb below it, the two NMOS bands with the sink rows in the middle, and `tia_fb` at the bottom. Drawn by `make pictures` at commit 090a25b.*
+*`tia_core` for the default request: the PMOS band with M5 in the middle at the top, C_fa, `tia_input` and C_fb below it, the two NMOS bands with the sink rows in the middle, and `tia_fb` at the bottom. Drawn by `make pictures` at commit 29d6b25.*
 
 ## The front end as drawn
 
@@ -342,7 +343,7 @@ The bias lines gp, vcp, gn3 and vb11 leave their Metal3 tracks in the channel of
 
 ![layout of tia](img/tia_layout.png)
 
-*`tia` for the default request: `iref` turned over at the top right, with its reference pair and R_s uppermost, and `tia_core` below it. Drawn by `make pictures` at commit 090a25b.*
+*`tia` for the default request: `iref` turned over at the top right, with its reference pair and R_s uppermost, and `tia_core` below it. Drawn by `make pictures` at commit 29d6b25.*
 
 In `signoff run signoff/tia.toml` DRC finds no violation in `tia`, and LVS against `build/tia.spice` matches 75 devices and 9 ports, with the instances flattened, so the joins of the feedback pins and the four bias lines are those of the schematic.
 
