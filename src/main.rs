@@ -275,29 +275,9 @@ fn run(cli: Cli) -> Result<()> {
                 let proof = size::proof::run(&candidate.circuit, &values, &source, &scratch.join(format!("try{}", index + 1)), jobs);
                 run_failed |= proof.is_err();
                 if let Ok(proof) = &proof {
-                    let c = &candidate.choice;
-                    println!(
-                        "proof of candidate {}: input g_m/I_D {}, drive g_m/I_D {} at L = {} um, sensing g_m/I_D {}, C_f {} fF; {}",
-                        index + 1,
-                        c.input_gm_id,
-                        c.drive_gm_id,
-                        lut::microns(c.drive_l),
-                        c.sense_gm_id,
-                        (c.cf * 1e15).round(),
-                        size::report::clamp_line(&candidate.circuit)
-                    );
-                    for (f, bench) in candidate.corners.iter().zip(&proof.corners) {
-                        println!(
-                            "  {:<8} recovery estimate {:>5.1} ns, bench {:>6.1} ns, {:>5.1}% off from 36 ns; bandwidth model {:>5.1} MHz, bench {:>5.1} MHz",
-                            f.corner,
-                            f.recovery.total / 1e-9,
-                            bench.recovery,
-                            bench.deviation * 100.0,
-                            f.bandwidth / 1e6,
-                            bench.bandwidth
-                        );
+                    for line in size::report::proof_lines(candidate, index, proof) {
+                        println!("{line}");
                     }
-                    println!("  {}", if proof.passed() { "passed".to_string() } else { format!("refused: {}", proof.summary()) });
                 }
                 proof
             });

@@ -8,7 +8,6 @@ script with no figure written.
 """
 
 import argparse
-import bisect
 import concurrent.futures
 import csv
 import datetime
@@ -153,19 +152,9 @@ def read_wave(path):
     return columns
 
 
-def interpolate(xs, ys, x, path="data"):
-    k = bisect.bisect_left(xs, x)
-    if k < len(xs) and xs[k] == x:
-        return ys[k]
-    if k == 0 or k == len(xs):
-        raise DataError(f"{path}: {x:g} lies outside the data ({xs[0]:g} to {xs[-1]:g})")
-    x0, x1, y0, y1 = xs[k - 1], xs[k], ys[k - 1], ys[k]
-    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
-
-
 def settling(times, values, name, path="data"):
     """Time at which one output comes back into its band for good, and whether that is only a lower bound."""
-    quiescent = interpolate(times, values, QUIESCENT_AT, path)
+    quiescent = datasheet.interpolate(times, values, QUIESCENT_AT, path)
     if quiescent <= 0:
         raise DataError(f"{path}: {name} is {quiescent:g} V at {QUIESCENT_AT * 1e9:g} ns, "
                         "so a band of 10% of it means nothing")
@@ -175,13 +164,8 @@ def settling(times, values, name, path="data"):
         raise DataError(f"{path}: {name} never leaves its band during the pulse, so this is not a pulse run")
     if distances[-1] > 0:
         return times[-1], True
-
-    # The last crossing back in, as the bench's cross=last finds it
-    for k in range(len(distances) - 1, 0, -1):
-        a, b = distances[k - 1], distances[k]
-        if a > 0 >= b:
-            return times[k - 1] + (times[k] - times[k - 1]) * a / (a - b), False
-    raise DataError(f"{path}: {name} never comes back into its band")
+    # The last crossing back in, as the bench's cross=last finds it, read as the datasheet reads it
+    return datasheet.last_exit(times, distances), False
 
 
 def recovery(wave, path="data"):
@@ -233,7 +217,13 @@ def printed(log, name, path="log"):
 # Running
 
 def kit_root():
-    return Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+    """The folder that holds the kit, from $PDK_ROOT, as the project's tools take it."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DataError("PDK_ROOT is not set, so the kit's models and .spiceinit cannot be found")
+    if not (Path(root) / "ihp-sg13g2" / "libs.tech").is_dir():
+        raise DataError(f"PDK_ROOT={root} holds no ihp-sg13g2")
+    return Path(root)
 
 
 def run_one(folder, deck):
@@ -404,6 +394,7 @@ def main():
     bench_path, netlist_path = Path(arguments.bench), Path(arguments.netlist)
     work, out = Path(arguments.work), Path(arguments.out)
     try:
+        kit_root()
         for path in (bench_path, netlist_path):
             if not path.is_file():
                 raise DataError(f"{path}: missing")

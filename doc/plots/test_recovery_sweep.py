@@ -1,6 +1,7 @@
 """Pure functions of recovery_sweep.py on made-up waveforms and netlists."""
 
 import importlib.util
+import os
 import tempfile
 import unittest
 from pathlib import Path
@@ -199,6 +200,27 @@ class Largest(unittest.TestCase):
         self.assertEqual(sweep.largest_within([(200, 40.0, False), (100, 10.0, False)]), (200, None))
         self.assertTrue(sweep.describe([(100, 41.0, False)]).startswith("none of the sweep"))
         self.assertTrue(sweep.describe([(100, 39.0, False)]).startswith("all of the sweep"))
+
+
+class Kit(unittest.TestCase):
+    def test_kit_root_comes_from_pdk_root_alone(self):
+        saved = os.environ.get("PDK_ROOT")
+        try:
+            os.environ.pop("PDK_ROOT", None)
+            with self.assertRaisesRegex(sweep.DataError, "PDK_ROOT is not set"):
+                sweep.kit_root()
+            with tempfile.TemporaryDirectory() as folder:
+                os.environ["PDK_ROOT"] = folder
+                with self.assertRaisesRegex(sweep.DataError, "holds no ihp-sg13g2"):
+                    sweep.kit_root()
+                (Path(folder) / "ihp-sg13g2" / "libs.tech").mkdir(parents=True)
+                self.assertEqual(sweep.kit_root(), Path(folder))
+        finally:
+            if saved is None:
+                os.environ.pop("PDK_ROOT", None)
+            else:
+                os.environ["PDK_ROOT"] = saved
+
 
 
 if __name__ == "__main__":

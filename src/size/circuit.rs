@@ -98,7 +98,12 @@ impl Clamp {
     /// the first, then `stem_2` and on, joined by the nets `net_1` and on
     pub fn stack(&self, stem: &str, net: &str, anode: &str, cathode: &str) -> Vec<(String, String, String)> {
         let node = |k: u32| if k == 0 { anode.to_string() } else if k == self.series { cathode.to_string() } else { format!("{net}_{k}") };
-        (1..=self.series).map(|k| (if k == 1 { stem.to_string() } else { format!("{stem}_{k}") }, node(k - 1), node(k))).collect()
+        self.names(stem).into_iter().zip(1..).map(|(name, k)| (name, node(k - 1), node(k))).collect()
+    }
+
+    /// The names of the stack's devices from the anode: `stem`, then `stem_2` and on
+    pub fn names(&self, stem: &str) -> Vec<String> {
+        (1..=self.series).map(|k| if k == 1 { stem.to_string() } else { format!("{stem}_{k}") }).collect()
     }
 }
 

@@ -286,11 +286,11 @@ fn idle_devices(circuit: &Circuit, s: &Solution, code: u32) -> Vec<(String, Op)>
         let across = if half == "a" { x - out } else { out - x };
         let share = across / circuit.clamp_r1.series as f64;
         let cathode = if half == "a" { out } else { x };
-        for (k, (name, _, _)) in circuit.clamp_r1.stack(&format!("D1{half}"), "", "", "").into_iter().enumerate() {
+        for (k, name) in circuit.clamp_r1.names(&format!("D1{half}")).into_iter().enumerate() {
             let below = circuit.clamp_r1.series as f64 - 1.0 - k as f64;
             list.push((name, idle(share, share, cathode + below * share)));
         }
-        for (name, _, _) in circuit.clamp_rf.stack(&format!("Df{half}"), "", "", "") {
+        for name in circuit.clamp_rf.names(&format!("Df{half}")) {
             list.push((name, idle(0.0, 0.0, out)));
         }
         for chain in ["1", "f"] {

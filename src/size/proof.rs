@@ -248,10 +248,7 @@ pub fn run(circuit: &Circuit, values: &[BenchValue], command: &str, folder: &Pat
             Ok(()) => Ok((run, true)),
             // an operating point that gmin and source stepping cannot find is the
             // candidate's, so it is refused for it; any other failure stops the sizing
-            Err(e) if fs::read_to_string(run.join(spice::LOG)).is_ok_and(|log| stepping_failed(&log)) => {
-                let _ = e;
-                Ok((run, false))
-            }
+            Err(_) if fs::read_to_string(run.join(spice::LOG)).is_ok_and(|log| stepping_failed(&log)) => Ok((run, false)),
             Err(e) => Err(e),
         }
     });

@@ -143,6 +143,36 @@ pub fn clamp_line(circuit: &super::circuit::Circuit) -> String {
     format!("clamps: across R1 {}; across Rf {}", one(&circuit.clamp_r1), one(&circuit.clamp_rf))
 }
 
+/// What `tilesizer size tia` prints for each candidate that it proves: its choice and
+/// clamps, the estimate and the bench at each corner, and the verdict
+pub fn proof_lines(candidate: &super::Candidate, index: usize, proof: &super::proof::Proof) -> Vec<String> {
+    let c = &candidate.choice;
+    let mut lines = vec![format!(
+        "proof of candidate {}: input g_m/I_D {}, drive g_m/I_D {} at L = {} um, sensing g_m/I_D {}, C_f {} fF; {}",
+        index + 1,
+        c.input_gm_id,
+        c.drive_gm_id,
+        um(c.drive_l),
+        c.sense_gm_id,
+        (c.cf * 1e15).round(),
+        clamp_line(&candidate.circuit)
+    )];
+    for (f, bench) in candidate.corners.iter().zip(&proof.corners) {
+        lines.push(format!(
+            "  {:<8} recovery estimate {:>5.1} ns, bench {:>6.1} ns, {:>5.1}% off from {:.0} ns; bandwidth model {:>5.1} MHz, bench {:>5.1} MHz",
+            f.corner,
+            f.recovery.total / 1e-9,
+            bench.recovery,
+            bench.deviation * 100.0,
+            super::proof::RECOVERY_MAX_NS,
+            f.bandwidth / 1e6,
+            bench.bandwidth
+        ));
+    }
+    lines.push(format!("  {}", if proof.passed() { "passed".to_string() } else { format!("refused: {}", proof.summary()) }));
+    lines
+}
+
 /// The recovery section of report.md: the estimate's terms at each corner beside the
 /// bench figures of the proof, and the candidates that the benches refused
 fn recovery_section(design: &Design, line: &mut impl FnMut(String)) {
